@@ -1,0 +1,144 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the
+plan, and again later from the plan alone. Each finding below is a failing case worked by hand. The table
+gives its severity, what we changed, and the test or run that covers it now. A finding whose cover is not
+built yet says so and stands in the pending list (``signoff/pending``) under the key in the last column.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 26 24
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - blocker
+     - In fractional lock the frequency averaged over one reference cycle wanders by about 650 ppm rms at
+       800 MHz and 1350 ppm at 400 MHz from quantisation alone, against the settle row's 100 ppm.
+     - The settle figure is measured as the row reads, with modulator and dither running, and the
+       modulator-free transient is printed beside it under its own name. Attempts to meet the row are
+       recorded in order: filter and bandwidth, a pump DAC cancelling the accumulated error, quarter-period
+       division.
+     - Not built yet: the model bench (``review_R1``).
+   * - R2
+     - blocker
+     - At an arbitrary word, quantisation leaves 51 to 215 ppm rms in a 16-cycle average, so a lock run fails
+       about one time in three.
+     - The lock benches run at N = 15 3/8 with dither off, whose sequence repeats every 16 cycles and sums to
+       zero error over any 16.
+     - ``tests/cases/test_mash.py`` (period 16 and zero error over every 16 cycles, Python reference and RTL);
+       the loop bench runs that word.
+   * - R3
+     - blocker
+     - A beta-multiplier pump current leaves Icp·R1² following 1/µ over temperature, so phase margin drops to
+       42° at ss and a step slips cycles at ff.
+     - The pump's unit current is (vref_hi − vref_lo)/R with a resistor of the filter's family, and the loop
+       is set for fc near 0.85 MHz.
+     - Icp·R1 is printed by the pump deck at three corners (``benches/cp_tb.sp``). Phase margin and jitter
+       over corners wait for the model (``review_R3``).
+   * - R4
+     - major
+     - A band span of 1.3 at 1.2 spacing overlaps by only 7 to 8%, and a 10% step from a band edge forces a
+       hop.
+     - Bands span at least 1.45 with neighbours at most 1.18 apart (tightened from 1.2 by the second
+       review's case 6).
+     - ``vco`` bench: ``band_overlap`` row at every corner, with ``span_min`` and ``spacing_max`` printed.
+       The logic half waits for the logic (``review_R4_logic``).
+   * - R5
+     - major
+     - A railed vctrl at ff and −40 °C drives the ring past the divider's limit, the divider drops counts and
+       the loop runs away.
+     - The v2i current limit holds the ring at the top code below the divider's highest count frequency,
+       and vforce parks vctrl at vref_lo on a calibration failure.
+     - ``vco`` bench prints ``f_vlimit_mhz``; the divider deck prints ``fmax_count_mhz`` at the same corner.
+       The logic half waits for the logic (``review_R5_logic``).
+   * - R6
+     - major
+     - An extracted ring runs at 0.45 to 0.8 of its bare schematic, so a top of 1.0 GHz at ss fails the
+       range after extraction.
+     - The top code reaches 1.8 GHz at ss on the bare schematic, and the band table is chosen after
+       extraction.
+     - ``vco`` bench prints ``f_top_bare_mhz`` at every corner. The extracted run waits for the drawn ring
+       (``cell_ring_layout``).
+   * - R7
+     - major
+     - The divider and retime on one phase add 15 to 25 fF, costing 2 to 3° of the 4° quadrature row.
+     - Every buffer has a tap. Phase 0's tap clocks the divider and the three others drive dummy copies of
+       its clock load.
+     - ``vco`` bench and ``pll_core`` load each tap equally. The quadrature row waits for the phases bench
+       (``bench_phases``).
+   * - R8
+     - major
+     - Separate quadrature and duty benches with faults at every corner cost 230 to 390 CPU-minutes against
+       150.
+     - One phases bench does both rows, and the CPU budget is planned from the first transistor loop's
+       measured cost.
+     - The loop bench prints its CPU time, transistor count and time steps; the README records them with
+       the CI wall time.
+   * - R9
+     - minor
+     - An in-band 10% step pushes one window to 65 and the next to 63, so a drop-on-one-miss rule drops lock
+       on about 40% of steps.
+     - Lock holds while four windows total exactly 256 and none is off by more than one.
+     - Not built yet: the logic bench (``review_R9``).
+   * - R10
+     - minor
+     - The jitter budget booked 18 ps for the modulator at 400 MHz, below the plan's own figure.
+     - The budget books 24 ps.
+     - Not built yet: jitter by source from the model (``review_R10``).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - A constant frequency error below 1/64 (1.56%), such as a ring railed at 790 MHz for an 800 MHz target,
+       never puts a 64-cycle window off by two, so the lock flag stays high while the loop slips.
+     - While locked, the difference between fb_clk and ref_clk counts is accumulated across windows, and the
+       flag drops when it reaches two.
+     - Not built yet: logic bench case with a constant 1% error (``case_lock_accumulated_error``).
+   * - 2
+     - An even ring has a latched state, and with feedforward weaker than the main path it can latch from
+       rest, so no band would count.
+     - The ring is started from rest and from both latched states, with no oscillating initial condition.
+     - ``vco`` bench: ``start_failures`` at every corner, lowest and highest bands, as a goal of our own
+       configuration.
+   * - 3
+     - The window used by calibration (vref_lo to vref_hi from a supply ladder) moves with the supply, while
+       the range rows were read over a fixed 0.5 to 1.2 V, so a row can pass while the IP misses 800 MHz
+       at low supply.
+     - Range and overlap are measured between the vref_lo and vref_hi that the bias block gives at each
+       corner, and the band table is chosen over that span.
+     - ``vco`` bench: the window comes from the bias block's operating point at the corner's supply.
+   * - 4
+     - fb_clk has no timing constraint, and runs at up to 180 MHz during calibration, so an RTL path of
+       15 ns passes a 20 ns constraint and fails on silicon.
+     - The shortest fb_clk period and the ratio's arrival window at the divider are stated (``spice/mmd.sp``)
+       and become the flow's constraints.
+     - Not built yet: the flow (``case_fb_clk_timing``).
+   * - 5
+     - An upward band hop leaves vctrl where it was, so the ring jumps about 20% above its old frequency,
+       beyond the target and beyond 800 MHz, while the tile is still clocked.
+     - Before an upward hop the loop settles at the target over the band ratio, then band and ratio change
+       together.
+     - Not built yet: logic and integer benches (``case_band_hop_overshoot``).
+   * - 6
+     - With 1.45 span and 1.2 spacing, some targets can hold neither +10% nor −10% in one band, and a small
+       move that leaves the band has no rule.
+     - Neighbouring bands are at most 1.18 apart, and any move whose target leaves the band takes a hop,
+       whatever its size.
+     - ``vco`` bench prints ``spacing_max``; the logic half is not built yet (``case_move_leaving_band``).
