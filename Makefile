@@ -1,6 +1,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/coiquad.toml
+export SIGNOFF_HEADER ?= build/headers/$(CORNER).spice
 BLOCKS := bias pfd cp lpf vforce v2i ring outbuf dutyreg tspc23 mmd
 HEADERS := build/headers/tt.spice build/headers/ss.spice build/headers/ff.spice
 

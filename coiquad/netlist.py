@@ -55,20 +55,23 @@ def _instance_cell(words):
     return names[-1].lower()
 
 
-def _multiplier(words):
+def _single(words):
+    """Every instance must stand for one device or block."""
     for word in words:
         key, _, value = word.partition("=")
-        if key.lower() in ("mult", "m") and value:
-            return int(round(float(value)))
+        if key.lower() in ("mult", "m") and value and float(value) != 1:
+            # the kit's subcircuits pass mult only into their mismatch term, and ngspice
+            # can drop m on a subcircuit, so either would simulate one unit
+            raise NetlistError(f"{words[0]} has {word}: repeat the instance instead")
     return 1
 
 
 def transistors(text, top):
     """Transistors under `top`, counting every instance of every subcircuit.
 
-    A kit device's mult counts as that many transistors; a subcircuit that is
-    neither defined nor a kit transistor raises, so a missing block is never
-    counted as zero.
+    A subcircuit that is neither defined nor a kit transistor raises, so a
+    missing block is never counted as zero, and so does an instance with a
+    multiplier, which would simulate as one.
     """
     cells = subcircuits(text)
     memo = {}
@@ -83,11 +86,11 @@ def transistors(text, top):
         total = 0
         for words in cells[name]:
             if words[0][0].lower() == "m":
-                total += _multiplier(words)
+                total += _single(words)
             elif words[0][0].lower() == "x":
                 cell = _instance_cell(words)
                 if MOSFET.match(cell):
-                    total += _multiplier(words)
+                    total += _single(words)
                 else:
                     total += count(cell, path | {name})
         memo[name] = total

@@ -14,14 +14,14 @@ Cw y vss 1f
 x1 a b vdd vss inv
 x2 b c vdd vss inv
 x3 c y vdd vss inv
-XMW c vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 mult=3
+XMW c vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 mult=1
 .ends chain
 """
 
 
 def test_counts_through_the_hierarchy():
     assert netlist.transistors(CELLS, "inv") == 2
-    assert netlist.transistors(CELLS, "chain") == 3 * 2 + 3
+    assert netlist.transistors(CELLS, "chain") == 3 * 2 + 1
 
 
 def test_continuation_lines_are_joined():
@@ -42,3 +42,10 @@ def test_an_unclosed_subcircuit_fails():
 def test_a_missing_top_fails():
     with pytest.raises(NetlistError):
         netlist.transistors(CELLS, "ring")
+
+
+@pytest.mark.parametrize("multiplier", ["mult=3", "m=2"])
+def test_a_multiplied_instance_fails(multiplier):
+    text = CELLS.replace("mult=1", multiplier)
+    with pytest.raises(NetlistError):
+        netlist.transistors(text, "chain")
