@@ -3,6 +3,7 @@
 import re
 
 MOSFET = re.compile(r"^sky130_fd_pr__[np]fet_", re.IGNORECASE)
+KIT_DEVICE = re.compile(r"^sky130_fd_pr__", re.IGNORECASE)
 
 
 class NetlistError(ValueError):
@@ -91,6 +92,8 @@ def transistors(text, top):
                 cell = _instance_cell(words)
                 if MOSFET.match(cell):
                     total += _single(words)
+                elif KIT_DEVICE.match(cell):
+                    _single(words)
                 else:
                     total += count(cell, path | {name})
         memo[name] = total

@@ -9,6 +9,7 @@ XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 $ drive
 XMN y a vss vss sky130_fd_pr__nfet_01v8 w=0.5
 + l=0.15
 Cw y vss 1f
+XR y vss vss sky130_fd_pr__res_xhigh_po_0p35 l=2
 .ends
 .subckt chain a y vdd vss
 x1 a b vdd vss inv
@@ -25,7 +26,7 @@ def test_counts_through_the_hierarchy():
 
 
 def test_continuation_lines_are_joined():
-    assert len(netlist.subcircuits(CELLS)["inv"]) == 3
+    assert len(netlist.subcircuits(CELLS)["inv"]) == 4
 
 
 def test_an_undefined_block_fails():
