@@ -49,6 +49,7 @@ class Bench:
             f".include {self.kit_cells}",
             f".include {self.cells}",
             f".include {ROOT / 'spice/mmd.sp'}",
+            f".include {ROOT / 'spice/oscillator.sp'}",
             f".include {ROOT / 'spice/pll_core.sp'}",
         ])
 
@@ -69,8 +70,8 @@ class Bench:
 
     def presets(self, vctrl):
         """Filter nodes at vctrl, and the ring pushed off its metastable point."""
-        return (f".ic v(xcore.vctrl)={vctrl:.6f} v(xcore.cp_out)={vctrl:.6f} v(xcore.xlpf.mid)={vctrl:.6f}\n"
-                f".ic v(xcore.p0)=0 v(xcore.p180)={self.vdd}")
+        return (f".ic v(vctrl)={vctrl:.6f} v(xcore.cp_out)={vctrl:.6f} v(xcore.xlpf.mid)={vctrl:.6f}\n"
+                f".ic v(xcore.xosc.p0)=0 v(xcore.xosc.p180)={self.vdd}")
 
     def run(self, name, text):
         deck = self.workdir / f"{name}.sp"
@@ -177,18 +178,18 @@ xmash fb_clk rst_n r0 r1 r2 r3 r4 vdd 0 mash_cosim
 .control
 set num_threads=1
 option method=trap
-save v(ref) v(fb_clk) v(xcore.vctrl)
+save v(ref) v(fb_clk) v(vctrl)
 tran 20p {stop_us}u 0 {step:.3e}
 set wr_singlescale
 set wr_vecnames
-wrdata {data} v(ref) v(fb_clk) v(xcore.vctrl)
+wrdata {data} v(ref) v(fb_clk) v(vctrl)
 rusage all
 quit 0
 .endc
 .end
 """
     log = bench.run("loop", text)
-    table = ngspice.read_table(data, ["time", "v(ref)", "v(fb_clk)", "v(xcore.vctrl)"])
+    table = ngspice.read_table(data, ["time", "v(ref)", "v(fb_clk)", "v(vctrl)"])
     return table, log
 
 
@@ -223,7 +224,7 @@ def plot(path, table, times, errors, title):
     import matplotlib.pyplot as plt
 
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.2), dpi=100)
-    upper.plot(table["time"] * 1e6, table["v(xcore.vctrl)"], linewidth=0.8)
+    upper.plot(table["time"] * 1e6, table["v(vctrl)"], linewidth=0.8)
     upper.set_ylabel("vctrl (V)")
     lower.plot(times * 1e6, errors * 1e12, ".", markersize=3)
     lower.set_ylabel("phase error (ps)")
@@ -280,7 +281,7 @@ def main():
     spent = cost(log)
     transistors = netlist.transistors(
         Path(cells).read_text() + (ROOT / "spice/mmd.sp").read_text()
-        + (ROOT / "spice/pll_core.sp").read_text() + bench.kit_cells.read_text(), "pll_core")
+        + (ROOT / "spice/oscillator.sp").read_text() + (ROOT / "spice/pll_core.sp").read_text() + bench.kit_cells.read_text(), "pll_core")
 
     if args.plot:
         plot(args.plot, table, times, errors,
@@ -298,7 +299,7 @@ def main():
         "phase_error_first_ps": errors[0] * 1e12,
         "phase_error_last_ps": errors[-1] * 1e12,
         "phase_error_spread_ps": (tail.max() - tail.min()) * 1e12,
-        "vctrl_final_v": float(table["v(xcore.vctrl)"][-1]),
+        "vctrl_final_v": float(table["v(vctrl)"][-1]),
         "cpu_s": spent["cpu_s"],
         "timesteps": spent["timesteps"],
         "transistors": transistors,

@@ -1,0 +1,36 @@
+* outbuf: AC-coupled ring tap to rail-to-rail clock, with divider tap
+
+.subckt outbuf in out tap vadj vdd vss
+
+* coupling
+* The top plate faces the gate so that the bottom-plate parasitic loads the ring node and does not divide the coupled swing.
+Xcc gate in sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 72 fF, several times the gate's own load, yet only about 14 fF seen by the ring
+Cw_ccbottom in vss 3f $ bottom plate to substrate, 36 um^2 of met3 plus 15 um feed
+
+* first stage, self biased
+* vadj pulls the gate through a quarter of the self-bias resistance, so the regulator moves the operating point by 80% of its own swing
+XMn1 a gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small and short, so the gate load stays low and the stage still squares 0.37 V pp
+XMp1 a gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nmos for a trip point near vdd/2
+XRself gate a vss sky130_fd_pr__res_xhigh_po_0p35 l=180 $ about 1.2 Mohm, with Radj a 20 ns time constant, 8 periods at 400 MHz
+XRadj gate vadj vss sky130_fd_pr__res_xhigh_po_0p35 l=45 $ about 300 kohm, enough duty range at ff and -40 C
+Cw_gate gate vss 1f $ 10 um
+Cw_a a vss 1f $ 10 um
+
+* restoring chain
+* out and tap both follow in without inversion
+XMn2 b a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fanout of one from the first stage
+XMp2 b a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ rise matched to fall
+XMn3 c b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fanout of two
+XMp3 c b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rise matched to fall
+Cw_b b vss 1f $ 10 um
+Cw_c c vss 1.5f $ 15 um, fans out to the driver and the tap
+
+* output driver
+XMn4 out c vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ fanout near 3 into clkbuf_16 plus 50 fF
+XMp4 out c vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ rise matched to fall
+
+* divider tap
+XMn5 tap c vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives 15 to 25 fF of divider clock
+XMp5 tap c vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rise matched to fall
+
+.ends outbuf

@@ -1,0 +1,93 @@
+import numpy as np
+import pytest
+
+from coiquad.vco_sweep import SweepError, band_figures, in_quadrature, relative_gain
+
+
+def exponential(f0, gain, volts):
+    return f0 * np.exp(gain * np.asarray(volts))
+
+
+def test_relative_gain_of_an_exponential_curve():
+    volts = np.array([0.5, 0.85, 1.2])
+    gains = relative_gain(volts, exponential(400e6, 0.55, volts))
+    assert gains == pytest.approx([0.55, 0.55], rel=1e-9)
+
+
+def test_relative_gain_sorts_points_and_keeps_sign():
+    volts = np.array([1.2, 0.5, 0.85])
+    assert relative_gain(volts, exponential(1.0, 0.7, volts)) == pytest.approx([0.7, 0.7])
+    assert relative_gain(volts, exponential(1.0, -0.7, volts)) == pytest.approx([-0.7, -0.7])
+
+
+def test_band_figures_of_two_known_bands():
+    low = ([0.5, 1.2], [100.0, 150.0])
+    high = ([0.5, 1.2], [130.0, 200.0])
+    figures = band_figures([low, high])
+    assert figures["fmin"] == 100.0
+    assert figures["fmax"] == 200.0
+    assert figures["overlap_min_pct"] == pytest.approx(100 * (150 / 130 - 1))
+    assert figures["span_min"] == pytest.approx(1.5)
+    assert figures["spacing_max"] == pytest.approx(1.3)
+    assert figures["kvco_min_per_v"] == pytest.approx(np.log(1.5) / 0.7)
+    assert figures["kvco_max_per_v"] == pytest.approx(np.log(200 / 130) / 0.7)
+
+
+def test_band_figures_pick_the_worst_in_either_order():
+    bands = [([0.5, 1.2], [100.0, 160.0]), ([0.5, 1.2], [115.0, 170.0]), ([0.5, 1.2], [150.0, 240.0])]
+    forward = band_figures(bands)
+    backward = band_figures(bands[::-1])
+    assert forward == backward
+    assert forward["overlap_min_pct"] == pytest.approx(100 * (170 / 150 - 1))
+    assert forward["span_min"] == pytest.approx(170 / 115)
+    assert forward["spacing_max"] == pytest.approx(150 / 115)
+
+
+@pytest.mark.parametrize("curves", [
+    [([0.5, 1.2], [100.0, 150.0])],
+    [([0.5, 1.2], [100.0, 150.0]), ([0.5, 1.2], [130.0, float("nan")])],
+    [([0.5, 1.2], [100.0, 150.0]), ([0.5], [130.0])],
+    [([0.5, 1.2], [100.0, 150.0]), ([0.5, 1.2, 0.9], [130.0, 200.0])],
+    [([0.5, 1.2], [100.0, 150.0]), ([0.5, 1.2], [0.0, 200.0])],
+    [([0.5, 1.2], [100.0, 150.0]), ([0.5, 1.2], [200.0, 130.0])],
+])
+def test_band_figures_refuse_bad_curves(curves):
+    with pytest.raises(SweepError):
+        band_figures(curves)
+
+
+def ring_nodes(lags_deg, frequency=1e9, stop=20e-9, points=20000, swing=1.2):
+    time = np.linspace(0.0, stop, points)
+    return time, [0.5 * swing * (1 + np.sin(2 * np.pi * frequency * time - np.radians(lag)))
+                  for lag in lags_deg]
+
+
+def test_quadrature_accepts_phases_in_order():
+    time, phases = ring_nodes([0, 90, 180, 270])
+    assert in_quadrature(time, phases, start=5e-9)
+
+
+def test_quadrature_rejects_reversed_order():
+    time, phases = ring_nodes([0, 270, 180, 90])
+    assert not in_quadrature(time, phases, start=5e-9)
+
+
+def test_quadrature_rejects_gaps_outside_60_to_120():
+    time, phases = ring_nodes([0, 130, 180, 310])
+    assert not in_quadrature(time, phases, start=5e-9)
+
+
+def test_quadrature_rejects_a_latched_ring():
+    time = np.linspace(0.0, 20e-9, 2000)
+    levels = [0.0, 1.8, 0.0, 1.8]
+    assert not in_quadrature(time, [np.full_like(time, level) for level in levels], start=5e-9)
+
+
+def test_quadrature_needs_four_phases_and_matching_lengths():
+    time, phases = ring_nodes([0, 90, 180, 270])
+    with pytest.raises(SweepError):
+        in_quadrature(time, phases[:3], start=5e-9)
+    with pytest.raises(SweepError):
+        in_quadrature(time, [phases[0][:-1]] + phases[1:], start=5e-9)
+    with pytest.raises(SweepError):
+        in_quadrature(time, phases, start=30e-9)
