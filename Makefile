@@ -4,8 +4,12 @@ CONFIG := signoff/coiquad.toml
 export SIGNOFF_HEADER ?= build/headers/$(CORNER).spice
 BLOCKS := bias pfd cp lpf vforce v2i ring outbuf dutyreg tspc23 mmd
 HEADERS := build/headers/tt.spice build/headers/ss.spice build/headers/ff.spice
+CELLS := bias pfd cp lpf vforce v2i ring outbuf dutyreg tspc23 retime
+VDD = $(shell sed -n 's/^\.param vdd=//p' build/headers/$(CORNER).spice)
+BENCH_ENV = SIGNOFF_HEADER=$(abspath build/headers/$(CORNER).spice) SIGNOFF_NETLIST=$(abspath build/cells.spice) \
+	SIGNOFF_VDD=$(VDD) SIGNOFF_CORNER=$(CORNER)
 
-.PHONY: setup check-tools test unit decks $(BLOCKS) mash-cosim dev-loop vco loop signoff pending rtl clean
+.PHONY: setup check-tools test unit decks $(BLOCKS) mash-cosim dev-loop divider loop-full vco loop signoff pending rtl clean
 
 # set-up
 setup: check-tools
@@ -18,7 +22,9 @@ check-tools:
 	@test -d "$${PDK_ROOT:-/opt/pdk}/sky130A" || { echo "missing the sky130A kit under PDK_ROOT"; exit 1; }
 
 # tests: own tests, block decks, then the whole sign-off
-test: setup unit decks signoff
+test: setup unit
+	$(MAKE) --no-print-directory -j4 decks
+	$(MAKE) --no-print-directory signoff
 
 unit: rtl
 	$(PYTHON) -m pytest -q tests/cases
@@ -32,6 +38,10 @@ rtl: build/rtl/mash111.vvp
 build/rtl/mash111.vvp: rtl/mash111.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+build/cells.spice: $(CELLS:%=spice/%.sp)
+	@mkdir -p $(@D)
+	cat $^ > $@
 
 # block decks at tt
 decks: $(BLOCKS)
@@ -48,6 +58,18 @@ mash-cosim: $(HEADERS)
 # behavioural development loop, outside every row
 dev-loop: $(HEADERS)
 	$(PYTHON) benches/dev/run_behavioural_loop.py
+
+# divider: every ratio at 800 MHz and the highest count frequency
+divider: $(HEADERS) build/cells.spice
+	@mkdir -p build/divider/$(CORNER)
+	$(BENCH_ENV) SIGNOFF_DIR=$(abspath build/divider/$(CORNER)) $(PYTHON) benches/divider.py
+
+# the whole loop on transistors from preset to lock, about an hour a corner; figures go to doc/runs
+loop-full: $(HEADERS) build/cells.spice rtl
+	@mkdir -p build/loop-full/$(CORNER) doc/runs
+	$(BENCH_ENV) SIGNOFF_DIR=$(abspath build/loop-full/$(CORNER)) $(PYTHON) benches/loop.py --full \
+	  --stop-us 3 --reltol 3e-3 --plot doc/lock_full_$(CORNER).png > doc/runs/loop_full_$(CORNER).txt
+	cat doc/runs/loop_full_$(CORNER).txt
 
 # signoff benches, one corner while designing
 vco loop: $(HEADERS) rtl

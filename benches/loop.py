@@ -5,6 +5,7 @@ import argparse
 import math
 import os
 import re
+import string
 import subprocess
 import sys
 from pathlib import Path
@@ -14,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from coiquad import measure, netlist, ngspice  # noqa: E402
+from coiquad import mash, measure, netlist, ngspice  # noqa: E402
 
 REFERENCE_HZ = 50e6
 REFERENCE_PERIOD = 1.0 / REFERENCE_HZ
@@ -27,10 +28,19 @@ TARGET_HZ = DIVIDE * REFERENCE_HZ
 FC_HZ = 0.85e6
 R1_OHM = 16e3
 
-# run lengths
+# run lengths and presets
 SETTLE_CYCLES = 32
 LOCK_CYCLES = 16
+SETTLE_PPM = 100
 VCTRL_STEPS = 6
+KVCO_STEP = 0.05
+BEHAVIOURAL_PRESET = 6
+SETTLE_STOP_US = 6.0
+FULL_STOP_US = 3.0
+LOCK_PHASE_NS = 90
+LOCK_RUN_CYCLES = 11
+COUNT_FROM_NS = 90
+FULL_REFERENCE_DELAY_NS = 23
 
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -80,18 +90,27 @@ class Bench:
 
 
 def choose_band(oscillator, table, low, high):
-    """The table band that holds the target with the most room both ways."""
-    best = None
-    edges = {}
-    for band in table:
-        bottom, top = oscillator(band, low), oscillator(band, high)
-        edges[band] = (bottom, top)
-        room = min(math.log(TARGET_HZ / bottom), math.log(top / TARGET_HZ))
-        if best is None or room > best[1]:
-            best = (band, room)
-    if best is None or best[1] <= 0:
-        raise SystemExit(f"no band of {table} holds {TARGET_HZ / 1e6:.2f} MHz: {edges}")
-    return best[0], edges[best[0]]
+    """The table band that holds the target with the most room both ways.
+
+    The room rises and then falls along the table, since both band ends grow with the
+    code, so the search walks from the middle band towards more room.
+    """
+    def room(index):
+        band = table[index]
+        return min(math.log(TARGET_HZ / oscillator(band, low)), math.log(oscillator(band, high) / TARGET_HZ))
+
+    best = len(table) // 2
+    for step in (1, -1):
+        index = best + step
+        moved = False
+        while 0 <= index < len(table) and room(index) > room(best):
+            best, index, moved = index, index + step, True
+        if moved:
+            break
+    if room(best) <= 0:
+        raise SystemExit(f"no band of {table} holds {TARGET_HZ / 1e6:.2f} MHz")
+    band = table[best]
+    return band, (oscillator(band, low), oscillator(band, high))
 
 
 def vctrl_for_target(oscillator, band, low, high, bottom, top):
@@ -155,7 +174,7 @@ def modulator(bench):
     return path
 
 
-def closed_loop(bench, band, icp, vctrl, stop_us, ref_delay_ns):
+def closed_loop(bench, band, icp, vctrl, stop_us, ref_delay_ns, reltol=1e-3):
     data = bench.workdir / "loop.txt"
     fragment = modulator(bench)
     step = 1 / (50 * TARGET_HZ)
@@ -177,7 +196,7 @@ xmash fb_clk rst_n r0 r1 r2 r3 r4 vdd 0 mash_cosim
 {bench.presets(vctrl)}
 .control
 set num_threads=1
-option method=trap
+option method=trap reltol={reltol}
 save v(ref) v(fb_clk) v(vctrl)
 tran 20p {stop_us}u 0 {step:.3e}
 set wr_singlescale
@@ -236,75 +255,267 @@ def plot(path, table, times, errors, title):
     figure.savefig(path)
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--stop-us", type=float, default=8.0)
-    parser.add_argument("--ref-delay-ns", type=float, default=23.0)
-    parser.add_argument("--plot", help="write the lock transient to this PNG")
-    args = parser.parse_args()
-
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        cells = os.environ["SIGNOFF_NETLIST"]
-        workdir = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        corner = os.environ.get("SIGNOFF_CORNER", "?")
-    except KeyError as missing:
-        raise SystemExit(f"{missing} is not set; run this bench through signoff")
-    workdir.mkdir(parents=True, exist_ok=True)
-    bench = Bench(workdir, header, cells, vdd)
-
+def blocks(bench, header, cells, workdir, vdd):
+    """What the loop needs, measured on the blocks at this corner."""
     sys.path.insert(0, str(ROOT / "benches"))
     import vco
 
-    # the loop's needs, measured from the blocks
-    blocks = workdir / "blocks"
-    low, high = vco.window(header, cells, blocks)
+    measured = workdir / "blocks"
+    measured.mkdir(parents=True, exist_ok=True)
+    low, high = vco.window(header, cells, measured)
+    points = {}
 
     def oscillator(band, vctrl):
-        return vco.frequency(header, cells, blocks, vdd, band, vctrl)
+        key = (band, round(vctrl, 6))
+        if key not in points:
+            points[key] = vco.frequency(header, cells, measured, vdd, band, vctrl)
+        return points[key]
 
     band, (bottom, top) = choose_band(oscillator, vco.BANDS, low, high)
     vctrl = vctrl_for_target(oscillator, band, low, high, bottom, top)
-    kvco = vco.kvco(header, cells, blocks, vdd, band, vctrl)
+    kvco = (oscillator(band, vctrl + KVCO_STEP) - oscillator(band, vctrl - KVCO_STEP)) / (2 * KVCO_STEP)
     unit = pump_unit(bench)
-    icp = pump_code(kvco, unit)
+    tuning = sorted((v, f) for (code, v), f in points.items() if code == band)
+    return {"band": band, "vctrl": vctrl, "kvco": kvco, "unit": unit, "icp": pump_code(kvco, unit),
+            "low": low, "high": high, "tuning": tuning}
 
-    # the closed loop
-    table, log = closed_loop(bench, band, icp, vctrl, args.stop_us, args.ref_delay_ns)
-    level = 0.5 * vdd
+
+def behavioural_oscillator(bench, tuning):
+    """The divider and an oscillator whose tuning passes through the measured points."""
+    volts = [v for v, _ in tuning]
+    if len(volts) < 2 or any(b - a < 1e-4 for a, b in zip(volts, volts[1:])):
+        raise SystemExit(f"tuning points are too few or too close: {tuning}")
+    template = string.Template((ROOT / "benches/behavioural_oscillator.sp").read_text())
+    text = template.substitute(cntl=" ".join(f"{v:.6f}" for v, _ in tuning),
+                               freq=" ".join(f"{f:.6e}" for _, f in tuning))
+    path = bench.workdir / "behavioural_oscillator.sp"
+    path.write_text(text)
+    return path
+
+
+def settle_run(bench, needs, stop_us, lead_ns):
+    """Transistor bias, pfd, pump, filter and vforce around the fitted oscillator and divider."""
+    data = bench.workdir / "settle.txt"
+    fragment = modulator(bench)
+    fitted = behavioural_oscillator(bench, needs["tuning"])
+    first_fb = (BEHAVIOURAL_PRESET - 0.5) / TARGET_HZ
+    delay_ns = first_fb * 1e9 - lead_ns
+    icps = " ".join("vdd" if needs["icp"] >> bit & 1 else "0" for bit in range(6))
+    vctrl = needs["vctrl"]
+    text = f"""* settling run: fitted oscillator and divider, band {needs['band']}, icp_code {needs['icp']}
+.include {bench.header}
+.include {bench.kit_cells}
+.include {bench.cells}
+.include {fragment}
+.include {fitted}
+Vdd vdd 0 {{vdd}}
+
+* reference through 50 ohm with 200 ps edges
+Vref ref_source 0 PULSE(0 {{vdd}} {delay_ns:.4f}n 200p 200p {REFERENCE_PERIOD / 2 * 1e9 - 0.2}n {REFERENCE_PERIOD * 1e9}n)
+Rref ref_source ref 50
+
+* modulator
+Vrst rst_source 0 PWL(0 0 3n 0 3.2n {{vdd}})
+Rrst rst_source rst_n 50
+xmash fb_clk rst_n r0 r1 r2 r3 r4 vdd 0 mash_cosim
+
+* transistor blocks
+xbias vdd 0 vref_lo vref_hi nbias pcp ncp bias
+xpfd ref fb_clk up upb dn dnb vdd 0 pfd
+xcp up upb dn dnb vdd {icps} pcp ncp cp_out vdd 0 cp
+xlpf cp_out vctrl 0 lpf
+xforce vctrl vref_lo vref_hi 0 0 vdd 0 vforce
+xv2i vctrl nbias pbias vdd 0 v2i
+Cw_pbias pbias 0 10f
+
+* fitted oscillator and divider, with a retime-like driver into the pfd
+xfitted vctrl r0 r1 r2 r3 r4 fb_fitted vdd behavioural_oscillator
+xfb_drive fb_fitted 0 0 vdd vdd fb_clk sky130_fd_sc_hd__buf_2
+Cw_fb_clk fb_clk 0 5f
+Cw_cp_out cp_out 0 6f
+Cw_vctrl vctrl 0 8f
+
+.ic v(vctrl)={vctrl:.6f} v(cp_out)={vctrl:.6f} v(xlpf.mid)={vctrl:.6f}
+.control
+set num_threads=1
+option method=trap
+save v(ref) v(fb_clk) v(vctrl)
+* the step is left to the truncation error and the events, as in the cosim deck
+tran 1n {stop_us}u 0 1n
+set wr_singlescale
+set wr_vecnames
+wrdata {data} v(ref) v(fb_clk) v(vctrl)
+rusage all
+quit 0
+.endc
+.end
+"""
+    log = bench.run("settle", text)
+    table = ngspice.read_table(data, ["time", "v(ref)", "v(fb_clk)", "v(vctrl)"])
+    level = 0.5 * bench.vdd
     reference = measure.crossings(table["time"], table["v(ref)"], level, "rise")
     feedback = measure.crossings(table["time"], table["v(fb_clk)"], level, "rise")
     times, errors = phase_errors(reference, feedback)
-    lock_ppm = measure.lock_error_ppm(feedback, REFERENCE_PERIOD, LOCK_CYCLES)
-    tail = errors[-SETTLE_CYCLES:]
     spent = cost(log)
-    transistors = netlist.transistors(
-        Path(cells).read_text() + (ROOT / "spice/mmd.sp").read_text()
-        + (ROOT / "spice/oscillator.sp").read_text() + (ROOT / "spice/pll_core.sp").read_text() + bench.kit_cells.read_text(), "pll_core")
+    figures = {
+        "lock_ppm": measure.lock_error_ppm(feedback, REFERENCE_PERIOD, LOCK_CYCLES),
+        "settle_us": mash.settle_time(feedback, REFERENCE_PERIOD, SETTLE_PPM) * 1e6,
+        "settle_phase_error_first_ps": errors[0] * 1e12,
+        "settle_phase_error_last_ps": errors[-1] * 1e12,
+        "settle_vctrl_final_v": float(table["v(vctrl)"][-1]),
+        "settle_cpu_s": spent["cpu_s"],
+        "settle_timesteps": spent["timesteps"],
+    }
+    return figures, (table, times, errors)
+
+
+def lock_run(bench, needs, fb_early_ns):
+    """Ten reference cycles on transistors alone, started in lock with fb_clk early by fb_early_ns.
+
+    An early fb_clk must give a net DN charge, against the pump's own small UP offset.
+    """
+    fragment = modulator(bench)
+
+    def deck(name, reference, stop_ns):
+        data = bench.workdir / f"{name}.txt"
+        text = f"""* {name}: transistors alone, band {needs['band']}, icp_code {needs['icp']}
+{bench.preamble()}
+.include {fragment}
+Vdd vdd 0 {{vdd}}
+{reference}
+Vrst rst_source 0 PWL(0 0 3n 0 3.2n {{vdd}})
+Rrst rst_source rst_n 50
+xmash fb_clk rst_n r0 r1 r2 r3 r4 vdd 0 mash_cosim
+{bench.core(needs['band'], needs['icp'], 1, None)}
+{bench.presets(needs['vctrl'])}
+.control
+set num_threads=1
+option method=trap
+save v(ref) v(fb_clk) v(clk0) v(xcore.xlpf.mid)
+tran 20p {stop_ns:.3f}n 0 {1 / (50 * TARGET_HZ):.3e}
+set wr_singlescale
+set wr_vecnames
+wrdata {data} v(ref) v(fb_clk) v(clk0) v(xcore.xlpf.mid)
+rusage all
+quit 0
+.endc
+.end
+"""
+        log = bench.run(name, text)
+        return ngspice.read_table(data, ["time", "v(ref)", "v(fb_clk)", "v(clk0)", "v(xcore.xlpf.mid)"]), log
+
+    level = 0.5 * bench.vdd
+
+    # free run with the reference held low, for the feedback phase
+    free, _ = deck("lock_phase", "Vref ref 0 0", LOCK_PHASE_NS)
+    edges = measure.crossings(free["time"], free["v(fb_clk)"], level, "rise")
+    if edges.size < 3:
+        raise SystemExit(f"the free-running divider gave {edges.size} feedback edges in {LOCK_PHASE_NS} ns")
+    index = np.arange(edges.size)
+    delay_ns = (np.mean(edges - index * REFERENCE_PERIOD) * 1e9) + fb_early_ns
+    while delay_ns < 1.0:
+        delay_ns += REFERENCE_PERIOD * 1e9
+    reference = (f"Vref ref_source 0 PULSE(0 {{vdd}} {delay_ns:.4f}n 200p 200p "
+                 f"{REFERENCE_PERIOD / 2 * 1e9 - 0.2}n {REFERENCE_PERIOD * 1e9}n)\nRref ref_source ref 50")
+    stop_ns = delay_ns + (LOCK_RUN_CYCLES + 0.5) * REFERENCE_PERIOD * 1e9
+    table, log = deck("lock_run", reference, stop_ns)
+
+    reference_edges = measure.crossings(table["time"], table["v(ref)"], level, "rise")
+    feedback = measure.crossings(table["time"], table["v(fb_clk)"], level, "rise")
+    oscillator = measure.crossings(table["time"], table["v(clk0)"], level, "rise")
+    counted = feedback[feedback > COUNT_FROM_NS * 1e-9]
+    counts = measure.counts_between(oscillator, counted)
+    start, end = reference_edges[0], reference_edges[-1]
+    mid = table["v(xcore.xlpf.mid)"]
+    change = float(np.interp(end, table["time"], mid) - np.interp(start, table["time"], mid))
+    spent = cost(log)
+    expected = -1.0 if fb_early_ns > 0 else 1.0
+    figures = {
+        "transistor_reference_cycles": reference_edges.size,
+        "transistor_intervals_counted": counts.size,
+        "transistor_count_errors": mash.count_errors(counts, NINT, FRAC),
+        "transistor_c1_change_mv": change * 1e3,
+        "transistor_correction_sign_ok": 1 if change * expected > 0 else 0,
+        "transistor_cpu_s": spent["cpu_s"],
+        "transistor_timesteps": spent["timesteps"],
+    }
+    return figures, spent
+
+
+def environment():
+    try:
+        return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"]),
+                float(os.environ["SIGNOFF_VDD"]), os.environ.get("SIGNOFF_CORNER", "?"))
+    except KeyError as missing:
+        raise SystemExit(f"{missing} is not set; run this bench through signoff")
+
+
+def transistor_count(bench):
+    text = (Path(bench.cells).read_text() + (ROOT / "spice/mmd.sp").read_text()
+            + (ROOT / "spice/oscillator.sp").read_text() + (ROOT / "spice/pll_core.sp").read_text()
+            + bench.kit_cells.read_text())
+    return netlist.transistors(text, "pll_core")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--full", action="store_true",
+                        help="run the whole loop on transistors from preset to lock instead of the two runs")
+    parser.add_argument("--stop-us", type=float, default=None)
+    parser.add_argument("--lead-ns", type=float, default=2.0,
+                        help="phase error at the start: reference ahead of fb_clk in the settling runs, "
+                             "fb_clk ahead of the reference in the ten transistor cycles")
+    parser.add_argument("--reltol", type=float, default=1e-3, help="transient tolerance of the --full run")
+    parser.add_argument("--plot", help="write the lock transient to this PNG")
+    args = parser.parse_args()
+
+    header, cells, workdir, vdd, corner = environment()
+    workdir.mkdir(parents=True, exist_ok=True)
+    bench = Bench(workdir, header, cells, vdd)
+    needs = blocks(bench, header, cells, workdir, vdd)
+    transistors = transistor_count(bench)
+    figures = {
+        "band": needs["band"],
+        "icp_code": needs["icp"],
+        "kvco_mhz_per_v": needs["kvco"] / 1e6,
+        "vctrl_preset_v": needs["vctrl"],
+        "pump_unit_ua": needs["unit"] * 1e6,
+        "vref_lo_v": needs["low"],
+        "vref_hi_v": needs["high"],
+        "transistors": transistors,
+    }
+
+    if args.full:
+        stop = args.stop_us or FULL_STOP_US
+        table, log = closed_loop(bench, needs["band"], needs["icp"], needs["vctrl"], stop,
+                                 FULL_REFERENCE_DELAY_NS, args.reltol)
+        level = 0.5 * vdd
+        reference = measure.crossings(table["time"], table["v(ref)"], level, "rise")
+        feedback = measure.crossings(table["time"], table["v(fb_clk)"], level, "rise")
+        times, errors = phase_errors(reference, feedback)
+        spent = cost(log)
+        figures.update({
+            "full_lock_ppm": measure.lock_error_ppm(feedback, REFERENCE_PERIOD, LOCK_CYCLES),
+            "full_settle_us": mash.settle_time(feedback, REFERENCE_PERIOD, SETTLE_PPM) * 1e6,
+            "full_phase_error_first_ps": errors[0] * 1e12,
+            "full_phase_error_last_ps": errors[-1] * 1e12,
+            "full_cpu_s": spent["cpu_s"],
+            "full_timesteps": spent["timesteps"],
+            "cost_us_per_transistor_step": spent["cpu_s"] / (transistors * spent["timesteps"]) * 1e6,
+        })
+        trace = (table, times, errors)
+        title = f"bench loop --full, {corner}, schematic: every block on transistors, N = 15 3/8"
+    else:
+        settled, trace = settle_run(bench, needs, args.stop_us or SETTLE_STOP_US, args.lead_ns)
+        locked, spent = lock_run(bench, needs, args.lead_ns)
+        figures.update(settled)
+        figures.update(locked)
+        figures["cost_us_per_transistor_step"] = spent["cpu_s"] / (transistors * spent["timesteps"]) * 1e6
+        title = (f"bench loop, {corner}, settling run: transistor pfd, pump, filter, bias, "
+                 f"fitted oscillator and divider, N = 15 3/8")
 
     if args.plot:
-        plot(args.plot, table, times, errors,
-             f"bench loop, {corner}, schematic: N = 15 3/8, band {band}, icp_code {icp}")
-
-    figures = {
-        "lock_ppm": lock_ppm,
-        "band": band,
-        "icp_code": icp,
-        "kvco_mhz_per_v": kvco / 1e6,
-        "vctrl_preset_v": vctrl,
-        "pump_unit_ua": unit * 1e6,
-        "vref_lo_v": low,
-        "vref_hi_v": high,
-        "phase_error_first_ps": errors[0] * 1e12,
-        "phase_error_last_ps": errors[-1] * 1e12,
-        "phase_error_spread_ps": (tail.max() - tail.min()) * 1e12,
-        "vctrl_final_v": float(table["v(vctrl)"][-1]),
-        "cpu_s": spent["cpu_s"],
-        "timesteps": spent["timesteps"],
-        "transistors": transistors,
-        "cost_us_per_transistor_step": spent["cpu_s"] / (transistors * spent["timesteps"]) * 1e6,
-    }
+        plot(args.plot, *trace, title)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -207,3 +207,20 @@ def main(argv=None):
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+def count_errors(counts, nint, frac, dither=False):
+    """Divider counts against the modulator's sequence, at the alignment that fits best.
+
+    Returns the number of intervals that differ. The sequence of a word with dither
+    off repeats, so every phase of one period (at most 256 cycles) is tried.
+    """
+    counts = np.asarray(counts)
+    if counts.ndim != 1 or counts.size == 0:
+        raise measure.MeasureError("no divider counts")
+    if dither:
+        raise measure.MeasureError("the count check needs a repeating sequence, so dither off")
+    period = 256
+    sequence = ratios(nint, frac, period + counts.size)
+    return int(min(np.count_nonzero(sequence[shift:shift + counts.size] != counts)
+                   for shift in range(period)))

@@ -144,3 +144,14 @@ def band_spacings(bands):
     if bands.shape[0] < 2:
         raise MeasureError("spacing needs two bands")
     return bands[1:, 0] / bands[:-1, 0]
+
+
+def counts_between(edges, marks):
+    """Number of edges in each interval [marks[k], marks[k+1])."""
+    edges = np.asarray(edges, dtype=float)
+    marks = np.asarray(marks, dtype=float)
+    if marks.ndim != 1 or marks.size < 2:
+        raise MeasureError("need at least two marks")
+    if np.any(np.diff(marks) <= 0) or np.any(np.diff(edges) < 0):
+        raise MeasureError("edges and marks must be in time order")
+    return np.diff(np.searchsorted(edges, marks, side="left"))

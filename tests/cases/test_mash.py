@@ -286,3 +286,23 @@ def test_settle_time_fails_on_garbled_edges():
         mash.settle_time(np.arange(40)[::-1] * 20e-9, 20e-9, 100)
     with pytest.raises(MeasureError):
         mash.settle_time(np.arange(40) * 20e-9, 0.0, 100)
+
+
+def test_count_errors_finds_the_alignment():
+    sequence = mash.ratios(15, 3 << 17, 40)
+    assert mash.count_errors(sequence[7:17], 15, 3 << 17) == 0
+
+
+def test_count_errors_sees_a_wrong_count():
+    counts = mash.ratios(15, 3 << 17, 40)[7:17].copy()
+    counts[4] += 1
+    assert mash.count_errors(counts, 15, 3 << 17) == 1
+
+
+def test_count_errors_sees_a_plain_integer_divider():
+    assert mash.count_errors(np.full(10, 15), 15, 3 << 17) > 0
+
+
+def test_count_errors_rejects_no_counts():
+    with pytest.raises(MeasureError):
+        mash.count_errors(np.array([]), 15, 3 << 17)

@@ -181,3 +181,16 @@ def test_error_ppm():
     assert measure.error_ppm(1.0001, 1.0) == pytest.approx(100.0)
     with pytest.raises(MeasureError):
         measure.error_ppm(1.0, 0.0)
+
+
+def test_counts_between_marks():
+    edges = np.arange(0, 100) * 1.0
+    marks = np.array([0.5, 15.5, 31.5, 44.5])
+    assert list(measure.counts_between(edges, marks)) == [15, 16, 13]
+
+
+def test_counts_between_needs_ordered_marks():
+    with pytest.raises(MeasureError):
+        measure.counts_between(np.arange(10.0), np.array([5.0, 2.0]))
+    with pytest.raises(MeasureError):
+        measure.counts_between(np.arange(10.0), np.array([5.0]))
