@@ -45,6 +45,17 @@ FULL_REFERENCE_DELAY_NS = 23
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
+def pfd_cleared(prefix):
+    """.ic lines that start both pfd flops cleared.
+
+    The operating point can leave a flop set, and then the first reference edge is spent
+    clearing it and every later feedback edge pairs with the wrong reference edge.
+    """
+    nodes = " ".join(f"v({prefix}xflop_{side}.a_1108_47#)=0 v({prefix}xflop_{side}.a_1283_21#)={{vdd}}"
+                     for side in ("up", "dn"))
+    return f".ic {nodes}"
+
+
 class Bench:
     def __init__(self, workdir, header, cells, vdd):
         self.workdir = Path(workdir)
@@ -81,7 +92,7 @@ class Bench:
     def presets(self, vctrl):
         """Filter nodes at vctrl, and the ring pushed off its metastable point."""
         return (f".ic v(vctrl)={vctrl:.6f} v(xcore.cp_out)={vctrl:.6f} v(xcore.xlpf.mid)={vctrl:.6f}\n"
-                f".ic v(xcore.xosc.p0)=0 v(xcore.xosc.p180)={self.vdd}")
+                f".ic v(xcore.xosc.p0)=0 v(xcore.xosc.p180)={self.vdd}\n" + pfd_cleared("xcore.xpfd."))
 
     def run(self, name, text):
         deck = self.workdir / f"{name}.sp"
@@ -336,6 +347,7 @@ Cw_cp_out cp_out 0 6f
 Cw_vctrl vctrl 0 8f
 
 .ic v(vctrl)={vctrl:.6f} v(cp_out)={vctrl:.6f} v(xlpf.mid)={vctrl:.6f}
+{pfd_cleared("xpfd.")}
 .control
 set num_threads=1
 option method=trap
