@@ -62,6 +62,6 @@ Afb d_fb_next d_vco null null d_fb null divider_flop_high
 .model divider_flop_high d_dff(clk_delay=10p rise_delay=10p fall_delay=10p ic=1)
 
 * feedback output
-Aout d_fb fb fb_bridge
+Aout [d_fb] [fb] fb_bridge
 .model fb_bridge dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1f t_rise=50p t_fall=50p)
 .ends behavioural_oscillator
