@@ -516,15 +516,15 @@ def main():
             "cost_us_per_transistor_step": spent["cpu_s"] / (transistors * spent["timesteps"]) * 1e6,
         })
         trace = (table, times, errors)
-        title = f"bench loop --full, {corner}, schematic: every block on transistors, N = 15 3/8"
+        title = f"bench loop --full, {corner}, schematic\nevery block on transistors, N = 15 3/8"
     else:
         settled, trace = settle_run(bench, needs, args.stop_us or SETTLE_STOP_US, args.lead_ns)
         locked, spent = lock_run(bench, needs, args.lead_ns)
         figures.update(settled)
         figures.update(locked)
         figures["cost_us_per_transistor_step"] = spent["cpu_s"] / (transistors * spent["timesteps"]) * 1e6
-        title = (f"bench loop, {corner}, settling run: transistor pfd, pump, filter, bias, "
-                 f"fitted oscillator and divider, N = 15 3/8")
+        title = (f"bench loop, {corner}, settling run, schematic\n"
+                 f"pfd, pump, filter and bias on transistors, fitted oscillator and divider, N = 15 3/8")
 
     if args.plot:
         plot(args.plot, *trace, title)

@@ -38,6 +38,11 @@ REST_STOP = 180e-9
 REST_WINDOW = 140e-9
 STEPS_PER_CYCLE = 50
 
+# Steps that divide the stop times evenly end in 'timestep too small' at the last point.
+LOADED_STEP = 15.7e-12
+BARE_STEP = 5.9e-12
+START_STEP = 15.7e-12
+
 # clock-input load for the taps when the netlist holds no divider and retime
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 PARENTS = [ROOT / "spice" / "mmd.sp", ROOT / "spice" / "oscillator.sp"]
@@ -153,7 +158,7 @@ def frequency(header, netlist, workdir, vdd, code, vctrl, loaded=True, name=None
     kind = "loaded" if loaded else "bare"
     name = name or f"f_{kind}_{code}_{vctrl:.3f}"
     source = netlist if loaded else bare_netlist(netlist, workdir)
-    step = 16e-12 if loaded else 6e-12
+    step = LOADED_STEP if loaded else BARE_STEP
     for _ in range(3):
         deck = write_deck(workdir / f"{name}.sp", header, source, vdd, code, vctrl,
                           loaded=loaded, step=step)
@@ -205,7 +210,7 @@ def starts(header, netlist, workdir, vdd, code, vctrl, start):
     Path(workdir).mkdir(parents=True, exist_ok=True)
     rest = start == "rest"
     deck = write_deck(Path(workdir) / f"start_{start}_{code}.sp", header, netlist, vdd, code, vctrl,
-                      start=start, step=16e-12, stop=REST_STOP if rest else START_STOP, save_from=0)
+                      start=start, step=START_STEP, stop=REST_STOP if rest else START_STOP, save_from=0)
     time, phases = _run(deck)
     return vco_sweep.in_quadrature(time, phases, REST_WINDOW if rest else START_WINDOW, least_cycles=4)
 
