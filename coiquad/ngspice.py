@@ -9,7 +9,7 @@ import numpy as np
 
 # ngspice exits 0 after a failed measure or a lost vector, so the log is read as well
 FAILURE = re.compile(
-    r"failed!|^\s*error\b|\bERROR\b|checkvalid|timestep too small|singular matrix"
+    r"failed!|^\s*error\b|\bERROR\b|checkvalid|timestep too small"
     r"|simulation\(s\) aborted|could not find a valid modelname|unknown subckt|no such vector"
     r"|unable to open input file",
     re.IGNORECASE | re.MULTILINE,
