@@ -42,6 +42,10 @@ LOCK_RUN_CYCLES = 11
 COUNT_FROM_NS = 90
 FULL_REFERENCE_DELAY_NS = 23
 
+EVENT_STEP_NOTE = "* the step is left to the truncation error and the events, as in the cosim deck\n"
+LOOP_VECTORS = ["v(ref)", "v(fb_clk)", "v(vctrl)"]
+LOCK_VECTORS = ["v(ref)", "v(fb_clk)", "v(clk0)", "v(xcore.xlpf.mid)"]
+
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
@@ -98,6 +102,24 @@ class Bench:
         deck = self.workdir / f"{name}.sp"
         deck.write_text(text)
         return ngspice.run(deck, log=self.workdir / f"{name}.log", cwd=self.workdir)
+
+
+def control(vectors, tran, data, options="method=trap", note=""):
+    """The deck's control block: one thread, the run, its waveforms and its statistics."""
+    saved = " ".join(vectors)
+    return f""".control
+set num_threads=1
+option {options}
+save {saved}
+{note}{tran}
+set wr_singlescale
+set wr_vecnames
+wrdata {data} {saved}
+rusage all
+quit 0
+.endc
+.end
+"""
 
 
 def choose_band(oscillator, table, low, high):
@@ -205,21 +227,9 @@ xmash fb_clk rst_n r0 r1 r2 r3 r4 vdd 0 mash_cosim
 
 {bench.core(band, icp, 1, None)}
 {bench.presets(vctrl)}
-.control
-set num_threads=1
-option method=trap reltol={reltol}
-save v(ref) v(fb_clk) v(vctrl)
-tran 20p {stop_us}u 0 {step:.3e}
-set wr_singlescale
-set wr_vecnames
-wrdata {data} v(ref) v(fb_clk) v(vctrl)
-rusage all
-quit 0
-.endc
-.end
-"""
+{control(LOOP_VECTORS, f"tran 20p {stop_us}u 0 {step:.3e}", data, f"method=trap reltol={reltol}")}"""
     log = bench.run("loop", text)
-    table = ngspice.read_table(data, ["time", "v(ref)", "v(fb_clk)", "v(vctrl)"])
+    table = ngspice.read_table(data, ["time"] + LOOP_VECTORS)
     return table, log
 
 
@@ -348,22 +358,9 @@ Cw_vctrl vctrl 0 8f
 
 .ic v(vctrl)={vctrl:.6f} v(cp_out)={vctrl:.6f} v(xlpf.mid)={vctrl:.6f}
 {pfd_cleared("xpfd.")}
-.control
-set num_threads=1
-option method=trap
-save v(ref) v(fb_clk) v(vctrl)
-* the step is left to the truncation error and the events, as in the cosim deck
-tran 1n {stop_us}u 0 1n
-set wr_singlescale
-set wr_vecnames
-wrdata {data} v(ref) v(fb_clk) v(vctrl)
-rusage all
-quit 0
-.endc
-.end
-"""
+{control(LOOP_VECTORS, f"tran 1n {stop_us}u 0 1n", data, note=EVENT_STEP_NOTE)}"""
     log = bench.run("settle", text)
-    table = ngspice.read_table(data, ["time", "v(ref)", "v(fb_clk)", "v(vctrl)"])
+    table = ngspice.read_table(data, ["time"] + LOOP_VECTORS)
     level = 0.5 * bench.vdd
     reference = measure.crossings(table["time"], table["v(ref)"], level, "rise")
     feedback = measure.crossings(table["time"], table["v(fb_clk)"], level, "rise")
@@ -400,21 +397,9 @@ Rrst rst_source rst_n 50
 xmash fb_clk rst_n r0 r1 r2 r3 r4 vdd 0 mash_cosim
 {bench.core(needs['band'], needs['icp'], 1, None)}
 {bench.presets(needs['vctrl'])}
-.control
-set num_threads=1
-option method=trap
-save v(ref) v(fb_clk) v(clk0) v(xcore.xlpf.mid)
-tran 20p {stop_ns:.3f}n 0 {1 / (50 * TARGET_HZ):.3e}
-set wr_singlescale
-set wr_vecnames
-wrdata {data} v(ref) v(fb_clk) v(clk0) v(xcore.xlpf.mid)
-rusage all
-quit 0
-.endc
-.end
-"""
+{control(LOCK_VECTORS, f"tran 20p {stop_ns:.3f}n 0 {1 / (50 * TARGET_HZ):.3e}", data)}"""
         log = bench.run(name, text)
-        return ngspice.read_table(data, ["time", "v(ref)", "v(fb_clk)", "v(clk0)", "v(xcore.xlpf.mid)"]), log
+        return ngspice.read_table(data, ["time"] + LOCK_VECTORS), log
 
     level = 0.5 * bench.vdd
 

@@ -34,7 +34,8 @@ First review
      - The lock benches run at N = 15 3/8 with dither off, whose sequence repeats every 16 cycles and sums to
        zero error over any 16.
      - ``tests/cases/test_mash.py`` (period 16 and zero error over every 16 cycles, Python reference and RTL);
-       the loop bench runs that word.
+       the loop bench runs that word, and its ten transistor cycles check every divider count against the
+       modulator's sequence.
    * - R3
      - blocker
      - A beta-multiplier pump current leaves Icp·R1² following 1/µ over temperature, so phase margin drops to
@@ -57,8 +58,9 @@ First review
        the loop runs away.
      - The v2i current limit holds the ring at the top code below the divider's highest count frequency,
        and vforce parks vctrl at vref_lo on a calibration failure.
-     - ``vco`` bench prints ``f_vlimit_mhz``; the divider deck prints ``fmax_count_mhz`` at the same corner.
-       The logic half waits for the logic (``review_R5_logic``).
+     - ``vco`` bench prints ``f_vlimit_mhz`` and the divider bench (``make divider``) prints
+       ``fmax_count_mhz`` at the same corner (VLIMIT_TT and 3062 MHz at tt). Odd ratios hold only to 1.0 GHz at
+       ss (``plan_divider_odd_ratio_ss``). The logic half waits for the logic (``review_R5_logic``).
    * - R6
      - major
      - An extracted ring runs at 0.45 to 0.8 of its bare schematic, so a top of 1.0 GHz at ss fails the
@@ -80,8 +82,9 @@ First review
        150.
      - One phases bench does both rows, and the CPU budget is planned from the first transistor loop's
        measured cost.
-     - The loop bench prints its CPU time, transistor count and time steps; the README records them with
-       the CI wall time.
+     - The loop bench prints its CPU time, transistor count, time steps and cost per transistor-step; the
+       README records them with the CI wall time. The whole transistor loop costs about an hour a corner, so
+       the loop row uses the specification's two-run alternative.
    * - R9
      - minor
      - An in-band 10% step pushes one window to 65 and the next to 63, so a drop-on-one-miss rule drops lock

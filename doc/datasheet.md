@@ -1,0 +1,57 @@
+# coiquad datasheet
+
+coiquad multiplies a 50 MHz reference by N = Nint + frac/2^20 (Nint 8 to 16) and gives four clock phases
+90° apart at 400 to 800 MHz. This page gives the figures measured so far. Every figure below comes from the
+schematic with junction areas and estimated wire loads, not from an extracted layout, and names the run that
+made it. Nothing has been drawn yet.
+
+## Ports
+
+| port | direction | meaning |
+|---|---|---|
+| vdd, vss | supply | 1.71 to 1.89 V |
+| ref_clk | in | 50 MHz reference |
+| band_code[5:0] | in | head-source units enabled in the ring (active high) |
+| icp_code[5:0] | in | pump current in units of (vref_hi − vref_lo)/R1/16 |
+| cp_en | in | pump enable |
+| force_lo, force_hi | in | hold vctrl at vref_lo or vref_hi (calibration) |
+| ratio[4:0] | in | divider ratio for the next feedback cycle, from mash111 |
+| fb_clk | out | divided and retimed clock to the logic |
+| clk_out[3:0] | out | 0°, 90°, 180°, 270°, each for a `sky130_fd_sc_hd__clkbuf_16` input and 50 fF |
+
+The ratio must be stable from one clock cycle plus 0.25 ns to one clock cycle minus 0.1 ns before each rising
+edge of fb_clk, and a ratio that settles after fb_clk edge k sets the interval between edges k+2 and k+3.
+At ratio 5 and 800 MHz the modulator therefore has 4.75 ns from its clock edge.
+
+## Blocks at the typical corner
+
+From `make decks` (every `benches/*_tb.sp` at tt, one run each).
+
+| block | transistors | figure | value |
+|---|---|---|---|
+| bias | 69 | nbias unit current | 5.00 uA |
+| | | window vref_lo / vref_hi | 0.504 / 1.198 V |
+| | | pump unit current, Icp·R1 at code 32 | 0.392 uA, 0.201 V |
+| | | start-up in a 10 us supply ramp | 7.2 us |
+| pfd | 96 | reset pulse (fb late / fb early) | 428 / 418 ps |
+| cp | 198 | UP/DN mismatch at code 32 over 0.5 to 1.2 V | 1.12 % |
+| | | static phase offset in the pump deck | 405 ps |
+| lpf | 0 | R1, C1, C2, R3, C3 | 16.0 kΩ, 50.1 pF, 2.02 pF, 16.0 kΩ, 0.87 pF |
+| | | zero, poles | 199 kHz, 3.28 and 18.3 MHz |
+| vforce | 11 | on resistance low / high, leakage | 322 / 331 Ω, 0.008 nA |
+| v2i | 33 | current over the window, rail over window top | 2.46, 1.22 |
+| ring | 154 | frequency and p0 to p90 gap in its deck | 624 MHz, 85° |
+| outbuf | 10 | delay, open-loop duty, power at 800 MHz | 199 ps, 47.8 %, 420 uW |
+| dutyreg | 5 | duty 1 us after a skewed start, 800 / 400 MHz | 50.08 / 49.96 % |
+| tspc23, mmd, retime | 55, 330, 13 | ratio errors for 5, 16 and 20 at 800 MHz | 0 |
+
+`pll_core` holds 1208 transistors in all, and the loop bench adds four `clkbuf_16` loads and the kit buffers of
+the ratio lines.
+
+## Oscillator and loop
+
+BENCH_TABLE
+
+## Simulation cost
+
+COST_TABLE
