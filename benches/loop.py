@@ -105,11 +105,15 @@ class Bench:
 
 
 def control(vectors, tran, data, options="method=trap", note=""):
-    """The deck's control block: one thread, the run, its waveforms and its statistics."""
+    """The deck's control block: one thread, the run, its waveforms and its statistics.
+
+    A 1 Tohm shunt on every node lets the operating point converge at ff and -40 C, where
+    the divider's dynamic nodes float while its clock is still.
+    """
     saved = " ".join(vectors)
     return f""".control
 set num_threads=1
-option {options}
+option {options} rshunt=1e12
 save {saved}
 {note}{tran}
 set wr_singlescale

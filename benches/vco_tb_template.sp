@@ -30,7 +30,9 @@ Xbias vdd vss vref_lo vref_hi nbias pcp ncp bias
 ${core}
 ${initial}
 
-.options method=trap
+* A 1 Tohm shunt on every node lets the operating point converge at ff and -40 C, where the
+* divider's dynamic nodes float while its clock is still.
+.options method=trap rshunt=1e12
 .control
 set num_threads=1
 set wr_singlescale
