@@ -72,7 +72,7 @@ loop-full: $(HEADERS) build/cells.spice rtl
 	cat doc/runs/loop_full_$(CORNER).txt
 
 # signoff benches, one corner while designing
-vco loop: $(HEADERS) rtl
+vco loop: setup $(HEADERS) rtl
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 signoff: $(HEADERS) rtl
