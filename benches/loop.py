@@ -42,6 +42,8 @@ LOCK_RUN_CYCLES = 11
 COUNT_FROM_NS = 90
 FULL_REFERENCE_DELAY_NS = 23
 
+# a short transient operating point for when gmin and source stepping fail (ff, -40 C)
+OPERATING_POINT = ".options optran 1 1 1 50p 150n 20n"
 EVENT_STEP_NOTE = "* the step is left to the truncation error and the events, as in the cosim deck\n"
 LOOP_VECTORS = ["v(ref)", "v(fb_clk)", "v(vctrl)"]
 LOCK_VECTORS = ["v(ref)", "v(fb_clk)", "v(clk0)", "v(xcore.xlpf.mid)"]
@@ -70,6 +72,7 @@ class Bench:
 
     def preamble(self):
         return "\n".join([
+            OPERATING_POINT,
             f".include {self.header}",
             f".include {self.kit_cells}",
             f".include {self.cells}",
@@ -328,6 +331,7 @@ def settle_run(bench, needs, stop_us, lead_ns):
     icps = " ".join("vdd" if needs["icp"] >> bit & 1 else "0" for bit in range(6))
     vctrl = needs["vctrl"]
     text = f"""* settling run: fitted oscillator and divider, band {needs['band']}, icp_code {needs['icp']}
+{OPERATING_POINT}
 .include {bench.header}
 .include {bench.kit_cells}
 .include {bench.cells}

@@ -59,7 +59,7 @@ First review
      - The v2i current limit holds the ring at the top code below the divider's highest count frequency,
        and vforce parks vctrl at vref_lo on a calibration failure.
      - ``vco`` bench prints ``f_vlimit_mhz`` and the divider bench (``make divider``) prints
-       ``fmax_count_mhz`` at the same corner (VLIMIT_TT and 3062 MHz at tt). Odd ratios hold only to 1.0 GHz at
+       ``fmax_count_mhz`` at the same corner (1206 MHz in the vco bench and 3062 MHz in the divider bench, both at tt). Odd ratios hold only to 1.0 GHz at
        ss (``plan_divider_odd_ratio_ss``). The logic half waits for the logic (``review_R5_logic``).
    * - R6
      - major
