@@ -501,13 +501,18 @@ def main():
         spent = cost(log)
         figures.update({
             "full_lock_ppm": measure.lock_error_ppm(feedback, REFERENCE_PERIOD, LOCK_CYCLES),
-            "full_settle_us": mash.settle_time(feedback, REFERENCE_PERIOD, SETTLE_PPM) * 1e6,
             "full_phase_error_first_ps": errors[0] * 1e12,
             "full_phase_error_last_ps": errors[-1] * 1e12,
             "full_cpu_s": spent["cpu_s"],
             "full_timesteps": spent["timesteps"],
             "cost_us_per_transistor_step": spent["cpu_s"] / (transistors * spent["timesteps"]) * 1e6,
         })
+        # a run that ends outside the bound still reports its figures, with settled = 0
+        try:
+            figures["full_settle_us"] = mash.settle_time(feedback, REFERENCE_PERIOD, SETTLE_PPM) * 1e6
+            figures["full_settled"] = 1
+        except measure.MeasureError:
+            figures["full_settled"] = 0
         trace = (table, times, errors)
         title = f"bench loop --full, {corner}, schematic\nevery block on transistors, N = 15 3/8"
     else:
