@@ -50,8 +50,11 @@ the ratio lines.
 
 ## Oscillator and loop
 
-BENCH_TABLE
+The vco and loop benches' figures at the three corners, with their runs, are in the results of the README.
+The band table is `BANDS` in `benches/vco.py`: codes 14, 16, 18, 21, 24, 28, 32 and 37 of the 63 head-source
+units. At tt the lowest band runs from 289 MHz at vref_lo and the highest to 1076 MHz at vref_hi, and the
+loop picks code 32 for 768.75 MHz, where Kvco is 675 MHz/V and the gain trim gives icp_code 20 for a
+crossover near 0.85 MHz.
 
-## Simulation cost
-
-COST_TABLE
+The whole loop on transistors locks at tt from preset codes with fb_clk 6 ns early. It is still 121 ppm off
+after 3 us, with the error falling (`doc/runs/loop_full_tt.txt`, `doc/lock_full_tt.png`).
