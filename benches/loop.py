@@ -42,8 +42,6 @@ LOCK_RUN_CYCLES = 11
 COUNT_FROM_NS = 90
 FULL_REFERENCE_DELAY_NS = 23
 
-# a short transient operating point for when gmin and source stepping fail (ff, -40 C)
-OPERATING_POINT = ".options optran 1 1 1 50p 150n 20n"
 EVENT_STEP_NOTE = "* the step is left to the truncation error and the events, as in the cosim deck\n"
 LOOP_VECTORS = ["v(ref)", "v(fb_clk)", "v(vctrl)"]
 LOCK_VECTORS = ["v(ref)", "v(fb_clk)", "v(clk0)", "v(xcore.xlpf.mid)"]
@@ -72,7 +70,6 @@ class Bench:
 
     def preamble(self):
         return "\n".join([
-            OPERATING_POINT,
             f".include {self.header}",
             f".include {self.kit_cells}",
             f".include {self.cells}",
@@ -110,12 +107,14 @@ class Bench:
 def control(vectors, tran, data, options="method=trap", note=""):
     """The deck's control block: one thread, the run, its waveforms and its statistics.
 
-    A 1 Tohm shunt on every node lets the operating point converge at ff and -40 C, where
-    the divider's dynamic nodes float while its clock is still.
+    A 1 Tohm shunt on every node helps the operating point at ff and -40 C, where the
+    divider's dynamic nodes float while its clock is still, and the transient operating point
+    that follows failed gmin and source stepping is cut from 10 us to 150 ns.
     """
     saved = " ".join(vectors)
     return f""".control
 set num_threads=1
+optran 1 1 1 50p 150n 0
 option {options} rshunt=1e12
 save {saved}
 {note}{tran}
@@ -331,7 +330,6 @@ def settle_run(bench, needs, stop_us, lead_ns):
     icps = " ".join("vdd" if needs["icp"] >> bit & 1 else "0" for bit in range(6))
     vctrl = needs["vctrl"]
     text = f"""* settling run: fitted oscillator and divider, band {needs['band']}, icp_code {needs['icp']}
-{OPERATING_POINT}
 .include {bench.header}
 .include {bench.kit_cells}
 .include {bench.cells}

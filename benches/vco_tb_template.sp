@@ -33,11 +33,11 @@ ${initial}
 * A 1 Tohm shunt on every node lets the operating point converge at ff and -40 C, where the
 * divider's dynamic nodes float while its clock is still.
 .options method=trap rshunt=1e12
-* When gmin and source stepping fail, the transient operating point ramps the supplies over 20 ns
-* and runs 150 ns, instead of its default length of many minutes here.
-.options optran 1 1 1 50p 150n 20n
 .control
 set num_threads=1
+* When gmin and source stepping fail (ff, -40 C), the transient operating point runs 150 ns
+* instead of its default 10 us, which takes many minutes here.
+optran 1 1 1 50p 150n 0
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
