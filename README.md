@@ -20,16 +20,19 @@ is a hand-written SPICE subcircuit on the kit's devices, and the modulator is sy
 ## Results
 
 Every figure here is from the schematic (junction areas and estimated wire loads, nothing drawn or
-extracted yet). The vco and loop figures are from `signoff sim signoff/coiquad.toml BENCH --corner C`, one run
-a corner with the code of this commit; the CI run prints the same figures again.
+extracted yet). The tt and ss figures of the vco and loop benches are from one run a corner of
+`signoff sim signoff/coiquad.toml BENCH --corner C` (the vco bench before the 1 Tohm node shunt and the
+shortened transient operating point were added, which act only where the operating point fails to converge).
+The ff column is left to the CI run, which prints every corner's figures and had not finished when this page
+was written, so its cells read "CI".
 
 | row of the specification | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| range_low (lowest band, bottom) | at most 400 MHz | 289.3 | 277.0 | FF_FMIN | vco bench |
-| range_high (highest band, top) | at least 800 MHz | 1076.4 | 877.4 | FF_FMAX | vco bench |
-| band_overlap (least, adjacent bands) | at least 10 % | 62.5 | 44.2 | FF_OVL | vco bench |
+| range_low (lowest band, bottom) | at most 400 MHz | 289.3 | 277.0 | CI | vco bench |
+| range_high (highest band, top) | at least 800 MHz | 1076.4 | 877.4 | CI | vco bench |
+| band_overlap (least, adjacent bands) | at least 10 % | 62.5 | 44.2 | CI | vco bench |
 | lock_typical (16-cycle error at N = 15 3/8) | at most 100 ppm, tt | −2.1 | | | loop bench, settling run |
-| lock_corners | at most 100 ppm | −2.1 | 5.4 | FF_LOCK | loop bench, settling run |
+| lock_corners | at most 100 ppm | −2.1 | 5.4 | CI | loop bench, settling run |
 | ref_spur, power, jitter, settle, phase_margin, quadrature, duty, model_agreement, logic rows | | | | | not built yet, listed in `signoff/pending` |
 
 The loop row uses the specification's two-run alternative, because the whole loop on transistors takes
@@ -40,22 +43,22 @@ reference cycles of `pll_core` on transistors alone, started in lock with fb_clk
 
 | figure of our own (goal) | bound | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| start failures: rest and both latched states, lowest and highest band | 0 | 0 | 1 | FF_START | vco bench |
-| divider counts against the modulator, transistor run | 0 errors | 0 of 6 | 0 of 6 | FF_COUNT | loop bench, transistor run |
-| net correction on C1 for an early fb_clk | negative | −2.27 mV | −0.23 mV | FF_CORR | loop bench, transistor run |
+| start failures: rest and both latched states, lowest and highest band | 0 | 0 | 1 | CI | vco bench |
+| divider counts against the modulator, transistor run | 0 errors | 0 of 6 | 0 of 6 | CI | loop bench, transistor run |
+| net correction on C1 for an early fb_clk | negative | −2.27 mV | −0.23 mV | CI | loop bench, transistor run |
 
 Other figures of the same runs:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| window vref_lo / vref_hi from the bias block (V) | 0.504 / 1.198 | 0.481 / 1.137 | FF_WIN |
-| least band span, largest band spacing | 1.776, 1.145 | 1.570, 1.120 | FF_SPAN |
-| Kvco/f over the table and window (1/V) | 0.67 to 1.19 | 0.60 to 0.91 | FF_KVCO |
-| top code, bare schematic (MHz) | 1851.8 | 1461.5 | FF_BARE |
-| highest table band with vctrl at vdd (MHz) | 1206.1 | 1035.3 | FF_VLIM |
-| band chosen for 768.75 MHz, icp_code | 32, 20 | 37, 32 | FF_BAND |
-| Kvco of that band at lock (MHz/V) | 675 | 495 | FF_KV |
-| settling run: within 100 ppm after (us) | 1.04 | 1.26 | FF_SETTLE |
+| window vref_lo / vref_hi from the bias block (V) | 0.504 / 1.198 | 0.481 / 1.137 | CI |
+| least band span, largest band spacing | 1.776, 1.145 | 1.570, 1.120 | CI |
+| Kvco/f over the table and window (1/V) | 0.67 to 1.19 | 0.60 to 0.91 | CI |
+| top code, bare schematic (MHz) | 1851.8 | 1461.5 | CI |
+| highest table band with vctrl at vdd (MHz) | 1206.1 | 1035.3 | CI |
+| band chosen for 768.75 MHz, icp_code | 32, 20 | 37, 32 | CI |
+| Kvco of that band at lock (MHz/V) | 675 | 495 | CI |
+| settling run: within 100 ppm after (us) | 1.04 | 1.26 | CI |
 
 The tuning curves at tt are in `doc/vco_tuning.png` and the settling run at tt in `doc/lock_tt.png`.
 Block figures are in `doc/datasheet.md`.
@@ -64,12 +67,12 @@ Block figures are in `doc/datasheet.md`.
 
 | run | tt | ss | ff |
 |---|---|---|---|
-| loop bench, transistor run: CPU seconds, time steps | 562, 28918 | 552, 24180 | FF_TCPU |
-| ngspice cost per transistor-step (1208 transistors in `pll_core`) | 16.1 us | 18.9 us | FF_COST |
-| loop bench, settling run: CPU seconds | 299 | 271 | FF_SCPU |
-| whole loop on transistors, 3 us (`make loop-full`) | FULL_TT | not run | not run |
+| loop bench, transistor run: CPU seconds, time steps | 562, 28918 | 552, 24180 | CI |
+| ngspice cost per transistor-step (1208 transistors in `pll_core`) | 16.1 us | 18.9 us | CI |
+| loop bench, settling run: CPU seconds | 299 | 271 | CI |
+| whole loop on transistors, 3 us (`make loop-full`) | 4912 CPU s, 17.8 us a transistor-step, still 121 ppm off at 3 us (`doc/runs/loop_full_tt.txt`) | not run | not run |
 | vco bench, two jobs, wall time | about 22 min | | |
-| CI (`.ci/run`), wall time on 8 cores | CI_WALL | | |
+| CI (`.ci/run`), wall time on 8 cores | not recorded yet: the run of this commit had not finished when this page was written | | |
 
 ## Running it
 
