@@ -21,7 +21,7 @@ is a hand-written SPICE subcircuit on the kit's devices, and the modulator is sy
 
 Every figure here is from the schematic (junction areas and estimated wire loads, nothing drawn or
 extracted yet). The tt and ss figures of the vco and loop benches are from one run a corner of
-`signoff sim signoff/coiquad.toml BENCH --corner C` (the vco bench before the 1 Tohm node shunt and the
+`signoff sim signoff/coiquad.toml BENCH --corner C` and the same loop driver (both before the 1 Tohm node shunt and the
 shortened transient operating point were added, which act only where the operating point fails to converge).
 The ff column is left to the CI run, which prints every corner's figures and had not finished when this page
 was written, so its cells read "CI".
