@@ -75,9 +75,10 @@ loop-full: $(HEADERS) build/cells.spice rtl
 vco loop: setup $(HEADERS) rtl
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
+# the open items are printed whatever the verdict; the verdict is the exit status
 signoff: $(HEADERS) rtl
-	signoff run $(CONFIG)
-	@$(MAKE) --no-print-directory pending
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"

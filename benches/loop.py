@@ -290,12 +290,13 @@ def blocks(bench, header, cells, workdir, vdd):
     measured = workdir / "blocks"
     measured.mkdir(parents=True, exist_ok=True)
     low, high = vco.window(header, cells, measured)
+    guess = vco.operating_point(header, cells, measured, vdd, 0.5 * (low + high), vco.corner_temp(header))
     points = {}
 
     def oscillator(band, vctrl):
         key = (band, round(vctrl, 6))
         if key not in points:
-            points[key] = vco.frequency(header, cells, measured, vdd, band, vctrl)
+            points[key] = vco.frequency(header, cells, measured, vdd, band, vctrl, nodeset=guess)
         return points[key]
 
     band, (bottom, top) = choose_band(oscillator, vco.BANDS, low, high)
@@ -384,6 +385,11 @@ Cw_vctrl vctrl 0 8f
     return figures, (table, times, errors)
 
 
+def transient_operating_point(log):
+    """True when ngspice fell back to its transient operating point, which drops the .ic presets."""
+    return "Transient op started" in log
+
+
 def lock_run(bench, needs, fb_early_ns):
     """Ten reference cycles on transistors alone, started in lock with fb_clk early by fb_early_ns.
 
@@ -405,6 +411,9 @@ xmash fb_clk rst_n r0 r1 r2 r3 r4 vdd 0 mash_cosim
 {bench.presets(needs['vctrl'])}
 {control(LOCK_VECTORS, f"tran 20p {stop_ns:.3f}n 0 {1 / (50 * TARGET_HZ):.3e}", data)}"""
         log = bench.run(name, text)
+        if transient_operating_point(log):
+            raise SystemExit(f"{name}: the operating point failed gmin and source stepping, and the transient "
+                             "one that ngspice fell back to drops the presets")
         return ngspice.read_table(data, ["time"] + LOCK_VECTORS), log
 
     level = 0.5 * bench.vdd

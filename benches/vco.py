@@ -2,6 +2,7 @@
 """vco bench: tuning curves of the band table, window ends, v2i limit and start-up."""
 
 import argparse
+import math
 import os
 import re
 import string
@@ -87,9 +88,25 @@ def _core(loaded):
     return "\n".join(lines)
 
 
+def temperature_sweep(temp):
+    """A dc sweep of the temperature from 27 C to temp in steps of at most 7 C.
+
+    Its last point is the operating point at temp, reached by continuation where a direct
+    solution fails (ff and -40 C).
+    """
+    steps = max(1, math.ceil(abs(temp - 27.0) / 7.0))
+    increment = (temp - 27.0) / steps or 1.0
+    return f"dc temp 27 {temp:g} {increment:.6g}"
+
+
 def write_deck(path, header, netlist, vdd, code, vctrl, loaded=True, start="kick",
-               step=8e-12, stop=LOADED_STOP, save_from=SETTLE):
-    """Write one transient deck; start is 'kick', 'rest', 'latch0101' or 'latch1010'."""
+               step=8e-12, stop=LOADED_STOP, save_from=SETTLE, nodeset=None, sweep_to=None):
+    """Write one transient deck; start is 'kick', 'rest', 'latch0101' or 'latch1010'.
+
+    nodeset names a file of .nodeset lines, the starting guess of the operating point.
+    sweep_to, a temperature, writes a deck that solves the operating point from 27 C to that
+    temperature in steps of at most 7 C and writes every node's voltage instead.
+    """
     if not 0 <= code <= 63:
         raise BenchError(f"band code {code} is outside 0 to 63")
     path = Path(path)
@@ -113,13 +130,19 @@ def write_deck(path, header, netlist, vdd, code, vctrl, loaded=True, start="kick
                                     zip(("p0", "p90", "p180", "p270"), levels))
     else:
         raise BenchError(f"unknown start {start}")
+    data = path.with_suffix(".data").name
+    phases = " ".join(f"v({prefix}{node})" for node in ("p0", "p90", "p180", "p270"))
+    if sweep_to is not None:
+        analysis = f"{temperature_sweep(sweep_to)}\nwrdata {data} all"
+    else:
+        analysis = f"tran {step:.3g} {stop:.3g} {save_from:.3g} {step:.3g} {uic}\nwrdata {data} {phases}"
     fields = {
         "code": code, "vctrl": f"{vctrl:.4f}", "header": header, "netlist": netlist,
 "supply": supply, "core": _core(loaded), "prefix": prefix,
         "parents": "\n".join(f".include {path}" for path in PARENTS) if loaded else "",
         "kit_cells": KIT_CELLS,
-        "initial": initial, "uic": uic, "step": f"{step:.3g}", "stop": f"{stop:.3g}",
-        "start": f"{save_from:.3g}", "data": path.with_suffix(".data").name,
+        "initial": initial, "analysis": analysis,
+        "nodeset": f".include {nodeset}" if nodeset and start != "rest" else "",
     }
     for bit in range(6):
         fields[f"bit{bit}"] = f"{vdd if code >> bit & 1 else 0}"
@@ -147,7 +170,7 @@ def _node_frequency(time, value):
     return measure.frequency(time, value, level, least_cycles=4)
 
 
-def frequency(header, netlist, workdir, vdd, code, vctrl, loaded=True, name=None):
+def frequency(header, netlist, workdir, vdd, code, vctrl, loaded=True, name=None, nodeset=None):
     """Ring frequency in Hz for one band code and vctrl, loaded as in the loop unless loaded is False.
 
     The time step is at most 1/50 of the measured period; a run whose step was too
@@ -161,7 +184,7 @@ def frequency(header, netlist, workdir, vdd, code, vctrl, loaded=True, name=None
     step = LOADED_STEP if loaded else BARE_STEP
     for _ in range(3):
         deck = write_deck(workdir / f"{name}.sp", header, source, vdd, code, vctrl,
-                          loaded=loaded, step=step)
+                          loaded=loaded, step=step, nodeset=nodeset if loaded else None)
         time, phases = _run(deck)
         try:
             value = _node_frequency(time, phases[0])
@@ -173,11 +196,39 @@ def frequency(header, netlist, workdir, vdd, code, vctrl, loaded=True, name=None
     raise BenchError(f"{name}: step did not converge")
 
 
-def kvco(header, netlist, workdir, vdd, code, vctrl, delta=0.05):
-    """Kvco in Hz/V of one band around vctrl, by a central difference of +-delta."""
-    high = frequency(header, netlist, workdir, vdd, code, vctrl + delta, name=f"k_{code}_{vctrl:.3f}_hi")
-    low = frequency(header, netlist, workdir, vdd, code, vctrl - delta, name=f"k_{code}_{vctrl:.3f}_lo")
-    return (high - low) / (2 * delta)
+def operating_point(header, netlist, workdir, vdd, vctrl, temp):
+    """A file of .nodeset lines from one solved operating point of the loaded oscillator.
+
+    Every loaded deck of this corner starts its operating point from these voltages. Without
+    them each deck spends about 15 s at tt and 30 s at ff in gmin stepping, and at ff and
+    -40 C some fail gmin and source stepping and start from a transient that has not
+    settled. Here the operating point is solved at 27 C and followed in temperature steps to
+    the corner's, which converges at ff and -40 C too. It holds the ring at its metastable
+    point (a DC solution ignores .ic) and the duty regulators at balance, in the middle band
+    at vctrl. The ring nodes are left out, since each deck sets them.
+    """
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    code = BANDS[len(BANDS) // 2]
+    deck = write_deck(workdir / "operating_point.sp", header, netlist, vdd, code, vctrl, sweep_to=temp)
+    ngspice.run(deck)
+    skip = {f"xosc.{node}" for node in ("p0", "p90", "p180", "p270")}
+    skip |= {"vdd", "vss", "control", "vctrl"} | {f"bit{bit}" for bit in range(6)} | {f"b{bit}" for bit in range(6)}
+    path = workdir / "nodeset.inc"
+    path.write_text("* starting guess of the operating point, written by benches/vco.py\n"
+                    + ngspice.nodesets(deck.with_suffix(".data"), skip))
+    return path
+
+
+def corner_temp(header):
+    """The corner's temperature: SIGNOFF_TEMP, or else the header's .temp line."""
+    if os.environ.get("SIGNOFF_TEMP"):
+        return float(os.environ["SIGNOFF_TEMP"])
+    text = Path(header).read_text(errors="replace")
+    found = re.findall(r"^\s*\.temp\s+([0-9.eE+-]+)", text, re.MULTILINE | re.IGNORECASE)
+    if not found:
+        raise BenchError(f"{header} sets no temperature and SIGNOFF_TEMP is not set")
+    return float(found[-1])
 
 
 def window(header, netlist, workdir):
@@ -201,7 +252,7 @@ def window(header, netlist, workdir):
     return low, high
 
 
-def starts(header, netlist, workdir, vdd, code, vctrl, start):
+def starts(header, netlist, workdir, vdd, code, vctrl, start, nodeset=None):
     """True when the ring oscillates in quadrature 30 to 60 ns after a latched start, or 140 to 180 ns after power-up.
 
     The gap measurement needs several whole periods after its reference edge, which
@@ -210,7 +261,8 @@ def starts(header, netlist, workdir, vdd, code, vctrl, start):
     Path(workdir).mkdir(parents=True, exist_ok=True)
     rest = start == "rest"
     deck = write_deck(Path(workdir) / f"start_{start}_{code}.sp", header, netlist, vdd, code, vctrl,
-                      start=start, step=START_STEP, stop=REST_STOP if rest else START_STOP, save_from=0)
+                      start=start, step=START_STEP, stop=REST_STOP if rest else START_STOP, save_from=0,
+                      nodeset=nodeset)
     time, phases = _run(deck)
     return vco_sweep.in_quadrature(time, phases, REST_WINDOW if rest else START_WINDOW, least_cycles=4)
 
@@ -253,15 +305,18 @@ def main():
         low, high = window(header, netlist, workdir)
         volts = [low + share * (high - low) for share in CURVE_POINTS]
 
+        guess = operating_point(header, netlist, workdir, vdd, 0.5 * (low + high), corner_temp(header))
+
         jobs = [(code, v) for code in BANDS for v in volts]
         with ThreadPoolExecutor(max_workers=options.jobs) as pool:
-            found = list(pool.map(lambda job: frequency(header, netlist, workdir, vdd, *job), jobs))
+            found = list(pool.map(lambda job: frequency(header, netlist, workdir, vdd, *job, nodeset=guess), jobs))
             bare = pool.submit(frequency, header, netlist, workdir, vdd, 63, high, False)
             limit = pool.submit(frequency, header, netlist, workdir, vdd, BANDS[-1], vdd, True,
-                                "f_limit")
+                                "f_limit", guess)
             cases = [(code, v, start) for code, v in ((BANDS[0], low), (BANDS[-1], high))
                      for start in ("rest", "latch0101", "latch1010")]
-            started = list(pool.map(lambda case: starts(header, netlist, workdir, vdd, *case), cases))
+            started = list(pool.map(lambda case: starts(header, netlist, workdir, vdd, *case, nodeset=guess),
+                                    cases))
             f_bare, f_limit = bare.result(), limit.result()
     except (BenchError, ngspice.SimulationError, measure.MeasureError, vco_sweep.SweepError) as error:
         print("vco: " + str(error).replace("=", ":"), file=sys.stderr)

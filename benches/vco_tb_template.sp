@@ -29,20 +29,20 @@ Rbit5 bit5 b5 1k
 Xbias vdd vss vref_lo vref_hi nbias pcp ncp bias
 ${core}
 ${initial}
+${nodeset}
 
-* A 1 Tohm shunt on every node lets the operating point converge at ff and -40 C, where the
-* divider's dynamic nodes float while its clock is still.
+* The operating point starts from the corner's guess (nodeset, from benches/vco.py). A 1 Tohm
+* shunt on every node pins the divider's dynamic nodes, which float while its clock is still.
 .options method=trap rshunt=1e12
 .control
 set num_threads=1
-* When gmin and source stepping fail (ff, -40 C), the transient operating point runs 150 ns
-* instead of its default 10 us, which takes many minutes here.
+* Should gmin and source stepping fail, the transient operating point runs 150 ns instead of
+* its default 10 us, which takes many minutes here.
 optran 1 1 1 50p 150n 0
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran ${step} ${stop} ${start} ${step} ${uic}
-wrdata ${data} v(${prefix}p0) v(${prefix}p90) v(${prefix}p180) v(${prefix}p270)
+${analysis}
 quit 0
 .endc
 .end

@@ -87,6 +87,38 @@ def read_table(path, columns):
     return table
 
 
+def nodesets(path, skip=()):
+    """`.nodeset` lines from the last row of a `wrdata ... all` file (wr_vecnames, wr_singlescale).
+
+    The first column is the sweep. Branch currents and device-internal nodes (names with
+    '#') are left out, as are the nodes named in `skip` (lower case). A file without a node
+    or with a value that is not a number raises.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"no data file {path}")
+    with open(path) as stream:
+        names = stream.readline().split()[1:]
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"{path}: {error}") from error
+    if data.size == 0 or data.shape[1] != len(names) + 1:
+        raise SimulationError(f"{path}: {data.shape[1] if data.size else 0} columns under {len(names) + 1} names")
+    last = data[-1, 1:]
+    lines = []
+    for name, value in zip(names, last):
+        name = name.lower()
+        if "#" in name or name in skip:
+            continue
+        if not np.isfinite(value):
+            raise SimulationError(f"{path}: node {name} is not a number")
+        lines.append(f".nodeset v({name})={value:.6g}\n")
+    if not lines:
+        raise SimulationError(f"{path} holds no node voltage to set")
+    return "".join(lines)
+
+
 def _environment():
     env = dict(os.environ)
     env.setdefault("SPICE_NO_DATASEG_CHECK", "1")

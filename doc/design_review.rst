@@ -119,7 +119,9 @@ Second review
        rest, so no band would count.
      - The ring is started from rest and from both latched states, with no oscillating initial condition.
      - ``vco`` bench: ``start_failures`` at every corner, lowest and highest bands, as a goal of our own
-       configuration.
+       configuration. Open: in the runs of the bench driver with this commit's code, tt passed; at ss the
+       lowest band's rest start reached quadrature only by 200 ns (slow bias start-up), and at ff the
+       lowest band's latched starts settled at 60 and 121 degree gaps, the quadrature error of that band.
    * - 3
      - The window used by calibration (vref_lo to vref_hi from a supply ladder) moves with the supply, while
        the range rows were read over a fixed 0.5 to 1.2 V, so a row can pass while the IP misses 800 MHz

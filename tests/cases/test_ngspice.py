@@ -77,3 +77,29 @@ def test_garbled_table_fails(tmp_path):
         ngspice.read_table(path, ["time", "v(a)"])
     with pytest.raises(SimulationError):
         ngspice.read_table(tmp_path / "none.txt", ["time"])
+
+
+SWEEP = """ temp-sweep nbias xosc.p0 xbias.start m.xbias.xm1.msky130_fd_pr__nfet_01v8#dbody vsupply#branch vdd
+ 2.7e+01 7.0e-01 7.1e-01 3.0e-02 1.0e-01 -4.0e-03 1.89
+-4.0e+01 7.6311100e-01 7.1439306e-01 3.5657300e-02 1.2e-01 -4.1e-03 1.89
+"""
+
+
+def test_nodesets_take_the_last_row_and_drop_branches_and_skipped(tmp_path):
+    path = write(tmp_path, "sweep.txt", SWEEP)
+    lines = ngspice.nodesets(path, skip={"xosc.p0", "vdd"}).splitlines()
+    assert lines == [".nodeset v(nbias)=0.763111", ".nodeset v(xbias.start)=0.0356573"]
+
+
+def test_nodesets_of_a_missing_or_garbled_file_fail(tmp_path):
+    with pytest.raises(SimulationError):
+        ngspice.nodesets(tmp_path / "none.txt")
+    garbled = write(tmp_path, "garbled.txt", " temp-sweep a b\n 1.0 2.0\n")
+    with pytest.raises(SimulationError):
+        ngspice.nodesets(garbled)
+    text = write(tmp_path, "text.txt", " temp-sweep a\n 1.0 high\n")
+    with pytest.raises(SimulationError):
+        ngspice.nodesets(text)
+    only_branches = write(tmp_path, "branches.txt", " temp-sweep v1#branch\n 1.0 2.0\n")
+    with pytest.raises(SimulationError):
+        ngspice.nodesets(only_branches)
