@@ -98,10 +98,10 @@ class Bench:
         return (f".ic v(vctrl)={vctrl:.6f} v(xcore.cp_out)={vctrl:.6f} v(xcore.xlpf.mid)={vctrl:.6f}\n"
                 f".ic v(xcore.xosc.p0)=0 v(xcore.xosc.p180)={self.vdd}\n" + pfd_cleared("xcore.xpfd."))
 
-    def run(self, name, text):
+    def run(self, name, text, stop_on=None):
         deck = self.workdir / f"{name}.sp"
         deck.write_text(text)
-        return ngspice.run(deck, log=self.workdir / f"{name}.log", cwd=self.workdir)
+        return ngspice.run(deck, log=self.workdir / f"{name}.log", cwd=self.workdir, stop_on=stop_on)
 
 
 def control(vectors, tran, data, options="method=trap", note=""):
@@ -385,9 +385,9 @@ Cw_vctrl vctrl 0 8f
     return figures, (table, times, errors)
 
 
-def transient_operating_point(log):
-    """True when ngspice fell back to its transient operating point, which drops the .ic presets."""
-    return "Transient op started" in log
+# ngspice's note when gmin and source stepping have failed and it falls back to a transient
+# operating point, which drops the .ic presets that the pll_core decks start from
+TRANSIENT_OPERATING_POINT = r"Transient op started"
 
 
 def lock_run(bench, needs, fb_early_ns):
@@ -410,10 +410,11 @@ xmash fb_clk rst_n r0 r1 r2 r3 r4 vdd 0 mash_cosim
 {bench.core(needs['band'], needs['icp'], 1, None)}
 {bench.presets(needs['vctrl'])}
 {control(LOCK_VECTORS, f"tran 20p {stop_ns:.3f}n 0 {1 / (50 * TARGET_HZ):.3e}", data)}"""
-        log = bench.run(name, text)
-        if transient_operating_point(log):
-            raise SystemExit(f"{name}: the operating point failed gmin and source stepping, and the transient "
-                             "one that ngspice fell back to drops the presets")
+        try:
+            log = bench.run(name, text, stop_on=TRANSIENT_OPERATING_POINT)
+        except ngspice.SimulationError as error:
+            raise SystemExit(f"{error}: the operating point failed gmin and source stepping, and the transient "
+                             "one that ngspice falls back to drops the presets") from error
         return ngspice.read_table(data, ["time"] + LOCK_VECTORS), log
 
     level = 0.5 * bench.vdd

@@ -22,12 +22,13 @@ class SimulationError(RuntimeError):
     pass
 
 
-def run(deck, log=None, cwd=None, allow=()):
+def run(deck, log=None, cwd=None, allow=(), stop_on=None, poll_s=2.0):
     """Run one deck with `ngspice -b`; return the log text.
 
     Raises SimulationError when ngspice exits non-zero or its log shows a failed
     measure, a missing vector, a convergence failure or a missing model. `allow`
-    holds regular expressions for log lines that a deck expects to fail.
+    holds regular expressions for log lines that a deck expects to fail. `stop_on`,
+    a regular expression, ends the run as soon as a log line matches it, and fails it.
     """
     deck = Path(deck)
     if not deck.is_file():
@@ -35,12 +36,26 @@ def run(deck, log=None, cwd=None, allow=()):
     log = Path(log) if log else deck.with_suffix(".log")
     cwd = Path(cwd) if cwd else deck.parent
     with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", str(deck.resolve())], cwd=cwd,
-                                stdout=out, stderr=subprocess.STDOUT,
-                                stdin=subprocess.DEVNULL, env=_environment())
+        process = subprocess.Popen(["ngspice", "-b", str(deck.resolve())], cwd=cwd,
+                                   stdout=out, stderr=subprocess.STDOUT,
+                                   stdin=subprocess.DEVNULL, env=_environment())
+        while True:
+            try:
+                returncode = process.wait(timeout=poll_s if stop_on else None)
+                break
+            except subprocess.TimeoutExpired:
+                found = re.search(stop_on, log.read_text(errors="replace"), re.MULTILINE)
+                if found:
+                    process.kill()
+                    process.wait()
+                    raise SimulationError(f"{deck.name}: stopped at '{found.group(0).strip()}' (log {log})")
     text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exited {result.returncode} on {deck}; see {log}")
+    if stop_on:
+        found = re.search(stop_on, text, re.MULTILINE)
+        if found:
+            raise SimulationError(f"{deck.name}: stopped at '{found.group(0).strip()}' (log {log})")
+    if returncode != 0:
+        raise SimulationError(f"ngspice exited {returncode} on {deck}; see {log}")
     for match in FAILURE.finditer(text):
         line = text[text.rfind("\n", 0, match.start()) + 1:text.find("\n", match.end())]
         if not any(re.search(pattern, line) for pattern in allow):

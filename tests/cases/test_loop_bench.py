@@ -74,8 +74,3 @@ def test_cost_reads_the_run_statistics():
 def test_cost_without_statistics_fails():
     with pytest.raises(SystemExit):
         loop.cost("Transient timepoints = 3400\n")
-
-
-def test_transient_operating_point_is_seen_in_the_log():
-    assert loop.transient_operating_point("Warning: source stepping failed\nNote: Transient op started\n")
-    assert not loop.transient_operating_point("Note: True gmin stepping completed\n")

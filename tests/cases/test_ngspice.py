@@ -103,3 +103,29 @@ def test_nodesets_of_a_missing_or_garbled_file_fail(tmp_path):
     only_branches = write(tmp_path, "branches.txt", " temp-sweep v1#branch\n 1.0 2.0\n")
     with pytest.raises(SimulationError):
         ngspice.nodesets(only_branches)
+
+
+STOPPED = """* a run that writes a line to stop on, then goes on
+v1 a 0 1
+r1 a 0 1k
+.control
+set num_threads=1
+shell echo Note: Transient op started
+shell sleep 8
+shell echo finished
+.endc
+.end
+"""
+
+
+def test_stop_on_ends_the_run_and_fails(tmp_path):
+    deck = write(tmp_path, "stop.sp", STOPPED)
+    with pytest.raises(SimulationError, match="Transient op started"):
+        ngspice.run(deck, stop_on=r"Transient op started", poll_s=0.5)
+    assert "finished" not in (tmp_path / "stop.log").read_text()
+
+
+def test_stop_on_lets_a_clean_run_pass(tmp_path):
+    deck = write(tmp_path, "rc.sp", RC.format(extra="", data=tmp_path / "rc.txt"))
+    text = ngspice.run(deck, stop_on=r"Transient op started", poll_s=0.5)
+    assert "tdelay" in text
