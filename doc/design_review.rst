@@ -60,7 +60,8 @@ First review
        and vforce parks vctrl at vref_lo on a calibration failure.
      - ``vco`` bench prints ``f_vlimit_mhz`` and the divider bench (``make divider``) prints
        ``fmax_count_mhz`` at the same corner (1206 MHz in the vco bench and 3062 MHz in the divider bench, both at tt). Odd ratios hold only to 1.0 GHz at
-       ss (``plan_divider_odd_ratio_ss``). The logic half waits for the logic (``review_R5_logic``).
+       ss (``plan_divider_odd_ratio_ss``). At ff the vco bench's figure is not settled within its deck
+       (``plan_vlimit_ff_unsettled``). The logic half waits for the logic (``review_R5_logic``).
    * - R6
      - major
      - An extracted ring runs at 0.45 to 0.8 of its bare schematic, so a top of 1.0 GHz at ss fails the

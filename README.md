@@ -20,59 +20,63 @@ is a hand-written SPICE subcircuit on the kit's devices, and the modulator is sy
 ## Results
 
 Every figure here is from the schematic (junction areas and estimated wire loads, nothing drawn or
-extracted yet). The tt and ss figures of the vco and loop benches are from one run a corner of
-`signoff sim signoff/coiquad.toml BENCH --corner C` and the same loop driver (both before the 1 Tohm node shunt and the
-shortened transient operating point were added, which act only where the operating point fails to converge).
-The ff column is left to the CI run, which prints every corner's figures and had not finished when this page
-was written, so its cells read "CI".
+extracted yet), and comes from one CI run: `.ci/run` on a clean clone of commit a7dbb51 with an empty HOME,
+whose `signoff run signoff/coiquad.toml` ran the vco and loop benches at tt, ss and ff side by side on
+8 cores. The figures are those the benches printed (`build/signoff/coiquad/spec/BENCH/CORNER/command.log`).
+That run's verdict was SIGNOFF OPEN: every failing item is in `signoff/pending`.
 
 | row of the specification | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| range_low (lowest band, bottom) | at most 400 MHz | 289.3 | 277.0 | CI | vco bench |
-| range_high (highest band, top) | at least 800 MHz | 1076.4 | 877.4 | CI | vco bench |
-| band_overlap (least, adjacent bands) | at least 10 % | 62.5 | 44.2 | CI | vco bench |
-| lock_typical (16-cycle error at N = 15 3/8) | at most 100 ppm, tt | −2.1 | | | loop bench, settling run |
-| lock_corners | at most 100 ppm | −2.1 | 5.4 | CI | loop bench, settling run |
+| range_low (lowest band, bottom) | at most 400 MHz | 289.3 | 277.0 | 273.4 | vco bench |
+| range_high (highest band, top) | at least 800 MHz | 1076.4 | 877.4 | 1348.3 | vco bench |
+| band_overlap (least, adjacent bands) | at least 10 % | 62.5 | 44.1 | 76.5 | vco bench |
+| lock_typical (16-cycle error at N = 15 3/8) | at most 100 ppm, tt | 19.1 | | | loop bench, settling run |
+| lock_corners | at most 100 ppm | 19.1 | −3.3 | open: the bench stops at the operating point of its `pll_core` decks | loop bench, settling run |
 | ref_spur, power, jitter, settle, phase_margin, quadrature, duty, model_agreement, logic rows | | | | | not built yet, listed in `signoff/pending` |
 
-The loop row uses the specification's two-run alternative, because the whole loop on transistors takes
-about an hour a corner here. The settling run has the bias, PFD, pump, filter, vforce and the v2i input on
-transistors, with the modulator RTL in d_cosim, and an oscillator and divider that are behavioural, fitted to
-the band's tuning points measured on the transistor oscillator at that corner. The second run is eleven
-reference cycles of `pll_core` on transistors alone, started in lock with fb_clk 2 ns early.
+The loop row uses the specification's two-run alternative, because the whole loop on transistors took
+82 CPU-minutes for 3 us at tt and had not settled by then. The settling run has the bias, PFD, pump, filter, vforce and
+the v2i input on transistors, with the modulator RTL in d_cosim, and an oscillator and divider that are
+behavioural, fitted to the band's tuning points measured on the transistor oscillator at that corner. The
+second run is eleven reference cycles of `pll_core` on transistors alone, started in lock with fb_clk 2 ns
+early. At ff and −40 °C the operating point of those `pll_core` decks fails gmin and source stepping, and
+ngspice's fallback drops their presets, so the bench stops there and the ff loop figures are open
+(`doc/failures/ff-cold-operating-point.md`).
 
 | figure of our own (goal) | bound | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| start failures: rest and both latched states, lowest and highest band | 0 | 0 | 1 | CI | vco bench |
-| divider counts against the modulator, transistor run | 0 errors | 0 of 6 | 0 of 6 | CI | loop bench, transistor run |
-| net correction on C1 for an early fb_clk | negative | −2.27 mV | −0.23 mV | CI | loop bench, transistor run |
+| start failures: rest and both latched states, lowest and highest band | 0 | 0 | 1 | 2 | vco bench |
+| divider counts against the modulator, transistor run | 0 errors | 0 of 6 | 0 of 6 | not measured | loop bench, transistor run |
+| net correction on C1 for an early fb_clk | negative | −2.31 mV | −0.23 mV | not measured | loop bench, transistor run |
 
-Other figures of the same runs:
+Other figures of the same run:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| window vref_lo / vref_hi from the bias block (V) | 0.504 / 1.198 | 0.481 / 1.137 | CI |
-| least band span, largest band spacing | 1.776, 1.145 | 1.570, 1.120 | CI |
-| Kvco/f over the table and window (1/V) | 0.67 to 1.19 | 0.60 to 0.91 | CI |
-| top code, bare schematic (MHz) | 1851.8 | 1461.5 | CI |
-| highest table band with vctrl at vdd (MHz) | 1206.1 | 1035.3 | CI |
-| band chosen for 768.75 MHz, icp_code | 32, 20 | 37, 32 | CI |
-| Kvco of that band at lock (MHz/V) | 675 | 495 | CI |
-| settling run: within 100 ppm after (us) | 1.04 | 1.26 | CI |
+| window vref_lo / vref_hi from the bias block (V) | 0.504 / 1.198 | 0.481 / 1.137 | 0.528 / 1.258 |
+| least band span, largest band spacing | 1.776, 1.145 | 1.570, 1.120 | 1.933, 1.194 |
+| Kvco/f over the table and window (1/V) | 0.67 to 1.19 | 0.60 to 0.91 | 0.67 to 1.70 |
+| top code, bare schematic (MHz) | 1851.8 | 1461.5 | 2350.4 |
+| highest table band with vctrl at vdd (MHz) | 1206.1 | 1035.3 | 1275.6, not settled (`plan_vlimit_ff_unsettled`) |
+| band chosen for 768.75 MHz, icp_code | 32, 20 | 37, 32 | not printed: the bench stops before its figures |
+| Kvco of that band at lock (MHz/V) | 675 | 495 | not printed |
+| settling run: within 100 ppm after (us) | 0.99 | 1.20 | not measured |
 
-The tuning curves at tt are in `doc/vco_tuning.png` and the settling run at tt in `doc/lock_tt.png`.
-Block figures are in `doc/datasheet.md`.
+The tuning curves at tt are in `doc/vco_tuning.png` and the settling run at tt in `doc/lock_tt.png`, both
+from earlier runs of the same benches whose tt figures match these. Block figures are in `doc/datasheet.md`.
 
 ### Simulation cost
 
+CPU figures from the same CI run, with nine simulation threads sharing 8 cores, so each is slower than on
+an idle machine (the loop bench's transistor run at tt took 562 CPU s, 16.1 us a transistor-step, alone).
+
 | run | tt | ss | ff |
 |---|---|---|---|
-| loop bench, transistor run: CPU seconds, time steps | 562, 28918 | 552, 24180 | CI |
-| ngspice cost per transistor-step (1208 transistors in `pll_core`) | 16.1 us | 18.9 us | CI |
-| loop bench, settling run: CPU seconds | 299 | 271 | CI |
-| whole loop on transistors, 3 us (`make loop-full`) | 4912 CPU s, 17.8 us a transistor-step, still 121 ppm off at 3 us (`doc/runs/loop_full_tt.txt`) | not run | not run |
-| vco bench, two jobs, wall time | about 22 min | | |
-| CI (`.ci/run`), wall time on 8 cores | not recorded yet: the run of this commit had not finished when this page was written | | |
+| loop bench, transistor run: CPU seconds, time steps | 1013, 28826 | 801, 24212 | not run |
+| ngspice cost per transistor-step (1208 transistors in `pll_core`) | 29.1 us | 27.4 us | not run |
+| loop bench, settling run: CPU seconds | 632 | 394 | not printed |
+| whole loop on transistors, 3 us (`make loop-full`, own run, alone) | 4912 CPU s, 17.8 us a transistor-step, still 121 ppm off at 3 us (`doc/runs/loop_full_tt.txt`) | not run | not run |
+| CI (`.ci/run`), wall time on 8 cores | 3368 s (56 min) | | |
 
 ## Running it
 
