@@ -71,9 +71,9 @@ loop-full: $(HEADERS) build/cells.spice rtl
 	  --stop-us 3 --reltol 3e-3 --plot doc/lock_full_$(CORNER).png > doc/runs/loop_full_$(CORNER).txt
 	cat doc/runs/loop_full_$(CORNER).txt
 
-# signoff benches, one corner while designing
+# signoff benches, one corner while designing, with their progress and a summary at the end
 vco loop: setup $(HEADERS) rtl
-	signoff sim $(CONFIG) $@ --corner $(CORNER)
+	@tclsh benches/main.tcl $(CONFIG) $@ $(CORNER)
 
 # the open items are printed whatever the verdict; the verdict is the exit status
 signoff: $(HEADERS) rtl
