@@ -13,7 +13,8 @@ XMbeta_wide1 beta_gate nbias beta_source vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=
 XMbeta_wide2 beta_gate nbias beta_source vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ K = 4 copy
 XMbeta_wide3 beta_gate nbias beta_source vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ K = 4 copy
 XMbeta_wide4 beta_gate nbias beta_source vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ K = 4 copy
-XRbeta beta_source vss vss sky130_fd_pr__res_xhigh_po_0p35 l=2.5 $ sets 5 uA at tt with K = 4
+XRbeta beta_source beta_poly vss sky130_fd_pr__res_generic_nd w=0.42 l=48 $ n-diffusion rises about 26% from -40 to 125 C, which cancels most of the loop's own rise
+XRbeta_poly beta_poly vss vss sky130_fd_pr__res_high_po_0p35 l=4.0 $ flatter poly share leaves nbias rising about 25%, which offsets the ring slowing when hot
 XMbeta_mirror nbias beta_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt keeps the wide side's drain above 0.5 V at ff cold; l=4 for output resistance
 XMbeta_diode beta_gate beta_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equal to its mirror for a 1:1 loop
 XCnbias nbias vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, holds nbias against kicks from its consumers' drains
@@ -151,6 +152,7 @@ XCbuf_lo vref_lo vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, makes th
 * wire loads
 Cw_beta_gate beta_gate vss 3f $ 30 um
 Cw_beta_source beta_source vss 2f $ 20 um
+Cw_beta_poly beta_poly vss 1f $ 10 um
 Cw_start start vss 2f $ 20 um
 Cw_ref_top ref_top vss 6f $ 60 um
 Cw_copy_p1 copy_p1 vss 1f $ 10 um

@@ -22,10 +22,11 @@ Xfixed5 pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4
 
 * linear part
 Xcontrol pbias vctrl degen vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ low threshold so it conducts from the bottom of the window; wide so the slope is set by Rdegen
-XRdegen degen limit vss sky130_fd_pr__res_xhigh_po_0p35 l=1.0  $ about 6 kohm, sets the linear part near 70 uA/V
+XRdegen degen degen_poly vss sky130_fd_pr__res_generic_nd w=0.42 l=11  $ n-diffusion half of about 6 kohm; its rise when hot offsets the control device's falling threshold
+XRdegen_poly degen_poly limit vss sky130_fd_pr__res_high_po_0p35 l=2.9  $ poly half, sets the linear part near 70 uA/V with XRdegen
 
 * current limit
-Xlimit0 limit nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias unit, 15 x 5 uA caps the linear part for a railed vctrl
+Xlimit0 limit nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias unit, 14 x 5 uA caps the linear part for a railed vctrl; a 15th let ss at 125 C reach 1.36 times the window top
 Xlimit1 limit nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of limit0
 Xlimit2 limit nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of limit0
 Xlimit3 limit nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of limit0
@@ -39,10 +40,10 @@ Xlimit10 limit nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=
 Xlimit11 limit nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of limit0
 Xlimit12 limit nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of limit0
 Xlimit13 limit nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of limit0
-Xlimit14 limit nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of limit0
 
 * wire loads
 Cw_degen degen vss 1f  $ about 10 um
+Cw_degen_poly degen_poly vss 1f  $ about 10 um
 Cw_limit limit vss 3f  $ about 30 um across the limit units
 
 .ends v2i
