@@ -1,4 +1,4 @@
-* bias_tb: operating point, pump unit current and Icp*R1, and start-up from a supply ramp
+* bias_tb: operating point, pump unit current and Icp*R1, start-up from a supply ramp, nbias over temperature
 
 .include $SIGNOFF_HEADER
 .include spice/bias.sp
@@ -80,6 +80,22 @@ if ( inbias_ua < 4 or inbias_ua > 6 )
 end
 if ( icp_r1_v < 0.17 or icp_r1_v > 0.23 )
   echo FAIL: Icp*R1 at code 32 outside 0.17 to 0.23 V
+  let failures = failures + 1
+end
+
+* nbias unit from -40 to 125 C
+* This sweep must come before the transient. Run after it, ngspice read the unit 8 to 11% high over the whole range.
+dc temp -40 125 5
+let unit_sweep = -1e6*i(vunit)
+if ( length(unit_sweep) < 34 )
+  echo FAIL: temperature sweep incomplete
+  quit 1
+end
+let inbias_min_ua = vecmin(unit_sweep)
+let inbias_max_ua = vecmax(unit_sweep)
+print inbias_min_ua inbias_max_ua
+if ( inbias_min_ua < 4 or inbias_max_ua > 6 )
+  echo FAIL: nbias unit outside 4 to 6 uA between -40 and 125 C
   let failures = failures + 1
 end
 
