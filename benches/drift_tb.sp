@@ -58,7 +58,7 @@ let temperatures = vector(3)
 let temperatures[0] = -40
 let temperatures[1] = 27
 let temperatures[2] = 125
-* rows: temperature; columns: mid-window, window top, railed
+* by temperature, each with the control at mid-window, at vref_hi and at vdd
 let frequency = vector(9)
 let current = vector(9)
 let unit = vector(3)
