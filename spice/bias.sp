@@ -45,8 +45,8 @@ XRladder17 ladder16 ladder17 vss sky130_fd_pr__res_xhigh_po_0p35 l=4.5 $ ladder 
 XRladder18 ladder17 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=4.5 $ ladder segment
 
 * V/R reference, pmos side
-XMref_select_p ref_p1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 16 unit switches wide, copies the pump's static select switch
-XMref_switch_p ref_p2 vss ref_p1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 16 unit switches wide, copies the pump's up switch
+XMref_select_p ref_p1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16 unit switches wide, copies the pump's static select switch
+XMref_switch_p ref_p2 vss ref_p1 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16 unit switches wide, copies the pump's up switch
 XMref_source_p1 ref_top pcp ref_p2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit, one of 16: lvt for headroom at 1.2 V, l=6 for output resistance
 XMref_source_p2 ref_top pcp ref_p2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
 XMref_source_p3 ref_top pcp ref_p2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
@@ -80,8 +80,8 @@ XRref11 ref_r10 ref_r11 vss sky130_fd_pr__res_high_po_0p35 l=15.11 $ R1 segment
 XRref12 ref_r11 vss vss sky130_fd_pr__res_high_po_0p35 l=15.11 $ R1 segment
 
 * copy into the nmos unit
-XMcopy_select_p copy_p1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as ref_select_p
-XMcopy_switch_p copy_p2 vss copy_p1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as ref_switch_p
+XMcopy_select_p copy_p1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as ref_select_p
+XMcopy_switch_p copy_p2 vss copy_p1 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as ref_switch_p
 XMcopy_source_p1 ncp pcp copy_p2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit, one of 16
 XMcopy_source_p2 ncp pcp copy_p2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
 XMcopy_source_p3 ncp pcp copy_p2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit

@@ -9,14 +9,15 @@ XMnand_n0a select_b0 en nand_mid0 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0
 XMnand_n0b nand_mid0 icp0 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as nand_n0a
 XMinv_p0 select0 select_b0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic device
 XMinv_n0 select0 select_b0 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ minimum logic device
-XMup_select0 up_rail0 select_b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5 um a unit, as in the bias copy; drops under 1 mV at 0.39 uA a unit
-XMup_switch0 up_source0 upb up_rail0 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5 um a unit, the switch that carries the UP pulse
-XMup_dummy0 up_source0 up up_source0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half the switch (the minimum width in bit 0), driven by up, takes back the switch channel charge
+XMup_select0 up_rail0 select_b0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um a unit, twice the nmos switch, so the UP source node settles inside the 420 ps reset pulse
+XMup_switch0 up_source0 upb up_rail0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um a unit, the switch that carries the UP pulse
+XMup_dummy0 up_source0 up up_source0 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the switch, driven by up, takes back the switch channel charge
 XMup_unit0_1 out pcp up_source0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit from bias: lvt for headroom at out = 1.2 V, l=6 for output resistance, 4 um2 of gate to keep the source-node tail short
 XMdn_unit0_1 out ncp dn_source0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit from bias: narrow and long so 0.39 uA runs above weak inversion
 XMdn_dummy0 dn_source0 dnb dn_source0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half the switch, driven by dnb
 XMdn_switch0 dn_source0 dn dn_rail0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5 um a unit, the switch that carries the DN pulse
 XMdn_select0 dn_rail0 select0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5 um a unit, as in the bias copy
+XCdn_tail0 dn_source0 vss sky130_fd_pr__cap_mim_m3_1 w=1.33 l=1.33 $ 4.4 fF, matches the DN source-node tail to the UP one
 
 * bit 1, weight 2
 XMnand_p1a select_b1 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in bit 0
@@ -25,9 +26,9 @@ XMnand_n1a select_b1 en nand_mid1 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0
 XMnand_n1b nand_mid1 icp1 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as in bit 0
 XMinv_p1 select1 select_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in bit 0
 XMinv_n1 select1 select_b1 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as in bit 0
-XMup_select1 up_rail1 select_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 um a unit, 2 units
-XMup_switch1 up_source1 upb up_rail1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 um a unit, 2 units
-XMup_dummy1 up_source1 up up_source1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the switch
+XMup_select1 up_rail1 select_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 um a unit, 2 units
+XMup_switch1 up_source1 upb up_rail1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 um a unit, 2 units
+XMup_dummy1 up_source1 up up_source1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the switch
 XMup_unit1_1 out pcp up_source1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
 XMup_unit1_2 out pcp up_source1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
 XMdn_unit1_1 out ncp dn_source1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
@@ -35,6 +36,7 @@ XMdn_unit1_2 out ncp dn_source1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 a
 XMdn_dummy1 dn_source1 dnb dn_source1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the switch
 XMdn_switch1 dn_source1 dn dn_rail1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 um a unit, 2 units
 XMdn_select1 dn_rail1 select1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 um a unit, 2 units
+XCdn_tail1 dn_source1 vss sky130_fd_pr__cap_mim_m3_1 w=1.94 l=1.94 $ 4.4 fF a unit, 2 units
 
 * bit 2, weight 4
 XMnand_p2a select_b2 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in bit 0
@@ -43,9 +45,9 @@ XMnand_n2a select_b2 en nand_mid2 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0
 XMnand_n2b nand_mid2 icp2 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as in bit 0
 XMinv_p2 select2 select_b2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in bit 0
 XMinv_n2 select2 select_b2 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as in bit 0
-XMup_select2 up_rail2 select_b2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 um a unit, 4 units
-XMup_switch2 up_source2 upb up_rail2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 um a unit, 4 units
-XMup_dummy2 up_source2 up up_source2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the switch
+XMup_select2 up_rail2 select_b2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 um a unit, 4 units
+XMup_switch2 up_source2 upb up_rail2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 um a unit, 4 units
+XMup_dummy2 up_source2 up up_source2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the switch
 XMup_unit2_1 out pcp up_source2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
 XMup_unit2_2 out pcp up_source2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
 XMup_unit2_3 out pcp up_source2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
@@ -57,6 +59,7 @@ XMdn_unit2_4 out ncp dn_source2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 a
 XMdn_dummy2 dn_source2 dnb dn_source2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the switch
 XMdn_switch2 dn_source2 dn dn_rail2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 um a unit, 4 units
 XMdn_select2 dn_rail2 select2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 um a unit, 4 units
+XCdn_tail2 dn_source2 vss sky130_fd_pr__cap_mim_m3_1 w=2.81 l=2.81 $ 4.4 fF a unit, 4 units
 
 * bit 3, weight 8
 XMnand_p3a select_b3 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in bit 0
@@ -65,9 +68,9 @@ XMnand_n3a select_b3 en nand_mid3 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0
 XMnand_n3b nand_mid3 icp3 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as in bit 0
 XMinv_p3 select3 select_b3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in bit 0
 XMinv_n3 select3 select_b3 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as in bit 0
-XMup_select3 up_rail3 select_b3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.5 um a unit, 8 units
-XMup_switch3 up_source3 upb up_rail3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.5 um a unit, 8 units
-XMup_dummy3 up_source3 up up_source3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the switch
+XMup_select3 up_rail3 select_b3 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 um a unit, 8 units
+XMup_switch3 up_source3 upb up_rail3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 um a unit, 8 units
+XMup_dummy3 up_source3 up up_source3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the switch
 XMup_unit3_1 out pcp up_source3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
 XMup_unit3_2 out pcp up_source3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
 XMup_unit3_3 out pcp up_source3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
@@ -87,6 +90,7 @@ XMdn_unit3_8 out ncp dn_source3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 a
 XMdn_dummy3 dn_source3 dnb dn_source3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the switch
 XMdn_switch3 dn_source3 dn dn_rail3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.5 um a unit, 8 units
 XMdn_select3 dn_rail3 select3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.5 um a unit, 8 units
+XCdn_tail3 dn_source3 vss sky130_fd_pr__cap_mim_m3_1 w=4.04 l=4.04 $ 4.4 fF a unit, 8 units
 
 * bit 4, weight 16
 XMnand_p4a select_b4 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in bit 0
@@ -95,9 +99,9 @@ XMnand_n4a select_b4 en nand_mid4 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0
 XMnand_n4b nand_mid4 icp4 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as in bit 0
 XMinv_p4 select4 select_b4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in bit 0
 XMinv_n4 select4 select_b4 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as in bit 0
-XMup_select4 up_rail4 select_b4 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.5 um a unit, 16 units
-XMup_switch4 up_source4 upb up_rail4 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.5 um a unit, 16 units
-XMup_dummy4 up_source4 up up_source4 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the switch
+XMup_select4 up_rail4 select_b4 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1 um a unit, 16 units
+XMup_switch4 up_source4 upb up_rail4 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1 um a unit, 16 units
+XMup_dummy4 up_source4 up up_source4 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half the switch
 XMup_unit4_1 out pcp up_source4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
 XMup_unit4_2 out pcp up_source4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
 XMup_unit4_3 out pcp up_source4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
@@ -133,6 +137,7 @@ XMdn_unit4_16 out ncp dn_source4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 
 XMdn_dummy4 dn_source4 dnb dn_source4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the switch
 XMdn_switch4 dn_source4 dn dn_rail4 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.5 um a unit, 16 units
 XMdn_select4 dn_rail4 select4 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.5 um a unit, 16 units
+XCdn_tail4 dn_source4 vss sky130_fd_pr__cap_mim_m3_1 w=5.78 l=5.78 $ 4.4 fF a unit, 16 units
 
 * bit 5, weight 32
 XMnand_p5a select_b5 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in bit 0
@@ -141,9 +146,9 @@ XMnand_n5a select_b5 en nand_mid5 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0
 XMnand_n5b nand_mid5 icp5 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as in bit 0
 XMinv_p5 select5 select_b5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in bit 0
 XMinv_n5 select5 select_b5 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as in bit 0
-XMup_select5 up_rail5 select_b5 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 0.5 um a unit, 32 units
-XMup_switch5 up_source5 upb up_rail5 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 0.5 um a unit, 32 units
-XMup_dummy5 up_source5 up up_source5 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half the switch
+XMup_select5 up_rail5 select_b5 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 1 um a unit, 32 units
+XMup_switch5 up_source5 upb up_rail5 vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 1 um a unit, 32 units
+XMup_dummy5 up_source5 up up_source5 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ half the switch
 XMup_unit5_1 out pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
 XMup_unit5_2 out pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
 XMup_unit5_3 out pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
@@ -211,6 +216,28 @@ XMdn_unit5_32 out ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 
 XMdn_dummy5 dn_source5 dnb dn_source5 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half the switch
 XMdn_switch5 dn_source5 dn dn_rail5 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 0.5 um a unit, 32 units
 XMdn_select5 dn_rail5 select5 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 0.5 um a unit, 32 units
+XCdn_tail5 dn_source5 vss sky130_fd_pr__cap_mim_m3_1 w=8.23 l=8.23 $ 4.4 fF a unit, 32 units
+
+* bias line decoupling
+* Each cycle the enabled units' source nodes swing about 0.25 V, and their gate capacitance kicked pcp and ncp
+* by about 0.1 V, which the bias block took tens of ns to restore. Gate-oxide capacitors of 8.5 pF hold
+* each line to the rail its units are referred to.
+XMhold_pcp1 vdd pcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt stays inverted at every corner, 1.06 pF, eight make 8.5 pF
+XMhold_pcp2 vdd pcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as hold_pcp1
+XMhold_pcp3 vdd pcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as hold_pcp1
+XMhold_pcp4 vdd pcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as hold_pcp1
+XMhold_pcp5 vdd pcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as hold_pcp1
+XMhold_pcp6 vdd pcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as hold_pcp1
+XMhold_pcp7 vdd pcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as hold_pcp1
+XMhold_pcp8 vdd pcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as hold_pcp1
+XMhold_ncp1 vss ncp vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt stays inverted at every corner, 1.06 pF, eight make 8.5 pF
+XMhold_ncp2 vss ncp vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as hold_ncp1
+XMhold_ncp3 vss ncp vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as hold_ncp1
+XMhold_ncp4 vss ncp vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as hold_ncp1
+XMhold_ncp5 vss ncp vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as hold_ncp1
+XMhold_ncp6 vss ncp vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as hold_ncp1
+XMhold_ncp7 vss ncp vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as hold_ncp1
+XMhold_ncp8 vss ncp vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as hold_ncp1
 
 * wire loads
 * Source nodes run along their bit's units, about 4 um a unit.
