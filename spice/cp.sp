@@ -219,10 +219,10 @@ XMdn_select5 dn_rail5 select5 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.6
 XCdn_tail5 dn_source5 vss sky130_fd_pr__cap_mim_m3_1 w=8.23 l=8.23 $ 4.4 fF a unit, 32 units
 
 * bias line decoupling
-* Each cycle the enabled units' source nodes swing about 0.25 V, and their gate capacitance kicked pcp and ncp
-* by about 0.1 V, which the bias block took tens of ns to restore. Gate-oxide capacitors of 8.5 pF hold
-* each line to the rail its units are referred to.
-XMhold_pcp1 vdd pcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt stays inverted at every corner, 1.06 pF, eight make 8.5 pF
+* Every cycle the enabled units' source nodes swing about 0.25 V, and through the units' gates this kicked pcp
+* and ncp by 0.1 V, which cut the units' current during the pulse. Sixteen gate capacitors hold each line to
+* the rail its units are referred to.
+XMhold_pcp1 vdd pcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt stays inverted at every corner, 1.06 pF, sixteen make 17 pF
 XMhold_pcp2 vdd pcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as hold_pcp1
 XMhold_pcp3 vdd pcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as hold_pcp1
 XMhold_pcp4 vdd pcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as hold_pcp1
@@ -230,7 +230,15 @@ XMhold_pcp5 vdd pcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 
 XMhold_pcp6 vdd pcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as hold_pcp1
 XMhold_pcp7 vdd pcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as hold_pcp1
 XMhold_pcp8 vdd pcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as hold_pcp1
-XMhold_ncp1 vss ncp vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt stays inverted at every corner, 1.06 pF, eight make 8.5 pF
+XMhold_pcp9 vdd pcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as hold_pcp1
+XMhold_pcp10 vdd pcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as hold_pcp1
+XMhold_pcp11 vdd pcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as hold_pcp1
+XMhold_pcp12 vdd pcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as hold_pcp1
+XMhold_pcp13 vdd pcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as hold_pcp1
+XMhold_pcp14 vdd pcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as hold_pcp1
+XMhold_pcp15 vdd pcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as hold_pcp1
+XMhold_pcp16 vdd pcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as hold_pcp1
+XMhold_ncp1 vss ncp vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt stays inverted at every corner, 1.06 pF, sixteen make 17 pF
 XMhold_ncp2 vss ncp vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as hold_ncp1
 XMhold_ncp3 vss ncp vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as hold_ncp1
 XMhold_ncp4 vss ncp vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as hold_ncp1
@@ -238,6 +246,14 @@ XMhold_ncp5 vss ncp vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 
 XMhold_ncp6 vss ncp vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as hold_ncp1
 XMhold_ncp7 vss ncp vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as hold_ncp1
 XMhold_ncp8 vss ncp vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as hold_ncp1
+XMhold_ncp9 vss ncp vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as hold_ncp1
+XMhold_ncp10 vss ncp vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as hold_ncp1
+XMhold_ncp11 vss ncp vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as hold_ncp1
+XMhold_ncp12 vss ncp vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as hold_ncp1
+XMhold_ncp13 vss ncp vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as hold_ncp1
+XMhold_ncp14 vss ncp vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as hold_ncp1
+XMhold_ncp15 vss ncp vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as hold_ncp1
+XMhold_ncp16 vss ncp vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as hold_ncp1
 
 * wire loads
 * Source nodes run along their bit's units, about 4 um a unit.
