@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from coiquad import pump
@@ -76,3 +78,29 @@ def test_fb_steps_by_the_lags():
 def test_missing_files_fail(tmp_path):
     with pytest.raises(pump.ngspice.SimulationError):
         pump.incremental_gain(tmp_path / "none.spice", tmp_path / "cells.spice", tmp_path, 1.8)
+
+
+def deck_gain(tmp_path, charges, unit=UNIT):
+    """Run the pump deck's own offset and gain lines on given charges."""
+    text = (Path(__file__).resolve().parents[2] / "benches/cp_tb.sp").read_text()
+    lines = text[text.index("compose lags"):text.index("if ( gain < 0.7")]
+    given = "\n".join(f"let charge{index} = {charge!r}" for index, charge in enumerate(charges))
+    deck = tmp_path / "gain.sp"
+    deck.write_text(f"* pump deck gain lines\nv1 a 0 1\nr1 a 0 1k\n.control\nset num_threads=1\nop\n"
+                    f"let power_uw = 0\nset unit_amp = \"{unit!r}\"\n{given}\n{lines}\nquit 0\n.endc\n.end\n")
+    return pump.ngspice.measures(pump.ngspice.run(deck), ["gain", "offset_ps"])
+
+
+def test_deck_reads_a_known_line(tmp_path):
+    figures = deck_gain(tmp_path, line(10e-6, -150e-12))
+    assert figures["offset_ps"] == pytest.approx(-150, abs=0.01)
+    assert figures["gain"] == pytest.approx(10e-6 / (UNIT * CODE), rel=1e-5)
+    double = deck_gain(tmp_path, line(20e-6, -150e-12))["gain"]
+    assert double == pytest.approx(2 * figures["gain"], rel=1e-5)
+
+
+def test_deck_fails_on_swapped_sign_or_no_balance(tmp_path):
+    with pytest.raises(pump.ngspice.SimulationError):
+        deck_gain(tmp_path, line(-10e-6, 0))
+    with pytest.raises(pump.ngspice.SimulationError):
+        deck_gain(tmp_path, line(10e-6, -700e-12))
