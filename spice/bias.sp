@@ -4,7 +4,7 @@
 
 * units for consumers
 * nbias: sky130_fd_pr__nfet_01v8 w=2 l=2, source at vss, drain in saturation, sinks 5 uA
-* pcp: sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 below two pfet_01v8 w=0.5 l=0.15 switches, sources vref_hi / 192 kohm / 16
+* pcp: sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 below two pfet_01v8 w=1 l=0.15 switches, sources vref_hi / 192 kohm / 16
 * ncp: sky130_fd_pr__nfet_01v8 w=0.5 l=8 above two nfet_01v8 w=0.5 l=0.15 switches, sinks the same
 
 * beta multiplier
