@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """divider bench: mmd and retime at 800 MHz through a ratio sequence, highest counting clock, power and clock load."""
 
+import argparse
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -10,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from coiquad import mash, measure, ngspice  # noqa: E402
+from coiquad import divider, measure, ngspice  # noqa: E402
 
 PERIOD = 1.25e-9
 STEPS_PER_CLOCK = 50
@@ -25,13 +27,19 @@ RATIO_DELAY = 2e-9
 
 # A ratio set after fb_clk edge k governs the interval from edge k+2 to edge k+3.
 LATENCY = 2
+RESET_RATIO = 8
+SETTLE_INTERVALS = 5
 
-COUNT_RATIO = 8
+# Every ratio from 5 to 20 once, each step one a MASH 1-1-1 can make around some Nint from 8
+# to 16, crossing both range boundaries in each direction.
+COUNT_SEQUENCE = [5, 12, 6, 11, 7, 10, 8, 9, 13, 16, 14, 20, 15, 19, 17, 18]
 COUNT_LOW = 1.0e9
-COUNT_HIGH = 4.0e9
-COUNT_STEPS = 7
-COUNT_INTERVALS = 8
-COUNT_SKIP = 2
+COUNT_HIGH = 4.2e9
+COUNT_STEPS = 6
+
+# Above 1 GHz the ratio changes 1.5 clk cycles after the edge, well clear of the capture aperture
+# that opens one clk cycle plus 0.25 ns before the next edge.
+COUNT_DELAY_CYCLES = 1.5
 
 POWER_RATIO = 16
 POWER_START = 40e-9
@@ -94,11 +102,14 @@ def write_deck(path, header, netlist, vdd, period, stop, ratio, changes=(), data
         f"Vdrive vdd_drive 0 {vdd}",
         "Vss vss 0 0",
         "",
-        "* clock from 50 ps source edges through two kit inverters, then a 0 V sense source",
+        "* clock through copies of the buffer's last two stages: its output stage as load, then its tap",
         f"Vclock clock_source 0 pulse(0 {vdd} 0.2n 50p 50p {period / 2 - 50e-12:.5e} {period:.5e})",
-        *inverter("Dclock1", "clock_b", "clock_source", 1.68, 0.84),
-        *inverter("Dclock2", "clock_drive", "clock_b", 3.36, 1.68),
+        *inverter("Dclock1", "clock_b", "clock_source", 4.0, 2.0),
+        *inverter("Dclock_out", "clock_out", "clock_b", 12.0, 6.0),
+        *inverter("Dclock_tap", "clock_drive", "clock_b", 4.0, 2.0),
+        "Cw_clock_out clock_out vss 50f $ the buffer's own clock load",
         "Vsense clock_drive clk 0",
+        "Cw_clk clock_drive vss 5f $ 50 um from the tap to the divider",
         "",
         *ratio_sources(vdd, ratio, changes),
         "",
@@ -137,60 +148,49 @@ def feedback_edges(table, vdd):
     return rises, falls
 
 
-def sequence_run(header, netlist, workdir, vdd):
-    """Ratio errors over SEQUENCE and the shortest fb_clk high and low times, in clk cycles."""
-    settle = simulate(workdir, "settle", header, netlist, vdd, PERIOD, 45e-9, COUNT_RATIO)
+def settle_edge(header, netlist, workdir, vdd, period):
+    """Time of the last fb_clk rising edge in a short run held at ratio 8."""
+    stop = 0.2e-9 + SETTLE_INTERVALS * RESET_RATIO * period
+    settle = simulate(workdir, "settle", header, netlist, vdd, period, stop, RESET_RATIO)
     rises, _ = feedback_edges(settle, vdd)
-    rises = rises[rises < 40e-9]
+    rises = rises[rises < stop - period]
     if rises.size < 3:
-        raise BenchError(f"fb_clk rose {rises.size} times in 40 ns at ratio {COUNT_RATIO}")
-    reference = rises[-1]
+        raise BenchError(f"fb_clk rose {rises.size} times in {stop * 1e9:.1f} ns at ratio {RESET_RATIO}")
+    return rises[-1]
 
-    # predicted edges, assuming every interval is right; a wrong one shifts later changes, which adds errors
-    expected = [COUNT_RATIO] * LATENCY + SEQUENCE
-    predicted = reference + PERIOD * np.concatenate(([0], np.cumsum(expected)))
-    changes = [(predicted[k] + RATIO_DELAY, ratio) for k, ratio in enumerate(SEQUENCE)]
-    table = simulate(workdir, "sequence", header, netlist, vdd, PERIOD, predicted[-1] + 6 * PERIOD,
-                     COUNT_RATIO, changes)
+
+def sequence_run(header, netlist, workdir, vdd, period, sequence, ratio_delay, name="sequence"):
+    """Which intervals of the sequence were wrong, with the fb_clk high and low times in clk cycles.
+
+    The ratio changes ratio_delay after each predicted fb_clk edge, assuming every earlier interval
+    was right. A wrong interval shifts the later changes, which only adds errors.
+    """
+    reference = settle_edge(header, netlist, workdir, vdd, period)
+    expected = [RESET_RATIO] * LATENCY + list(sequence)
+    predicted = reference + period * np.concatenate(([0], np.cumsum(expected)))
+    changes = [(predicted[k] + ratio_delay, ratio) for k, ratio in enumerate(sequence)]
+    table = simulate(workdir, name, header, netlist, vdd, period, predicted[-1] + 4 * period,
+                     RESET_RATIO, changes)
 
     rises, falls = feedback_edges(table, vdd)
-    start = np.argmin(np.abs(rises - reference))
-    if abs(rises[start] - reference) > 0.1 * PERIOD:
-        raise BenchError("the sequence run does not follow the settling run")
-    rises = rises[start:]
-    measured = np.rint(np.diff(rises) / PERIOD).astype(int)
-    errors = mash.sequence_errors(measured[:len(expected)], expected)
-
-    falls = falls[(falls > rises[0]) & (falls < rises[-1])]
-    if falls.size != rises.size - 1:
-        raise BenchError("fb_clk rising and falling edges do not alternate")
-    high = (falls - rises[:-1]) / PERIOD
-    low = (rises[1:] - falls) / PERIOD
-    return errors, len(expected), float(high.min()), float(low.min())
+    rises = divider.edges_from(rises, reference, period)
+    wrong = divider.interval_errors(divider.intervals_cycles(rises, period), expected)
+    high, low = divider.pulse_widths(rises, falls, period)
+    return wrong, expected, high, low
 
 
-def counts_at(header, netlist, workdir, vdd, frequency):
+def counts_at(header, netlist, workdir, vdd, frequency, sequence, failures):
+    """True when every interval of the sequence is right with clk at frequency.
+
+    The first ratio whose interval is wrong is kept in failures, keyed by frequency.
+    """
     period = 1.0 / frequency
-    # the first fb_clk edge can take up to three intervals after power-up
-    stop = 0.2e-9 + (COUNT_INTERVALS + COUNT_SKIP + 4) * COUNT_RATIO * period
-    table = simulate(workdir, "count", header, netlist, vdd, period, stop, COUNT_RATIO)
-    rises, _ = feedback_edges(table, vdd)
-    intervals = np.diff(rises)[COUNT_SKIP:] / period
-    return intervals.size >= COUNT_INTERVALS and bool(np.all(np.abs(intervals - COUNT_RATIO) < 0.1))
-
-
-def highest_count(header, netlist, workdir, vdd):
-    """Bisection over the clock frequency, a fixed number of steps; 0 if the bottom fails."""
-    if not counts_at(header, netlist, workdir, vdd, COUNT_LOW):
-        return 0.0
-    low, high = COUNT_LOW, COUNT_HIGH
-    for _ in range(COUNT_STEPS):
-        middle = 0.5 * (low + high)
-        if counts_at(header, netlist, workdir, vdd, middle):
-            low = middle
-        else:
-            high = middle
-    return low
+    wrong, expected, _, _ = sequence_run(header, netlist, workdir, vdd, period, sequence,
+                                         COUNT_DELAY_CYCLES * period, name="count")
+    if np.any(wrong):
+        failures[frequency] = expected[int(np.argmax(wrong))]
+        return False
+    return True
 
 
 def power_run(header, netlist, workdir, vdd):
@@ -212,7 +212,11 @@ def power_run(header, netlist, workdir, vdd):
     return power, charge / edges / vdd
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--ratios", help="comma-separated ratios for the counting limit (default: 5 to 20)")
+    parser.add_argument("--count-only", action="store_true", help="skip the 800 MHz sequence and the power run")
+    args = parser.parse_args(argv)
     try:
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
@@ -221,23 +225,46 @@ def main():
         print(f"divider: environment variable {missing} is not set", file=sys.stderr)
         return 2
     workdir.mkdir(parents=True, exist_ok=True)
+    count_sequence = COUNT_SEQUENCE
+    if args.ratios:
+        count_sequence = [int(word) for word in args.ratios.split(",")]
 
+    failures = {}
     try:
         vdd = corner_vdd(header)
-        errors, checked, high, low = sequence_run(header, netlist, workdir, vdd)
-        power, capacitance = power_run(header, netlist, workdir, vdd)
-        fmax = highest_count(header, netlist, workdir, vdd)
+        if not args.count_only:
+            wrong, _, high, low = sequence_run(header, netlist, workdir, vdd, PERIOD, SEQUENCE, RATIO_DELAY)
+            power, capacitance = power_run(header, netlist, workdir, vdd)
+
+        def passes(frequency):
+            try:
+                return counts_at(header, netlist, workdir, vdd, frequency, count_sequence, failures)
+            except (BenchError, measure.MeasureError) as error:
+                # Above the bottom frequency a divider that stops or glitches simply does not count.
+                if frequency == COUNT_LOW:
+                    raise
+                print(f"divider: {frequency / 1e6:.1f} MHz: {error}", file=sys.stderr)
+                failures[frequency] = 0
+                return False
+
+        fmax = divider.highest_passing(passes, COUNT_LOW, COUNT_HIGH, COUNT_STEPS)
     except (BenchError, ngspice.SimulationError, measure.MeasureError) as error:
         print(f"divider: {error}", file=sys.stderr)
         return 1
 
-    print(f"ratio_errors = {errors}")
-    print(f"ratio_intervals = {checked}")
-    print(f"fb_high_min_cycles = {high:.3f}")
-    print(f"fb_low_min_cycles = {low:.3f}")
+    above = [frequency for frequency in failures if frequency > fmax]
+    if not args.count_only:
+        print(f"ratio_errors = {int(np.count_nonzero(wrong))}")
+        print(f"ratio_intervals = {wrong.size}")
+        print(f"fb_high_min_cycles = {high.min():.3f}")
+        print(f"fb_low_min_cycles = {low.min():.3f}")
+        print(f"power_mw = {power * 1e3:.4f}")
+        print(f"clk_cap_ff = {capacitance * 1e15:.2f}")
     print(f"fmax_count_mhz = {fmax / 1e6:.1f}")
-    print(f"power_mw = {power * 1e3:.4f}")
-    print(f"clk_cap_ff = {capacitance * 1e15:.2f}")
+    if above:
+        print(f"fmax_first_wrong_ratio = {failures[min(above)]}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
     return 0
 
 

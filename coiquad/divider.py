@@ -1,0 +1,97 @@
+"""Interval, pulse-width and counting-limit measurements on the divider's fb_clk."""
+
+import numpy as np
+
+from coiquad.measure import MeasureError
+
+# an interval this far from a whole number of clk cycles is not counted as right
+CYCLE_TOLERANCE = 0.1
+
+
+def _edges(edges, name):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1:
+        raise MeasureError(f"{name} must be one-dimensional")
+    if not np.all(np.isfinite(edges)):
+        raise MeasureError(f"{name} holds a value that is not a number")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError(f"{name} are not in time order")
+    return edges
+
+
+def _period(period):
+    if not (np.isfinite(period) and period > 0):
+        raise MeasureError(f"clk period must be positive, not {period}")
+    return float(period)
+
+
+def edges_from(rises, reference, period):
+    """Rising edges from the one that matches reference, which must lie within 0.1 clk cycle of it."""
+    rises = _edges(rises, "rising edges")
+    period = _period(period)
+    if rises.size == 0:
+        raise MeasureError("fb_clk never rose")
+    start = int(np.argmin(np.abs(rises - reference)))
+    if abs(rises[start] - reference) > CYCLE_TOLERANCE * period:
+        raise MeasureError(f"no fb_clk edge within {CYCLE_TOLERANCE} cycle of {reference:.4e} s")
+    return rises[start:]
+
+
+def intervals_cycles(rises, period):
+    """Spacing of successive rising edges in clk cycles."""
+    rises = _edges(rises, "rising edges")
+    period = _period(period)
+    if rises.size < 2:
+        raise MeasureError("an interval needs two rising edges")
+    return np.diff(rises) / period
+
+
+def interval_errors(intervals, expected):
+    """Wrong intervals in order, as a boolean per expected interval.
+
+    An interval is right when it lies within CYCLE_TOLERANCE of the expected count.
+    An expected interval past the end of the measured ones is wrong, because a divider
+    that stalls gives fewer edges. Measured intervals beyond the expected are ignored.
+    """
+    intervals = np.asarray(intervals, dtype=float)
+    expected = np.asarray(expected, dtype=float)
+    if expected.ndim != 1 or expected.size == 0:
+        raise MeasureError("no expected intervals")
+    if intervals.ndim != 1 or not np.all(np.isfinite(intervals)):
+        raise MeasureError("measured intervals must be finite and one-dimensional")
+    wrong = np.ones(expected.size, dtype=bool)
+    common = min(intervals.size, expected.size)
+    wrong[:common] = np.abs(intervals[:common] - expected[:common]) > CYCLE_TOLERANCE
+    return wrong
+
+
+def pulse_widths(rises, falls, period):
+    """High and low times of every whole cycle from the first to the last rising edge, in clk cycles."""
+    rises = _edges(rises, "rising edges")
+    falls = _edges(falls, "falling edges")
+    period = _period(period)
+    if rises.size < 2:
+        raise MeasureError("a pulse width needs two rising edges")
+    falls = falls[(falls > rises[0]) & (falls < rises[-1])]
+    if falls.size != rises.size - 1 or np.any(falls >= rises[1:]) or np.any(falls <= rises[:-1]):
+        raise MeasureError("fb_clk rising and falling edges do not alternate")
+    return (falls - rises[:-1]) / period, (rises[1:] - falls) / period
+
+
+def highest_passing(passes, low, high, steps):
+    """Highest frequency that passes, by a fixed number of bisection steps between low and high.
+
+    Returns 0 when low fails. Otherwise the answer lies within (high - low) / 2**steps
+    below the true limit, if passing is monotonic, and high itself is never tried.
+    """
+    if not (0 < low < high) or steps < 1:
+        raise MeasureError("bisection needs 0 < low < high and at least one step")
+    if not passes(low):
+        return 0.0
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        if passes(middle):
+            low = middle
+        else:
+            high = middle
+    return float(low)

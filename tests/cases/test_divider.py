@@ -1,0 +1,181 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from coiquad import divider, measure
+from coiquad.measure import MeasureError
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
+import divider as bench  # noqa: E402
+
+PERIOD = 0.5e-9
+
+
+def feedback(ratios, highs, start=3.1e-9, points=40):
+    """fb_clk 0..1.8 V with 20 ps linear edges: interval k is ratios[k] clk cycles, high for highs[k]."""
+    rises = start + PERIOD * np.concatenate(([0], np.cumsum(ratios)))
+    time = np.linspace(0.0, rises[-1] + 2 * PERIOD, int((rises[-1] + 2 * PERIOD) / PERIOD * points) + 1)
+    value = np.zeros_like(time)
+    edge = 20e-12
+    for rise, high in zip(rises, list(highs) + [1]):
+        fall = rise + high * PERIOD
+        value = np.maximum(value, np.clip((time - rise) / edge + 0.5, 0, 1) * np.clip((fall - time) / edge + 0.5, 0, 1))
+    return time, 1.8 * value
+
+
+def edges(time, value):
+    return measure.crossings(time, value, 0.9, "rise"), measure.crossings(time, value, 0.9, "fall")
+
+
+# intervals
+
+def test_intervals_of_a_known_sequence():
+    rises, _ = edges(*feedback([8, 8, 5, 20, 13], [2, 2, 2, 2, 2]))
+    assert divider.intervals_cycles(rises, PERIOD) == pytest.approx([8, 8, 5, 20, 13], abs=0.01)
+
+
+def test_intervals_at_twice_the_period_are_halved():
+    rises, _ = edges(*feedback([8, 6], [2, 2]))
+    assert divider.intervals_cycles(rises, 2 * PERIOD) == pytest.approx([4, 3], abs=0.01)
+
+
+def test_right_sequence_has_no_wrong_interval():
+    wrong = divider.interval_errors([8, 8, 5, 20], [8, 8, 5, 20])
+    assert not wrong.any()
+
+
+def test_one_extra_count_is_found_where_it_happened():
+    wrong = divider.interval_errors([8, 8, 6, 20], [8, 8, 5, 20])
+    assert wrong.tolist() == [False, False, True, False]
+
+
+def test_a_late_edge_off_the_clk_grid_is_wrong():
+    wrong = divider.interval_errors([8.0, 5.15, 4.85], [8, 5, 5])
+    assert wrong.tolist() == [False, True, True]
+
+
+def test_missing_intervals_count_as_wrong_and_extra_ones_are_ignored():
+    assert divider.interval_errors([8, 5], [8, 5, 9, 9]).tolist() == [False, False, True, True]
+    assert not divider.interval_errors([8, 5, 9, 9], [8, 5]).any()
+
+
+def test_reference_edge_picks_the_start():
+    rises, _ = edges(*feedback([8, 5, 7], [2, 2, 2]))
+    later = divider.edges_from(rises, rises[1] + 0.05 * PERIOD, PERIOD)
+    assert later[0] == pytest.approx(rises[1])
+    assert divider.intervals_cycles(later, PERIOD) == pytest.approx([5, 7], abs=0.01)
+
+
+def test_reference_edge_far_from_every_edge_fails():
+    rises, _ = edges(*feedback([8, 5], [2, 2]))
+    with pytest.raises(MeasureError):
+        divider.edges_from(rises, rises[1] + 0.3 * PERIOD, PERIOD)
+
+
+# high and low times
+
+def test_high_and_low_times_are_not_swapped():
+    rises, falls = edges(*feedback([5, 5, 5], [2, 2, 2]))
+    high, low = divider.pulse_widths(rises, falls, PERIOD)
+    assert high == pytest.approx([2, 2, 2], abs=0.01)
+    assert low == pytest.approx([3, 3, 3], abs=0.01)
+
+
+@pytest.mark.parametrize("ratios, highs", [([5, 9, 7], [1, 3, 2]), ([7, 9, 5], [2, 3, 1])])
+def test_shortest_high_and_low_in_either_order(ratios, highs):
+    rises, falls = edges(*feedback(ratios, highs))
+    high, low = divider.pulse_widths(rises, falls, PERIOD)
+    assert high.min() == pytest.approx(1, abs=0.01)
+    assert low.min() == pytest.approx(4, abs=0.01)
+
+
+def test_edges_that_do_not_alternate_fail():
+    rises = np.array([1e-9, 3e-9, 5e-9])
+    with pytest.raises(MeasureError):
+        divider.pulse_widths(rises, np.array([1.5e-9, 2e-9, 4e-9]), PERIOD)
+    with pytest.raises(MeasureError):
+        divider.pulse_widths(rises, np.array([2e-9]), PERIOD)
+
+
+# counting limit
+
+def test_bisection_finds_a_known_limit_from_below():
+    limit = 1.83e9
+    calls = []
+
+    def passes(frequency):
+        calls.append(frequency)
+        return frequency <= limit
+
+    found = divider.highest_passing(passes, 1.0e9, 4.2e9, 6)
+    assert limit - 3.2e9 / 64 < found <= limit
+    assert len(calls) == 7
+
+
+def test_bisection_is_zero_when_the_bottom_fails():
+    assert divider.highest_passing(lambda frequency: False, 1.0e9, 4.2e9, 6) == 0.0
+
+
+def test_bisection_near_the_top_when_everything_passes():
+    assert divider.highest_passing(lambda frequency: True, 1.0e9, 4.2e9, 6) == pytest.approx(4.2e9 - 3.2e9 / 64)
+
+
+# garbled input
+
+@pytest.mark.parametrize("rises", [
+    np.array([1e-9, np.nan, 3e-9]),
+    np.array([3e-9, 1e-9, 5e-9]),
+    np.array([[1e-9, 2e-9]]),
+    np.array([1e-9]),
+])
+def test_garbled_edges_fail(rises):
+    with pytest.raises(MeasureError):
+        divider.intervals_cycles(rises, PERIOD)
+
+
+@pytest.mark.parametrize("period", [0.0, -1e-9, np.nan])
+def test_bad_period_fails(period):
+    with pytest.raises(MeasureError):
+        divider.intervals_cycles([1e-9, 2e-9], period)
+
+
+def test_no_expected_or_garbled_measured_fails():
+    with pytest.raises(MeasureError):
+        divider.interval_errors([8, 5], [])
+    with pytest.raises(MeasureError):
+        divider.interval_errors([8, np.nan], [8, 5])
+
+
+def test_no_feedback_edge_fails():
+    with pytest.raises(MeasureError):
+        divider.edges_from([], 1e-9, PERIOD)
+
+
+def test_bad_bisection_range_fails():
+    with pytest.raises(MeasureError):
+        divider.highest_passing(lambda frequency: True, 4e9, 1e9, 6)
+
+
+# bench constants and stimulus
+
+def test_count_sequence_covers_every_ratio_once_in_modulator_steps():
+    sequence = bench.COUNT_SEQUENCE
+    assert sorted(sequence) == list(range(5, 21))
+    for before, after in zip(sequence, sequence[1:]):
+        assert any(nint - 3 <= min(before, after) and max(before, after) <= nint + 4 for nint in range(8, 17))
+
+
+def test_ratio_bits_are_inverted_for_their_drivers():
+    levels = [bench.ratio_levels(13, bit, 1.8) for bit in range(5)]
+    assert levels == [0.0, 1.8, 0.0, 0.0, 1.8]
+
+
+def test_corner_supply_is_read_and_a_missing_one_fails(tmp_path):
+    header = tmp_path / "ss.spice"
+    header.write_text(".temp 125\n.param vdd=1.71\n")
+    assert bench.corner_vdd(header) == pytest.approx(1.71)
+    header.write_text(".temp 125\n")
+    with pytest.raises(bench.BenchError):
+        bench.corner_vdd(header)
