@@ -125,9 +125,9 @@ def write_deck(path, header, netlist, vdd, period, stop, ratio, changes=(), data
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save fb_clk clk vsense#branch vdivider#branch",
+        "save fb_clk clk divided vsense#branch vdivider#branch",
         "run",
-        f"wrdata {data} v(fb_clk) v(clk) i(vsense) i(vdivider)",
+        f"wrdata {data} v(fb_clk) v(clk) v(divided) i(vsense) i(vdivider)",
         ".endc",
         ".end",
     ]
@@ -139,7 +139,7 @@ def simulate(workdir, name, *args, **kwargs):
     data = f"{name}.txt"
     write_deck(deck, *args, data=data, **kwargs)
     ngspice.run(deck, cwd=workdir)
-    return ngspice.read_table(Path(workdir) / data, ["time", "v(fb_clk)", "v(clk)", "i(vsense)", "i(vdivider)"])
+    return ngspice.read_table(Path(workdir) / data, ["time", "v(fb_clk)", "v(clk)", "v(divided)", "i(vsense)", "i(vdivider)"])
 
 
 def feedback_edges(table, vdd):
@@ -159,8 +159,11 @@ def settle_edge(header, netlist, workdir, vdd, period):
     return rises[-1]
 
 
-def sequence_run(header, netlist, workdir, vdd, period, sequence, ratio_delay, name="sequence"):
+def sequence_run(header, netlist, workdir, vdd, period, sequence, ratio_delay, name="sequence", measure_lead=False):
     """Which intervals of the sequence were wrong, with the fb_clk high and low times in clk cycles.
+
+    With measure_lead, also the time from each rising edge of the divider's own output, where the
+    ratio register loads, to the fb_clk edge that follows it.
 
     The ratio changes ratio_delay after each predicted fb_clk edge, assuming every earlier interval
     was right. A wrong interval shifts the later changes, which only adds errors.
@@ -176,7 +179,10 @@ def sequence_run(header, netlist, workdir, vdd, period, sequence, ratio_delay, n
     rises = divider.edges_from(rises, reference, period)
     wrong = divider.interval_errors(divider.intervals_cycles(rises, period), expected)
     high, low = divider.pulse_widths(rises, falls, period)
-    return wrong, expected, high, low
+    if not measure_lead:
+        return wrong, expected, high, low
+    loads = measure.crossings(table["time"], table["v(divided)"], vdd / 2, "rise")
+    return wrong, expected, high, low, divider.leads(loads, rises)
 
 
 def counts_at(header, netlist, workdir, vdd, frequency, sequence, failures):
@@ -216,6 +222,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--ratios", help="comma-separated ratios for the counting limit (default: 5 to 20)")
     parser.add_argument("--count-only", action="store_true", help="skip the 800 MHz sequence and the power run")
+    parser.add_argument("--no-count", action="store_true", help="skip the counting limit")
     args = parser.parse_args(argv)
     try:
         header = os.environ["SIGNOFF_HEADER"]
@@ -233,7 +240,8 @@ def main(argv=None):
     try:
         vdd = corner_vdd(header)
         if not args.count_only:
-            wrong, _, high, low = sequence_run(header, netlist, workdir, vdd, PERIOD, SEQUENCE, RATIO_DELAY)
+            wrong, _, high, low, lead = sequence_run(header, netlist, workdir, vdd, PERIOD, SEQUENCE, RATIO_DELAY,
+                                                     measure_lead=True)
             power, capacitance = power_run(header, netlist, workdir, vdd)
 
         def passes(frequency):
@@ -247,22 +255,26 @@ def main(argv=None):
                 failures[frequency] = 0
                 return False
 
-        fmax = divider.highest_passing(passes, COUNT_LOW, COUNT_HIGH, COUNT_STEPS)
+        if not args.no_count:
+            fmax = divider.highest_passing(passes, COUNT_LOW, COUNT_HIGH, COUNT_STEPS)
     except (BenchError, ngspice.SimulationError, measure.MeasureError) as error:
         print(f"divider: {error}", file=sys.stderr)
         return 1
 
-    above = [frequency for frequency in failures if frequency > fmax]
     if not args.count_only:
         print(f"ratio_errors = {int(np.count_nonzero(wrong))}")
         print(f"ratio_intervals = {wrong.size}")
         print(f"fb_high_min_cycles = {high.min():.3f}")
         print(f"fb_low_min_cycles = {low.min():.3f}")
+        print(f"load_lead_min_ps = {lead.min() * 1e12:.0f}")
+        print(f"load_lead_max_ps = {lead.max() * 1e12:.0f}")
         print(f"power_mw = {power * 1e3:.4f}")
         print(f"clk_cap_ff = {capacitance * 1e15:.2f}")
-    print(f"fmax_count_mhz = {fmax / 1e6:.1f}")
-    if above:
-        print(f"fmax_first_wrong_ratio = {failures[min(above)]}")
+    if not args.no_count:
+        print(f"fmax_count_mhz = {fmax / 1e6:.1f}")
+        above = [frequency for frequency in failures if frequency > fmax]
+        if above:
+            print(f"fmax_first_wrong_ratio = {failures[min(above)]}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
     return 0

@@ -78,6 +78,20 @@ def pulse_widths(rises, falls, period):
     return (falls - rises[:-1]) / period, (rises[1:] - falls) / period
 
 
+def leads(early, late):
+    """Time from the last early edge before each late edge to that late edge.
+
+    Late edges with no early edge before them are left out, and none left fails.
+    """
+    early = _edges(early, "early edges")
+    late = _edges(late, "late edges")
+    index = np.searchsorted(early, late, side="left") - 1
+    kept = index >= 0
+    if not np.any(kept):
+        raise MeasureError("no late edge follows an early one")
+    return late[kept] - early[index[kept]]
+
+
 def highest_passing(passes, low, high, steps):
     """Highest frequency that passes, by a fixed number of bisection steps between low and high.
 

@@ -99,6 +99,31 @@ def test_edges_that_do_not_alternate_fail():
         divider.pulse_widths(rises, np.array([2e-9]), PERIOD)
 
 
+# ratio load lead
+
+def test_lead_is_measured_to_the_following_edge():
+    loads = np.array([1.0, 5.0, 9.0]) * 1e-9
+    fb = np.array([2.25, 6.25, 10.25]) * 1e-9
+    assert divider.leads(loads, fb) == pytest.approx([1.25e-9] * 3)
+
+
+@pytest.mark.parametrize("shift", [[0.0, 0.3, 0.1], [0.1, 0.3, 0.0]])
+def test_lead_spread_in_either_order(shift):
+    loads = np.array([1.0, 5.0, 9.0]) * 1e-9
+    fb = loads + 1.25e-9 + np.array(shift) * 1e-9
+    found = divider.leads(loads, fb)
+    assert found.min() == pytest.approx(1.25e-9)
+    assert found.max() == pytest.approx(1.55e-9)
+
+
+def test_lead_skips_an_edge_before_the_first_load_and_fails_with_none():
+    assert divider.leads([1e-9], [0.5e-9, 2e-9]) == pytest.approx([1e-9])
+    with pytest.raises(MeasureError):
+        divider.leads([3e-9], [1e-9, 2e-9])
+    with pytest.raises(MeasureError):
+        divider.leads([1e-9, np.nan], [2e-9])
+
+
 # counting limit
 
 def test_bisection_finds_a_known_limit_from_below():
