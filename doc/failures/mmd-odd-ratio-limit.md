@@ -8,4 +8,4 @@ We moved the modulus registers of cells 1 and 2 one clock up. Cell 0's modulus i
 
 A first version also fed the output register from the new clk register. That failed at 1.0 GHz at ss with the same 9 and 4, because the new register goes high as soon as q1 and mod2 agree, which is up to one q0 period earlier than cell 1's own register did. The ratio register then loaded the new program bits before cell 0 had made the last swallow decision of the cycle. The divider output is now taken from cell 0's own modulus output through a buffer, which rises at exactly that decision, so the output register is no longer needed. The fb_clk high time is one clk cycle instead of two or three.
 
-The divider bench now counts every ratio right up to 3.0 GHz at tt, 2.35 GHz at ss and 3.4 GHz at ff, with no wrong interval in its 800 MHz sequence. The divider draws 0.35 mW at 800 MHz and tt (ratio 16), against 0.30 mW before, and its clock load stays near 24 fF. At the slow and cold crossing (ss models, -40 C, 1.71 V) the limit is 1.75 GHz, where the first wrong interval above it falls at ratio 8, in the reset-ratio intervals ahead of the sequence. That is still short of the 1.8 GHz planned for a ring at the v2i limit, and the one-cycle loops inside cell 0 are the next to size.
+The divider bench now counts every ratio right up to 3.0 GHz at tt, 2.35 GHz at ss and 3.4 GHz at ff, with no wrong interval in its 800 MHz sequence. The divider draws 0.35 mW at 800 MHz and tt (ratio 16), against 0.30 mW before, and its clock load stays near 24 fF. At the slow and cold crossing (ss models, -40 C, 1.71 V) the limit is 1.75 GHz, and the first wrong interval above it is one at ratio 8. That is still short of the 1.8 GHz planned for a ring at the v2i limit, and the one-cycle loops inside cell 0 are the next to size.
