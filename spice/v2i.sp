@@ -3,14 +3,14 @@
 .subckt v2i vctrl nbias pbias vdd vss
 
 * diode of head-source units
-Xdiode0 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copy of the ring's head unit, so the ring carries 1/8 of this current per unit
-Xdiode1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copy of diode0, eight units set the head current at 1/8 of the converter's
-Xdiode2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copy of diode0, eight units set the head current at 1/8 of the converter's
-Xdiode3 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copy of diode0, eight units set the head current at 1/8 of the converter's
-Xdiode4 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copy of diode0, eight units set the head current at 1/8 of the converter's
-Xdiode5 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copy of diode0, eight units set the head current at 1/8 of the converter's
-Xdiode6 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copy of diode0, eight units set the head current at 1/8 of the converter's
-Xdiode7 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copy of diode0, eight units set the head current at 1/8 of the converter's
+Xdiode0 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ copy of the ring's head unit, so the ring carries 1/8 of this current per unit
+Xdiode1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ copy of diode0, eight units set the head current at 1/8 of the converter's
+Xdiode2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ copy of diode0, eight units set the head current at 1/8 of the converter's
+Xdiode3 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ copy of diode0, eight units set the head current at 1/8 of the converter's
+Xdiode4 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ copy of diode0, eight units set the head current at 1/8 of the converter's
+Xdiode5 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ copy of diode0, eight units set the head current at 1/8 of the converter's
+Xdiode6 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ copy of diode0, eight units set the head current at 1/8 of the converter's
+Xdiode7 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ copy of diode0, eight units set the head current at 1/8 of the converter's
 
 * fixed part
 Xfixed0 pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias unit, 6 x 5 uA is the fixed part that sets the bottom of the window

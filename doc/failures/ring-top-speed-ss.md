@@ -1,0 +1,19 @@
+# ring: top code short of 1.8 GHz at ss
+
+The bare oscillator (v2i and ring without wire loads) at band code 63 and vctrl at vref_hi ran at 1461 MHz at ss (1.71 V, 125 °C), short of the 1.8 GHz that leaves room for an extracted ring. Each ring node carried a start-up MIM capacitor of about 11 fF, and the core PMOS were `pfet_01v8_lvt` at l=0.35, whose gates were most of the node load. The table below gives the variants that were run, all bare at ss, code 63 and vref_hi.
+
+| variant (every one without the start-up capacitors but the first) | MHz |
+|---|---|
+| as built | 1461 |
+| capacitors removed, nothing else changed | 1779 |
+| head units w=8 and switches w=4 | 1805 |
+| main NMOS l=0.18 | 1789 |
+| main NMOS l=0.15 | 1926 |
+| feedforward ratio 0.6 | 1949 |
+| core PMOS `pfet_01v8` at l=0.15, ratio 0.8 | 2197 |
+| the same at l=0.18 | 1917 |
+| the same at l=0.2 | 1750 |
+| the same at l=0.3, main NMOS l=0.15 | 1350 |
+| PMOS at l=0.18, ratio 0.8, head units w=6, switches w=4 (kept) | 1965 |
+
+A ratio of 0.6 left the lowest band with a standing gap offset (see the note on the odd mode), and NMOS at the minimum length raise the flicker noise, so neither was kept. The regular-Vt PMOS at l=0.18 keeps the NMOS at l=0.2 and also lifts the core supply in the lowest band, which the odd mode needed. Because the PMOS speed falls steeply between l=0.15 and 0.2, l=0.18 was chosen with about 7% margin rather than the fastest length. The head units went from w=4 to w=6 (the v2i diodes are copies) and the switches from w=2 to w=4, which left 0.34 V across the head and 14 mV across the switch at the top code and added about 3% at vref_hi.
