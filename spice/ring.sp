@@ -4,7 +4,8 @@
 
 * main chain
 * Xmain_n0 is 0.5% wider than the other three. That offset lets a supply ramp leave the symmetric rest point
-* at once, where an exactly matched ring can sit until rounding noise grows; it moves the gaps by 0.03 degrees.
+* at once, where an exactly matched ring can sit until rounding noise grows. It moves the gaps by less than
+* 0.06 degrees at 800 MHz.
 Xmain_p0 p270 p0 vcore vdd sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ regular Vt at l=0.18 reaches 1.9 GHz bare at ss and keeps the lowest band's core supply near 1.1 V
 Xmain_n0 p270 p0 vss vss sky130_fd_pr__nfet_01v8 w=4.02 l=0.2 ad=1.1658 as=1.1658 pd=8.62 ps=8.62  $ half the pmos width; l=0.2 rather than 0.15 for flicker noise; 4.02 is the start-up offset
 Xmain_p1 p180 p270 vcore vdd sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ same as main_p0

@@ -16,4 +16,4 @@ The bare oscillator (v2i and ring without wire loads) at band code 63 and vctrl 
 | the same at l=0.3, main NMOS l=0.15 | 1350 |
 | PMOS at l=0.18, ratio 0.8, head units w=6, switches w=4 (kept) | 1965 |
 
-A ratio of 0.6 left the lowest band with a standing gap offset (see the note on the odd mode), and NMOS at the minimum length raise the flicker noise, so neither was kept. The regular-Vt PMOS at l=0.18 keeps the NMOS at l=0.2 and also lifts the core supply in the lowest band, which the odd mode needed. Because the PMOS speed falls steeply between l=0.15 and 0.2, l=0.18 was chosen with about 7% margin rather than the fastest length. The head units went from w=4 to w=6 (the v2i diodes are copies) and the switches from w=2 to w=4, which left 0.34 V across the head and 14 mV across the switch at the top code and added about 3% at vref_hi.
+A ratio of 0.6 left the lowest band with a standing gap offset (see the note on the odd mode), and NMOS at the minimum length raise the flicker noise, so neither was kept. The regular-Vt PMOS at l=0.18 keeps the NMOS at l=0.2 and also lifts the core supply in the lowest band, which the odd mode needed. The PMOS speed falls steeply between l=0.15 and 0.2, so we took l=0.18, which keeps 9% margin with the head change below, rather than the fastest length. The head units went from w=4 to w=6 (the v2i diodes are copies) and the switches from w=2 to w=4, which left 0.34 V across the head and 14 mV across the switch at the top code and added about 3% at vref_hi.
