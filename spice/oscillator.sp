@@ -31,7 +31,7 @@ xdummy_out270 vss tap270 dummy_out270 vdd vss retime $ the divider's mod1 regist
 xdummy_retime270 vss tap270 dummy_fb270 vdd vss retime $ retime
 
 * wire loads
-Cw_pbias pbias vss 10f       $ 100 um along the head-source array
+Cw_pbias pbias vss 15f       $ 150 um along the head-source array
 Cw_p0 p0 vss 3f              $ 30 um from the ring to its buffer
 Cw_p90 p90 vss 3f            $ 30 um
 Cw_p180 p180 vss 3f          $ 30 um

@@ -5,3 +5,5 @@ From a supply ramp with every node at 0 V, the vco bench found the ring still st
 A perfectly matched netlist can also sit at its symmetric point (all four nodes equal) after a ramp. Node p0 therefore carries a small MIM capacitor to vdd and the other nodes an equal one to vss, so the ramp pushes the ring off that point while the four loads stay equal.
 
 Still open at ss (1.71 V, 125 C): in a 400 ns run of the lowest band at vref_lo from power-up, nbias reached 0.61 V at 100 ns, the start-up device let go near 130 ns, and nbias was still rising at 400 ns (0.73 V). The ring ran at 131 MHz in the 140 to 180 ns window, with too few edges for a judgement there, and in quadrature at 160 MHz from 200 ns, against about 277 MHz settled. The bench keeps its window, so that start fails at ss; a faster bias start (a smaller nbias capacitor or a stronger start-up device) is the fix to try.
+
+The start-up capacitors were removed later for speed, and a small offset in one main NMOS now moves the ring off its symmetric point (doc/failures/ring-symmetric-rest.md).
