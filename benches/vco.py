@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
-"""vco bench: tuning curves of the band table, window ends, v2i limit and start-up."""
+"""vco bench: bands chosen by the band rule, their tuning and drift, top code, v2i limit and start-up."""
 
 import argparse
 import math
 import os
 import re
+import resource
 import string
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -15,39 +16,49 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from coiquad import measure, ngspice, vco_sweep  # noqa: E402
+from coiquad import bands, measure, ngspice, vco_sweep  # noqa: E402
 
 TEMPLATE = ROOT / "benches" / "vco_tb_template.sp"
-
-# Band table, lowest band first, as band_code values (the number of enabled
-# head-source units). Neighbouring codes are about 1.15 apart; the frequency
-# spacing this gives is printed as spacing_max. The loop bench takes its bands
-# from here.
-BANDS = (14, 16, 18, 21, 24, 28, 32, 37)
+PHASES = ("p0", "p90", "p180", "p270")
 
 # vctrl points inside the window, as fractions from vref_lo to vref_hi
 CURVE_POINTS = (0.0, 0.5, 1.0)
 
-SETTLE = 8e-9
-LOADED_STOP = 28e-9
-START_STOP = 60e-9
-START_WINDOW = 30e-9
+# ends of the specified temperature range
+TEMPERATURE_ENDS = (-40.0, 125.0)
 
-# From rest the bias reference itself needs about 75 ns at tt before nbias is up, so
-# that case runs longer and is judged from 140 to 180 ns.
-REST_STOP = 180e-9
-REST_WINDOW = 140e-9
+# the operating point guess is solved in this band
+GUESS_CODE = 32
+
+SETTLE = 5e-9
+STOP = 28e-9
+MEASURED_CYCLES = 8
+
+# The kick sets the four nodes KICK volts either side of half the core supply, where they swing
+# once running. A kick from the rails instead leaves the buffers' coupling capacitors to
+# recover for tens of ns, and the frequency reads 0.6% high at 28 ns.
+KICK = 0.15
+KICK_CENTRE = """op
+let kick_level = v(xring.vcore) / 2
+alterparam kick_middle = $&kick_level
+reset
+"""
 STEPS_PER_CYCLE = 50
 
-# Steps that divide the stop times evenly end in 'timestep too small' at the last point.
-LOADED_STEP = 15.7e-12
+# Steps that divide the stop times evenly end in 'timestep too small' at the last point, so a
+# stop worked out from the step is moved OFF_GRID of a step further.
+BUFFERED_STEP = 15.7e-12
 BARE_STEP = 5.9e-12
-START_STEP = 15.7e-12
+OFF_GRID = 0.37
 
-# clock-input load for the taps when the netlist holds no divider and retime
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-PARENTS = [ROOT / "spice" / "mmd.sp", ROOT / "spice" / "oscillator.sp"]
-
+# Start-up decks run until the odd mode has decayed, and their gaps are judged over the last
+# JUDGED_CYCLES periods. From rest the bias needs about 75 ns at tt and over 200 ns at ss
+# before nbias is up, so that case runs longer.
+LATCHED_STOP = 150e-9
+REST_STOP = 400e-9
+JUDGED_CYCLES = 8
+GAP_LIMIT_DEG = 1.0
+STARTS = ("rest", "latch0101", "latch1010")
 
 
 class BenchError(RuntimeError):
@@ -76,15 +87,24 @@ def bare_netlist(netlist, workdir):
     return path
 
 
-def _core(loaded):
-    """The oscillator as in the loop, or v2i and ring alone for the bare top code."""
-    if not loaded:
-        return "Xv2i vctrl nbias pbias vdd vss v2i\nXring pbias b0 b1 b2 b3 b4 b5 p0 p90 p180 p270 vdd vss ring"
-    # ratio 8 on the divider, the calibration ratio
-    lines = ["Xosc vctrl nbias b0 b1 b2 b3 b4 b5 vss vss vss vdd vss clk0 clk90 clk180 clk270 fb_clk vdd vss oscillator"]
-    for phase in ("clk0", "clk90", "clk180", "clk270"):
-        lines.append(f"Xload_{phase} {phase} vss vss vdd vdd sink_{phase} sky130_fd_sc_hd__clkbuf_16")
-        lines.append(f"Cload_{phase} {phase} vss 50f")
+def buffers():
+    """The four output buffers with a fixed vadj, their loads and the oscillator's wire loads.
+
+    The ring sees the buffers only through their coupling capacitors, so each output and tap is
+    loaded with a capacitor equal to its real load. Real divider and retime cells on the taps
+    moved the ring by less than 0.001% at tt and ff (band code 24, vref_hi).
+    """
+    lines = ["* buffers and their loads"]
+    for phase in PHASES:
+        lines.append(f"Xbuffer{phase[1:]} {phase} out{phase[1:]} tap{phase[1:]} vadj vdd vss outbuf")
+    lines += ["Rvadj_high vdd vadj 100k", "Rvadj_low vadj vss 100k"]
+    for phase in PHASES:
+        name = phase[1:]
+        lines.append(f"Cout{name} out{name} vss 57f  $ clkbuf_16 input, 7.4 fF in the kit's library, and 50 fF of clock net")
+        lines.append(f"Ctap{name} tap{name} vss 20f  $ clock inputs of the first divider cell and retime")
+    lines += ["", "* wire loads of the oscillator", "Cw_pbias pbias vss 10f  $ 100 um along the head-source array"]
+    lines += [f"Cw_{phase} {phase} vss 3f  $ 30 um from the ring to its buffer" for phase in PHASES]
+    lines += [f"Cw_tap{phase[1:]} tap{phase[1:]} vss 5f  $ 50 um to the divider or its dummy" for phase in PHASES]
     return "\n".join(lines)
 
 
@@ -99,63 +119,61 @@ def temperature_sweep(temp):
     return f"dc temp 27 {temp:g} {increment:.6g}"
 
 
-def write_deck(path, header, netlist, vdd, code, vctrl, loaded=True, start="kick",
-               step=8e-12, stop=LOADED_STOP, save_from=SETTLE, nodeset=None, sweep_to=None):
+def write_deck(path, header, netlist, vdd, code, vctrl, loaded=True, start="kick", step=BUFFERED_STEP,
+               stop=STOP, save_from=SETTLE, nodeset=None, sweep_to=None, temp=None):
     """Write one transient deck; start is 'kick', 'rest', 'latch0101' or 'latch1010'.
 
-    nodeset names a file of .nodeset lines, the starting guess of the operating point.
-    sweep_to, a temperature, writes a deck that solves the operating point from 27 C to that
-    temperature in steps of at most 7 C and writes every node's voltage instead.
+    loaded adds the four buffers and their loads (see `buffers`). nodeset names a file of
+    .nodeset lines, the starting guess of the operating point. sweep_to, a temperature, writes
+    a deck that solves the operating point from 27 C to that temperature instead, and writes
+    every node's voltage. temp overrides the header's temperature.
     """
     if not 0 <= code <= 63:
         raise BenchError(f"band code {code} is outside 0 to 63")
     path = Path(path)
     present = cells(netlist)
-    needed = ("bias", "v2i", "ring") + (("outbuf", "dutyreg", "tspc23", "retime") if loaded else ())
+    needed = ("bias", "v2i", "ring") + (("outbuf",) if loaded else ())
     for cell in needed:
         if cell not in present:
             raise BenchError(f"{netlist} holds no subcircuit {cell}")
-    prefix = "xosc." if loaded else ""
     supply = f"{vdd}"
     initial = ""
     uic = ""
     if start == "kick":
-        initial = f".ic v({prefix}p0)=0 v({prefix}p90)=0 v({prefix}p180)={vdd} v({prefix}p270)={vdd}"
+        initial = (".param kick_middle=0\n.ic " + " ".join(f"v({node})={{kick_middle{sign}{KICK}}}"
+                                                          for node, sign in zip(PHASES, "--++")))
     elif start == "rest":
         supply = f"pwl(0 0 1n {vdd})"
         uic = "uic"
     elif start in ("latch0101", "latch1010"):
         levels = [0 if bit == "0" else vdd for bit in start[-4:]]
-        initial = ".ic " + " ".join(f"v({prefix}{node})={level}" for node, level in
-                                    zip(("p0", "p90", "p180", "p270"), levels))
+        initial = ".ic " + " ".join(f"v({node})={level}" for node, level in zip(PHASES, levels))
     else:
         raise BenchError(f"unknown start {start}")
     data = path.with_suffix(".data").name
-    phases = " ".join(f"v({prefix}{node})" for node in ("p0", "p90", "p180", "p270"))
     if sweep_to is not None:
         analysis = f"{temperature_sweep(sweep_to)}\nwrdata {data} all"
     else:
+        phases = " ".join(f"v({node})" for node in PHASES)
         analysis = f"tran {step:.3g} {stop:.3g} {save_from:.3g} {step:.3g} {uic}\nwrdata {data} {phases}"
+        if start == "kick":
+            analysis = KICK_CENTRE + analysis
     fields = {
-        "code": code, "vctrl": f"{vctrl:.4f}", "header": header, "netlist": netlist,
-"supply": supply, "core": _core(loaded), "prefix": prefix,
-        "parents": "\n".join(f".include {path}" for path in PARENTS) if loaded else "",
-        "kit_cells": KIT_CELLS,
+        "code": code, "vctrl": f"{vctrl:.4f}", "header": header, "netlist": netlist, "supply": supply,
+        "temperature": f".temp {temp:g}" if temp is not None else "",
+        "buffers": buffers() if loaded else "",
         "initial": initial, "analysis": analysis,
         "nodeset": f".include {nodeset}" if nodeset and start != "rest" else "",
     }
     for bit in range(6):
         fields[f"bit{bit}"] = f"{vdd if code >> bit & 1 else 0}"
-    text = string.Template(TEMPLATE.read_text()).substitute(fields)
-    path.write_text(text)
+    path.write_text(string.Template(TEMPLATE.read_text()).substitute(fields))
     return path
 
 
 def _waves(path):
     data = Path(path).with_suffix(".data")
-    with open(data) as stream:
-        prefix = "xosc." if "xosc." in stream.readline() else ""
-    names = ["time"] + [f"v({prefix}{node})" for node in ("p0", "p90", "p180", "p270")]
+    names = ["time"] + [f"v({node})" for node in PHASES]
     table = ngspice.read_table(data, names)
     return table["time"], [table[name] for name in names[1:]]
 
@@ -165,56 +183,63 @@ def _run(path):
     return _waves(path)
 
 
-def _node_frequency(time, value):
+def ring_frequency(time, value, least_cycles=4):
+    """Mean frequency in Hz of one ring node, sliced at the middle of its swing."""
+    value = np.asarray(value, dtype=float)
+    if value.size == 0:
+        raise measure.MeasureError("an empty waveform")
     level = 0.5 * (value.max() + value.min())
-    return measure.frequency(time, value, level, least_cycles=4)
+    return measure.frequency(time, value, level, least_cycles=least_cycles)
 
 
-def frequency(header, netlist, workdir, vdd, code, vctrl, loaded=True, name=None, nodeset=None):
-    """Ring frequency in Hz for one band code and vctrl, loaded as in the loop unless loaded is False.
+def frequency(header, netlist, workdir, vdd, code, vctrl, loaded=True, name=None, nodeset=None,
+              temp=None, expected=None):
+    """Ring frequency in Hz for one band code and vctrl, with the buffers as load unless loaded is False.
 
-    The time step is at most 1/50 of the measured period; a run whose step was too
-    coarse is repeated with a finer one.
+    The bare case (loaded False) has neither buffers nor any estimated wire load. expected, a
+    frequency in Hz, sets a shorter deck and a step to match. The time step is at most 1/50 of
+    the measured period; a run whose step was too coarse is repeated with a finer one.
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     kind = "loaded" if loaded else "bare"
-    name = name or f"f_{kind}_{code}_{vctrl:.3f}"
+    name = name or f"f_{kind}_{code}_{vctrl:.3f}" + (f"_{temp:g}C" if temp is not None else "")
     source = netlist if loaded else bare_netlist(netlist, workdir)
-    step = LOADED_STEP if loaded else BARE_STEP
+    step, stop = (BUFFERED_STEP if loaded else BARE_STEP), STOP
+    if expected:
+        step = min(step * 3, 1.0 / (STEPS_PER_CYCLE * 1.25 * expected))
+        stop = SETTLE + MEASURED_CYCLES / expected + OFF_GRID * step
     for _ in range(3):
-        deck = write_deck(workdir / f"{name}.sp", header, source, vdd, code, vctrl,
-                          loaded=loaded, step=step, nodeset=nodeset if loaded else None)
+        deck = write_deck(workdir / f"{name}.sp", header, source, vdd, code, vctrl, loaded=loaded, step=step,
+                          stop=stop, nodeset=nodeset, temp=temp)
         time, phases = _run(deck)
         try:
-            value = _node_frequency(time, phases[0])
+            value = ring_frequency(time, phases[0])
         except measure.MeasureError as error:
             raise BenchError(f"{deck.name}: no oscillation ({error})") from error
         if step <= 1.0 / (STEPS_PER_CYCLE * value):
             return value
         step = 1.0 / (60 * value)
+        stop = max(stop, SETTLE + MEASURED_CYCLES / value + OFF_GRID * step)
     raise BenchError(f"{name}: step did not converge")
 
 
-def operating_point(header, netlist, workdir, vdd, vctrl, temp):
-    """A file of .nodeset lines from one solved operating point of the loaded oscillator.
+def operating_point(header, netlist, workdir, vdd, vctrl, temp, name="operating_point"):
+    """A file of .nodeset lines from one solved operating point of the buffered ring.
 
-    Every loaded deck of this corner starts its operating point from these voltages. Without
-    them each deck spends about 15 s at tt and 30 s at ff in gmin stepping, and at ff and
-    -40 C some fail gmin and source stepping and start from a transient that has not
-    settled. Here the operating point is solved at 27 C and followed in temperature steps to
-    the corner's, which converges at ff and -40 C too. It holds the ring at its metastable
-    point (a DC solution ignores .ic) and the duty regulators at balance, in the middle band
-    at vctrl. The ring nodes are left out, since each deck sets them.
+    Every buffered deck at temp starts its operating point from these voltages, which saves
+    gmin stepping in each. The point is solved at 27 C and followed in temperature steps, which
+    converges at ff and -40 C too. It holds the ring at its metastable point (a DC solution
+    ignores .ic) in band code GUESS_CODE at vctrl. The ring nodes are left out, since each deck
+    sets them.
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    code = BANDS[len(BANDS) // 2]
-    deck = write_deck(workdir / "operating_point.sp", header, netlist, vdd, code, vctrl, sweep_to=temp)
+    deck = write_deck(workdir / f"{name}.sp", header, netlist, vdd, GUESS_CODE, vctrl, sweep_to=temp)
     ngspice.run(deck)
-    skip = {f"xosc.{node}" for node in ("p0", "p90", "p180", "p270")}
-    skip |= {"vdd", "vss", "control", "vctrl"} | {f"bit{bit}" for bit in range(6)} | {f"b{bit}" for bit in range(6)}
-    path = workdir / "nodeset.inc"
+    skip = set(PHASES) | {"vdd", "vss", "control", "vctrl", "temp-sweep"} | {f"bit{bit}" for bit in range(6)}
+    skip |= {f"b{bit}" for bit in range(6)}
+    path = workdir / f"{name}.inc"
     path.write_text("* starting guess of the operating point, written by benches/vco.py\n"
                     + ngspice.nodesets(deck.with_suffix(".data"), skip))
     return path
@@ -231,40 +256,108 @@ def corner_temp(header):
     return float(found[-1])
 
 
-def window(header, netlist, workdir):
-    """vref_lo and vref_hi of the bias block at this corner, from an operating point."""
-    workdir = Path(workdir)
-    deck = workdir / "window.sp"
-    deck.write_text(
-        "* vco: control window from the bias ladder\n"
-        f".include {header}\n.include {netlist}\n"
-        "Vground vss 0 0\nVsupply vdd vss {vdd}\n"
-        "Xbias vdd vss vref_lo vref_hi nbias pcp ncp bias\n"
-        ".control\nset num_threads=1\nop\n"
-        "print v(vref_lo) v(vref_hi)\n"
-        "let vref_lo_v = v(vref_lo)\nlet vref_hi_v = v(vref_hi)\n"
-        "echo \"vref_lo_v = $&vref_lo_v\"\necho \"vref_hi_v = $&vref_hi_v\"\nquit 0\n.endc\n.end\n")
-    text = ngspice.run(deck)
-    values = ngspice.measures(text, ["vref_lo_v", "vref_hi_v"])
+def parse_window(text):
+    """vref_lo and vref_hi from the window deck's log; a missing or garbled value raises."""
+    values = {}
+    for name in ("vref_lo_v", "vref_hi_v"):
+        found = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise BenchError(f"the window log holds {len(found)} lines of {name}, not one")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise BenchError(f"{name} reads '{found[0]}', not a number") from None
+        if not math.isfinite(values[name]):
+            raise BenchError(f"{name} reads '{found[0]}', not a number")
     low, high = values["vref_lo_v"], values["vref_hi_v"]
     if not 0 < low < high:
         raise BenchError(f"window {low} to {high} V is not a window")
     return low, high
 
 
-def starts(header, netlist, workdir, vdd, code, vctrl, start, nodeset=None):
-    """True when the ring oscillates in quadrature 30 to 60 ns after a latched start, or 140 to 180 ns after power-up.
+def window(header, netlist, workdir, temp=None):
+    """vref_lo and vref_hi of the bias block from an operating point, at the header's temperature or temp."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    deck = workdir / ("window.sp" if temp is None else f"window_{temp:g}C.sp")
+    deck.write_text(
+        "* vco: control window from the bias ladder\n"
+        f".include {header}\n.include {netlist}\n"
+        + (f".temp {temp:g}\n" if temp is not None else "")
+        + "Vground vss 0 0\nVsupply vdd vss {vdd}\n"
+        "Xbias vdd vss vref_lo vref_hi nbias pcp ncp bias\n"
+        ".control\nset num_threads=1\nop\n"
+        "let vref_lo_v = v(vref_lo)\nlet vref_hi_v = v(vref_hi)\n"
+        "echo \"vref_lo_v = $&vref_lo_v\"\necho \"vref_hi_v = $&vref_hi_v\"\nquit 0\n.endc\n.end\n")
+    return parse_window(ngspice.run(deck))
 
-    The gap measurement needs several whole periods after its reference edge, which
-    the lowest band at ff and tt does not fit into 20 ns, so the latched cases run to 60 ns.
-    """
+
+def start_gap_error(header, netlist, workdir, vdd, code, vctrl, start, expected, nodeset=None):
+    """Largest gap error in degrees over the last periods of a start, or None when the ring does not run."""
     Path(workdir).mkdir(parents=True, exist_ok=True)
-    rest = start == "rest"
-    deck = write_deck(Path(workdir) / f"start_{start}_{code}.sp", header, netlist, vdd, code, vctrl,
-                      start=start, step=START_STEP, stop=REST_STOP if rest else START_STOP, save_from=0,
-                      nodeset=nodeset)
+    step = 1.0 / (STEPS_PER_CYCLE * 1.25 * expected)
+    stop = (REST_STOP if start == "rest" else LATCHED_STOP) + OFF_GRID * step
+    judged_from = stop - JUDGED_CYCLES * 1.3 / expected
+    deck = write_deck(Path(workdir) / f"start_{start}_{code}.sp", header, netlist, vdd, code, vctrl, start=start,
+                      step=step, stop=stop, save_from=judged_from - 2 * step, nodeset=nodeset)
     time, phases = _run(deck)
-    return vco_sweep.in_quadrature(time, phases, REST_WINDOW if rest else START_WINDOW, least_cycles=4)
+    return vco_sweep.gap_error_deg(time, phases, judged_from, least_cycles=JUDGED_CYCLES)
+
+
+class Oscillator:
+    """Buffered-ring frequencies at one temperature and window, kept once run.
+
+    Called with a list of (code, end) pairs, end being 'low', 'high' or a vctrl in volts, it
+    returns their frequencies in Hz, running the new ones on the pool (one after another
+    without one). It is the measure that bands.search takes, so the loop bench chooses its
+    band as this bench does:
+
+        oscillator = Oscillator(header, netlist, workdir, vdd, (low, high), nodeset=guess)
+        chosen = bands.search(oscillator)
+        band = chosen[bands.choose(target_hz, chosen)]
+    """
+
+    def __init__(self, header, netlist, workdir, vdd, window, pool=None, nodeset=None, temp=None):
+        self.header, self.netlist, self.workdir, self.vdd = header, netlist, Path(workdir), vdd
+        self.low, self.high = window
+        self.pool, self.nodeset, self.temp = pool, nodeset, temp
+        self.known = {}
+
+    def voltage(self, end):
+        if end in ("low", "high"):
+            return self.low if end == "low" else self.high
+        return float(end)
+
+    def expect(self, code, vctrl):
+        """Frequency by proportion to the nearest code already run at vctrl, or None."""
+        near = [(abs(known - code), known, value) for (known, volts), value in self.known.items()
+                if abs(volts - vctrl) < 1e-6]
+        if not near:
+            return None
+        _, known, value = min(near)
+        return value * code / known
+
+    def __call__(self, pairs):
+        jobs = [(code, self.voltage(end)) for code, end in pairs]
+        fresh = [job for job in dict.fromkeys(jobs) if job not in self.known]
+        guesses = {job: self.expect(*job) for job in fresh}
+
+        def run(job):
+            return frequency(self.header, self.netlist, self.workdir, self.vdd, *job, nodeset=self.nodeset,
+                             temp=self.temp, expected=guesses[job])
+
+        found = self.pool.map(run, fresh) if self.pool else map(run, fresh)
+        self.known.update(zip(fresh, found))
+        return [self.known[job] for job in jobs]
+
+
+def drift(chosen, there):
+    """drift_room_pct of the chosen bands against the same codes run at another temperature."""
+    codes = [band.code for band in chosen]
+    tops = there([(code, "high") for code in codes])
+    bottoms = there([(code, "low") for code in codes])
+    return bands.drift_room_pct(chosen, [bands.Band(code, bottom, top)
+                                         for code, bottom, top in zip(codes, bottoms, tops)])
 
 
 def plot(curves, path, title):
@@ -284,10 +377,23 @@ def plot(curves, path, title):
     figure.savefig(path)
 
 
+def other_temperatures(temp):
+    """The ends of the temperature range other than temp: the far end, or both from inside the range."""
+    ends = [end for end in TEMPERATURE_ENDS if abs(end - temp) > 1.0]
+    if len(ends) == 2 and abs(temp - 27.0) > 1.0:
+        raise BenchError(f"{temp:g} C is neither an end of the range nor 27 C")
+    return ends
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--plot", help="write the tuning curves to this PNG")
-    parser.add_argument("--jobs", type=int, default=1, choices=(1, 2))
+    parser.add_argument("--jobs", type=int, default=1, choices=(1, 2, 3))
     options = parser.parse_args()
 
     try:
@@ -299,45 +405,65 @@ def main():
         return 2
     workdir.mkdir(parents=True, exist_ok=True)
     corner = os.environ.get("SIGNOFF_CORNER") or Path(header).stem
+    errors = (BenchError, bands.BandError, ngspice.SimulationError, measure.MeasureError, vco_sweep.SweepError)
 
     try:
         vdd = float(os.environ["SIGNOFF_VDD"]) if os.environ.get("SIGNOFF_VDD") else corner_vdd(header)
+        temp = corner_temp(header)
         low, high = window(header, netlist, workdir)
-        volts = [low + share * (high - low) for share in CURVE_POINTS]
-
-        guess = operating_point(header, netlist, workdir, vdd, 0.5 * (low + high), corner_temp(header))
-
-        jobs = [(code, v) for code in BANDS for v in volts]
         with ThreadPoolExecutor(max_workers=options.jobs) as pool:
-            found = list(pool.map(lambda job: frequency(header, netlist, workdir, vdd, *job, nodeset=guess), jobs))
+            guess = operating_point(header, netlist, workdir, vdd, 0.5 * (low + high), temp)
+            here = Oscillator(header, netlist, workdir, vdd, (low, high), pool, nodeset=guess)
+
+            # top code, then the rule
+            f_top_loaded = here([(63, "high")])[0]
             bare = pool.submit(frequency, header, netlist, workdir, vdd, 63, high, False)
-            limit = pool.submit(frequency, header, netlist, workdir, vdd, BANDS[-1], vdd, True,
-                                "f_limit", guess)
-            cases = [(code, v, start) for code, v in ((BANDS[0], low), (BANDS[-1], high))
-                     for start in ("rest", "latch0101", "latch1010")]
-            started = list(pool.map(lambda case: starts(header, netlist, workdir, vdd, *case, nodeset=guess),
-                                    cases))
+            table = bands.Table(here)
+            chosen = bands.search(table)
+            volts = [low + share * (high - low) for share in CURVE_POINTS]
+            middle = here([(band.code, volts[1]) for band in chosen])
+
+            # v2i limit in the highest band
+            top_band = chosen[-1].code
+            limit = pool.submit(lambda: frequency(header, netlist, workdir, vdd, top_band, vdd, name="f_vlimit",
+                                                  nodeset=guess))
+
+            # drift to the other ends of the temperature range
+            rooms = []
+            for other in other_temperatures(temp):
+                far_window = window(header, netlist, workdir, temp=other)
+                far_guess = operating_point(header, netlist, workdir, vdd, sum(far_window) / 2, other,
+                                            name=f"operating_point_{other:g}C")
+                there = Oscillator(header, netlist, workdir, vdd, far_window, pool, nodeset=far_guess, temp=other)
+                rooms.append(drift(chosen, there))
+
+            # starts in the lowest and highest chosen band
+            cases = [(chosen[0].code, low, start, chosen[0].bottom) for start in STARTS]
+            cases += [(chosen[-1].code, high, start, chosen[-1].top) for start in STARTS]
+            gaps = list(pool.map(lambda case: start_gap_error(header, netlist, workdir, vdd, *case,
+                                                               nodeset=guess), cases))
             f_bare, f_limit = bare.result(), limit.result()
-    except (BenchError, ngspice.SimulationError, measure.MeasureError, vco_sweep.SweepError) as error:
+    except errors as error:
         print("vco: " + str(error).replace("=", ":"), file=sys.stderr)
         return 1
 
-    curves = {}
-    for (code, v), value in zip(jobs, found):
-        curves.setdefault(code, ([], []))
-        curves[code][0].append(v)
-        curves[code][1].append(value)
-    for code, (vs, fs) in curves.items():
-        print(f"band code {code}: " + ", ".join(f"{f / 1e6:.0f}" for f in fs) + " MHz", file=sys.stderr)
-    for (code, v, start), ok in zip(cases, started):
-        print(f"start {start} code {code}: {'oscillates in quadrature' if ok else 'FAILS'}", file=sys.stderr)
+    curves = {band.code: (volts, [band.bottom, value, band.top]) for band, value in zip(chosen, middle)}
+    for code, (_, freqs) in curves.items():
+        print(f"band code {code}: " + ", ".join(f"{f / 1e6:.1f}" for f in freqs) + " MHz", file=sys.stderr)
+    for (code, _, start, _), error in zip(cases, gaps):
+        verdict = "does not run" if error is None else f"worst gap {error:.2f} degrees from 90"
+        print(f"start {start} code {code}: {verdict}", file=sys.stderr)
+    print(f"band rule: {table.asked} simulations at the window ends", file=sys.stderr)
 
     try:
-        figures = vco_sweep.band_figures([curves[code] for code in BANDS])
+        figures = vco_sweep.band_figures([curves[band.code] for band in chosen])
     except vco_sweep.SweepError as error:
         print("vco: " + str(error).replace("=", ":"), file=sys.stderr)
         return 1
 
+    print(f"band_count = {len(chosen)}")
+    for index, band in enumerate(chosen):
+        print(f"band_code_{index} = {band.code}")
     print(f"fmin_mhz = {figures['fmin'] / 1e6:.2f}")
     print(f"fmax_mhz = {figures['fmax'] / 1e6:.2f}")
     print(f"overlap_min_pct = {figures['overlap_min_pct']:.2f}")
@@ -347,12 +473,19 @@ def main():
     print(f"kvco_max_per_v = {figures['kvco_max_per_v']:.4f}")
     print(f"vref_lo_v = {low:.4f}")
     print(f"vref_hi_v = {high:.4f}")
+    print(f"f_top_loaded_mhz = {f_top_loaded / 1e6:.2f}")
     print(f"f_top_bare_mhz = {f_bare / 1e6:.2f}")
     print(f"f_vlimit_mhz = {f_limit / 1e6:.2f}")
-    print(f"start_failures = {sum(1 for ok in started if not ok)}")
+    print(f"drift_room_min_pct = {min(rooms):.2f}")
+    running = [error for error in gaps if error is not None]
+    if running:
+        print(f"start_gap_error_max_deg = {max(running):.3f}")
+    print(f"start_stalled = {len(gaps) - len(running)}")
+    print(f"start_failures = {sum(1 for error in gaps if error is None or error > GAP_LIMIT_DEG)}")
+    print(f"bench_cpu_s = {cpu_seconds():.0f}")
 
     if options.plot:
-        plot(curves, options.plot, f"bench vco, {corner}, schematic: tuning curves of the band table")
+        plot(curves, options.plot, f"bench vco, {corner}, schematic: tuning curves of the chosen bands")
     return 0
 
 

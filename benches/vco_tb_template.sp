@@ -1,8 +1,7 @@
 * vco: band ${code}, vctrl ${vctrl} V
 .include ${header}
-.include ${kit_cells}
 .include ${netlist}
-${parents}
+${temperature}
 
 * supplies
 Vground vss 0 0
@@ -27,13 +26,13 @@ Rbit5 bit5 b5 1k
 
 * oscillator
 Xbias vdd vss vref_lo vref_hi nbias pcp ncp bias
-${core}
+Xv2i vctrl nbias pbias vdd vss v2i
+Xring pbias b0 b1 b2 b3 b4 b5 p0 p90 p180 p270 vdd vss ring
+${buffers}
 ${initial}
 ${nodeset}
 
-* The operating point starts from the corner's guess (nodeset, from benches/vco.py). A 1 Tohm
-* shunt on every node pins the divider's dynamic nodes, which float while its clock is still.
-.options method=trap rshunt=1e12
+.options method=trap
 .control
 set num_threads=1
 * Should gmin and source stepping fail, the transient operating point runs 150 ns instead of

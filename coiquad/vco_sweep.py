@@ -64,14 +64,18 @@ def band_figures(curves):
     }
 
 
-def in_quadrature(time, phases, start, least_cycles=5, low=60.0, high=120.0):
-    """True when the four ring nodes oscillate with neighbour gaps between low and high degrees.
+def gaps_deg(time, phases, start, least_cycles=5, least_swing=0.2):
+    """Gaps in degrees between neighbouring ring nodes, one row a p0 period after start.
 
-    phases holds the waveforms of p0, p90, p180 and p270; only edges after start
-    count, and each node is sliced at the middle of its own swing there.
+    phases holds the waveforms of p0, p90, p180 and p270. Each node is sliced at the middle of
+    its own swing after start. A row holds, within one p0 period, the delays from p0 to the next
+    p90 rise, from there to the next p180 and p270 rises and back to the next p0 rise, each over
+    that period. A ring in order gives four gaps of 90; nodes out of order give a row that sums
+    to more than 360. Returns None when a node swings less than least_swing or the window holds
+    fewer than least_cycles periods.
     """
     if len(phases) != 4:
-        raise SweepError("quadrature needs the four phases")
+        raise SweepError("the gaps need the four phases")
     time = np.asarray(time, dtype=float)
     window = time >= start
     if np.count_nonzero(window) < 2:
@@ -81,17 +85,31 @@ def in_quadrature(time, phases, start, least_cycles=5, low=60.0, high=120.0):
         value = np.asarray(value, dtype=float)
         if value.shape != time.shape:
             raise SweepError("a phase and the time axis differ in length")
+        if not np.all(np.isfinite(value)):
+            raise SweepError("a phase holds a value that is not a number")
         part = value[window]
-        if part.max() - part.min() < 0.2:
-            return False
-        level = 0.5 * (part.max() + part.min())
-        rising = measure.crossings(time[window], part, level, "rise")
-        if rising.size < least_cycles + 1:
-            return False
-        edges.append(rising)
-    period = float(np.mean(np.diff(edges[0])))
-    try:
-        gaps = measure.phase_gaps_deg(edges, period)
-    except measure.MeasureError:
-        return False
-    return bool(np.all((gaps >= low) & (gaps <= high)))
+        if part.max() - part.min() < least_swing:
+            return None
+        edges.append(measure.crossings(time[window], part, 0.5 * (part.max() + part.min()), "rise"))
+    rows = []
+    for first, following in zip(edges[0][:-1], edges[0][1:]):
+        times = [first]
+        for rises in edges[1:] + [edges[0]]:
+            later = rises[rises > times[-1]]
+            if later.size == 0:
+                break
+            times.append(later[0])
+        if len(times) < 5:
+            break
+        rows.append(np.diff(times) / (following - first) * 360.0)
+    if len(rows) < least_cycles:
+        return None
+    return np.array(rows)
+
+
+def gap_error_deg(time, phases, start, least_cycles=5):
+    """Largest distance of any gap from 90 degrees over the periods after start, or None when the ring stands."""
+    rows = gaps_deg(time, phases, start, least_cycles)
+    if rows is None:
+        return None
+    return float(np.max(np.abs(rows - 90.0)))

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from coiquad.vco_sweep import SweepError, band_figures, in_quadrature, relative_gain
+from coiquad.vco_sweep import SweepError, band_figures, gap_error_deg, gaps_deg, relative_gain
 
 
 def exponential(f0, gain, volts):
@@ -62,32 +62,53 @@ def ring_nodes(lags_deg, frequency=1e9, stop=20e-9, points=20000, swing=1.2):
                   for lag in lags_deg]
 
 
-def test_quadrature_accepts_phases_in_order():
+def test_gaps_of_a_ring_in_quadrature():
     time, phases = ring_nodes([0, 90, 180, 270])
-    assert in_quadrature(time, phases, start=5e-9)
+    rows = gaps_deg(time, phases, start=5e-9)
+    assert rows.shape[1] == 4 and rows.shape[0] >= 10
+    assert rows == pytest.approx(90.0, abs=0.05)
+    assert gap_error_deg(time, phases, start=5e-9) < 0.05
 
 
-def test_quadrature_rejects_reversed_order():
+def test_gap_error_of_a_skewed_node_in_both_directions():
+    time, phases = ring_nodes([0, 92, 180, 270])
+    assert gap_error_deg(time, phases, start=5e-9) == pytest.approx(2.0, abs=0.05)
+    time, phases = ring_nodes([0, 90, 180.7, 270])
+    assert gap_error_deg(time, phases, start=5e-9) == pytest.approx(0.7, abs=0.05)
+    assert gaps_deg(time, phases, start=5e-9)[0] == pytest.approx([90.0, 90.7, 89.3, 90.0], abs=0.05)
+
+
+def test_gap_error_of_a_reversed_ring():
     time, phases = ring_nodes([0, 270, 180, 90])
-    assert not in_quadrature(time, phases, start=5e-9)
+    assert gap_error_deg(time, phases, start=5e-9) > 90.0
 
 
-def test_quadrature_rejects_gaps_outside_60_to_120():
-    time, phases = ring_nodes([0, 130, 180, 310])
-    assert not in_quadrature(time, phases, start=5e-9)
+def test_gap_error_is_judged_after_the_start_of_the_window():
+    # 20 degrees off for the first 10 ns, exact after
+    time = np.linspace(0.0, 30e-9, 60000)
+    lag = np.where(time < 10e-9, 110.0, 90.0)
+    phases = [0.6 * (1 + np.sin(2 * np.pi * 1e9 * time - np.radians(k * lag))) for k in range(4)]
+    assert gap_error_deg(time, phases, start=12e-9) < 0.05
+    assert gap_error_deg(time, phases, start=0.0) > 19.0
 
 
-def test_quadrature_rejects_a_latched_ring():
+def test_gaps_of_a_latched_or_short_ring_are_none():
     time = np.linspace(0.0, 20e-9, 2000)
     levels = [0.0, 1.8, 0.0, 1.8]
-    assert not in_quadrature(time, [np.full_like(time, level) for level in levels], start=5e-9)
+    assert gap_error_deg(time, [np.full_like(time, level) for level in levels], start=5e-9) is None
+    time, phases = ring_nodes([0, 90, 180, 270], stop=8e-9)
+    assert gap_error_deg(time, phases, start=5e-9) is None
 
 
-def test_quadrature_needs_four_phases_and_matching_lengths():
+def test_gaps_refuse_bad_input():
     time, phases = ring_nodes([0, 90, 180, 270])
     with pytest.raises(SweepError):
-        in_quadrature(time, phases[:3], start=5e-9)
+        gaps_deg(time, phases[:3], start=5e-9)
     with pytest.raises(SweepError):
-        in_quadrature(time, [phases[0][:-1]] + phases[1:], start=5e-9)
+        gaps_deg(time, [phases[0][:-1]] + phases[1:], start=5e-9)
     with pytest.raises(SweepError):
-        in_quadrature(time, phases, start=30e-9)
+        gaps_deg(time, phases, start=30e-9)
+    garbled = [phase.copy() for phase in phases]
+    garbled[2][500] = np.nan
+    with pytest.raises(SweepError):
+        gaps_deg(time, garbled, start=5e-9)
