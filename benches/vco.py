@@ -54,8 +54,8 @@ OFF_GRID = 0.37
 # Start-up decks run until the odd mode has decayed, and their gaps are judged over the last
 # JUDGED_CYCLES periods. From rest the bias needs about 75 ns at tt and over 200 ns at ss
 # before nbias is up, so that case runs longer.
-LATCHED_STOP = 150e-9
-REST_STOP = 400e-9
+LATCHED_STOP = 120e-9
+REST_STOP = 300e-9
 JUDGED_CYCLES = 8
 GAP_LIMIT_DEG = 1.0
 STARTS = ("rest", "latch0101", "latch1010")
@@ -317,10 +317,10 @@ class Oscillator:
         band = chosen[bands.choose(target_hz, chosen)]
     """
 
-    def __init__(self, header, netlist, workdir, vdd, window, pool=None, nodeset=None, temp=None):
+    def __init__(self, header, netlist, workdir, vdd, window, pool=None, nodeset=None, temp=None, guide=None):
         self.header, self.netlist, self.workdir, self.vdd = header, netlist, Path(workdir), vdd
         self.low, self.high = window
-        self.pool, self.nodeset, self.temp = pool, nodeset, temp
+        self.pool, self.nodeset, self.temp, self.guide = pool, nodeset, temp, guide
         self.known = {}
 
     def voltage(self, end):
@@ -328,19 +328,33 @@ class Oscillator:
             return self.low if end == "low" else self.high
         return float(end)
 
-    def expect(self, code, vctrl):
-        """Frequency by proportion to the nearest code already run at vctrl, or None."""
+    def expect(self, code, end):
+        """A frequency to size the deck by, or None.
+
+        In order: the nearest code run at the same vctrl, scaled in proportion to the code; the
+        fastest point of the same code; the same code and window end in the guide, another
+        Oscillator (the same ring at another temperature).
+        """
+        vctrl = self.voltage(end)
         near = [(abs(known - code), known, value) for (known, volts), value in self.known.items()
                 if abs(volts - vctrl) < 1e-6]
-        if not near:
-            return None
-        _, known, value = min(near)
-        return value * code / known
+        if near:
+            _, known, value = min(near)
+            return value * code / known
+        same = [value for (known, _), value in self.known.items() if known == code]
+        if same:
+            return max(same)
+        if self.guide is not None and end in ("low", "high"):
+            return self.guide.known.get((code, self.guide.voltage(end)))
+        return None
 
     def __call__(self, pairs):
         jobs = [(code, self.voltage(end)) for code, end in pairs]
-        fresh = [job for job in dict.fromkeys(jobs) if job not in self.known]
-        guesses = {job: self.expect(*job) for job in fresh}
+        guesses = {}
+        for (code, end), job in zip(pairs, jobs):
+            if job not in self.known and job not in guesses:
+                guesses[job] = self.expect(code, end)
+        fresh = list(guesses)
 
         def run(job):
             return frequency(self.header, self.netlist, self.workdir, self.vdd, *job, nodeset=self.nodeset,
@@ -434,7 +448,8 @@ def main():
                 far_window = window(header, netlist, workdir, temp=other)
                 far_guess = operating_point(header, netlist, workdir, vdd, sum(far_window) / 2, other,
                                             name=f"operating_point_{other:g}C")
-                there = Oscillator(header, netlist, workdir, vdd, far_window, pool, nodeset=far_guess, temp=other)
+                there = Oscillator(header, netlist, workdir, vdd, far_window, pool, nodeset=far_guess, temp=other,
+                                   guide=here)
                 rooms.append(drift(chosen, there))
 
             # starts in the lowest and highest chosen band

@@ -164,3 +164,12 @@ def test_oscillator_runs_each_point_once(monkeypatch):
     assert [call[:2] for call in calls] == [(10, 0.5), (10, 1.2), (20, 0.5), (20, 0.85)]
     assert calls[2][2] == pytest.approx(900e6)
     assert calls[3][2] is None
+    assert oscillator([(10, 0.85), (11, 0.7)]) == pytest.approx([555e6, 561e6])
+    assert calls[4][2] == pytest.approx(555e6)
+    assert calls[5][2] is None
+    assert oscillator([(11, 0.6)]) == pytest.approx([528e6])
+    assert calls[6][2] == pytest.approx(561e6)
+    warm = vco.Oscillator("header", "cells", "work", 1.8, (0.52, 1.25), Pool(), guide=oscillator)
+    warm([(10, "high"), (12, "high")])
+    assert calls[7][:2] == (10, 1.25) and calls[7][2] == pytest.approx(660e6)
+    assert calls[8][2] is None
