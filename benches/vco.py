@@ -198,7 +198,8 @@ def frequency(header, netlist, workdir, vdd, code, vctrl, loaded=True, name=None
 
     The bare case (loaded False) has neither buffers nor any estimated wire load. expected, a
     frequency in Hz, sets a shorter deck and a step to match. The time step is at most 1/50 of
-    the measured period; a run whose step was too coarse is repeated with a finer one.
+    the measured period; a run whose step was too coarse is repeated with a finer one, and a
+    short deck that holds too few periods is repeated longer.
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -216,7 +217,10 @@ def frequency(header, netlist, workdir, vdd, code, vctrl, loaded=True, name=None
         try:
             value = ring_frequency(time, phases[0])
         except measure.MeasureError as error:
-            raise BenchError(f"{deck.name}: no oscillation ({error})") from error
+            if stop >= STOP:
+                raise BenchError(f"{deck.name}: no oscillation ({error})") from error
+            stop = max(STOP, 2 * stop - SETTLE) + OFF_GRID * step
+            continue
         if step <= 1.0 / (STEPS_PER_CYCLE * value):
             return value
         step = 1.0 / (60 * value)

@@ -16,8 +16,8 @@ vref_hi_v = 1.197760e+00
 """
 
 
-def ring_waves(frequency_hz, stop=30e-9, points=30000):
-    time = np.linspace(0.0, stop, points)
+def ring_waves(frequency_hz, stop=30e-9, points=30000, start=0.0):
+    time = np.linspace(start, stop, points)
     return time, [0.5 * (1 + np.sin(2 * np.pi * frequency_hz * time - np.radians(lag))) for lag in (0, 90, 180, 270)]
 
 
@@ -173,3 +173,35 @@ def test_oscillator_runs_each_point_once(monkeypatch):
     warm([(10, "high"), (12, "high")])
     assert calls[7][:2] == (10, 1.25) and calls[7][2] == pytest.approx(660e6)
     assert calls[8][2] is None
+
+
+def test_corner_temperature_and_supply_from_the_header(monkeypatch, tmp_path):
+    header = tmp_path / "ss.spice"
+    header.write_text("* ss\n.temp 27\n.temp 125\n.param vdd=1.71\n")
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    assert vco.corner_temp(header) == 125.0
+    assert vco.corner_vdd(header) == 1.71
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    assert vco.corner_temp(header) == -40.0
+    monkeypatch.delenv("SIGNOFF_TEMP")
+    header.write_text("* nokit\n")
+    with pytest.raises(vco.BenchError):
+        vco.corner_temp(header)
+    with pytest.raises(vco.BenchError):
+        vco.corner_vdd(header)
+
+
+def test_bench_frequency_lengthens_a_short_deck(fake_runs, monkeypatch, tmp_path):
+    stops = []
+
+    def write_deck(path, *args, stop=None, **keywords):
+        stops.append(stop)
+        return Path(path)
+
+    monkeypatch.setattr(vco, "write_deck", write_deck)
+    monkeypatch.setattr(vco, "_run", lambda deck: ring_waves(fake_runs.hz, stop=stops[-1], points=20000,
+                                                                  start=vco.SETTLE))
+    fake_runs.hz = 220e6
+    value = vco.frequency("header", "cells", tmp_path, 1.71, 21, 0.48, expected=380e6)
+    assert value == pytest.approx(220e6, rel=1e-3)
+    assert len(stops) == 2 and stops[1] >= vco.STOP > stops[0]
