@@ -54,7 +54,7 @@ OFF_GRID = 0.37
 # Start-up decks run until the odd mode has decayed, and their gaps are judged over the last
 # JUDGED_CYCLES periods. From rest the bias needs about 75 ns at tt and over 200 ns at ss
 # before nbias is up, so that case runs longer.
-LATCHED_STOP = 120e-9
+LATCHED_STOP = 150e-9
 REST_STOP = 300e-9
 JUDGED_CYCLES = 8
 GAP_LIMIT_DEG = 1.0
@@ -296,8 +296,12 @@ def window(header, netlist, workdir, temp=None):
     return parse_window(ngspice.run(deck))
 
 
-def start_gap_error(header, netlist, workdir, vdd, code, vctrl, start, expected, nodeset=None):
-    """Largest gap error in degrees over the last periods of a start, or None when the ring does not run."""
+def start_gaps(header, netlist, workdir, vdd, code, vctrl, start, expected, nodeset=None):
+    """The largest gap error in degrees over the last periods of a start, and the frequency there.
+
+    The gap error is None when fewer than JUDGED_CYCLES periods fall in the judged window, and
+    the frequency is None when the ring stands.
+    """
     Path(workdir).mkdir(parents=True, exist_ok=True)
     step = 1.0 / (STEPS_PER_CYCLE * 1.25 * expected)
     stop = (REST_STOP if start == "rest" else LATCHED_STOP) + OFF_GRID * step
@@ -305,7 +309,12 @@ def start_gap_error(header, netlist, workdir, vdd, code, vctrl, start, expected,
     deck = write_deck(Path(workdir) / f"start_{start}_{code}.sp", header, netlist, vdd, code, vctrl, start=start,
                       step=step, stop=stop, save_from=judged_from - 2 * step, nodeset=nodeset)
     time, phases = _run(deck)
-    return vco_sweep.gap_error_deg(time, phases, judged_from, least_cycles=JUDGED_CYCLES)
+    error = vco_sweep.gap_error_deg(time, phases, judged_from, least_cycles=JUDGED_CYCLES)
+    try:
+        running = ring_frequency(time, phases[0], least_cycles=2)
+    except measure.MeasureError:
+        running = None
+    return error, running
 
 
 class Oscillator:
@@ -459,8 +468,8 @@ def main():
             # starts in the lowest and highest chosen band
             cases = [(chosen[0].code, low, start, chosen[0].bottom) for start in STARTS]
             cases += [(chosen[-1].code, high, start, chosen[-1].top) for start in STARTS]
-            gaps = list(pool.map(lambda case: start_gap_error(header, netlist, workdir, vdd, *case,
-                                                               nodeset=guess), cases))
+            gaps = list(pool.map(lambda case: start_gaps(header, netlist, workdir, vdd, *case, nodeset=guess),
+                                 cases))
             f_bare, f_limit = bare.result(), limit.result()
     except errors as error:
         print("vco: " + str(error).replace("=", ":"), file=sys.stderr)
@@ -469,8 +478,13 @@ def main():
     curves = {band.code: (volts, [band.bottom, value, band.top]) for band, value in zip(chosen, middle)}
     for code, (_, freqs) in curves.items():
         print(f"band code {code}: " + ", ".join(f"{f / 1e6:.1f}" for f in freqs) + " MHz", file=sys.stderr)
-    for (code, _, start, _), error in zip(cases, gaps):
-        verdict = "does not run" if error is None else f"worst gap {error:.2f} degrees from 90"
+    for (code, _, start, _), (error, running) in zip(cases, gaps):
+        if error is not None:
+            verdict = f"worst gap {error:.2f} degrees from 90"
+        elif running is not None:
+            verdict = f"runs at {running / 1e6:.1f} MHz at the end, too slow for {JUDGED_CYCLES} periods there"
+        else:
+            verdict = "stands"
         print(f"start {start} code {code}: {verdict}", file=sys.stderr)
     print(f"band rule: {table.asked} simulations at the window ends", file=sys.stderr)
 
@@ -496,11 +510,11 @@ def main():
     print(f"f_top_bare_mhz = {f_bare / 1e6:.2f}")
     print(f"f_vlimit_mhz = {f_limit / 1e6:.2f}")
     print(f"drift_room_min_pct = {min(rooms):.2f}")
-    running = [error for error in gaps if error is not None]
-    if running:
-        print(f"start_gap_error_max_deg = {max(running):.3f}")
-    print(f"start_stalled = {len(gaps) - len(running)}")
-    print(f"start_failures = {sum(1 for error in gaps if error is None or error > GAP_LIMIT_DEG)}")
+    judged = [error for error, _ in gaps if error is not None]
+    if judged:
+        print(f"start_gap_error_max_deg = {max(judged):.3f}")
+    print(f"start_unjudged = {len(gaps) - len(judged)}")
+    print(f"start_failures = {sum(1 for error, _ in gaps if error is None or error > GAP_LIMIT_DEG)}")
     print(f"bench_cpu_s = {cpu_seconds():.0f}")
 
     if options.plot:

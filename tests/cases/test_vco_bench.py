@@ -205,3 +205,23 @@ def test_bench_frequency_lengthens_a_short_deck(fake_runs, monkeypatch, tmp_path
     value = vco.frequency("header", "cells", tmp_path, 1.71, 21, 0.48, expected=380e6)
     assert value == pytest.approx(220e6, rel=1e-3)
     assert len(stops) == 2 and stops[1] >= vco.STOP > stops[0]
+
+
+@pytest.mark.parametrize("lags, error", [((0, 90, 180, 270), 0.0), ((0, 90, 183, 270), 3.0)])
+def test_start_gaps_judge_the_end_of_the_run(monkeypatch, tmp_path, lags, error):
+    def run(deck):
+        time = np.linspace(100e-9, 150e-9, 50000)
+        return time, [0.5 * (1 + np.sin(2 * np.pi * 400e6 * time - np.radians(lag))) for lag in lags]
+
+    monkeypatch.setattr(vco, "write_deck", lambda path, *args, **keywords: Path(path))
+    monkeypatch.setattr(vco, "_run", run)
+    found, running = vco.start_gaps("header", "cells", tmp_path, 1.8, 20, 0.5, "latch0101", 400e6)
+    assert found == pytest.approx(error, abs=0.05)
+    assert running == pytest.approx(400e6, rel=1e-3)
+
+
+def test_start_gaps_of_a_standing_ring(monkeypatch, tmp_path):
+    time = np.linspace(100e-9, 150e-9, 5000)
+    monkeypatch.setattr(vco, "write_deck", lambda path, *args, **keywords: Path(path))
+    monkeypatch.setattr(vco, "_run", lambda deck: (time, [np.full_like(time, level) for level in (0, 1, 0, 1)]))
+    assert vco.start_gaps("header", "cells", tmp_path, 1.8, 20, 0.5, "latch0101", 400e6) == (None, None)
