@@ -4,17 +4,24 @@ The rule works on the ring's frequency at the two ends of the control window, f(
 (a band's bottom) and f(code, vref_hi) (its top), for codes 1 to 63. Code 0 enables no head
 unit and is never a band.
 
-1. The lowest band is the highest code whose bottom is at most 400 MHz / MARGIN.
-2. Each next band is the highest code whose bottom is at most SPACING / (1 + ERROR) times the
-   previous band's bottom and at most the previous band's top / (OVERLAP * (1 + ERROR)). It must
-   be a higher code than the previous band.
-3. Bands are added until one's top reaches 800 MHz * MARGIN.
+1. The lowest band is the highest code whose bottom is at most 400 MHz / 1.05.
+2. Each next band is the highest code above the previous one whose bottom is at most 1.18 times
+   the previous band's bottom and at most its top / 1.10, both bounds tightened by 1%.
+3. Bands are added until one's top reaches 800 MHz * 1.05 and there are at least two, so the
+   targets near the ends of a band have a neighbour to hop to and the overlap of adjacent
+   bands is always judged.
 4. A target is served by the band with the most room both ways, the largest
    min(target / bottom, top / target), the lower band on a tie.
 
+The 5% margin (MARGIN) keeps the range ends inside the outer bands. 1.18 (SPACING) is the
+largest ratio of neighbouring bottoms, and 1.10 (OVERLAP) the least ratio of a top to the next
+bottom, as the band_overlap row asks. The 1% (ERROR) allows for the measurement: the logic
+counts fb_clk at ratio 8 over 256 reference cycles, 1 count in 256 at 400 MHz, and the bench's
+short transient reads within 0.2% of a settled ring.
+
 The rule fails, and calibration with it, when no code is low enough for the first band, when
-the next code up already breaks the bounds of step 2, when code 63 is reached below the top of
-step 3, or when no band holds a target.
+the next code up already breaks the bounds of step 2, when code 63 ends before step 3 is met,
+or when no band holds a target.
 
 Frequency rises monotonically with the code and nearly in proportion to the head current, so
 `search` predicts each code from the frequencies already known and then measures the code and
@@ -29,6 +36,7 @@ MARGIN = 1.05
 SPACING = 1.18
 OVERLAP = 1.10
 ERROR = 0.01
+LEAST_BANDS = 2
 FIRST_CODE = 1
 LAST_CODE = 63
 
@@ -143,11 +151,11 @@ def search(measure, low_hz=LOW_HZ, high_hz=HIGH_HZ):
         raise BandError(f"code {FIRST_CODE} runs at {table(FIRST_CODE, 'low') / 1e6:.2f} MHz at vref_lo, "
                         f"above {low_hz / MARGIN / 1e6:.2f} MHz")
     chosen = [Band(code, table(code, "low"), table(code, "high"))]
-    while chosen[-1].top < high_hz * MARGIN:
+    while chosen[-1].top < high_hz * MARGIN or len(chosen) < LEAST_BANDS:
         last = chosen[-1]
         if last.code == LAST_CODE:
-            raise BandError(f"code {LAST_CODE} tops out at {last.top / 1e6:.2f} MHz, "
-                            f"below {high_hz * MARGIN / 1e6:.2f} MHz")
+            raise BandError(f"code {LAST_CODE} ends band {len(chosen)} at {last.top / 1e6:.2f} MHz, "
+                            f"short of {high_hz * MARGIN / 1e6:.2f} MHz or of a second band")
         limit = min(last.bottom * SPACING, last.top / OVERLAP) / (1 + ERROR)
         code = highest_code(table, limit, least=last.code + 1)
         if code is None:

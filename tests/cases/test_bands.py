@@ -32,6 +32,12 @@ def test_overlap_bound_takes_over_from_the_spacing_bound():
     assert [band.code for band in chosen][:2] == [13, 14]
 
 
+def test_a_wide_first_band_still_gets_a_neighbour():
+    # tops 3 times the bottoms: code 13 alone reaches 1092 MHz, and code 15 (420 MHz) follows it
+    chosen = bands.search(table(28e6, 3.0))
+    assert [band.code for band in chosen] == [13, 15]
+
+
 def test_no_code_low_enough_fails():
     with pytest.raises(BandError, match="above"):
         bands.search(table(400e6, 1.7))
@@ -44,7 +50,7 @@ def test_next_code_too_far_fails():
 
 
 def test_top_code_below_the_range_fails():
-    with pytest.raises(BandError, match="code 63 tops out"):
+    with pytest.raises(BandError, match="code 63 ends band"):
         bands.search(table(5e6, 1.5))
 
 
