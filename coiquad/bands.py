@@ -16,8 +16,7 @@ unit and is never a band.
 The 5% margin (MARGIN) keeps the range ends inside the outer bands. 1.18 (SPACING) is the
 largest ratio of neighbouring bottoms, and 1.10 (OVERLAP) the least ratio of a top to the next
 bottom, as the band_overlap row asks. The 1% (ERROR) allows for the measurement: the logic
-counts fb_clk at ratio 8 over 256 reference cycles, 1 count in 256 at 400 MHz, and the bench's
-short transient reads within 0.3% of a settled ring.
+counts fb_clk at ratio 8 over 256 reference cycles, 1 count in 256 at 400 MHz.
 
 The rule fails, and calibration with it, when no code is low enough for the first band, when
 the next code up already breaks the bounds of step 2, when code 63 ends before step 3 is met,
