@@ -51,8 +51,9 @@ BUFFERED_STEP = 15.7e-12
 BARE_STEP = 5.9e-12
 OFF_GRID = 0.37
 
-# Start-up decks run until the odd mode has decayed, and their gaps are judged over the last
-# JUDGED_CYCLES periods. From rest the bias needs about 75 ns at tt and over 200 ns at ss
+# Start-up decks run until the odd mode has decayed, and their gaps are judged over a window of
+# twice JUDGED_CYCLES periods of the settled band, so a ring that is still speeding up at the
+# end is judged too. From rest the bias needs about 75 ns at tt and several hundred at ss
 # before nbias is up, so that case runs longer.
 LATCHED_STOP = 150e-9
 REST_STOP = 300e-9
@@ -300,12 +301,12 @@ def start_gaps(header, netlist, workdir, vdd, code, vctrl, start, expected, node
     """The largest gap error in degrees over the last periods of a start, and the frequency there.
 
     The gap error is None when fewer than JUDGED_CYCLES periods fall in the judged window, and
-    the frequency is None when the ring stands.
+    the frequency is None when the ring stands. expected is the band's settled frequency.
     """
     Path(workdir).mkdir(parents=True, exist_ok=True)
     step = 1.0 / (STEPS_PER_CYCLE * 1.25 * expected)
     stop = (REST_STOP if start == "rest" else LATCHED_STOP) + OFF_GRID * step
-    judged_from = stop - JUDGED_CYCLES * 1.3 / expected
+    judged_from = stop - 2 * JUDGED_CYCLES / expected
     deck = write_deck(Path(workdir) / f"start_{start}_{code}.sp", header, netlist, vdd, code, vctrl, start=start,
                       step=step, stop=stop, save_from=judged_from - 2 * step, nodeset=nodeset)
     time, phases = _run(deck)
