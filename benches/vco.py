@@ -103,7 +103,7 @@ def buffers():
         name = phase[1:]
         lines.append(f"Cout{name} out{name} vss 57f  $ clkbuf_16 input, 7.4 fF in the kit's library, and 50 fF of clock net")
         lines.append(f"Ctap{name} tap{name} vss 20f  $ clock inputs of the first divider cell and retime")
-    lines += ["", "* wire loads of the oscillator", "Cw_pbias pbias vss 10f  $ 100 um along the head-source array"]
+    lines += ["", "* wire loads of the oscillator", "Cw_pbias pbias vss 15f  $ 150 um along the head-source array"]
     lines += [f"Cw_{phase} {phase} vss 3f  $ 30 um from the ring to its buffer" for phase in PHASES]
     lines += [f"Cw_tap{phase[1:]} tap{phase[1:]} vss 5f  $ 50 um to the divider or its dummy" for phase in PHASES]
     return "\n".join(lines)
