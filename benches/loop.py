@@ -8,6 +8,7 @@ import re
 import string
 import subprocess
 import sys
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
@@ -34,30 +35,47 @@ LOCK_CYCLES = 16
 SETTLE_PPM = 100
 VCTRL_STEPS = 6
 KVCO_STEP = 0.05
+
+# Pump charge per unit phase error over its DC current, taken as 1 until the pump's own
+# incremental measurement is wired in.
+PUMP_GAIN = 1.0
 BEHAVIOURAL_PRESET = 6
-SETTLE_STOP_US = 6.0
+SETTLE_STOP_US = 4.0
 FULL_STOP_US = 3.0
-LOCK_PHASE_NS = 90
-LOCK_RUN_CYCLES = 11
-COUNT_FROM_NS = 90
 FULL_REFERENCE_DELAY_NS = 23
+
+# transistor cycles
+FREE_RUN_NS = 55
+CLEARING_EDGES = 2
+EARLY_CYCLES = 6
+LATE_CYCLES = 4
+RELEASE_S = 3.1e-9
+EDGE_S = 200e-12
 
 EVENT_STEP_NOTE = "* the step is left to the truncation error and the events, as in the cosim deck\n"
 LOOP_VECTORS = ["v(ref)", "v(fb_clk)", "v(vctrl)"]
-LOCK_VECTORS = ["v(ref)", "v(fb_clk)", "v(clk0)", "v(xcore.xlpf.mid)"]
+FILTER_VECTORS = {"in": "v(xcore.cp_out)", "mid": "v(xcore.xlpf.mid)", "vctrl": "v(vctrl)"}
+LOCK_VECTORS = ["v(ref)", "v(fb_clk)", "v(clk0)"] + list(FILTER_VECTORS.values())
 
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
-def pfd_cleared(prefix):
+def pfd_cleared_nodes(prefix, vdd):
+    return {f"{prefix}xflop_{side}.{node}": level
+            for side in ("up", "dn") for node, level in (("a_1108_47#", 0.0), ("a_1283_21#", vdd))}
+
+
+def pfd_cleared(prefix, vdd):
     """.ic lines that start both pfd flops cleared.
 
     The operating point can leave a flop set, and then the first reference edge is spent
     clearing it and every later feedback edge pairs with the wrong reference edge.
     """
-    nodes = " ".join(f"v({prefix}xflop_{side}.a_1108_47#)=0 v({prefix}xflop_{side}.a_1283_21#)={{vdd}}"
-                     for side in ("up", "dn"))
-    return f".ic {nodes}"
+    return initial_conditions(pfd_cleared_nodes(prefix, vdd))
+
+
+def initial_conditions(nodes):
+    return ".ic " + " ".join(f"v({name})={value:.6g}" for name, value in nodes.items())
 
 
 class Bench:
@@ -94,9 +112,11 @@ class Bench:
         return "\n".join(lines)
 
     def presets(self, vctrl):
-        """Filter nodes at vctrl, and the ring pushed off its metastable point."""
-        return (f".ic v(vctrl)={vctrl:.6f} v(xcore.cp_out)={vctrl:.6f} v(xcore.xlpf.mid)={vctrl:.6f}\n"
-                f".ic v(xcore.xosc.p0)=0 v(xcore.xosc.p180)={self.vdd}\n" + pfd_cleared("xcore.xpfd."))
+        """Filter nodes at vctrl, the ring pushed off its metastable point and the pfd cleared."""
+        nodes = {"vctrl": vctrl, "xcore.cp_out": vctrl, "xcore.xlpf.mid": vctrl,
+                 "xcore.xosc.p0": 0.0, "xcore.xosc.p180": self.vdd}
+        nodes.update(pfd_cleared_nodes("xcore.xpfd.", self.vdd))
+        return nodes
 
     def run(self, name, text, stop_on=None):
         deck = self.workdir / f"{name}.sp"
@@ -131,33 +151,41 @@ quit 0
 def choose_band(oscillator, table, low, high):
     """The table band that holds the target with the most room both ways.
 
-    The room rises and then falls along the table, since both band ends grow with the
-    code, so the search walks from the middle band towards more room.
+    The room rises and then falls along the table, since both band ends grow with the code.
+    Band frequencies grow about in proportion to the code, so the middle band's ends give the
+    band to start from, and that band's own ends show which way the room grows. The search
+    walks that way only, which saves oscillator decks, each about a CPU-minute.
     """
-    def room(index):
-        band = table[index]
-        return min(math.log(TARGET_HZ / oscillator(band, low)), math.log(oscillator(band, high) / TARGET_HZ))
+    def ends(index):
+        return oscillator(table[index], low), oscillator(table[index], high)
 
-    best = len(table) // 2
-    for step in (1, -1):
-        index = best + step
-        moved = False
-        while 0 <= index < len(table) and room(index) > room(best):
-            best, index, moved = index, index + step, True
-        if moved:
-            break
+    def room(index):
+        bottom, top = ends(index)
+        return min(math.log(TARGET_HZ / bottom), math.log(top / TARGET_HZ))
+
+    middle = len(table) // 2
+    guess = table[middle] * TARGET_HZ / math.sqrt(math.prod(ends(middle)))
+    best = min(range(len(table)), key=lambda index: abs(math.log(table[index] / guess)))
+    bottom, top = ends(best)
+    step = 1 if TARGET_HZ / bottom > top / TARGET_HZ else -1
+    index = best + step
+    while 0 <= index < len(table) and room(index) > room(best):
+        best, index = index, index + step
     if room(best) <= 0:
         raise SystemExit(f"no band of {table} holds {TARGET_HZ / 1e6:.2f} MHz")
-    band = table[best]
-    return band, (oscillator(band, low), oscillator(band, high))
+    return table[best], ends(best)
 
 
 def vctrl_for_target(oscillator, band, low, high, bottom, top):
     """Secant search on the band's tuning curve, a fixed number of steps."""
+    if not bottom < TARGET_HZ < top:
+        raise SystemExit(f"band {band} runs {bottom / 1e6:.1f} to {top / 1e6:.1f} MHz, without the target")
     points = [(low, bottom), (high, top)]
     vctrl = low
     for _ in range(VCTRL_STEPS):
         (v0, f0), (v1, f1) = points[-2], points[-1]
+        if f1 == f0:
+            break
         vctrl = min(max(v1 + (TARGET_HZ - f1) * (v1 - v0) / (f1 - f0), low), high)
         found = oscillator(band, vctrl)
         points.append((vctrl, found))
@@ -166,10 +194,15 @@ def vctrl_for_target(oscillator, band, low, high, bottom, top):
     return vctrl
 
 
-def pump_code(kvco_hz_per_v, unit_amp):
-    """Gain trim: the icp_code that puts the crossover near FC_HZ."""
+def pump_code(kvco_hz_per_v, unit_amp, gain=1.0):
+    """Gain trim: the icp_code that puts the crossover near FC_HZ.
+
+    gain is the pump's charge per unit phase error around the lock offset over its DC current.
+    """
+    if not gain > 0:
+        raise SystemExit(f"pump gain {gain} is not positive")
     current = 2 * math.pi * FC_HZ * DIVIDE / (R1_OHM * kvco_hz_per_v)
-    code = int(round(current / unit_amp))
+    code = int(round(current / (unit_amp * gain)))
     if not 1 <= code <= 63:
         raise SystemExit(f"pump code {code} is out of range for Kvco {kvco_hz_per_v / 1e6:.1f} MHz/V")
     return code
@@ -213,7 +246,7 @@ def modulator(bench):
     return path
 
 
-def closed_loop(bench, band, icp, vctrl, stop_us, ref_delay_ns, reltol=1e-3):
+def closed_loop(bench, band, icp, vctrl, stop_us, ref_delay_ns, state, reltol=1e-3):
     data = bench.workdir / "loop.txt"
     fragment = modulator(bench)
     step = 1 / (50 * TARGET_HZ)
@@ -232,14 +265,15 @@ Rrst rst_source rst_n 50
 xmash fb_clk rst_n r0 r1 r2 r3 r4 vdd 0 mash_cosim
 
 {bench.core(band, icp, 1, None)}
-{bench.presets(vctrl)}
+.include {state}
+{initial_conditions(bench.presets(vctrl))}
 {control(LOOP_VECTORS, f"tran 20p {stop_us}u 0 {step:.3e}", data, f"method=trap reltol={reltol}")}"""
     log = bench.run("loop", text)
     table = ngspice.read_table(data, ["time"] + LOOP_VECTORS)
     return table, log
 
 
-def phase_errors(reference_edges, feedback_edges):
+def phase_errors(reference_edges, feedback_edges, least=SETTLE_CYCLES):
     """Feedback edge minus reference edge for each reference cycle that has both."""
     times, errors = [], []
     for edge in reference_edges:
@@ -247,7 +281,7 @@ def phase_errors(reference_edges, feedback_edges):
         if abs(nearest - edge) < REFERENCE_PERIOD / 2:
             times.append(edge)
             errors.append(nearest - edge)
-    if len(errors) < SETTLE_CYCLES:
+    if len(errors) < least:
         raise SystemExit(f"only {len(errors)} reference cycles have a feedback edge")
     return np.array(times), np.array(errors)
 
@@ -282,30 +316,90 @@ def plot(path, table, times, errors, title):
     figure.savefig(path)
 
 
-def blocks(bench, header, cells, workdir, vdd):
+def blocks(bench, meter, workdir):
     """What the loop needs, measured on the blocks at this corner."""
     sys.path.insert(0, str(ROOT / "benches"))
     import vco
 
+    header, cells, vdd = str(bench.header), str(bench.cells), bench.vdd
     measured = workdir / "blocks"
     measured.mkdir(parents=True, exist_ok=True)
-    low, high = vco.window(header, cells, measured)
-    guess = vco.operating_point(header, cells, measured, vdd, 0.5 * (low + high), vco.corner_temp(header))
+    with meter.part("window", "control window from the bias block"):
+        low, high = vco.window(header, cells, measured)
+    temperature = vco.corner_temp(header)
+    with meter.part("oscillator_state", f"oscillator operating point, 27 C to {temperature:g} C"):
+        guess = vco.operating_point(header, cells, measured, vdd, 0.5 * (low + high), temperature)
     points = {}
 
     def oscillator(band, vctrl):
         key = (band, round(vctrl, 6))
         if key not in points:
+            meter.say(f"loaded oscillator, band {band} at {vctrl:.3f} V")
             points[key] = vco.frequency(header, cells, measured, vdd, band, vctrl, nodeset=guess)
         return points[key]
 
-    band, (bottom, top) = choose_band(oscillator, vco.BANDS, low, high)
-    vctrl = vctrl_for_target(oscillator, band, low, high, bottom, top)
-    kvco = (oscillator(band, vctrl + KVCO_STEP) - oscillator(band, vctrl - KVCO_STEP)) / (2 * KVCO_STEP)
-    unit = pump_unit(bench)
+    with meter.part("band", "band choice, vctrl for the target and Kvco"):
+        band, (bottom, top) = choose_band(oscillator, vco.BANDS, low, high)
+        vctrl = vctrl_for_target(oscillator, band, low, high, bottom, top)
+        step = KVCO_STEP if vctrl + KVCO_STEP <= high else -KVCO_STEP
+        kvco = (oscillator(band, vctrl + step) - oscillator(band, vctrl)) / step
+    meter.say(f"band {band}, vctrl {vctrl:.4f} V, Kvco {kvco / 1e6:.0f} MHz/V from {len(points)} oscillator decks")
+    with meter.part("pump_unit", "pump unit current"):
+        unit = pump_unit(bench)
+    with meter.part("filter", "filter capacitance"):
+        capacitance = filter_capacitance(bench, vctrl)
     tuning = sorted((v, f) for (code, v), f in points.items() if code == band)
-    return {"band": band, "vctrl": vctrl, "kvco": kvco, "unit": unit, "icp": pump_code(kvco, unit),
-            "low": low, "high": high, "tuning": tuning}
+    return {"band": band, "vctrl": vctrl, "kvco": kvco, "unit": unit, "icp": pump_code(kvco, unit, PUMP_GAIN),
+            "low": low, "high": high, "tuning": tuning, "decks": len(points), "capacitance": capacitance}
+
+
+def filter_capacitance(bench, vctrl):
+    """The loop filter's whole capacitance at 1 kHz, where C1, C2 and C3 act as one."""
+    text = f"""* loop filter capacitance
+.include {bench.header}
+.include {bench.cells}
+Vin in 0 dc {vctrl:.4f} ac 1
+xlpf in vctrl 0 lpf
+.control
+set num_threads=1
+ac lin 1 1k 1k
+let c_filter = -imag(i(vin)) / (2 * pi * 1e3)
+echo "c_filter = $&c_filter"
+quit 0
+.endc
+.end
+"""
+    log = bench.run("filter", text)
+    capacitance = ngspice.measures(log, ["c_filter"])["c_filter"]
+    if not 10e-12 < capacitance < 200e-12:
+        raise SystemExit(f"filter capacitance {capacitance:.3e} F is not the loop filter's")
+    return capacitance
+
+
+def filter_shares(cells_text):
+    """Each filter node's share of the MIM area of the lpf subcircuit.
+
+    Charge moves from C2 and C3 into C1 for some tens of ns after a pump pulse, so the
+    correction is read from the area-weighted mean of the three node voltages, which does
+    not move while the charge settles.
+    """
+    body = re.search(r"^\.subckt\s+lpf\b(.*?)^\.ends", cells_text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not body:
+        raise SystemExit("the netlist holds no lpf subcircuit")
+    areas = {}
+    for line in body.group(1).splitlines():
+        fields = line.split("$")[0].split()
+        if len(fields) < 4 or not fields[0].lower().startswith("x") or "cap_mim" not in fields[3].lower():
+            continue
+        sizes = dict(re.findall(r"\b([wl])\s*=\s*([0-9.eE+-]+)", " ".join(fields[4:]), re.IGNORECASE))
+        if set(sizes) != {"w", "l"} or fields[2].lower() != "vss":
+            raise SystemExit(f"lpf capacitor line not understood: {line.strip()}")
+        node = fields[1].lower()
+        areas[node] = areas.get(node, 0.0) + float(sizes["w"]) * float(sizes["l"])
+    if set(areas) != set(FILTER_VECTORS):
+        raise SystemExit(f"lpf capacitors sit on {sorted(areas)}, expected {sorted(FILTER_VECTORS)}")
+    total = sum(areas.values())
+    return {node: area / total for node, area in areas.items()}
 
 
 def behavioural_oscillator(bench, tuning):
@@ -364,7 +458,7 @@ Cw_cp_out cp_out 0 6f
 Cw_vctrl vctrl 0 8f
 
 .ic v(vctrl)={vctrl:.6f} v(cp_out)={vctrl:.6f} v(xlpf.mid)={vctrl:.6f}
-{pfd_cleared("xpfd.")}
+{pfd_cleared("xpfd.", bench.vdd)}
 {control(LOOP_VECTORS, f"tran 1n {stop_us}u 0 1n", data, note=EVENT_STEP_NOTE)}"""
     log = bench.run("settle", text)
     table = ngspice.read_table(data, ["time"] + LOOP_VECTORS)
@@ -390,26 +484,152 @@ Cw_vctrl vctrl 0 8f
 TRANSIENT_OPERATING_POINT = r"Transient op started"
 
 
-def lock_run(bench, needs, fb_early_ns):
-    """Ten reference cycles on transistors alone, started in lock with fb_clk early by fb_early_ns.
-
-    An early fb_clk must give a net DN charge, against the pump's own small UP offset.
-    """
-    fragment = modulator(bench)
-
-    def deck(name, reference, stop_ns):
-        data = bench.workdir / f"{name}.txt"
-        text = f"""* {name}: transistors alone, band {needs['band']}, icp_code {needs['icp']}
+def core_deck(bench, needs, fragment, title, sources, cp_en):
+    """A pll_core deck at the lock codes with the modulator, up to its analysis."""
+    return f"""* {title}: transistors alone, band {needs['band']}, icp_code {needs['icp']}
 {bench.preamble()}
 .include {fragment}
 Vdd vdd 0 {{vdd}}
-{reference}
+{sources}
 Vrst rst_source 0 PWL(0 0 3n 0 3.2n {{vdd}})
 Rrst rst_source rst_n 50
 xmash fb_clk rst_n r0 r1 r2 r3 r4 vdd 0 mash_cosim
-{bench.core(needs['band'], needs['icp'], 1, None)}
-{bench.presets(needs['vctrl'])}
-{control(LOCK_VECTORS, f"tran 20p {stop_ns:.3f}n 0 {1 / (50 * TARGET_HZ):.3e}", data)}"""
+{bench.core(needs['band'], needs['icp'], cp_en, None)}
+"""
+
+
+def core_state(bench, needs, fragment):
+    """.nodeset lines for every node of the pll_core decks, solved with their presets held.
+
+    At ff and -40 C the decks' own operating point fails gmin and source stepping, and the
+    transient one that ngspice then runs drops the presets. So the presets are held by sources
+    through 1 ohm, the operating point is solved at 27 C and followed to the corner's temperature,
+    and every node's voltage becomes a guess. The decks still solve their own operating point.
+    """
+    sys.path.insert(0, str(ROOT / "benches"))
+    import vco
+
+    held = "\n".join(f"Vhold{index} hold{index} 0 {value:.6f}\nRhold{index} hold{index} {node} 1"
+                      for index, (node, value) in enumerate(bench.presets(needs["vctrl"]).items()))
+    data = bench.workdir / "core_state.txt"
+    text = core_deck(bench, needs, fragment, "core_state", "Vref ref_source 0 0\nRref ref_source ref 50", 1)
+    text += f"""{held}
+.control
+set num_threads=1
+option rshunt=1e12
+{vco.temperature_sweep(vco.corner_temp(str(bench.header)))}
+set wr_singlescale
+set wr_vecnames
+wrdata {data} all
+quit 0
+.endc
+.end
+"""
+    bench.run("core_state", text)
+    path = bench.workdir / "core_state.inc"
+    path.write_text(state_nodesets(data, set(bench.presets(needs["vctrl"]))))
+    return path
+
+
+def state_nodesets(path, presets):
+    """.nodeset lines from the last row of a `wrdata all` file, leaving out the held nodes.
+
+    Device-internal nodes (m. and a. vectors) and branch currents can't be named in a deck.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SystemExit(f"no operating point data {path}")
+    names = path.read_text().split("\n", 1)[0].split()
+    values = np.loadtxt(path, skiprows=1, ndmin=2)
+    if values.size == 0 or values.shape[1] != len(names):
+        raise SystemExit(f"{path}: {values.shape[1] if values.size else 0} columns under {len(names)} names")
+    skip = {name.lower() for name in presets} | {"temp-sweep"}
+    lines = []
+    for name, value in zip(names, values[-1]):
+        lower = name.lower()
+        if lower in skip or lower.startswith(("m.", "a.", "hold")) or "#branch" in lower:
+            continue
+        if not np.isfinite(value):
+            raise SystemExit(f"{path}: node {name} is not a number")
+        lines.append(f".nodeset v({lower})={value:.6g}")
+    if len(lines) < 100:
+        raise SystemExit(f"{path} gives only {len(lines)} node voltages")
+    return "\n".join(lines) + "\n"
+
+
+def reference_source(vdd, rises, highs):
+    """The reference through 50 ohm, its 50% points at `rises` with 200 ps edges."""
+    points = ["0 0"]
+    for rise, high in zip(rises, highs):
+        start = rise - EDGE_S / 2
+        points += [f"{start * 1e9:.4f}n 0", f"{(start + EDGE_S) * 1e9:.4f}n {vdd}",
+                   f"{(start + EDGE_S + high) * 1e9:.4f}n {vdd}", f"{(start + 2 * EDGE_S + high) * 1e9:.4f}n 0"]
+    return f"Vref ref_source 0 PWL({' '.join(points)})\nRref ref_source ref 50"
+
+
+def reference_plan(feedback, lead):
+    """Reference edges for the transistor cycles from the free run's feedback edges after release.
+
+    The first CLEARING_EDGES edges meet their feedback edges with no error, so the pfd is
+    cleared and the filter untouched when the divider's start-up intervals are over. Then come
+    EARLY_CYCLES edges with fb_clk early by `lead` and LATE_CYCLES with it late by `lead`, at the
+    reference period.
+    """
+    if feedback.size < CLEARING_EDGES + 1:
+        raise SystemExit(f"the free run gave {feedback.size} feedback edges after release")
+    start = feedback[CLEARING_EDGES]
+    clearing = list(feedback[:CLEARING_EDGES])
+    early = [start + lead + k * REFERENCE_PERIOD for k in range(EARLY_CYCLES)]
+    late = [start - lead + k * REFERENCE_PERIOD for k in range(EARLY_CYCLES, EARLY_CYCLES + LATE_CYCLES)]
+    rises = clearing + early + late
+    gaps = np.diff(rises + [rises[-1] + REFERENCE_PERIOD])
+    highs = [min(REFERENCE_PERIOD / 2, gap / 2) - EDGE_S for gap in gaps]
+    if min(highs) < 1e-9:
+        raise SystemExit(f"feedback edges {np.round(feedback * 1e9, 2)} ns leave no room for the clearing edges")
+    return rises, highs
+
+
+def settled_voltage(table, shares, time):
+    """The filter's voltage once its charge has shared out, at `time`."""
+    return sum(share * float(np.interp(time, table["time"], table[FILTER_VECTORS[node]]))
+               for node, share in shares.items())
+
+
+def correction(table, shares, start, end, errors, pump_amp, capacitance):
+    """Change of the settled filter voltage from start to end, and its ratio to pump x error / C."""
+    change = settled_voltage(table, shares, end) - settled_voltage(table, shares, start)
+    expected = pump_amp * float(np.sum(errors)) / capacitance
+    if expected == 0:
+        raise SystemExit("the phase errors add up to nothing, so no correction is expected")
+    return change, change / expected
+
+
+def released_edges(feedback):
+    """Feedback edges after the modulator's reset is released, which must not be close to it."""
+    if np.any(np.abs(feedback - RELEASE_S) < 1e-9):
+        raise SystemExit("a feedback edge falls within 1 ns of the modulator's reset release")
+    return feedback[feedback > RELEASE_S]
+
+
+def lock_run(bench, needs, lead_ns, meter):
+    """Ten reference cycles on transistors alone from the presets, fb_clk early then late by lead_ns.
+
+    An early fb_clk must give a net DN charge and a late one a net UP charge, each near the
+    pump current times the phase errors, against the pump's own small offset.
+    """
+    fragment = modulator(bench)
+    lead = lead_ns * 1e-9
+    level = 0.5 * bench.vdd
+
+    with meter.part("core_state", "pll_core operating point with its presets, 27 C to the corner"):
+        state = core_state(bench, needs, fragment)
+
+    def deck(name, sources, cp_en, stop_s):
+        data = bench.workdir / f"{name}.txt"
+        text = core_deck(bench, needs, fragment, name, sources, cp_en)
+        text += f""".include {state}
+{initial_conditions(bench.presets(needs['vctrl']))}
+{control(LOCK_VECTORS, f"tran 20p {stop_s * 1e9:.3f}n 0 {1 / (50 * TARGET_HZ):.3e}", data)}"""
         try:
             log = bench.run(name, text, stop_on=TRANSIENT_OPERATING_POINT)
         except ngspice.SimulationError as error:
@@ -417,42 +637,81 @@ xmash fb_clk rst_n r0 r1 r2 r3 r4 vdd 0 mash_cosim
                              "one that ngspice falls back to drops the presets") from error
         return ngspice.read_table(data, ["time"] + LOCK_VECTORS), log
 
-    level = 0.5 * bench.vdd
+    # free run, pump off and reference low, for the feedback phase
+    with meter.part("free_run", "free run with the pump off, for the feedback phase"):
+        free, _ = deck("lock_phase", "Vref ref_source 0 0\nRref ref_source ref 50", 0, FREE_RUN_NS * 1e-9)
+    found = released_edges(measure.crossings(free["time"], free["v(fb_clk)"], level, "rise"))
+    rises, highs = reference_plan(found, lead)
 
-    # free run with the reference held low, for the feedback phase
-    free, _ = deck("lock_phase", "Vref ref 0 0", LOCK_PHASE_NS)
-    edges = measure.crossings(free["time"], free["v(fb_clk)"], level, "rise")
-    if edges.size < 3:
-        raise SystemExit(f"the free-running divider gave {edges.size} feedback edges in {LOCK_PHASE_NS} ns")
-    index = np.arange(edges.size)
-    delay_ns = (np.mean(edges - index * REFERENCE_PERIOD) * 1e9) + fb_early_ns
-    while delay_ns < 1.0:
-        delay_ns += REFERENCE_PERIOD * 1e9
-    reference = (f"Vref ref_source 0 PULSE(0 {{vdd}} {delay_ns:.4f}n 200p 200p "
-                 f"{REFERENCE_PERIOD / 2 * 1e9 - 0.2}n {REFERENCE_PERIOD * 1e9}n)\nRref ref_source ref 50")
-    stop_ns = delay_ns + (LOCK_RUN_CYCLES + 0.5) * REFERENCE_PERIOD * 1e9
-    table, log = deck("lock_run", reference, stop_ns)
+    with meter.part("lock_run", f"{EARLY_CYCLES + LATE_CYCLES} transistor cycles, fb_clk early then late"):
+        stop = rises[-1] + REFERENCE_PERIOD / 2
+        table, log = deck("lock_run", reference_source(bench.vdd, rises, highs), 1, stop)
 
-    reference_edges = measure.crossings(table["time"], table["v(ref)"], level, "rise")
+    reference = measure.crossings(table["time"], table["v(ref)"], level, "rise")
+    if reference.size != len(rises):
+        raise SystemExit(f"the lock run's reference rose {reference.size} times, not {len(rises)}")
     feedback = measure.crossings(table["time"], table["v(fb_clk)"], level, "rise")
+    _, errors = phase_errors(reference, feedback, least=len(rises))
+    early = slice(CLEARING_EDGES, CLEARING_EDGES + EARLY_CYCLES)
+    late = slice(CLEARING_EDGES + EARLY_CYCLES, None)
+
+    # corrections on the filter, between the midpoints of the reference edges
+    shares = filter_shares(Path(bench.cells).read_text())
+    pump = needs["unit"] * needs["icp"]
+    start = 0.5 * (reference[CLEARING_EDGES - 1] + reference[CLEARING_EDGES])
+    turn = 0.5 * (reference[late.start - 1] + reference[late.start])
+    end = min(reference[-1] + REFERENCE_PERIOD / 2, table["time"][-1])
+    early_change, early_ratio = correction(table, shares, start, turn, errors[early], pump, needs["capacitance"])
+    late_change, late_ratio = correction(table, shares, turn, end, errors[late], pump, needs["capacitance"])
+
+    # divider counts against the modulator, aligned by its reset latency
     oscillator = measure.crossings(table["time"], table["v(clk0)"], level, "rise")
-    counted = feedback[feedback > COUNT_FROM_NS * 1e-9]
+    counted = released_edges(feedback)[mash.DIVIDER_LATENCY:]
     counts = measure.counts_between(oscillator, counted)
-    start, end = reference_edges[0], reference_edges[-1]
-    mid = table["v(xcore.xlpf.mid)"]
-    change = float(np.interp(end, table["time"], mid) - np.interp(start, table["time"], mid))
     spent = cost(log)
-    expected = -1.0 if fb_early_ns > 0 else 1.0
+    signs_ok = early_change < 0 < late_change and np.sum(errors[early]) < 0 < np.sum(errors[late])
     figures = {
-        "transistor_reference_cycles": reference_edges.size,
+        "transistor_reference_cycles": reference.size,
         "transistor_intervals_counted": counts.size,
-        "transistor_count_errors": mash.count_errors(counts, NINT, FRAC),
-        "transistor_c1_change_mv": change * 1e3,
-        "transistor_correction_sign_ok": 1 if change * expected > 0 else 0,
+        "transistor_count_errors": mash.count_errors(counts, NINT, FRAC, reset_ratio=NINT),
+        "transistor_phase_error_first_ps": errors[early.start] * 1e12,
+        "transistor_late_phase_error_first_ps": errors[late.start] * 1e12,
+        "transistor_c1_change_mv": early_change * 1e3,
+        "transistor_late_c1_change_mv": late_change * 1e3,
+        "transistor_correction_ratio": early_ratio,
+        "transistor_late_correction_ratio": late_ratio,
+        "transistor_correction_sign_ok": 1 if signs_ok else 0,
         "transistor_cpu_s": spent["cpu_s"],
         "transistor_timesteps": spent["timesteps"],
     }
     return figures, spent
+
+
+class Meter:
+    """CPU seconds of the simulators by part of the bench, and progress on stderr."""
+
+    def __init__(self, corner):
+        self.corner = corner
+        self.parts = {}
+
+    def say(self, text):
+        print(f"loop {self.corner}: {text}", file=sys.stderr, flush=True)
+
+    @staticmethod
+    def children():
+        times = os.times()
+        return times.children_user + times.children_system
+
+    @contextmanager
+    def part(self, name, text):
+        self.say(text)
+        before = self.children()
+        try:
+            yield
+        finally:
+            spent = self.children() - before
+            self.parts[name] = self.parts.get(name, 0.0) + spent
+            self.say(f"{text}: {spent:.0f} CPU s")
 
 
 def environment():
@@ -477,7 +736,7 @@ def main():
     parser.add_argument("--stop-us", type=float, default=None)
     parser.add_argument("--lead-ns", type=float, default=2.0,
                         help="phase error at the start: reference ahead of fb_clk in the settling runs, "
-                             "fb_clk ahead of the reference in the ten transistor cycles")
+                             "fb_clk ahead of and then behind the reference in the ten transistor cycles")
     parser.add_argument("--reltol", type=float, default=1e-3, help="transient tolerance of the --full run")
     parser.add_argument("--plot", help="write the lock transient to this PNG")
     args = parser.parse_args()
@@ -485,7 +744,8 @@ def main():
     header, cells, workdir, vdd, corner = environment()
     workdir.mkdir(parents=True, exist_ok=True)
     bench = Bench(workdir, header, cells, vdd)
-    needs = blocks(bench, header, cells, workdir, vdd)
+    meter = Meter(corner)
+    needs = blocks(bench, meter, workdir)
     transistors = transistor_count(bench)
     figures = {
         "band": needs["band"],
@@ -493,15 +753,20 @@ def main():
         "kvco_mhz_per_v": needs["kvco"] / 1e6,
         "vctrl_preset_v": needs["vctrl"],
         "pump_unit_ua": needs["unit"] * 1e6,
+        "filter_capacitance_pf": needs["capacitance"] * 1e12,
         "vref_lo_v": needs["low"],
         "vref_hi_v": needs["high"],
+        "oscillator_decks": needs["decks"],
         "transistors": transistors,
     }
 
     if args.full:
         stop = args.stop_us or FULL_STOP_US
-        table, log = closed_loop(bench, needs["band"], needs["icp"], needs["vctrl"], stop,
-                                 FULL_REFERENCE_DELAY_NS, args.reltol)
+        with meter.part("core_state", "pll_core operating point with its presets, 27 C to the corner"):
+            state = core_state(bench, needs, modulator(bench))
+        with meter.part("full", f"whole loop on transistors, {stop:g} us"):
+            table, log = closed_loop(bench, needs["band"], needs["icp"], needs["vctrl"], stop,
+                                     FULL_REFERENCE_DELAY_NS, state, args.reltol)
         level = 0.5 * vdd
         reference = measure.crossings(table["time"], table["v(ref)"], level, "rise")
         feedback = measure.crossings(table["time"], table["v(fb_clk)"], level, "rise")
@@ -524,8 +789,11 @@ def main():
         trace = (table, times, errors)
         title = f"bench loop --full, {corner}, schematic\nevery block on transistors, N = 15 3/8"
     else:
-        settled, trace = settle_run(bench, needs, args.stop_us or SETTLE_STOP_US, args.lead_ns)
-        locked, spent = lock_run(bench, needs, args.lead_ns)
+        stop = args.stop_us or SETTLE_STOP_US
+        with meter.part("settle", f"settling run, fitted oscillator and divider, {stop:g} us"):
+            settled, trace = settle_run(bench, needs, stop, args.lead_ns)
+        meter.say(f"lock error {settled['lock_ppm']:.1f} ppm over the last {LOCK_CYCLES} cycles")
+        locked, spent = lock_run(bench, needs, args.lead_ns, meter)
         figures.update(settled)
         figures.update(locked)
         figures["cost_us_per_transistor_step"] = spent["cpu_s"] / (transistors * spent["timesteps"]) * 1e6
@@ -534,6 +802,9 @@ def main():
 
     if args.plot:
         plot(args.plot, *trace, title)
+    for name, value in meter.parts.items():
+        figures[f"cpu_{name}_s"] = value
+    figures["cpu_total_s"] = sum(meter.parts.values())
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

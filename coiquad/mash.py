@@ -21,6 +21,10 @@ RESET_RATIO = 8
 # edges of fb_clk after rst_n rises before the first modulator output
 SYNC_EDGES = 2
 
+# A ratio that settles after fb_clk edge k sets the divider interval from edge k + 2 to k + 3.
+DIVIDER_LATENCY = 2
+LEAST_INTERVALS = 6
+
 
 class WordError(ValueError):
     pass
@@ -209,18 +213,17 @@ if __name__ == "__main__":
     sys.exit(main())
 
 
-def count_errors(counts, nint, frac, dither=False):
-    """Divider counts against the modulator's sequence, at the alignment that fits best.
+def count_errors(counts, nint, frac, dither=False, reset_ratio=RESET_RATIO, least=LEAST_INTERVALS):
+    """Divider counts that differ from the modulator's sequence, aligned by the reset latency.
 
-    Returns the number of intervals that differ. The sequence of a word with dither
-    off repeats, so every phase of one period (at most 256 cycles) is tried.
+    counts[k] is the number of oscillator edges from fb_clk edge k + DIVIDER_LATENCY to the next,
+    edge 0 being the first after rst_n rises. The alignment is fixed, never searched, so a count
+    that is right only at some other offset is an error.
     """
     counts = np.asarray(counts)
     if counts.ndim != 1 or counts.size == 0:
         raise measure.MeasureError("no divider counts")
-    if dither:
-        raise measure.MeasureError("the count check needs a repeating sequence, so dither off")
-    period = 256
-    sequence = ratios(nint, frac, period + counts.size)
-    return int(min(np.count_nonzero(sequence[shift:shift + counts.size] != counts)
-                   for shift in range(period)))
+    if counts.size < least:
+        raise measure.MeasureError(f"only {counts.size} divider intervals counted, need {least}")
+    expected = expected_after_release(nint, frac, counts.size, dither, reset_ratio)
+    return int(np.count_nonzero(expected != counts))

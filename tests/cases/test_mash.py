@@ -288,21 +288,35 @@ def test_settle_time_fails_on_garbled_edges():
         mash.settle_time(np.arange(40) * 20e-9, 0.0, 100)
 
 
-def test_count_errors_finds_the_alignment():
-    sequence = mash.ratios(15, 3 << 17, 40)
-    assert mash.count_errors(sequence[7:17], 15, 3 << 17) == 0
+# Divider intervals from fb_clk edge 2 after release at 3/8 with the reset ratio held at 15, worked
+# by hand: two held intervals, then y = 0 1 0 1 0 0 0 2 from the three carry streams.
+COUNTED = [15, 15, 15, 16, 15, 16, 15, 15, 15, 17]
 
 
-def test_count_errors_sees_a_wrong_count():
-    counts = mash.ratios(15, 3 << 17, 40)[7:17].copy()
-    counts[4] += 1
-    assert mash.count_errors(counts, 15, 3 << 17) == 1
+def test_count_errors_accepts_the_sequence_after_the_reset_latency():
+    assert mash.count_errors(COUNTED, 15, THREE_EIGHTHS, reset_ratio=15) == 0
+
+
+def test_count_errors_sees_one_wrong_interval():
+    for position in (0, 5, 9):
+        counts = list(COUNTED)
+        counts[position] += 1
+        assert mash.count_errors(counts, 15, THREE_EIGHTHS, reset_ratio=15) == 1
+
+
+def test_count_errors_does_not_search_for_an_alignment():
+    later = mash.expected_after_release(15, THREE_EIGHTHS, 12, reset_ratio=15)[2:]
+    assert mash.count_errors(later, 15, THREE_EIGHTHS, reset_ratio=15) > 0
+    assert mash.count_errors(COUNTED[1:] + [13], 15, THREE_EIGHTHS, reset_ratio=15) > 0
 
 
 def test_count_errors_sees_a_plain_integer_divider():
-    assert mash.count_errors(np.full(10, 15), 15, 3 << 17) > 0
+    assert mash.count_errors(np.full(10, 15), 15, THREE_EIGHTHS, reset_ratio=15) > 0
 
 
-def test_count_errors_rejects_no_counts():
+def test_count_errors_needs_six_intervals():
+    assert mash.count_errors(COUNTED[:6], 15, THREE_EIGHTHS, reset_ratio=15) == 0
     with pytest.raises(MeasureError):
-        mash.count_errors(np.array([]), 15, 3 << 17)
+        mash.count_errors(COUNTED[:5], 15, THREE_EIGHTHS, reset_ratio=15)
+    with pytest.raises(MeasureError):
+        mash.count_errors(np.array([]), 15, THREE_EIGHTHS)
