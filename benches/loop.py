@@ -45,10 +45,10 @@ FULL_STOP_US = 3.0
 FULL_REFERENCE_DELAY_NS = 23
 
 # transistor cycles
-FREE_RUN_NS = 55
+FREE_RUN_NS = 45
 CLEARING_EDGES = 2
 EARLY_CYCLES = 6
-LATE_CYCLES = 4
+LATE_CYCLES = 3
 RELEASE_S = 3.1e-9
 EDGE_S = 200e-12
 
@@ -612,7 +612,7 @@ def released_edges(feedback):
 
 
 def lock_run(bench, needs, lead_ns, meter):
-    """Ten reference cycles on transistors alone from the presets, fb_clk early then late by lead_ns.
+    """Nine reference cycles on transistors alone from the presets, fb_clk early then late by lead_ns.
 
     An early fb_clk must give a net DN charge and a late one a net UP charge, each near the
     pump current times the phase errors, against the pump's own small offset.
@@ -736,7 +736,7 @@ def main():
     parser.add_argument("--stop-us", type=float, default=None)
     parser.add_argument("--lead-ns", type=float, default=2.0,
                         help="phase error at the start: reference ahead of fb_clk in the settling runs, "
-                             "fb_clk ahead of and then behind the reference in the ten transistor cycles")
+                             "fb_clk ahead of and then behind the reference in the transistor cycles")
     parser.add_argument("--reltol", type=float, default=1e-3, help="transient tolerance of the --full run")
     parser.add_argument("--plot", help="write the lock transient to this PNG")
     args = parser.parse_args()

@@ -4,4 +4,4 @@ The transistor cycles start in lock, so the bench first runs the same deck with 
 
 The lock run itself had the same weakness. Its reference was laid on a grid of one reference period from the mean feedback phase, while the divider's first intervals after start-up are not a reference period (4 oscillator cycles, then 15 at the reset ratio). The first feedback edge could set DN long before the reference edge meant for it.
 
-The free run now has cp_en low, and with the pump off vctrl moved 0.17 mV in 55 ns at ff. The lock run gives its first two reference edges exactly at the free run's first two feedback edges after the modulator's release, so the pfd is cleared with no phase error. The measured cycles start at the third edge, with fb_clk early by 2 ns for six cycles and then late by 2 ns for four. The first phase error of each part is printed, and the correction on the filter is compared with the pump current times the summed phase errors.
+The free run now has cp_en low, and with the pump off vctrl moved 0.17 mV in 55 ns at ff. The lock run gives its first two reference edges exactly at the free run's first two feedback edges after the modulator's release, so the pfd is cleared with no phase error. The measured cycles start at the third edge, with fb_clk early by 2 ns for six cycles and then late by 2 ns for three. The first phase error of each part is printed, and the correction on the filter is compared with the pump current times the summed phase errors.
