@@ -505,6 +505,8 @@ def core_state(bench, needs, fragment):
     transient one that ngspice then runs drops the presets. So the presets are held by sources
     through 1 ohm, the operating point is solved at 27 C and followed to the corner's temperature,
     and every node's voltage becomes a guess. The decks still solve their own operating point.
+    At ss the 27 C point itself failed every kind of stepping, so that point may fall back to a
+    150 ns transient operating point, which is only the sweep's start and is never measured.
     """
     sys.path.insert(0, str(ROOT / "benches"))
     import vco
@@ -516,6 +518,7 @@ def core_state(bench, needs, fragment):
     text += f"""{held}
 .control
 set num_threads=1
+optran 1 1 1 50p 150n 0
 option rshunt=1e12
 {vco.temperature_sweep(vco.corner_temp(str(bench.header)))}
 set wr_singlescale
