@@ -14,6 +14,8 @@ The loop bench's `pll_core` decks (the free run for the feedback phase and the t
 
 What the working guess needs is the operating point that the deck itself solves, which is the one with the .ic presets held: the filter at the preset vctrl, the ring latched with p0 low and p180 high, and both pfd flops cleared. The bench now builds a state deck from the same netlist as the `pll_core` decks (modulator, reference source and output loads included) in which every preset node is held by a source through 1 ohm, solves it at 27 C and follows it to the corner's temperature in the same 7 C steps. Every node voltage of its last point becomes a `.nodeset` line of the `pll_core` decks, and the presets stay as `.ic`. With the ring latched the DC problem has no metastable point, and the sweep converged at every step at ff (58 CPU s). The ff decks then solved their own operating point in 16 Newton iterations, with no stepping.
 
+At ss (1.71 V, 125 C) the held state's first point, at 27 C, failed dynamic and true gmin stepping and source stepping in turn, and the default transient operating point that followed ran for over ten minutes before we stopped it. The state deck now cuts that fallback to 150 ns with `optran`, as the loaded oscillator decks do. It only starts the temperature sweep, and the `pll_core` decks still have to solve their own operating point from the swept result.
+
 At tt the guess changes nothing but the time: a 40 ns run from it matched the run without it to 1 ps on every feedback edge and to 1 uV on vctrl and nbias, and its operating point took 16 iterations where the plain one failed dynamic gmin stepping and took 2800 iterations (about 24 s) of true gmin stepping.
 
 We also tried `uic` with `.ic` on every node. It runs, but ngspice can't name the models' internal body nodes (`#body`, `#dbody` and `#sbody` of every transistor) in `.ic`, so they start at 0 V. From a state with vctrl free (0.28 V at tt), the start kicked vctrl up by 21 mV and nbias by 4.6 mV at tt, and nbias had not recovered after 40 ns; from the state with the presets held, the kick at ff was under 0.1 mV. We kept the solved operating point, which has no such start.
