@@ -1,7 +1,7 @@
-# loop: the early-fb correction is only half the pump charge at tt
+# loop: the early-fb correction falls short of the pump charge
 
-In the transistor cycles at tt (band 32, icp_code 20, 7.80 uA) the six cycles with fb_clk early moved the filter's settled voltage by -1.24 mV, 0.54 of the pump current times the summed phase errors over the filter's 52.9 pF. The late cycles that followed gave 1.01 of theirs, and at ff the two ratios were 0.85 and 1.05 (runs with four late cycles). The bound we gate on is 0.5 to 2, so tt passes by a small margin.
+In the transistor cycles the six cycles with fb_clk early must pull the filter down by about the pump current times the summed phase errors over the filter capacitance, and the three late cycles must push it up by the same measure. We gate the ratio of the two at 0.5 to 2. The late cycles gave 0.99 to 1.0 of the expected charge at ss and ff, but the early ones gave 0.85 at ff, about 0.54 at tt and only 0.056 at ss (-0.17 mV on 59.3 pF against -3.0 mV expected, band 37, icp_code 32).
 
-Reading the settled voltage at the midpoint between reference edges gives the charge of each cycle. Over the measured cycles it fits 0.75 of Icp times the phase error plus 4.3 fC a cycle net UP at tt (556 ps of Icp), and 0.95 plus 1.4 fC at ff. The net UP charge is the pump's known in-phase charge from its source-node tail (about 5 fC a cycle at tt in the pump deck), which works against every DN correction and with every UP one. On top of that the pump's first pulses after the operating point carry extra charge: the zero-error clearing edge just before the measured cycles put 18.7 fC on the filter at tt and 6.9 fC at ff, and the first early cycle still gave +1.7 fC where -16 fC was expected.
+Reading the settled filter voltage at the midpoint between reference edges gives the charge of each cycle. At ss the zero-error clearing edge just before the measured cycles put +35 fC on the filter, and the early cycles then gave +19, +7, -2, -9, -10 and -16 fC where -21 to -38 fC were expected. The pump delivers a large UP charge in its first pulses from rest, which dies away over about five cycles. A fit over the later cycles still shows about 0.4 of Icp per unit phase error plus 9.8 fC a cycle net UP at ss (930 ps of Icp), 0.75 plus 4.3 fC at tt and 0.95 plus 1.4 fC at ff. The steady part is the pump's known in-phase charge from its source-node tail (about 5 fC a cycle at tt and 9 fC at ss in the pump deck).
 
-Nothing is changed in the bench for this: the ratio is what the pump delivers in its first cycles from rest, which is also what the loop sees when it is closed after calibration. The pump's incremental gain around the lock offset, measured on the pump itself, should be compared with the 0.75 and 0.95 found here.
+The bench is not changed for this, because the ratio is what the pump delivers in its first cycles from rest, which is what the loop sees when it is closed after calibration. What is left is in the pump: its first pulses from rest and its in-phase charge. Its incremental gain around the lock offset, measured on the pump itself, should be compared with the 0.4 to 0.95 found here. Until then the early ratio fails at ss.
