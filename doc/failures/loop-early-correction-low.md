@@ -1,6 +1,6 @@
 # loop: the early-fb correction falls short of the pump charge
 
-In the transistor cycles the six cycles with fb_clk early must pull the filter down by about the pump current times the summed phase errors over the filter capacitance, and the three late cycles must push it up by the same measure. We gate the ratio of the two at 0.5 to 2. The late cycles gave 0.99 to 1.0 of the expected charge at ss and ff, but the early ones gave 0.85 at ff, about 0.54 at tt and only 0.056 at ss (-0.17 mV on 59.3 pF against -3.0 mV expected, band 37, icp_code 32).
+In the transistor cycles the six cycles with fb_clk early must pull the filter down by about the pump current times the summed phase errors over the filter capacitance, and the three late cycles must push it up by the same measure. We gate the ratio of the two at 0.5 to 2. The late cycles gave 0.93 to 1.0 of the expected charge at every corner, but the early ones gave 0.85 at ff, 0.54 at tt and only 0.056 at ss (-0.17 mV on 59.3 pF against -3.0 mV expected, band 37, icp_code 32).
 
 Reading the settled filter voltage at the midpoint between reference edges gives the charge of each cycle. At ss the zero-error clearing edge just before the measured cycles put +35 fC on the filter, and the early cycles then gave +19, +7, -2, -9, -10 and -16 fC where -21 to -38 fC were expected. The pump delivers a large UP charge in its first pulses from rest, which dies away over about five cycles. A fit over the later cycles still shows about 0.4 of Icp per unit phase error plus 9.8 fC a cycle net UP at ss (930 ps of Icp), 0.75 plus 4.3 fC at tt and 0.95 plus 1.4 fC at ff. The steady part is the pump's known in-phase charge from its source-node tail (about 5 fC a cycle at tt and 9 fC at ss in the pump deck).
 
