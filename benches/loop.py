@@ -16,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from coiquad import mash, measure, netlist, ngspice  # noqa: E402
+from coiquad import bands, mash, measure, netlist, ngspice, pump  # noqa: E402
 
 REFERENCE_HZ = 50e6
 REFERENCE_PERIOD = 1.0 / REFERENCE_HZ
@@ -36,9 +36,6 @@ SETTLE_PPM = 100
 VCTRL_STEPS = 6
 KVCO_STEP = 0.05
 
-# Pump charge per unit phase error over its DC current, taken as 1 until the pump's own
-# incremental measurement is wired in.
-PUMP_GAIN = 1.0
 BEHAVIOURAL_PRESET = 6
 SETTLE_STOP_US = 4.0
 FULL_STOP_US = 3.0
@@ -146,34 +143,6 @@ quit 0
 .endc
 .end
 """
-
-
-def choose_band(oscillator, table, low, high):
-    """The table band that holds the target with the most room both ways.
-
-    The room rises and then falls along the table, since both band ends grow with the code.
-    Band frequencies grow about in proportion to the code, so the middle band's ends give the
-    band to start from, and that band's own ends show which way the room grows. The search
-    walks that way only, which saves oscillator decks, each about a CPU-minute.
-    """
-    def ends(index):
-        return oscillator(table[index], low), oscillator(table[index], high)
-
-    def room(index):
-        bottom, top = ends(index)
-        return min(math.log(TARGET_HZ / bottom), math.log(top / TARGET_HZ))
-
-    middle = len(table) // 2
-    guess = table[middle] * TARGET_HZ / math.sqrt(math.prod(ends(middle)))
-    best = min(range(len(table)), key=lambda index: abs(math.log(table[index] / guess)))
-    bottom, top = ends(best)
-    step = 1 if TARGET_HZ / bottom > top / TARGET_HZ else -1
-    index = best + step
-    while 0 <= index < len(table) and room(index) > room(best):
-        best, index = index, index + step
-    if room(best) <= 0:
-        raise SystemExit(f"no band of {table} holds {TARGET_HZ / 1e6:.2f} MHz")
-    return table[best], ends(best)
 
 
 def vctrl_for_target(oscillator, band, low, high, bottom, top):
@@ -329,28 +298,35 @@ def blocks(bench, meter, workdir):
     temperature = vco.corner_temp(header)
     with meter.part("oscillator_state", f"oscillator operating point, 27 C to {temperature:g} C"):
         guess = vco.operating_point(header, cells, measured, vdd, 0.5 * (low + high), temperature)
-    points = {}
+    ring = vco.Oscillator(header, cells, measured, vdd, (low, high), nodeset=guess)
 
     def oscillator(band, vctrl):
-        key = (band, round(vctrl, 6))
-        if key not in points:
+        if (band, vctrl) not in ring.known:
             meter.say(f"loaded oscillator, band {band} at {vctrl:.3f} V")
-            points[key] = vco.frequency(header, cells, measured, vdd, band, vctrl, nodeset=guess)
-        return points[key]
+        return ring([(band, vctrl)])[0]
 
-    with meter.part("band", "band choice, vctrl for the target and Kvco"):
-        band, (bottom, top) = choose_band(oscillator, vco.BANDS, low, high)
+    with meter.part("band", "band rule, vctrl for the target and Kvco"):
+        try:
+            chosen = bands.search(ring)
+            picked = chosen[bands.choose(TARGET_HZ, chosen)]
+        except bands.BandError as error:
+            raise SystemExit(f"band rule: {error}")
+        band, bottom, top = picked.code, picked.bottom, picked.top
         vctrl = vctrl_for_target(oscillator, band, low, high, bottom, top)
         step = KVCO_STEP if vctrl + KVCO_STEP <= high else -KVCO_STEP
         kvco = (oscillator(band, vctrl + step) - oscillator(band, vctrl)) / step
-    meter.say(f"band {band}, vctrl {vctrl:.4f} V, Kvco {kvco / 1e6:.0f} MHz/V from {len(points)} oscillator decks")
+    meter.say(f"band {band} of {[entry.code for entry in chosen]}, vctrl {vctrl:.4f} V, "
+              f"Kvco {kvco / 1e6:.0f} MHz/V from {len(ring.known)} oscillator decks")
     with meter.part("pump_unit", "pump unit current"):
         unit = pump_unit(bench)
+    with meter.part("pump_gain", "pump gain around its lock offset"):
+        trim = pump.incremental_gain(header, cells, measured / "pump", vdd)
     with meter.part("filter", "filter capacitance"):
         capacitance = filter_capacitance(bench, vctrl)
-    tuning = sorted((v, f) for (code, v), f in points.items() if code == band)
-    return {"band": band, "vctrl": vctrl, "kvco": kvco, "unit": unit, "icp": pump_code(kvco, unit, PUMP_GAIN),
-            "low": low, "high": high, "tuning": tuning, "decks": len(points), "capacitance": capacitance}
+    tuning = sorted((v, f) for (code, v), f in ring.known.items() if code == band)
+    return {"band": band, "vctrl": vctrl, "kvco": kvco, "unit": unit, "gain": trim["gain"],
+            "icp": pump_code(kvco, trim["unit_amp"], trim["gain"]),
+            "low": low, "high": high, "tuning": tuning, "decks": len(ring.known), "capacitance": capacitance}
 
 
 def filter_capacitance(bench, vctrl):
@@ -660,12 +636,12 @@ def lock_run(bench, needs, lead_ns, meter):
 
     # corrections on the filter, between the midpoints of the reference edges
     shares = filter_shares(Path(bench.cells).read_text())
-    pump = needs["unit"] * needs["icp"]
+    current = needs["unit"] * needs["icp"]
     start = 0.5 * (reference[CLEARING_EDGES - 1] + reference[CLEARING_EDGES])
     turn = 0.5 * (reference[late.start - 1] + reference[late.start])
     end = min(reference[-1] + REFERENCE_PERIOD / 2, table["time"][-1])
-    early_change, early_ratio = correction(table, shares, start, turn, errors[early], pump, needs["capacitance"])
-    late_change, late_ratio = correction(table, shares, turn, end, errors[late], pump, needs["capacitance"])
+    early_change, early_ratio = correction(table, shares, start, turn, errors[early], current, needs["capacitance"])
+    late_change, late_ratio = correction(table, shares, turn, end, errors[late], current, needs["capacitance"])
 
     # divider counts against the modulator, aligned by its reset latency
     oscillator = measure.crossings(table["time"], table["v(clk0)"], level, "rise")
@@ -756,6 +732,7 @@ def main():
         "kvco_mhz_per_v": needs["kvco"] / 1e6,
         "vctrl_preset_v": needs["vctrl"],
         "pump_unit_ua": needs["unit"] * 1e6,
+        "pump_gain": needs["gain"],
         "filter_capacitance_pf": needs["capacitance"] * 1e12,
         "vref_lo_v": needs["low"],
         "vref_hi_v": needs["high"],

@@ -148,3 +148,89 @@ Second review
      - Neighbouring bands are at most 1.18 apart, and any move whose target leaves the band takes a hop,
        whatever its size.
      - ``vco`` bench prints ``spacing_max``; the logic half is not built yet (``case_move_leaving_band``).
+
+Review of the first loop
+------------------------
+
+The first closed loop was reviewed after it had locked at tt and ss. The findings below were worked on the
+netlists, the benches and their figures. The figures in the last column are from the block decks and bench
+runs named there, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 30 28 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - blocker
+     - The bare ring reached 1461 MHz at code 63 and vref_hi at ss, against the 1.8 GHz that the extraction
+       loss needs.
+     - Core PMOS of regular threshold at l=0.18, no start-up capacitors on the ring nodes, head units of
+       6 µm and switches of 4 µm so the head drops 0.34 V at the top code at ss. A 0.5% wider main NMOS
+       moves a matched ring off its symmetric point after a supply ramp, and costs 0.04° of quadrature.
+     - ``vco`` bench: ``f_top_bare_mhz`` (1952 to 1965 MHz at ss) and ``f_top_loaded_mhz`` at every
+       corner. Bands are chosen per corner over all 64 codes by the rule in ``coiquad/bands.py``
+       (``tests/cases/test_bands.py``), which the band search will reuse.
+   * - F2
+     - major
+     - The v2i current at a fixed vctrl followed the beta multiplier, so a band calibrated cold lost its
+       target hot.
+     - The beta multiplier's and v2i's resistors mix n-diffusion and poly so that their temperature
+       coefficients cancel. nbias now stays within 4.3 to 5.9 µA over every corner and temperature.
+     - ``drift`` deck (code 37, mid-window: ±1.2% at tt, ±4.3% at ss, ±3.5% at ff over -40 to 125 °C),
+       ``v2i`` and ``bias`` decks over temperature, and the ``vco`` bench's ``drift_room_min_pct``. Open:
+       near the window bottom the ring at a fixed current still moves too much, so the vco bench's figure
+       is negative (``coiquad:goals:spec.vco_drift_room``).
+   * - F3
+     - major
+     - A railed vctrl at ss ran the ring faster than the divider counted odd ratios (1.0 GHz), so the loop
+       could run away.
+     - The divider's modulus registers moved one clock up and its cell outputs are buffered, so every
+       ratio from 5 to 20 counts to 3.0 GHz at tt, 2.35 GHz at ss and 3.4 GHz at ff.
+     - ``divider`` bench in sign-off with tested measurements (``tests/cases/test_divider.py``), and the
+       goal ``divider_margin_mhz`` against 1.2 times ``vco.f_vlimit_mhz``. Open at the slow and cold
+       crossing (``crossing_divider_ss_cold``).
+   * - F4
+     - major
+     - The pump's source nodes kicked its bias lines, so its charge per unit phase error was not Icp, and
+       the trim did not know it.
+     - 17 pF of gate capacitance on each pump bias line, UP switches twice as wide with drivers to match,
+       and small capacitors that even out the DN source nodes.
+     - Pump deck: incremental gain around the lock offset at each corner (1.006 tt, 0.874 ss, 1.072 ff);
+       the loop bench's trim divides by it (``coiquad/pump.py``, ``tests/cases/test_pump.py``). Open: the
+       step at ff above the offset (``plan_pump_gain``).
+   * - F5
+     - major
+     - The ring's odd mode decayed slowly, and at code 14 it never settled (66° and 115° at tt).
+     - Feedforward ratio 0.8 and a higher core supply in the lowest band, from the regular-threshold PMOS.
+     - ``ring`` deck: ``decay_ns`` after a latched start in the lowest band (3.5 ns at tt). ``vco`` bench:
+       starts judged to 1° after settling (``start_gap_error_max_deg``).
+   * - A1
+     - major
+     - The ten transistor cycles found their phase with the pump on, never printed their first error, and
+       passed any correction of the right sign, however small.
+     - Phase found with the pump off, first errors printed, an early and a late case, each correction held
+       to 0.5 to 2 times the charge expected from Icp, the errors and the filter's capacitance.
+     - ``loop`` bench goals ``loop_correction_ratio`` and ``loop_late_correction_ratio``
+       (``tests/cases/test_loop_bench.py``). Open at ss (``coiquad:goals:spec.loop_correction_ratio``).
+   * - A2
+     - major
+     - Divider counts were aligned with the modulator by search, so one wrong interval could pass, and the
+       number counted was not gated.
+     - Alignment by the divider's reset latency, and at least six intervals.
+     - ``tests/cases/test_mash.py``; goal ``loop_intervals_counted``.
+   * - A3
+     - major
+     - The vco bench's frequency, its window parse, ``vctrl_for_target`` and the pump code had no test with
+       a known answer.
+     - Known-answer tests, hand-worked where a formula is checked.
+     - ``tests/cases/test_vco_bench.py``, ``test_vco_sweep.py``, ``test_loop_bench.py``.
+   * - A4
+     - minor
+     - The documents claimed more than the runs showed and named no commit or log.
+     - The README and datasheet name the run, commit and log of each table and say what each run showed.
+     - README results and datasheet.

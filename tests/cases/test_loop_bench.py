@@ -9,55 +9,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
 import loop  # noqa: E402
 
 
-CODES = (14, 16, 18, 21, 24, 28, 32, 37)
-
-
-def geometric_bands(centre, spacing=1.15, half_span=1.3):
-    """Bands keyed by code, band 21 centred on centre and each next one `spacing` higher."""
-    return {code: (centre * spacing ** (index - 3) / half_span, centre * spacing ** (index - 3) * half_span)
-            for index, code in enumerate(CODES)}
-
-
-def oscillator_of(bands):
-    def oscillator(band, vctrl):
-        bottom, top = bands[band]
-        return bottom if vctrl == 0.5 else top
-    return oscillator
-
-
-def best_by_search(bands):
-    target = loop.TARGET_HZ
-    return max(bands, key=lambda band: min(math.log(target / bands[band][0]), math.log(bands[band][1] / target)))
-
-
-@pytest.mark.parametrize("centre", [450e6, 500e6, 640e6, 768e6, 1000e6, 1200e6])
-@pytest.mark.parametrize("spacing", [1.1, 1.15, 1.25])
-def test_band_walk_finds_the_most_room_on_either_side(centre, spacing):
-    bands = geometric_bands(centre, spacing)
-    band, _ = loop.choose_band(oscillator_of(bands), CODES, 0.5, 1.2)
-    assert band == best_by_search(bands)
-
-
-def test_band_walk_starts_near_the_target():
-    # band 16 is centred on the target, three table steps below the middle band 24
-    bands = geometric_bands(loop.TARGET_HZ * 1.15 ** 2)
-    asked = []
-
-    def oscillator(band, vctrl):
-        asked.append(band)
-        return oscillator_of(bands)(band, vctrl)
-
-    band, _ = loop.choose_band(oscillator, CODES, 0.5, 1.2)
-    assert band == 16
-    assert set(asked) <= {24, 16, 18, 14}
-    assert 21 not in asked
-
-
-def test_no_band_holding_the_target_fails():
-    with pytest.raises(SystemExit):
-        loop.choose_band(oscillator_of(geometric_bands(250e6)), CODES, 0.5, 1.2)
-
-
 def test_pump_code_against_hand_worked_codes():
     # 2 pi 0.85 MHz x 15.375 / (16 kohm x 420 MHz/V) = 12.22 uA, over 0.39 uA a unit
     assert loop.pump_code(420e6, 0.39e-6) == 31

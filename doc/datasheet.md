@@ -12,7 +12,7 @@ made it. Nothing has been drawn yet.
 | vdd, vss | supply | 1.71 to 1.89 V |
 | ref_clk | in | 50 MHz reference |
 | band_code[5:0] | in | head-source units enabled in the ring (active high) |
-| icp_code[5:0] | in | pump current in units of (vref_hi − vref_lo)/R1/16 |
+| icp_code[5:0] | in | pump current in units of vref_hi / 192 kΩ / 16 (0.39 µA at tt), where 192 kΩ is the bias block's resistor of twelve R1 segments |
 | cp_en | in | pump enable |
 | force_lo, force_hi | in | hold vctrl at vref_lo or vref_hi (calibration) |
 | ratio[4:0] | in | divider ratio for the next feedback cycle, from mash111 |
@@ -50,11 +50,12 @@ the ratio lines.
 
 ## Oscillator and loop
 
-The vco and loop benches' figures at the three corners, with their runs, are in the results of the README.
-The band table is `BANDS` in `benches/vco.py`: codes 14, 16, 18, 21, 24, 28, 32 and 37 of the 63 head-source
-units. At tt the lowest band runs from 289 MHz at vref_lo and the highest to 1076 MHz at vref_hi, and the
-loop picks code 32 for 768.75 MHz, where Kvco is 675 MHz/V and the gain trim gives icp_code 20 for a
-crossover near 0.85 MHz.
+The vco, loop and divider benches' figures at the three corners, with their runs and commits, are in the
+results of the README. Bands are chosen at each corner by the rule in `coiquad/bands.py`: the lowest band is
+the highest code whose bottom is at most 400 MHz / 1.05, each next band the highest code at most 1.18 above
+the last and overlapping it by 10%, until a top reaches 840 MHz. A target takes the band with the most room
+both ways.
 
-The whole loop on transistors locks at tt from preset codes with fb_clk 6 ns early. It is still 121 ppm off
-after 3 us, with the error falling (`doc/runs/loop_full_tt.txt`, `doc/lock_full_tt.png`).
+The whole loop on transistors (`make loop-full`) was last run at tt on an earlier netlist (`doc/runs/loop_full_tt.txt`).
+It pulled towards lock from preset codes with fb_clk 6 ns early, but was still 121 ppm off after 3 us, so that
+run does not show lock.
