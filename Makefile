@@ -43,8 +43,8 @@ build/cells.spice: $(CELLS:%=spice/%.sp)
 	@mkdir -p $(@D)
 	cat $^ > $@
 
-# block decks at tt
-decks: $(BLOCKS)
+# block decks at tt; the drift deck runs on its own (make drift CORNER=...) and its last results are in doc/runs
+decks: $(filter-out drift,$(BLOCKS))
 
 $(BLOCKS): $(HEADERS)
 	$(PYTHON) -m coiquad.ngspice benches/$@_tb.sp

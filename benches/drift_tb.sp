@@ -26,7 +26,7 @@ Rb5 high b5 1k
 Xbias vdd vss vref_lo vref_hi nbias pcp ncp bias
 Xv2i vctrl nbias pbias vdd_v2i vss v2i
 Xring pbias b0 b1 b2 b3 b4 b5 p0 p90 p180 p270 vdd vss ring
-Cw_pbias pbias vss 10f  $ about 100 um from v2i to the head array
+Cw_pbias pbias vss 15f  $ about 150 um from v2i to the head array
 
 * buffer inputs as loads
 Xbuffer0 p0 out0 tap0 vadj vdd vss outbuf
