@@ -487,8 +487,10 @@ def core_state(bench, needs, fragment):
     sys.path.insert(0, str(ROOT / "benches"))
     import vco
 
+    # fb_clk is held low as well: at ff the modulator's bridge on it kept the sweep from converging
+    holds = dict(bench.presets(needs["vctrl"]), fb_clk=0.0)
     held = "\n".join(f"Vhold{index} hold{index} 0 {value:.6f}\nRhold{index} hold{index} {node} 1"
-                      for index, (node, value) in enumerate(bench.presets(needs["vctrl"]).items()))
+                      for index, (node, value) in enumerate(holds.items()))
     data = bench.workdir / "core_state.txt"
     text = core_deck(bench, needs, fragment, "core_state", "Vref ref_source 0 0\nRref ref_source ref 50", 1)
     text += f"""{held}
@@ -506,7 +508,7 @@ quit 0
 """
     bench.run("core_state", text)
     path = bench.workdir / "core_state.inc"
-    path.write_text(state_nodesets(data, set(bench.presets(needs["vctrl"]))))
+    path.write_text(state_nodesets(data, set(holds)))
     return path
 
 
@@ -617,9 +619,15 @@ def lock_run(bench, needs, lead_ns, meter):
         return ngspice.read_table(data, ["time"] + LOCK_VECTORS), log
 
     # free run, pump off and reference low, for the feedback phase
+    # The divider's first count from its operating point can run to about 30 ring cycles, so a
+    # run too short for the clearing edges is repeated once at twice the length.
     with meter.part("free_run", "free run with the pump off, for the feedback phase"):
-        free, _ = deck("lock_phase", "Vref ref_source 0 0\nRref ref_source ref 50", 0, FREE_RUN_NS * 1e-9)
-    found = released_edges(measure.crossings(free["time"], free["v(fb_clk)"], level, "rise"))
+        for stop_ns in (FREE_RUN_NS, 2 * FREE_RUN_NS):
+            free, _ = deck("lock_phase", "Vref ref_source 0 0\nRref ref_source ref 50", 0, stop_ns * 1e-9)
+            found = released_edges(measure.crossings(free["time"], free["v(fb_clk)"], level, "rise"))
+            if found.size > CLEARING_EDGES:
+                break
+            meter.say(f"{found.size} feedback edges after release in {stop_ns} ns, run again at twice the length")
     rises, highs = reference_plan(found, lead)
 
     with meter.part("lock_run", f"{EARLY_CYCLES + LATE_CYCLES} transistor cycles, fb_clk early then late"):
