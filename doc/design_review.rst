@@ -58,10 +58,10 @@ First review
        the loop runs away.
      - The v2i current limit holds the ring at the top code below the divider's highest count frequency,
        and vforce parks vctrl at vref_lo on a calibration failure.
-     - ``vco`` bench prints ``f_vlimit_mhz`` and the divider bench (``make divider``) prints
-       ``fmax_count_mhz`` at the same corner (1206 MHz in the vco bench and 3062 MHz in the divider bench, both at tt). Odd ratios hold only to 1.0 GHz at
-       ss (``plan_divider_odd_ratio_ss``). At ff the vco bench's figure is not settled within its deck
-       (``plan_vlimit_ff_unsettled``). The logic half waits for the logic (``review_R5_logic``).
+     - ``vco`` bench prints ``f_vlimit_mhz`` in the highest chosen band and the ``divider`` bench the
+       least counting limit over every ratio from 5 to 20, both in sign-off, with the goal
+       ``divider_margin_mhz``. Missed: 1150 MHz at ss against 1.2 times 1147 MHz
+       (``coiquad:goals:divider_margin_mhz``). The logic half waits for the logic (``review_R5_logic``).
    * - R6
      - major
      - An extracted ring runs at 0.45 to 0.8 of its bare schematic, so a top of 1.0 GHz at ss fails the
@@ -119,10 +119,10 @@ Second review
      - An even ring has a latched state, and with feedforward weaker than the main path it can latch from
        rest, so no band would count.
      - The ring is started from rest and from both latched states, with no oscillating initial condition.
-     - ``vco`` bench: ``start_failures`` at every corner, lowest and highest bands, as a goal of our own
-       configuration. Open: in the runs of the bench driver with this commit's code, tt passed; at ss the
-       lowest band's rest start reached quadrature only by 200 ns (slow bias start-up), and at ff the
-       lowest band's latched starts settled at 60 and 121 degree gaps, the quadrature error of that band.
+     - ``vco`` bench: ``start_failures`` at every corner, lowest and highest chosen bands, every gap within
+       1° of 90° after settling, as a goal of our own configuration (0 at tt, ss and ff in the CI run of
+       commit 0987a27). The ring also carries a 0.5% wider main NMOS so that a matched netlist leaves its
+       symmetric point after a supply ramp.
    * - 3
      - The window used by calibration (vref_lo to vref_hi from a supply ladder) moves with the supply, while
        the range rows were read over a fixed 0.5 to 1.2 V, so a row can pass while the IP misses 800 MHz
@@ -189,11 +189,13 @@ runs named there, on the schematic.
      - major
      - A railed vctrl at ss ran the ring faster than the divider counted odd ratios (1.0 GHz), so the loop
        could run away.
-     - The divider's modulus registers moved one clock up and its cell outputs are buffered, so every
-       ratio from 5 to 20 counts to 3.0 GHz at tt, 2.35 GHz at ss and 3.4 GHz at ff.
-     - ``divider`` bench in sign-off with tested measurements (``tests/cases/test_divider.py``), and the
-       goal ``divider_margin_mhz`` against 1.2 times ``vco.f_vlimit_mhz``. Open at the slow and cold
-       crossing (``crossing_divider_ss_cold``).
+     - Tried: modulus registers one clock up and buffered cell outputs, which counted every ratio from 5
+       to 20 to 3.0 GHz at tt, 2.35 GHz at ss and 3.4 GHz at ff in the divider bench, but counted 31 for 15
+       in the loop bench at tt after starting from the loop's operating point. The first divider was put
+       back (``doc/failures/mmd-faster-divider-loop-start.md``).
+     - ``divider`` bench in sign-off with tested measurements (``tests/cases/test_divider.py``): every
+       ratio counts right to 1500, 1150 and 1850 MHz at tt, ss and ff. The goal ``divider_margin_mhz``
+       against 1.2 times ``vco.f_vlimit_mhz`` is missed and pending.
    * - F4
      - major
      - The pump's source nodes kicked its bias lines, so its charge per unit phase error was not Icp, and
@@ -202,7 +204,8 @@ runs named there, on the schematic.
        and small capacitors that even out the DN source nodes.
      - Pump deck: incremental gain around the lock offset at each corner (1.006 tt, 0.874 ss, 1.072 ff);
        the loop bench's trim divides by it (``coiquad/pump.py``, ``tests/cases/test_pump.py``). Open: the
-       step at ff above the offset (``plan_pump_gain``).
+       step at ff above the offset (``plan_pump_gain``). The loop bench measured 0.92, 0.72 and 0.69 at
+       tt, ss and ff after the pfd's UP drivers were sized for the wider switches.
    * - F5
      - major
      - The ring's odd mode decayed slowly, and at code 14 it never settled (66° and 115° at tt).
@@ -216,7 +219,8 @@ runs named there, on the schematic.
      - Phase found with the pump off, first errors printed, an early and a late case, each correction held
        to 0.5 to 2 times the charge expected from Icp, the errors and the filter's capacitance.
      - ``loop`` bench goals ``loop_correction_ratio`` and ``loop_late_correction_ratio``
-       (``tests/cases/test_loop_bench.py``). Open at ss (``coiquad:goals:spec.loop_correction_ratio``).
+       (``tests/cases/test_loop_bench.py``): 0.78 / 0.82 at tt, 0.68 / 0.66 at ss and 0.76 / 0.92 at ff
+       in the CI run of commit 0987a27.
    * - A2
      - major
      - Divider counts were aligned with the modulator by search, so one wrong interval could pass, and the

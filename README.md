@@ -20,63 +20,84 @@ is a hand-written SPICE subcircuit on the kit's devices, and the modulator is sy
 ## Results
 
 Every figure here is from the schematic (junction areas and estimated wire loads, nothing drawn or
-extracted yet), and comes from one CI run: `.ci/run` on a clean clone of commit a7dbb51 with an empty HOME,
-whose `signoff run signoff/coiquad.toml` ran the vco and loop benches at tt, ss and ff side by side on
-8 cores. The figures are those the benches printed (`build/signoff/coiquad/spec/BENCH/CORNER/command.log`).
+extracted yet), and comes from one CI run: `.ci/run` on a clean clone of commit 0987a27 with an empty HOME,
+whose `signoff run signoff/coiquad.toml` ran the vco, divider and loop benches at tt, ss and ff side by side
+on 8 cores. The figures are those the benches printed (`build/signoff/coiquad/spec/BENCH/CORNER/command.log`).
 That run's verdict was SIGNOFF OPEN: every failing item is in `signoff/pending`.
 
 | row of the specification | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| range_low (lowest band, bottom) | at most 400 MHz | 289.3 | 277.0 | 273.4 | vco bench |
-| range_high (highest band, top) | at least 800 MHz | 1076.4 | 877.4 | 1348.3 | vco bench |
-| band_overlap (least, adjacent bands) | at least 10 % | 62.5 | 44.1 | 76.5 | vco bench |
-| lock_typical (16-cycle error at N = 15 3/8) | at most 100 ppm, tt | 19.1 | | | loop bench, settling run |
-| lock_corners | at most 100 ppm | 19.1 | −3.3 | open: the bench stops at the operating point of its `pll_core` decks | loop bench, settling run |
+| range_low (lowest chosen band, bottom) | at most 400 MHz | 376.9 | 377.9 | 380.9 | vco bench |
+| range_high (highest chosen band, top) | at least 800 MHz | 973.4 | 932.8 | 1048.8 | vco bench |
+| band_overlap (least, adjacent bands) | at least 10 % | 93.7 | 63.6 | 107.0 | vco bench |
+| lock_typical (16-cycle error at N = 15 3/8) | at most 100 ppm, tt | −22.4 | | | loop bench, settling run |
+| lock_corners | at most 100 ppm | −22.4 | −17.3 | 39.3 | loop bench, settling run |
 | ref_spur, power, jitter, settle, phase_margin, quadrature, duty, model_agreement, logic rows | | | | | not built yet, listed in `signoff/pending` |
 
-The loop row uses the specification's two-run alternative, because the whole loop on transistors took
-82 CPU-minutes for 3 us at tt and had not settled by then. The settling run has the bias, PFD, pump, filter, vforce and
-the v2i input on transistors, with the modulator RTL in d_cosim, and an oscillator and divider that are
-behavioural, fitted to the band's tuning points measured on the transistor oscillator at that corner. The
-second run is eleven reference cycles of `pll_core` on transistors alone, started in lock with fb_clk 2 ns
-early. At ff and −40 °C the operating point of those `pll_core` decks fails gmin and source stepping, and
-ngspice's fallback drops their presets, so the bench stops there and the ff loop figures are open
-(`doc/failures/ff-cold-operating-point.md`).
+The bands are chosen at each corner by one rule over all 64 codes (`coiquad/bands.py`, also described in
+`doc/datasheet.md`), between the vref_lo and vref_hi that the bias block gives at that corner.
+
+The loop rows use the specification's two-run alternative, because the whole loop on transistors took
+82 CPU-minutes for 3 us at tt and had not settled by then. The settling run has the bias, PFD, pump, filter,
+vforce and the v2i input on transistors, with the modulator RTL in d_cosim, and an oscillator and divider
+that are behavioural, fitted to the chosen band's tuning points measured on the transistor oscillator at that
+corner. The second run has `pll_core` on transistors alone, started from an operating point solved with the
+presets held and followed from 27 °C to the corner's temperature: a free run with the pump off finds the
+feedback phase, then two reference edges meet the feedback edges, six come with fb_clk 2 ns early and three
+with it 2 ns late.
 
 | figure of our own (goal) | bound | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| start failures: rest and both latched states, lowest and highest band | 0 | 0 | 1 | 2 | vco bench |
-| divider counts against the modulator, transistor run | 0 errors | 0 of 6 | 0 of 6 | not measured | loop bench, transistor run |
-| net correction on C1 for an early fb_clk | negative | −2.31 mV | −0.23 mV | not measured | loop bench, transistor run |
+| start failures: rest and both latched states, lowest and highest chosen band, every gap within 1° of 90° after settling | 0 | 0 | 0 | 0 | vco bench |
+| worst gap after a start (degrees from 90) | | 0.15 | 0.46 | 0.11 | vco bench |
+| divider counts against the modulator, transistor run | 0 errors of at least 6 | 0 of 8 | 0 of 8 | 0 of 8 | loop bench, transistor run |
+| filter change over the expected pump charge, early / late fb_clk | 0.5 to 2 | 0.78 / 0.82 | 0.68 / 0.66 | 0.76 / 0.92 | loop bench, transistor run |
+| divider errors at 800 MHz, ratio steps 5 to 20 | 0 | 0 of 48 | 0 of 48 | 0 of 48 | divider bench |
+| least counting limit over the corners less 1.2 times the greatest v2i limit | at least 0 | | | 1150 − 1.2 × 1146.5 < 0: missed, pending | divider and vco benches |
+| least room left for a target at the other end of −40 to 125 °C | at least 0 | −22.5 % | −13.3 % | −37.9 % | vco bench: missed, pending |
 
 Other figures of the same run:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| window vref_lo / vref_hi from the bias block (V) | 0.504 / 1.198 | 0.481 / 1.137 | 0.528 / 1.258 |
-| least band span, largest band spacing | 1.776, 1.145 | 1.570, 1.120 | 1.933, 1.194 |
-| Kvco/f over the table and window (1/V) | 0.67 to 1.19 | 0.60 to 0.91 | 0.67 to 1.70 |
-| top code, bare schematic (MHz) | 1851.8 | 1461.5 | 2350.4 |
-| highest table band with vctrl at vdd (MHz) | 1206.1 | 1035.3 | 1275.6, not settled (`plan_vlimit_ff_unsettled`) |
-| band chosen for 768.75 MHz, icp_code | 32, 20 | 37, 32 | not printed: the bench stops before its figures |
-| Kvco of that band at lock (MHz/V) | 675 | 495 | not printed |
-| settling run: within 100 ppm after (us) | 0.99 | 1.20 | not measured |
+| window vref_lo / vref_hi from the bias block (V) | 0.504 / 1.198 | 0.481 / 1.137 | 0.528 / 1.259 |
+| chosen band codes | 29, 34 | 25, 29, 34 | 29, 34 |
+| least band span, largest band spacing | 2.225, 1.161 | 1.856, 1.158 | 2.386, 1.153 |
+| Kvco/f over the chosen bands and window (1/V) | 0.94 to 1.37 | 0.81 to 1.12 | 0.86 to 1.52 |
+| top code at vref_hi, bare / loaded by the buffers (MHz) | 2177.9 / 1576.5 | 1960.8 / 1425.5 | 2410.3 / 1739.5 |
+| highest chosen band with vctrl at vdd (MHz) | 1105.7 | 1146.5 | 1093.0 |
+| divider: highest frequency at which every ratio 5 to 20 counts right (MHz) | 1500 | 1150 | 1850 |
+| band chosen for 768.75 MHz, icp_code, pump gain around its lock offset | 34, 17, 0.92 | 34, 31, 0.72 | 34, 16, 0.69 |
+| Kvco of that band at lock (MHz/V) | 819 | 679 | 963 |
+| settling run: within 100 ppm after (us) | 1.48 | 2.15 | 1.75 |
 
 The tuning curves at tt are in `doc/vco_tuning.png` and the settling run at tt in `doc/lock_tt.png`, both
-from earlier runs of the same benches whose tt figures match these. Block figures are in `doc/datasheet.md`.
+from runs of the same benches at tt on commit 0987a27 outside CI (the lock run there ended at −23.6 ppm).
+Block figures are in `doc/datasheet.md`. The oscillator's drift with temperature at a fixed vctrl is in
+`doc/runs/drift.txt`.
 
 ### Simulation cost
 
-CPU figures from the same CI run, with nine simulation threads sharing 8 cores, so each is slower than on
-an idle machine (the loop bench's transistor run at tt took 562 CPU s, 16.1 us a transistor-step, alone).
+CPU seconds as each bench printed them in the same CI run, with nine bench jobs sharing 8 cores, so each is
+slower than on an idle machine.
 
 | run | tt | ss | ff |
 |---|---|---|---|
-| loop bench, transistor run: CPU seconds, time steps | 1013, 28826 | 801, 24212 | not run |
-| ngspice cost per transistor-step (1208 transistors in `pll_core`) | 29.1 us | 27.4 us | not run |
-| loop bench, settling run: CPU seconds | 632 | 394 | not printed |
-| whole loop on transistors, 3 us (`make loop-full`, own run, alone) | 4912 CPU s, 17.8 us a transistor-step, still 121 ppm off at 3 us (`doc/runs/loop_full_tt.txt`) | not run | not run |
-| CI (`.ci/run`), wall time on 8 cores | 3368 s (56 min) | | |
+| vco bench | 529 | 460 | 551 |
+| divider bench | 732 | 623 | 708 |
+| loop bench, whole | 1383 | 1254 | 1640 |
+| loop bench, band rule, pump unit and pump gain | 136 | 139 | 165 |
+| loop bench, settling run | 357 | 328 | 351 |
+| loop bench, transistor cycles (time steps) | 677 (24780) | 601 (20748) | 814 (28865) |
+| ngspice cost per transistor-step (1255 transistors in `pll_core`) | 21.8 us | 23.1 us | 22.5 us |
+| whole loop on transistors, 3 us (`make loop-full`, an earlier netlist, alone) | 4912 CPU s, 17.8 us a transistor-step, still 121 ppm off at 3 us (`doc/runs/loop_full_tt.txt`) | not run | not run |
+
+The whole CI run (`.ci/run`) took 2116 s (35 minutes) of wall time on 8 cores and 144.5 CPU-minutes, as
+GNU time counted them over `make test`; the block decks at tt took about 14 of those minutes. Two runs of
+the vco and loop benches for the plots shared the machine during about 25 minutes of it, so the wall time is
+longer than an idle machine's. The CPU total is under the 240 minutes that two cores allow in CI's 120, but
+not yet under the 120 aimed at (`ci_cpu_budget` in `signoff/pending`). The run ended `SIGNOFF OPEN`: every
+failing item is in `signoff/pending`.
 
 ## Running it
 
@@ -87,6 +108,11 @@ make loop      # set-up, then the closed loop at the typical corner (CORNER=ss o
 make test      # set-up, the project's own tests, every block deck, then signoff run on signoff/coiquad.toml
 ```
 
+`make loop` shows the loop bench's progress as it goes (band rule, pump gain, settling run, transistor
+cycles, about 20 CPU-minutes) and ends with a summary: the rows that held, and the rows that are not built or
+not met yet with their reasons from `signoff/pending`. It fails only when a row misses and is not listed
+there. `make vco` does the same for the vco bench.
+
 `make setup` alone installs the Python packages of `requirements.txt` and checks for the tools below.
 `.ci/run` installs the Debian packages it needs and then runs `make test`.
 
@@ -96,7 +122,7 @@ judges every row of the specification from the benches' figures at the tt, ss an
 is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is in
 `signoff/pending`, which `make test` prints at the end.
 
-Other targets: one per block deck (`make ring`, `make cp`, ... at `CORNER`), `make vco`, `make divider`,
+Other targets: one per block deck (`make ring`, `make cp`, `make drift`, ... at `CORNER`), `make vco`, `make divider`,
 `make mash-cosim`, `make dev-loop` (the behavioural development loop, outside every row) and `make loop-full`
 (the whole loop on transistors from preset to lock, about an hour a corner).
 
@@ -107,7 +133,7 @@ Other targets: one per block deck (`make ring`, `make cp`, ... at `CORNER`), `ma
 | `spice/` | one block a file; `oscillator.sp`, `mmd.sp` and `pll_core.sp` are the parents |
 | `rtl/` | `mash111.sv` |
 | `benches/` | block decks (`*_tb.sp`), the `vco`, `loop` and `divider` bench drivers, the d_cosim wrapper (`cosim/`), the development loop (`dev/`) |
-| `coiquad/` | measurements on waveforms, the ngspice runner, the bit-true modulator reference, netlist counts |
+| `coiquad/` | measurements on waveforms, the band rule, the pump's gain and the divider's measurements, the ngspice runner, the bit-true modulator reference, netlist counts |
 | `tests/cases/` | the project's own tests |
 | `signoff/` | the configuration, the copy of the locked limits, and the pending list |
 | `doc/` | design notes, the design review table, failure notes and plots |

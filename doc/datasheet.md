@@ -25,28 +25,29 @@ At ratio 5 and 800 MHz the modulator therefore has 4.75 ns from its clock edge.
 
 ## Blocks at the typical corner
 
-From `make decks` (every `benches/*_tb.sp` at tt, one run each).
+From `make decks` in the CI run of commit 0987a27 (every `benches/*_tb.sp` at tt, one run each, schematic).
+Transistor counts are from `coiquad/netlist.py`.
 
 | block | transistors | figure | value |
 |---|---|---|---|
-| bias | 69 | nbias unit current | 5.00 uA |
+| bias | 87 | nbias unit current at 27 °C, and over -40 to 125 °C | 5.05 uA, 4.50 to 5.64 uA |
 | | | window vref_lo / vref_hi | 0.504 / 1.198 V |
 | | | pump unit current, Icp·R1 at code 32 | 0.392 uA, 0.201 V |
 | | | start-up in a 10 us supply ramp | 7.2 us |
-| pfd | 96 | reset pulse (fb late / fb early) | 428 / 418 ps |
-| cp | 198 | UP/DN mismatch at code 32 over 0.5 to 1.2 V | 1.12 % |
-| | | static phase offset in the pump deck | 405 ps |
+| pfd | 112 | reset pulse (fb late / fb early) | 429 / 463 ps |
+| cp | 230 | UP/DN mismatch at code 32 over 0.5 to 1.2 V | 1.13 % |
+| | | lock offset, incremental gain around it at code 32 | −86 ps, 0.924 |
 | lpf | 0 | R1, C1, C2, R3, C3 | 16.0 kΩ, 50.1 pF, 2.02 pF, 16.0 kΩ, 0.87 pF |
 | | | zero, poles | 199 kHz, 3.28 and 18.3 MHz |
 | vforce | 11 | on resistance low / high, leakage | 322 / 331 Ω, 0.008 nA |
-| v2i | 33 | current over the window, rail over window top | 2.46, 1.22 |
-| ring | 154 | frequency and p0 to p90 gap in its deck | 624 MHz, 85° |
-| outbuf | 10 | delay, open-loop duty, power at 800 MHz | 199 ps, 47.8 %, 420 uW |
+| v2i | 29 | current over the window, rail over window top, worst of -40, 27 and 125 °C | 2.13, 1.26 |
+| ring | 154 | frequency in its deck, settled gap offset, quadrature settling after a latched start | 408 MHz, 0.04°, 3.5 ns |
+| outbuf | 10 | delay, open-loop duty, power at 800 MHz | 223 ps, 47.8 %, 420 uW |
 | dutyreg | 5 | duty 1 us after a skewed start, 800 / 400 MHz | 50.08 / 49.96 % |
-| tspc23, mmd, retime | 55, 330, 13 | ratio errors for 5, 16 and 20 at 800 MHz | 0 |
+| tspc23, mmd, retime | 53, 322, 13 | ratio errors for 5, 16 and 20 at 800 MHz | 0 |
 
-`pll_core` holds 1208 transistors in all, and the loop bench adds four `clkbuf_16` loads and the kit buffers of
-the ratio lines.
+The drift deck (`make drift`, band code 37 at mid-window over -40 to 125 °C) is left out of `make decks`
+while it misses its ±5%; its last results are in `doc/runs/drift.txt`.
 
 ## Oscillator and loop
 
