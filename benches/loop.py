@@ -177,30 +177,6 @@ def pump_code(kvco_hz_per_v, unit_amp, gain=1.0):
     return code
 
 
-def pump_unit(bench):
-    """UP unit current of the pump at code 1, out held mid-window."""
-    text = f"""* pump unit
-{bench.preamble()}
-Vdd vdd 0 {{vdd}}
-xbias vdd 0 vref_lo vref_hi nbias pcp ncp bias
-xcp vdd 0 0 vdd vdd vdd 0 0 0 0 0 pcp ncp out vdd 0 cp
-Vout out 0 0.85
-.control
-set num_threads=1
-op
-let unit_up = i(Vout)
-print unit_up
-quit 0
-.endc
-.end
-"""
-    log = bench.run("pump_unit", text)
-    unit = ngspice.measures(log, ["unit_up"])["unit_up"]
-    if not 0.05e-6 < unit < 5e-6:
-        raise SystemExit(f"pump unit current {unit:.3e} A is not a pump unit")
-    return unit
-
-
 def modulator(bench):
     """Compile mash111 with the lock word and return its d_cosim fragment for this run."""
     vvp = bench.workdir / "mash_cosim.vvp"
@@ -317,15 +293,14 @@ def blocks(bench, meter, workdir):
         kvco = (oscillator(band, vctrl + step) - oscillator(band, vctrl)) / step
     meter.say(f"band {band} of {[entry.code for entry in chosen]}, vctrl {vctrl:.4f} V, "
               f"Kvco {kvco / 1e6:.0f} MHz/V from {len(ring.known)} oscillator decks")
-    with meter.part("pump_unit", "pump unit current"):
-        unit = pump_unit(bench)
-    with meter.part("pump_gain", "pump gain around its lock offset"):
+    with meter.part("pump_gain", "pump unit current, and its gain around the lock offset"):
         trim = pump.incremental_gain(header, cells, measured / "pump", vdd)
+    unit = trim["unit_amp"]
     with meter.part("filter", "filter capacitance"):
         capacitance = filter_capacitance(bench, vctrl)
     tuning = sorted((v, f) for (code, v), f in ring.known.items() if code == band)
     return {"band": band, "vctrl": vctrl, "kvco": kvco, "unit": unit, "gain": trim["gain"],
-            "icp": pump_code(kvco, trim["unit_amp"], trim["gain"]),
+            "icp": pump_code(kvco, unit, trim["gain"]),
             "low": low, "high": high, "tuning": tuning, "decks": len(ring.known), "capacitance": capacitance}
 
 

@@ -1,6 +1,6 @@
 # loop: the feedback phase was found with the pump running
 
-The transistor cycles start in lock, so the bench first runs the same deck with the reference held low to find when the feedback edges come. That run had cp_en high. With no reference edge to reset it, the pfd left a pump output on after the first feedback edge, and the filter moved while the phase was being measured: at tt (band 32, icp_code 20, preset 0.840 V) vctrl went up to 0.845 V at 20 ns and down to 0.832 V at 40 ns. The feedback edges of that run therefore belonged to a different vctrl from the one the measured cycles started at, and the lead given to the reference was not the lead the pfd saw.
+The transistor cycles start in lock, so the bench first runs the same deck with the reference held low to find when the feedback edges come. That run had cp_en high. With no reference edge to reset it, the pfd left a pump output on after the first feedback edge, and the filter moved while the phase was being measured: at tt (band 32, icp_code 20, preset 0.840 V) vctrl went up to 0.845 V at 20 ns and down to 0.832 V at 40 ns. The feedback edges of that run therefore belonged to a different vctrl from the one the measured cycles started at, and the phase given to the reference edges was not the one the pfd saw.
 
 The lock run itself had the same weakness. Its reference was laid on a grid of one reference period from the mean feedback phase, while the divider's first intervals after start-up are not a reference period (4 oscillator cycles, then 15 at the reset ratio). The first feedback edge could set DN long before the reference edge meant for it.
 
