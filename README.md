@@ -20,7 +20,7 @@ is a hand-written SPICE subcircuit on the kit's devices, and the modulator is sy
 ## Results
 
 Every figure here is from the schematic (junction areas and estimated wire loads, nothing drawn or
-extracted yet), and comes from one CI run: `.ci/run` on a clean clone of commit 0987a27 with an empty HOME,
+extracted yet), and comes from one CI run: `.ci/run` on a clean clone of commit c200f61 with an empty HOME,
 whose `signoff run signoff/coiquad.toml` ran the vco, divider and loop benches at tt, ss and ff side by side
 on 8 cores. The figures are those the benches printed (`build/signoff/coiquad/spec/BENCH/CORNER/command.log`).
 That run's verdict was SIGNOFF OPEN: every failing item is in `signoff/pending`.
@@ -72,7 +72,7 @@ Other figures of the same run:
 | settling run: within 100 ppm after (us) | 1.48 | 2.15 | 1.75 |
 
 The tuning curves at tt are in `doc/vco_tuning.png` and the settling run at tt in `doc/lock_tt.png`, both
-from runs of the same benches at tt on commit 0987a27 outside CI (the lock run there ended at −23.6 ppm).
+from runs of the same benches at tt on commit 0987a27 outside CI, with the same netlists (the lock run there ended at −23.6 ppm).
 Block figures are in `doc/datasheet.md`. The oscillator's drift with temperature at a fixed vctrl is in
 `doc/runs/drift.txt`.
 
@@ -83,21 +83,20 @@ slower than on an idle machine.
 
 | run | tt | ss | ff |
 |---|---|---|---|
-| vco bench | 529 | 460 | 551 |
-| divider bench | 732 | 623 | 708 |
-| loop bench, whole | 1383 | 1254 | 1640 |
-| loop bench, band rule, pump unit and pump gain | 136 | 139 | 165 |
-| loop bench, settling run | 357 | 328 | 351 |
-| loop bench, transistor cycles (time steps) | 677 (24780) | 601 (20748) | 814 (28865) |
-| ngspice cost per transistor-step (1255 transistors in `pll_core`) | 21.8 us | 23.1 us | 22.5 us |
+| vco bench | 455 | 407 | 486 |
+| divider bench | 669 | 556 | 663 |
+| loop bench, whole | 1271 | 1105 | 1626 |
+| loop bench, band rule and pump gain | 114 | 116 | 134 |
+| loop bench, settling run | 296 | 277 | 335 |
+| loop bench, transistor cycles (time steps) | 683 (24780) | 545 (20748) | 872 (28865) |
+| ngspice cost per transistor-step (1255 transistors in `pll_core`) | 22.0 us | 20.9 us | 24.1 us |
 | whole loop on transistors, 3 us (`make loop-full`, an earlier netlist, alone) | 4912 CPU s, 17.8 us a transistor-step, still 121 ppm off at 3 us (`doc/runs/loop_full_tt.txt`) | not run | not run |
 
-The whole CI run (`.ci/run`) took 2116 s (35 minutes) of wall time on 8 cores and 144.5 CPU-minutes, as
-GNU time counted them over `make test`; the block decks at tt took about 14 of those minutes. Two runs of
-the vco and loop benches for the plots shared the machine during about 25 minutes of it, so the wall time is
-longer than an idle machine's. The CPU total is under the 240 minutes that two cores allow in CI's 120, but
-not yet under the 120 aimed at (`ci_cpu_budget` in `signoff/pending`). The run ended `SIGNOFF OPEN`: every
-failing item is in `signoff/pending`.
+The whole CI run (`.ci/run`) took 1992 s (33 minutes) of wall time on 8 cores and 132.1 CPU-minutes, as
+GNU time counted them over `make test`; the block decks at tt took about 14 of those minutes. That is under
+the 240 minutes that two cores allow in CI's 120, but not yet under the 120 aimed at (`ci_cpu_budget` in
+`signoff/pending`). The run ended `SIGNOFF OPEN`: every failing item is in `signoff/pending`. The run of
+commit 0987a27 before it, whose netlists are the same, printed the same figures.
 
 ## Running it
 
