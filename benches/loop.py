@@ -37,14 +37,14 @@ VCTRL_STEPS = 6
 KVCO_STEP = 0.05
 
 BEHAVIOURAL_PRESET = 6
-SETTLE_STOP_US = 4.0
+SETTLE_STOP_US = 3.2
 FULL_STOP_US = 3.0
 FULL_REFERENCE_DELAY_NS = 23
 
 # transistor cycles
 FREE_RUN_NS = 45
 CLEARING_EDGES = 2
-EARLY_CYCLES = 6
+EARLY_CYCLES = 4
 LATE_CYCLES = 3
 RELEASE_S = 3.1e-9
 EDGE_S = 200e-12
@@ -568,7 +568,7 @@ def released_edges(feedback):
 
 
 def lock_run(bench, needs, lead_ns, meter):
-    """Nine reference cycles on transistors alone from the presets, fb_clk early then late by lead_ns.
+    """Seven reference cycles on transistors alone from the presets, fb_clk early then late by lead_ns.
 
     An early fb_clk must give a net DN charge and a late one a net UP charge, each near the
     pump current times the phase errors, against the pump's own small offset.

@@ -88,9 +88,9 @@ def test_reference_plan_places_clearing_early_and_late_edges():
     assert len(rises) == loop.CLEARING_EDGES + loop.EARLY_CYCLES + loop.LATE_CYCLES
     assert rises[:2] == pytest.approx([11.9e-9, 17.1e-9])
     assert rises[2] == pytest.approx(38.7e-9)
-    assert rises[7] == pytest.approx(138.7e-9)
-    assert rises[8] == pytest.approx(154.7e-9)
-    assert rises[-1] == pytest.approx(154.7e-9 + (loop.LATE_CYCLES - 1) * 20e-9)
+    assert rises[5] == pytest.approx(98.7e-9)
+    assert rises[6] == pytest.approx(114.7e-9)
+    assert rises[-1] == pytest.approx(154.7e-9)
     assert highs[0] == pytest.approx(2.6e-9 - loop.EDGE_S)
 
 
