@@ -34,15 +34,29 @@ SETTLE = 5e-9
 STOP = 28e-9
 MEASURED_CYCLES = 8
 
-# The kick sets the four nodes KICK volts either side of half the core supply, where they swing
-# once running. A kick from the rails instead leaves the buffers' coupling capacitors to
-# recover for tens of ns, and the frequency reads 0.6% high at 28 ns.
+# The kick sets the four nodes KICK volts either side of the middle of their running swing. The
+# buffers' coupling capacitors take about 20 ns to recover from a start at any other level, and
+# half the operating point's core supply sits about 0.3 V above that middle (the ring is still
+# there), which read 0.6% high at tt. So a short first run finds the middle: the mean of the four
+# phases, in which the fundamental cancels, over its last two thirds.
 KICK = 0.15
-KICK_CENTRE = """op
-let kick_level = v(xring.vcore) / 2
-alterparam kick_middle = $&kick_level
-reset
-"""
+KICK_RUN_STEPS = 150
+
+
+def kick_centre(step):
+    """Control lines that set kick_middle from a first run of KICK_RUN_STEPS steps."""
+    stop = KICK_RUN_STEPS * step
+    lines = ["op", "let kick_level = v(xring.vcore) / 2", "alterparam kick_middle = $&kick_level", "reset",
+             f"tran {step:.3g} {stop:.3g} 0 {step:.3g}"]
+    for node in PHASES:
+        lines.append(f"meas tran mean_{node} avg v({node}) from={stop / 3:.3g} to={stop:.3g}")
+    present = " or ".join(f"length(mean_{node}) = 0" for node in PHASES)
+    lines += [f"if ( {present} )", "  echo FAIL: no running middle from the kick run", "  quit 1", "end",
+              "let kick_level = (" + " + ".join(f"mean_{node}" for node in PHASES) + ") / 4",
+              "alterparam kick_middle = $&kick_level", "reset", ""]
+    return "\n".join(lines)
+
+
 STEPS_PER_CYCLE = 50
 
 # Steps that divide the stop times evenly end in 'timestep too small' at the last point, so a
@@ -158,7 +172,7 @@ def write_deck(path, header, netlist, vdd, code, vctrl, loaded=True, start="kick
         phases = " ".join(f"v({node})" for node in PHASES)
         analysis = f"tran {step:.3g} {stop:.3g} {save_from:.3g} {step:.3g} {uic}\nwrdata {data} {phases}"
         if start == "kick":
-            analysis = KICK_CENTRE + analysis
+            analysis = kick_centre(step) + analysis
     fields = {
         "code": code, "vctrl": f"{vctrl:.4f}", "header": header, "netlist": netlist, "supply": supply,
         "temperature": f".temp {temp:g}" if temp is not None else "",
