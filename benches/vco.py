@@ -40,7 +40,7 @@ MEASURED_CYCLES = 8
 # there), which read 0.6% high at tt. So a short first run finds the middle: the mean of the four
 # phases, in which the fundamental cancels, over its last two thirds.
 KICK = 0.15
-KICK_RUN_STEPS = 150
+KICK_RUN_STEPS = 100
 
 
 def kick_centre(step):

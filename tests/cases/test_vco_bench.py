@@ -229,9 +229,9 @@ def test_start_gaps_of_a_standing_ring(monkeypatch, tmp_path):
 
 def test_kick_run_finds_the_middle_from_the_four_phases():
     lines = vco.kick_centre(1e-11).splitlines()
-    assert "tran 1e-11 1.5e-09 0 1e-11" in lines
+    assert "tran 1e-11 1e-09 0 1e-11" in lines
     means = [line for line in lines if line.startswith("meas tran mean_")]
-    assert means == [f"meas tran mean_{node} avg v({node}) from=5e-10 to=1.5e-09" for node in vco.PHASES]
+    assert means == [f"meas tran mean_{node} avg v({node}) from=3.33e-10 to=1e-09" for node in vco.PHASES]
     assert "let kick_level = (mean_p0 + mean_p90 + mean_p180 + mean_p270) / 4" in lines
     assert lines.index("  quit 1") < lines.index("let kick_level = (mean_p0 + mean_p90 + mean_p180 + mean_p270) / 4")
     assert lines[-2:] == ["alterparam kick_middle = $&kick_level", "reset"]

@@ -4,12 +4,13 @@ The tuning decks start the ring with its four nodes kicked 0.15 V either side of
 
 The cause is the output buffers' coupling capacitors. With the ring held at its kicked levels the operating point puts the core supply near 1.70 V at tt, so the middle was 0.85 V, but the running ring's nodes average about 0.51 V with the core at 1.26 V. Each coupling capacitor starts charged for the wrong mean and recovers through the buffer's self-bias with a time constant of about 20 ns. Until it has, the first buffer stage sits off its trip point and loads the ring a little less.
 
-Each kicked deck now runs the ring for 150 steps first, takes the mean of the four phases over the last two thirds of that run (the fundamental cancels in the sum of four phases in quadrature), restarts the kick around it and then measures. The short decks now read within 0.05 to 0.25% of the settled ring:
+Each kicked deck now runs the ring for 100 steps first, takes the mean of the four phases over the last two thirds of that run (the fundamental cancels in the sum of four phases in quadrature), restarts the kick around it and then measures. The short decks now read within 0.05 to 0.3% of the settled ring:
 
 | corner | band, vctrl | short deck before, MHz | after, MHz | settled, 60 to 90 ns, MHz |
 |---|---|---|---|---|
-| tt | 29, vref_lo | 376.5 | 371.8 | 370.9 |
+| tt | 29, vref_lo | 376.5 | 372.0 | 370.9 |
 | ff | 25, vref_lo | 323.6 | 319.8 | 319.2 |
-| ss | 34, vref_hi | not run | 931.3 | 930.9 |
+| tt | 34, vref_hi | not run | 965.6 | 964.7 |
+| ss | 34, vref_hi | not run | 931.4 | 930.9 |
 
-The first run adds about a fifth to each tuning deck.
+The first run adds about an eighth to each tuning deck.
