@@ -15,7 +15,8 @@ sys.path.insert(0, str(ROOT))
 from coiquad import divider, measure, ngspice  # noqa: E402
 
 PERIOD = 1.25e-9
-STEPS_PER_CLOCK = 50
+STEPS_PER_CLOCK = 25
+CLOCK_START = 0.2e-9
 
 # Every ratio of the modulator's range once each way, then the steps across the 7/8 and 15/16
 # range boundaries that a MASH 1-1-1 makes around Nint 8 and 12 to 16.
@@ -40,6 +41,18 @@ COUNT_STEPS = 6
 # Above 1 GHz the ratio changes 1.5 clk cycles after the edge, well clear of the capture aperture
 # that opens one clk cycle plus 0.25 ns before the next edge.
 COUNT_DELAY_CYCLES = 1.5
+
+# A counting run predicts its reference edge from an earlier run's clock phase, and the edge it
+# finds must lie within this many clk cycles of the prediction, or the run gets its own settle run.
+PHASE_TOLERANCE = 0.5
+
+# Start from a stale ratio register: every register holds ratio 31 with cells 2 and 3 enabled, as an
+# operating point solved with the divider clock still can leave it. The ratio loaded at the first
+# output edge governs the interval after the next one, so the interval that follows the first fb_clk
+# edge still counts the stale ratio, and every later one must count START_RATIO.
+START_RATIO = 15
+START_STALE = 31
+START_INTERVALS = 4
 
 POWER_RATIO = 16
 POWER_START = 40e-9
@@ -90,7 +103,8 @@ def ratio_sources(vdd, ratio, changes=()):
     return lines
 
 
-def write_deck(path, header, netlist, vdd, period, stop, ratio, changes=(), data="divider.txt"):
+def write_deck(path, header, netlist, vdd, period, stop, ratio, changes=(), data="divider.txt",
+               steps=STEPS_PER_CLOCK, extra=()):
     lines = [
         "* divider run",
         f".include {header}",
@@ -103,7 +117,7 @@ def write_deck(path, header, netlist, vdd, period, stop, ratio, changes=(), data
         "Vss vss 0 0",
         "",
         "* clock through copies of the buffer's last two stages: its output stage as load, then its tap",
-        f"Vclock clock_source 0 pulse(0 {vdd} 0.2n 50p 50p {period / 2 - 50e-12:.5e} {period:.5e})",
+        f"Vclock clock_source 0 pulse(0 {vdd} {CLOCK_START:.5e} 50p 50p {period / 2 - 50e-12:.5e} {period:.5e})",
         *inverter("Dclock1", "clock_b", "clock_source", 4.0, 2.0),
         *inverter("Dclock_out", "clock_out", "clock_b", 12.0, 6.0),
         *inverter("Dclock_tap", "clock_drive", "clock_b", 4.0, 2.0),
@@ -120,7 +134,8 @@ def write_deck(path, header, netlist, vdd, period, stop, ratio, changes=(), data
         *inverter("Lfeedback", "fb_load", "fb_clk", 2.0, 1.0),
         "Cw_fb_clk fb_clk vss 10f $ about 100 um to the PFD and the logic",
         "",
-        f".tran {period / STEPS_PER_CLOCK:.4e} {stop:.5e}",
+        *extra,
+        f".tran {period / steps:.4e} {stop:.5e}",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -148,10 +163,10 @@ def feedback_edges(table, vdd):
     return rises, falls
 
 
-def settle_edge(header, netlist, workdir, vdd, period):
+def settle_edge(header, netlist, workdir, vdd, period, steps=STEPS_PER_CLOCK):
     """Time of the last fb_clk rising edge in a short run held at ratio 8."""
-    stop = 0.2e-9 + SETTLE_INTERVALS * RESET_RATIO * period
-    settle = simulate(workdir, "settle", header, netlist, vdd, period, stop, RESET_RATIO)
+    stop = CLOCK_START + SETTLE_INTERVALS * RESET_RATIO * period
+    settle = simulate(workdir, "settle", header, netlist, vdd, period, stop, RESET_RATIO, steps=steps)
     rises, _ = feedback_edges(settle, vdd)
     rises = rises[rises < stop - period]
     if rises.size < 3:
@@ -159,49 +174,93 @@ def settle_edge(header, netlist, workdir, vdd, period):
     return rises[-1]
 
 
-def sequence_run(header, netlist, workdir, vdd, period, sequence, ratio_delay, name="sequence", measure_lead=False):
+def sequence_run(header, netlist, workdir, vdd, period, sequence, ratio_delay, name="sequence", measure_lead=False,
+                 phase=None, steps=STEPS_PER_CLOCK):
     """Which intervals of the sequence were wrong, with the fb_clk high and low times in clk cycles.
 
-    With measure_lead, also the time from each rising edge of the divider's own output, where the
+    The run holds the reset ratio from its start and then steps through the sequence. Its ratio
+    changes are placed after the predicted fb_clk edges, which come from phase, the clock phase of
+    the reference edge in an earlier run, or from a settle run at this period when there is none.
+    The intervals are then counted from the reference edge that the run itself gave. If that edge
+    is not near its prediction, the run is repeated once after a settle run of its own.
+
+    Returns the wrong intervals, the expected ones, the high and low times, the clock phase used
+    and, with measure_lead, the time from each rising edge of the divider's own output, where the
     ratio register loads, to the fb_clk edge that follows it.
-
-    The ratio changes ratio_delay after each predicted fb_clk edge, assuming every earlier interval
-    was right. A wrong interval shifts the later changes, which only adds errors.
     """
-    reference = settle_edge(header, netlist, workdir, vdd, period)
     expected = [RESET_RATIO] * LATENCY + list(sequence)
-    predicted = reference + period * np.concatenate(([0], np.cumsum(expected)))
-    changes = [(predicted[k] + ratio_delay, ratio) for k, ratio in enumerate(sequence)]
-    table = simulate(workdir, name, header, netlist, vdd, period, predicted[-1] + 4 * period,
-                     RESET_RATIO, changes)
+    for attempt in range(2):
+        if phase is None:
+            phase = divider.clock_phase(settle_edge(header, netlist, workdir, vdd, period, steps),
+                                        CLOCK_START, period)
+        reference = divider.predicted_edge(phase, CLOCK_START, period)
+        predicted = reference + period * np.concatenate(([0], np.cumsum(expected)))
+        changes = [(predicted[k] + ratio_delay, ratio) for k, ratio in enumerate(sequence)]
+        table = simulate(workdir, name, header, netlist, vdd, period, predicted[-1] + 4 * period,
+                         RESET_RATIO, changes, steps=steps)
+        rises, falls = feedback_edges(table, vdd)
+        try:
+            rises = divider.edges_from(rises, reference, period, PHASE_TOLERANCE)
+            break
+        except measure.MeasureError:
+            if attempt:
+                raise
+            phase = None
 
-    rises, falls = feedback_edges(table, vdd)
-    rises = divider.edges_from(rises, reference, period)
     wrong = divider.interval_errors(divider.intervals_cycles(rises, period), expected)
     high, low = divider.pulse_widths(rises, falls, period)
     if not measure_lead:
-        return wrong, expected, high, low
+        return wrong, expected, high, low, phase
     loads = measure.crossings(table["time"], table["v(divided)"], vdd / 2, "rise")
-    return wrong, expected, high, low, divider.leads(loads, rises)
+    return wrong, expected, high, low, phase, divider.leads(loads, rises)
 
 
-def counts_at(header, netlist, workdir, vdd, frequency, sequence, failures):
+def counts_at(header, netlist, workdir, vdd, frequency, sequence, failures, phase, steps=STEPS_PER_CLOCK):
     """True when every interval of the sequence is right with clk at frequency.
 
-    The first ratio whose interval is wrong is kept in failures, keyed by frequency.
+    phase holds the clock phase of the reference edge, shared by the runs of one corner. The first
+    ratio whose interval is wrong is kept in failures, keyed by frequency.
     """
     period = 1.0 / frequency
-    wrong, expected, _, _ = sequence_run(header, netlist, workdir, vdd, period, sequence,
-                                         COUNT_DELAY_CYCLES * period, name="count")
+    wrong, expected, _, _, phase[0] = sequence_run(header, netlist, workdir, vdd, period, sequence,
+                                                   COUNT_DELAY_CYCLES * period, name="count",
+                                                   phase=phase[0], steps=steps)
     if np.any(wrong):
         failures[frequency] = expected[int(np.argmax(wrong))]
         return False
     return True
 
 
-def power_run(header, netlist, workdir, vdd):
+def stale_registers(vdd, ratio):
+    """.ic line that loads the ratio register with ratio and enables cells 2 and 3.
+
+    Each register stores the complement of its bit, so a set bit is a low q and a high z.
+    """
+    nodes = {}
+    for bit in range(5):
+        level = vdd if (ratio >> bit) & 1 else 0.0
+        nodes[f"xdivider.xratio{bit}.z"] = level
+        nodes[f"xdivider.pb{bit}"] = vdd - level
+    for register in ("xenable2", "xenable3"):
+        nodes[f"xdivider.{register}.z"] = vdd
+    nodes.update({"xdivider.en2_b": 0.0, "xdivider.en3_b": 0.0})
+    return ".ic " + " ".join(f"v({name})={value:g}" for name, value in nodes.items())
+
+
+def start_run(header, netlist, workdir, vdd, steps=STEPS_PER_CLOCK):
+    """First interval and wrong later intervals after a start from a stale ratio register."""
+    stop = CLOCK_START + (2 * START_STALE + (START_INTERVALS + 1) * START_RATIO) * PERIOD
+    table = simulate(workdir, "start", header, netlist, vdd, PERIOD, stop, START_RATIO, steps=steps,
+                     extra=[stale_registers(vdd, START_STALE)])
+    rises, _ = feedback_edges(table, vdd)
+    intervals = divider.intervals_cycles(rises, PERIOD)
+    wrong = divider.interval_errors(intervals[1:], [START_RATIO] * (START_INTERVALS - 1))
+    return intervals[0], int(np.count_nonzero(wrong))
+
+
+def power_run(header, netlist, workdir, vdd, steps=STEPS_PER_CLOCK):
     """Divider supply power and the clock charge per rising edge over vdd, at ratio 16."""
-    table = simulate(workdir, "power", header, netlist, vdd, PERIOD, POWER_STOP, POWER_RATIO)
+    table = simulate(workdir, "power", header, netlist, vdd, PERIOD, POWER_STOP, POWER_RATIO, steps=steps)
     time = table["time"]
     window = (time >= POWER_START) & (time <= POWER_STOP)
     time = time[window]
@@ -223,6 +282,7 @@ def main(argv=None):
     parser.add_argument("--ratios", help="comma-separated ratios for the counting limit (default: 5 to 20)")
     parser.add_argument("--count-only", action="store_true", help="skip the 800 MHz sequence and the power run")
     parser.add_argument("--no-count", action="store_true", help="skip the counting limit")
+    parser.add_argument("--steps-per-clock", type=int, default=STEPS_PER_CLOCK, help="time steps a clk cycle")
     args = parser.parse_args(argv)
     try:
         header = os.environ["SIGNOFF_HEADER"]
@@ -236,17 +296,24 @@ def main(argv=None):
     if args.ratios:
         count_sequence = [int(word) for word in args.ratios.split(",")]
 
+    if args.steps_per_clock < 10:
+        print("divider: fewer than 10 steps a clk cycle", file=sys.stderr)
+        return 2
+    steps = args.steps_per_clock
+
     failures = {}
+    phase = [None]
     try:
         vdd = corner_vdd(header)
         if not args.count_only:
-            wrong, _, high, low, lead = sequence_run(header, netlist, workdir, vdd, PERIOD, SEQUENCE, RATIO_DELAY,
-                                                     measure_lead=True)
-            power, capacitance = power_run(header, netlist, workdir, vdd)
+            wrong, _, high, low, phase[0], lead = sequence_run(header, netlist, workdir, vdd, PERIOD, SEQUENCE,
+                                                               RATIO_DELAY, measure_lead=True, steps=steps)
+            power, capacitance = power_run(header, netlist, workdir, vdd, steps)
+            start_first, start_wrong = start_run(header, netlist, workdir, vdd, steps)
 
         def passes(frequency):
             try:
-                return counts_at(header, netlist, workdir, vdd, frequency, count_sequence, failures)
+                return counts_at(header, netlist, workdir, vdd, frequency, count_sequence, failures, phase, steps)
             except (BenchError, measure.MeasureError) as error:
                 # Above the bottom frequency a divider that stops or glitches simply does not count.
                 if frequency == COUNT_LOW:
@@ -270,6 +337,8 @@ def main(argv=None):
         print(f"load_lead_max_ps = {lead.max() * 1e12:.0f}")
         print(f"power_mw = {power * 1e3:.4f}")
         print(f"clk_cap_ff = {capacitance * 1e15:.2f}")
+        print(f"start_first_interval_cycles = {start_first:.2f}")
+        print(f"start_wrong_intervals = {start_wrong}")
     if not args.no_count:
         print(f"fmax_count_mhz = {fmax / 1e6:.1f}")
         above = [frequency for frequency in failures if frequency > fmax]

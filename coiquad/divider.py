@@ -25,16 +25,40 @@ def _period(period):
     return float(period)
 
 
-def edges_from(rises, reference, period):
-    """Rising edges from the one that matches reference, which must lie within 0.1 clk cycle of it."""
+def edges_from(rises, reference, period, tolerance=CYCLE_TOLERANCE):
+    """Rising edges from the one that matches reference, which must lie within tolerance clk cycles of it."""
     rises = _edges(rises, "rising edges")
     period = _period(period)
     if rises.size == 0:
         raise MeasureError("fb_clk never rose")
     start = int(np.argmin(np.abs(rises - reference)))
-    if abs(rises[start] - reference) > CYCLE_TOLERANCE * period:
-        raise MeasureError(f"no fb_clk edge within {CYCLE_TOLERANCE} cycle of {reference:.4e} s")
+    if abs(rises[start] - reference) > tolerance * period:
+        raise MeasureError(f"no fb_clk edge within {tolerance} cycle of {reference:.4e} s")
     return rises[start:]
+
+
+def clock_phase(edge, start, period):
+    """An fb_clk edge as the number of the clock source edge before it and its lag behind that edge.
+
+    The source edges lie at start + k * period. The lag is in seconds, because it is made of gate
+    delays, so the edge can be predicted at another period with predicted_edge.
+    """
+    period = _period(period)
+    if not (np.isfinite(edge) and np.isfinite(start)):
+        raise MeasureError("edge and start must be numbers")
+    if edge <= start:
+        raise MeasureError(f"fb_clk edge {edge:.4e} s lies before the first clock edge {start:.4e} s")
+    index = int(np.floor((edge - start) / period))
+    return index, float(edge - start - index * period)
+
+
+def predicted_edge(phase, start, period):
+    """Time of the fb_clk edge of a clock_phase result at another clk period."""
+    index, lag = phase
+    period = _period(period)
+    if index < 0 or not (np.isfinite(lag) and lag >= 0):
+        raise MeasureError(f"no edge at source edge {index} with lag {lag}")
+    return start + index * period + lag
 
 
 def intervals_cycles(rises, period):

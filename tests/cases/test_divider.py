@@ -74,6 +74,49 @@ def test_reference_edge_far_from_every_edge_fails():
         divider.edges_from(rises, rises[1] + 0.3 * PERIOD, PERIOD)
 
 
+def test_reference_edge_within_a_wider_tolerance():
+    rises, _ = edges(*feedback([8, 5], [2, 2]))
+    later = divider.edges_from(rises, rises[1] + 0.3 * PERIOD, PERIOD, tolerance=0.5)
+    assert later[0] == pytest.approx(rises[1])
+    with pytest.raises(MeasureError):
+        divider.edges_from(rises, rises[1] + 0.6 * PERIOD, PERIOD, tolerance=0.5)
+
+
+# clock phase of the reference edge
+
+def test_clock_phase_of_a_known_edge():
+    index, lag = divider.clock_phase(0.2e-9 + 7 * PERIOD + 0.3e-9, 0.2e-9, PERIOD)
+    assert index == 7
+    assert lag == pytest.approx(0.3e-9, abs=1e-15)
+
+
+def test_phase_predicts_the_edge_at_another_period():
+    phase = divider.clock_phase(0.2e-9 + 7 * PERIOD + 0.3e-9, 0.2e-9, PERIOD)
+    assert divider.predicted_edge(phase, 0.2e-9, 2 * PERIOD) == pytest.approx(0.2e-9 + 14 * PERIOD + 0.3e-9)
+    # a lag longer than the new period stays in seconds, behind the same source edge
+    assert divider.predicted_edge(phase, 0.2e-9, 0.25e-9) == pytest.approx(0.2e-9 + 7 * 0.25e-9 + 0.3e-9)
+
+
+def test_clock_phase_round_trip_in_either_order_of_periods():
+    for first, second in ((PERIOD, 3 * PERIOD), (3 * PERIOD, PERIOD)):
+        phase = divider.clock_phase(0.2e-9 + 5 * first + 0.1e-9, 0.2e-9, first)
+        back = divider.clock_phase(divider.predicted_edge(phase, 0.2e-9, second), 0.2e-9, second)
+        assert back[0] == 5
+        assert back[1] == pytest.approx(0.1e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("edge, start", [(0.1e-9, 0.2e-9), (np.nan, 0.2e-9), (1e-9, np.nan)])
+def test_clock_phase_of_a_bad_edge_fails(edge, start):
+    with pytest.raises(MeasureError):
+        divider.clock_phase(edge, start, PERIOD)
+
+
+@pytest.mark.parametrize("phase", [(-1, 0.1e-9), (3, -0.1e-9), (3, np.nan)])
+def test_bad_phase_fails(phase):
+    with pytest.raises(MeasureError):
+        divider.predicted_edge(phase, 0.2e-9, PERIOD)
+
+
 # high and low times
 
 def test_high_and_low_times_are_not_swapped():
@@ -204,3 +247,12 @@ def test_corner_supply_is_read_and_a_missing_one_fails(tmp_path):
     header.write_text(".temp 125\n")
     with pytest.raises(bench.BenchError):
         bench.corner_vdd(header)
+
+
+def test_stale_registers_hold_the_complement_of_each_bit():
+    line = bench.stale_registers(1.8, 0b10110)
+    assert line.startswith(".ic ")
+    levels = dict(item[2:].split(")=") for item in line[4:].split())
+    assert [float(levels[f"xdivider.pb{bit}"]) for bit in range(5)] == [1.8, 0.0, 0.0, 1.8, 0.0]
+    assert [float(levels[f"xdivider.xratio{bit}.z"]) for bit in range(5)] == [0.0, 1.8, 1.8, 0.0, 1.8]
+    assert float(levels["xdivider.en2_b"]) == 0.0 and float(levels["xdivider.en3_b"]) == 0.0
