@@ -49,7 +49,7 @@ PHASE_TOLERANCE = 0.5
 # Start from a stale ratio register: every register holds ratio 31 with cells 2 and 3 enabled, as an
 # operating point solved with the divider clock still can leave it. The ratio loaded at the first
 # output edge governs the interval after the next one, so the interval that follows the first fb_clk
-# edge still counts the stale ratio, and every later one must count START_RATIO.
+# edge may still count the stale ratio, and every later one must count START_RATIO.
 START_RATIO = 15
 START_STALE = 31
 START_INTERVALS = 4
@@ -248,14 +248,14 @@ def stale_registers(vdd, ratio):
 
 
 def start_run(header, netlist, workdir, vdd, steps=STEPS_PER_CLOCK):
-    """First interval and wrong later intervals after a start from a stale ratio register."""
+    """Clk cycles to the first fb_clk edge, and wrong intervals after the first, from a stale ratio register."""
     stop = CLOCK_START + (2 * START_STALE + (START_INTERVALS + 1) * START_RATIO) * PERIOD
     table = simulate(workdir, "start", header, netlist, vdd, PERIOD, stop, START_RATIO, steps=steps,
                      extra=[stale_registers(vdd, START_STALE)])
     rises, _ = feedback_edges(table, vdd)
     intervals = divider.intervals_cycles(rises, PERIOD)
     wrong = divider.interval_errors(intervals[1:], [START_RATIO] * (START_INTERVALS - 1))
-    return intervals[0], int(np.count_nonzero(wrong))
+    return (rises[0] - CLOCK_START) / PERIOD, int(np.count_nonzero(wrong))
 
 
 def power_run(header, netlist, workdir, vdd, steps=STEPS_PER_CLOCK):
@@ -337,7 +337,7 @@ def main(argv=None):
         print(f"load_lead_max_ps = {lead.max() * 1e12:.0f}")
         print(f"power_mw = {power * 1e3:.4f}")
         print(f"clk_cap_ff = {capacitance * 1e15:.2f}")
-        print(f"start_first_interval_cycles = {start_first:.2f}")
+        print(f"start_first_edge_cycles = {start_first:.2f}")
         print(f"start_wrong_intervals = {start_wrong}")
     if not args.no_count:
         print(f"fmax_count_mhz = {fmax / 1e6:.1f}")
