@@ -1,7 +1,7 @@
 * mmd: multi-modulus divider, four tspc23 cells with range extension, ratio 4 to 31
 
 * Ratio timing. The ratio register loads r[4:0] on the rising edge of out, one clk cycle before fb_clk rises
-* at retime's q. At 800 MHz out rises 1.10 to 1.17 ns before fb_clk at tt, ss and ff, and each bit passes an
+* at retime's q. At 800 MHz out rises 1.09 to 1.17 ns before fb_clk at tt, ss and ff, and each bit passes an
 * inverter before its register, so r[4:0] must hold still from one clk cycle plus 0.3 ns to one clk cycle
 * minus 0.2 ns before that edge (1.55 ns to 1.05 ns at 800 MHz). A modulator clocked by fb_clk therefore has
 * N - 1 clk cycles less 0.3 ns to settle, 4.7 ns at ratio 5 and 800 MHz. A ratio that settles after fb_clk
