@@ -15,3 +15,5 @@ The chain's cells were not the cause. In the operating point all five ratio regi
 A wrong interval right after the first fb_clk edge cannot be ruled out for this divider, because that interval is set by whatever the registers held before the clock started, and the block has no reset input. What can be chosen is which state a register at rest takes. Each ratio and enable register now stores the complement of its bit, with an inverter on each side, so the same rest state reads as ratio 4 with cells 2 and 3 parked, the shortest count and a state the chain reaches in normal use. From the loop's operating point the divider deck then gave a first edge after 5 clk cycles, 4 to the next, and 15 from then on.
 
 With that change the loop bench at tt found its clearing edges within the first 45 ns free run and counted all eight intervals right. The loop counts from the third fb_clk edge after the release, so one interval at the stale ratio is already allowed for. The divider bench now also starts one run from registers forced to ratio 31 with both enables set, and checks that every interval after the first fb_clk edge counts 15.
+
+The divider bench, now at 25 steps a clk cycle, counts every ratio right up to 3.0 GHz at tt, 2.35 GHz at ss and 3.6 GHz at ff, with no wrong interval in its 800 MHz sequence and none after the first fb_clk edge from the stale start. At 800 MHz and ratio 16 the divider draws 0.34 mW at tt, against 0.30 mW for the divider of the first loop. In the loop bench the transistor cycles counted all eight intervals right at tt and at ss.
