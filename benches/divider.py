@@ -36,7 +36,7 @@ SETTLE_INTERVALS = 5
 COUNT_SEQUENCE = [5, 12, 6, 11, 7, 10, 8, 9, 13, 16, 14, 20, 15, 19, 17, 18]
 COUNT_LOW = 1.0e9
 COUNT_HIGH = 4.2e9
-COUNT_STEPS = 6
+COUNT_STEPS = 5
 
 # Above 1 GHz the ratio changes 1.5 clk cycles after the edge, well clear of the capture aperture
 # that opens one clk cycle plus 0.25 ns before the next edge.

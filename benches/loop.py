@@ -594,8 +594,9 @@ def lock_run(bench, needs, lead_ns, meter):
         return ngspice.read_table(data, ["time"] + LOCK_VECTORS), log
 
     # free run, pump off and reference low, for the feedback phase
-    # The divider's first count from its operating point can run to about 30 ring cycles, so a
-    # run too short for the clearing edges is repeated once at twice the length.
+    # The divider's first count from its operating point is 4 to 7 ring cycles, since its
+    # registers rest at ratio 4. A run too short for the clearing edges is still repeated once
+    # at twice the length, in case a corner starts it elsewhere.
     with meter.part("free_run", "free run with the pump off, for the feedback phase"):
         for stop_ns in (FREE_RUN_NS, 2 * FREE_RUN_NS):
             free, _ = deck("lock_phase", "Vref ref_source 0 0\nRref ref_source ref 50", 0, stop_ns * 1e-9)

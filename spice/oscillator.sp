@@ -21,13 +21,13 @@ xretime div_out tap0 fb_clk vdd vss retime
 
 * equal tap loads on the other phases
 xdummy_cell90 tap90 dummy_q90 vdd dummy_mod90 vss vdd vdd vss tspc23 $ first divider cell, dividing by 2
-xdummy_out90 vss tap90 dummy_out90 vdd vss retime $ the divider's output register
+xdummy_out90 vss tap90 dummy_out90 vdd vss retime $ the divider's mod1 register
 xdummy_retime90 vss tap90 dummy_fb90 vdd vss retime $ retime
 xdummy_cell180 tap180 dummy_q180 vdd dummy_mod180 vss vdd vdd vss tspc23 $ first divider cell, dividing by 2
-xdummy_out180 vss tap180 dummy_out180 vdd vss retime $ the divider's output register
+xdummy_out180 vss tap180 dummy_out180 vdd vss retime $ the divider's mod1 register
 xdummy_retime180 vss tap180 dummy_fb180 vdd vss retime $ retime
 xdummy_cell270 tap270 dummy_q270 vdd dummy_mod270 vss vdd vdd vss tspc23 $ first divider cell, dividing by 2
-xdummy_out270 vss tap270 dummy_out270 vdd vss retime $ the divider's output register
+xdummy_out270 vss tap270 dummy_out270 vdd vss retime $ the divider's mod1 register
 xdummy_retime270 vss tap270 dummy_fb270 vdd vss retime $ retime
 
 * wire loads
