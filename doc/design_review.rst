@@ -189,13 +189,14 @@ runs named there, on the schematic.
      - major
      - A railed vctrl at ss ran the ring faster than the divider counted odd ratios (1.0 GHz), so the loop
        could run away.
-     - Tried: modulus registers one clock up and buffered cell outputs, which counted every ratio from 5
-       to 20 to 3.0 GHz at tt, 2.35 GHz at ss and 3.4 GHz at ff in the divider bench, but counted 31 for 15
-       in the loop bench at tt after starting from the loop's operating point. The first divider was put
-       back (``doc/failures/mmd-faster-divider-loop-start.md``).
-     - ``divider`` bench in sign-off with tested measurements (``tests/cases/test_divider.py``): every
-       ratio counts right to 1500, 1150 and 1850 MHz at tt, ss and ff. The goal ``divider_margin_mhz``
-       against 1.2 times ``vco.f_vlimit_mhz`` is missed and pending.
+     - The faster divider (modulus registers one clock up, buffered cell outputs) is back. Its first try
+       counted 31 for 15 in the loop at tt, because every ratio and enable register came out of the
+       operating point at rest with q high, which read as ratio 31. The registers now store the complement
+       of their bit, so the same rest state reads as ratio 4, and at most the interval before the first
+       fb_clk edge counts short (``doc/failures/mmd-faster-divider-loop-start.md``).
+     - ``divider`` bench in sign-off with tested measurements (``tests/cases/test_divider.py``), including a
+       start from registers forced to ratio 31; the goal ``divider_margin_mhz`` against 1.2 times
+       ``vco.f_vlimit_mhz``; the loop bench's counts on transistors from the loop's own operating point.
    * - F4
      - major
      - The pump's source nodes kicked its bias lines, so its charge per unit phase error was not Icp, and
