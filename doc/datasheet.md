@@ -19,9 +19,11 @@ made it. Nothing has been drawn yet.
 | fb_clk | out | divided and retimed clock to the logic |
 | clk_out[3:0] | out | 0°, 90°, 180°, 270°, each for a `sky130_fd_sc_hd__clkbuf_16` input and 50 fF |
 
-The ratio must be stable from one clock cycle plus 0.25 ns to one clock cycle minus 0.1 ns before each rising
+The ratio must be stable from one clock cycle plus 0.3 ns to one clock cycle minus 0.2 ns before each rising
 edge of fb_clk, and a ratio that settles after fb_clk edge k sets the interval between edges k+2 and k+3.
-At ratio 5 and 800 MHz the modulator therefore has 4.75 ns from its clock edge.
+At ratio 5 and 800 MHz the modulator therefore has 4.7 ns from its clock edge. At power-up the divider's
+registers rest at ratio 4, so the first interval is short and every interval from the first fb_clk edge on
+follows the ratio lines.
 
 ## Blocks at the typical corner
 
