@@ -43,7 +43,8 @@ build/cells.spice: $(CELLS:%=spice/%.sp)
 	@mkdir -p $(@D)
 	cat $^ > $@
 
-# block decks at tt; the drift deck runs on its own (make drift CORNER=...) and its last results are in doc/runs
+# block decks at tt; the drift deck runs on its own (make drift CORNER=...), since the vco bench's drift
+# room covers it at every corner in sign-off, and its last results are in doc/runs
 decks: $(filter-out drift,$(BLOCKS))
 
 $(BLOCKS): $(HEADERS)

@@ -43,7 +43,7 @@ vforce and the v2i input on transistors, with the modulator RTL in d_cosim, and 
 that are behavioural, fitted to the chosen band's tuning points measured on the transistor oscillator at that
 corner. The second run has `pll_core` on transistors alone, started from an operating point solved with the
 presets held and followed from 27 °C to the corner's temperature: a free run with the pump off finds the
-feedback phase, then two reference edges meet the feedback edges, six come with fb_clk 2 ns early and three
+feedback phase, then two reference edges meet the feedback edges, four come with fb_clk 2 ns early and three
 with it 2 ns late.
 
 | figure of our own (goal) | bound | tt | ss | ff | run |
