@@ -1,4 +1,4 @@
-* drift_tb: oscillator frequency at band code 37 over -40 to 125 C, mid-window and railed control
+* drift_tb: oscillator frequency at band code 37 over -40 to 125 C, mid-window and railed control, and code 34 railed
 
 .include $SIGNOFF_HEADER
 .include spice/bias.sp
@@ -11,16 +11,21 @@ Vground vss 0 0
 Vsupply vdd vss {vdd}
 Vv2i vdd_v2i vss {vdd}
 
-* control and band code 37 (b0, b2, b5)
+* control and band code, 37 (b0, b2, b5) unless switched
 Vcontrol control vss {17*vdd/36}
 Rcontrol control vctrl 1k
-Vhigh high vss {vdd}
-Rb0 high b0 1k
-Rb1 vss b1 1k
-Rb2 high b2 1k
-Rb3 vss b3 1k
-Rb4 vss b4 1k
-Rb5 high b5 1k
+Vbit0 bit0 vss {vdd}
+Vbit1 bit1 vss 0
+Vbit2 bit2 vss {vdd}
+Vbit3 bit3 vss 0
+Vbit4 bit4 vss 0
+Vbit5 bit5 vss {vdd}
+Rb0 bit0 b0 1k
+Rb1 bit1 b1 1k
+Rb2 bit2 b2 1k
+Rb3 bit3 b3 1k
+Rb4 bit4 b4 1k
+Rb5 bit5 b5 1k
 
 * oscillator, v2i on its own supply so its current can be read
 Xbias vdd vss vref_lo vref_hi nbias pcp ncp bias
@@ -63,6 +68,8 @@ let frequency = vector(9)
 let current = vector(9)
 let unit = vector(3)
 let control_value = vector(3)
+* code 34 with the control at vdd, by temperature
+let limit_34 = vector(3)
 
 * loop state and results live in the const plot, since every analysis opens a plot of its own
 let row = 0
@@ -99,6 +106,28 @@ while row < 3
     setplot const
     let column = column + 1
   end
+
+  * code 34 (b1, b5) railed, then back to code 37
+  let high = control_value[2]
+  alter vbit0 dc = 0
+  alter vbit1 dc = $&high
+  alter vbit2 dc = 0
+  alter vcontrol dc = $&high
+  tran 8p 30n 0 8p
+  meas tran level avg v(p0) from=18n to=30n
+  let rise_a = -1
+  let rise_b = -1
+  meas tran rise_a when v(p0)=level rise=1 from=18n
+  meas tran rise_b when v(p0)=level rise=5 from=18n
+  if ( rise_a < 0 ) or ( rise_b <= rise_a )
+    echo "drift_tb: no oscillation in code 34 at $&celsius C, control at vdd"
+    quit 1
+  end
+  let limit_34[row] = 4 / (rise_b - rise_a) / 1e6
+  setplot const
+  alter vbit0 dc = $&high
+  alter vbit1 dc = 0
+  alter vbit2 dc = $&high
   let row = row + 1
 end
 
@@ -127,11 +156,15 @@ let i_hot_ua = current[6]
 let unit_cold_ua = unit[0]
 let unit_room_ua = unit[1]
 let unit_hot_ua = unit[2]
+let rail34_cold_mhz = limit_34[0]
+let rail34_room_mhz = limit_34[1]
+let rail34_hot_mhz = limit_34[2]
 let drift_pct = 100*(vecmax(mid) - vecmin(mid))/(vecmax(mid) + vecmin(mid))
 let rail_ratio = vecmax(rail/top)
 print f_cold_mhz f_room_mhz f_hot_mhz drift_pct
 print top_cold_mhz top_room_mhz top_hot_mhz rail_cold_mhz rail_room_mhz rail_hot_mhz rail_ratio
 print i_cold_ua i_room_ua i_hot_ua unit_cold_ua unit_room_ua unit_hot_ua
+print rail34_cold_mhz rail34_room_mhz rail34_hot_mhz
 
 if drift_pct > 5
   echo "drift_tb: mid-window frequency moves more than 5 % about its centre"

@@ -1,4 +1,4 @@
-* v2i_tb: converter current over the control window and with a railed vctrl, -40 to 125 C
+* v2i_tb: converter current over the control window, with a railed vctrl and from a supply ramp, -40 to 125 C
 
 .include $SIGNOFF_HEADER
 .include spice/bias.sp
@@ -7,13 +7,25 @@
 * supplies
 Vground vss 0 0
 Vsupply vdd vss {vdd}
-Vv2i vdd_v2i vss {vdd}
 Vcontrol vctrl vss 0.5
 
-* converter on its own supply
+* converter, read through a copy of one head unit
+* The supply current also carries the converter's own reference, so the output is taken from a head unit
+* with its drain at mid-supply, times the eight diode units.
 Xbias vdd vss vref_lo vref_hi nbias pcp ncp bias
-Xv2i vctrl nbias pbias vdd_v2i vss v2i
+Xv2i vctrl nbias pbias vdd vss v2i
 Cw_pbias pbias vss 10f  $ about 100 um to the head array
+Vhead head_drain vss {vdd/2}
+Xhead head_drain pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* second converter, started by a 1 us supply ramp with the control at mid-window
+Vramp vdd_ramp vss pwl(0 0 1u {vdd})
+Vcontrol_ramp vctrl_ramp vss {17*vdd/36}
+Xbias_ramp vdd_ramp vss vref_lo_ramp vref_hi_ramp nbias_ramp pcp_ramp ncp_ramp bias
+Xv2i_ramp vctrl_ramp nbias_ramp pbias_ramp vdd_ramp vss v2i
+Cw_pbias_ramp pbias_ramp vss 10f
+Vhead_ramp head_ramp vss {vdd/2}
+Xhead_ramp head_ramp pbias_ramp vdd_ramp vdd_ramp sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 .control
 set num_threads=1
@@ -23,6 +35,9 @@ let temperatures[1] = 27
 let temperatures[2] = 125
 let spans = vector(3)
 let rail_ratios = vector(3)
+let fixed = vector(3)
+let middle = vector(3)
+let started = vector(3)
 
 * loop state lives in the const plot, since every analysis opens a plot of its own
 let row = 0
@@ -30,23 +45,49 @@ while row < 3
   let celsius = temperatures[row]
   option temp=$&celsius
   dc Vcontrol 0.3 1.9 0.01
-  let current = -i(vv2i)
+  let current = 8*i(vhead)
   let vlo = v(vref_lo)[0]
   let vhi = v(vref_hi)[0]
+  let vmid = 17*v(vdd)[0]/36
   let vrail = v(vdd)[0] - 0.01
   * a failed meas keeps the old value, so start from an impossible one
+  let i_fixed = -1
   let i_low = -1
+  let i_mid = -1
   let i_high = -1
   let i_rail = -1
+  meas dc i_fixed find current at=0.3
   meas dc i_low find current at=$&vlo
+  meas dc i_mid find current at=$&vmid
   meas dc i_high find current at=$&vhi
   meas dc i_rail find current at=$&vrail
-  if ( i_low <= 0 ) or ( i_high <= 0 ) or ( i_rail <= 0 )
+  if ( i_fixed <= 0 ) or ( i_low <= 0 ) or ( i_mid <= 0 ) or ( i_high <= 0 ) or ( i_rail <= 0 )
     echo "v2i_tb: a measure failed at $&celsius C"
     quit 1
   end
   let spans[row] = i_high / i_low
   let rail_ratios[row] = i_rail / i_high
+  let fixed[row] = 1e6*i_fixed
+  let middle[row] = 1e6*i_mid
+  setplot const
+  let row = row + 1
+end
+
+* start-up after every sweep, since a sweep run after a transient at another temperature can settle on a
+* false operating point
+let row = 0
+while row < 3
+  let celsius = temperatures[row]
+  option temp=$&celsius
+  tran 10n 20u 0 10n
+  let ramped = 8*i(vhead_ramp)
+  let i_started = -1
+  meas tran i_started avg ramped from=18u to=20u
+  if i_started <= 0
+    echo "v2i_tb: the ramped converter carries no current at $&celsius C"
+    quit 1
+  end
+  let started[row] = 1e6*i_started
   setplot const
   let row = row + 1
 end
@@ -57,12 +98,28 @@ let span_hot = spans[2]
 let rail_ratio_cold = rail_ratios[0]
 let rail_ratio_room = rail_ratios[1]
 let rail_ratio_hot = rail_ratios[2]
+let fixed_cold_ua = fixed[0]
+let fixed_room_ua = fixed[1]
+let fixed_hot_ua = fixed[2]
+let mid_cold_ua = middle[0]
+let mid_room_ua = middle[1]
+let mid_hot_ua = middle[2]
+let start_cold_ua = started[0]
+let start_room_ua = started[1]
+let start_hot_ua = started[2]
 let span = vecmin(spans)
 let rail_ratio = vecmax(rail_ratios)
+let start_error_pct = 100*vecmax(abs(started/middle - 1))
 print span_cold span_room span_hot rail_ratio_cold rail_ratio_room rail_ratio_hot
-print span rail_ratio
+print fixed_cold_ua fixed_room_ua fixed_hot_ua mid_cold_ua mid_room_ua mid_hot_ua
+print start_cold_ua start_room_ua start_hot_ua
+print span rail_ratio start_error_pct
 if ( span < 1.9 ) or ( vecmax(spans) > 3 ) or ( rail_ratio > 1.35 )
   echo "v2i_tb: out of range"
+  quit 1
+end
+if start_error_pct > 2
+  echo "v2i_tb: the ramped converter did not reach its operating point"
   quit 1
 end
 quit 0

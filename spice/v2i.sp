@@ -1,4 +1,4 @@
-* v2i: control voltage to head-source gate, fixed part from nbias plus a limited linear part
+* v2i: control voltage to head-source gate, fixed part plus a limited linear part, both falling when hot
 
 .subckt v2i vctrl nbias pbias vdd vss
 
@@ -12,13 +12,31 @@ Xdiode5 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 
 Xdiode6 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ copy of diode0, eight units set the head current at 1/8 of the converter's
 Xdiode7 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ copy of diode0, eight units set the head current at 1/8 of the converter's
 
+* falling unit current
+* The sense device's Vgs sits across Rref, so the unit falls about 27% from -40 to 125 C, which cancels the
+* ring's own rise at a fixed head current. The loop has a zero-current state, so kick pulls the mirror gates
+* down until the resistor carries current, and is off once sense_gate is up.
+Xsense sense_drain sense_gate vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ wide, so it runs near weak inversion, where its Vgs falls fastest when hot
+Xfollower mirror sense_drain sense_gate vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ lvt and wide, so its gate stays 0.3 V below vdd at ss and -40 C despite its raised source
+XRref sense_gate vss vss sky130_fd_pr__res_generic_nd w=0.42 l=215  $ about 60 kohm, 10 uA; n-diffusion rises 26% from -40 to 125 C, which adds to the Vgs fall
+Xmirror0 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ wide, so it drops under 0.9 V at ss and -40 C
+Xmirror1 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ copy of mirror0
+Xfeed0 sense_drain mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1:1, the sense device carries the resistor's current
+Xfeed1 sense_drain mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ copy of feed0
+Xkick mirror nbias sense_gate vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long and narrow; its gate sits 0.13 to 0.22 V over sense_gate once running
+XCmirror mirror vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ about 0.2 pF, keeps the loop's dominant pole at the mirror gates
+Xcopy0 unit mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ copy of mirror0
+Xcopy1 unit mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ copy of mirror0
+Xunit0 unit unit vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ the 5 uA unit device of the fixed and limit parts
+Xunit1 unit unit vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of unit0, two take the 10 uA
+
 * fixed part
-Xfixed0 pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias unit, 6 x 5 uA is the fixed part that sets the bottom of the window
-Xfixed1 pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
-Xfixed2 pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
-Xfixed3 pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
-Xfixed4 pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
-Xfixed5 pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
+Xfixed0 pbias unit vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit copy, 6 x 5 uA is the fixed part that sets the bottom of the window
+Xfixed1 pbias unit vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
+Xfixed2 pbias unit vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
+Xfixed3 pbias unit vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
+Xfixed4 pbias unit vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
+Xfixed5 pbias unit vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
 
 * linear part
 Xcontrol pbias vctrl degen vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ low threshold so it conducts from the bottom of the window; wide so the slope is set by Rdegen
@@ -26,24 +44,27 @@ XRdegen degen degen_poly vss sky130_fd_pr__res_generic_nd w=0.42 l=11  $ n-diffu
 XRdegen_poly degen_poly limit vss sky130_fd_pr__res_high_po_0p35 l=2.9  $ poly half, sets the linear part near 70 uA/V with XRdegen
 
 * current limit
-Xlimit0 limit nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias unit, 14 x 5 uA caps the linear part for a railed vctrl; a 15th let ss at 125 C reach 1.36 times the window top
-Xlimit1 limit nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of limit0
-Xlimit2 limit nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of limit0
-Xlimit3 limit nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of limit0
-Xlimit4 limit nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of limit0
-Xlimit5 limit nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of limit0
-Xlimit6 limit nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of limit0
-Xlimit7 limit nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of limit0
-Xlimit8 limit nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of limit0
-Xlimit9 limit nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of limit0
-Xlimit10 limit nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of limit0
-Xlimit11 limit nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of limit0
-Xlimit12 limit nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of limit0
-Xlimit13 limit nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of limit0
+Xlimit0 limit unit vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit copy, 13 x 5 uA caps the linear part for a railed vctrl; with 14 the falling unit let ss at -40 C reach 1.36 times the window top
+Xlimit1 limit unit vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of limit0
+Xlimit2 limit unit vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of limit0
+Xlimit3 limit unit vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of limit0
+Xlimit4 limit unit vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of limit0
+Xlimit5 limit unit vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of limit0
+Xlimit6 limit unit vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of limit0
+Xlimit7 limit unit vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of limit0
+Xlimit8 limit unit vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of limit0
+Xlimit9 limit unit vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of limit0
+Xlimit10 limit unit vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of limit0
+Xlimit11 limit unit vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of limit0
+Xlimit12 limit unit vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of limit0
 
 * wire loads
 Cw_degen degen vss 1f  $ about 10 um
 Cw_degen_poly degen_poly vss 1f  $ about 10 um
 Cw_limit limit vss 3f  $ about 30 um across the limit units
+Cw_sense_gate sense_gate vss 2f  $ about 20 um
+Cw_sense_drain sense_drain vss 1f  $ about 10 um
+Cw_mirror mirror vss 2f  $ about 20 um across the mirror and copies
+Cw_unit unit vss 4f  $ about 40 um along the fixed and limit units
 
 .ends v2i
