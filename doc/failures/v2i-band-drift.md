@@ -23,3 +23,37 @@ Some drift is left, because ss still rises 9% from cold to hot while ff falls 7%
 The ring was then rebuilt for speed with regular-threshold core PMOS (doc/failures/ring-top-speed-ss.md), and its own frequency at a fixed current now rises about 22% from -40 to 125 °C, where the lvt ring's fell. The v2i current still rises about 18% over the range, so the two add. The drift deck on the new ring (`make drift CORNER=...`, results in doc/runs/drift.txt) moves ±17.9% at tt and ±20.4% at ss, against the deck's ±5%, and the vco bench's room figure is negative at every corner. That deck is therefore run on its own and not in the CI deck set, and the miss stands in the pending list.
 
 To hold the band again the v2i current must fall about 18% from cold to hot. None of the resistor mixes tried in the converter made it fall at all (all n-diffusion degeneration still rose 6 to 14%). The routes left are a ring whose core threshold drift is smaller (lvt PMOS at its 0.35 µm minimum length was the old ring, too slow at ss), a current that falls with temperature from a CTAT reference, or a recalibration while the clock runs. For the last, two comparators would watch vctrl against points a little inside vref_lo and vref_hi, and while locked the logic would answer a flag by a hop to the neighbouring band, as in a move that leaves its band, with the clock running. None of these is built yet.
+
+## A unit current that falls when hot
+
+The fixed and limit parts now copy a unit made inside v2i rather than nbias. A wide `nfet_01v8` (w=32, l=1) runs near weak inversion at 10 µA, and a follower holds its Vgs across 215 µm of n-diffusion. The Vgs falls about 19% from -40 to 125 °C while the resistor rises 26%, so the unit falls about 27%, nearly the same at every process. A PMOS mirror feeds the sense device and copies the unit into two local `nfet_01v8` w=2 l=2 devices, which the six fixed and the limit units copy as they copied nbias before. The loop also rests with no current, so a narrow device gated by nbias pulls the mirror gates down until sense_gate is up, and then it is off. nbias itself is unchanged, so dutyreg and the bias block's buffers see the same current as before.
+
+The linear part is unchanged. It still rises a few percent when hot, and the steeper fall of the fixed part pays for it at mid-window. The converter's output, read through a head unit copy in the v2i deck, is:
+
+| process | fixed part, µA (-40 / 27 / 125 °C) | mid-window, µA | vref_hi over vref_lo | vdd over vref_hi |
+|---|---|---|---|---|
+| ss, 1.71 V | 37.5 / 33.0 / 27.3 | 57.7 / 54.5 / 49.3 | 2.22 / 2.25 / 2.21 | 1.32 / 1.25 / 1.17 |
+| tt, 1.80 V | 38.9 / 34.0 / 28.3 | 65.8 / 61.6 / 55.3 | 2.34 / 2.32 / 2.21 | 1.21 / 1.15 / 1.09 |
+| ff, 1.89 V | 40.2 / 35.0 / 29.6 | 74.7 / 69.4 / 62.3 | 2.41 / 2.32 / 2.13 | 1.12 / 1.08 / 1.04 |
+
+The drift deck (band code 37, vctrl at 17/36 of vdd, four buffer loads) now holds its ±5% at every corner:
+
+| process | before, MHz (-40 / 27 / 125 °C) | drift | after, MHz (-40 / 27 / 125 °C) | drift |
+|---|---|---|---|---|
+| ss, 1.71 V | 536.7 / 651.6 / 811.6 | ±20.4% | 661.2 / 683.6 / 708.8 | ±3.5% |
+| tt, 1.80 V | 672.4 / 798.8 / 966.5 | ±17.9% | 794.8 / 815.7 / 838.1 | ±2.7% |
+| ff, 1.89 V | 844.8 / 984.5 / 1158.5 | ±15.7% | 960.1 / 979.1 / 999.9 | ±2.0% |
+
+At vref_hi the band is flatter still (ss 933 / 949 / 942 MHz). The railed control now runs fastest when cold, where the limit is largest. With 14 limit units the v2i deck read 1.356 times the window top at ss and -40 °C, so the limit was cut to 13 units (1.32 there). In code 34 with vctrl at vdd the ring runs 1095 / 1069 / 995 MHz at ss, 1223 / 1171 / 1081 MHz at tt and 1349 / 1283 / 1188 MHz at ff, so the ring at the v2i limit is slower than before in the hot corner where the divider's counting margin is shortest.
+
+The reference adds 30 µA to v2i's supply (its own 10 µA branch, the 10 µA that feeds the sense device and the 10 µA copy into the local unit). At tt and mid-window v2i draws 90.2 µA where it drew 58.4 µA.
+
+### Routes tried on the way
+
+- Threshold cancelled in the linear part by a replica. The degeneration returned to the source of a second lvt device (w=16, l=1) whose gate sat on a tap of a vdd ladder, with the limit units below that source. The replica's source sits a Vgs under its gate, and with the gate at 0.9 V the limit units were left 0.2 V. Moving the tap down to where the linear part should start (about 0.5 V) left them none. At the 0.9 V tap the linear part gave only 6 µA at mid-window against about 28 µA before, and the span fell to 1.80 against the deck's 1.9, so the route was dropped.
+- A unit set by an amplifier holding the sense device's Vgs across the resistor. The reference device's source sat at 0.6 V, and body effect raised its Vgs so far that the amplifier's output reached 1.69 V at ss and -40 °C on a 1.71 V supply and lost regulation (0.625 V held against 0.677 V asked). The self-biased loop above needs no amplifier.
+- In the self-biased loop, mirror devices of w=2, l=2 dropped 1.09 V at ss and -40 °C, which left the follower no drain voltage and collapsed the loop. They are now w=6, l=1.
+
+### What is left
+
+The linear part's threshold drift is still not cancelled, so the mid-window frequency rises 5 to 7% from cold to hot while the window ends hold to about 1%. The compensation rests on the kit's temperature models for n-diffusion and for a weak-inversion NMOS. The start-up kick is checked by the v2i deck from a 1 µs supply ramp at -40, 27 and 125 °C. In that deck a sweep run after a transient at another temperature settled on an operating point that a fresh operating point does not reproduce, so the deck runs every sweep before the start-up transients.
