@@ -89,15 +89,16 @@ while row < 3
     let setting = control_value[column]
     alter vcontrol dc = $&setting
     tran 8p 30n 0 8p
-    meas tran level avg v(p0) from=18n to=30n
     * a failed meas keeps the old value, so start from an impossible one
+    let level = -1
+    meas tran level avg v(p0) from=18n to=30n
     let rise_a = -1
     let rise_b = -1
     let v2i_a = 1
     meas tran rise_a when v(p0)=level rise=1 from=18n
     meas tran rise_b when v(p0)=level rise=5 from=18n
     meas tran v2i_a avg i(vv2i) from=18n to=30n
-    if ( rise_a < 0 ) or ( rise_b <= rise_a ) or ( v2i_a >= 0 )
+    if ( level <= 0 ) or ( rise_a < 0 ) or ( rise_b <= rise_a ) or ( v2i_a >= 0 )
       echo "drift_tb: no oscillation at $&celsius C, control $&setting V"
       quit 1
     end
@@ -114,12 +115,13 @@ while row < 3
   alter vbit2 dc = 0
   alter vcontrol dc = $&high
   tran 8p 30n 0 8p
+  let level = -1
   meas tran level avg v(p0) from=18n to=30n
   let rise_a = -1
   let rise_b = -1
   meas tran rise_a when v(p0)=level rise=1 from=18n
   meas tran rise_b when v(p0)=level rise=5 from=18n
-  if ( rise_a < 0 ) or ( rise_b <= rise_a )
+  if ( level <= 0 ) or ( rise_a < 0 ) or ( rise_b <= rise_a )
     echo "drift_tb: no oscillation in code 34 at $&celsius C, control at vdd"
     quit 1
   end

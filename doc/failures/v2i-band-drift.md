@@ -56,4 +56,4 @@ The reference adds 30 µA to v2i's supply (its own 10 µA branch, the 10 µA tha
 
 ### What is left
 
-The linear part's threshold drift is still not cancelled, so the mid-window frequency rises 5 to 7% from cold to hot while the window ends hold to about 1%. The compensation rests on the kit's temperature models for n-diffusion and for a weak-inversion NMOS. The start-up kick is checked by the v2i deck from a 1 µs supply ramp at -40, 27 and 125 °C. In that deck a sweep run after a transient at another temperature settled on an operating point that a fresh operating point does not reproduce, so the deck runs every sweep before the start-up transients.
+The linear part's threshold drift is still not cancelled, so the mid-window frequency still rises 4 to 7% from cold to hot, while at vref_hi it moves ±0.8% at ss, ±1.4% at tt and ±3.6% at ff. The compensation rests on the kit's temperature models for n-diffusion and for a weak-inversion NMOS. The start-up kick is checked by the v2i deck from a 1 µs supply ramp at -40, 27 and 125 °C. In that deck a sweep run after a transient at another temperature settled on an operating point that a fresh operating point does not reproduce, so the deck runs every sweep before the start-up transients.
