@@ -15,7 +15,7 @@ Xdiode7 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 
 * falling unit current
 * The sense device's Vgs sits across Rref, so the unit falls about 27% from -40 to 125 C, which cancels the
 * ring's own rise at a fixed head current. The loop has a zero-current state, so kick pulls the mirror gates
-* down until the resistor carries current, and is off once sense_gate is up.
+* down from the first nanoseconds of a supply ramp, until the local unit is up and start_sense holds start low.
 Xsense sense_drain sense_gate vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ wide, so it runs near weak inversion, where its Vgs falls fastest when hot
 Xfollower mirror sense_drain sense_gate vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ lvt and wide, so its gate stays 0.3 V below vdd at ss and -40 C despite its raised source
 XRref sense_gate vss vss sky130_fd_pr__res_generic_nd w=0.42 l=215  $ about 60 kohm, 10 uA; n-diffusion rises 26% from -40 to 125 C, which adds to the Vgs fall
@@ -23,7 +23,9 @@ Xmirror0 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.
 Xmirror1 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ copy of mirror0
 Xfeed0 sense_drain mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1:1, the sense device carries the resistor's current
 Xfeed1 sense_drain mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ copy of feed0
-Xkick mirror nbias sense_gate vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long and narrow; its gate sits 0.13 to 0.22 V over sense_gate once running
+Xstart_pull start vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ narrow and long, under 0.5 uA so the running unit holds start low
+Xstart_sense start unit vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ sinks tens of uA once the unit is up, far above the pull-up
+Xkick mirror start sense_gate vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ needs no nbias, so the unit is up before the beta multiplier; off with its gate under its source once running
 XCmirror mirror vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ about 0.2 pF, keeps the loop's dominant pole at the mirror gates
 Xcopy0 unit mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ copy of mirror0
 Xcopy1 unit mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ copy of mirror0
@@ -63,6 +65,7 @@ Cw_degen degen vss 1f  $ about 10 um
 Cw_degen_poly degen_poly vss 1f  $ about 10 um
 Cw_limit limit vss 3f  $ about 30 um across the limit units
 Cw_sense_gate sense_gate vss 2f  $ about 20 um
+Cw_start start vss 1f  $ about 10 um
 Cw_sense_drain sense_drain vss 1f  $ about 10 um
 Cw_mirror mirror vss 2f  $ about 20 um across the mirror and copies
 Cw_unit unit vss 4f  $ about 40 um along the fixed and limit units
