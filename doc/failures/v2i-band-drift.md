@@ -26,7 +26,7 @@ To hold the band again the v2i current must fall about 18% from cold to hot. Non
 
 ## A unit current that falls when hot
 
-The fixed and limit parts now copy a unit made inside v2i rather than nbias. A wide `nfet_01v8` (w=32, l=1) runs near weak inversion at 10 µA, and a follower holds its Vgs across 215 µm of n-diffusion. The Vgs falls about 19% from -40 to 125 °C while the resistor rises 26%, so the unit falls about 27%, nearly the same at every process. A PMOS mirror feeds the sense device and copies the unit into two local `nfet_01v8` w=2 l=2 devices, which the six fixed and the limit units copy as they copied nbias before. The loop also rests with no current, so a narrow device gated by nbias pulls the mirror gates down until sense_gate is up, and then it is off. nbias itself is unchanged, so dutyreg and the bias block's buffers see the same current as before.
+The fixed and limit parts now copy a unit made inside v2i rather than nbias. A wide `nfet_01v8` (w=32, l=1) runs near weak inversion at 10 µA, and a follower holds its Vgs across 215 µm of n-diffusion. The Vgs falls about 19% from -40 to 125 °C while the resistor rises 26%, so the unit falls about 27%, nearly the same at every process. A PMOS mirror feeds the sense device and copies the unit into two local `nfet_01v8` w=2 l=2 devices, which the six fixed and the limit units copy as they copied nbias before. The loop also rests with no current. A start node, pulled up by a long PMOS and pulled down by a copy of the unit, drives a kick device that pulls the mirror gates down until the unit is up. That start-up needs no nbias, so nbias no longer enters v2i (the port stays). nbias itself is unchanged, so dutyreg and the bias block's buffers see the same current as before.
 
 The linear part is unchanged. It still rises a few percent when hot, and the steeper fall of the fixed part pays for it at mid-window. The converter's output, read through a head unit copy in the v2i deck, is:
 
@@ -46,14 +46,17 @@ The drift deck (band code 37, vctrl at 17/36 of vdd, four buffer loads) now hold
 
 At vref_hi the band is flatter still (ss 933 / 949 / 942 MHz). The railed control now runs fastest when cold, where the limit is largest. With 14 limit units the v2i deck read 1.356 times the window top at ss and -40 °C, so the limit was cut to 13 units (1.32 there). In code 34 with vctrl at vdd the ring runs 1095 / 1069 / 995 MHz at ss, 1223 / 1171 / 1081 MHz at tt and 1349 / 1283 / 1188 MHz at ff, so the ring at the v2i limit is slower than before in the hot corner where the divider's counting margin is shortest.
 
-The reference adds 30 µA to v2i's supply (its own 10 µA branch, the 10 µA that feeds the sense device and the 10 µA copy into the local unit). At tt and mid-window v2i draws 90.2 µA where it drew 58.4 µA.
+The vco bench at ss (bands 31 and 36) now gives `drift_room_min_pct` = 6.16, `f_vlimit_mhz` = 978.83, a range of 377.28 to 870.57 MHz and a worst start gap of 0.106°, with no start failure.
+
+The reference adds 33 µA to v2i's supply (its own 10 µA branch, the 10 µA that feeds the sense device, the 10 µA copy into the local unit and the start node). At tt, 27 °C and mid-window, v2i draws 91.4 µA where it drew 58.4 µA, and the bias block 71.7 µA as before.
 
 ### Routes tried on the way
 
 - Threshold cancelled in the linear part by a replica. The degeneration returned to the source of a second lvt device (w=16, l=1) whose gate sat on a tap of a vdd ladder, with the limit units below that source. The replica's source sits a Vgs under its gate, and with the gate at 0.9 V the limit units were left 0.2 V. Moving the tap down to where the linear part should start (about 0.5 V) left them none. At the 0.9 V tap the linear part gave only 6 µA at mid-window against about 28 µA before, and the span fell to 1.80 against the deck's 1.9, so the route was dropped.
 - A unit set by an amplifier holding the sense device's Vgs across the resistor. The reference device's source sat at 0.6 V, and body effect raised its Vgs so far that the amplifier's output reached 1.69 V at ss and -40 °C on a 1.71 V supply and lost regulation (0.625 V held against 0.677 V asked). The self-biased loop above needs no amplifier.
 - In the self-biased loop, mirror devices of w=2, l=2 dropped 1.09 V at ss and -40 °C, which left the follower no drain voltage and collapsed the loop. They are now w=6, l=1.
+- The first start-up was a narrow, long device gated by nbias. From a rest start at ss it brought the unit up only about 240 ns after the supply, because nbias itself takes about 100 ns and the device then had less than 0.1 V of overdrive. The vco bench's rest start in code 31 was still settling at its 300 ns stop and read a 10.33° gap error. With the start node the unit is up about 50 ns after the supply and pbias about 90 ns, and that start reads 0.08°.
 
 ### What is left
 
-The linear part's threshold drift is still not cancelled, so the mid-window frequency still rises 4 to 7% from cold to hot, while at vref_hi it moves ±0.8% at ss, ±1.4% at tt and ±3.6% at ff. The compensation rests on the kit's temperature models for n-diffusion and for a weak-inversion NMOS. The start-up kick is checked by the v2i deck from a 1 µs supply ramp at -40, 27 and 125 °C. In that deck a sweep run after a transient at another temperature settled on an operating point that a fresh operating point does not reproduce, so the deck runs every sweep before the start-up transients.
+The linear part's threshold drift is still not cancelled, so the mid-window frequency still rises 4 to 7% from cold to hot, while at vref_hi it moves ±0.8% at ss, ±1.4% at tt and ±3.6% at ff. The compensation rests on the kit's temperature models for n-diffusion and for a weak-inversion NMOS. The start-up is checked by the v2i deck from a 1 µs supply ramp at -40, 27 and 125 °C. In that deck a sweep run after a transient at another temperature settled on an operating point that a fresh operating point does not reproduce, so the deck runs every sweep before the start-up transients.
