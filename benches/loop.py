@@ -37,14 +37,14 @@ VCTRL_STEPS = 6
 KVCO_STEP = 0.05
 
 BEHAVIOURAL_PRESET = 6
-SETTLE_STOP_US = 4.0
+SETTLE_STOP_US = 3.2
 FULL_STOP_US = 3.0
 FULL_REFERENCE_DELAY_NS = 23
 
 # transistor cycles
 FREE_RUN_NS = 45
 CLEARING_EDGES = 2
-EARLY_CYCLES = 6
+EARLY_CYCLES = 4
 LATE_CYCLES = 3
 RELEASE_S = 3.1e-9
 EDGE_S = 200e-12
@@ -568,7 +568,7 @@ def released_edges(feedback):
 
 
 def lock_run(bench, needs, lead_ns, meter):
-    """Nine reference cycles on transistors alone from the presets, fb_clk early then late by lead_ns.
+    """Seven reference cycles on transistors alone from the presets, fb_clk early then late by lead_ns.
 
     An early fb_clk must give a net DN charge and a late one a net UP charge, each near the
     pump current times the phase errors, against the pump's own small offset.
@@ -594,8 +594,9 @@ def lock_run(bench, needs, lead_ns, meter):
         return ngspice.read_table(data, ["time"] + LOCK_VECTORS), log
 
     # free run, pump off and reference low, for the feedback phase
-    # The divider's first count from its operating point can run to about 30 ring cycles, so a
-    # run too short for the clearing edges is repeated once at twice the length.
+    # The divider's first count from its operating point is 4 to 7 ring cycles, since its
+    # registers rest at ratio 4. A run too short for the clearing edges is still repeated once
+    # at twice the length, in case a corner starts it elsewhere.
     with meter.part("free_run", "free run with the pump off, for the feedback phase"):
         for stop_ns in (FREE_RUN_NS, 2 * FREE_RUN_NS):
             free, _ = deck("lock_phase", "Vref ref_source 0 0\nRref ref_source ref 50", 0, stop_ns * 1e-9)
