@@ -46,7 +46,7 @@ The drift deck (band code 37, vctrl at 17/36 of vdd, four buffer loads) now hold
 
 At vref_hi the band is flatter still (ss 933 / 949 / 942 MHz). The railed control now runs fastest when cold, where the limit is largest. With 14 limit units the v2i deck read 1.356 times the window top at ss and -40 °C, so the limit was cut to 13 units (1.32 there). In code 34 with vctrl at vdd the ring runs 1095 / 1069 / 995 MHz at ss, 1223 / 1171 / 1081 MHz at tt and 1349 / 1283 / 1188 MHz at ff, so the ring at the v2i limit is slower than before in the hot corner where the divider's counting margin is shortest.
 
-The vco bench at ss (bands 31 and 36) now gives `drift_room_min_pct` = 6.16, `f_vlimit_mhz` = 978.83, a range of 377.28 to 870.57 MHz and a worst start gap of 0.106°, with no start failure. At ff (bands 22 and 26, calibrated at -40 °C and judged at 125 °C) it gives `drift_room_min_pct` = -0.19, a range of 367.30 to 948.72 MHz, `f_vlimit_mhz` = 1044.11 and a worst start gap of 0.122°. At ff the least room was at 400 MHz, where the bottom of band 22 rose from 367.3 MHz at -40 °C to 400.8 MHz at 125 °C, while the band tops fell 4 to 6%.
+The vco bench at ss (bands 31 and 36) now gives `drift_room_min_pct` = 6.16, `f_vlimit_mhz` = 978.83, a range of 377.28 to 870.57 MHz and a worst start gap of 0.106°, with no start failure. At ff (bands 22 and 26, calibrated at -40 °C and judged at 125 °C) it gives `drift_room_min_pct` = -0.19, a range of 367.30 to 948.72 MHz, `f_vlimit_mhz` = 1044.11 and a worst start gap of 0.122°. The ff bands fall slightly too much when hot, because the ring's own rise at ff (about 21%) is smaller than at ss (about 23%) while the unit falls 27% at both.
 
 The reference adds 33 µA to v2i's supply (its own 10 µA branch, the 10 µA that feeds the sense device, the 10 µA copy into the local unit and the start node). At tt, 27 °C and mid-window, v2i draws 91.4 µA where it drew 58.4 µA, and the bias block 71.7 µA as before.
 
@@ -59,4 +59,4 @@ The reference adds 33 µA to v2i's supply (its own 10 µA branch, the 10 µA tha
 
 ### What is left
 
-The linear part's threshold drift is still not cancelled, so the mid-window frequency still rises 4 to 7% from cold to hot, while at vref_hi it moves ±0.8% at ss, ±1.4% at tt and ±3.6% at ff. At ff the vco bench is left 0.19% short of room, which the next section takes up. The compensation rests on the kit's temperature models for n-diffusion and for a weak-inversion NMOS. The start-up is checked by the v2i deck from a 1 µs supply ramp at -40, 27 and 125 °C. In that deck a sweep run after a transient at another temperature settled on an operating point that a fresh operating point does not reproduce, so the deck runs every sweep before the start-up transients.
+The linear part's threshold drift is still not cancelled, so the mid-window frequency still rises 4 to 7% from cold to hot, while at vref_hi it moves ±0.8% at ss, ±1.4% at tt and ±3.6% at ff. At ff the band top falls 7% from cold to hot, and the vco bench is left 0.19% short of room there. A little less fall in the unit (a share of `res_high_po` in Rref) would trade ff against ss and was not tried. The compensation rests on the kit's temperature models for n-diffusion and for a weak-inversion NMOS. The start-up is checked by the v2i deck from a 1 µs supply ramp at -40, 27 and 125 °C. In that deck a sweep run after a transient at another temperature settled on an operating point that a fresh operating point does not reproduce, so the deck runs every sweep before the start-up transients.
