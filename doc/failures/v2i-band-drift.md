@@ -60,3 +60,53 @@ The reference adds 33 µA to v2i's supply (its own 10 µA branch, the 10 µA tha
 ### What is left
 
 The linear part's threshold drift is still not cancelled, so the mid-window frequency still rises 4 to 7% from cold to hot, while at vref_hi it moves ±0.8% at ss, ±1.4% at tt and ±3.6% at ff. At ff the band top falls 7% from cold to hot, and the vco bench is left 0.19% short of room there. A little less fall in the unit (a share of `res_high_po` in Rref) would trade ff against ss and was not tried. The compensation rests on the kit's temperature models for n-diffusion and for a weak-inversion NMOS. The start-up is checked by the v2i deck from a 1 µs supply ramp at -40, 27 and 125 °C. In that deck a sweep run after a transient at another temperature settled on an operating point that a fresh operating point does not reproduce, so the deck runs every sweep before the start-up transients.
+
+## A steeper unit for the band bottom
+
+The vco bench's own runs at ff showed that the least room was not at a band top. It was at 400 MHz, at the bottom of the lowest band, which rose when hot. At vref_lo the linear part already conducts, and its lvt control device gains current when hot as its threshold falls. At tt a copy of one head unit carries 4.24 µA at vctrl = 0 and 4.72 µA at 0.5 V at 27 °C, against 3.47 µA and 4.27 µA at 125 °C, so the linear part's share at the bottom more than doubles from 27 to 125 °C. The bottom of the lowest band rose 6.1% from 27 to 125 °C at tt (code 28, 374.7 to 397.4 MHz, room 0.67%) and 9.1% from -40 to 125 °C at ff. A unit that falls less, such as a share of `res_high_po` in Rref, would raise those bottoms further, so the unit must fall more instead.
+
+The sense device is now twice as wide (w=64, l=1), further into weak inversion, so its Vgs falls faster when hot. Rref is cut from 215 to 204 µm to keep the unit at 27 °C. The fixed part now falls 30% from -40 to 125 °C at tt, where it fell 27%. A deck with the lowest and the highest chosen band at the window ends compared three sense widths, each with Rref cut to keep the 27 °C current:
+
+| sense device, Rref | ff, code 22 bottom, 125 over -40 °C | tt, code 28 bottom, 125 over 27 °C | ff, code 26 top, 125 over -40 °C |
+|---|---|---|---|
+| w=32, 215 µm | 1.116 | 1.057 | 0.964 |
+| w=64, 204 µm | 1.088 | 1.038 | 0.941 |
+| w=128, 193 µm | 1.057 | 1.017 | 0.914 |
+
+That deck reads about 7% above the vco bench's decks in absolute terms (tt code 28 at vref_lo gave 402.9 MHz against 374.7 MHz), so only its ratios were used.
+
+The v2i deck with w=64 gives:
+
+| process | fixed part, µA (-40 / 27 / 125 °C) | mid-window, µA | vref_hi over vref_lo | vdd over vref_hi |
+|---|---|---|---|---|
+| ss, 1.71 V | 37.9 / 32.9 / 26.7 | 58.0 / 54.4 / 48.5 | 2.21 / 2.25 / 2.23 | 1.32 / 1.25 / 1.15 |
+| tt, 1.80 V | 39.2 / 33.9 / 27.5 | 66.1 / 61.4 / 54.5 | 2.34 / 2.32 / 2.22 | 1.22 / 1.15 / 1.08 |
+| ff, 1.89 V | 40.5 / 34.8 / 28.7 | 75.1 / 69.2 / 61.3 | 2.41 / 2.32 / 2.12 | 1.12 / 1.07 / 1.04 |
+
+The ring, vforce and lpf decks pass at all three corners. The drift deck (band code 37, vctrl at 17/36 of vdd) gives:
+
+| process | MHz (-40 / 27 / 125 °C) | drift |
+|---|---|---|
+| ss, 1.71 V | 665.0 / 682.7 / 699.1 | ±2.5% |
+| tt, 1.80 V | 798.4 / 814.2 / 826.8 | ±1.7% |
+| ff, 1.89 V | 963.6 / 976.8 / 986.7 | ±1.2% |
+
+The vco bench, run with the tuning decks that start from the middle of the ring's swing, gives:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| chosen band codes | 28, 33 | 32, 37 | 23, 27 |
+| `drift_room_min_pct` | 2.83 | 8.14 | -1.18 |
+| range, MHz | 373.67 to 949.48 | 375.83 to 874.16 | 379.81 to 976.15 |
+| `overlap_min_pct` | 88.42 | 80.14 | 93.12 |
+| `f_vlimit_mhz` | 1072.46 | 977.13 | 1079.33 |
+| worst start gap, degrees (no start failure) | 0.088 | 0.103 | 0.129 |
+| `bench_cpu_s` | 463 | 391 | 508 |
+
+At ff the lowest band's bottom now rises 6.6% from -40 to 125 °C (code 23, 379.8 to 404.8 MHz), against 9.1% before, but the band rule places that bottom as high as 400/1.05 MHz, so any rise beyond 5% leaves no room. With the tuning decks' new start the ff curves also moved up, and the rule took code 23 where it took 22, with its bottom at 379.8 MHz, just under the rule's 381.0 MHz. At tt the bottom of code 28 now rises 4.1% from 27 to 125 °C (373.7 to 389.0 MHz), and the room there went from 0.67 to 2.83%. At ss the bands are calibrated at 125 °C and judged at -40 °C, and the steeper unit brings them closer together there (code 32 bottom 375.8 MHz hot, 369.9 MHz cold).
+
+A sense device of w=128 with 193 µm of Rref was also built. At ff the vco bench then read `drift_room_min_pct` = 4.98 (codes 22 and 26). The v2i deck failed at every corner, however, because the converter started from a supply ramp settled 21 to 24% below its mid-window current. A transient at tt and 27 °C found both of that deck's converters with sense_gate at 0.30 V and the start node at 1.07 V, so the kick device stayed on and carried the unit's current past the sense device. The lpf deck also failed at ss and ff. That size was withdrawn.
+
+### What is left
+
+The ff room is still short. The bottom of the lowest band must rise less than about 4% from -40 to 125 °C to keep room for any placement the band rule may choose. A sense device between w=64 and w=128 would need its start-up proved first, with the kick's release checked when the sense device's Vgs falls to 0.4 V or less. The other route is to take the linear part's threshold drift out at vref_lo, which is where the rise comes from.
