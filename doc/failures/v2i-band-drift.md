@@ -109,4 +109,4 @@ A sense device of w=128 with 193 µm of Rref was also built. At ff the vco bench
 
 ### What is left
 
-The ff room is still short. The bottom of the lowest band must rise less than about 4% from -40 to 125 °C to keep room for any placement the band rule may choose. A sense device between w=64 and w=128 would need its start-up proved first, with the kick's release checked when the sense device's Vgs falls to 0.4 V or less. The other route is to take the linear part's threshold drift out at vref_lo, which is where the rise comes from.
+The ff room is still short. The bottom of the lowest band must rise less than about 4% from -40 to 125 °C to keep room for any placement the band rule may choose. A sense device of w=96 with 198 µm of Rref failed the v2i deck's ramped start in the same way (28.7% off at tt, 39.7% at ss), so a wider sense device needs a start-up whose kick is sure to release first, checked with the sense device's Vgs near 0.4 V. The other route is to take the linear part's threshold drift out at vref_lo, which is where the rise comes from.
