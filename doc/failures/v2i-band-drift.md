@@ -63,7 +63,7 @@ The linear part's threshold drift is still not cancelled, so the mid-window freq
 
 ## A steeper unit for the band bottom
 
-The vco bench's own runs at ff showed that the least room was not at a band top. It was at 400 MHz, at the bottom of the lowest band, which rose when hot. At vref_lo the linear part already conducts, and its lvt control device gains current when hot as its threshold falls. At tt a copy of one head unit carries 4.24 µA at vctrl = 0 and 4.72 µA at 0.5 V at 27 °C, against 3.47 µA and 4.27 µA at 125 °C, so the linear part's share at the bottom more than doubles from 27 to 125 °C. The bottom of the lowest band rose 6.1% from 27 to 125 °C at tt (code 28, 374.7 to 397.4 MHz, room 0.67%) and 9.1% from -40 to 125 °C at ff. A unit that falls less, such as a share of `res_high_po` in Rref, would raise those bottoms further, so the unit must fall more instead.
+The vco bench's own runs at ff showed that the least room was not at a band top. It was at 400 MHz, at the bottom of the lowest band, which rose when hot. At vref_lo the linear part already conducts, and its lvt control device gains current when hot as its threshold falls. At tt a copy of one head unit carries 4.24 µA at vctrl = 0 and 4.72 µA at 0.5 V at 27 °C, against 3.47 µA and 4.27 µA at 125 °C, so the linear part's share of the bottom current nearly doubles (10% to 19%) from 27 to 125 °C. The bottom of the lowest band rose 6.1% from 27 to 125 °C at tt (code 28, 374.7 to 397.4 MHz, room 0.67%) and 9.1% from -40 to 125 °C at ff. A unit that falls less, such as a share of `res_high_po` in Rref, would raise those bottoms further, so the unit must fall more instead.
 
 The sense device is now twice as wide (w=64, l=1), further into weak inversion, so its Vgs falls faster when hot. Rref is cut from 215 to 204 µm to keep the unit at 27 °C. The fixed part now falls 30% from -40 to 125 °C at tt, where it fell 27%. A deck with the lowest and the highest chosen band at the window ends compared three sense widths, each with Rref cut to keep the 27 °C current:
 
@@ -73,7 +73,7 @@ The sense device is now twice as wide (w=64, l=1), further into weak inversion, 
 | w=64, 204 µm | 1.088 | 1.038 | 0.941 |
 | w=128, 193 µm | 1.057 | 1.017 | 0.914 |
 
-That deck reads about 7% above the vco bench's decks in absolute terms (tt code 28 at vref_lo gave 402.9 MHz against 374.7 MHz), so only its ratios were used.
+That deck reads about 7% above the vco bench's decks in absolute terms (tt code 28 at vref_lo gave 402.9 MHz against 374.7 MHz), so only its ratios were used. The w=128 row may come from the false operating point described below.
 
 The v2i deck with w=64 gives:
 
