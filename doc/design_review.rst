@@ -179,12 +179,14 @@ runs named there, on the schematic.
      - major
      - The v2i current at a fixed vctrl followed the beta multiplier, so a band calibrated cold lost its
        target hot.
-     - The beta multiplier's and v2i's resistors mix n-diffusion and poly so that their temperature
-       coefficients cancel. nbias now stays within 4.3 to 5.9 µA over every corner and temperature.
-     - ``drift`` deck (code 37, mid-window: ±1.2% at tt, ±4.3% at ss, ±3.5% at ff over -40 to 125 °C),
-       ``v2i`` and ``bias`` decks over temperature, and the ``vco`` bench's ``drift_room_min_pct``. Open:
-       near the window bottom the ring at a fixed current still moves too much, so the vco bench's figure
-       is negative (``coiquad:goals:spec.vco_drift_room``).
+     - v2i's fixed part and its limit now copy a current made inside v2i, a weak-inversion NMOS's gate-source
+       voltage across n-diffusion, which falls about 30% from -40 to 125 °C and cancels the faster ring's
+       own rise at a fixed current. It has its own start-up, which needs no nbias.
+     - ``drift`` deck (code 37, mid-window over -40 to 125 °C: ±1.7% at tt, ±2.5% at ss, ±1.2% at ff),
+       ``v2i`` deck over temperature with a start from a supply ramp, and the ``vco`` bench's
+       ``drift_room_min_pct`` at every corner. Open after three attempts: at ff the lowest band's bottom
+       still rises 6.6% when hot, because the linear part gains current at vref_lo
+       (``coiquad:goals:spec.vco_drift_room``).
    * - F3
      - major
      - A railed vctrl at ss ran the ring faster than the divider counted odd ratios (1.0 GHz), so the loop
