@@ -450,14 +450,16 @@ xmash fb_clk rst_n r0 r1 r2 r3 r4 vdd 0 mash_cosim
 
 
 def core_state(bench, needs, fragment):
-    """.nodeset lines for every node of the pll_core decks, solved with their presets held.
+    """.ic lines for every node of the pll_core decks, solved with their presets held.
 
     At ff and -40 C the decks' own operating point fails gmin and source stepping, and the
     transient one that ngspice then runs drops the presets. So the presets are held by sources
     through 1 ohm, the operating point is solved at 27 C and followed to the corner's temperature,
-    and every node's voltage becomes a guess. The decks still solve their own operating point.
-    At ss the 27 C point itself failed every kind of stepping, so that point may fall back to a
-    150 ns transient operating point, which is only the sweep's start and is never measured.
+    and every node's voltage becomes an initial condition of the decks. Their own operating point
+    then solves only fb_clk and the devices' internal nodes. Used as guesses alone, the voltages
+    still failed at ff in band 27. At ss the 27 C point itself failed every kind of stepping, so
+    that point may fall back to a 150 ns transient operating point, which is only the sweep's
+    start and is never measured.
     """
     sys.path.insert(0, str(ROOT / "benches"))
     import vco
@@ -483,12 +485,12 @@ quit 0
 """
     bench.run("core_state", text)
     path = bench.workdir / "core_state.inc"
-    path.write_text(state_nodesets(data, set(holds)))
+    path.write_text(state_conditions(data, set(holds)))
     return path
 
 
-def state_nodesets(path, presets):
-    """.nodeset lines from the last row of a `wrdata all` file, leaving out the held nodes.
+def state_conditions(path, presets):
+    """.ic lines from the last row of a `wrdata all` file, leaving out the held nodes.
 
     Device-internal nodes (m. and a. vectors) and branch currents can't be named in a deck.
     """
@@ -507,7 +509,7 @@ def state_nodesets(path, presets):
             continue
         if not np.isfinite(value):
             raise SystemExit(f"{path}: node {name} is not a number")
-        lines.append(f".nodeset v({lower})={value:.6g}")
+        lines.append(f".ic v({lower})={value:.6g}")
     if len(lines) < 100:
         raise SystemExit(f"{path} gives only {len(lines)} node voltages")
     return "\n".join(lines) + "\n"

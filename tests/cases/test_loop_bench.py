@@ -175,28 +175,28 @@ def test_filter_shares_of_a_garbled_filter_fail():
         loop.filter_shares(LPF.replace(".subckt lpf", ".subckt filter"))
 
 
-def test_state_nodesets_leave_out_held_and_internal_nodes(tmp_path):
+def test_state_conditions_leave_out_held_and_internal_nodes(tmp_path):
     names = ["temp-sweep", "vctrl", "m.xcore.xm1.msky130_fd_pr__nfet_01v8#body", "vdd#branch", "hold0"]
     names += [f"xcore.node{index}" for index in range(120)]
     rows = np.vstack([np.arange(len(names)) * 0.01, np.arange(len(names)) * 0.001])
     path = tmp_path / "state.txt"
     path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.6e}" for v in row) for row in rows) + "\n")
-    lines = loop.state_nodesets(path, {"vctrl"}).splitlines()
+    lines = loop.state_conditions(path, {"vctrl"}).splitlines()
     assert len(lines) == 120
-    assert lines[0] == ".nodeset v(xcore.node0)=0.005"
+    assert lines[0] == ".ic v(xcore.node0)=0.005"
 
 
-def test_state_nodesets_of_a_missing_or_garbled_file_fail(tmp_path):
+def test_state_conditions_of_a_missing_or_garbled_file_fail(tmp_path):
     with pytest.raises(SystemExit):
-        loop.state_nodesets(tmp_path / "none.txt", set())
+        loop.state_conditions(tmp_path / "none.txt", set())
     path = tmp_path / "state.txt"
     names = [f"node{index}" for index in range(120)]
     path.write_text(" ".join(names) + "\n" + " ".join(["1.0"] * 119) + "\n")
     with pytest.raises(SystemExit):
-        loop.state_nodesets(path, set())
+        loop.state_conditions(path, set())
     path.write_text(" ".join(names) + "\n" + " ".join(["1.0"] * 119 + ["nan"]) + "\n")
     with pytest.raises(SystemExit):
-        loop.state_nodesets(path, set())
+        loop.state_conditions(path, set())
 
 
 def test_released_edges_start_after_the_release():
