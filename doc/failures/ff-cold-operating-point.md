@@ -19,3 +19,9 @@ At ss (1.71 V, 125 C) the held state's first point, at 27 C, failed dynamic and 
 At tt the guess changes nothing but the time: a 40 ns run from it matched the run without it to 1 ps on every feedback edge and to 1 uV on vctrl and nbias, and its operating point took 16 iterations where the plain one failed dynamic gmin stepping and took 2800 iterations (about 24 s) of true gmin stepping.
 
 We also tried `uic` with `.ic` on every node. It runs, but ngspice can't name the models' internal body nodes (`#body`, `#dbody` and `#sbody` of every transistor) in `.ic`, so they start at 0 V. From a state with vctrl free (0.28 V at tt), the start kicked vctrl up by 21 mV and nbias by 4.6 mV at tt, and nbias had not recovered after 40 ns; from the state with the presets held, the kick at ff was under 0.1 mV. We kept the solved operating point, which has no such start.
+
+## The guess alone failed again in band 27
+
+After v2i's drift repair and the vco bench's new kick, the band rule chose code 27 for the lock target at ff, where it had chosen 34. In the clean-clone CI run of commit e894fdb the free run's own operating point at ff, -40 C then failed dynamic and true gmin stepping and source stepping, even from the state deck's voltages as guesses, and the bench stopped, as it must, rather than run from the transient operating point. Putting back the first loop's v2i, its divider, or both did not make that deck converge, so neither block change was the cause.
+
+The state deck's voltages are now `.ic` lines of the `pll_core` decks instead of `.nodeset` lines. Without `uic` ngspice still solves an operating point with those nodes held, so fb_clk (the one node held low in the state deck) and the models' internal nodes are solved, and there is no kick of the kind that `uic` gave. The same ff deck then converged at once and its free run found feedback edges at 10.5, 15.9 and 36.0 ns.
