@@ -20,18 +20,18 @@ is a hand-written SPICE subcircuit on the kit's devices, and the modulator is sy
 ## Results
 
 Every figure here is from the schematic (junction areas and estimated wire loads, nothing drawn or
-extracted yet), and comes from one CI run: `.ci/run` on a clean clone of commit c200f61 with an empty HOME,
+extracted yet), and comes from one CI run: `.ci/run` on a clean clone of commit 180bc96 with an empty HOME,
 whose `signoff run signoff/coiquad.toml` ran the vco, divider and loop benches at tt, ss and ff side by side
 on 8 cores. The figures are those the benches printed (`build/signoff/coiquad/spec/BENCH/CORNER/command.log`).
 That run's verdict was SIGNOFF OPEN: every failing item is in `signoff/pending`.
 
 | row of the specification | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| range_low (lowest chosen band, bottom) | at most 400 MHz | 376.9 | 377.9 | 380.9 | vco bench |
-| range_high (highest chosen band, top) | at least 800 MHz | 973.4 | 932.8 | 1048.8 | vco bench |
-| band_overlap (least, adjacent bands) | at least 10 % | 93.7 | 63.6 | 107.0 | vco bench |
-| lock_typical (16-cycle error at N = 15 3/8) | at most 100 ppm, tt | −22.4 | | | loop bench, settling run |
-| lock_corners | at most 100 ppm | −22.4 | −17.3 | 39.3 | loop bench, settling run |
+| range_low (lowest chosen band, bottom) | at most 400 MHz | 373.7 | 375.8 | 379.8 | vco bench |
+| range_high (highest chosen band, top) | at least 800 MHz | 949.5 | 874.2 | 976.2 | vco bench |
+| band_overlap (least, adjacent bands) | at least 10 % | 88.4 | 80.1 | 93.1 | vco bench |
+| lock_typical (16-cycle error at N = 15 3/8) | at most 100 ppm, tt | 42.9 | | | loop bench, settling run |
+| lock_corners | at most 100 ppm | 42.9 | −14.6 | −36.0 | loop bench, settling run |
 | ref_spur, power, jitter, settle, phase_margin, quadrature, duty, model_agreement, logic rows | | | | | not built yet, listed in `signoff/pending` |
 
 The bands are chosen at each corner by one rule over all 64 codes (`coiquad/bands.py`, also described in
@@ -49,30 +49,31 @@ with it 2 ns late.
 | figure of our own (goal) | bound | tt | ss | ff | run |
 |---|---|---|---|---|---|
 | start failures: rest and both latched states, lowest and highest chosen band, every gap within 1° of 90° after settling | 0 | 0 | 0 | 0 | vco bench |
-| worst gap after a start (degrees from 90) | | 0.15 | 0.46 | 0.11 | vco bench |
-| divider counts against the modulator, transistor run | 0 errors of at least 6 | 0 of 8 | 0 of 8 | 0 of 8 | loop bench, transistor run |
-| filter change over the expected pump charge, early / late fb_clk | 0.5 to 2 | 0.78 / 0.82 | 0.68 / 0.66 | 0.76 / 0.92 | loop bench, transistor run |
+| worst gap after a start (degrees from 90) | | 0.09 | 0.10 | 0.13 | vco bench |
+| divider counts against the modulator, transistor run | 0 errors of at least 6 | 0 of 6 | 0 of 6 | 0 of 6 | loop bench, transistor run |
+| filter change over the expected pump charge, early / late fb_clk | 0.5 to 2 | 0.78 / 0.86 | 0.68 / 0.65 | 0.77 / 1.04 | loop bench, transistor run |
 | divider errors at 800 MHz, ratio steps 5 to 20 | 0 | 0 of 48 | 0 of 48 | 0 of 48 | divider bench |
-| least counting limit over the corners less 1.2 times the greatest v2i limit | at least 0 | | | 1150 − 1.2 × 1146.5 < 0: missed, pending | divider and vco benches |
-| least room left for a target at the other end of −40 to 125 °C | at least 0 | −22.5 % | −13.3 % | −37.9 % | vco bench: missed, pending |
+| least counting limit over the corners less 1.2 times the greatest v2i limit | at least 0 | | | 2300 − 1.2 × 1079.3 = 1004.8 | divider and vco benches |
+| least room left for a target at the other end of −40 to 125 °C | at least 0 | 2.83 % | 8.14 % | −1.18 % | vco bench: missed at ff, pending |
 
 Other figures of the same run:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | window vref_lo / vref_hi from the bias block (V) | 0.504 / 1.198 | 0.481 / 1.137 | 0.528 / 1.259 |
-| chosen band codes | 29, 34 | 25, 29, 34 | 29, 34 |
-| least band span, largest band spacing | 2.225, 1.161 | 1.856, 1.158 | 2.386, 1.153 |
-| Kvco/f over the chosen bands and window (1/V) | 0.94 to 1.37 | 0.81 to 1.12 | 0.86 to 1.52 |
-| top code at vref_hi, bare / loaded by the buffers (MHz) | 2177.9 / 1576.5 | 1960.8 / 1425.5 | 2410.3 / 1739.5 |
-| highest chosen band with vctrl at vdd (MHz) | 1105.7 | 1146.5 | 1093.0 |
-| divider: highest frequency at which every ratio 5 to 20 counts right (MHz) | 1500 | 1150 | 1850 |
-| band chosen for 768.75 MHz, icp_code, pump gain around its lock offset | 34, 17, 0.92 | 34, 31, 0.72 | 34, 16, 0.69 |
-| Kvco of that band at lock (MHz/V) | 819 | 679 | 963 |
-| settling run: within 100 ppm after (us) | 1.48 | 2.15 | 1.75 |
+| chosen band codes | 28, 33 | 32, 37 | 23, 27 |
+| least band span, largest band spacing | 2.178, 1.167 | 2.029, 1.147 | 2.226, 1.153 |
+| Kvco/f over the chosen bands and window (1/V) | 0.92 to 1.33 | 0.87 to 1.31 | 0.90 to 1.29 |
+| top code at vref_hi, bare / loaded by the buffers (MHz) | 2188.1 / 1582.5 | 1782.0 / 1288.8 | 2700.7 / 1954.4 |
+| highest chosen band with vctrl at vdd (MHz) | 1072.5 | 977.1 | 1079.3 |
+| divider: highest frequency at which every ratio 5 to 20 counts right (MHz, 100 MHz steps) | 3000 | 2300 | 3600 |
+| band chosen for 768.75 MHz, icp_code, pump gain around its lock offset | 33, 18, 0.92 | 37, 32, 0.72 | 27, 20, 0.69 |
+| Kvco of that band at lock (MHz/V) | 780 | 658 | 796 |
+| settling run: within 100 ppm after (us) | 1.35 | 1.71 | 1.40 |
 
 The tuning curves at tt are in `doc/vco_tuning.png` and the settling run at tt in `doc/lock_tt.png`, both
-from runs of the same benches at tt on commit 0987a27 outside CI, with the same netlists (the lock run there ended at −23.6 ppm).
+from runs of the benches at tt on commit 0987a27 outside CI (the lock run there ended at −23.6 ppm). They show
+the first loop's v2i and divider and have not been redrawn since.
 Block figures are in `doc/datasheet.md`. The oscillator's drift with temperature at a fixed vctrl is in
 `doc/runs/drift.txt`.
 
@@ -83,20 +84,21 @@ slower than on an idle machine.
 
 | run | tt | ss | ff |
 |---|---|---|---|
-| vco bench | 455 | 407 | 486 |
-| divider bench | 669 | 556 | 663 |
-| loop bench, whole | 1271 | 1105 | 1626 |
-| loop bench, band rule and pump gain | 114 | 116 | 134 |
-| loop bench, settling run | 296 | 277 | 335 |
-| loop bench, transistor cycles (time steps) | 683 (24780) | 545 (20748) | 872 (28865) |
-| ngspice cost per transistor-step (1255 transistors in `pll_core`) | 22.0 us | 20.9 us | 24.1 us |
+| vco bench | 560 | 451 | 566 |
+| divider bench | 564 | 695 | 840 |
+| loop bench, whole | 1273 | 1089 | 1613 |
+| loop bench, band rule and pump gain | 144 | 134 | 150 |
+| loop bench, settling run | 269 | 243 | 291 |
+| loop bench, transistor cycles (time steps) | 645 (19376) | 545 (16459) | 827 (23605) |
+| ngspice cost per transistor-step (1326 transistors in `pll_core`) | 25.0 us | 24.8 us | 26.3 us |
 | whole loop on transistors, 3 us (`make loop-full`, an earlier netlist, alone) | 4912 CPU s, 17.8 us a transistor-step, still 121 ppm off at 3 us (`doc/runs/loop_full_tt.txt`) | not run | not run |
 
-The whole CI run (`.ci/run`) took 1992 s (33 minutes) of wall time on 8 cores and 132.1 CPU-minutes, as
-GNU time counted them over `make test`; the block decks at tt took about 14 of those minutes. That is under
-the 240 minutes that two cores allow in CI's 120, but not yet under the 120 aimed at (`ci_cpu_budget` in
-`signoff/pending`). The run ended `SIGNOFF OPEN`: every failing item is in `signoff/pending`. The run of
-commit 0987a27 before it, whose netlists are the same, printed the same figures.
+The whole CI run (`.ci/run`) took 2020 s (34 minutes) of wall time on 8 cores and 139.3 CPU-minutes, as
+GNU time counted them over `make test`. That is under the 240 minutes that two cores allow in CI's 120, but
+not under the 120 aimed at (`ci_cpu_budget` in `signoff/pending`): the loop's time steps fell by a fifth
+against the run of c200f61, but each step cost more. The run ended `SIGNOFF OPEN` with exit status 0: every
+failing item is in `signoff/pending`. Its commit is followed only by documents (this page, the pending list
+and a failure note).
 
 ## Running it
 
