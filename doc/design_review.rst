@@ -172,8 +172,9 @@ runs named there, on the schematic.
      - Core PMOS of regular threshold at l=0.18, no start-up capacitors on the ring nodes, head units of
        6 µm and switches of 4 µm so the head drops 0.34 V at the top code at ss. A 0.5% wider main NMOS
        moves a matched ring off its symmetric point after a supply ramp, and costs 0.04° of quadrature.
-     - ``vco`` bench: ``f_top_bare_mhz`` (1952 to 1965 MHz at ss) and ``f_top_loaded_mhz`` at every
-       corner. Bands are chosen per corner over all 64 codes by the rule in ``coiquad/bands.py``
+     - ``vco`` bench: ``f_top_bare_mhz`` and ``f_top_loaded_mhz`` at every corner. The ring alone reached
+       1952 to 1965 MHz at ss, but with v2i's drift repair its top current falls when hot and the CI run of
+       180bc96 read 1782 MHz at ss, so this is open again (``ring_top_speed_ss``). Bands are chosen per corner over all 64 codes by the rule in ``coiquad/bands.py``
        (``tests/cases/test_bands.py``), which the band search will reuse.
    * - F2
      - major
