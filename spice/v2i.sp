@@ -16,7 +16,7 @@ Xdiode7 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 
 * The sense device's Vgs sits across Rref, so the unit falls about 31% from -40 to 125 C, which cancels the
 * ring's own rise at a fixed head current. The loop has a zero-current state, so kick pulls the mirror gates
 * down from the first nanoseconds of a supply ramp, until the local unit is up and start_sense holds start low.
-Xsense sense_drain sense_gate vss vss sky130_fd_pr__nfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=129.16 ps=129.16  $ wide, so it runs in weak inversion, where its Vgs falls fastest when hot; at w=32 the lowest band still rose 9% from -40 to 125 C at ff
+Xsense sense_drain sense_gate vss vss sky130_fd_pr__nfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58  $ wide, so it runs in weak inversion, where its Vgs falls fastest when hot; at w=32 the lowest band still rose 9% from -40 to 125 C at ff
 Xfollower mirror sense_drain sense_gate vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ lvt and wide, so its gate stays 0.3 V below vdd at ss and -40 C despite its raised source
 XRref sense_gate vss vss sky130_fd_pr__res_generic_nd w=0.42 l=204  $ about 57 kohm, 10 uA at 27 C with the wider sense device; n-diffusion rises 26% from -40 to 125 C, which adds to the Vgs fall
 Xmirror0 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ wide, so it drops under 0.9 V at ss and -40 C
