@@ -17,3 +17,7 @@ The bare oscillator (v2i and ring without wire loads) at band code 63 and vctrl 
 | PMOS at l=0.18, ratio 0.8, head units w=6, switches w=4 (kept) | 1965 |
 
 A ratio of 0.6 left the lowest band with a standing gap offset (see the note on the odd mode), and NMOS at the minimum length raise the flicker noise, so neither was kept. The regular-Vt PMOS at l=0.18 keeps the NMOS at l=0.2 and also lifts the core supply in the lowest band, which the odd mode needed. The PMOS speed falls steeply between l=0.15 and 0.2, so we took l=0.18, which keeps 9% margin with the head change below, rather than the fastest length. The head units went from w=4 to w=6 (the v2i diodes are copies) and the switches from w=2 to w=4, which left 0.34 V across the head and 14 mV across the switch at the top code and added about 3% at vref_hi.
+
+## Lost again to the drift repair
+
+v2i's fixed part now copies a current that falls about 30% from -40 to 125 °C, so that a band holds its target over temperature (see the note on band drift). The ss corner runs at 125 °C, where that current is lowest, and the vco bench in the clean-clone CI run of 180bc96 read the bare top code at vref_hi at 1782 MHz at ss (2188 at tt, 2701 at ff), against 1961 MHz before and the 1.8 GHz planned. The ring itself is unchanged. What is left is to raise the top code's current at 125 °C without giving back the drift: more linear-part current at vref_hi, which the v2i limit (1.35 times the window top) leaves little room for, or a shorter core PMOS, whose flicker noise the model will weigh. It is listed as `ring_top_speed_ss`.
