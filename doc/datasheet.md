@@ -27,7 +27,8 @@ follows the ratio lines.
 
 ## Blocks at the typical corner
 
-From `make decks` in the CI run of commit 0987a27 (every `benches/*_tb.sp` at tt, one run each, schematic).
+From `make decks` in the CI run of commit 0987a27 (every `benches/*_tb.sp` at tt, one run each, schematic), except
+the v2i and divider rows, which are from the CI run of 180bc96 after those blocks changed.
 Transistor counts are from `coiquad/netlist.py`.
 
 | block | transistors | figure | value |
@@ -42,11 +43,11 @@ Transistor counts are from `coiquad/netlist.py`.
 | lpf | 0 | R1, C1, C2, R3, C3 | 16.0 kΩ, 50.1 pF, 2.02 pF, 16.0 kΩ, 0.87 pF |
 | | | zero, poles | 199 kHz, 3.28 and 18.3 MHz |
 | vforce | 11 | on resistance low / high, leakage | 322 / 331 Ω, 0.008 nA |
-| v2i | 29 | current over the window, rail over window top, worst of -40, 27 and 125 °C | 2.13, 1.26 |
+| v2i | 41 | current over the window, rail over window top, worst of -40, 27 and 125 °C (run of 180bc96) | 2.22, 1.22 |
 | ring | 154 | frequency in its deck, settled gap offset, quadrature settling after a latched start | 408 MHz, 0.04°, 3.5 ns |
 | outbuf | 10 | delay, open-loop duty, power at 800 MHz | 223 ps, 47.8 %, 420 uW |
 | dutyreg | 5 | duty 1 us after a skewed start, 800 / 400 MHz | 50.08 / 49.96 % |
-| tspc23, mmd, retime | 53, 322, 13 | ratio errors for 5, 16 and 20 at 800 MHz | 0 |
+| tspc23, mmd, retime | 55, 375, 13 | ratio errors for 5, 16 and 20 at 800 MHz (run of 180bc96) | 0 |
 
 The drift deck (`make drift`, band code 37 at mid-window over -40 to 125 °C, ±5%) is run on its own at each
 corner, and its last results are in `doc/runs/drift.txt`. It is left out of `make decks` to save CI about
