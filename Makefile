@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/coiquad.toml
 export SIGNOFF_HEADER ?= build/headers/$(CORNER).spice
-BLOCKS := bias pfd cp lpf vforce v2i ring outbuf dutyreg tspc23 mmd drift
+BLOCKS := bias pfd cp cp_gain lpf vforce v2i ring outbuf dutyreg tspc23 mmd drift
 HEADERS := build/headers/tt.spice build/headers/ss.spice build/headers/ff.spice
 CELLS := bias pfd cp lpf vforce v2i ring outbuf dutyreg tspc23 retime
 VDD = $(shell sed -n 's/^\.param vdd=//p' build/headers/$(CORNER).spice)

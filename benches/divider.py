@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""divider bench: mmd and retime at 800 MHz through a ratio sequence, highest counting clock, power and clock load."""
+"""divider bench: mmd and retime through every ratio at 800 MHz and up to the highest counting clock, power and clock load."""
 
 import argparse
 import os
@@ -18,28 +18,24 @@ PERIOD = 1.25e-9
 STEPS_PER_CLOCK = 25
 CLOCK_START = 0.2e-9
 
-# Every ratio of the modulator's range once each way, then the steps across the 7/8 and 15/16
-# range boundaries that a MASH 1-1-1 makes around Nint 8 and 12 to 16.
-SEQUENCE = (list(range(5, 21)) + list(range(19, 4, -1))
-            + [12, 16, 9, 16, 15, 16, 8, 7, 8, 5, 12, 9, 13, 20, 13])
-
-# The modulator changes the ratio a few ns after each fb_clk rising edge.
-RATIO_DELAY = 2e-9
-
 # A ratio set after fb_clk edge k governs the interval from edge k+2 to edge k+3.
 LATENCY = 2
 RESET_RATIO = 8
 SETTLE_INTERVALS = 5
 
 # Every ratio from 5 to 20 once, each step one a MASH 1-1-1 can make around some Nint from 8
-# to 16, crossing both range boundaries in each direction.
+# to 16, crossing both range boundaries in each direction. The 800 MHz run and every counting run
+# step through it.
 COUNT_SEQUENCE = [5, 12, 6, 11, 7, 10, 8, 9, 13, 16, 14, 20, 15, 19, 17, 18]
-COUNT_LOW = 1.0e9
-COUNT_HIGH = 4.2e9
+
+# The counting limit is bisected from the 800 MHz run, which is the lowest counting run, up to
+# 4.0 GHz in five steps, so it is found to 100 MHz.
+COUNT_LOW = 0.8e9
+COUNT_HIGH = 4.0e9
 COUNT_STEPS = 5
 
-# Above 1 GHz the ratio changes 1.5 clk cycles after the edge, well clear of the capture aperture
-# that opens one clk cycle plus 0.25 ns before the next edge.
+# The modulator changes the ratio 1.5 clk cycles after each fb_clk rising edge (1.9 ns at 800 MHz),
+# well clear of the capture aperture that opens one clk cycle plus 0.25 ns before the next edge.
 COUNT_DELAY_CYCLES = 1.5
 
 # A counting run predicts its reference edge from an earlier run's clock phase, and the edge it
@@ -205,7 +201,13 @@ def sequence_run(header, netlist, workdir, vdd, period, sequence, ratio_delay, n
         except measure.MeasureError:
             if attempt:
                 raise
-            phase = None
+            # A settle run at this period tells a wrong prediction from a divider that does not
+            # count here; only a prediction that moves is worth the run again.
+            phase = divider.clock_phase(settle_edge(header, netlist, workdir, vdd, period, steps),
+                                        CLOCK_START, period)
+            moved = divider.predicted_edge(phase, CLOCK_START, period) - reference
+            if abs(moved) <= PHASE_TOLERANCE * period:
+                raise
 
     wrong = divider.interval_errors(divider.intervals_cycles(rises, period), expected)
     high, low = divider.pulse_widths(rises, falls, period)
@@ -280,7 +282,8 @@ def power_run(header, netlist, workdir, vdd, steps=STEPS_PER_CLOCK):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--ratios", help="comma-separated ratios for the counting limit (default: 5 to 20)")
-    parser.add_argument("--count-only", action="store_true", help="skip the 800 MHz sequence and the power run")
+    parser.add_argument("--count-only", action="store_true",
+                        help="skip the 800 MHz figures, the power run and the start run, and count at 800 MHz like any other clock")
     parser.add_argument("--no-count", action="store_true", help="skip the counting limit")
     parser.add_argument("--steps-per-clock", type=int, default=STEPS_PER_CLOCK, help="time steps a clk cycle")
     args = parser.parse_args(argv)
@@ -306,12 +309,18 @@ def main(argv=None):
     try:
         vdd = corner_vdd(header)
         if not args.count_only:
-            wrong, _, high, low, phase[0], lead = sequence_run(header, netlist, workdir, vdd, PERIOD, SEQUENCE,
-                                                               RATIO_DELAY, measure_lead=True, steps=steps)
+            # the 800 MHz run is the lowest counting run as well
+            wrong, _, high, low, phase[0], lead = sequence_run(header, netlist, workdir, vdd, PERIOD, count_sequence,
+                                                               COUNT_DELAY_CYCLES * PERIOD, measure_lead=True,
+                                                               steps=steps)
+            if np.any(wrong):
+                failures[COUNT_LOW] = ([RESET_RATIO] * LATENCY + count_sequence)[int(np.argmax(wrong))]
             power, capacitance = power_run(header, netlist, workdir, vdd, steps)
             start_first, start_wrong = start_run(header, netlist, workdir, vdd, steps)
 
         def passes(frequency):
+            if frequency == COUNT_LOW and not args.count_only:
+                return not np.any(wrong)
             try:
                 return counts_at(header, netlist, workdir, vdd, frequency, count_sequence, failures, phase, steps)
             except (BenchError, measure.MeasureError) as error:

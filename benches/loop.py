@@ -30,6 +30,10 @@ FC_HZ = 0.85e6
 R1_OHM = 16e3
 
 # run lengths and presets
+# The settling run and the transistor cycles run at reltol 2e-3: at tt, against 1e-3 on the same
+# decks, the fb_clk edges after 150 ns moved 91 ps, the filter's early change 1.4%, the settling
+# run's vctrl 0.1 mV and its lock error from 13.9 to -0.8 ppm, for 22 to 27% fewer time steps.
+RELTOL = 2e-3
 SETTLE_CYCLES = 32
 LOCK_CYCLES = 16
 SETTLE_PPM = 100
@@ -41,13 +45,19 @@ SETTLE_STOP_US = 3.2
 FULL_STOP_US = 3.0
 FULL_REFERENCE_DELAY_NS = 23
 
-# transistor cycles
-FREE_RUN_NS = 45
+# transistor cycles: one run, paused after its free part for the plan of the reference
+FREE_EDGES = 2
 CLEARING_EDGES = 2
 EARLY_CYCLES = 4
 LATE_CYCLES = 3
 RELEASE_S = 3.1e-9
 EDGE_S = 200e-12
+CLEAR_DELAY_S = 1e-9
+CLEAR_HIGH_S = 5e-9
+ENABLE_DELAY_S = 3e-9
+RING_PERIODS = 4
+RUN_BOUND_NS = 300
+PLAN_TOLERANCE_S = 250e-12
 
 EVENT_STEP_NOTE = "* the step is left to the truncation error and the events, as in the cosim deck\n"
 LOOP_VECTORS = ["v(ref)", "v(fb_clk)", "v(vctrl)"]
@@ -94,8 +104,10 @@ class Bench:
         ])
 
     def core(self, band, icp, cp_en, ratio):
-        """The pll_core instance with its codes tied, and the outputs' loads."""
+        """The pll_core instance with its codes tied, and the outputs' loads; cp_en may name a node."""
         def tie(bit):
+            if isinstance(bit, str):
+                return bit
             return "vdd" if bit else "0"
 
         bands = " ".join(tie(band >> bit & 1) for bit in range(6))
@@ -410,7 +422,7 @@ Cw_vctrl vctrl 0 8f
 
 .ic v(vctrl)={vctrl:.6f} v(cp_out)={vctrl:.6f} v(xlpf.mid)={vctrl:.6f}
 {pfd_cleared("xpfd.", bench.vdd)}
-{control(LOOP_VECTORS, f"tran 1n {stop_us}u 0 1n", data, note=EVENT_STEP_NOTE)}"""
+{control(LOOP_VECTORS, f"tran 1n {stop_us}u 0 1n", data, f"method=trap reltol={RELTOL:g}", EVENT_STEP_NOTE)}"""
     log = bench.run("settle", text)
     table = ngspice.read_table(data, ["time"] + LOOP_VECTORS)
     level = 0.5 * bench.vdd
@@ -515,36 +527,95 @@ def state_conditions(path, presets):
     return "\n".join(lines) + "\n"
 
 
-def reference_source(vdd, rises, highs):
-    """The reference through 50 ohm, its 50% points at `rises` with 200 ps edges."""
-    points = ["0 0"]
-    for rise, high in zip(rises, highs):
-        start = rise - EDGE_S / 2
-        points += [f"{start * 1e9:.4f}n 0", f"{(start + EDGE_S) * 1e9:.4f}n {vdd}",
-                   f"{(start + EDGE_S + high) * 1e9:.4f}n {vdd}", f"{(start + 2 * EDGE_S + high) * 1e9:.4f}n 0"]
-    return f"Vref ref_source 0 PWL({' '.join(points)})\nRref ref_source ref 50"
+def reference_offsets(lead):
+    """Rising edges of the reference, each as (anchor, offset, high time).
 
-
-def reference_plan(feedback, lead):
-    """Reference edges for the transistor cycles from the free run's feedback edges after release.
-
-    The first CLEARING_EDGES edges meet their feedback edges with no error, so the pfd is
-    cleared and the filter untouched when the divider's start-up intervals are over. Then come
-    EARLY_CYCLES edges with fb_clk early by `lead` and LATE_CYCLES with it late by `lead`, at the
-    reference period.
+    The anchor is "free", the last fb_clk edge of the free run, or "next", the fb_clk edge after
+    it as the run predicts it. The first clearing edge comes CLEAR_DELAY_S after the free run's
+    last edge, with the pump still off, and resets the pfd that the free run's feedback edges left
+    set. The second meets the next fb_clk edge with the pump on, so that the pump's first pulses
+    from rest fall before the measured cycles. Then come EARLY_CYCLES edges with fb_clk early by
+    `lead` and LATE_CYCLES with it late by `lead`, at the reference period. Each high time is half
+    the gap to the next edge, or half a period, less one edge.
     """
-    if feedback.size < CLEARING_EDGES + 1:
-        raise SystemExit(f"the free run gave {feedback.size} feedback edges after release")
-    start = feedback[CLEARING_EDGES]
-    clearing = list(feedback[:CLEARING_EDGES])
-    early = [start + lead + k * REFERENCE_PERIOD for k in range(EARLY_CYCLES)]
-    late = [start - lead + k * REFERENCE_PERIOD for k in range(EARLY_CYCLES, EARLY_CYCLES + LATE_CYCLES)]
-    rises = clearing + early + late
-    gaps = np.diff(rises + [rises[-1] + REFERENCE_PERIOD])
-    highs = [min(REFERENCE_PERIOD / 2, gap / 2) - EDGE_S for gap in gaps]
-    if min(highs) < 1e-9:
-        raise SystemExit(f"feedback edges {np.round(feedback * 1e9, 2)} ns leave no room for the clearing edges")
-    return rises, highs
+    if not 0 < lead < REFERENCE_PERIOD / 4:
+        raise SystemExit(f"a lead of {lead * 1e9:.2f} ns leaves no room between the reference edges")
+    cycles = EARLY_CYCLES + LATE_CYCLES
+    offsets = [0.0] + [(lead if k <= EARLY_CYCLES else -lead) + k * REFERENCE_PERIOD for k in range(1, cycles + 1)]
+    gaps = np.diff(offsets + [offsets[-1] + REFERENCE_PERIOD])
+    edges = [("free", CLEAR_DELAY_S, CLEAR_HIGH_S)]
+    edges += [("next", offset, min(REFERENCE_PERIOD / 2, gap / 2) - EDGE_S) for offset, gap in zip(offsets, gaps)]
+    return edges
+
+
+def reference_points(edges, vdd):
+    """PWL corners of the reference edges as (anchor, offset, level), 50% points at the offsets."""
+    points = []
+    for anchor, offset, high in edges:
+        start = offset - EDGE_S / 2
+        points += [(anchor, start, 0.0), (anchor, start + EDGE_S, vdd),
+                   (anchor, start + EDGE_S + high, vdd), (anchor, start + 2 * EDGE_S + high, 0.0)]
+    return points
+
+
+def paused_control(vectors, data, vdd, lead, next_count, options):
+    """Control block of the transistor cycles: free run, plan, then the reference and the pump.
+
+    The run starts with the pump off and the reference low, and pauses at the FREE_EDGES-th fb_clk
+    rising edge after the modulator's release. The ring period over its last RING_PERIODS cycles
+    times next_count, the ring cycles of the coming interval, predicts the next fb_clk edge. The
+    reference and the pump enable are then altered to the plan of reference_offsets, and the run
+    goes on to half a period after the last reference edge.
+    """
+    level = 0.5 * vdd
+    nominal = 1 / TARGET_HZ
+    saved = " ".join(vectors)
+    lines = [".control", "set num_threads=1", "optran 1 1 1 50p 150n 0", f"option {options} rshunt=1e12",
+             f"save {saved}",
+             f"* free run, pump off and reference low, to fb_clk edge {FREE_EDGES} after the release",
+             f"stop when time > {RELEASE_S:.4e}",
+             f"tran 20p {RUN_BOUND_NS}n 0 {nominal / 50:.3e}"]
+    for _ in range(FREE_EDGES):
+        lines += ["delete all", f"stop when v(fb_clk) < {level:g}", "resume",
+                  "delete all", f"stop when v(fb_clk) > {level:g}", "resume"]
+    lines += ["delete all",
+              "* plan: the next fb_clk edge from the ring's period",
+              f"meas tran free_edge when v(fb_clk)={level:g} rise=LAST",
+              f"let ring_from = free_edge - {(RING_PERIODS + 0.5) * nominal:.6e}",
+              f"meas tran ring_first when v(clk0)={level:g} rise=1 td=$&ring_from",
+              f"meas tran ring_last when v(clk0)={level:g} rise={RING_PERIODS + 1} td=$&ring_from",
+              "if ( length(free_edge) > 0 and length(ring_first) > 0 and length(ring_last) > 0 )",
+              "else",
+              "  echo FAIL: the free run gave no plan",
+              "  quit 1",
+              "end",
+              f"let next_edge = free_edge + {next_count} * (ring_last - ring_first) / {RING_PERIODS}",
+              f"if ( next_edge - free_edge < {2 * (CLEAR_DELAY_S + CLEAR_HIGH_S + 2 * EDGE_S):.4e} )",
+              "  echo FAIL: the next fb_clk edge comes too soon for the clearing edge",
+              "  quit 1",
+              "end"]
+    names = []
+    for index, (anchor, offset, level_v) in enumerate(reference_points(reference_offsets(lead), vdd)):
+        base = "free_edge" if anchor == "free" else "next_edge"
+        lines.append(f"let ref_t{index} = {base} + {offset:.6e}")
+        names.append(f"$&ref_t{index} {level_v:g}")
+    lines.append(f"alter @vref[pwl] = [ 0 0 {' '.join(names)} ]")
+    lines += [f"let enable_t0 = free_edge + {ENABLE_DELAY_S:.4e}",
+              f"let enable_t1 = enable_t0 + {EDGE_S:.4e}",
+              f"alter @ven[pwl] = [ 0 0 $&enable_t0 0 $&enable_t1 {vdd:g} ]",
+              f"let run_end = next_edge + {reference_offsets(lead)[-1][1] + REFERENCE_PERIOD / 2:.6e}",
+              "print free_edge next_edge run_end",
+              "delete all",
+              "stop when time > $&run_end",
+              "resume",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              f"wrdata {data} {saved}",
+              "rusage all",
+              "quit 0",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
 
 
 def settled_voltage(table, shares, time):
@@ -582,40 +653,42 @@ def lock_run(bench, needs, lead_ns, meter):
     with meter.part("core_state", "pll_core operating point with its presets, 27 C to the corner"):
         state = core_state(bench, needs, fragment)
 
-    def deck(name, sources, cp_en, stop_s):
-        data = bench.workdir / f"{name}.txt"
-        text = core_deck(bench, needs, fragment, name, sources, cp_en)
-        text += f""".include {state}
+    # One run: the free part with the pump off and the reference low gives the feedback phase,
+    # ngspice pauses there, and the plan it makes sets the reference and the pump enable. The
+    # divider's first count from its operating point is 4 to 7 ring cycles, since its registers
+    # rest at ratio 4; the interval after the free run's last edge counts the modulator's reset
+    # ratio, which the plan uses with the ring's own period.
+    name = "lock_run"
+    data = bench.workdir / f"{name}.txt"
+    sources = ("Vref ref_source 0 PWL(0 0 1n 0)\nRref ref_source ref 50\n"
+               "Ven en_source 0 PWL(0 0 1n 0)\nRen en_source cp_en 50")
+    text = core_deck(bench, needs, fragment, name, sources, "cp_en")
+    text += f""".include {state}
 {initial_conditions(bench.presets(needs['vctrl']))}
-{control(LOCK_VECTORS, f"tran 20p {stop_s * 1e9:.3f}n 0 {1 / (50 * TARGET_HZ):.3e}", data)}"""
+{paused_control(LOCK_VECTORS, data, bench.vdd, lead, NINT, f"method=trap reltol={RELTOL:g}")}"""
+    with meter.part("lock_run", f"free run, then {EARLY_CYCLES + LATE_CYCLES} transistor cycles, fb_clk early then late"):
         try:
             log = bench.run(name, text, stop_on=TRANSIENT_OPERATING_POINT)
         except ngspice.SimulationError as error:
+            if "stopped at" not in str(error):
+                raise SystemExit(str(error)) from error
             raise SystemExit(f"{error}: the operating point failed gmin and source stepping, and the transient "
                              "one that ngspice falls back to drops the presets") from error
-        return ngspice.read_table(data, ["time"] + LOCK_VECTORS), log
+        table = ngspice.read_table(data, ["time"] + LOCK_VECTORS)
+    planned = ngspice.measures(log, ["free_edge", "next_edge"])
 
-    # free run, pump off and reference low, for the feedback phase
-    # The divider's first count from its operating point is 4 to 7 ring cycles, since its
-    # registers rest at ratio 4. A run too short for the clearing edges is still repeated once
-    # at twice the length, in case a corner starts it elsewhere.
-    with meter.part("free_run", "free run with the pump off, for the feedback phase"):
-        for stop_ns in (FREE_RUN_NS, 2 * FREE_RUN_NS):
-            free, _ = deck("lock_phase", "Vref ref_source 0 0\nRref ref_source ref 50", 0, stop_ns * 1e-9)
-            found = released_edges(measure.crossings(free["time"], free["v(fb_clk)"], level, "rise"))
-            if found.size > CLEARING_EDGES:
-                break
-            meter.say(f"{found.size} feedback edges after release in {stop_ns} ns, run again at twice the length")
-    rises, highs = reference_plan(found, lead)
-
-    with meter.part("lock_run", f"{EARLY_CYCLES + LATE_CYCLES} transistor cycles, fb_clk early then late"):
-        stop = rises[-1] + REFERENCE_PERIOD / 2
-        table, log = deck("lock_run", reference_source(bench.vdd, rises, highs), 1, stop)
-
+    rises = reference_offsets(lead)
     reference = measure.crossings(table["time"], table["v(ref)"], level, "rise")
     if reference.size != len(rises):
         raise SystemExit(f"the lock run's reference rose {reference.size} times, not {len(rises)}")
     feedback = measure.crossings(table["time"], table["v(fb_clk)"], level, "rise")
+    released = released_edges(feedback)
+    if released.size <= FREE_EDGES or abs(released[FREE_EDGES - 1] - planned["free_edge"]) > 50e-12:
+        raise SystemExit(f"the run paused at {planned['free_edge'] * 1e9:.3f} ns, not at fb_clk edge {FREE_EDGES} "
+                         f"after the release ({np.round(released * 1e9, 3)} ns)")
+    miss = released[FREE_EDGES] - planned["next_edge"]
+    if abs(miss) > PLAN_TOLERANCE_S:
+        raise SystemExit(f"the plan put the next fb_clk edge {miss * 1e12:.0f} ps from where it came")
     _, errors = phase_errors(reference, feedback, least=len(rises))
     early = slice(CLEARING_EDGES, CLEARING_EDGES + EARLY_CYCLES)
     late = slice(CLEARING_EDGES + EARLY_CYCLES, None)
@@ -637,6 +710,7 @@ def lock_run(bench, needs, lead_ns, meter):
     signs_ok = early_change < 0 < late_change and np.sum(errors[early]) < 0 < np.sum(errors[late])
     figures = {
         "transistor_reference_cycles": reference.size,
+        "transistor_plan_miss_ps": miss * 1e12,
         "transistor_intervals_counted": counts.size,
         "transistor_count_errors": mash.count_errors(counts, NINT, FRAC, reset_ratio=NINT),
         "transistor_phase_error_first_ps": errors[early.start] * 1e12,

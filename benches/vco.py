@@ -68,8 +68,10 @@ OFF_GRID = 0.37
 # Start-up decks run until the odd mode has decayed, and their gaps are judged over a window of
 # twice JUDGED_CYCLES periods of the settled band, so a ring that is still speeding up at the
 # end is judged too. From rest the bias needs about 75 ns at tt and several hundred at ss
-# before nbias is up, so that case runs longer.
-LATCHED_STOP = 150e-9
+# before nbias is up, so that case runs longer. From a latched state the ring deck settles
+# within 1 degree in under 8 ns, and the buffers re-bias with about 20 ns, so 100 ns leaves
+# more than three of those before the judged window.
+LATCHED_STOP = 100e-9
 REST_STOP = 300e-9
 JUDGED_CYCLES = 8
 GAP_LIMIT_DEG = 1.0

@@ -256,3 +256,8 @@ def test_stale_registers_hold_the_complement_of_each_bit():
     assert [float(levels[f"xdivider.pb{bit}"]) for bit in range(5)] == [1.8, 0.0, 0.0, 1.8, 0.0]
     assert [float(levels[f"xdivider.xratio{bit}.z"]) for bit in range(5)] == [0.0, 1.8, 1.8, 0.0, 1.8]
     assert float(levels["xdivider.en2_b"]) == 0.0 and float(levels["xdivider.en3_b"]) == 0.0
+
+
+def test_counting_limit_starts_at_the_800_mhz_run_and_steps_100_mhz():
+    assert bench.COUNT_LOW == pytest.approx(1 / bench.PERIOD)
+    assert (bench.COUNT_HIGH - bench.COUNT_LOW) / 2 ** bench.COUNT_STEPS == pytest.approx(100e6)

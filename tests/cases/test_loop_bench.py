@@ -8,6 +8,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
 import loop  # noqa: E402
 
+from coiquad import measure, ngspice  # noqa: E402
+
 
 def test_pump_code_against_hand_worked_codes():
     # 2 pi 0.85 MHz x 15.375 / (16 kohm x 420 MHz/V) = 12.22 uA, over 0.39 uA a unit
@@ -82,31 +84,99 @@ def test_vctrl_for_target_outside_the_band_fails():
         loop.vctrl_for_target(low_curve, 0, 0.5, 1.2, low_curve(0, 0.5), low_curve(0, 1.2))
 
 
-def test_reference_plan_places_clearing_early_and_late_edges():
-    feedback = np.array([11.9e-9, 17.1e-9, 36.7e-9, 56.2e-9])
-    rises, highs = loop.reference_plan(feedback, 2e-9)
-    assert len(rises) == loop.CLEARING_EDGES + loop.EARLY_CYCLES + loop.LATE_CYCLES
-    assert rises[:2] == pytest.approx([11.9e-9, 17.1e-9])
-    assert rises[2] == pytest.approx(38.7e-9)
-    assert rises[5] == pytest.approx(98.7e-9)
-    assert rises[6] == pytest.approx(114.7e-9)
-    assert rises[-1] == pytest.approx(154.7e-9)
-    assert highs[0] == pytest.approx(2.6e-9 - loop.EDGE_S)
+def test_reference_offsets_place_clearing_early_and_late_edges():
+    edges = loop.reference_offsets(2e-9)
+    assert len(edges) == loop.CLEARING_EDGES + loop.EARLY_CYCLES + loop.LATE_CYCLES
+    anchors = [anchor for anchor, _, _ in edges]
+    offsets = [offset for _, offset, _ in edges]
+    highs = [high for _, _, high in edges]
+    assert anchors == ["free"] + ["next"] * (loop.CLEARING_EDGES - 1 + loop.EARLY_CYCLES + loop.LATE_CYCLES)
+    assert offsets[0] == pytest.approx(loop.CLEAR_DELAY_S)
+    # the second clearing edge meets the next fb_clk edge
+    assert offsets[1] == pytest.approx(0.0)
+    # fb_clk early by 2 ns for four cycles, then late by 2 ns
+    assert offsets[2:6] == pytest.approx([22e-9, 42e-9, 62e-9, 82e-9])
+    assert offsets[6:] == pytest.approx([98e-9, 118e-9, 138e-9])
+    # the high time before the turn is half the shorter gap, and after the zero-error edge likewise
+    assert highs[5] == pytest.approx(8e-9 - loop.EDGE_S)
+    assert highs[4] == pytest.approx(10e-9 - loop.EDGE_S)
+    assert highs[1] == pytest.approx(10e-9 - loop.EDGE_S)
+    assert highs[0] == pytest.approx(loop.CLEAR_HIGH_S)
 
 
-def test_reference_plan_needs_the_feedback_edges():
+@pytest.mark.parametrize("lead", [0.0, -1e-9, 6e-9])
+def test_reference_offsets_need_a_lead_that_fits(lead):
     with pytest.raises(SystemExit):
-        loop.reference_plan(np.array([11.9e-9, 17.1e-9]), 2e-9)
-    with pytest.raises(SystemExit):
-        loop.reference_plan(np.array([11.9e-9, 12.5e-9, 36.7e-9]), 2e-9)
+        loop.reference_offsets(lead)
 
 
-def test_reference_source_crosses_half_supply_at_the_rises():
-    text = loop.reference_source(1.8, [10e-9], [5e-9])
-    values = text.split("PWL(")[1].split(")")[0].split()
-    times = [float(value.rstrip("n")) for value in values[0::2]]
-    levels = [float(value) for value in values[1::2]]
-    assert np.interp(0.9, levels[1:3], times[1:3]) == pytest.approx(10.0)
+def test_reference_points_cross_half_supply_at_the_offsets():
+    points = loop.reference_points([("next", 10e-9, 5e-9)], 1.8)
+    times = [offset for _, offset, _ in points]
+    levels = [level for _, _, level in points]
+    assert np.interp(0.9, levels[0:2], times[0:2]) == pytest.approx(10e-9)
+    assert np.interp(-0.9, [-levels[2], -levels[3]], times[2:4]) == pytest.approx(15e-9 + loop.EDGE_S)
+
+
+PLAN_VECTORS = ["v(ref)", "v(fb_clk)", "v(cp_en)", "v(clk0)"]
+
+
+def plan_deck(tmp_path, vectors, first=7.0e-9, second=12.2e-9, count=15):
+    """A deck with fb_clk and clk0 from sources of known edges around the paused control."""
+    vdd = 1.8
+    period = 1 / loop.TARGET_HZ
+    feedback = [first, second] + [second + k * count * period for k in range(1, 12)]
+    points = ["0 0"]
+    for rise in feedback:
+        points += [f"{rise - 50e-12:.5e} 0", f"{rise + 50e-12:.5e} {vdd}",
+                   f"{rise + 2e-9:.5e} {vdd}", f"{rise + 2.1e-9:.5e} 0"]
+    data = tmp_path / "plan.txt"
+    deck = tmp_path / "plan.sp"
+    deck.write_text(f"""* paused control on known edges
+Vfb fb_clk 0 PWL({' '.join(points)})
+Vclk clk0 0 PULSE(0 {vdd} 0.4n 50p 50p {period / 2 - 50e-12:.5e} {period:.5e})
+Vref ref_source 0 PWL(0 0 1n 0)
+Rref ref_source ref 50
+Cref ref 0 10f
+Ven en_source 0 PWL(0 0 1n 0)
+Ren en_source cp_en 50
+Cen cp_en 0 10f
+{loop.paused_control(vectors, data, vdd, 2e-9, count, "method=trap")}""")
+    return deck, data, period
+
+
+def test_paused_control_places_the_reference_on_known_edges(tmp_path):
+    deck, data, period = plan_deck(tmp_path, PLAN_VECTORS)
+    log = ngspice.run(deck)
+    table = ngspice.read_table(data, ["time"] + PLAN_VECTORS)
+    planned = ngspice.measures(log, ["free_edge", "next_edge"])
+    assert planned["free_edge"] == pytest.approx(12.2e-9, abs=2e-12)
+    next_edge = 12.2e-9 + 15 * period
+    assert planned["next_edge"] == pytest.approx(next_edge, abs=2e-12)
+    rises = measure.crossings(table["time"], table["v(ref)"], 0.9, "rise")
+    expected = [12.2e-9 + loop.CLEAR_DELAY_S] + [next_edge + offset for _, offset, _ in loop.reference_offsets(2e-9)[1:]]
+    assert rises == pytest.approx(expected, abs=5e-12)
+    enable = measure.crossings(table["time"], table["v(cp_en)"], 0.9, "rise")
+    assert enable.size == 1 and 12.2e-9 + loop.ENABLE_DELAY_S < enable[0] < 12.2e-9 + loop.ENABLE_DELAY_S + 0.5e-9
+    assert table["time"][-1] == pytest.approx(next_edge + 138e-9 + loop.REFERENCE_PERIOD / 2, abs=50e-12)
+
+
+def test_paused_control_follows_the_count_it_is_given(tmp_path):
+    deck, data, period = plan_deck(tmp_path, PLAN_VECTORS, count=16)
+    log = ngspice.run(deck)
+    assert ngspice.measures(log, ["next_edge"])["next_edge"] == pytest.approx(12.2e-9 + 16 * period, abs=2e-12)
+
+
+def test_paused_control_without_the_ring_clock_fails(tmp_path):
+    deck, _, _ = plan_deck(tmp_path, PLAN_VECTORS[:3])
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run(deck)
+
+
+def test_paused_control_with_the_next_edge_too_soon_fails(tmp_path):
+    deck, _, _ = plan_deck(tmp_path, PLAN_VECTORS, count=4)
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run(deck)
 
 
 def filter_table(start_v, end_v, mid_end_v=None):

@@ -82,7 +82,7 @@ def test_missing_files_fail(tmp_path):
 
 def deck_gain(tmp_path, charges, unit=UNIT):
     """Run the pump deck's own offset and gain lines on given charges."""
-    text = (Path(__file__).resolve().parents[2] / "benches/cp_tb.sp").read_text()
+    text = (Path(__file__).resolve().parents[2] / "benches/cp_gain_tb.sp").read_text()
     lines = text[text.index("compose lags"):text.index("if ( gain < 0.7")]
     given = "\n".join(f"let charge{index} = {charge!r}" for index, charge in enumerate(charges))
     deck = tmp_path / "gain.sp"

@@ -42,9 +42,12 @@ The loop rows use the specification's two-run alternative, because the whole loo
 vforce and the v2i input on transistors, with the modulator RTL in d_cosim, and an oscillator and divider
 that are behavioural, fitted to the chosen band's tuning points measured on the transistor oscillator at that
 corner. The second run has `pll_core` on transistors alone, started from an operating point solved with the
-presets held and followed from 27 °C to the corner's temperature: a free run with the pump off finds the
-feedback phase, then two reference edges meet the feedback edges, four come with fb_clk 2 ns early and three
-with it 2 ns late.
+presets held and followed from 27 °C to the corner's temperature. It starts with the pump off and the
+reference low, pauses at the second feedback edge after the modulator's release and predicts the next one
+from the ring's period; one reference edge then clears the PFD with the pump still off, the pump is enabled,
+a second reference edge meets the predicted feedback edge, and four come with fb_clk 2 ns early and three
+with it 2 ns late. The settling run and this
+run use a relative tolerance of 2e-3 (see `benches/loop.py` for what that moved at tt).
 
 | figure of our own (goal) | bound | tt | ss | ff | run |
 |---|---|---|---|---|---|

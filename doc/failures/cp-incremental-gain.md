@@ -19,6 +19,7 @@ What is left:
 - At ff the reset pulse is near 300 ps and the UP node still has not settled at its end. The slope from 0 to 200 ps is 2.2 times Icp, so the kink sits 180 ps above the balance point. A 1.5 times wider UP path cut it to 1.2 times Icp but moved the balance point below -800 ps, and a wider select alone with a narrower switch kept it.
 - The UP select switches leak twice as much, 16.6 nA at ss against the deck's 20 nA.
 - The pfd's up and upb drivers now see twice the gate load. The pfd deck's early reset pulse at ff fell from 310 to 293 ps, below its 300 ps floor, and the upb skew rose from 44 to 99 ps. With inv_8 for the pfd's up and upb drivers the pfd deck passes at ff again (316 and 343 ps, skew 33 ps), and the pump's gain reads 0.92 at tt (-85 ps) and 1.02 at ff (-243 ps).
+- In a pump deck where a second pump shared the bias lines, so that they held 34 pF in place of 17, the lock offset at tt moved from -86 to +1 ps and the gain at code 32 from 0.92 to 1.02 (cp_gain deck, tried while the pump deck was split in two). The hold on the bias lines is still a lever on both, at the cost of area and start-up time.
 - The 17 pF on each line slows the bias at power-up. The UP and DN currents at code 32 reach 1% of their final value 12 and 14 us after a 100 ns supply ramp at tt, against 37 and 152 ns before.
 
 Smaller PMOS units (w=0.42 l=3.6) cut the source node's capacitance by 2.8 times, but they broke the 2% UP/DN match at 1.2 V (-2.3%) and left the DN tail unmatched, so they were not kept.
