@@ -174,7 +174,9 @@ runs named there, on the schematic.
        moves a matched ring off its symmetric point after a supply ramp, and costs 0.04° of quadrature.
      - ``vco`` bench: ``f_top_bare_mhz`` and ``f_top_loaded_mhz`` at every corner. The ring alone reached
        1952 to 1965 MHz at ss, but with v2i's drift repair its top current falls when hot and the CI run of
-       180bc96 read 1782 MHz at ss, so this is open again (``ring_top_speed_ss``). Bands are chosen per corner over all 64 codes by the rule in ``coiquad/bands.py``
+       180bc96 read 1782 MHz at ss, so this is open again (``ring_top_speed_ss``, again 1782 MHz in the CI
+       run of a857971). Core PMOS at l=0.17 reached 1870 MHz at ss but cut the drift room to -5.82% at ff,
+       and was not kept. Bands are chosen per corner over all 64 codes by the rule in ``coiquad/bands.py``
        (``tests/cases/test_bands.py``), which the band search will reuse.
    * - F2
      - major
@@ -221,10 +223,12 @@ runs named there, on the schematic.
      - The ten transistor cycles found their phase with the pump on, never printed their first error, and
        passed any correction of the right sign, however small.
      - Phase found with the pump off, first errors printed, an early and a late case, each correction held
-       to 0.5 to 2 times the charge expected from Icp, the errors and the filter's capacitance.
+       to 0.5 to 2 times the charge expected from Icp, the errors and the filter's capacitance. The free part
+       and the cycles are one run, paused at the second feedback edge after release; the run predicts the
+       next edge from the ring's period and fails if it misses by more than 250 ps.
      - ``loop`` bench goals ``loop_correction_ratio`` and ``loop_late_correction_ratio``
-       (``tests/cases/test_loop_bench.py``): 0.78 / 0.82 at tt, 0.68 / 0.66 at ss and 0.76 / 0.92 at ff
-       in the CI run of commit 0987a27.
+       (``tests/cases/test_loop_bench.py``, with a known-answer deck for the paused plan): 0.79 / 0.87 at tt,
+       0.68 / 0.66 at ss and 0.78 / 1.04 at ff, plan missed by 2, 5 and 69 ps, in the CI run of a857971.
    * - A2
      - major
      - Divider counts were aligned with the modulator by search, so one wrong interval could pass, and the

@@ -20,7 +20,7 @@ is a hand-written SPICE subcircuit on the kit's devices, and the modulator is sy
 ## Results
 
 Every figure here is from the schematic (junction areas and estimated wire loads, nothing drawn or
-extracted yet), and comes from one CI run: `.ci/run` on a clean clone of commit 180bc96 with an empty HOME,
+extracted yet), and comes from one CI run: `.ci/run` on a clean clone of commit a857971 with an empty HOME,
 whose `signoff run signoff/coiquad.toml` ran the vco, divider and loop benches at tt, ss and ff side by side
 on 8 cores. The figures are those the benches printed (`build/signoff/coiquad/spec/BENCH/CORNER/command.log`).
 That run's verdict was SIGNOFF OPEN: every failing item is in `signoff/pending`.
@@ -30,8 +30,8 @@ That run's verdict was SIGNOFF OPEN: every failing item is in `signoff/pending`.
 | range_low (lowest chosen band, bottom) | at most 400 MHz | 373.7 | 375.8 | 379.8 | vco bench |
 | range_high (highest chosen band, top) | at least 800 MHz | 949.5 | 874.2 | 976.2 | vco bench |
 | band_overlap (least, adjacent bands) | at least 10 % | 88.4 | 80.1 | 93.1 | vco bench |
-| lock_typical (16-cycle error at N = 15 3/8) | at most 100 ppm, tt | 42.9 | | | loop bench, settling run |
-| lock_corners | at most 100 ppm | 42.9 | −14.6 | −36.0 | loop bench, settling run |
+| lock_typical (16-cycle error at N = 15 3/8) | at most 100 ppm, tt | 46.5 | | | loop bench, settling run |
+| lock_corners | at most 100 ppm | 46.5 | 0.7 | 8.3 | loop bench, settling run |
 | ref_spur, power, jitter, settle, phase_margin, quadrature, duty, model_agreement, logic rows | | | | | not built yet, listed in `signoff/pending` |
 
 The bands are chosen at each corner by one rule over all 64 codes (`coiquad/bands.py`, also described in
@@ -46,16 +46,19 @@ presets held and followed from 27 °C to the corner's temperature. It starts wit
 reference low, pauses at the second feedback edge after the modulator's release and predicts the next one
 from the ring's period; one reference edge then clears the PFD with the pump still off, the pump is enabled,
 a second reference edge meets the predicted feedback edge, and four come with fb_clk 2 ns early and three
-with it 2 ns late. The settling run and this
-run use a relative tolerance of 2e-3 (see `benches/loop.py` for what that moved at tt).
+with it 2 ns late (the first early and late errors came out near −2.5 and +1.1 ns, because the divider's
+intervals follow the modulator). Both runs use a relative tolerance of 2e-3 (`benches/loop.py` says what that
+moved at tt against 1e-3). The lock error over the last 16 cycles is a small residue of the settling run and
+moves by tens of ppm with such details: at tt it read 42.9 ppm at 1e-3 in the run of 180bc96, −0.8 ppm at
+2e-3 in a run outside CI, and 46.5 ppm in this run, whose pump unit current differed in the sixth digit.
 
 | figure of our own (goal) | bound | tt | ss | ff | run |
 |---|---|---|---|---|---|
 | start failures: rest and both latched states, lowest and highest chosen band, every gap within 1° of 90° after settling | 0 | 0 | 0 | 0 | vco bench |
-| worst gap after a start (degrees from 90) | | 0.09 | 0.10 | 0.13 | vco bench |
-| divider counts against the modulator, transistor run | 0 errors of at least 6 | 0 of 6 | 0 of 6 | 0 of 6 | loop bench, transistor run |
-| filter change over the expected pump charge, early / late fb_clk | 0.5 to 2 | 0.78 / 0.86 | 0.68 / 0.65 | 0.77 / 1.04 | loop bench, transistor run |
-| divider errors at 800 MHz, ratio steps 5 to 20 | 0 | 0 of 48 | 0 of 48 | 0 of 48 | divider bench |
+| worst gap after a start (degrees from 90) | | 0.10 | 0.19 | 0.14 | vco bench |
+| divider counts against the modulator, transistor run | 0 errors of at least 6 | 0 of 7 | 0 of 7 | 0 of 7 | loop bench, transistor run |
+| filter change over the expected pump charge, early / late fb_clk | 0.5 to 2 | 0.79 / 0.87 | 0.68 / 0.66 | 0.78 / 1.04 | loop bench, transistor run |
+| divider errors at 800 MHz, every ratio 5 to 20 in modulator steps | 0 | 0 of 18 | 0 of 18 | 0 of 18 | divider bench |
 | least counting limit over the corners less 1.2 times the greatest v2i limit | at least 0 | | | 2300 − 1.2 × 1079.3 = 1004.8 | divider and vco benches |
 | least room left for a target at the other end of −40 to 125 °C | at least 0 | 2.83 % | 8.14 % | −1.18 % | vco bench: missed at ff, pending |
 
@@ -72,7 +75,7 @@ Other figures of the same run:
 | divider: highest frequency at which every ratio 5 to 20 counts right (MHz, 100 MHz steps) | 3000 | 2300 | 3600 |
 | band chosen for 768.75 MHz, icp_code, pump gain around its lock offset | 33, 18, 0.92 | 37, 32, 0.72 | 27, 20, 0.69 |
 | Kvco of that band at lock (MHz/V) | 780 | 658 | 796 |
-| settling run: within 100 ppm after (us) | 1.35 | 1.71 | 1.40 |
+| settling run: within 100 ppm after (us) | 1.61 | 1.57 | 1.51 |
 
 The tuning curves at tt are in `doc/vco_tuning.png` and the settling run at tt in `doc/lock_tt.png`, both
 from runs of the benches at tt on commit 0987a27 outside CI (the lock run there ended at −23.6 ppm). They show
@@ -87,21 +90,27 @@ slower than on an idle machine.
 
 | run | tt | ss | ff |
 |---|---|---|---|
-| vco bench | 560 | 451 | 566 |
-| divider bench | 564 | 695 | 840 |
-| loop bench, whole | 1273 | 1089 | 1613 |
-| loop bench, band rule and pump gain | 144 | 134 | 150 |
-| loop bench, settling run | 269 | 243 | 291 |
-| loop bench, transistor cycles (time steps) | 645 (19376) | 545 (16459) | 827 (23605) |
-| ngspice cost per transistor-step (1326 transistors in `pll_core`) | 25.0 us | 24.8 us | 26.3 us |
+| vco bench | 435 | 339 | 430 |
+| divider bench | 480 | 427 | 552 |
+| loop bench, whole | 887 | 798 | 1066 |
+| loop bench, band rule and pump gain | 126 | 120 | 137 |
+| loop bench, settling run | 176 | 189 | 206 |
+| loop bench, `pll_core` operating point | 31 | 29 | 109 |
+| loop bench, transistor run: free part, two clearing and seven measured cycles (time steps) | 551 (16026) | 457 (13296) | 609 (18698) |
+| ngspice cost per transistor-step (1326 transistors in `pll_core`) | 25.8 us | 25.7 us | 24.4 us |
 | whole loop on transistors, 3 us (`make loop-full`, an earlier netlist, alone) | 4912 CPU s, 17.8 us a transistor-step, still 121 ppm off at 3 us (`doc/runs/loop_full_tt.txt`) | not run | not run |
 
-The whole CI run (`.ci/run`) took 2020 s (34 minutes) of wall time on 8 cores and 139.3 CPU-minutes, as
-GNU time counted them over `make test`. That is under the 240 minutes that two cores allow in CI's 120, but
-not under the 120 aimed at (`ci_cpu_budget` in `signoff/pending`): the loop's time steps fell by a fifth
-against the run of c200f61, but each step cost more. The run ended `SIGNOFF OPEN` with exit status 0: every
-failing item is in `signoff/pending`. Its commit is followed only by documents (this page, the pending list
-and a failure note).
+The whole CI run (`.ci/run`) took 1379 s (23 minutes) of wall time on 8 cores and 101.2 CPU-minutes, as
+GNU time counted them over `make test`, against 139.3 in the run of 180bc96. The cuts: the loop's free part
+and its transistor cycles are one run, paused between the two, where they were two runs of the same deck; the
+loop's two runs use a relative tolerance of 2e-3 in place of 1e-3; the divider's 800 MHz run steps through the
+same sequence as its counting runs and is the lowest of them, so the bisection needs one run less, and a run
+whose reference edge is missing is repeated only when a settle run moves the prediction; the pump's gain has
+a deck of its own without the four static pumps (`benches/cp_gain_tb.sp`, 102 CPU s against 234 for both
+parts together); latched starts run 100 ns in place of 150; and the vco bench runs its decks one at a time.
+The loop bench at ff is still over the 15 CPU-minutes a corner aimed at (`loop_bench_cost` in
+`signoff/pending`). The run ended `SIGNOFF OPEN` with exit status 0: every failing item is in
+`signoff/pending`. Its commit is followed only by documents and the pending list.
 
 ## Running it
 
@@ -113,7 +122,7 @@ make test      # set-up, the project's own tests, every block deck, then signoff
 ```
 
 `make loop` shows the loop bench's progress as it goes (band rule, pump gain, settling run, transistor
-cycles, about 20 CPU-minutes) and ends with a summary: the rows that held, and the rows that are not built or
+run, about 15 CPU-minutes at tt) and ends with a summary: the rows that held, and the rows that are not built or
 not met yet with their reasons from `signoff/pending`. It fails only when a row misses and is not listed
 there. `make vco` does the same for the vco bench.
 

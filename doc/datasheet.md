@@ -39,7 +39,7 @@ Transistor counts are from `coiquad/netlist.py`.
 | | | start-up in a 10 us supply ramp | 7.2 us |
 | pfd | 112 | reset pulse (fb late / fb early) | 429 / 463 ps |
 | cp | 230 | UP/DN mismatch at code 32 over 0.5 to 1.2 V | 1.13 % |
-| | | lock offset, incremental gain around it at code 32 | −86 ps, 0.924 |
+| | | lock offset, incremental gain around it at code 32 (`cp_gain` deck, CI run of a857971) | −86 ps, 0.924 |
 | lpf | 0 | R1, C1, C2, R3, C3 | 16.0 kΩ, 50.1 pF, 2.02 pF, 16.0 kΩ, 0.87 pF |
 | | | zero, poles | 199 kHz, 3.28 and 18.3 MHz |
 | vforce | 11 | on resistance low / high, leakage | 322 / 331 Ω, 0.008 nA |

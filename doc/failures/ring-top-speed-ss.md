@@ -21,3 +21,5 @@ A ratio of 0.6 left the lowest band with a standing gap offset (see the note on 
 ## Lost again to the drift repair
 
 v2i's fixed part now copies a current that falls about 30% from -40 to 125 °C, so that a band holds its target over temperature (see the note on band drift). The ss corner runs at 125 °C, where that current is lowest, and the vco bench in the clean-clone CI run of 180bc96 read the bare top code at vref_hi at 1782 MHz at ss (2188 at tt, 2701 at ff), against 1961 MHz before and the 1.8 GHz planned. The ring itself is unchanged. What is left is to raise the top code's current at 125 °C without giving back the drift: more linear-part current at vref_hi, which the v2i limit (1.35 times the window top) leaves little room for, or a shorter core PMOS, whose flicker noise the model will weigh. It is listed as `ring_top_speed_ss`.
+
+A try after the CPU repairs (vco bench at tt, ss and ff on commit a857971 with the core PMOS, main and feedforward, at l=0.17 in place of 0.18, run outside CI): the bare top code at vref_hi reached 1870 MHz at ss (2291 at tt, 2763 at ff), and every start still passed (worst gap 0.25 degrees). But the faster ring moved the rule's lowest band down (codes 27, 30 and 22 at tt, ss and ff, against 28, 32 and 23), where v2i's linear part carries a larger share of the current, and the drift room fell from +2.83 to -0.78% at tt and from -1.18 to -5.82% at ff (+8.17% at ss). The bands' hold over temperature was worth more than 70 MHz of top speed at ss, so l=0.18 was kept. The speed has to come with a drift repair of the lowest band, or from the head source.
