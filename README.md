@@ -110,7 +110,9 @@ a deck of its own without the four static pumps (`benches/cp_gain_tb.sp`, 102 CP
 parts together); latched starts run 100 ns in place of 150; and the vco bench runs its decks one at a time.
 The loop bench at ff is still over the 15 CPU-minutes a corner aimed at (`loop_bench_cost` in
 `signoff/pending`). The run ended `SIGNOFF OPEN` with exit status 0: every failing item is in
-`signoff/pending`. Its commit is followed only by documents and the pending list.
+`signoff/pending`. Its commit is followed only by documents and the pending list. A second clean-clone run, of f502416,
+which changed only those, took 1577 s and 106.0 CPU-minutes and also ended with exit status 0, so the CPU
+count moves by about 5% from run to run.
 
 ## Running it
 
