@@ -30,9 +30,10 @@ FC_HZ = 0.85e6
 R1_OHM = 16e3
 
 # run lengths and presets
-# The settling run and the transistor cycles run at reltol 2e-3: at tt, against 1e-3 on the same
-# decks, the fb_clk edges after 150 ns moved 91 ps, the filter's early change 1.4%, the settling
-# run's vctrl 0.1 mV and its lock error from 13.9 to -0.8 ppm, for 22 to 27% fewer time steps.
+# The settling run and the transistor cycles run at reltol 2e-3: at tt, against 1e-3 on the decks
+# of commit bf6331f (the lock run then still a run of its own after the free run), the fb_clk edges
+# after 150 ns moved 91 ps, the filter's early change 1.4%, the settling run's vctrl 0.1 mV and its
+# lock error from 13.9 to -0.8 ppm, for 22 to 27% fewer time steps.
 RELTOL = 2e-3
 SETTLE_CYCLES = 32
 LOCK_CYCLES = 16
@@ -569,10 +570,7 @@ def paused_control(vectors, data, vdd, lead, next_count, options):
     """
     level = 0.5 * vdd
     nominal = 1 / TARGET_HZ
-    saved = " ".join(vectors)
-    lines = [".control", "set num_threads=1", "optran 1 1 1 50p 150n 0", f"option {options} rshunt=1e12",
-             f"save {saved}",
-             f"* free run, pump off and reference low, to fb_clk edge {FREE_EDGES} after the release",
+    lines = [f"* free run, pump off and reference low, to fb_clk edge {FREE_EDGES} after the release",
              f"stop when time > {RELEASE_S:.4e}",
              f"tran 20p {RUN_BOUND_NS}n 0 {nominal / 50:.3e}"]
     for _ in range(FREE_EDGES):
@@ -607,15 +605,8 @@ def paused_control(vectors, data, vdd, lead, next_count, options):
               "print free_edge next_edge run_end",
               "delete all",
               "stop when time > $&run_end",
-              "resume",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              f"wrdata {data} {saved}",
-              "rusage all",
-              "quit 0",
-              ".endc",
-              ".end"]
-    return "\n".join(lines) + "\n"
+              "resume"]
+    return control(vectors, "\n".join(lines), data, options)
 
 
 def settled_voltage(table, shares, time):

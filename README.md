@@ -106,12 +106,13 @@ and its transistor cycles are one run, paused between the two, where they were t
 loop's two runs use a relative tolerance of 2e-3 in place of 1e-3; the divider's 800 MHz run steps through the
 same sequence as its counting runs and is the lowest of them, so the bisection needs one run less, and a run
 whose reference edge is missing is repeated only when a settle run moves the prediction; the pump's gain has
-a deck of its own without the four static pumps (`benches/cp_gain_tb.sp`, 102 CPU s against 234 for both
-parts together); latched starts run 100 ns in place of 150; and the vco bench runs its decks one at a time.
+a deck of its own that carries one static pump where the old deck carried four (`benches/cp_gain_tb.sp`;
+timed at tt outside CI, 102 and 12 CPU s for the two decks against 234 for the one deck before); latched starts run 100 ns in place of 150; and the vco bench runs its decks one at a time.
 The loop bench at ff is still over the 15 CPU-minutes a corner aimed at (`loop_bench_cost` in
 `signoff/pending`). The run ended `SIGNOFF OPEN` with exit status 0: every failing item is in
-`signoff/pending`. Its commit is followed only by documents and the pending list. A second clean-clone run, of f502416,
-which changed only those, took 1577 s and 106.0 CPU-minutes and also ended with exit status 0, so the CPU
+`signoff/pending`. Later commits change documents, the pending list, and the way `benches/loop.py` writes
+the paused run's control block (the same commands, now through the bench's one `control` writer). A second
+clean-clone run, of f502416, which changed only documents and the pending list, took 1577 s and 106.0 CPU-minutes and also ended with exit status 0, so the CPU
 count moves by about 5% from run to run.
 
 ## Running it
