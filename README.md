@@ -112,8 +112,11 @@ The loop bench at ff is still over the 15 CPU-minutes a corner aimed at (`loop_b
 `signoff/pending`). The run ended `SIGNOFF OPEN` with exit status 0: every failing item is in
 `signoff/pending`. Later commits change documents, the pending list, and the way `benches/loop.py` writes
 the paused run's control block (the same commands, now through the bench's one `control` writer). A second
-clean-clone run, of f502416, which changed only documents and the pending list, took 1577 s and 106.0 CPU-minutes and also ended with exit status 0, so the CPU
-count moves by about 5% from run to run.
+clean-clone run, of f502416, which changed only documents and the pending list, took 1577 s and 106.0 CPU-minutes and also ended with exit status 0. A third, of 7653445, ran the same decks
+to the same time steps and figures but took 1770 s and 120.0 CPU-minutes, because each time step cost about
+35% more CPU (34.2 against 25.8 us a transistor-step in the loop bench at tt), so the count moves by a fifth
+with the machine, and 120 is met in two of the three runs and not with margin (`ci_cpu_budget` in
+`signoff/pending`). All three are well under the 240 that two cores allow.
 
 ## Running it
 
