@@ -1,0 +1,1 @@
+"""Phase-domain model of the loop: linear margin, time domain, noise and the figures of one corner."""
