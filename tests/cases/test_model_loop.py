@@ -1,0 +1,67 @@
+import math
+
+import numpy as np
+import pytest
+
+from model import loop, params
+from test_model_params import typical
+
+# pump and R1 C1 alone, no delay: G = a (1 + s tau) / s^2
+KPD = 10e-6 / (2 * math.pi)
+KVCO = 800e6
+RATIO = 15
+R1, C1 = 8e3, 50e-12
+SECOND_ORDER = params.Filter(R1, C1, 0.0, 0.0, 0.0)
+
+
+def second_order(delay=0.0):
+    return loop.Loop(KPD, KVCO, RATIO, SECOND_ORDER, delay)
+
+
+def closed_form():
+    a = KPD * 2 * math.pi * KVCO / (RATIO * C1)
+    tau = R1 * C1
+    omega = math.sqrt((a**2 * tau**2 + math.sqrt(a**4 * tau**4 + 4 * a**2)) / 2)
+    return math.degrees(math.atan(omega * tau)), omega / (2 * math.pi), a, tau
+
+
+def test_second_order_margin_in_closed_form():
+    margin, crossover = loop.phase_margin(second_order())
+    expected_margin, expected_crossover, _, _ = closed_form()
+    assert margin == pytest.approx(expected_margin, abs=0.01)
+    assert crossover == pytest.approx(expected_crossover, rel=1e-5)
+
+
+def test_delay_takes_its_phase_at_crossover():
+    margin, crossover = loop.phase_margin(second_order(delay=10e-9))
+    expected_margin, expected_crossover, _, _ = closed_form()
+    assert crossover == pytest.approx(expected_crossover, rel=1e-5)
+    assert margin == pytest.approx(expected_margin - 360 * expected_crossover * 10e-9, abs=0.01)
+
+
+def test_second_order_step_response():
+    _, _, a, tau = closed_form()
+    natural = math.sqrt(a)
+    damping = tau * natural / 2
+    assert damping < 1
+    damped = natural * math.sqrt(1 - damping**2)
+    times = np.linspace(0, 5e-6, 501)
+    expected = np.exp(-damping * natural * times) * (
+        np.cos(damped * times) - damping / math.sqrt(1 - damping**2) * np.sin(damped * times))
+    response = loop.phase_error_step(second_order(), times)
+    assert np.max(np.abs(response - expected)) < 1e-6
+    assert response[0] == pytest.approx(1.0)
+
+
+def test_built_filter_at_tt_gives_its_crossover():
+    loaded = params.load(typical())
+    result = loop.pm_min(loaded)
+    assert 50 < result["pm_deg"] < 65
+    assert 0.5e6 < result["fc_min_hz"] < result["fc_max_hz"] < 1.2e6
+    assert result["trim_clamps"] == 0
+
+
+def test_more_gain_moves_the_crossover_up():
+    low = loop.Loop(KPD, KVCO, RATIO, params.Filter(16e3, 50e-12, 2e-12, 16e3, 0.8e-12), 10.6e-9)
+    high = loop.Loop(2 * KPD, KVCO, RATIO, low.filter, low.delay_s)
+    assert loop.phase_margin(high)[1] > 1.5 * loop.phase_margin(low)[1]
