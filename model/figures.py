@@ -1,0 +1,308 @@
+"""Every figure of one corner from its parameter set, and the phase noise by source."""
+
+import math
+import time
+
+import numpy as np
+
+from coiquad import bands as band_rule
+from coiquad import mash
+from model import loop, noise, params as model_params, pump as pump_curve, transient, trim
+from model.tuning import Tuning
+
+POINT_WORDS = {"400": (8, 104858), "800": (15, 943718)}
+CARRIER_TOLERANCE = 0.01
+
+# time-domain noise runs: a settling lead-in, then 2^15 cycles in 2^14-cycle Welch segments
+NOISE_LEAD_CYCLES = 1024
+NOISE_CYCLES = 1 << 15
+WELCH_SEGMENT = 1 << 14
+
+# settle steps: integer and long-period fractional words, each 10% up and back down
+SETTLE_BOUND_PPM = 100
+SETTLE_LEAD_CYCLES = 150
+SETTLE_RUN_CYCLES = 500
+SETTLE_WORDS = ((10, 0), (8, 157287), (13, 314573))
+
+
+def tenth_up(word):
+    nint, frac = word
+    scaled = int(round(1.1 * (nint * mash.MODULUS + frac)))
+    return scaled >> mash.FRAC_BITS, scaled & (mash.MODULUS - 1)
+
+
+def settle_steps():
+    """(from, to) word pairs: each word up by 10% and the result back down by 1.1."""
+    steps = []
+    for word in SETTLE_WORDS:
+        higher = tenth_up(word)
+        steps += [(word, higher), (higher, word)]
+    return steps
+
+
+def ratio_of(word):
+    return word[0] + word[1] / mash.MODULUS
+
+
+# operating points
+
+def window_band(tuning, window):
+    return band_rule.Band(tuning.code, tuning.frequency(window.vref_lo_v), tuning.frequency(window.vref_hi_v))
+
+
+class Operating:
+    """One noise point: its word, band, trim and linear loop at its measured vctrl."""
+
+    def __init__(self, params, point):
+        self.point = point
+        self.word = POINT_WORDS[point.name]
+        self.ratio = ratio_of(self.word)
+        carrier = self.ratio * params.reference_hz
+        if abs(point.freq_hz / carrier - 1) > CARRIER_TOLERANCE:
+            raise ValueError(f"noise point {point.name}: carrier {point.freq_hz / 1e6:.2f} MHz is not "
+                             f"N = {self.ratio:.6f} times the reference")
+        tunings = [Tuning(band) for band in params.bands]
+        chosen = tunings[band_rule.choose(carrier, [window_band(t, params.window) for t in tunings])]
+        if chosen.code != point.band:
+            raise ValueError(f"noise point {point.name}: the band rule picks band {chosen.code}, not {point.band}")
+        self.tuning = chosen
+        self.carrier_hz = carrier
+        self.trim = trim.band_trim(chosen, params.window, params.reference_hz, self.word[0])
+        self.icp = self.trim.code
+        self.pump_amp = pump_curve.incremental_amp(params.pump, self.icp)
+        self.loop = loop.Loop(self.pump_amp / (2 * math.pi), chosen.kvco(point.vctrl_v), self.ratio, params.filter,
+                              loop.loop_delay(params.reference_hz, params.divider.delay_s))
+
+
+def linear_terms(params, operating):
+    """Output phase PSD on the jitter grid and jitter in s of each linear source."""
+    grid = noise.jitter_grid()
+    gain = loop.open_loop(grid, operating.loop)
+    terms = {}
+    for name, spectrum in operating.point.sources.items():
+        psd = noise.output_phase_psd(spectrum, grid, operating.loop, gain, operating.pump_amp, operating.icp)
+        terms[name] = (psd, noise.jitter_s(noise.integrated_phase(grid, psd), operating.carrier_hz))
+    return grid, terms
+
+
+def locked_phase(params, operating, curve):
+    """Output phase once a reference cycle in fractional lock, modulator and dither on."""
+    start = transient.lock_start(params, operating.point.band, operating.ratio, operating.icp, curve)
+    run = transient.simulate(params, operating.point.band, operating.icp, transient.MashRatio(*operating.word, True),
+                             NOISE_LEAD_CYCLES + NOISE_CYCLES, start, curve)
+    if run.slips:
+        raise ValueError(f"noise point {operating.point.name}: {run.slips} cycle slips in lock")
+    kept = slice(NOISE_LEAD_CYCLES, None)
+    cycles = run.vco_cycles[kept] - operating.ratio * np.arange(run.vco_cycles.size)[kept]
+    spread = run.freq_hz[kept] / operating.carrier_hz - 1
+    return 2 * math.pi * cycles, float(np.std(spread) * 1e6)
+
+
+def modulator_terms(params, operating):
+    """Quantisation through the loop with a straight pump, and with the measured one."""
+    results = {}
+    for label, curve in (("modulator", "straight"), ("total", "measured")):
+        phase, ppm = locked_phase(params, operating, curve)
+        freq, psd = noise.sampled_phase_psd(phase, params.reference_hz, WELCH_SEGMENT)
+        if freq[1] > noise.JITTER_LOW_HZ:
+            raise ValueError(f"Welch bins of {freq[1]:.0f} Hz do not resolve {noise.JITTER_LOW_HZ:.0f} Hz")
+        results[label] = {"freq_hz": freq, "psd": psd, "ppm_rms": ppm,
+                          "jitter_s": noise.jitter_s(noise.integrated_phase(freq, psd), operating.carrier_hz)}
+    total, alone = results["total"]["jitter_s"], results["modulator"]["jitter_s"]
+    results["folding_s"] = math.sqrt(max(total**2 - alone**2, 0.0))
+    return results
+
+
+def analyse_point(params, point):
+    operating = Operating(params, point)
+    grid, linear = linear_terms(params, operating)
+    modulated = modulator_terms(params, operating)
+    return {"operating": operating, "grid": grid, "linear": linear, "modulated": modulated}
+
+
+def point_figures(name, analysis):
+    """Jitter terms of one point in ps; the point's total leaves the assumed reference out."""
+    linear, modulated = analysis["linear"], analysis["modulated"]
+    terms = {
+        "modulator": modulated["modulator"]["jitter_s"],
+        "folding": modulated["folding_s"],
+        "v2i": linear["v2i"][1],
+        "filter": linear["filter"][1],
+        "pump": linear["pump"][1],
+        "ring": linear["ring"][1],
+    }
+    total = math.sqrt(modulated["total"]["jitter_s"] ** 2
+                      + sum(terms[key] ** 2 for key in ("v2i", "filter", "pump", "ring")))
+    figures = {f"jitter_{name}_{key}_ps": value * 1e12 for key, value in terms.items()}
+    figures[f"jitter_{name}_ps"] = total * 1e12
+    figures[f"jitter_{name}_reference_ps"] = linear["reference"][1] * 1e12
+    figures[f"icp_code_{name}"] = float(analysis["operating"].icp)
+    figures[f"lock_ppm_rms_{name}"] = modulated["total"]["ppm_rms"]
+    return figures
+
+
+def worst(figures, names, key):
+    """The largest figure over the points, and the point that gave it."""
+    values = [(figures[key.format(name)], name) for name in names]
+    return max(values)
+
+
+# settling
+
+def settle_cases(params):
+    """(band, from word, to word) for every step whose two ends lie inside a band's window."""
+    cases = []
+    for band in params.bands:
+        tuning = Tuning(band)
+        low, high = tuning.frequency(params.window.vref_lo_v), tuning.frequency(params.window.vref_hi_v)
+        for first, second in settle_steps():
+            ends = [ratio_of(word) * params.reference_hz for word in (first, second)]
+            if all(low < end < high for end in ends):
+                cases.append((band.code, first, second))
+    if not cases:
+        raise ValueError("no band holds both ends of any settle step")
+    return cases
+
+
+def settle_run(params, band, first, second, source="mash", dac_gain=None, constant=trim.PUMP_CONSTANT):
+    """One step from lock at the first word, with the trim of the first word's band and nint."""
+    tuning = Tuning(params.band(band))
+    icp = trim.band_trim(tuning, params.window, params.reference_hz, first[0], constant).code
+    start = transient.lock_start(params, band, ratio_of(first), icp)
+    ratios = transient.RATIO_SOURCES[source](*first, True)
+    run = transient.simulate(params, band, icp, ratios, SETTLE_LEAD_CYCLES + SETTLE_RUN_CYCLES, start,
+                             dac_gain=dac_gain, words=[(SETTLE_LEAD_CYCLES, *second)])
+    target = ratio_of(second) * params.reference_hz
+    settle, settled = transient.settle_time(run, SETTLE_LEAD_CYCLES, target, SETTLE_BOUND_PPM)
+    return {"settle_s": settle, "settled": settled, "slips": run.slips,
+            "peak_phase_error_s": transient.peak_phase_error(run, SETTLE_LEAD_CYCLES), "icp": icp}
+
+
+def settle_figures(params, source="mash", dac_gain=None, constant=trim.PUMP_CONSTANT):
+    """Worst settle over the steps and bands, with where it occurred."""
+    results = []
+    for band, first, second in settle_cases(params):
+        result = settle_run(params, band, first, second, source, dac_gain, constant)
+        results.append((result["settle_s"], band, first, second, result))
+    settle, band, first, second, result = max(results, key=lambda entry: entry[0])
+    return {
+        "settle_us": settle * 1e6,
+        "band": float(band),
+        "from_ratio": ratio_of(first),
+        "to_ratio": ratio_of(second),
+        "peak_phase_error_ps": max(entry[4]["peak_phase_error_s"] for entry in results) * 1e12,
+        "slips": float(sum(entry[4]["slips"] for entry in results)),
+        "unsettled": float(sum(not entry[4]["settled"] for entry in results)),
+        "steps": float(len(results)),
+    }
+
+
+# all figures of a corner
+
+def evaluate(params, analyses=None):
+    """Every figure of the corner as plain floats."""
+    started = time.process_time()
+    params = model_params.load(params)
+    figures = {}
+
+    margin = loop.pm_min(params)
+    figures.update({
+        "pm_min_deg": margin["pm_deg"], "pm_min_band": float(margin["band"]), "pm_min_nint": float(margin["nint"]),
+        "pm_min_vctrl_v": margin["vctrl_v"], "fc_min_mhz": margin["fc_min_hz"] / 1e6,
+        "fc_max_mhz": margin["fc_max_hz"] / 1e6, "trim_clamps": float(margin["trim_clamps"]),
+    })
+
+    analyses = analyses if analyses is not None else {}
+    for name in model_params.NOISE_POINT_NAMES:
+        if name not in analyses:
+            analyses[name] = analyse_point(params, params.noise_points[name])
+        figures.update(point_figures(name, analyses[name]))
+    names = model_params.NOISE_POINT_NAMES
+    figures["jitter_ps"], worst_name = worst(figures, names, "jitter_{}_ps")
+    figures["jitter_worst_point"] = float(worst_name)
+    figures["jitter_reference_ps"], _ = worst(figures, names, "jitter_{}_reference_ps")
+
+    modulated = settle_figures(params, "mash")
+    free = settle_figures(params, "average")
+    figures.update({
+        "settle_us": modulated["settle_us"],
+        "settle_band": modulated["band"],
+        "settle_from_ratio": modulated["from_ratio"],
+        "settle_to_ratio": modulated["to_ratio"],
+        "settle_unsettled_steps": modulated["unsettled"],
+        "settle_steps": modulated["steps"],
+        "settle_peak_phase_error_ps": modulated["peak_phase_error_ps"],
+        "settle_slips": modulated["slips"],
+        "settle_free_us": free["settle_us"],
+        "settle_free_peak_phase_error_ps": free["peak_phase_error_ps"],
+        "settle_free_slips": free["slips"],
+    })
+    figures["model_cpu_s"] = time.process_time() - started
+    return figures
+
+
+# phase noise by source
+
+SOURCE_LABELS = {
+    "modulator": "modulator, straight pump",
+    "total": "modulator with pump folding",
+    "v2i": "v2i and bias",
+    "filter": "filter resistors",
+    "pump": "pump current",
+    "ring": "ring",
+    "reference": "reference (assumed)",
+}
+
+
+def log_bins(freq, psd, per_decade=20):
+    """Mean PSD in log-spaced bins, for display only."""
+    edges = np.logspace(math.log10(noise.JITTER_LOW_HZ), math.log10(noise.JITTER_HIGH_HZ),
+                        int(per_decade * math.log10(noise.JITTER_HIGH_HZ / noise.JITTER_LOW_HZ)) + 1)
+    index = np.digitize(freq, edges)
+    centres, means = [], []
+    for bin_index in range(1, edges.size):
+        inside = index == bin_index
+        if np.any(inside):
+            centres.append(math.sqrt(edges[bin_index - 1] * edges[bin_index]))
+            means.append(float(np.mean(psd[inside])))
+    return np.array(centres), np.array(means)
+
+
+def plot_phase_noise(params, path, analyses=None):
+    """Output phase noise by source at the worst noise point, as a small PNG."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    params = model_params.load(params)
+    analyses = analyses if analyses is not None else {}
+    for name in model_params.NOISE_POINT_NAMES:
+        if name not in analyses:
+            analyses[name] = analyse_point(params, params.noise_points[name])
+    figures = {}
+    for name in model_params.NOISE_POINT_NAMES:
+        figures.update(point_figures(name, analyses[name]))
+    _, name = worst(figures, model_params.NOISE_POINT_NAMES, "jitter_{}_ps")
+    analysis = analyses[name]
+
+    figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    for label in ("modulator", "total"):
+        spectrum = analysis["modulated"][label]
+        freq, psd = log_bins(spectrum["freq_hz"], spectrum["psd"])
+        axis.semilogx(freq, 10 * np.log10(psd / 2), linewidth=0.8, label=SOURCE_LABELS[label])
+    for source, (psd, _) in analysis["linear"].items():
+        axis.semilogx(analysis["grid"], 10 * np.log10(psd / 2), linewidth=0.8, label=SOURCE_LABELS[source],
+                      linestyle="--" if source == "reference" else "-")
+    carrier = analysis["operating"].carrier_hz
+    axis.set_xlim(noise.JITTER_LOW_HZ, noise.JITTER_HIGH_HZ)
+    axis.set_xlabel("offset (Hz)")
+    axis.set_ylabel("phase noise (dBc/Hz)")
+    axis.set_title(f"coiquad {params.corner}: output phase noise by source at {carrier / 1e6:.1f} MHz\n"
+                   "model estimate from simulated device noise", fontsize=9)
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=7, loc="lower left")
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+    return name
