@@ -1,0 +1,88 @@
+import copy
+import math
+
+import pytest
+
+from model import figures, loop, params
+from model.params import ParameterError
+from test_model_params import typical
+
+TYPICAL = params.load(typical())
+
+
+@pytest.mark.parametrize("first, second", [(30.0, 45.0), (45.0, 30.0)])
+def test_worst_point_is_the_larger(first, second):
+    values = {"jitter_400_ps": first, "jitter_800_ps": second}
+    assert figures.worst(values, ("400", "800"), "jitter_{}_ps") == (45.0, "800" if second > first else "400")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_margin_and_where(monkeypatch, order):
+    cases = list(loop.operating_loops(TYPICAL))
+    margins = [60.0 + index for index in range(len(cases))][::order]
+    lowest = margins.index(min(margins))
+    lookup = {id(case[3]): margin for case, margin in zip(cases, margins)}
+    monkeypatch.setattr(loop, "operating_loops", lambda params, constant=None: iter(cases))
+    monkeypatch.setattr(loop, "phase_margin", lambda model: (lookup[id(model)], 1e6))
+    result = loop.pm_min(TYPICAL)
+    assert result["pm_deg"] == 60.0
+    assert (result["band"], result["nint"], result["vctrl_v"]) == (cases[lowest][0], cases[lowest][1], cases[lowest][2])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_slowest_settle_is_the_figure(monkeypatch, order):
+    cases = figures.settle_cases(TYPICAL)
+    times = [1e-6 * (1 + index) for index in range(len(cases))][::order]
+    slowest = times.index(max(times))
+    table = {case: time for case, time in zip(cases, times)}
+
+    def fake(params, band, first, second, source="mash", dac_gain=None, constant=None):
+        return {"settle_s": table[(band, first, second)], "settled": True, "slips": 0,
+                "peak_phase_error_s": 1e-9, "icp": 10}
+
+    monkeypatch.setattr(figures, "settle_run", fake)
+    result = figures.settle_figures(TYPICAL)
+    assert result["settle_us"] == pytest.approx(max(times) * 1e6)
+    assert result["band"] == cases[slowest][0]
+    assert result["to_ratio"] == figures.ratio_of(cases[slowest][2])
+
+
+def test_steps_are_ten_percent_both_ways():
+    for first, second in figures.settle_steps():
+        ratio = figures.ratio_of(second) / figures.ratio_of(first)
+        assert ratio == pytest.approx(1.1, abs=1e-6) or ratio == pytest.approx(1 / 1.1, abs=1e-6)
+
+
+def test_noise_point_in_the_wrong_band_raises():
+    garbled = typical()
+    garbled["noise_points"][1]["band"] = 29
+    with pytest.raises(ValueError, match="band rule picks band 33"):
+        figures.Operating(params.load(garbled), params.load(garbled).noise_points["800"])
+
+
+def test_missing_source_fails_the_evaluation():
+    garbled = typical()
+    del garbled["noise_points"][0]["sources"]["pump"]
+    with pytest.raises(ParameterError, match="sources.pump"):
+        figures.evaluate(garbled)
+
+
+def test_evaluation_of_the_typical_set(tmp_path):
+    analyses = {}
+    result = figures.evaluate(TYPICAL, analyses)
+    wanted = ["jitter_ps", "jitter_400_ps", "jitter_800_ps", "jitter_reference_ps", "settle_us", "settle_free_us",
+              "settle_peak_phase_error_ps", "settle_slips", "pm_min_deg", "pm_min_band", "pm_min_nint",
+              "pm_min_vctrl_v", "fc_min_mhz", "fc_max_mhz", "icp_code_400", "icp_code_800", "model_cpu_s"]
+    for name in ("400", "800"):
+        wanted += [f"jitter_{name}_{source}_ps" for source in ("modulator", "folding", "v2i", "filter", "pump", "ring")]
+    for key in wanted:
+        assert isinstance(result[key], float) and math.isfinite(result[key]), key
+    assert result["jitter_ps"] == max(result["jitter_400_ps"], result["jitter_800_ps"])
+    terms = [result[f"jitter_800_{source}_ps"] for source in ("modulator", "folding", "v2i", "filter", "pump", "ring")]
+    assert result["jitter_800_ps"] == pytest.approx(math.sqrt(sum(term**2 for term in terms)), rel=1e-6)
+    # the free run settles, the modulated one does not (R1)
+    assert result["settle_free_us"] < result["settle_us"]
+    assert result["model_cpu_s"] < 60
+    path = tmp_path / "phase_noise.png"
+    figures.plot_phase_noise(TYPICAL, path, analyses)
+    assert path.stat().st_size > 10_000
