@@ -53,7 +53,7 @@ def window_band(tuning, window):
 class Operating:
     """One noise point: its word, band, trim and linear loop at its measured vctrl."""
 
-    def __init__(self, params, point):
+    def __init__(self, params, point, constant=trim.PUMP_CONSTANT):
         self.point = point
         self.word = POINT_WORDS[point.name]
         self.ratio = ratio_of(self.word)
@@ -67,7 +67,7 @@ class Operating:
             raise ValueError(f"noise point {point.name}: the band rule picks band {chosen.code}, not {point.band}")
         self.tuning = chosen
         self.carrier_hz = carrier
-        self.trim = trim.band_trim(chosen, params.window, params.reference_hz, self.word[0])
+        self.trim = trim.band_trim(chosen, params.window, params.reference_hz, self.word[0], constant)
         self.icp = self.trim.code
         self.pump_amp = pump_curve.incremental_amp(params.pump, self.icp)
         self.loop = loop.Loop(self.pump_amp / (2 * math.pi), chosen.kvco(point.vctrl_v), self.ratio, params.filter,
@@ -85,28 +85,31 @@ def linear_terms(params, operating):
     return grid, terms
 
 
-def locked_phase(params, operating, curve):
-    """Output phase once a reference cycle in fractional lock, modulator and dither on."""
+def locked_phase(params, operating, curve, cycles=NOISE_CYCLES, source="mash", dac_gain=None):
+    """Output phase once a reference cycle in fractional lock, modulator and dither on, and the
+    rms of the per-cycle average frequency in ppm."""
     start = transient.lock_start(params, operating.point.band, operating.ratio, operating.icp, curve)
-    run = transient.simulate(params, operating.point.band, operating.icp, transient.MashRatio(*operating.word, True),
-                             NOISE_LEAD_CYCLES + NOISE_CYCLES, start, curve)
+    ratios = transient.RATIO_SOURCES[source](*operating.word, True)
+    run = transient.simulate(params, operating.point.band, operating.icp, ratios, NOISE_LEAD_CYCLES + cycles, start,
+                             curve, dac_gain=dac_gain)
     if run.slips:
         raise ValueError(f"noise point {operating.point.name}: {run.slips} cycle slips in lock")
     kept = slice(NOISE_LEAD_CYCLES, None)
     cycles = run.vco_cycles[kept] - operating.ratio * np.arange(run.vco_cycles.size)[kept]
-    spread = run.freq_hz[kept] / operating.carrier_hz - 1
-    return 2 * math.pi * cycles, float(np.std(spread) * 1e6)
+    spread = (run.freq_hz[kept] / operating.carrier_hz - 1) * 1e6
+    return 2 * math.pi * cycles, spread
 
 
 def modulator_terms(params, operating):
     """Quantisation through the loop with a straight pump, and with the measured one."""
     results = {}
     for label, curve in (("modulator", "straight"), ("total", "measured")):
-        phase, ppm = locked_phase(params, operating, curve)
+        phase, spread = locked_phase(params, operating, curve)
         freq, psd = noise.sampled_phase_psd(phase, params.reference_hz, WELCH_SEGMENT)
         if freq[1] > noise.JITTER_LOW_HZ:
             raise ValueError(f"Welch bins of {freq[1]:.0f} Hz do not resolve {noise.JITTER_LOW_HZ:.0f} Hz")
-        results[label] = {"freq_hz": freq, "psd": psd, "ppm_rms": ppm,
+        results[label] = {"freq_hz": freq, "psd": psd, "ppm_rms": float(np.std(spread)),
+                          "ppm_peak": float(np.max(np.abs(spread))),
                           "jitter_s": noise.jitter_s(noise.integrated_phase(freq, psd), operating.carrier_hz)}
     total, alone = results["total"]["jitter_s"], results["modulator"]["jitter_s"]
     results["folding_s"] = math.sqrt(max(total**2 - alone**2, 0.0))
@@ -138,6 +141,7 @@ def point_figures(name, analysis):
     figures[f"jitter_{name}_reference_ps"] = linear["reference"][1] * 1e12
     figures[f"icp_code_{name}"] = float(analysis["operating"].icp)
     figures[f"lock_ppm_rms_{name}"] = modulated["total"]["ppm_rms"]
+    figures[f"lock_ppm_peak_{name}"] = modulated["total"]["ppm_peak"]
     return figures
 
 

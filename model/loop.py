@@ -5,7 +5,6 @@ from dataclasses import dataclass
 
 import numpy as np
 from scipy import signal
-from scipy.interpolate import pade
 from scipy.optimize import brentq
 
 from model import pump as pump_curve
@@ -80,7 +79,7 @@ def phase_margin(loop):
 
 # step response without the delay, or with it through a Pade approximation
 
-def _polynomials(loop, pade_order=2):
+def _polynomials(loop):
     """G as numerator and denominator polynomials in s, highest power first."""
     lpf = loop.filter
     t1, t3 = lpf.r1_ohm * lpf.c1_f, lpf.r3_ohm * lpf.c3_f
@@ -92,10 +91,10 @@ def _polynomials(loop, pade_order=2):
     numerator = one * loop.kpd * 2 * math.pi * loop.kvco * p1
     denominator = y_num * s * loop.ratio
     if loop.delay_s > 0:
-        taylor = [(-loop.delay_s) ** k / math.factorial(k) for k in range(2 * pade_order + 1)]
-        delay_num, delay_den = pade(taylor, pade_order)
-        numerator = numerator * delay_num
-        denominator = denominator * delay_den
+        # second-order Pade of exp(-s T)
+        half, twelfth = loop.delay_s / 2, loop.delay_s**2 / 12
+        numerator = numerator * np.poly1d([twelfth, -half, 1.0])
+        denominator = denominator * np.poly1d([twelfth, half, 1.0])
     return numerator, denominator
 
 
@@ -153,3 +152,12 @@ def pm_min(params, constant=trim.PUMP_CONSTANT):
     worst.update({"fc_min_hz": min(crossings), "fc_max_hz": max(crossings), "cases": len(crossings),
                   "trim_clamps": clamps})
     return worst
+
+
+def most_margin_constant(param_sets, candidates):
+    """The pump constant whose least margin over every corner's parameter set is the largest."""
+    scored = []
+    for constant in candidates:
+        scored.append((min(pm_min(params, constant)["pm_deg"] for params in param_sets), constant))
+    margin, constant = max(scored)
+    return constant, margin

@@ -184,13 +184,18 @@ def simulate(params, band, icp, ratios, cycles, start, curve="measured", dac_gai
 
     # start: the first VCO edge lands delay before the first fb edge
     first_vco = start.fb_lag_s - delay
-    held = list(start.held) if start.held is not None else [ratios(), ratios()]
-    if len(held) != mash.DIVIDER_LATENCY:
-        raise ValueError(f"start.held must give {mash.DIVIDER_LATENCY} counts, not {len(held)}")
-    intervals = [float(count) for count in held]
+    # each interval carries the average ratio of the word that made it, for the DAC's error
+    if start.held is None:
+        intervals = [(ratios(), ratios.average) for _ in range(mash.DIVIDER_LATENCY)]
+    else:
+        intervals = [(float(count), float(count)) for count in start.held]
+    if len(intervals) != mash.DIVIDER_LATENCY:
+        raise ValueError(f"start.held must give {mash.DIVIDER_LATENCY} counts, not {len(intervals)}")
+    counting = None
     if first_vco <= 0:
         t, phase = first_vco, 0.0
-        target = intervals.pop(0)
+        counting = intervals.pop(0)
+        target = counting[0]
         pending_fb = first_vco + delay
     else:
         t = 0.0
@@ -224,9 +229,10 @@ def simulate(params, band, icp, ratios, cycles, start, curve="measured", dac_gai
                 t += tau
                 phase = target
                 pending_fb = t + delay
-                count = intervals.pop(0)
-                target += count
-                quantisation += count - ratios.average
+                if counting is not None:
+                    quantisation += counting[0] - counting[1]
+                counting = intervals.pop(0)
+                target += counting[0]
                 continue
         phase += grown
         z0, z1, z2 = advance(span, current, z0, z1, z2)
@@ -240,7 +246,7 @@ def simulate(params, band, icp, ratios, cycles, start, curve="measured", dac_gai
         if pending_fb is not None and t >= pending_fb:
             pending_fb = None
             fb_times.append(t)
-            intervals.append(ratios())
+            intervals.append((ratios(), ratios.average))
             if reset_until is not None or dn:
                 slips += 1
             else:

@@ -111,3 +111,21 @@ def test_mash_output_rises_60_db_a_decade():
         return 10 * np.log10(np.mean(psd[inside]))
 
     assert level(2e6) - level(200e3) == pytest.approx(60, abs=3)
+
+
+def floor(source, dac_gain=None):
+    ratio = 15 + 943718 / 2**20
+    start = transient.lock_start(TYPICAL, BAND, ratio, ICP)
+    ratios = transient.RATIO_SOURCES[source](15, 943718, True)
+    run = transient.simulate(TYPICAL, BAND, ICP, ratios, 1500, start, dac_gain=dac_gain)
+    return np.std(run.freq_hz[500:] / (ratio * TYPICAL.reference_hz) - 1)
+
+
+def test_cancelling_dac_and_quarter_division_lower_the_floor():
+    built = floor("mash")
+    assert 300e-6 < built < 1000e-6
+    assert floor("mash", dac_gain=1.0) < built / 3
+    # a quarter of the quantum, so about a quarter of the wander
+    assert floor("quarter") == pytest.approx(built / 4, rel=0.3)
+    # a DAC of the wrong sign would double the error
+    assert floor("mash", dac_gain=-1.0) > 1.5 * built
