@@ -68,6 +68,21 @@ class QuarterRatio:
         return (self.whole + self.modulator.step()) / 4.0
 
 
+class ReleasedRatio(MashRatio):
+    """The modulator just out of reset: the synchroniser's edges give the reset ratio first."""
+
+    def __init__(self, nint, frac, dither=False, reset_ratio=None, sync_edges=mash.SYNC_EDGES):
+        super().__init__(nint, frac, dither)
+        self.reset_ratio = float(nint if reset_ratio is None else reset_ratio)
+        self.held_edges = sync_edges
+
+    def __call__(self):
+        if self.held_edges > 0:
+            self.held_edges -= 1
+            return self.reset_ratio
+        return super().__call__()
+
+
 RATIO_SOURCES = {"mash": MashRatio, "average": AverageRatio, "quarter": QuarterRatio}
 
 
@@ -198,8 +213,12 @@ def simulate(params, band, icp, ratios, cycles, start, curve="measured", dac_gai
         target = counting[0]
         pending_fb = first_vco + delay
     else:
+        # UP rises at the reference edge at t = 0 and stays on until that fb edge
+        if first_vco >= period:
+            raise ValueError(f"the first fb edge comes {start.fb_lag_s * 1e9:.2f} ns after the reference, "
+                             "more than a period")
         t = 0.0
-        phase = -frequency(start.vctrl_v) * first_vco
+        phase = -cycles_over(first_vco, up_amp, z0, z1, z2)
         target, pending_fb = 0.0, None
     quantisation = 0.0
 
@@ -290,6 +309,15 @@ def simulate(params, band, icp, ratios, cycles, start, curve="measured", dac_gai
     return Trace(ref_s=ref_s[:cycles], fb_s=fb_s, lag_s=fb_s - ref_s[:cycles], vctrl_v=np.array(ref_vctrl[:cycles]),
                  freq_hz=np.diff(vco_cycles) / period, vco_cycles=vco_cycles[:cycles], fb_edges_s=fb_edges,
                  slips=slips)
+
+
+def bench_settle(params, band, icp, vctrl_v, lead_s=2e-9, cycles=160, nint=15, frac=3 << 17):
+    """The loop bench's settling run: fixed word, dither off, fb_clk `lead_s` behind the first
+    reference edge, vctrl preset on every filter node, and the modulator just released with its
+    reset ratio at nint for the two intervals before it and the two synchroniser edges."""
+    ratios = ReleasedRatio(nint, frac, dither=False, reset_ratio=nint)
+    start = Start(vctrl_v, lead_s, held=(nint, nint))
+    return simulate(params, band, icp, ratios, cycles, start)
 
 
 def lock_start(params, band, ratio, icp, curve="measured"):

@@ -129,3 +129,15 @@ def test_cancelling_dac_and_quarter_division_lower_the_floor():
     assert floor("quarter") == pytest.approx(built / 4, rel=0.3)
     # a DAC of the wrong sign would double the error
     assert floor("mash", dac_gain=-1.0) > 1.5 * built
+
+
+def test_bench_settle_run_starts_late_and_pulls_in():
+    tuning = Tuning(TYPICAL.band(BAND))
+    ratio = 15.375
+    vctrl = tuning.vctrl_for(ratio * TYPICAL.reference_hz)
+    run = transient.bench_settle(TYPICAL, BAND, ICP, vctrl, cycles=160)
+    assert run.lag_s[0] == pytest.approx(2e-9, abs=1e-15)
+    # first intervals at the reset ratio: the second fb edge comes about 15 periods after the first, less the pull of UP
+    assert (run.fb_edges_s[1] - run.fb_edges_s[0]) * tuning.frequency(vctrl) == pytest.approx(15, abs=0.1)
+    assert abs(np.mean(run.freq_hz[-16:]) / (ratio * TYPICAL.reference_hz) - 1) < 100e-6
+    assert run.slips == 0
