@@ -114,11 +114,20 @@ def attempt_quarter(params):
                                                  "attempt_c_slips": settle["slips"]}
 
 
+def combined(params):
+    """(b) with exact gain and (c) together, as a bound on what the two give."""
+    params = model_params.load(params)
+    settle = figures.settle_figures(params, "quarter", dac_gain=1.0)
+    floors = floor_ppm(params, source="quarter", dac_gain=1.0)
+    return floor_figures("attempt_bc", floors) | {"attempt_bc_settle_us": settle["settle_us"],
+                                                  "attempt_bc_slips": settle["slips"]}
+
+
 def run_attempts(params):
     params = model_params.load(params)
     result = {}
     floors = floor_ppm(params)
     result.update(floor_figures("built", floors))
-    for attempt in (attempt_filter, attempt_dac, attempt_quarter):
+    for attempt in (attempt_filter, attempt_dac, attempt_quarter, combined):
         result.update(attempt(params))
     return result

@@ -238,6 +238,9 @@ def evaluate(params, analyses=None):
         "settle_peak_phase_error_ps": modulated["peak_phase_error_ps"],
         "settle_slips": modulated["slips"],
         "settle_free_us": free["settle_us"],
+        "settle_free_band": free["band"],
+        "settle_free_from_ratio": free["from_ratio"],
+        "settle_free_to_ratio": free["to_ratio"],
         "settle_free_peak_phase_error_ps": free["peak_phase_error_ps"],
         "settle_free_slips": free["slips"],
     })
