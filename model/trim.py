@@ -12,9 +12,12 @@ LAST_CODE = 63
 # fc = Icp R1 Kvco / (2 pi N), Icp = gain * unit * icp_code, unit = (vref_hi - vref_lo) / Rref,
 # and the logic's Kvco = (count_hi - count_lo) * COUNT_RATIO * fref / (COUNT_CYCLES * (vref_hi - vref_lo)).
 # The window cancels, so icp_code = PUMP_CONSTANT * N / (count_hi - count_lo) with
-# PUMP_CONSTANT = 2 pi fc (Rref / R1) (COUNT_CYCLES / COUNT_RATIO) / (gain fref), which at
-# fc 0.85 MHz, Rref / R1 = 0.694 V / (0.4 uA * 16 kohm) and gain 0.92 is 403.
-PUMP_CONSTANT = 403.0
+# PUMP_CONSTANT = 2 pi fc (Rref / R1) (COUNT_CYCLES / COUNT_RATIO) / (gain fref), which is 403 for
+# fc 0.85 MHz at tt (Rref / R1 = 0.694 V / (0.4 uA * 16 kohm), gain 0.92). We use 425, the value
+# that loop.most_margin_constant finds over parameter sets spanning the corners' spreads (pump gain
+# 0.69 to 0.95, R +-20%, C +-10%, Kvco/f 0.87 to 1.33 /V): a least margin of 53.6 degrees against
+# 53.0 at 403, with fc at tt about 5% higher.
+PUMP_CONSTANT = 425.0
 
 
 @dataclass(frozen=True)

@@ -158,10 +158,13 @@ def test_counts_by_hand():
 
 def test_trim_by_hand():
     # 403 * 15 / 346 = 17.47
-    setting = trim.icp_code(358, 704, 15)
+    setting = trim.icp_code(358, 704, 15, constant=403)
     assert setting.code == 17 and not setting.clamped
-    # 403 * 8 / 231 = 13.96
-    assert trim.icp_code(238, 469, 8).code == 14
+    # 425 * 15 / 346 = 18.42 and 425 * 8 / 231 = 14.72
+    assert trim.icp_code(358, 704, 15).code == 18
+    assert trim.icp_code(238, 469, 8).code == 15
+    # 425 * 10 / 340 = 12.5 rounds up
+    assert trim.icp_code(100, 440, 10).code == 13
 
 
 def test_trim_clamps_are_reported():
