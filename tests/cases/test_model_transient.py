@@ -141,3 +141,24 @@ def test_bench_settle_run_starts_late_and_pulls_in():
     assert (run.fb_edges_s[1] - run.fb_edges_s[0]) * tuning.frequency(vctrl) == pytest.approx(15, abs=0.1)
     assert abs(np.mean(run.freq_hz[-16:]) / (ratio * TYPICAL.reference_hz) - 1) < 100e-6
     assert run.slips == 0
+
+
+def test_filter_modes_are_the_poles_of_the_transimpedance():
+    lpf = TYPICAL.filter
+    t1, t3 = lpf.r1_ohm * lpf.c1_f, lpf.r3_ohm * lpf.c3_f
+    p1, p3 = np.poly1d([t1, 1.0]), np.poly1d([t3, 1.0])
+    poles = np.sort((lpf.c2_f * p1 * p3 + lpf.c1_f * p3 + lpf.c3_f * p1).roots.real)
+    modes = transient.FilterModes(lpf)
+    assert modes.rates[0] == 0.0
+    assert np.allclose(sorted(modes.rates[1:]), poles, rtol=1e-9)
+
+
+def test_a_charge_shares_out_over_the_whole_capacitance():
+    # 100 fC into node in: once the two decaying modes are gone, vctrl is 100 fC / 52.8 pF higher
+    modes = transient.FilterModes(TYPICAL.filter)
+    charge = 100e-15
+    rest = modes.rest(0.8)[0] + modes.inputs[0] * charge
+    total = TYPICAL.filter.c1_f + TYPICAL.filter.c2_f + TYPICAL.filter.c3_f
+    assert modes.outputs[0] * rest == pytest.approx(0.8 + charge / total, abs=1e-9)
+    nodes = modes.nodes([rest, 0.0, 0.0])
+    assert np.allclose(nodes, 0.8 + charge / total, atol=1e-9)
