@@ -298,14 +298,16 @@ def simulate(params, band, icp, ratios, cycles, start, curve="measured", dac_gai
     ref_s = np.array(ref_times)
     fb_edges = np.array(fb_times)
     vco_cycles = np.array(ref_cycles)
+    # each reference edge with its nearest fb edge, as the loop bench pairs them
     fb_s = np.full(cycles, np.nan)
     if fb_edges.size:
-        nearest = np.clip(np.searchsorted(fb_edges, ref_s[:cycles]), 1, max(fb_edges.size - 1, 1))
-        for index in range(cycles):
-            options = fb_edges[max(nearest[index] - 1, 0):nearest[index] + 1]
-            best = options[np.argmin(np.abs(options - ref_s[index]))]
-            if abs(best - ref_s[index]) < period / 2:
-                fb_s[index] = best
+        edges = ref_s[:cycles]
+        after = np.clip(np.searchsorted(fb_edges, edges), 0, fb_edges.size - 1)
+        before = np.clip(after - 1, 0, fb_edges.size - 1)
+        nearest = np.where(np.abs(fb_edges[before] - edges) < np.abs(fb_edges[after] - edges),
+                           fb_edges[before], fb_edges[after])
+        close = np.abs(nearest - edges) < period / 2
+        fb_s[close] = nearest[close]
     return Trace(ref_s=ref_s[:cycles], fb_s=fb_s, lag_s=fb_s - ref_s[:cycles], vctrl_v=np.array(ref_vctrl[:cycles]),
                  freq_hz=np.diff(vco_cycles) / period, vco_cycles=vco_cycles[:cycles], fb_edges_s=fb_edges,
                  slips=slips)
