@@ -86,3 +86,26 @@ def test_evaluation_of_the_typical_set(tmp_path):
     path = tmp_path / "phase_noise.png"
     figures.plot_phase_noise(TYPICAL, path, analyses)
     assert path.stat().st_size > 10_000
+
+
+def test_modulator_term_matches_the_shaped_quantisation():
+    # a MASH 1-1-1 moves the fb edge by (1 - z^-1)^2 e VCO periods, e uniform with variance 1/12,
+    # so the output phase is 2 pi times that through G / (1 + G), one-sided
+    import numpy as np
+
+    from model import noise
+
+    operating = figures.Operating(TYPICAL, TYPICAL.noise_points["800"])
+    pump_ = TYPICAL.pump
+    slope = np.polyfit(pump_.lags_s, pump_.charges_c, 1)[0] * operating.icp / pump_.code
+    vctrl = operating.tuning.vctrl_for(operating.carrier_hz)
+    linear = loop.Loop(slope / (2 * math.pi), operating.tuning.kvco(vctrl), operating.ratio, TYPICAL.filter,
+                       operating.loop.delay_s)
+    freq = noise.jitter_grid()
+    gain = loop.open_loop(freq, linear)
+    shaped = ((2 * math.pi) ** 2 * 2 / (12 * TYPICAL.reference_hz) * (2 * np.sin(math.pi * freq / TYPICAL.reference_hz)) ** 4
+              * np.abs(gain / (1 + gain)) ** 2)
+    expected = noise.jitter_s(noise.integrated_phase(freq, shaped), operating.carrier_hz)
+    phase, _ = figures.locked_phase(TYPICAL, operating, "straight")
+    found = noise.sampled_jitter_s(phase, TYPICAL.reference_hz, operating.carrier_hz, figures.WELCH_SEGMENT)
+    assert found == pytest.approx(expected, rel=0.15)
