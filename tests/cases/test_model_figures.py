@@ -1,9 +1,9 @@
-import copy
 import math
 
+import numpy as np
 import pytest
 
-from model import figures, loop, params
+from model import figures, loop, noise, params
 from model.params import ParameterError
 from test_model_params import typical
 
@@ -91,10 +91,6 @@ def test_evaluation_of_the_typical_set(tmp_path):
 def test_modulator_term_matches_the_shaped_quantisation():
     # a MASH 1-1-1 moves the fb edge by (1 - z^-1)^2 e VCO periods, e uniform with variance 1/12,
     # so the output phase is 2 pi times that through G / (1 + G), one-sided
-    import numpy as np
-
-    from model import noise
-
     operating = figures.Operating(TYPICAL, TYPICAL.noise_points["800"])
     pump_ = TYPICAL.pump
     slope = np.polyfit(pump_.lags_s, pump_.charges_c, 1)[0] * operating.icp / pump_.code

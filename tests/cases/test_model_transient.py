@@ -1,5 +1,6 @@
 import numpy as np
 import pytest
+from scipy import signal
 
 from coiquad import mash
 from model import loop, params, pump, transient
@@ -102,8 +103,6 @@ def test_settle_time_from_a_known_trace():
 
 def test_mash_output_rises_60_db_a_decade():
     y = mash.outputs(123457, 1 << 16, dither=True).astype(float)
-    from scipy import signal
-
     freq, psd = signal.welch(y - y.mean(), fs=50e6, nperseg=1 << 12)
 
     def level(centre):
