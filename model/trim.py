@@ -15,8 +15,8 @@ LAST_CODE = 63
 # PUMP_CONSTANT = 2 pi fc (Rref / R1) (COUNT_CYCLES / COUNT_RATIO) / (gain fref), which is 403 for
 # fc 0.85 MHz at tt (Rref / R1 = 0.694 V / (0.4 uA * 16 kohm), gain 0.92). We use 425, the value
 # that loop.most_margin_constant finds over parameter sets spanning the corners' spreads (pump gain
-# 0.69 to 0.95, R +-20%, C +-10%, Kvco/f 0.87 to 1.33 /V): a least margin of 53.6 degrees against
-# 53.0 at 403, with fc at tt about 5% higher.
+# 0.69 to 0.92, R +-20%, C +-10%, Kvco/f 0.87 to 1.33 /V, as the model tests build them): a least
+# margin of 53.6 degrees against 53.0 at 403, with fc at tt about 5% higher.
 PUMP_CONSTANT = 425.0
 
 

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from model import loop, params
-from test_model_params import typical
+from test_model_params import spread_sets, typical
 
 # pump and R1 C1 alone, no delay: G = a (1 + s tau) / s^2
 KPD = 10e-6 / (2 * math.pi)
@@ -65,3 +65,13 @@ def test_more_gain_moves_the_crossover_up():
     low = loop.Loop(KPD, KVCO, RATIO, params.Filter(16e3, 50e-12, 2e-12, 16e3, 0.8e-12), 10.6e-9)
     high = loop.Loop(2 * KPD, KVCO, RATIO, low.filter, low.delay_s)
     assert loop.phase_margin(high)[1] > 1.5 * loop.phase_margin(low)[1]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pump_constant_with_the_most_margin_over_the_spreads(order):
+    sets = [params.load(entry) for entry in spread_sets()]
+    candidates = [380.0, 403.0, 425.0, 450.0][::order]
+    constant, margin = loop.most_margin_constant(sets, candidates)
+    assert constant == 425.0
+    assert margin == pytest.approx(min(loop.pm_min(entry, 425.0)["pm_deg"] for entry in sets))
+    assert margin > min(loop.pm_min(entry, 403.0)["pm_deg"] for entry in sets)

@@ -69,6 +69,45 @@ def typical():
     }
 
 
+def spread_set(name, r_scale, c_scale, up_gain, dn_gain, span, bottom_33):
+    """A corner-like set: filter R and C scaled, the pump's unit current following 1 / R, band 33
+    running from bottom_33 at vref_lo to span times that at vref_hi, bands by the band rule."""
+    from coiquad import bands as band_rule
+
+    def frequency(code, vctrl):
+        mean = bottom_33 * (span - 1) / (VREF_HI - VREF_LO)
+        bow = 0.25 * mean / (VREF_HI - VREF_LO)
+        return (bottom_33 + mean * (vctrl - VREF_LO) + bow * (vctrl - VREF_LO) * (vctrl - VREF_HI)) * code / 33
+
+    chosen = band_rule.search(lambda pairs: [frequency(code, VREF_LO if end == "low" else VREF_HI)
+                                             for code, end in pairs])
+    result = typical()
+    result["corner"] = name
+    result["bands"] = [{"code": band.code, "vctrl_v": list(TUNING_VOLTS),
+                        "freq_hz": [frequency(band.code, v) for v in TUNING_VOLTS]} for band in chosen]
+    for point, ratio in zip(result["noise_points"], (8 + 104858 / 2**20, 15 + 943718 / 2**20)):
+        band = chosen[band_rule.choose(ratio * REFERENCE_HZ, chosen)].code
+        tuning = Tuning(model_params.Band(band, TUNING_VOLTS, np.array([frequency(band, v) for v in TUNING_VOLTS])))
+        point.update(band=band, vctrl_v=tuning.vctrl_for(ratio * REFERENCE_HZ))
+    unit = 0.4e-6 / r_scale
+    result["pump"]["unit_amp"] = unit
+    result["pump"]["charges_c"] = list(pump_curve(result["pump"]["lags_s"], up_gain=up_gain, dn_gain=dn_gain, unit=unit))
+    for key in ("r1_ohm", "r3_ohm"):
+        result["filter"][key] *= r_scale
+    for key in ("c1_f", "c2_f", "c3_f"):
+        result["filter"][key] *= c_scale
+    return result
+
+
+def spread_sets():
+    """tt and four sets at the ends of the corners' spreads of R, C, pump gain and Kvco/f."""
+    return [typical(),
+            spread_set("slow", 1.2, 1.1, 0.72, 0.66, 2.52, 500e6),
+            spread_set("fast", 0.8, 0.9, 0.95, 0.89, 1.83, 600e6),
+            spread_set("slow, fast pump", 1.2, 1.1, 0.95, 0.89, 2.52, 500e6),
+            spread_set("fast, slow pump", 0.8, 0.9, 0.72, 0.66, 1.83, 600e6)]
+
+
 # loading
 
 def test_typical_set_loads():
