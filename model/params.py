@@ -234,9 +234,11 @@ def _spectrum(value, name, kind):
     return Spectrum(kind, freq, psd, _integer(value["code"], f"{name}.code", 1, 63), duty)
 
 
-def _noise_points(value, bands):
+def _noise_points(value, bands, required=True):
     if not isinstance(value, (list, tuple)):
         raise ParameterError("noise_points: expected a list")
+    if not value and not required:
+        return {}
     points = {}
     codes = {band.code for band in bands}
     for index, entry in enumerate(value):
@@ -265,8 +267,11 @@ FIELDS = ("corner", "temperature_c", "vdd", "reference_hz", "window", "filter", 
           "bands", "noise_points")
 
 
-def load(source):
-    """A Parameters from a dict, a JSON text's path, or a Parameters (returned as it is)."""
+def load(source, noise=True):
+    """A Parameters from a dict, a JSON text's path, or a Parameters (returned as it is).
+
+    With noise False the set may hold no noise points, for the time domain alone.
+    """
     if isinstance(source, Parameters):
         return source
     if isinstance(source, (str, Path)):
@@ -288,5 +293,5 @@ def load(source):
         pump=_pump(value["pump"]),
         divider=_divider(value["divider"]),
         bands=bands,
-        noise_points=_noise_points(value["noise_points"], bands),
+        noise_points=_noise_points(value["noise_points"], bands, noise),
     )

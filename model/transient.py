@@ -133,13 +133,16 @@ class FilterModes:
         return self.to_nodes @ np.asarray(state)
 
 
-def simulate(params, band, icp, ratios, cycles, start, curve="measured", dac_gain=None, words=()):
+def simulate(params, band, icp, ratios, cycles, start, curve="measured", dac_gain=None, words=(),
+             latency=mash.DIVIDER_LATENCY):
     """Run `cycles` reference cycles and return their Trace.
 
     curve is "measured", "straight" (the least-squares line) or a ChargeCurve. dac_gain, when
     given, adds a charge each cycle that cancels the modulator's accumulated error, sized from
     the pump's incremental current and scaled by dac_gain (1.0 is exact). words holds
-    (reference cycle, nint, frac) changes of the ratio source's word.
+    (reference cycle, nint, frac) changes of the ratio source's word. latency is the number of fb
+    edges from a ratio's step to the interval that counts it, less one: two for the transistor
+    divider, one for the loop bench's behavioural divider, which loads the lines at its fb edge.
     """
     tuning = Tuning(params.band(band))
     frequency = tuning.frequency
@@ -201,11 +204,11 @@ def simulate(params, band, icp, ratios, cycles, start, curve="measured", dac_gai
     first_vco = start.fb_lag_s - delay
     # each interval carries the average ratio of the word that made it, for the DAC's error
     if start.held is None:
-        intervals = [(ratios(), ratios.average) for _ in range(mash.DIVIDER_LATENCY)]
+        intervals = [(ratios(), ratios.average) for _ in range(latency)]
     else:
         intervals = [(float(count), float(count)) for count in start.held]
-    if len(intervals) != mash.DIVIDER_LATENCY:
-        raise ValueError(f"start.held must give {mash.DIVIDER_LATENCY} counts, not {len(intervals)}")
+    if latency < 1 or len(intervals) != latency:
+        raise ValueError(f"start.held must give {latency} counts, not {len(intervals)}")
     counting = None
     if first_vco <= 0:
         t, phase = first_vco, 0.0
@@ -316,10 +319,11 @@ def simulate(params, band, icp, ratios, cycles, start, curve="measured", dac_gai
 def bench_settle(params, band, icp, vctrl_v, lead_s=2e-9, cycles=160, nint=15, frac=3 << 17):
     """The loop bench's settling run: fixed word, dither off, fb_clk `lead_s` behind the first
     reference edge, vctrl preset on every filter node, and the modulator just released with its
-    reset ratio at nint for the two intervals before it and the two synchroniser edges."""
+    reset ratio at nint for the interval before it and the two synchroniser edges. Its divider is
+    behavioural and loads the ratio lines at its own fb edge, one edge sooner than the transistors'."""
     ratios = ReleasedRatio(nint, frac, dither=False, reset_ratio=nint)
-    start = Start(vctrl_v, lead_s, held=(nint, nint))
-    return simulate(params, band, icp, ratios, cycles, start)
+    start = Start(vctrl_v, lead_s, held=(nint,))
+    return simulate(params, band, icp, ratios, cycles, start, latency=1)
 
 
 def lock_start(params, band, ratio, icp, curve="measured"):

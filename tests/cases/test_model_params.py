@@ -223,3 +223,11 @@ def test_band_trim_reads_the_window_ends():
     tuning = Tuning(loaded.band(33))
     setting = trim.band_trim(tuning, loaded.window, REFERENCE_HZ, 15)
     assert (setting.count_lo, setting.count_hi) == (358, 704)
+
+
+def test_time_domain_set_may_leave_out_the_noise_points():
+    value = typical()
+    value["noise_points"] = []
+    assert model_params.load(value, noise=False).noise_points == {}
+    with pytest.raises(ParameterError, match="noise_points"):
+        model_params.load(value)

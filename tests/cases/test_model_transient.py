@@ -65,6 +65,20 @@ def test_divider_counts_the_modulator_two_edges_late():
     assert np.any(expected[2:] != 15)
 
 
+def test_behavioural_divider_counts_the_modulator_one_edge_late():
+    silent = pump.ChargeCurve([-1e-9, 1e-9], [0.0, 0.0], 1.0)
+    frac = 123457
+    tuning = Tuning(TYPICAL.band(BAND))
+    start = transient.Start(0.85, 1e-9, held=(14,))
+    run = transient.simulate(TYPICAL, BAND, ICP, transient.MashRatio(15, frac, False), 60, start, curve=silent,
+                             latency=1)
+    counts = np.diff(run.fb_edges_s) * tuning.frequency(0.85)
+    expected = np.concatenate([[14], 15 + mash.outputs(frac, counts.size - 1)])
+    assert np.max(np.abs(counts - expected)) < 1e-6
+    with pytest.raises(ValueError, match="must give 2 counts, not 1"):
+        transient.simulate(TYPICAL, BAND, ICP, transient.MashRatio(15, frac, False), 10, start, curve=silent)
+
+
 def test_quarter_division_counts_quarter_periods():
     silent = pump.ChargeCurve([-1e-9, 1e-9], [0.0, 0.0], 1.0)
     tuning = Tuning(TYPICAL.band(BAND))
