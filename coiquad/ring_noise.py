@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 
 from coiquad import measure, ngspice
 
@@ -23,7 +24,7 @@ SWEEP_HIGH = 10e9
 # The vco deck prints its stop to three digits, so both are chosen off each other's grid.
 SETTLE_STEP = 24.7e-12
 SETTLE_STOP = 30.3e-9
-SETTLE_SAVED = 8e-9
+SETTLE_SAVED = 12e-9
 
 # kicked run, in ring periods unless named otherwise
 STEPS_PER_CYCLE = 200
@@ -31,7 +32,7 @@ OFF_GRID = 0.37
 LEAD_IN = 0.5
 REFERENCE = 2.2
 AFTER_KICK = 0.6
-WINDOW = 1.0
+WINDOW = 1.05
 KICK_WIDTH = 10e-12
 NODE_KICKS = 20
 NODE_STEP = 13
@@ -100,7 +101,10 @@ def kick_shifts(edges, slots, reference, settle, window):
     taken against its own place in the reference. Averaging the eight sets cancels the slow
     offsets between rising and falling edges and between the two pairs that a kick leaves
     behind. The slow drift of the period, and its offset from the reference's, is read from
-    the quiet slots and interpolated linearly in time across the kicks between them.
+    the quiet slots and interpolated across the kicks between them by a monotone cubic. That
+    drift is the ring still settling after the change of time step, not an effect of the
+    kicks (a run of the same slots without charge drifted alike), and at several parts in
+    10^4 of a period per period it is as large as a kick's shift within a few slots.
 
     Returns the period, the time of p0's rising crossing the phases count from, every slot's
     phase in periods and its shift (NaN for quiet slots).
@@ -160,9 +164,13 @@ def kick_shifts(edges, slots, reference, settle, window):
         if quiet:
             (before, then), (after, now) = points[index], points[index + 1]
             rates.append((0.5 * (then + now), (after - before) / (now - then)))
-    if not rates:
-        raise measure.MeasureError("no quiet slot to read the drift from")
+    if len(rates) < 2:
+        raise measure.MeasureError(f"{len(rates)} quiet slots, too few to read the drift from")
     rate_times, rate_values = np.array(rates).T
+    if len(rates) > 2:
+        drift_rate = PchipInterpolator(rate_times, rate_values, extrapolate=True)
+    else:
+        drift_rate = lambda moment: np.interp(moment, rate_times, rate_values)  # noqa: E731
 
     shifts, phases = [], []
     for index, (time, quiet) in enumerate(slots):
@@ -171,7 +179,7 @@ def kick_shifts(edges, slots, reference, settle, window):
         if quiet:
             shifts.append(math.nan)
             continue
-        drift = np.interp(0.5 * (then + now), rate_times, rate_values) * (now - then)
+        drift = float(drift_rate(0.5 * (then + now))) * (now - then)
         shifts.append(-2 * math.pi * (after - before - drift) / period)
     return {"period": float(period), "origin": float(intercepts[0]), "phase": np.array(phases),
             "shift_rad": np.array(shifts), "drift": rate_values.tolist()}
@@ -383,7 +391,7 @@ def settle(header, netlist, workdir, vdd, code, vctrl, nodeset=None):
 
 
 def plan():
-    """Slots of the kicked run: quiet, then kicks into p0 over one cycle, one of twice the charge and kicks into the core supply.
+    """Slots of the kicked run: p0 kicks over one cycle, one of twice the charge, then core supply kicks.
 
     Each slot lasts a little over 1.6 periods, so the p0 kicks visit their phases in steps of
     NODE_STEP / NODE_KICKS of a cycle, which keeps the wait for the next phase short. The core
@@ -421,8 +429,11 @@ def _printed_stop(needed):
     return float(f"{stop:.3g}")
 
 
-def kicked_run(header, netlist, workdir, vdd, code, vctrl, initial, period, origin):
-    """One transient from the settled state with the kicks of plan(); returns waveforms, slots and times."""
+def kicked_run(header, netlist, workdir, vdd, code, vctrl, initial, period, origin, node=PHASES[0]):
+    """One transient from the settled state with the kicks of plan() into node and the core supply.
+
+    Returns the waveforms, the slots, their times and the run's CPU seconds.
+    """
     vco = _vco()
     step = period / STEPS_PER_CYCLE
     slots = plan()
@@ -434,9 +445,9 @@ def kicked_run(header, netlist, workdir, vdd, code, vctrl, initial, period, orig
                           step=step, stop=stop, save_from=0)
     text = _replace(deck.read_text(), r"^\.ic .*$", initial.rstrip("\n"), "initial condition")
     sources = []
-    for target, node in (("node", PHASES[0]), ("supply", SUPPLY)):
+    for target, into in (("node", node), ("supply", SUPPLY)):
         chosen = [(time, charge) for time, (kind, _, charge, _) in zip(times, slots) if kind == target]
-        sources.append(f"Ikick_{target} vss {node} {_pulse(chosen)}")
+        sources.append(f"Ikick_{target} vss {into} {_pulse(chosen)}")
     text = _add_elements(text, ["* charge kicks"] + sources)
     data = deck.with_suffix(".data").name
     saved = " ".join(f"v({node})" for node in PHASES + (SUPPLY,))
@@ -488,7 +499,13 @@ def phase_noise(header, netlist, workdir, vdd, band_code, vctrl, nodeset=None):
     and by .noise at BIAS_POINTS points of one unkicked cycle. A device whose channel joins p0
     to the core supply moves its noise charge out of the supply and into p0, so it sees the
     difference of the two ISFs. The four ring nodes are alike and shifted by quarter periods,
-    so p0 stands for each of them (see combine).
+    so p0 stands for each of them (see combine). What the listed devices leave of the node's
+    noise (a few parts in 10^7, through the buffer's coupling capacitor) is added as white
+    noise through the node's ISF.
+
+    qmax is p0's swing times its capacitance, read from the .noise gain at the two highest
+    frequencies and averaged over the bias points. S_phi does not depend on it, since the
+    kicks give Gamma / qmax, and it only scales the ISF figures returned.
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -523,9 +540,9 @@ def phase_noise(header, netlist, workdir, vdd, band_code, vctrl, nodeset=None):
               for moment in bias_time]
     reference = (time >= found["origin"]) & (time < found["origin"] + period)
     swing = float(np.ptp(table["v(p0)"][reference]))
-    skip = set(PHASES) | {SUPPLY}
+    held = {f".ic v({node})=" for node in PHASES + (SUPPLY,)}
     guess = "".join(line.replace(".ic", ".nodeset", 1) + "\n" for line in initial.splitlines()
-                    if re.match(r"\.ic v\((\S+)\)=", line) and re.match(r"\.ic v\((\S+)\)=", line).group(1) not in skip)
+                    if not any(line.startswith(prefix) for prefix in held))
     spectra, noise_cost = noise_run(header, netlist, workdir, vdd, band_code, vctrl, points, devices, guess)
 
     # combine
@@ -548,6 +565,9 @@ def phase_noise(header, netlist, workdir, vdd, band_code, vctrl, nodeset=None):
     parts = combine(freq, gamma, white, flicker, qmax)
     isf_rms, isf_dc = effective_isf(gamma, white, flicker)
     total = np.array([spectrum["total"][:columns] for spectrum in spectra])
+    megahertz = int(np.argmin(np.abs(freq - 1e6)))
+    shares = {name: float(combine(freq, {name: gamma[name]}, {name: white[name]}, {name: flicker[name]},
+                                  qmax)["psd"][megahertz] / parts["psd"][megahertz]) for name in gamma}
 
     return {
         "kind": "vco_phase", "freq_hz": freq.tolist(), "psd": parts["psd"].tolist(), "carrier_hz": 1.0 / period,
@@ -561,6 +581,7 @@ def phase_noise(header, netlist, workdir, vdd, band_code, vctrl, nodeset=None):
         "supply_isf_dc": float(np.mean(supply_isf)),
         "node_capacitance_f": float(np.mean(capacitance)), "swing_v": swing, "linearity": linearity,
         "rest_share": float(np.mean(white["rest"]) / np.mean(total)),
-        "drift": found["drift"], "band": band_code, "vctrl_v": vctrl,
-        "cpu_s": {"settle": settle_cost, "kicked": kicked_cost, "noise": noise_cost},
+        "source_share_1mhz": shares, "drift": found["drift"], "band": band_code, "vctrl_v": vctrl,
+        "cpu_s": {"settle": settle_cost, "kicked": kicked_cost, "noise": noise_cost,
+                  "total": settle_cost + kicked_cost + noise_cost},
     }

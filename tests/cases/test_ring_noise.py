@@ -107,7 +107,7 @@ def test_missing_edges_fail():
     with pytest.raises(measure.MeasureError, match="reference"):
         ring_noise.kick_shifts(sets, quiet, (reference[0], reference[0] + 0.5 * PERIOD), ring_noise.AFTER_KICK,
                                ring_noise.WINDOW)
-    with pytest.raises(measure.MeasureError, match="quiet"):
+    with pytest.raises(measure.MeasureError, match="quiet slots"):
         ring_noise.kick_shifts(sets, [(time, False) for time, _ in quiet], reference, ring_noise.AFTER_KICK,
                                ring_noise.WINDOW)
 
