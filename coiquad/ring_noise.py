@@ -102,8 +102,8 @@ def kick_shifts(edges, slots, reference, settle, window):
     offsets between rising and falling edges and between the two pairs that a kick leaves
     behind. The slow drift of the period, and its offset from the reference's, is read from
     the quiet slots and interpolated across the kicks between them by a monotone cubic. That
-    drift is the ring still settling after the change of time step, not an effect of the
-    kicks (a run of the same slots without charge drifted alike), and at several parts in
+    drift is the ring still settling from its start and the change of time step, not an
+    effect of the kicks (a run of the same slots without charge drifted alike), and at several parts in
     10^4 of a period per period it is as large as a kick's shift within a few slots.
 
     Returns the period, the time of p0's rising crossing the phases count from, every slot's
@@ -518,7 +518,7 @@ def phase_noise(header, netlist, workdir, vdd, band_code, vctrl, nodeset=None):
     time = table["time"]
     waves = [table[f"v({node})"] for node in PHASES]
     quiet = [(slot_time, kind is None) for slot_time, (kind, _, _, _) in zip(times, slots)]
-    found = kick_shifts(edge_sets(time, waves), quiet, ((LEAD_IN) * period, (LEAD_IN + REFERENCE) * period),
+    found = kick_shifts(edge_sets(time, waves), quiet, (LEAD_IN * period, (LEAD_IN + REFERENCE) * period),
                         AFTER_KICK, WINDOW)
     period = found["period"]
 
