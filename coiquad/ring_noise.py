@@ -103,8 +103,9 @@ def kick_shifts(edges, slots, reference, settle, window):
     behind. The slow drift of the period, and its offset from the reference's, is read from
     the quiet slots and interpolated across the kicks between them by a monotone cubic. That
     drift is the ring still settling from its start and the change of time step, not an
-    effect of the kicks (a run of the same slots without charge drifted alike), and at several parts in
-    10^4 of a period per period it is as large as a kick's shift within a few slots.
+    effect of the kicks (a run of the same slots without charge drifted alike), and at
+    several parts in 10^4 of a period per period it is as large as a kick's shift within a
+    few slots.
 
     Returns the period, the time of p0's rising crossing the phases count from, every slot's
     phase in periods and its shift (NaN for quiet slots).
@@ -348,7 +349,8 @@ def node_capacitance(freq, admittance2):
 # decks
 
 def _vco():
-    sys.path.insert(0, str(ROOT / "benches"))
+    if str(ROOT / "benches") not in sys.path:
+        sys.path.insert(0, str(ROOT / "benches"))
     import vco
     return vco
 
