@@ -43,7 +43,7 @@ SUPPLY_CHARGE = 0.25e-15
 LINEARITY_TOLERANCE = 0.05
 
 # noise runs
-BIAS_POINTS = 20
+BIAS_POINTS = 32
 
 
 class RingNoiseError(RuntimeError):
