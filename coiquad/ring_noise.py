@@ -216,7 +216,7 @@ def check_linearity(phases, shifts, phase, shift, factor=2.0):
 
 # combination
 
-def combine(freq, gamma, white, flicker, qmax, supply=None, nodes=NODES):
+def combine(freq, gamma, white, flicker, qmax, nodes=NODES):
     """Phase noise S_phi(f) in rad^2/Hz from the ISF and the cyclostationary noise into one node.
 
     gamma[d] holds the effective impulse sensitivity that the noise of source d sees at each
