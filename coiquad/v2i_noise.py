@@ -127,7 +127,10 @@ def read_spectrum(path):
 
     ngspice writes amplitude densities (V/rtHz), which are squared here.
     """
-    table = ngspice.read_table(path, ["frequency", "inoise_spectrum"])
+    try:
+        table = ngspice.read_table(path, ["frequency", "inoise_spectrum"])
+    except ValueError as error:
+        raise NoiseError(f"{path}: {error}") from error
     freq, density = table["frequency"], table["inoise_spectrum"]
     if freq.size < 2 or np.any(np.diff(freq) <= 0) or np.any(density <= 0):
         raise NoiseError(f"{path}: not a rising frequency axis with a positive spectrum")

@@ -96,7 +96,9 @@ Xfixed_ref15 fixed_ref fixed_ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.5
 
 * fixed part filter
 * Bypass shorts the filter from a supply step until settle rises a few microseconds after the unit is up,
-* so the running filter starts from a settled gate.
+* so the running filter starts from a settled gate. While start is high, precharge lifts the reference and
+* the filter close to their running level, since the 80 uA of the copies alone took 400 ns at ss. Start
+* is buffered, because its pull-up is kept under 0.5 uA and can't charge the followers' gates quickly.
 XRfilter1 fixed_ref filter1 vss sky130_fd_pr__res_high_po_0p35 l=540  $ one of twelve segments, about 6 Mohm in all; high_po, since the xhigh_po body is noiseless in the models
 XRfilter2 filter1 filter2 vss sky130_fd_pr__res_high_po_0p35 l=540  $ filter segment
 XRfilter3 filter2 filter3 vss sky130_fd_pr__res_high_po_0p35 l=540  $ filter segment
@@ -114,37 +116,71 @@ XCfilter2 fixed_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ filter capacito
 XCfilter3 fixed_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ filter capacitor
 XCfilter4 fixed_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ filter capacitor
 Xbypass fixed_ref settle fixed_gate vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ lvt, so it conducts with its source near 1.1 V and its gate at vss at ss and -40 C
+Xprecharge_ref vdd precharge fixed_ref vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ follower, lifts the reference to about a threshold under vdd before the unit is up
+Xprecharge_gate vdd precharge fixed_gate vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ the same for the filter side, where bypass conducts little below 0.8 V
+Xstart_buffer_p1 start_b start vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum logic device, so start keeps its light load
+Xstart_buffer_n1 start_b start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum logic device
+Xstart_buffer_p2 precharge start_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives the two followers
+Xstart_buffer_n2 precharge start_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds them off while running
 Xsettle_pull settle mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ narrow and long, a small share of the unit charges XCsettle over a few microseconds
 Xsettle_reset settle start vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds settle low while the unit is down
 XCsettle settle vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ about 1 pF
 
 * fixed part
-Xfixed0 pbias fixed_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ fixed_ref copy, 26 x 5 uA is the fixed part that sets the bottom of the window
-Xfixed1 pbias fixed_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
-Xfixed2 pbias fixed_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
-Xfixed3 pbias fixed_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
-Xfixed4 pbias fixed_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
-Xfixed5 pbias fixed_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
-Xfixed6 pbias fixed_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
-Xfixed7 pbias fixed_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
-Xfixed8 pbias fixed_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
-Xfixed9 pbias fixed_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
-Xfixed10 pbias fixed_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
-Xfixed11 pbias fixed_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
-Xfixed12 pbias fixed_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
-Xfixed13 pbias fixed_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
-Xfixed14 pbias fixed_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
-Xfixed15 pbias fixed_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
-Xfixed16 pbias fixed_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
-Xfixed17 pbias fixed_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
-Xfixed18 pbias fixed_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
-Xfixed19 pbias fixed_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
-Xfixed20 pbias fixed_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
-Xfixed21 pbias fixed_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
-Xfixed22 pbias fixed_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
-Xfixed23 pbias fixed_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
-Xfixed24 pbias fixed_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
-Xfixed25 pbias fixed_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
+Xfixed0 pbias fixed_gate fixed_source0 vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ fixed_ref copy, 27 x 5 uA is the fixed part that sets the bottom of the window
+Xfixed1 pbias fixed_gate fixed_source1 vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
+Xfixed2 pbias fixed_gate fixed_source2 vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
+Xfixed3 pbias fixed_gate fixed_source3 vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
+Xfixed4 pbias fixed_gate fixed_source4 vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
+Xfixed5 pbias fixed_gate fixed_source5 vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
+Xfixed6 pbias fixed_gate fixed_source6 vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
+Xfixed7 pbias fixed_gate fixed_source7 vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
+Xfixed8 pbias fixed_gate fixed_source8 vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
+Xfixed9 pbias fixed_gate fixed_source9 vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
+Xfixed10 pbias fixed_gate fixed_source10 vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
+Xfixed11 pbias fixed_gate fixed_source11 vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
+Xfixed12 pbias fixed_gate fixed_source12 vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
+Xfixed13 pbias fixed_gate fixed_source13 vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
+Xfixed14 pbias fixed_gate fixed_source14 vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
+Xfixed15 pbias fixed_gate fixed_source15 vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
+Xfixed16 pbias fixed_gate fixed_source16 vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
+Xfixed17 pbias fixed_gate fixed_source17 vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
+Xfixed18 pbias fixed_gate fixed_source18 vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
+Xfixed19 pbias fixed_gate fixed_source19 vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
+Xfixed20 pbias fixed_gate fixed_source20 vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
+Xfixed21 pbias fixed_gate fixed_source21 vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
+Xfixed22 pbias fixed_gate fixed_source22 vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
+Xfixed23 pbias fixed_gate fixed_source23 vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
+Xfixed24 pbias fixed_gate fixed_source24 vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
+Xfixed25 pbias fixed_gate fixed_source25 vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
+Xfixed26 pbias fixed_gate fixed_source26 vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
+XRsource0 fixed_source0 vss vss sky130_fd_pr__res_high_po_0p69 l=2.3  $ about 2 kohm; its 10 mV take 4.5% off when cold and 2.4% when hot, the slope the short units had from their drain offset
+XRsource1 fixed_source1 vss vss sky130_fd_pr__res_high_po_0p69 l=2.3  $ copy of Rsource0
+XRsource2 fixed_source2 vss vss sky130_fd_pr__res_high_po_0p69 l=2.3  $ copy of Rsource0
+XRsource3 fixed_source3 vss vss sky130_fd_pr__res_high_po_0p69 l=2.3  $ copy of Rsource0
+XRsource4 fixed_source4 vss vss sky130_fd_pr__res_high_po_0p69 l=2.3  $ copy of Rsource0
+XRsource5 fixed_source5 vss vss sky130_fd_pr__res_high_po_0p69 l=2.3  $ copy of Rsource0
+XRsource6 fixed_source6 vss vss sky130_fd_pr__res_high_po_0p69 l=2.3  $ copy of Rsource0
+XRsource7 fixed_source7 vss vss sky130_fd_pr__res_high_po_0p69 l=2.3  $ copy of Rsource0
+XRsource8 fixed_source8 vss vss sky130_fd_pr__res_high_po_0p69 l=2.3  $ copy of Rsource0
+XRsource9 fixed_source9 vss vss sky130_fd_pr__res_high_po_0p69 l=2.3  $ copy of Rsource0
+XRsource10 fixed_source10 vss vss sky130_fd_pr__res_high_po_0p69 l=2.3  $ copy of Rsource0
+XRsource11 fixed_source11 vss vss sky130_fd_pr__res_high_po_0p69 l=2.3  $ copy of Rsource0
+XRsource12 fixed_source12 vss vss sky130_fd_pr__res_high_po_0p69 l=2.3  $ copy of Rsource0
+XRsource13 fixed_source13 vss vss sky130_fd_pr__res_high_po_0p69 l=2.3  $ copy of Rsource0
+XRsource14 fixed_source14 vss vss sky130_fd_pr__res_high_po_0p69 l=2.3  $ copy of Rsource0
+XRsource15 fixed_source15 vss vss sky130_fd_pr__res_high_po_0p69 l=2.3  $ copy of Rsource0
+XRsource16 fixed_source16 vss vss sky130_fd_pr__res_high_po_0p69 l=2.3  $ copy of Rsource0
+XRsource17 fixed_source17 vss vss sky130_fd_pr__res_high_po_0p69 l=2.3  $ copy of Rsource0
+XRsource18 fixed_source18 vss vss sky130_fd_pr__res_high_po_0p69 l=2.3  $ copy of Rsource0
+XRsource19 fixed_source19 vss vss sky130_fd_pr__res_high_po_0p69 l=2.3  $ copy of Rsource0
+XRsource20 fixed_source20 vss vss sky130_fd_pr__res_high_po_0p69 l=2.3  $ copy of Rsource0
+XRsource21 fixed_source21 vss vss sky130_fd_pr__res_high_po_0p69 l=2.3  $ copy of Rsource0
+XRsource22 fixed_source22 vss vss sky130_fd_pr__res_high_po_0p69 l=2.3  $ copy of Rsource0
+XRsource23 fixed_source23 vss vss sky130_fd_pr__res_high_po_0p69 l=2.3  $ copy of Rsource0
+XRsource24 fixed_source24 vss vss sky130_fd_pr__res_high_po_0p69 l=2.3  $ copy of Rsource0
+XRsource25 fixed_source25 vss vss sky130_fd_pr__res_high_po_0p69 l=2.3  $ copy of Rsource0
+XRsource26 fixed_source26 vss vss sky130_fd_pr__res_high_po_0p69 l=2.3  $ copy of Rsource0
 
 * linear part
 Xcontrol0 pbias vctrl degen vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ low threshold so it conducts from the bottom of the window; wide so the slope is set by Rdegen
@@ -226,6 +262,35 @@ Cw_unit unit vss 10f  $ about 100 um along the limit units
 Cw_fixed_ref fixed_ref vss 4f  $ about 40 um across the reference units
 Cw_fixed_gate fixed_gate vss 4f  $ about 40 um along the fixed units
 Cw_settle settle vss 1f  $ about 10 um
+Cw_start_b start_b vss 1f  $ about 10 um
+Cw_precharge precharge vss 2f  $ about 20 um to the two followers
+Cw_fixed_source0 fixed_source0 vss 0.5f  $ about 5 um from unit to resistor
+Cw_fixed_source1 fixed_source1 vss 0.5f  $ about 5 um from unit to resistor
+Cw_fixed_source2 fixed_source2 vss 0.5f  $ about 5 um from unit to resistor
+Cw_fixed_source3 fixed_source3 vss 0.5f  $ about 5 um from unit to resistor
+Cw_fixed_source4 fixed_source4 vss 0.5f  $ about 5 um from unit to resistor
+Cw_fixed_source5 fixed_source5 vss 0.5f  $ about 5 um from unit to resistor
+Cw_fixed_source6 fixed_source6 vss 0.5f  $ about 5 um from unit to resistor
+Cw_fixed_source7 fixed_source7 vss 0.5f  $ about 5 um from unit to resistor
+Cw_fixed_source8 fixed_source8 vss 0.5f  $ about 5 um from unit to resistor
+Cw_fixed_source9 fixed_source9 vss 0.5f  $ about 5 um from unit to resistor
+Cw_fixed_source10 fixed_source10 vss 0.5f  $ about 5 um from unit to resistor
+Cw_fixed_source11 fixed_source11 vss 0.5f  $ about 5 um from unit to resistor
+Cw_fixed_source12 fixed_source12 vss 0.5f  $ about 5 um from unit to resistor
+Cw_fixed_source13 fixed_source13 vss 0.5f  $ about 5 um from unit to resistor
+Cw_fixed_source14 fixed_source14 vss 0.5f  $ about 5 um from unit to resistor
+Cw_fixed_source15 fixed_source15 vss 0.5f  $ about 5 um from unit to resistor
+Cw_fixed_source16 fixed_source16 vss 0.5f  $ about 5 um from unit to resistor
+Cw_fixed_source17 fixed_source17 vss 0.5f  $ about 5 um from unit to resistor
+Cw_fixed_source18 fixed_source18 vss 0.5f  $ about 5 um from unit to resistor
+Cw_fixed_source19 fixed_source19 vss 0.5f  $ about 5 um from unit to resistor
+Cw_fixed_source20 fixed_source20 vss 0.5f  $ about 5 um from unit to resistor
+Cw_fixed_source21 fixed_source21 vss 0.5f  $ about 5 um from unit to resistor
+Cw_fixed_source22 fixed_source22 vss 0.5f  $ about 5 um from unit to resistor
+Cw_fixed_source23 fixed_source23 vss 0.5f  $ about 5 um from unit to resistor
+Cw_fixed_source24 fixed_source24 vss 0.5f  $ about 5 um from unit to resistor
+Cw_fixed_source25 fixed_source25 vss 0.5f  $ about 5 um from unit to resistor
+Cw_fixed_source26 fixed_source26 vss 0.5f  $ about 5 um from unit to resistor
 Cw_filter1 filter1 vss 1f  $ about 10 um between segments
 Cw_filter2 filter2 vss 1f  $ about 10 um between segments
 Cw_filter3 filter3 vss 1f  $ about 10 um between segments
