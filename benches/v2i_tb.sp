@@ -76,9 +76,23 @@ let rail_ratios = vector(3)
 let fixed = vector(3)
 let middle = vector(3)
 let started = vector(3)
-let window_middle = vector(3)
 * a failed noise run leaves these impossible values
 let noise_figures = 0*vector(2) - 1
+
+* noise referred to vctrl at mid-window and the corner's temperature, on the grid points at 10 kHz and 1 MHz
+op
+let noise_point = 17*v(vdd)/36
+alter vcontrol dc = $&noise_point
+noise v(noise_out) vcontrol dec 10 1k 100meg
+* the spectra are in the plot before the integrated one
+setplot previous
+if ( length(frequency) > 30 )
+  if ( abs(frequency[10]/1e4 - 1) < 1e-3 ) and ( abs(frequency[30]/1e6 - 1) < 1e-3 )
+    let noise_figures[0] = 1e9*inoise_spectrum[10]
+    let noise_figures[1] = 1e9*inoise_spectrum[30]
+  end
+end
+setplot const
 
 * loop state lives in the const plot, since every analysis opens a plot of its own
 let row = 0
@@ -90,7 +104,6 @@ while row < 3
   let vlo = v(vref_lo)[0]
   let vhi = v(vref_hi)[0]
   let vmid = 17*v(vdd)[0]/36
-  let window_middle[row] = vmid
   let vrail = v(vdd)[0] - 0.01
   * a failed meas keeps the old value, so start from an impossible one
   let i_fixed = -1
@@ -134,27 +147,12 @@ while row < 3
   let row = row + 1
 end
 
-* noise referred to vctrl at mid-window and 27 C, on the grid points at 10 kHz and 1 MHz
-option temp=27
-let noise_point = window_middle[1]
-alter vcontrol dc = $&noise_point
-noise v(noise_out) vcontrol dec 10 1k 100meg
-* the spectra are in the plot before the integrated one
-setplot previous
-if ( length(frequency) > 30 )
-  if ( abs(frequency[10]/1e4 - 1) < 1e-3 ) and ( abs(frequency[30]/1e6 - 1) < 1e-3 )
-    let noise_figures[0] = 1e9*inoise_spectrum[10]
-    let noise_figures[1] = 1e9*inoise_spectrum[30]
-  end
-end
-setplot const
 let noise_vctrl_10k_nv = noise_figures[0]
 let noise_vctrl_1m_nv = noise_figures[1]
 if ( noise_vctrl_10k_nv <= 0 ) or ( noise_vctrl_1m_nv <= 0 )
   echo "v2i_tb: the noise measure failed"
   quit 1
 end
-
 let span_cold = spans[0]
 let span_room = spans[1]
 let span_hot = spans[2]
