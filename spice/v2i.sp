@@ -59,8 +59,9 @@ Xunit0 unit unit vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58
 Xunit1 unit unit vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of unit0, two take the 10 uA
 
 * fixed part reference
-* The fixed part copies a diode of its own through a low-pass filter. Its 16 units carry 80 uA, so the
-* filter capacitor and the fixed gates charge within about 200 ns of a supply step while bypass is on.
+* The fixed part copies a diode of its own through a low-pass filter. 17 copies of the unit feed 17
+* reference units, so the 26 fixed units carry 26.0 unit currents. The reference's 85 uA charge
+* the filter capacitor and the fixed gates within about 100 ns once the unit is up and bypass is on.
 Xfixed_copy0 fixed_ref mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ copy of mirror0
 Xfixed_copy1 fixed_ref mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ copy of mirror0
 Xfixed_copy2 fixed_ref mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ copy of mirror0
@@ -77,6 +78,7 @@ Xfixed_copy12 fixed_ref mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.
 Xfixed_copy13 fixed_ref mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ copy of mirror0
 Xfixed_copy14 fixed_ref mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ copy of mirror0
 Xfixed_copy15 fixed_ref mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ copy of mirror0
+Xfixed_copy16 fixed_ref mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ copy of mirror0
 Xfixed_ref0 fixed_ref fixed_ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ long, so its flicker noise and gm per current are low; the fixed units match it
 Xfixed_ref1 fixed_ref fixed_ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed_ref0
 Xfixed_ref2 fixed_ref fixed_ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed_ref0
@@ -93,11 +95,12 @@ Xfixed_ref12 fixed_ref fixed_ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.5
 Xfixed_ref13 fixed_ref fixed_ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed_ref0
 Xfixed_ref14 fixed_ref fixed_ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed_ref0
 Xfixed_ref15 fixed_ref fixed_ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed_ref0
+Xfixed_ref16 fixed_ref fixed_ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed_ref0
 
 * fixed part filter
 * Bypass shorts the filter from a supply step until settle rises a few microseconds after the unit is up,
 * so the running filter starts from a settled gate. While start is high, precharge lifts the reference and
-* the filter close to their running level, since the 80 uA of the copies alone took 400 ns at ss. Start
+* the filter close to their running level, since the copies alone took 400 ns at ss. Start
 * is buffered, because its pull-up is kept under 0.5 uA and can't charge the followers' gates quickly.
 XRfilter1 fixed_ref filter1 vss sky130_fd_pr__res_high_po_0p35 l=540  $ one of twelve segments, about 6 Mohm in all; high_po, since the xhigh_po body is noiseless in the models
 XRfilter2 filter1 filter2 vss sky130_fd_pr__res_high_po_0p35 l=540  $ filter segment
@@ -127,7 +130,7 @@ Xsettle_reset settle start vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.
 XCsettle settle vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ about 1 pF
 
 * fixed part
-Xfixed0 pbias fixed_gate fixed_source0 vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ fixed_ref copy, 27 x 5 uA is the fixed part that sets the bottom of the window
+Xfixed0 pbias fixed_gate fixed_source0 vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one of 26 copies of fixed_ref, the fixed part that sets the bottom of the window
 Xfixed1 pbias fixed_gate fixed_source1 vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
 Xfixed2 pbias fixed_gate fixed_source2 vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
 Xfixed3 pbias fixed_gate fixed_source3 vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
@@ -153,34 +156,32 @@ Xfixed22 pbias fixed_gate fixed_source22 vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad
 Xfixed23 pbias fixed_gate fixed_source23 vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
 Xfixed24 pbias fixed_gate fixed_source24 vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
 Xfixed25 pbias fixed_gate fixed_source25 vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
-Xfixed26 pbias fixed_gate fixed_source26 vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
-XRsource0 fixed_source0 vss vss sky130_fd_pr__res_high_po_0p69 l=2.3  $ about 2 kohm; its 10 mV take 4.5% off when cold and 2.4% when hot, the slope the short units had from their drain offset
-XRsource1 fixed_source1 vss vss sky130_fd_pr__res_high_po_0p69 l=2.3  $ copy of Rsource0
-XRsource2 fixed_source2 vss vss sky130_fd_pr__res_high_po_0p69 l=2.3  $ copy of Rsource0
-XRsource3 fixed_source3 vss vss sky130_fd_pr__res_high_po_0p69 l=2.3  $ copy of Rsource0
-XRsource4 fixed_source4 vss vss sky130_fd_pr__res_high_po_0p69 l=2.3  $ copy of Rsource0
-XRsource5 fixed_source5 vss vss sky130_fd_pr__res_high_po_0p69 l=2.3  $ copy of Rsource0
-XRsource6 fixed_source6 vss vss sky130_fd_pr__res_high_po_0p69 l=2.3  $ copy of Rsource0
-XRsource7 fixed_source7 vss vss sky130_fd_pr__res_high_po_0p69 l=2.3  $ copy of Rsource0
-XRsource8 fixed_source8 vss vss sky130_fd_pr__res_high_po_0p69 l=2.3  $ copy of Rsource0
-XRsource9 fixed_source9 vss vss sky130_fd_pr__res_high_po_0p69 l=2.3  $ copy of Rsource0
-XRsource10 fixed_source10 vss vss sky130_fd_pr__res_high_po_0p69 l=2.3  $ copy of Rsource0
-XRsource11 fixed_source11 vss vss sky130_fd_pr__res_high_po_0p69 l=2.3  $ copy of Rsource0
-XRsource12 fixed_source12 vss vss sky130_fd_pr__res_high_po_0p69 l=2.3  $ copy of Rsource0
-XRsource13 fixed_source13 vss vss sky130_fd_pr__res_high_po_0p69 l=2.3  $ copy of Rsource0
-XRsource14 fixed_source14 vss vss sky130_fd_pr__res_high_po_0p69 l=2.3  $ copy of Rsource0
-XRsource15 fixed_source15 vss vss sky130_fd_pr__res_high_po_0p69 l=2.3  $ copy of Rsource0
-XRsource16 fixed_source16 vss vss sky130_fd_pr__res_high_po_0p69 l=2.3  $ copy of Rsource0
-XRsource17 fixed_source17 vss vss sky130_fd_pr__res_high_po_0p69 l=2.3  $ copy of Rsource0
-XRsource18 fixed_source18 vss vss sky130_fd_pr__res_high_po_0p69 l=2.3  $ copy of Rsource0
-XRsource19 fixed_source19 vss vss sky130_fd_pr__res_high_po_0p69 l=2.3  $ copy of Rsource0
-XRsource20 fixed_source20 vss vss sky130_fd_pr__res_high_po_0p69 l=2.3  $ copy of Rsource0
-XRsource21 fixed_source21 vss vss sky130_fd_pr__res_high_po_0p69 l=2.3  $ copy of Rsource0
-XRsource22 fixed_source22 vss vss sky130_fd_pr__res_high_po_0p69 l=2.3  $ copy of Rsource0
-XRsource23 fixed_source23 vss vss sky130_fd_pr__res_high_po_0p69 l=2.3  $ copy of Rsource0
-XRsource24 fixed_source24 vss vss sky130_fd_pr__res_high_po_0p69 l=2.3  $ copy of Rsource0
-XRsource25 fixed_source25 vss vss sky130_fd_pr__res_high_po_0p69 l=2.3  $ copy of Rsource0
-XRsource26 fixed_source26 vss vss sky130_fd_pr__res_high_po_0p69 l=2.3  $ copy of Rsource0
+XRsource0 fixed_source0 vss vss sky130_fd_pr__res_high_po_0p69 l=2  $ about 1.4 kohm; its 6 to 8 mV take 4% off when cold and 2% when hot, the slope that the short units had from their drain offset
+XRsource1 fixed_source1 vss vss sky130_fd_pr__res_high_po_0p69 l=2  $ copy of Rsource0
+XRsource2 fixed_source2 vss vss sky130_fd_pr__res_high_po_0p69 l=2  $ copy of Rsource0
+XRsource3 fixed_source3 vss vss sky130_fd_pr__res_high_po_0p69 l=2  $ copy of Rsource0
+XRsource4 fixed_source4 vss vss sky130_fd_pr__res_high_po_0p69 l=2  $ copy of Rsource0
+XRsource5 fixed_source5 vss vss sky130_fd_pr__res_high_po_0p69 l=2  $ copy of Rsource0
+XRsource6 fixed_source6 vss vss sky130_fd_pr__res_high_po_0p69 l=2  $ copy of Rsource0
+XRsource7 fixed_source7 vss vss sky130_fd_pr__res_high_po_0p69 l=2  $ copy of Rsource0
+XRsource8 fixed_source8 vss vss sky130_fd_pr__res_high_po_0p69 l=2  $ copy of Rsource0
+XRsource9 fixed_source9 vss vss sky130_fd_pr__res_high_po_0p69 l=2  $ copy of Rsource0
+XRsource10 fixed_source10 vss vss sky130_fd_pr__res_high_po_0p69 l=2  $ copy of Rsource0
+XRsource11 fixed_source11 vss vss sky130_fd_pr__res_high_po_0p69 l=2  $ copy of Rsource0
+XRsource12 fixed_source12 vss vss sky130_fd_pr__res_high_po_0p69 l=2  $ copy of Rsource0
+XRsource13 fixed_source13 vss vss sky130_fd_pr__res_high_po_0p69 l=2  $ copy of Rsource0
+XRsource14 fixed_source14 vss vss sky130_fd_pr__res_high_po_0p69 l=2  $ copy of Rsource0
+XRsource15 fixed_source15 vss vss sky130_fd_pr__res_high_po_0p69 l=2  $ copy of Rsource0
+XRsource16 fixed_source16 vss vss sky130_fd_pr__res_high_po_0p69 l=2  $ copy of Rsource0
+XRsource17 fixed_source17 vss vss sky130_fd_pr__res_high_po_0p69 l=2  $ copy of Rsource0
+XRsource18 fixed_source18 vss vss sky130_fd_pr__res_high_po_0p69 l=2  $ copy of Rsource0
+XRsource19 fixed_source19 vss vss sky130_fd_pr__res_high_po_0p69 l=2  $ copy of Rsource0
+XRsource20 fixed_source20 vss vss sky130_fd_pr__res_high_po_0p69 l=2  $ copy of Rsource0
+XRsource21 fixed_source21 vss vss sky130_fd_pr__res_high_po_0p69 l=2  $ copy of Rsource0
+XRsource22 fixed_source22 vss vss sky130_fd_pr__res_high_po_0p69 l=2  $ copy of Rsource0
+XRsource23 fixed_source23 vss vss sky130_fd_pr__res_high_po_0p69 l=2  $ copy of Rsource0
+XRsource24 fixed_source24 vss vss sky130_fd_pr__res_high_po_0p69 l=2  $ copy of Rsource0
+XRsource25 fixed_source25 vss vss sky130_fd_pr__res_high_po_0p69 l=2  $ copy of Rsource0
 
 * linear part
 Xcontrol0 pbias vctrl degen vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ low threshold so it conducts from the bottom of the window; wide so the slope is set by Rdegen
@@ -290,7 +291,6 @@ Cw_fixed_source22 fixed_source22 vss 0.5f  $ about 5 um from unit to resistor
 Cw_fixed_source23 fixed_source23 vss 0.5f  $ about 5 um from unit to resistor
 Cw_fixed_source24 fixed_source24 vss 0.5f  $ about 5 um from unit to resistor
 Cw_fixed_source25 fixed_source25 vss 0.5f  $ about 5 um from unit to resistor
-Cw_fixed_source26 fixed_source26 vss 0.5f  $ about 5 um from unit to resistor
 Cw_filter1 filter1 vss 1f  $ about 10 um between segments
 Cw_filter2 filter2 vss 1f  $ about 10 um between segments
 Cw_filter3 filter3 vss 1f  $ about 10 um between segments
