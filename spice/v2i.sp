@@ -59,9 +59,9 @@ Xunit0 unit unit vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58
 Xunit1 unit unit vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of unit0, two take the 10 uA
 
 * fixed part reference
-* The fixed part copies a diode of its own through a low-pass filter. 16 copies of the unit feed 17
-* reference units, so the 28 fixed units carry 26.4 unit currents. The reference's 80 uA charge
-* the filter capacitor and the fixed gates within about 100 ns once the unit is up and bypass is on.
+* The fixed part copies a reference of its own through a low-pass filter. Its 16 copies of the unit feed
+* 17 reference units, so the 28 fixed units carry 26.4 unit currents, 0.6% under the old fixed part,
+* which keeps the band rule's codes. The reference's 80 uA then finish charging the filter once the unit is up.
 Xfixed_copy0 fixed_ref mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ copy of mirror0
 Xfixed_copy1 fixed_ref mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ copy of mirror0
 Xfixed_copy2 fixed_ref mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ copy of mirror0
@@ -124,7 +124,7 @@ Xstart_buffer_p1 start_b start vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.2
 Xstart_buffer_n1 start_b start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum logic device
 Xstart_buffer_p2 precharge start_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives the two followers
 Xstart_buffer_n2 precharge start_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds them off while running
-Xsettle_pull settle mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ narrow and long, a small share of the unit charges XCsettle over a few microseconds
+Xsettle_pull settle mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about 0.2 uA from the mirror, so settle passes 0.7 V and bypass opens about 3.5 us after the unit is up
 Xsettle_reset settle start vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds settle low while the unit is down
 XCsettle settle vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ about 1 pF
 
