@@ -60,7 +60,7 @@ Xunit1 unit unit vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58
 
 * fixed part reference
 * The fixed part copies a reference of its own through a low-pass filter. Its 16 copies of the unit feed
-* 17 reference units, so the 28 fixed units carry 26.4 unit currents, 0.6% under the old fixed part,
+* 17 reference units, so the 28 fixed units carry 26.4 unit currents, about 0.4% under the old fixed part,
 * which keeps the band rule's codes. The reference's 80 uA then finish charging the filter once the unit is up.
 Xfixed_copy0 fixed_ref mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ copy of mirror0
 Xfixed_copy1 fixed_ref mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ copy of mirror0
@@ -157,34 +157,34 @@ Xfixed24 pbias fixed_gate fixed_source24 vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad
 Xfixed25 pbias fixed_gate fixed_source25 vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
 Xfixed26 pbias fixed_gate fixed_source26 vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
 Xfixed27 pbias fixed_gate fixed_source27 vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of fixed0
-XRsource0 fixed_source0 vss vss sky130_fd_pr__res_high_po_0p69 l=2.05  $ about 1.4 kohm; its 6 to 8 mV take 4% off when cold and 2% when hot, the slope that the short units had from their drain offset
-XRsource1 fixed_source1 vss vss sky130_fd_pr__res_high_po_0p69 l=2.05  $ copy of Rsource0
-XRsource2 fixed_source2 vss vss sky130_fd_pr__res_high_po_0p69 l=2.05  $ copy of Rsource0
-XRsource3 fixed_source3 vss vss sky130_fd_pr__res_high_po_0p69 l=2.05  $ copy of Rsource0
-XRsource4 fixed_source4 vss vss sky130_fd_pr__res_high_po_0p69 l=2.05  $ copy of Rsource0
-XRsource5 fixed_source5 vss vss sky130_fd_pr__res_high_po_0p69 l=2.05  $ copy of Rsource0
-XRsource6 fixed_source6 vss vss sky130_fd_pr__res_high_po_0p69 l=2.05  $ copy of Rsource0
-XRsource7 fixed_source7 vss vss sky130_fd_pr__res_high_po_0p69 l=2.05  $ copy of Rsource0
-XRsource8 fixed_source8 vss vss sky130_fd_pr__res_high_po_0p69 l=2.05  $ copy of Rsource0
-XRsource9 fixed_source9 vss vss sky130_fd_pr__res_high_po_0p69 l=2.05  $ copy of Rsource0
-XRsource10 fixed_source10 vss vss sky130_fd_pr__res_high_po_0p69 l=2.05  $ copy of Rsource0
-XRsource11 fixed_source11 vss vss sky130_fd_pr__res_high_po_0p69 l=2.05  $ copy of Rsource0
-XRsource12 fixed_source12 vss vss sky130_fd_pr__res_high_po_0p69 l=2.05  $ copy of Rsource0
-XRsource13 fixed_source13 vss vss sky130_fd_pr__res_high_po_0p69 l=2.05  $ copy of Rsource0
-XRsource14 fixed_source14 vss vss sky130_fd_pr__res_high_po_0p69 l=2.05  $ copy of Rsource0
-XRsource15 fixed_source15 vss vss sky130_fd_pr__res_high_po_0p69 l=2.05  $ copy of Rsource0
-XRsource16 fixed_source16 vss vss sky130_fd_pr__res_high_po_0p69 l=2.05  $ copy of Rsource0
-XRsource17 fixed_source17 vss vss sky130_fd_pr__res_high_po_0p69 l=2.05  $ copy of Rsource0
-XRsource18 fixed_source18 vss vss sky130_fd_pr__res_high_po_0p69 l=2.05  $ copy of Rsource0
-XRsource19 fixed_source19 vss vss sky130_fd_pr__res_high_po_0p69 l=2.05  $ copy of Rsource0
-XRsource20 fixed_source20 vss vss sky130_fd_pr__res_high_po_0p69 l=2.05  $ copy of Rsource0
-XRsource21 fixed_source21 vss vss sky130_fd_pr__res_high_po_0p69 l=2.05  $ copy of Rsource0
-XRsource22 fixed_source22 vss vss sky130_fd_pr__res_high_po_0p69 l=2.05  $ copy of Rsource0
-XRsource23 fixed_source23 vss vss sky130_fd_pr__res_high_po_0p69 l=2.05  $ copy of Rsource0
-XRsource24 fixed_source24 vss vss sky130_fd_pr__res_high_po_0p69 l=2.05  $ copy of Rsource0
-XRsource25 fixed_source25 vss vss sky130_fd_pr__res_high_po_0p69 l=2.05  $ copy of Rsource0
-XRsource26 fixed_source26 vss vss sky130_fd_pr__res_high_po_0p69 l=2.05  $ copy of Rsource0
-XRsource27 fixed_source27 vss vss sky130_fd_pr__res_high_po_0p69 l=2.05  $ copy of Rsource0
+XRsource0 fixed_source0 vss vss sky130_fd_pr__res_high_po_0p69 l=1.85  $ about 1.3 kohm; its 5 to 7 mV take 3.6% off when cold and 1.8% when hot, the slope that the short units had from their drain offset
+XRsource1 fixed_source1 vss vss sky130_fd_pr__res_high_po_0p69 l=1.85  $ copy of Rsource0
+XRsource2 fixed_source2 vss vss sky130_fd_pr__res_high_po_0p69 l=1.85  $ copy of Rsource0
+XRsource3 fixed_source3 vss vss sky130_fd_pr__res_high_po_0p69 l=1.85  $ copy of Rsource0
+XRsource4 fixed_source4 vss vss sky130_fd_pr__res_high_po_0p69 l=1.85  $ copy of Rsource0
+XRsource5 fixed_source5 vss vss sky130_fd_pr__res_high_po_0p69 l=1.85  $ copy of Rsource0
+XRsource6 fixed_source6 vss vss sky130_fd_pr__res_high_po_0p69 l=1.85  $ copy of Rsource0
+XRsource7 fixed_source7 vss vss sky130_fd_pr__res_high_po_0p69 l=1.85  $ copy of Rsource0
+XRsource8 fixed_source8 vss vss sky130_fd_pr__res_high_po_0p69 l=1.85  $ copy of Rsource0
+XRsource9 fixed_source9 vss vss sky130_fd_pr__res_high_po_0p69 l=1.85  $ copy of Rsource0
+XRsource10 fixed_source10 vss vss sky130_fd_pr__res_high_po_0p69 l=1.85  $ copy of Rsource0
+XRsource11 fixed_source11 vss vss sky130_fd_pr__res_high_po_0p69 l=1.85  $ copy of Rsource0
+XRsource12 fixed_source12 vss vss sky130_fd_pr__res_high_po_0p69 l=1.85  $ copy of Rsource0
+XRsource13 fixed_source13 vss vss sky130_fd_pr__res_high_po_0p69 l=1.85  $ copy of Rsource0
+XRsource14 fixed_source14 vss vss sky130_fd_pr__res_high_po_0p69 l=1.85  $ copy of Rsource0
+XRsource15 fixed_source15 vss vss sky130_fd_pr__res_high_po_0p69 l=1.85  $ copy of Rsource0
+XRsource16 fixed_source16 vss vss sky130_fd_pr__res_high_po_0p69 l=1.85  $ copy of Rsource0
+XRsource17 fixed_source17 vss vss sky130_fd_pr__res_high_po_0p69 l=1.85  $ copy of Rsource0
+XRsource18 fixed_source18 vss vss sky130_fd_pr__res_high_po_0p69 l=1.85  $ copy of Rsource0
+XRsource19 fixed_source19 vss vss sky130_fd_pr__res_high_po_0p69 l=1.85  $ copy of Rsource0
+XRsource20 fixed_source20 vss vss sky130_fd_pr__res_high_po_0p69 l=1.85  $ copy of Rsource0
+XRsource21 fixed_source21 vss vss sky130_fd_pr__res_high_po_0p69 l=1.85  $ copy of Rsource0
+XRsource22 fixed_source22 vss vss sky130_fd_pr__res_high_po_0p69 l=1.85  $ copy of Rsource0
+XRsource23 fixed_source23 vss vss sky130_fd_pr__res_high_po_0p69 l=1.85  $ copy of Rsource0
+XRsource24 fixed_source24 vss vss sky130_fd_pr__res_high_po_0p69 l=1.85  $ copy of Rsource0
+XRsource25 fixed_source25 vss vss sky130_fd_pr__res_high_po_0p69 l=1.85  $ copy of Rsource0
+XRsource26 fixed_source26 vss vss sky130_fd_pr__res_high_po_0p69 l=1.85  $ copy of Rsource0
+XRsource27 fixed_source27 vss vss sky130_fd_pr__res_high_po_0p69 l=1.85  $ copy of Rsource0
 
 * linear part
 Xcontrol0 pbias vctrl degen vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ low threshold so it conducts from the bottom of the window; wide so the slope is set by Rdegen
