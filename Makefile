@@ -9,7 +9,7 @@ VDD = $(shell sed -n 's/^\.param vdd=//p' build/headers/$(CORNER).spice)
 BENCH_ENV = SIGNOFF_HEADER=$(abspath build/headers/$(CORNER).spice) SIGNOFF_NETLIST=$(abspath build/cells.spice) \
 	SIGNOFF_VDD=$(VDD) SIGNOFF_CORNER=$(CORNER)
 
-.PHONY: setup check-tools test unit decks $(BLOCKS) mash-cosim dev-loop divider loop-full vco loop signoff pending rtl clean
+.PHONY: setup check-tools test unit decks $(BLOCKS) mash-cosim dev-loop divider loop-full vco loop phase-noise signoff pending rtl clean
 
 # set-up
 setup: check-tools
@@ -71,6 +71,12 @@ loop-full: $(HEADERS) build/cells.spice rtl
 	$(BENCH_ENV) SIGNOFF_DIR=$(abspath build/loop-full/$(CORNER)) $(PYTHON) benches/loop.py --full \
 	  --stop-us 3 --reltol 3e-3 --plot doc/lock_full_$(CORNER).png > doc/runs/loop_full_$(CORNER).txt
 	cat doc/runs/loop_full_$(CORNER).txt
+
+# the model bench alone at CORNER, with its phase noise by source drawn into doc/
+phase-noise: $(HEADERS) build/cells.spice
+	@mkdir -p build/phase-noise/$(CORNER)
+	$(BENCH_ENV) SIGNOFF_DIR=$(abspath build/phase-noise/$(CORNER)) $(PYTHON) benches/model_bench.py \
+	  --plot doc/phase_noise_$(CORNER).png | tee doc/runs/model_$(CORNER).txt
 
 # signoff benches, one corner while designing, with their progress and a summary at the end
 vco loop: setup $(HEADERS) rtl

@@ -370,7 +370,8 @@ def settle(header, netlist, workdir, vdd, code, vctrl, nodeset=None):
     """Run the ring from the vco bench's kicked start until its buffers have re-biased.
 
     Returns .ic lines for every node at the end, the period and the last p0 rising crossing
-    counted from the end, and the run's CPU seconds.
+    counted from the end, the run's CPU seconds, and the core supply's mean over its last four
+    periods.
     """
     vco = _vco()
     deck = vco.write_deck(Path(workdir) / "settle.sp", header, netlist, vdd, code, vctrl, step=SETTLE_STEP,
@@ -381,7 +382,7 @@ def settle(header, netlist, workdir, vdd, code, vctrl, nodeset=None):
     before = vco.cpu_seconds()
     ngspice.run(deck)
     cost = vco.cpu_seconds() - before
-    table = ngspice.read_table(deck.with_suffix(".data"), ["time", "p0"])
+    table = ngspice.read_table(deck.with_suffix(".data"), ["time", "p0", SUPPLY])
     time, wave = table["time"], table["p0"]
     rises = measure.crossings(time, wave, 0.5 * (wave.max() + wave.min()), "rise")
     if rises.size < 4:
@@ -389,7 +390,10 @@ def settle(header, netlist, workdir, vdd, code, vctrl, nodeset=None):
     period = float(np.mean(np.diff(rises[-4:])))
     skip = {"vdd", "vss", "control"} | {f"bit{bit}" for bit in range(6)}
     lines = ngspice.nodesets(deck.with_suffix(".data"), skip).replace(".nodeset", ".ic")
-    return lines, period, float(rises[-1] - time[-1]), cost
+    last = time >= rises[-5]
+    span, level = time[last], table[SUPPLY][last]
+    core = float(np.sum(0.5 * (level[1:] + level[:-1]) * np.diff(span)) / (span[-1] - span[0]))
+    return lines, period, float(rises[-1] - time[-1]), cost, core
 
 
 def plan():
@@ -514,7 +518,7 @@ def phase_noise(header, netlist, workdir, vdd, band_code, vctrl, nodeset=None):
     devices = node_devices(netlist)
 
     # settle, then kick
-    initial, period, last_rise, settle_cost = settle(header, netlist, workdir, vdd, band_code, vctrl, nodeset)
+    initial, period, last_rise, settle_cost, core = settle(header, netlist, workdir, vdd, band_code, vctrl, nodeset)
     table, slots, times, kicked_cost = kicked_run(header, netlist, workdir, vdd, band_code, vctrl, initial,
                                                   period, last_rise)
     time = table["time"]
@@ -584,6 +588,6 @@ def phase_noise(header, netlist, workdir, vdd, band_code, vctrl, nodeset=None):
         "node_capacitance_f": float(np.mean(capacitance)), "swing_v": swing, "linearity": linearity,
         "rest_share": float(np.mean(white["rest"]) / np.mean(total)),
         "source_share_1mhz": shares, "drift": found["drift"], "band": band_code, "vctrl_v": vctrl,
-        "cpu_s": {"settle": settle_cost, "kicked": kicked_cost, "noise": noise_cost,
+        "core_v": core, "cpu_s": {"settle": settle_cost, "kicked": kicked_cost, "noise": noise_cost,
                   "total": settle_cost + kicked_cost + noise_cost},
     }

@@ -1,5 +1,6 @@
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from coiquad import pump
@@ -80,27 +81,170 @@ def test_missing_files_fail(tmp_path):
         pump.incremental_gain(tmp_path / "none.spice", tmp_path / "cells.spice", tmp_path, 1.8)
 
 
-def deck_gain(tmp_path, charges, unit=UNIT):
-    """Run the pump deck's own offset and gain lines on given charges."""
-    text = (Path(__file__).resolve().parents[2] / "benches/cp_gain_tb.sp").read_text()
-    lines = text[text.index("compose lags"):text.index("if ( gain < 0.7")]
-    given = "\n".join(f"let charge{index} = {charge!r}" for index, charge in enumerate(charges))
-    deck = tmp_path / "gain.sp"
-    deck.write_text(f"* pump deck gain lines\nv1 a 0 1\nr1 a 0 1k\n.control\nset num_threads=1\nop\n"
-                    f"let power_uw = 0\nset unit_amp = \"{unit!r}\"\n{given}\n{lines}\nquit 0\n.endc\n.end\n")
-    return pump.ngspice.measures(pump.ngspice.run(deck), ["gain", "offset_ps"])
+def curve_result(charges, tails=None, resets=(450e-12, 430e-12)):
+    tails = [0.0] * len(CURVE) if tails is None else tails
+    return pump.curve_figures(CURVE, charges, tails, resets, UNIT, CODE)
 
 
-def test_deck_reads_a_known_line(tmp_path):
-    figures = deck_gain(tmp_path, line(10e-6, -150e-12))
-    assert figures["offset_ps"] == pytest.approx(-150, abs=0.01)
-    assert figures["gain"] == pytest.approx(10e-6 / (UNIT * CODE), rel=1e-5)
-    double = deck_gain(tmp_path, line(20e-6, -150e-12))["gain"]
-    assert double == pytest.approx(2 * figures["gain"], rel=1e-5)
+CURVE = list(pump.CURVE_LAGS)
+FULL = CODE * UNIT
 
 
-def test_deck_fails_on_swapped_sign_or_no_balance(tmp_path):
+def test_straight_curve_has_no_nonlinearity():
+    result = curve_result([FULL * (lag - 100e-12) for lag in CURVE])
+    assert result["nonlinearity_ps"] == pytest.approx(0, abs=1e-6)
+    assert result["slope_a"] == pytest.approx(FULL, rel=1e-9)
+    assert result["slope_up_a"] == pytest.approx(FULL, rel=1e-9)
+    assert result["slope_dn_a"] == pytest.approx(FULL, rel=1e-9)
+    assert result["gain"] == pytest.approx(1.0, rel=1e-9)
+    assert result["offset_s"] == pytest.approx(100e-12, abs=1e-15)
+    assert result["reset_s"] == pytest.approx(440e-12)
+    assert result["lags_s"] == CURVE and result["code"] == CODE
+
+
+def test_step_reads_as_its_departure():
+    # 2.5 fC more on the UP side is a 200 ps step at 12.5 uA; a fit leaves at most the step's half
+    step = 2.5e-15
+    charges = [FULL * lag + (step if lag > 0 else 0.0) for lag in CURVE]
+    ups = sum(lag > 0 for lag in CURVE)
+    share = ups / len(CURVE)
+    fit = pump.straight_line(CURVE, charges)
+    assert step * min(share, 1 - share) / FULL * 1e12 < fit["nonlinearity_s"] * 1e12 < step / FULL * 1e12
+    doubled = pump.straight_line(CURVE, [FULL * lag + (2 * step if lag > 0 else 0.0) for lag in CURVE])
+    # the charge departure doubles exactly; in ps it doubles less, since the fitted slope rises too
+    assert doubled["nonlinearity_s"] * doubled["slope"] == pytest.approx(2 * fit["nonlinearity_s"] * fit["slope"], rel=1e-9)
+    assert doubled["slope"] > fit["slope"]
+
+
+def test_bow_reads_as_its_departure():
+    # a parabola a*x^2 over points symmetric about zero departs most at zero lag or at the ends
+    bow = 0.4e-15 / (5e-9) ** 2
+    charges = [FULL * lag + bow * lag ** 2 for lag in CURVE]
+    lags = np.asarray(CURVE)
+    level = np.mean(bow * lags ** 2)
+    expected = max(level, bow * 25e-18 - level) / FULL
+    assert pump.straight_line(CURVE, charges)["nonlinearity_s"] == pytest.approx(expected, rel=1e-6)
+
+
+def test_unequal_sides_read_in_both_orders():
+    steeper_up = curve_result([FULL * lag * (1.02 if lag > 0 else 1.0) for lag in CURVE])
+    steeper_dn = curve_result([FULL * lag * (1.02 if lag < 0 else 1.0) for lag in CURVE])
+    assert steeper_up["slope_up_a"] == pytest.approx(1.02 * FULL, rel=1e-9)
+    assert steeper_up["slope_dn_a"] == pytest.approx(FULL, rel=1e-9)
+    assert steeper_dn["slope_dn_a"] == pytest.approx(1.02 * FULL, rel=1e-9)
+    assert steeper_dn["slope_up_a"] == pytest.approx(FULL, rel=1e-9)
+    assert steeper_up["nonlinearity_ps"] == pytest.approx(steeper_dn["nonlinearity_ps"], rel=1e-6)
+
+
+def test_tail_is_the_largest_either_sign():
+    charges = [FULL * lag for lag in CURVE]
+    tails = [0.0] * len(CURVE)
+    tails[2], tails[-2] = 3e-15, -5e-15
+    assert curve_result(charges, tails)["tail_c"] == -5e-15
+    tails[2], tails[-2] = 5e-15, -3e-15
+    assert curve_result(charges, tails)["tail_c"] == 5e-15
+
+
+def test_swapped_curve_fails():
+    with pytest.raises(ValueError):
+        curve_result([-FULL * lag for lag in CURVE])
+    with pytest.raises(ValueError, match="swapped"):
+        pump.straight_line(CURVE, [-FULL * lag for lag in CURVE])
+
+
+@pytest.mark.parametrize("change", ["short", "nan", "tail", "reset", "no reset", "order"])
+def test_garbled_curve_fails(change):
+    lags, charges = list(CURVE), [FULL * lag for lag in CURVE]
+    tails, resets = [0.0] * len(CURVE), [450e-12, 430e-12]
+    if change == "short":
+        charges = charges[:-1]
+    elif change == "nan":
+        charges[3] = float("nan")
+    elif change == "tail":
+        tails = tails[:-1]
+    elif change == "reset":
+        resets = [450e-12, -1.0]
+    elif change == "no reset":
+        resets = []
+    else:
+        lags[3], lags[4] = lags[4], lags[3]
+    with pytest.raises(ValueError):
+        pump.curve_figures(lags, charges, tails, resets, UNIT, CODE)
+
+
+def test_one_sided_sweep_fails():
+    lags = [lag for lag in CURVE if lag >= 0]
+    with pytest.raises(ValueError, match="dn side"):
+        pump.side_slopes(lags, [FULL * lag for lag in lags])
+
+
+def test_curve_windows_hold_every_pulse():
+    deck = pump.curve_deck("h.spice", "n.spice", 1.8, CODE, CURVE)
+    begin = deck.index("pwl(", deck.index("Vfb fb_source")) + 4
+    source = deck[begin:deck.index(")", begin)]
+    times = [float(value) for value in source.split()[0::2]]
+    rises = [time + pump.EDGE / 2 for time in times[1::4]][pump.CURVE_SETTLE_CYCLES:]
+    for (start, end, quiet), lag, rise in zip(pump.curve_windows(CURVE), CURVE, rises):
+        edge = start + pump.CURVE_BEFORE
+        assert rise - edge == pytest.approx(lag, abs=1e-15)
+        assert start < min(edge, rise) and max(edge, rise) + 1.5e-9 < quiet < end
+        assert end - start == pytest.approx(pump.PERIOD)
+    with pytest.raises(ValueError):
+        pump.curve_deck("h.spice", "n.spice", 1.8, CODE, [-7e-9, 0.0, 1e-9])
+
+
+def test_duty_counts_reset_offset_lag_and_tail():
+    curve = {"reset_s": 400e-12, "offset_s": -100e-12, "tail_c": -FULL * 100e-12, "unit_amp": UNIT, "code": CODE}
+    assert pump.duty(curve) == pytest.approx(600e-12 / pump.PERIOD)
+    assert pump.duty(curve, 1e-9) == pytest.approx(1.6e-9 / pump.PERIOD)
+    with pytest.raises(ValueError):
+        pump.duty(curve, -1e-9)
+    with pytest.raises(ValueError):
+        pump.duty({key: value for key, value in curve.items() if key != "reset_s"})
+    with pytest.raises(ValueError):
+        pump.duty({**curve, "reset_s": float("nan")})
+
+
+def test_noise_table_reads_and_rejects(tmp_path):
+    table = tmp_path / "noise.txt"
+    freq = np.logspace(3, 8, 51)
+    table.write_text("\n".join(f"{f:.6e} {2e-12:.6e}" for f in freq))
+    read_freq, psd = pump.noise_spectrum(table)
+    assert psd == pytest.approx(np.full(51, 4e-24))
+    assert read_freq[0] == pytest.approx(1e3) and read_freq[-1] == pytest.approx(1e8)
+    table.write_text("\n".join(f"{f:.6e} {2e-12:.6e}" for f in freq[:40]))
+    with pytest.raises(pump.ngspice.SimulationError, match="covers"):
+        pump.noise_spectrum(table)
+    table.write_text("\n".join(f"{f:.6e} nan" for f in freq))
     with pytest.raises(pump.ngspice.SimulationError):
-        deck_gain(tmp_path, line(-10e-6, 0))
+        pump.noise_spectrum(table)
     with pytest.raises(pump.ngspice.SimulationError):
-        deck_gain(tmp_path, line(10e-6, -700e-12))
+        pump.noise_spectrum(tmp_path / "none.txt")
+
+
+def test_noise_deck_connects_both_sources(tmp_path):
+    deck = pump.noise_deck("h.spice", "n.spice", 1.8, 32, 0.85)
+    line = next(text for text in deck.splitlines() if text.startswith("xcp "))
+    up, upb, dn, dnb, en = line.split()[1:6]
+    assert (up, upb, dn, dnb, en) == ("vdd", "0", "vdd", "0", "vdd")
+    assert line.split()[6:12] == ["0", "0", "0", "0", "0", "vdd"]
+    assert "klu" not in deck.lower()
+    with pytest.raises(ValueError):
+        pump.noise_current(tmp_path / "h", tmp_path / "n", tmp_path, 1.8, 32, 2.0)
+
+
+def test_curve_missing_files_fail(tmp_path):
+    with pytest.raises(pump.ngspice.SimulationError):
+        pump.charge_curve(tmp_path / "none.spice", tmp_path / "cells.spice", tmp_path, 1.8)
+
+
+def test_modulator_lags():
+    assert np.allclose(pump.modulator_lags(8, 0, 400e6, 3000, dither=False), 0)
+    lags = pump.modulator_lags(8, 104858, 405e6, 6000)
+    assert np.mean(lags) == pytest.approx(0, abs=1e-15)
+    assert 1e-9 < np.max(np.abs(lags)) < 6e-9
+    assert pump.modulator_lags(8, 104858, 810e6, 6000) == pytest.approx(lags / 2)
+    with pytest.raises(ValueError):
+        pump.modulator_lags(8, 104858, 0.0, 6000)
+    with pytest.raises(ValueError):
+        pump.modulator_lags(8, 104858, 405e6, 100, skip=100)

@@ -23,3 +23,5 @@ What is left:
 - The 17 pF on each line slows the bias at power-up. The UP and DN currents at code 32 reach 1% of their final value 12 and 14 us after a 100 ns supply ramp at tt, against 37 and 152 ns before.
 
 Smaller PMOS units (w=0.42 l=3.6) cut the source node's capacitance by 2.8 times, but they broke the 2% UP/DN match at 1.2 V (-2.3%) and left the DN tail unmatched, so they were not kept.
+
+The current-steered pump (see the failure note "cp: charge per cycle was not linear over the modulator's swing") has no floating source node, so neither fault above is left. Over ±5 ns its gain around the lock offset is 0.993, 0.980 and 1.020 at tt, ss and ff, and the offset +85, +42 and +70 ps (charge curve deck, commit 28b1d88, schematic).
