@@ -118,6 +118,33 @@ to the same time steps and figures but took 1770 s and 120.0 CPU-minutes, becaus
 with the machine, and 120 is met in two of the three runs and not with margin (`ci_cpu_budget` in
 `signoff/pending`). All three are well under the 240 that two cores allow.
 
+### Phase-domain model
+
+The model (`model/`, NumPy and SciPy) and its bench (`benches/model_bench.py`, `make phase-noise CORNER=...`)
+are built but not yet a sign-off bench (their last outputs are in `doc/runs/model_*.txt`), so the jitter, settle and phase-margin rows are still in
+`signoff/pending`. The bench measures every block at its corner (bands and tuning points, filter elements,
+the pump's charge against lag over ±5 ns, retime delay, and noise from `.noise` of v2i with the ring's head,
+the pump and the filter, and the ring's phase noise from charge kicks and `.noise` at 32 bias points of its
+cycle) and runs the model on them. Random jitter here is an estimate from simulated sensitivities and
+device noise. The figures below come from runs of that bench outside sign-off on a tree that held the
+current-steered pump of `doc/failures/cp-swing-nonlinearity.md`, which is not the pump in `spice/` (it
+failed the loop bench's transistor run at ff), and the quieter v2i that is in `spice/`. Schematic.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| least phase margin over bands, ratios 8 to 16 and the window, logic's trim (deg) | 55.9 | 52.6 | 56.6 |
+| jitter, 10 kHz to 25 MHz, worst of 405 and 795 MHz fractional (ps rms) | 28.8 | 29.5 | 32.4 |
+| v2i term at 405 / 795 MHz (ps) | 15.3 / 10.4 | 17.7 / 13.7 | 12.1 / 8.9 |
+| pump folding term at 405 / 795 MHz (ps) | 1.9 / 1.6 | 2.6 / 2.2 | 0.2 / 1.2 |
+| settle of a 10% step, modulator and dither on / off (us) | 10 (not settled) / 3.76 | 10 / 4.84 | 10 / 2.82 |
+| bench cost (CPU s) | 472 | 389 | 436 |
+
+At tt the 405 MHz terms are modulator 17.9, ring 14.1, filter 8.1 and pump 2.8 ps besides those above, and
+the phase noise by source is drawn by `make phase-noise`. The loop bench's comparison of the model with its
+settling run on the same 2 ns phase step (`agreement` in that tree's loop bench) gave 3.1% of the peak
+phase error at tt. The settle row is out of reach without cancelling the modulator's error
+(`doc/failures/model-settle.md`).
+
 ## Running it
 
 Two commands set everything up on a fresh machine of this project's kind and run the work:
