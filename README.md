@@ -128,7 +128,8 @@ the pump and the filter, and the ring's phase noise from charge kicks and `.nois
 cycle) and runs the model on them. Random jitter here is an estimate from simulated sensitivities and
 device noise. The figures below come from runs of that bench outside sign-off on a tree that held the
 current-steered pump of `doc/failures/cp-swing-nonlinearity.md`, which is not the pump in `spice/` (it
-failed the loop bench's transistor run at ff), and the quieter v2i that is in `spice/`. Schematic.
+failed the loop bench's transistor run at ff), and the quieter v2i of `doc/failures/v2i-reference-noise.md`,
+which is not in `spice/` either (with it the loop bench's early correction ratio at ff fell to 0.40). Schematic.
 
 | figure | tt | ss | ff |
 |---|---|---|---|

@@ -71,3 +71,7 @@ Attempt 5 is the design as built. It meets range, overlap, start and the v2i lim
 The limit still copies the short unit diodes unfiltered, and near the top of the window that path is the largest part of the noise at ss. The limit's gate does not carry vctrl, so the next step is the same filter on it, with a reference of its own. Past that, the head's noise is mostly the 32 diode units and the ring's own head units, so a further cut needs more diode units (more current again) or head units of lower gm per current in the ring.
 
 The converter now has 170 transistors where it had 41 and draws about 350 µA at tt and mid-window where it drew 91 µA (an estimate from its branch currents). Its four control gates load vctrl with about four times the gate capacitance of the one before, next to the filter's 0.8 pF C3, which lowers the R3 pole by roughly a quarter. The filter takes about 3600 µm² of MIM and 6.5 mm of 0.35 µm poly.
+
+## In the loop
+
+In the clean-clone CI run of 148bba5 this v2i held every vco bench row, but the loop bench's early correction ratio at ff fell to 0.40, against 0.5 to 2 and 0.78 with the earlier v2i (icp_code 20 and pump gain 0.688 in both runs). So `spice/v2i.sp` was put back to the earlier design, and this one waits for that cause, likely the four control gates' load on vctrl beside the filter's 0.8 pF C3.
