@@ -8,7 +8,6 @@ import re
 import string
 import subprocess
 import sys
-from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from coiquad import bands, mash, measure, netlist, ngspice, pump  # noqa: E402
+from coiquad.meter import Meter  # noqa: E402
 
 REFERENCE_HZ = 50e6
 REFERENCE_PERIOD = 1.0 / REFERENCE_HZ
@@ -717,33 +717,6 @@ def lock_run(bench, needs, lead_ns, meter):
     return figures, spent
 
 
-class Meter:
-    """CPU seconds of the simulators by part of the bench, and progress on stderr."""
-
-    def __init__(self, corner):
-        self.corner = corner
-        self.parts = {}
-
-    def say(self, text):
-        print(f"loop {self.corner}: {text}", file=sys.stderr, flush=True)
-
-    @staticmethod
-    def children():
-        times = os.times()
-        return times.children_user + times.children_system
-
-    @contextmanager
-    def part(self, name, text):
-        self.say(text)
-        before = self.children()
-        try:
-            yield
-        finally:
-            spent = self.children() - before
-            self.parts[name] = self.parts.get(name, 0.0) + spent
-            self.say(f"{text}: {spent:.0f} CPU s")
-
-
 def environment():
     try:
         return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"]),
@@ -774,7 +747,7 @@ def main():
     header, cells, workdir, vdd, corner = environment()
     workdir.mkdir(parents=True, exist_ok=True)
     bench = Bench(workdir, header, cells, vdd)
-    meter = Meter(corner)
+    meter = Meter("loop", corner)
     needs = blocks(bench, meter, workdir)
     transistors = transistor_count(bench)
     figures = {

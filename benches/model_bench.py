@@ -92,7 +92,6 @@ def filter_elements(netlist_text):
         else:
             raise BenchError(f"lpf line not understood: {line}")
         role = FILTER_ROLES.get((kind, tuple(sorted(node.lower() for node in nodes))))
-        role = role or FILTER_ROLES.get((kind, tuple(node.lower() for node in nodes)))
         if role is None:
             raise BenchError(f"lpf {kind} on {nodes} has no place in the filter")
         elements.append((role, kind, words[0], rest))
@@ -267,8 +266,12 @@ def corner_environment():
         raise SystemExit(f"{missing} is not set; run this bench through signoff")
 
 
-def measure_blocks(header, netlist, workdir, vdd, corner, meter, noise=True):
-    """The model's parameter set for this corner, every entry from a simulation at it."""
+def measure_blocks(header, netlist, workdir, vdd, corner, meter):
+    """The model's parameter set for this corner, and the bench's own figures of its measurements.
+
+    Every entry comes from a simulation at this corner, except the reference's phase noise, which is
+    an assumption (REFERENCE_ASSUMED_DBC) and is printed apart from the jitter row's figure.
+    """
     from model import trim
 
     workdir = Path(workdir)
@@ -306,9 +309,6 @@ def measure_blocks(header, netlist, workdir, vdd, corner, meter, noise=True):
         "bands": curves,
         "noise_points": [],
     }
-    if not noise:
-        return params, {}
-
     extra = {}
     with meter.part("filter_noise", "filter noise"):
         filtered = filter_noise(header, netlist, blocks, 0.5 * (low + high))

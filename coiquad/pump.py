@@ -139,18 +139,27 @@ quit 0
 """
 
 
-def incremental_gain(header, netlist, workdir, vdd, code=32, lags=LAGS, span=SPAN):
-    """Run the unit and sweep decks in workdir and return gain, unit_amp and offset_s."""
+def _inputs(header, netlist, workdir):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
     for path in (header, netlist):
         if not path.is_file():
             raise ngspice.SimulationError(f"no file {path}")
+    return header, netlist, workdir
 
+
+def unit_current(header, netlist, workdir, vdd):
+    """DC current of one UP unit, from the unit deck."""
     unit = workdir / "pump_unit.sp"
     unit.write_text(unit_deck(header, netlist, vdd))
-    unit_amp = ngspice.measures(ngspice.run(unit, cwd=workdir), ["unit_up"])["unit_up"]
+    return ngspice.measures(ngspice.run(unit, cwd=workdir), ["unit_up"])["unit_up"]
+
+
+def incremental_gain(header, netlist, workdir, vdd, code=32, lags=LAGS, span=SPAN):
+    """Run the unit and sweep decks in workdir and return gain, unit_amp and offset_s."""
+    header, netlist, workdir = _inputs(header, netlist, workdir)
+    unit_amp = unit_current(header, netlist, workdir, vdd)
 
     sweep = workdir / "pump_sweep.sp"
     sweep.write_text(sweep_deck(header, netlist, vdd, code, lags))
@@ -258,16 +267,8 @@ quit 0
 
 def charge_curve(header, netlist, workdir, vdd, code=32, lags=CURVE_LAGS, span=SPAN):
     """One transient of the pump behind its pfd and bias over the modulator's swing of fb lag."""
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    header, netlist = Path(header).resolve(), Path(netlist).resolve()
-    for path in (header, netlist):
-        if not path.is_file():
-            raise ngspice.SimulationError(f"no file {path}")
-
-    unit = workdir / "pump_unit.sp"
-    unit.write_text(unit_deck(header, netlist, vdd))
-    unit_amp = ngspice.measures(ngspice.run(unit, cwd=workdir), ["unit_up"])["unit_up"]
+    header, netlist, workdir = _inputs(header, netlist, workdir)
+    unit_amp = unit_current(header, netlist, workdir, vdd)
 
     deck = workdir / "pump_curve.sp"
     deck.write_text(curve_deck(header, netlist, vdd, code, lags))
@@ -396,12 +397,7 @@ def noise_current(header, netlist, workdir, vdd, code, out_v, curve=None, mean_a
         raise ValueError(f"out held at {out_v} V is outside the supply")
     if not (isinstance(code, (int, np.integer)) and 1 <= code <= 63):
         raise ValueError(f"code {code} is not a pump code")
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    header, netlist = Path(header).resolve(), Path(netlist).resolve()
-    for path in (header, netlist):
-        if not path.is_file():
-            raise ngspice.SimulationError(f"no file {path}")
+    header, netlist, workdir = _inputs(header, netlist, workdir)
 
     deck = workdir / "pump_noise.sp"
     deck.write_text(noise_deck(header, netlist, vdd, code, out_v))
