@@ -120,30 +120,31 @@ with the machine, and 120 is met in two of the three runs and not with margin (`
 
 ### Phase-domain model
 
-The model (`model/`, NumPy and SciPy) and its bench (`benches/model_bench.py`, `make phase-noise CORNER=...`)
-are built but not yet a sign-off bench (their last outputs are in `doc/runs/model_*.txt`), so the jitter, settle and phase-margin rows are still in
-`signoff/pending`. The bench measures every block at its corner (bands and tuning points, filter elements,
-the pump's charge against lag over ±5 ns, retime delay, and noise from `.noise` of v2i with the ring's head,
-the pump and the filter, and the ring's phase noise from charge kicks and `.noise` at 32 bias points of its
-cycle) and runs the model on them. Random jitter here is an estimate from simulated sensitivities and
-device noise. The figures below come from runs of that bench outside sign-off on a tree that held the
-current-steered pump of `doc/failures/cp-swing-nonlinearity.md`, which is not the pump in `spice/` (it
-failed the loop bench's transistor run at ff), and the quieter v2i of `doc/failures/v2i-reference-noise.md`,
-which is not in `spice/` either (with it the loop bench's early correction ratio at ff fell to 0.40). Schematic.
+The model (`model/`, NumPy and SciPy) and its bench (`benches/model_bench.py`) are built but not yet a
+sign-off bench, so the jitter, settle and phase-margin rows are still in `signoff/pending`. The bench
+measures every block at its corner and runs the model on them: bands and tuning points, filter elements,
+the pump's charge against lag over ±5 ns, the retime delay, noise from `.noise` of v2i with the ring's head,
+of the pump and of the filter, and the ring's phase noise from charge kicks and `.noise` at 32 points of
+its cycle. Random jitter here is an estimate from simulated sensitivities and device noise. The reference's
+phase noise is an assumption and its term is shown apart (0.12 ps).
+
+The figures below are from `make phase-noise CORNER=...` on commit dc95972, with the circuits in `spice/`,
+schematic. Their outputs are in `doc/runs/model_*.txt`, and the phase noise by source at ss is in
+`doc/phase_noise_ss.png`.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| least phase margin over bands, ratios 8 to 16 and the window, logic's trim (deg) | 55.9 | 52.6 | 56.6 |
-| jitter, 10 kHz to 25 MHz, worst of 405 and 795 MHz fractional (ps rms) | 28.8 | 29.5 | 32.4 |
-| v2i term at 405 / 795 MHz (ps) | 15.3 / 10.4 | 17.7 / 13.7 | 12.1 / 8.9 |
-| pump folding term at 405 / 795 MHz (ps) | 1.9 / 1.6 | 2.6 / 2.2 | 0.2 / 1.2 |
-| settle of a 10% step, modulator and dither on / off (us) | 10 (not settled) / 3.76 | 10 / 4.84 | 10 / 2.82 |
-| bench cost (CPU s) | 472 | 389 | 436 |
+| least phase margin over bands, ratios 8 to 16 and the window, logic's trim (deg) | 57.1 | 55.5 | 55.5 |
+| crossover span (MHz) | 0.59 to 0.85 | 0.64 to 0.83 | 0.62 to 0.88 |
+| jitter, 10 kHz to 25 MHz, worst of 405 and 795 MHz fractional (ps rms) | 90.4 | 103.5 | 78.9 |
+| terms at 405 MHz: v2i, ring, modulator, folding, filter, pump (ps) | 86.6, 14.5, 15.2, 12.5, 8.3, 3.6 | 100.5, 16.1, 10.7, 10.5, 10.4, 4.1 | 71.2, 16.9, 22.4, 17.8, 6.5, 3.3 |
+| settle of a 10% step with the modulator and dither on (us) | 10, not settled | 10, not settled | 10, not settled |
+| the same without the modulator (us) | 4.62 | 5.22 | 3.42 |
+| bench cost (CPU s) | 328 | 309 | 373 |
 
-At tt the 405 MHz terms are modulator 17.9, ring 14.1, filter 8.1 and pump 2.8 ps besides those above, and
-the phase noise by source is drawn by `make phase-noise`. The loop bench's comparison of the model with its
-settling run on the same 2 ns phase step (`agreement` in that tree's loop bench) gave 3.1% of the peak
-phase error at tt. The settle row is out of reach without cancelling the modulator's error
+The v2i term is the design review's G1 and sets the jitter. A quieter v2i (`doc/failures/v2i-reference-noise.md`)
+brought it to 12 to 18 ps in a run outside the project's circuits, but it cost the loop bench's early
+correction at ff and is not in `spice/`. The settle row needs the modulator's error cancelled
 (`doc/failures/model-settle.md`).
 
 ## Running it

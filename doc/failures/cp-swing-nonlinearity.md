@@ -51,3 +51,7 @@ The loop bench passes at tt (lock 1.9 ppm, correction ratios 0.99 and 0.93, pump
 - The follower's own offset puts the dummy 49 mV above out at 0.45 V, 21 mV at 0.85 V and 14 mV below it at 1.25 V at tt, which sets most of the lock offset (+42 to +85 ps).
 - The dummy's 8.5 pF and the native cascode add about 1200 um2 of gate area to the pump.
 - With the l=0.9 cascode the DC match of cp_tb widened to 1.55%, 1.89% and 1.35% at tt, ss and ff, because the DN units' drains sat 0.25 V below out. The cascode is now w=2 l=0.5 (commit 73ef25d): match 0.77%, 1.24% and 0.75%, and the curve gives 19, 22 and 15 ps, slopes within 1.0%, 1.1% and 0.9%, tails under 0.05 fC and gains 1.009, 0.976 and 1.016. The loop bench has not been run on this version. The source-switched pump passes the loop bench at ff (commit f4332dc, lock 8.3 ppm, ratios 0.78 and 1.04), so the ff miss comes with the current-steered pump.
+
+## Status
+
+Because of the loop bench's failure at ff, `spice/cp.sp`, `spice/pfd.sp` and `benches/cp_gain_tb.sp` still hold the source-switched pump, its pfd drivers and the eight-lag gain deck. The figures above for the current-steered pump come from its own commits (28b1d88 and 73ef25d), which are not in the project's circuits. `charge_curve` and `noise_current` in `coiquad/pump.py` measure whichever pump the netlist holds, and the model bench reads them.
