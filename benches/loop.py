@@ -2,7 +2,7 @@
 """Closed transistor loop with the modulator in d_cosim, from preset codes to fractional lock."""
 
 import argparse
-import math
+import json
 import os
 import re
 import string
@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT))
 
 from coiquad import bands, mash, measure, netlist, ngspice, pump  # noqa: E402
 from coiquad.meter import Meter  # noqa: E402
+from model import params as model_params, transient, trim  # noqa: E402
 
 REFERENCE_HZ = 50e6
 REFERENCE_PERIOD = 1.0 / REFERENCE_HZ
@@ -24,10 +25,6 @@ NINT = 15
 FRAC = 3 << 17
 DIVIDE = NINT + FRAC / 2**20
 TARGET_HZ = DIVIDE * REFERENCE_HZ
-
-# loop design
-FC_HZ = 0.85e6
-R1_OHM = 16e3
 
 # run lengths and presets
 # The settling run and the transistor cycles run at reltol 2e-3: at tt, against 1e-3 on the decks
@@ -176,20 +173,6 @@ def vctrl_for_target(oscillator, band, low, high, bottom, top):
     return vctrl
 
 
-def pump_code(kvco_hz_per_v, unit_amp, gain=1.0):
-    """Gain trim: the icp_code that puts the crossover near FC_HZ.
-
-    gain is the pump's charge per unit phase error around the lock offset over its DC current.
-    """
-    if not gain > 0:
-        raise SystemExit(f"pump gain {gain} is not positive")
-    current = 2 * math.pi * FC_HZ * DIVIDE / (R1_OHM * kvco_hz_per_v)
-    code = int(round(current / (unit_amp * gain)))
-    if not 1 <= code <= 63:
-        raise SystemExit(f"pump code {code} is out of range for Kvco {kvco_hz_per_v / 1e6:.1f} MHz/V")
-    return code
-
-
 def modulator(bench):
     """Compile mash111 with the lock word and return its d_cosim fragment for this run."""
     vvp = bench.workdir / "mash_cosim.vvp"
@@ -277,6 +260,7 @@ def plot(path, table, times, errors, title):
 def blocks(bench, meter, workdir):
     """What the loop needs, measured on the blocks at this corner."""
     sys.path.insert(0, str(ROOT / "benches"))
+    import model_bench
     import vco
 
     header, cells, vdd = str(bench.header), str(bench.cells), bench.vdd
@@ -306,14 +290,23 @@ def blocks(bench, meter, workdir):
         kvco = (oscillator(band, vctrl + step) - oscillator(band, vctrl)) / step
     meter.say(f"band {band} of {[entry.code for entry in chosen]}, vctrl {vctrl:.4f} V, "
               f"Kvco {kvco / 1e6:.0f} MHz/V from {len(ring.known)} oscillator decks")
-    with meter.part("pump_gain", "pump unit current, and its gain around the lock offset"):
-        trim = pump.incremental_gain(header, cells, measured / "pump", vdd)
-    unit = trim["unit_amp"]
-    with meter.part("filter", "filter capacitance"):
+    # the logic's gain trim: the band's counts at the window's ends and one pump constant
+    counts = (trim.count(bottom, REFERENCE_HZ), trim.count(top, REFERENCE_HZ))
+    try:
+        trimmed = trim.icp_code(*counts, NINT)
+    except ValueError as error:
+        raise SystemExit(f"gain trim: {error}")
+    with meter.part("pump", "pump charge against lag"):
+        curve = pump.charge_curve(header, cells, measured / "pump", vdd)
+    with meter.part("filter", "filter capacitance and elements"):
         capacitance = filter_capacitance(bench, vctrl)
+        elements = model_bench.filter_values(header, cells, measured, vctrl)
+    with meter.part("divider", "retime delay"):
+        delay = model_bench.divider_delay(header, cells, measured, vdd)
     tuning = sorted((v, f) for (code, v), f in ring.known.items() if code == band)
-    return {"band": band, "vctrl": vctrl, "kvco": kvco, "unit": unit, "gain": trim["gain"],
-            "icp": pump_code(kvco, unit, trim["gain"]),
+    return {"band": band, "vctrl": vctrl, "kvco": kvco, "unit": curve["unit_amp"], "gain": curve["gain"],
+            "icp": trimmed.code, "icp_wanted": trimmed.wanted, "counts": counts, "curve": curve,
+            "elements": elements, "delay": delay, "temperature": temperature,
             "low": low, "high": high, "tuning": tuning, "decks": len(ring.known), "capacitance": capacitance}
 
 
@@ -443,6 +436,42 @@ Cw_vctrl vctrl 0 8f
     return figures, (table, times, errors)
 
 
+def model_parameters(needs, corner, vdd, keep=None):
+    """The model's parameters for the settling run: its band's points, the filter, pump and divider."""
+    curve = needs["curve"]
+    values = {
+        "corner": corner, "temperature_c": needs["temperature"], "vdd": vdd, "reference_hz": REFERENCE_HZ,
+        "window": {"vref_lo_v": needs["low"], "vref_hi_v": needs["high"]},
+        "filter": needs["elements"],
+        "pump": {"unit_amp": curve["unit_amp"], "code": curve["code"], "lags_s": list(curve["lags_s"]),
+                 "charges_c": list(curve["charges_c"]), "reset_s": curve["reset_s"]},
+        "divider": {"delay_s": needs["delay"]},
+        "bands": [{"code": needs["band"], "vctrl_v": [v for v, _ in needs["tuning"]],
+                   "freq_hz": [f for _, f in needs["tuning"]]}],
+        "noise_points": [],
+    }
+    if keep is not None:
+        Path(keep).write_text(json.dumps(values, indent=1))
+    return model_params.load(values, noise=False)
+
+
+def agreement(params, needs, first_reference, times, errors, lead_ns):
+    """The model's phase error against the settling run's, cycle by cycle from the same start."""
+    cycles = np.rint((np.asarray(times) - first_reference) / REFERENCE_PERIOD).astype(int)
+    if cycles[0] < 0 or np.any(np.diff(cycles) < 1):
+        raise SystemExit("the settling run's phase errors do not fall one to a reference cycle")
+    trace = transient.bench_settle(params, needs["band"], needs["icp"], needs["vctrl"], lead_s=lead_ns * 1e-9,
+                                   cycles=int(cycles[-1]) + 1, nint=NINT, frac=FRAC)
+    modelled = trace.lag_s[cycles]
+    try:
+        share = transient.agreement_pct(modelled, errors)
+    except ValueError as error:
+        raise SystemExit(f"agreement: {error}")
+    return {"agree_pct": share, "agree_cycles": len(cycles),
+            "agree_peak_ps": float(np.max(np.abs(errors))) * 1e12,
+            "model_phase_error_last_ps": float(modelled[-1]) * 1e12}, np.column_stack([cycles, errors, modelled])
+
+
 # ngspice's note when gmin and source stepping have failed and it falls back to a transient
 # operating point, which drops the .ic presets that the pll_core decks start from
 TRANSIENT_OPERATING_POINT = r"Transient op started"
@@ -473,6 +502,12 @@ def core_state(bench, needs, fragment):
     still failed at ff in band 27. At ss the 27 C point itself failed every kind of stepping, so
     that point may fall back to a 150 ns transient operating point, which is only the sweep's
     start and is never measured.
+
+    Away from 27 C the sweep's end is then solved once more by an operating point at the corner's
+    temperature, with the sweep's voltages as guesses. At ff the sweep stepped across to a second
+    solution between -13 and -20 C in which the pump's bias lines sat 50 to 75 mV from their own
+    operating point, and the lock run started with the pump at about 60% of its current, since the
+    17 pF on those lines recover over microseconds (doc/failures/loop-core-state-pump-bias.md).
     """
     sys.path.insert(0, str(ROOT / "benches"))
     import vco
@@ -497,8 +532,29 @@ quit 0
 .end
 """
     bench.run("core_state", text)
+    conditions = state_conditions(data, set(holds))
+    temperature = vco.corner_temp(str(bench.header))
+    if temperature != 27:
+        data = bench.workdir / "core_op.txt"
+        guesses = conditions.replace(".ic v(", ".nodeset v(")
+        text = core_deck(bench, needs, fragment, "core_op", "Vref ref_source 0 0\nRref ref_source ref 50", 1)
+        text += f"""{held}
+{guesses}
+.control
+set num_threads=1
+option rshunt=1e12
+op
+set wr_singlescale
+set wr_vecnames
+wrdata {data} all
+quit 0
+.endc
+.end
+"""
+        bench.run("core_op", text)
+        conditions = state_conditions(data, set(holds))
     path = bench.workdir / "core_state.inc"
-    path.write_text(state_conditions(data, set(holds)))
+    path.write_text(conditions)
     return path
 
 
@@ -757,6 +813,11 @@ def main():
         "vctrl_preset_v": needs["vctrl"],
         "pump_unit_ua": needs["unit"] * 1e6,
         "pump_gain": needs["gain"],
+        "icp_wanted": needs["icp_wanted"],
+        "count_lo": needs["counts"][0],
+        "count_hi": needs["counts"][1],
+        "pump_nonlinearity_ps": needs["curve"]["nonlinearity_ps"],
+        "divider_delay_ps": needs["delay"] * 1e12,
         "filter_capacitance_pf": needs["capacitance"] * 1e12,
         "vref_lo_v": needs["low"],
         "vref_hi_v": needs["high"],
@@ -797,6 +858,15 @@ def main():
         with meter.part("settle", f"settling run, fitted oscillator and divider, {stop:g} us"):
             settled, trace = settle_run(bench, needs, stop, args.lead_ns)
         meter.say(f"lock error {settled['lock_ppm']:.1f} ppm over the last {LOCK_CYCLES} cycles")
+        with meter.part("model", "phase-domain model on the settling run's start"):
+            table, times, errors = trace
+            first = measure.crossings(table["time"], table["v(ref)"], 0.5 * vdd, "rise")[0]
+            params = model_parameters(needs, corner, vdd, keep=workdir / "model_params.json")
+            compared, pairs = agreement(params, needs, first, times, errors, args.lead_ns)
+            np.savetxt(workdir / "model_agreement.txt", pairs, fmt=["%d", "%.6e", "%.6e"],
+                       header="cycle, settling run's phase error (s), model's (s)")
+        meter.say(f"model against the settling run: {compared['agree_pct']:.1f}% of the peak phase error")
+        figures.update(compared)
         locked, spent = lock_run(bench, needs, args.lead_ns, meter)
         figures.update(settled)
         figures.update(locked)

@@ -257,6 +257,28 @@ def ratio(nint, frac):
     return nint + frac / 2**FRAC_BITS
 
 
+# jitter budget terms, each the root sum of squares of its sources, worst over the noise points
+BUDGET_TERMS = {"modulator": ("modulator",), "folding": ("folding",), "v2i": ("v2i",), "ring": ("ring",),
+                "pump_filter": ("pump", "filter")}
+
+
+def worst_terms(figures, points=tuple(NOISE_POINTS)):
+    worst = {}
+    for term, sources in BUDGET_TERMS.items():
+        values = []
+        for point in points:
+            names = [f"jitter_{point}_{source}_ps" for source in sources]
+            missing = [name for name in names if name not in figures]
+            if missing:
+                raise BenchError(f"the model printed no {', '.join(missing)}")
+            parts = [figures[name] for name in names]
+            if not all(math.isfinite(part) and part >= 0 for part in parts):
+                raise BenchError(f"jitter term {term} at {point}: {parts} is not a jitter")
+            values.append(math.sqrt(sum(part * part for part in parts)))
+        worst[f"jitter_{term}_worst_ps"] = max(values)
+    return worst
+
+
 def corner_environment():
     try:
         return (str(Path(os.environ["SIGNOFF_HEADER"]).resolve()), str(Path(os.environ["SIGNOFF_NETLIST"]).resolve()),
@@ -356,6 +378,10 @@ def main():
     with meter.part("model", "phase-domain model"):
         analyses = {}
         figures = model_figures.evaluate(params, analyses)
+        try:
+            figures.update(worst_terms(figures))
+        except BenchError as error:
+            raise SystemExit(f"model: {error}".replace("=", ":"))
         model_figures.plot_phase_noise(params, args.plot or workdir / f"phase_noise_{corner}.png", analyses)
     for point, values in extra.items():
         for name, value in values.items():

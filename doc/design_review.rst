@@ -26,7 +26,9 @@ First review
        modulator-free transient is printed beside it under its own name. Attempts to meet the row are
        recorded in order: filter and bandwidth, a pump DAC cancelling the accumulated error, quarter-period
        division.
-     - Not built yet: the model bench (``review_R1``).
+     - ``model`` bench in sign-off: ``settle_us`` with the modulator and dither running at every corner, and
+       ``settle_free_us`` beside it. The row is still missed after three recorded attempts
+       (``doc/failures/model-settle.md``, ``coiquad:spec:settle``).
    * - R2
      - blocker
      - At an arbitrary word, quantisation leaves 51 to 215 ppm rms in a 16-cycle average, so a lock run fails
@@ -42,8 +44,9 @@ First review
        42° at ss and a step slips cycles at ff.
      - The pump's unit current is (vref_hi − vref_lo)/R with a resistor of the filter's family, and the loop
        is set for fc near 0.85 MHz.
-     - Icp·R1 is printed by the pump deck at three corners (``benches/cp_tb.sp``). Phase margin and jitter
-       over corners wait for the model (``review_R3``).
+     - Icp·R1 is printed by the pump deck at three corners (``benches/cp_tb.sp``). The ``model`` bench
+       judges phase margin and jitter at tt, ss and ff with the logic's trim, the corner's filter and the
+       measured pump curve (``phase_margin`` and ``jitter`` rows).
    * - R4
      - major
      - A band span of 1.3 at 1.2 spacing overlaps by only 7 to 8%, and a 10% step from a band edge forces a
@@ -96,7 +99,9 @@ First review
      - minor
      - The jitter budget booked 18 ps for the modulator at 400 MHz, below the plan's own figure.
      - The budget books 24 ps.
-     - Not built yet: jitter by source from the model (``review_R10``).
+     - ``model`` bench: each source's term at 405 and 795 MHz beside ``jitter_ps``, and a stretch row of our
+       own on each budget line, worst of the two points. The plan's budget now books 18 ps for the
+       modulator, which the model's term must meet.
 
 Second review
 -------------
@@ -246,3 +251,60 @@ runs named there, on the schematic.
      - The documents claimed more than the runs showed and named no commit or log.
      - The README and datasheet name the run, commit and log of each table and say what each run showed.
      - README results and datasheet.
+
+Review of the repairs
+---------------------
+
+The repaired loop was reviewed again, with a budget of jitter by source estimated from the blocks as built.
+These findings are covered by the ``model`` bench, which measures every block at its corner and runs the
+phase-domain model on them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 26 24
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - G1
+     - blocker
+     - v2i's reference chain is copied into the head current with its flicker noise, about 700 nV/√Hz at
+       10 kHz referred to vctrl, which alone gives about 46 ps through the loop against the 12 ps that the
+       plan books for v2i and bias.
+     - A filtered reference for the fixed part and four times the converter current brought the noise down
+       four to five times, but that v2i is not in ``spice/`` yet (``doc/failures/v2i-reference-noise.md``).
+     - ``model`` bench: ``jitter_v2i_worst_ps`` against 12 ps as a row of our own, and the v2i deck's noise at
+       10 kHz and 1 MHz. Open (``coiquad:goals:spec.jitter_v2i``).
+   * - G2
+     - major
+     - The pump's charge per cycle is not linear over the ±5 ns that the modulator moves the pfd's lag, so
+       the modulator's noise folds into the loop's band.
+     - The charge is measured against lag over ±5 ns (``coiquad/pump.py``) and the model uses that curve.
+       A current-steered pump cut the departure from a straight line about seven times, but it is not in
+       ``spice/`` yet (``doc/failures/cp-swing-nonlinearity.md``).
+     - ``model`` bench: ``jitter_folding_worst_ps`` against 8 ps as a row of our own. Open
+       (``coiquad:goals:spec.jitter_folding``).
+   * - G3
+     - major
+     - The loop bench trimmed the pump from the local Kvco at the lock point and the corner's measured pump
+       gain, which the logic never has, so the margin over corners was not the margin of the product.
+     - The model trims exactly as the logic will (``model/trim.py``): the band's counts of fb_clk at vref_lo
+       and vref_hi over 256 reference cycles, and one pump constant (425) for every corner.
+     - ``model`` bench: ``pm_min_deg`` over every band, ratio 8 to 16 and the window at each corner
+       (``phase_margin`` row), with the fault ``lpf_zero_resistor_half`` planted against it.
+   * - G4
+     - major
+     - The ring's top speed for extraction was set on the bare ring, while the buffers' load does not slow
+       with extraction, so the loaded top can miss 800 MHz once drawn.
+     - The target is the loaded top at ss.
+     - Not built yet: the drawn ring and its own row (``ring_top_speed_ss``, ``cell_ring_layout``).
+   * - G5
+     - major
+     - The modulator's ripple on vctrl, about ±2000 ppm in the settling run, keeps the settle row out of
+       reach unless the modulator's error is cancelled.
+     - The settle row is judged with the modulator and dither running, and the three attempts (filter and
+       bandwidth, a cancelling pump DAC, quarter-period division) are run in the model and recorded
+       (``doc/failures/model-settle.md``).
+     - ``model`` bench: ``settle_us`` and its attempts. Open (``coiquad:spec:settle``).

@@ -83,3 +83,33 @@ def test_reference_assumption_is_its_table():
 def test_ratio_of_the_noise_points():
     assert model_bench.ratio(*model_bench.NOISE_POINTS["400"]) * 50e6 == pytest.approx(405e6, rel=1e-4)
     assert model_bench.ratio(*model_bench.NOISE_POINTS["800"]) * 50e6 == pytest.approx(795e6, rel=1e-4)
+
+
+def point_terms(point, modulator, folding, v2i, ring, pump, filtered):
+    return {f"jitter_{point}_modulator_ps": modulator, f"jitter_{point}_folding_ps": folding,
+            f"jitter_{point}_v2i_ps": v2i, f"jitter_{point}_ring_ps": ring, f"jitter_{point}_pump_ps": pump,
+            f"jitter_{point}_filter_ps": filtered}
+
+
+def test_worst_terms_take_the_larger_point_in_either_order():
+    low = point_terms("400", 15.0, 12.0, 80.0, 14.0, 3.0, 4.0)
+    high = point_terms("800", 9.0, 13.0, 50.0, 10.0, 6.0, 8.0)
+    for first, second in ((low, high), (high, low)):
+        worst = model_bench.worst_terms({**first, **second})
+        assert worst["jitter_modulator_worst_ps"] == 15.0
+        assert worst["jitter_folding_worst_ps"] == 13.0
+        assert worst["jitter_v2i_worst_ps"] == 80.0
+        assert worst["jitter_ring_worst_ps"] == 14.0
+        # pump and filter add in power: 5 at 400 MHz, 10 at 800 MHz
+        assert worst["jitter_pump_filter_worst_ps"] == pytest.approx(10.0)
+
+
+def test_worst_terms_with_a_missing_or_garbled_term_fail():
+    figures = {**point_terms("400", 15.0, 12.0, 80.0, 14.0, 3.0, 4.0),
+               **point_terms("800", 9.0, 13.0, 50.0, 10.0, 6.0, 8.0)}
+    del figures["jitter_800_ring_ps"]
+    with pytest.raises(model_bench.BenchError, match="jitter_800_ring_ps"):
+        model_bench.worst_terms(figures)
+    figures["jitter_800_ring_ps"] = float("nan")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.worst_terms(figures)

@@ -11,24 +11,82 @@ import loop  # noqa: E402
 from coiquad import measure, ngspice  # noqa: E402
 
 
-def test_pump_code_against_hand_worked_codes():
-    # 2 pi 0.85 MHz x 15.375 / (16 kohm x 420 MHz/V) = 12.22 uA, over 0.39 uA a unit
-    assert loop.pump_code(420e6, 0.39e-6) == 31
-    # the same current over a gain of 1.29 (24.29 units) and of 0.98 (31.97 units)
-    assert loop.pump_code(420e6, 0.39e-6, 1.29) == 24
-    assert loop.pump_code(420e6, 0.39e-6, 0.98) == 32
-    assert loop.pump_code(840e6, 0.39e-6) == 16
+def typical_needs():
+    """A settling run's needs built on the model tests' typical set, band 33 at 768.75 MHz."""
+    from model import params as model_params
+    from model.tuning import Tuning
+    from test_model_params import typical
+
+    values = typical()
+    band = next(entry for entry in values["bands"] if entry["code"] == 33)
+    vctrl = Tuning(model_params.load(values).band(33)).vctrl_for(loop.TARGET_HZ)
+    pump = values["pump"]
+    curve = {"unit_amp": pump["unit_amp"], "code": pump["code"], "lags_s": pump["lags_s"],
+             "charges_c": pump["charges_c"], "reset_s": pump["reset_s"]}
+    return {"band": 33, "icp": 18, "vctrl": vctrl, "curve": curve, "elements": values["filter"],
+            "delay": values["divider"]["delay_s"], "temperature": 27.0, "low": values["window"]["vref_lo_v"],
+            "high": values["window"]["vref_hi_v"], "tuning": list(zip(band["vctrl_v"], band["freq_hz"]))}
 
 
-def test_pump_code_with_no_gain_fails():
-    for gain in (0.0, -1.0):
-        with pytest.raises(SystemExit):
-            loop.pump_code(420e6, 0.39e-6, gain)
+def modelled_errors(needs, cycles=60, lead_ns=2.0):
+    from model import transient
+
+    params = loop.model_parameters(needs, "tt", 1.8)
+    trace = transient.bench_settle(params, 33, needs["icp"], needs["vctrl"], lead_s=lead_ns * 1e-9, cycles=cycles,
+                                   nint=loop.NINT, frac=loop.FRAC)
+    return params, trace
 
 
-def test_pump_code_out_of_range_fails():
+def test_agreement_of_the_model_with_itself_is_zero():
+    needs = typical_needs()
+    params, trace = modelled_errors(needs)
+    first = 3e-9
+    times = first + np.arange(60) * loop.REFERENCE_PERIOD
+    found, pairs = loop.agreement(params, needs, first, times, trace.lag_s, 2.0)
+    assert pairs.shape == (60, 3)
+    assert found["agree_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert found["agree_cycles"] == 60
+
+
+def test_agreement_sees_a_doubled_or_inverted_response():
+    needs = typical_needs()
+    params, trace = modelled_errors(needs)
+    times = np.arange(60) * loop.REFERENCE_PERIOD
+    assert loop.agreement(params, needs, 0.0, times, 2 * trace.lag_s, 2.0)[0]["agree_pct"] == pytest.approx(50.0, rel=1e-6)
+    assert loop.agreement(params, needs, 0.0, times, -trace.lag_s, 2.0)[0]["agree_pct"] == pytest.approx(200.0, rel=1e-6)
+
+
+def test_agreement_pairs_cycles_by_time_when_one_is_missing():
+    needs = typical_needs()
+    params, trace = modelled_errors(needs)
+    keep = np.r_[0:20, 21:60]
+    times = np.arange(60)[keep] * loop.REFERENCE_PERIOD + 1e-10
+    found, _ = loop.agreement(params, needs, 0.0, times, trace.lag_s[keep], 2.0)
+    assert found["agree_pct"] == pytest.approx(0.0, abs=1e-9)
+    # the same errors shifted by one cycle no longer agree
+    shifted, _ = loop.agreement(params, needs, 0.0, times + loop.REFERENCE_PERIOD, trace.lag_s[keep], 2.0)
+    assert shifted["agree_pct"] > 5
+
+
+def test_agreement_of_errors_not_one_a_cycle_fails():
+    needs = typical_needs()
+    params, trace = modelled_errors(needs)
+    times = np.array([0.0, 1.0, 1.2, 3.0]) * loop.REFERENCE_PERIOD
     with pytest.raises(SystemExit):
-        loop.pump_code(1e6, 0.39e-6)
+        loop.agreement(params, needs, 0.0, times, trace.lag_s[:4], 2.0)
+
+
+def test_model_parameters_of_garbled_needs_fail():
+    from model import params as model_params
+
+    needs = typical_needs()
+    needs["elements"] = dict(needs["elements"], r1_ohm=-16e3)
+    with pytest.raises(model_params.ParameterError):
+        loop.model_parameters(needs, "tt", 1.8)
+    needs = typical_needs()
+    needs["tuning"] = needs["tuning"][1:3]
+    with pytest.raises(model_params.ParameterError):
+        loop.model_parameters(needs, "tt", 1.8)
 
 
 def test_phase_errors_pair_edges_with_sign():
