@@ -553,9 +553,50 @@ quit 0
 """
         bench.run("core_op", text)
         conditions = state_conditions(data, set(holds))
+    check_bias(conditions, bias_alone(bench))
     path = bench.workdir / "core_state.inc"
     path.write_text(conditions)
     return path
+
+
+BIAS_PORTS = ("vref_lo", "vref_hi", "nbias", "pcp", "ncp")
+BIAS_TOLERANCE_V = 5e-3
+
+
+def bias_alone(bench):
+    """The bias block's port voltages from its own operating point at the corner's temperature."""
+    lines = [f"let {port}_v = v({port})\necho \"{port}_v = $&{port}_v\"" for port in BIAS_PORTS]
+    text = f"""* bias block alone at the corner's temperature
+.include {bench.header}
+.include {bench.cells}
+Vdd vdd 0 {{vdd}}
+xbias vdd 0 {' '.join(BIAS_PORTS)} bias
+.control
+set num_threads=1
+op
+{chr(10).join(lines)}
+quit 0
+.endc
+.end
+"""
+    found = ngspice.measures(bench.run("bias_alone", text), [f"{port}_v" for port in BIAS_PORTS])
+    return {port: found[f"{port}_v"] for port in BIAS_PORTS}
+
+
+def check_bias(conditions, alone):
+    """The pll_core start must hold the bias block at its own operating point.
+
+    A start whose pump or v2i bias lines sit elsewhere runs the transistor cycles at the wrong
+    currents for microseconds, since those lines carry tens of pF.
+    """
+    started = dict(re.findall(r"^\.ic v\(xcore\.(\w+)\)=(\S+)$", conditions, re.MULTILINE))
+    for port, value in alone.items():
+        if port not in started:
+            raise SystemExit(f"the pll_core start has no value for the bias block's {port}")
+        off = float(started[port]) - value
+        if abs(off) > BIAS_TOLERANCE_V:
+            raise SystemExit(f"the pll_core start puts {port} {off * 1e3:+.1f} mV from the bias block's own "
+                             f"operating point ({value:.4f} V)")
 
 
 def state_conditions(path, presets):

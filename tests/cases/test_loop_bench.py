@@ -332,3 +332,27 @@ def test_released_edges_start_after_the_release():
     assert list(loop.released_edges(edges)) == pytest.approx([11.9e-9, 17.1e-9])
     with pytest.raises(SystemExit):
         loop.released_edges(np.array([3.5e-9, 11.9e-9]))
+
+
+BIAS = {"vref_lo": 0.5282, "vref_hi": 1.2585, "nbias": 0.7648, "pcp": 1.0302, "ncp": 0.7976}
+
+
+def start_lines(values):
+    return "".join(f".ic v(xcore.{port})={value:.6g}\n" for port, value in values.items()) + ".ic v(vctrl)=1.0\n"
+
+
+def test_check_bias_passes_a_start_at_the_bias_point():
+    loop.check_bias(start_lines({port: value + 0.004 for port, value in BIAS.items()}), BIAS)
+
+
+@pytest.mark.parametrize("shift", [+0.010, -0.010])
+def test_check_bias_fails_a_line_off_either_way(shift):
+    moved = dict(BIAS, pcp=BIAS["pcp"] + shift)
+    with pytest.raises(SystemExit, match="pcp"):
+        loop.check_bias(start_lines(moved), BIAS)
+
+
+def test_check_bias_without_a_port_fails():
+    missing = {port: value for port, value in BIAS.items() if port != "ncp"}
+    with pytest.raises(SystemExit, match="ncp"):
+        loop.check_bias(start_lines(missing), BIAS)
