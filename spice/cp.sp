@@ -1,6 +1,10 @@
-* cp: source-switched charge pump with 6-bit UP and DN current DACs
+* cp: current-steered charge pump with 6-bit UP and DN current DACs
 
 .subckt cp up upb dn dnb en icp0 icp1 icp2 icp3 icp4 icp5 pcp ncp out vdd vss
+
+* Every unit runs all the time from a source node that never switches. Its drain joins one steering
+* node a side, and a pair of switches sends that node's current either to out or to the dummy, which
+* a follower holds at out.
 
 * bit 0, weight 1
 XMnand_p0a select_b0 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic device, static select
@@ -9,15 +13,12 @@ XMnand_n0a select_b0 en nand_mid0 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0
 XMnand_n0b nand_mid0 icp0 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as nand_n0a
 XMinv_p0 select0 select_b0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic device
 XMinv_n0 select0 select_b0 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ minimum logic device
-XMup_select0 up_rail0 select_b0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um a unit, twice the nmos switch, so the UP source node settles inside the 420 ps reset pulse
-XMup_switch0 up_source0 upb up_rail0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um a unit, the switch that carries the UP pulse
-XMup_dummy0 up_source0 up up_source0 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the switch, driven by up, takes back the switch channel charge
-XMup_unit0_1 out pcp up_source0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit from bias: lvt for headroom at out = 1.2 V, l=6 for output resistance, 4 um2 of gate to keep the source-node tail short
-XMdn_unit0_1 out ncp dn_source0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit from bias: narrow and long so 0.39 uA runs above weak inversion
-XMdn_dummy0 dn_source0 dnb dn_source0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half the switch, driven by dnb
-XMdn_switch0 dn_source0 dn dn_rail0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5 um a unit, the switch that carries the DN pulse
-XMdn_select0 dn_rail0 select0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5 um a unit, as in the bias copy
-XCdn_tail0 dn_source0 vss sky130_fd_pr__cap_mim_m3_1 w=1.33 l=1.33 $ 4.4 fF, matches the DN source-node tail to the UP one
+XMup_select0 up_rail0 select_b0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um a unit, as the bias copy's select
+XMup_series0 up_source0 vss up_rail0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on, 1 um a unit, stands for the bias copy's switch so the units mirror it exactly
+XMup_unit0_1 up_steer pcp up_source0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit from bias: lvt for headroom, l=6 for output resistance
+XMdn_unit0_1 dn_drain ncp dn_source0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit from bias: narrow and long so 0.39 uA runs above weak inversion
+XMdn_series0 dn_source0 vdd dn_rail0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ always on, 0.5 um a unit, stands for the bias copy's switch
+XMdn_select0 dn_rail0 select0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5 um a unit, as the bias copy's select
 
 * bit 1, weight 2
 XMnand_p1a select_b1 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in bit 0
@@ -27,16 +28,13 @@ XMnand_n1b nand_mid1 icp1 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.188
 XMinv_p1 select1 select_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in bit 0
 XMinv_n1 select1 select_b1 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as in bit 0
 XMup_select1 up_rail1 select_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 um a unit, 2 units
-XMup_switch1 up_source1 upb up_rail1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 um a unit, 2 units
-XMup_dummy1 up_source1 up up_source1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the switch
-XMup_unit1_1 out pcp up_source1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMup_unit1_2 out pcp up_source1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMdn_unit1_1 out ncp dn_source1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_unit1_2 out ncp dn_source1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_dummy1 dn_source1 dnb dn_source1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the switch
-XMdn_switch1 dn_source1 dn dn_rail1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 um a unit, 2 units
+XMup_series1 up_source1 vss up_rail1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 um a unit, 2 units
+XMup_unit1_1 up_steer pcp up_source1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMup_unit1_2 up_steer pcp up_source1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMdn_unit1_1 dn_drain ncp dn_source1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_unit1_2 dn_drain ncp dn_source1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_series1 dn_source1 vdd dn_rail1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 um a unit, 2 units
 XMdn_select1 dn_rail1 select1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 um a unit, 2 units
-XCdn_tail1 dn_source1 vss sky130_fd_pr__cap_mim_m3_1 w=1.94 l=1.94 $ 4.4 fF a unit, 2 units
 
 * bit 2, weight 4
 XMnand_p2a select_b2 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in bit 0
@@ -46,20 +44,17 @@ XMnand_n2b nand_mid2 icp2 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.188
 XMinv_p2 select2 select_b2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in bit 0
 XMinv_n2 select2 select_b2 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as in bit 0
 XMup_select2 up_rail2 select_b2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 um a unit, 4 units
-XMup_switch2 up_source2 upb up_rail2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 um a unit, 4 units
-XMup_dummy2 up_source2 up up_source2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the switch
-XMup_unit2_1 out pcp up_source2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMup_unit2_2 out pcp up_source2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMup_unit2_3 out pcp up_source2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMup_unit2_4 out pcp up_source2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMdn_unit2_1 out ncp dn_source2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_unit2_2 out ncp dn_source2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_unit2_3 out ncp dn_source2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_unit2_4 out ncp dn_source2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_dummy2 dn_source2 dnb dn_source2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the switch
-XMdn_switch2 dn_source2 dn dn_rail2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 um a unit, 4 units
+XMup_series2 up_source2 vss up_rail2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 um a unit, 4 units
+XMup_unit2_1 up_steer pcp up_source2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMup_unit2_2 up_steer pcp up_source2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMup_unit2_3 up_steer pcp up_source2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMup_unit2_4 up_steer pcp up_source2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMdn_unit2_1 dn_drain ncp dn_source2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_unit2_2 dn_drain ncp dn_source2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_unit2_3 dn_drain ncp dn_source2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_unit2_4 dn_drain ncp dn_source2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_series2 dn_source2 vdd dn_rail2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 um a unit, 4 units
 XMdn_select2 dn_rail2 select2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 um a unit, 4 units
-XCdn_tail2 dn_source2 vss sky130_fd_pr__cap_mim_m3_1 w=2.81 l=2.81 $ 4.4 fF a unit, 4 units
 
 * bit 3, weight 8
 XMnand_p3a select_b3 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in bit 0
@@ -69,28 +64,25 @@ XMnand_n3b nand_mid3 icp3 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.188
 XMinv_p3 select3 select_b3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in bit 0
 XMinv_n3 select3 select_b3 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as in bit 0
 XMup_select3 up_rail3 select_b3 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 um a unit, 8 units
-XMup_switch3 up_source3 upb up_rail3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 um a unit, 8 units
-XMup_dummy3 up_source3 up up_source3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the switch
-XMup_unit3_1 out pcp up_source3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMup_unit3_2 out pcp up_source3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMup_unit3_3 out pcp up_source3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMup_unit3_4 out pcp up_source3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMup_unit3_5 out pcp up_source3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMup_unit3_6 out pcp up_source3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMup_unit3_7 out pcp up_source3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMup_unit3_8 out pcp up_source3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMdn_unit3_1 out ncp dn_source3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_unit3_2 out ncp dn_source3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_unit3_3 out ncp dn_source3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_unit3_4 out ncp dn_source3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_unit3_5 out ncp dn_source3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_unit3_6 out ncp dn_source3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_unit3_7 out ncp dn_source3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_unit3_8 out ncp dn_source3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_dummy3 dn_source3 dnb dn_source3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the switch
-XMdn_switch3 dn_source3 dn dn_rail3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.5 um a unit, 8 units
+XMup_series3 up_source3 vss up_rail3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 um a unit, 8 units
+XMup_unit3_1 up_steer pcp up_source3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMup_unit3_2 up_steer pcp up_source3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMup_unit3_3 up_steer pcp up_source3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMup_unit3_4 up_steer pcp up_source3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMup_unit3_5 up_steer pcp up_source3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMup_unit3_6 up_steer pcp up_source3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMup_unit3_7 up_steer pcp up_source3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMup_unit3_8 up_steer pcp up_source3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMdn_unit3_1 dn_drain ncp dn_source3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_unit3_2 dn_drain ncp dn_source3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_unit3_3 dn_drain ncp dn_source3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_unit3_4 dn_drain ncp dn_source3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_unit3_5 dn_drain ncp dn_source3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_unit3_6 dn_drain ncp dn_source3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_unit3_7 dn_drain ncp dn_source3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_unit3_8 dn_drain ncp dn_source3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_series3 dn_source3 vdd dn_rail3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.5 um a unit, 8 units
 XMdn_select3 dn_rail3 select3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.5 um a unit, 8 units
-XCdn_tail3 dn_source3 vss sky130_fd_pr__cap_mim_m3_1 w=4.04 l=4.04 $ 4.4 fF a unit, 8 units
 
 * bit 4, weight 16
 XMnand_p4a select_b4 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in bit 0
@@ -100,44 +92,41 @@ XMnand_n4b nand_mid4 icp4 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.188
 XMinv_p4 select4 select_b4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in bit 0
 XMinv_n4 select4 select_b4 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as in bit 0
 XMup_select4 up_rail4 select_b4 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1 um a unit, 16 units
-XMup_switch4 up_source4 upb up_rail4 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1 um a unit, 16 units
-XMup_dummy4 up_source4 up up_source4 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half the switch
-XMup_unit4_1 out pcp up_source4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMup_unit4_2 out pcp up_source4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMup_unit4_3 out pcp up_source4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMup_unit4_4 out pcp up_source4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMup_unit4_5 out pcp up_source4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMup_unit4_6 out pcp up_source4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMup_unit4_7 out pcp up_source4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMup_unit4_8 out pcp up_source4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMup_unit4_9 out pcp up_source4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMup_unit4_10 out pcp up_source4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMup_unit4_11 out pcp up_source4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMup_unit4_12 out pcp up_source4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMup_unit4_13 out pcp up_source4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMup_unit4_14 out pcp up_source4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMup_unit4_15 out pcp up_source4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMup_unit4_16 out pcp up_source4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMdn_unit4_1 out ncp dn_source4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_unit4_2 out ncp dn_source4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_unit4_3 out ncp dn_source4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_unit4_4 out ncp dn_source4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_unit4_5 out ncp dn_source4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_unit4_6 out ncp dn_source4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_unit4_7 out ncp dn_source4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_unit4_8 out ncp dn_source4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_unit4_9 out ncp dn_source4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_unit4_10 out ncp dn_source4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_unit4_11 out ncp dn_source4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_unit4_12 out ncp dn_source4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_unit4_13 out ncp dn_source4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_unit4_14 out ncp dn_source4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_unit4_15 out ncp dn_source4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_unit4_16 out ncp dn_source4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_dummy4 dn_source4 dnb dn_source4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the switch
-XMdn_switch4 dn_source4 dn dn_rail4 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.5 um a unit, 16 units
+XMup_series4 up_source4 vss up_rail4 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1 um a unit, 16 units
+XMup_unit4_1 up_steer pcp up_source4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMup_unit4_2 up_steer pcp up_source4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMup_unit4_3 up_steer pcp up_source4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMup_unit4_4 up_steer pcp up_source4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMup_unit4_5 up_steer pcp up_source4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMup_unit4_6 up_steer pcp up_source4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMup_unit4_7 up_steer pcp up_source4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMup_unit4_8 up_steer pcp up_source4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMup_unit4_9 up_steer pcp up_source4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMup_unit4_10 up_steer pcp up_source4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMup_unit4_11 up_steer pcp up_source4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMup_unit4_12 up_steer pcp up_source4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMup_unit4_13 up_steer pcp up_source4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMup_unit4_14 up_steer pcp up_source4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMup_unit4_15 up_steer pcp up_source4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMup_unit4_16 up_steer pcp up_source4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMdn_unit4_1 dn_drain ncp dn_source4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_unit4_2 dn_drain ncp dn_source4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_unit4_3 dn_drain ncp dn_source4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_unit4_4 dn_drain ncp dn_source4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_unit4_5 dn_drain ncp dn_source4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_unit4_6 dn_drain ncp dn_source4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_unit4_7 dn_drain ncp dn_source4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_unit4_8 dn_drain ncp dn_source4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_unit4_9 dn_drain ncp dn_source4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_unit4_10 dn_drain ncp dn_source4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_unit4_11 dn_drain ncp dn_source4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_unit4_12 dn_drain ncp dn_source4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_unit4_13 dn_drain ncp dn_source4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_unit4_14 dn_drain ncp dn_source4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_unit4_15 dn_drain ncp dn_source4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_unit4_16 dn_drain ncp dn_source4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_series4 dn_source4 vdd dn_rail4 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.5 um a unit, 16 units
 XMdn_select4 dn_rail4 select4 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.5 um a unit, 16 units
-XCdn_tail4 dn_source4 vss sky130_fd_pr__cap_mim_m3_1 w=5.78 l=5.78 $ 4.4 fF a unit, 16 units
 
 * bit 5, weight 32
 XMnand_p5a select_b5 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in bit 0
@@ -147,81 +136,107 @@ XMnand_n5b nand_mid5 icp5 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.188
 XMinv_p5 select5 select_b5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in bit 0
 XMinv_n5 select5 select_b5 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as in bit 0
 XMup_select5 up_rail5 select_b5 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 1 um a unit, 32 units
-XMup_switch5 up_source5 upb up_rail5 vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 1 um a unit, 32 units
-XMup_dummy5 up_source5 up up_source5 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ half the switch
-XMup_unit5_1 out pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMup_unit5_2 out pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMup_unit5_3 out pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMup_unit5_4 out pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMup_unit5_5 out pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMup_unit5_6 out pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMup_unit5_7 out pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMup_unit5_8 out pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMup_unit5_9 out pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMup_unit5_10 out pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMup_unit5_11 out pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMup_unit5_12 out pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMup_unit5_13 out pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMup_unit5_14 out pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMup_unit5_15 out pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMup_unit5_16 out pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMup_unit5_17 out pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMup_unit5_18 out pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMup_unit5_19 out pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMup_unit5_20 out pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMup_unit5_21 out pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMup_unit5_22 out pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMup_unit5_23 out pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMup_unit5_24 out pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMup_unit5_25 out pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMup_unit5_26 out pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMup_unit5_27 out pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMup_unit5_28 out pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMup_unit5_29 out pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMup_unit5_30 out pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMup_unit5_31 out pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMup_unit5_32 out pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
-XMdn_unit5_1 out ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_unit5_2 out ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_unit5_3 out ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_unit5_4 out ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_unit5_5 out ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_unit5_6 out ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_unit5_7 out ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_unit5_8 out ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_unit5_9 out ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_unit5_10 out ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_unit5_11 out ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_unit5_12 out ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_unit5_13 out ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_unit5_14 out ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_unit5_15 out ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_unit5_16 out ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_unit5_17 out ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_unit5_18 out ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_unit5_19 out ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_unit5_20 out ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_unit5_21 out ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_unit5_22 out ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_unit5_23 out ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_unit5_24 out ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_unit5_25 out ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_unit5_26 out ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_unit5_27 out ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_unit5_28 out ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_unit5_29 out ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_unit5_30 out ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_unit5_31 out ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_unit5_32 out ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
-XMdn_dummy5 dn_source5 dnb dn_source5 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half the switch
-XMdn_switch5 dn_source5 dn dn_rail5 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 0.5 um a unit, 32 units
+XMup_series5 up_source5 vss up_rail5 vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 1 um a unit, 32 units
+XMup_unit5_1 up_steer pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMup_unit5_2 up_steer pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMup_unit5_3 up_steer pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMup_unit5_4 up_steer pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMup_unit5_5 up_steer pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMup_unit5_6 up_steer pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMup_unit5_7 up_steer pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMup_unit5_8 up_steer pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMup_unit5_9 up_steer pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMup_unit5_10 up_steer pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMup_unit5_11 up_steer pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMup_unit5_12 up_steer pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMup_unit5_13 up_steer pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMup_unit5_14 up_steer pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMup_unit5_15 up_steer pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMup_unit5_16 up_steer pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMup_unit5_17 up_steer pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMup_unit5_18 up_steer pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMup_unit5_19 up_steer pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMup_unit5_20 up_steer pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMup_unit5_21 up_steer pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMup_unit5_22 up_steer pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMup_unit5_23 up_steer pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMup_unit5_24 up_steer pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMup_unit5_25 up_steer pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMup_unit5_26 up_steer pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMup_unit5_27 up_steer pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMup_unit5_28 up_steer pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMup_unit5_29 up_steer pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMup_unit5_30 up_steer pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMup_unit5_31 up_steer pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMup_unit5_32 up_steer pcp up_source5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=6 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ pcp unit
+XMdn_unit5_1 dn_drain ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_unit5_2 dn_drain ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_unit5_3 dn_drain ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_unit5_4 dn_drain ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_unit5_5 dn_drain ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_unit5_6 dn_drain ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_unit5_7 dn_drain ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_unit5_8 dn_drain ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_unit5_9 dn_drain ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_unit5_10 dn_drain ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_unit5_11 dn_drain ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_unit5_12 dn_drain ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_unit5_13 dn_drain ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_unit5_14 dn_drain ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_unit5_15 dn_drain ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_unit5_16 dn_drain ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_unit5_17 dn_drain ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_unit5_18 dn_drain ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_unit5_19 dn_drain ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_unit5_20 dn_drain ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_unit5_21 dn_drain ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_unit5_22 dn_drain ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_unit5_23 dn_drain ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_unit5_24 dn_drain ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_unit5_25 dn_drain ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_unit5_26 dn_drain ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_unit5_27 dn_drain ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_unit5_28 dn_drain ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_unit5_29 dn_drain ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_unit5_30 dn_drain ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_unit5_31 dn_drain ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_unit5_32 dn_drain ncp dn_source5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncp unit
+XMdn_series5 dn_source5 vdd dn_rail5 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 0.5 um a unit, 32 units
 XMdn_select5 dn_rail5 select5 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 0.5 um a unit, 32 units
-XCdn_tail5 dn_source5 vss sky130_fd_pr__cap_mim_m3_1 w=8.23 l=8.23 $ 4.4 fF a unit, 32 units
+
+* DN cascode
+* The DN switches work in triode, so without it the DN steering node follows the dummy, which sags while
+* it takes the DN current, and carries that step into out when it connects.
+XMdn_cascode dn_steer out dn_drain vss sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ native, gate on out, holds the units' drains about 0.25 V below out; l=0.5 is the shortest, wider or longer cost the DC match
+
+* steering switches
+XMup_out out upb up_steer vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries 25 uA at code 63; works as a cascode while out is below about 1 V
+XMup_park dummy up up_steer vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches up_out
+XMdn_out out dn dn_steer vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries 25 uA at code 63 behind the cascode
+XMdn_park dummy dnb dn_steer vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches dn_out
+
+* dummy follower
+XMfollow_tail follow_tail ncp vss vss sky130_fd_pr__nfet_01v8 w=13 l=8 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ 26 ncp units, about 10 uA
+XMfollow_plus follow_mirror out follow_tail vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ native pair works down to out = 0.45 V with the tail in saturation; the kit bins native devices only to l=0.9
+XMfollow_minus dummy dummy follow_tail vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches follow_plus
+XMfollow_diode follow_mirror follow_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt keeps the pair's drains high enough at out = 1.25 V
+XMfollow_load dummy follow_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches follow_diode
+
+* dummy hold
+* While one side's current is parked the follower's 10 uA can't carry it all, so the dummy moves by
+* about I times the lag over this capacitance, and the steering node brings that step into out.
+XMhold_dummy1 vdd dummy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt stays inverted over the window, 1.06 pF, eight make 8.5 pF
+XMhold_dummy2 vdd dummy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as hold_dummy1
+XMhold_dummy3 vdd dummy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as hold_dummy1
+XMhold_dummy4 vdd dummy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as hold_dummy1
+XMhold_dummy5 vdd dummy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as hold_dummy1
+XMhold_dummy6 vdd dummy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as hold_dummy1
+XMhold_dummy7 vdd dummy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as hold_dummy1
+XMhold_dummy8 vdd dummy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as hold_dummy1
 
 * bias line decoupling
-* Every cycle the enabled units' source nodes swing about 0.25 V, and through the units' gates this kicked pcp
-* and ncp by 0.1 V, which cut the units' current during the pulse. Sixteen gate capacitors hold each line to
-* the rail its units are referred to.
+* The steering nodes move by some tens of mV when they switch, and through the units' drains that
+* kicks pcp and ncp. Sixteen gate capacitors hold each line to the rail its units are referred to.
 XMhold_pcp1 vdd pcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt stays inverted at every corner, 1.06 pF, sixteen make 17 pF
 XMhold_pcp2 vdd pcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as hold_pcp1
 XMhold_pcp3 vdd pcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as hold_pcp1
@@ -256,7 +271,7 @@ XMhold_ncp15 vss ncp vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9
 XMhold_ncp16 vss ncp vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as hold_ncp1
 
 * wire loads
-* Source nodes run along their bit's units, about 4 um a unit.
+* Source nodes run along their bit's units, about 4 um a unit, and each steering node along all 63.
 Cw_select_b0 select_b0 vss 1.05f $ 10.5 um
 Cw_select0 select0 vss 1.05f $ 10.5 um
 Cw_nand_mid0 nand_mid0 vss 0.2f $ 2 um
@@ -299,5 +314,11 @@ Cw_up_rail5 up_rail5 vss 2.1f $ 21 um
 Cw_up_source5 up_source5 vss 13.3f $ 133 um
 Cw_dn_source5 dn_source5 vss 13.3f $ 133 um
 Cw_dn_rail5 dn_rail5 vss 2.1f $ 21 um
+Cw_up_steer up_steer vss 25f $ 250 um
+Cw_dn_drain dn_drain vss 25f $ 250 um
+Cw_dn_steer dn_steer vss 1f $ 10 um
+Cw_dummy dummy vss 4f $ 40 um to the switches, the follower and the hold
+Cw_follow_mirror follow_mirror vss 1f $ 10 um
+Cw_follow_tail follow_tail vss 1f $ 10 um
 
 .ends cp

@@ -13,12 +13,14 @@ Xboth q_up q_dn vss vss vdd vdd both_b sky130_fd_sc_hd__nand2_1 $ smallest nand,
 Xdelay both_b vss vss vdd vdd reset_b sky130_fd_sc_hd__clkdlybuf4s18_1 $ sets the pulse, about 160 ps of the 420 at tt
 
 * output drivers
-Xup_bar q_up vss vss vdd vdd upb sky130_fd_sc_hd__inv_8 $ drives 63 um of pump switch gates and the line to the pump; inv_4 left the ff reset pulse at 293 ps
+* Equal drivers on all four lines keep the UP and DN reset pulses within a few ps of each other, since
+* the pump's steering switches are only 1 to 2 um wide.
+Xup_bar q_up vss vss vdd vdd upb sky130_fd_sc_hd__inv_4 $ drives 2 um of steering switch and the line to the pump
 Xup_pre q_up vss vss vdd vdd up_pre sky130_fd_sc_hd__inv_1 $ light first stage keeps up within one small gate of upb
-Xup up_pre vss vss vdd vdd up sky130_fd_sc_hd__inv_8 $ drives 31.5 um of dummy switch gates and the line to the pump
-Xdn_bar q_dn vss vss vdd vdd dnb sky130_fd_sc_hd__inv_4 $ drives 31.5 um of pump switch gates, half the UP side's
+Xup up_pre vss vss vdd vdd up sky130_fd_sc_hd__inv_4 $ as up_bar
+Xdn_bar q_dn vss vss vdd vdd dnb sky130_fd_sc_hd__inv_4 $ as up_bar
 Xdn_pre q_dn vss vss vdd vdd dn_pre sky130_fd_sc_hd__inv_1 $ as up_pre
-Xdn dn_pre vss vss vdd vdd dn sky130_fd_sc_hd__inv_4 $ drives 16 um of dummy switch gates
+Xdn dn_pre vss vss vdd vdd dn sky130_fd_sc_hd__inv_4 $ as up_bar
 
 * wire loads
 Cw_q_up q_up vss 2f $ 20 um to the nand and two drivers
