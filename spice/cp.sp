@@ -207,17 +207,17 @@ XMdn_select5 dn_rail5 select5 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.6
 * DN cascode
 * The DN switches work in triode, so without it the DN steering node follows the dummy, which sags while
 * it takes the DN current, and carries that step into out when it connects.
-XMdn_cascode dn_steer out dn_drain vss sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ native, gate on out, holds the units' drains about 0.25 V below out; l=0.5 is the shortest, wider or longer cost the DC match
+XMdn_cascode dn_steer out dn_drain vss sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ native with its gate on out, so the units' drains sit just below out either way, and l=0.9 cost the DC match
 
 * steering switches
-XMup_out out upb up_steer vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries 25 uA at code 63; works as a cascode while out is below about 1 V
+XMup_out out upb up_steer vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries up to 25 uA and works as a cascode while out is below about 1 V
 XMup_park dummy up up_steer vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches up_out
 XMdn_out out dn dn_steer vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries 25 uA at code 63 behind the cascode
 XMdn_park dummy dnb dn_steer vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches dn_out
 
 * dummy follower
 XMfollow_tail follow_tail ncp vss vss sky130_fd_pr__nfet_01v8 w=13 l=8 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ 26 ncp units, about 10 uA
-XMfollow_plus follow_mirror out follow_tail vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ native pair works down to out = 0.45 V with the tail in saturation; the kit bins native devices only to l=0.9
+XMfollow_plus follow_mirror out follow_tail vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ native pair works down to out = 0.45 V with the tail in saturation, and the kit bins it only up to l=0.9
 XMfollow_minus dummy dummy follow_tail vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches follow_plus
 XMfollow_diode follow_mirror follow_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt keeps the pair's drains high enough at out = 1.25 V
 XMfollow_load dummy follow_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches follow_diode
