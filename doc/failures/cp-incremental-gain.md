@@ -25,4 +25,4 @@ What is left:
 Smaller PMOS units (w=0.42 l=3.6) cut the source node's capacitance by 2.8 times, but they broke the 2% UP/DN match at 1.2 V (-2.3%) and left the DN tail unmatched, so they were not kept.
 
 The current-steered pump (see the failure note "cp: charge per cycle was not linear over the modulator's swing") has no floating source node, so neither fault above is left. Over ±5 ns its gain around the lock offset is 0.993, 0.980 and 1.020 at tt, ss and ff, and the offset +85, +42 and +70 ps (charge curve deck, commit 28b1d88, schematic).
-That pump is not in `spice/cp.sp` yet (see the status of that note), so the spread of the pump's gain listed as `plan_pump_gain` stands.
+That pump is now in `spice/cp.sp` (commit 12908ca). Drawn again from that note's description, it gives 1.001, 0.965 and 1.013 at tt, ss and ff on the charge curve deck, and 1.018, 0.976 and 1.034 in the loop bench's own measurement.

@@ -42,16 +42,55 @@ The pump's output noise current with both sides connected (`noise_current`, code
 
 The loop bench passes at tt (lock 1.9 ppm, correction ratios 0.99 and 0.93, pump gain 1.005, icp_code 17, 966 CPU s) and at ss (lock -24.6 ppm, ratios 0.95 and 0.88, pump gain 0.996, icp_code 23, 952 CPU s), with no count errors. At ff its transistor run stopped before the first cycle: over the free run the ring ran four periods in 2.26 ns, so the planned fb_clk edge came too soon for the clearing edge. vctrl stayed within 6 mV of its 0.977 V preset over those 10 ns, so the fast ring does not come from the pump's charge.
 
+## The pump in spice/
+
+`spice/cp.sp` now holds the current-steered pump as described above, with the cascode at w=2 l=0.5 of commit 73ef25d (at l=0.9 it had widened the DC match of cp_tb to 1.55 to 1.89%), and `spice/pfd.sp` the four inv_4 drivers (commit 12908ca). Its details were drawn again from this description: one steering node a side across all 63 units, steering switches of 2 um (UP, pfet_01v8) and 1 um (DN, nfet_01v8), a five-transistor follower (native pair w=4 l=0.9, since the kit bins native devices only up to l=0.9, lvt mirror w=2 l=2, tail of 26 ncp units) and eight 1.06 pF lvt gate capacitors on the dummy. The bias lines keep their 17 pF. The gain deck (`benches/cp_gain_tb.sp`) now runs the fifteen lags of `charge_curve` from -5 to +5 ns at trtol=1 and a 20 ps step, and prints the nonlinearity, the slope and the tail beside the gain and offset. `coiquad/pump.py` was not changed.
+
+This pump reads higher nonlinearity than that of commit 73ef25d, because its UP and DN slopes differ by 1.2 to 2.3% where that one's differed by 0.9 to 1.1%. A likely cause is given under the last heading. The charge curve (`python3 -m coiquad.pump --curve`, code 32, schematic) gives:
+
+| corner | nonlinearity | DN / UP slope | tail | gain at the offset | offset | reset pulse | pump supply | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| tt | 28.0 ps | 1.008 / 0.992 (-1.6%) | -0.06 fC | 1.001 | +92 ps | 439 ps | 26.2 uA | 85 |
+| ss | 37.5 ps | 0.957 / 0.935 (-2.3%) | +0.01 fC | 0.965 | +100 ps | 616 ps | 22.4 uA | 69 |
+| ff | 21.4 ps | 1.005 / 0.992 (-1.2%) | +0.05 fC | 1.013 | +74 ps | 332 ps | 30.5 uA | 66 |
+
+At tt the block decks pass: `make cp` (UP/DN match 0.77%, 0.25 nA with en low), `make pfd` (reset pulses 438 and 437 ps, upb skew 4 ps), `make cp_gain` (28.0 ps, gain 1.001 at +92 ps, tail 0.05 fC, 131 CPU s) and `make bias` (start-up 7.2 us with the pump as its load). These decks were not run at ss and ff.
+
+The model bench (`make phase-noise`, commit 12908ca, schematic) reads the folding term well inside its 8 ps:
+
+| corner | folding at 405 MHz | folding at 795 MHz | pump term at 405 / 795 MHz | pump duty at 405 / 795 MHz |
+|---|---|---|---|---|
+| tt | 2.6 ps | 2.0 ps | 2.8 / 2.0 ps | 0.099 / 0.063 |
+| ss | 3.7 ps | 3.0 ps | 3.3 / 2.3 ps | 0.108 / 0.072 |
+| ff | 0.1 ps | 0.9 ps | 2.4 / 1.7 ps | 0.093 / 0.057 |
+
+The loop bench (`make loop`, signoff sim, commit 12908ca) passes at every corner with no count errors:
+
+| corner | band, icp_code | pump gain | lock | early / late correction |
+|---|---|---|---|---|
+| tt | 33, 17 | 1.018 | 14.1 ppm | 1.04 / 0.88 |
+| ss | 37, 24 | 0.976 | 69.5 ppm | 1.09 / 0.73 |
+| ff | 27, 13 | 1.034 | 2.1 ppm | 0.54 / 0.71 |
+
+The ff ratios are low because of the starting state described next. The same bench run outside signoff (`benches/loop.py` with the Makefile's environment) gave 16.3 ppm and 1.04 / 0.88 at tt but failed at ss, for the same reason.
+
+## The loop bench's starting state
+
+The transistor cycles start from the state deck's voltages (`core_state` in the loop bench), which is solved at 27 C and followed to the corner's temperature by a `dc temp` sweep. Where a point of that sweep fails gmin and source stepping, ngspice falls back to a 150 ns transient operating point, and the point it returns is not a DC solution. Every later point starts from it, and the last one becomes the `.ic` of the transistor cycles. Which point falls back depends on the whole netlist and on ngspice's compatibility mode (signoff sets `ngbehavior=hsa`), so the outcome can move with any change of the circuits.
+
+A run of `benches/loop.py` on commit 12908ca at ss, outside signoff, failed exactly as the ff run of commit 28b1d88 did: the free run's ring ran four periods in 3.04 ns, and the planned fb_clk edge came too soon for the clearing edge. Its state sweep had fallen back at 41 C, and from there to 125 C it carried nbias at 1.08 V where the bias block's own operating point at ss is 0.762 V. The same free run, repeated with the bias nodes saved, started with nbias at 1.078 V and pbias at 0.783 V, still had nbias at 1.032 V at 16 ns, and its ring ran at 544 ps a period against 1.30 ns. The bias block alone, started from those voltages, solves to nbias 0.762 V, so the high nbias is not a second operating point of the bias.
+
+At ff the state sweep of the signoff run fell back five times, and every point from -19.9 C down followed a fallback. The state handed to the transistor cycles had the V/R node of the bias block (`xbias.ref_top`) at 0.80 V against vref_hi of 1.26 V, the four output buffers latched with their outputs at vdd, and the dummy 55 mV above out. The pump thus started at about two thirds of its current, and the 17 pF on its bias lines hold such an error for microseconds. That fits the low ff ratios (0.54 and 0.71). The same transistor cycles outside signoff, where the state deck solved without a fallback, gave 1.05 and 0.94 at ff.
+
+We tried two changes of the state deck on the transistor cycles alone, outside the project. Holding nbias and `xbias.ref_top` with the other presets, at the values of the vco bench's own operating point for the corner (0.762 and 1.137 V at ss), let the ss state deck solve by gmin stepping with no fallback, and the run that had failed passed (ring period 1.30 ns, plan miss 40 ps, no count errors, ratios 1.09 and 0.73). At ff in signoff's compatibility mode the same holds did not help. The sweep still fell back six times, and with ref_top held the V/R amplifier has no feedback, so pcp ended at 1.57 V with the UP units off. Temperature steps of 2 C in place of 7 C, with no holds added, fell back four times in the first twelve points at ff, so finer steps do not help either.
+
+The loop bench's state deck must not hand on a point that came from the transient operating point. It can check its own log and the bias block's state (nbias and `xbias.ref_top` within a few mV of the vco bench's operating point at the corner) and stop with a clear message, or re-solve such a point from the last solved one. The fallback comes from the state deck's method rather than from the pump, since the same netlist solved without one at ff outside signoff and fell back at ss there, while under signoff it fell back at ff and not at ss. The 17 pF on the pump's bias lines do make a wrong starting state of the V/R loop last for microseconds.
+
 ## What is left
 
-- The loop bench fails at ff as told above, and its cause is open.
-
-- At ss the curve still departs by 21 ps. Most of it is a step of about 0.25 fC between -125 and +125 ps of lag, together with the 0.9% slope difference.
-- The UP side relies on its switches working as cascodes, which holds while out is below about 1 V. Near the top of the window the UP steering node follows the dummy again (23 ps at 1.15 V).
-- The follower's own offset puts the dummy 49 mV above out at 0.45 V, 21 mV at 0.85 V and 14 mV below it at 1.25 V at tt, which sets most of the lock offset (+42 to +85 ps).
-- The dummy's 8.5 pF and the native cascode add about 1200 um2 of gate area to the pump.
-- With the l=0.9 cascode the DC match of cp_tb widened to 1.55%, 1.89% and 1.35% at tt, ss and ff, because the DN units' drains sat 0.25 V below out. The cascode is now w=2 l=0.5 (commit 73ef25d): match 0.77%, 1.24% and 0.75%, and the curve gives 19, 22 and 15 ps, slopes within 1.0%, 1.1% and 0.9%, tails under 0.05 fC and gains 1.009, 0.976 and 1.016. The loop bench has not been run on this version. The source-switched pump passes the loop bench at ff (commit f4332dc, lock 8.3 ppm, ratios 0.78 and 1.04), so the ff miss comes with the current-steered pump.
-
-## Status
-
-Because of the loop bench's failure at ff, `spice/cp.sp`, `spice/pfd.sp` and `benches/cp_gain_tb.sp` still hold the source-switched pump, its pfd drivers and the eight-lag gain deck. The figures above for the current-steered pump come from its own commits (28b1d88 and 73ef25d), which are not in the project's circuits. `charge_curve` and `noise_current` in `coiquad/pump.py` measure whichever pump the netlist holds, and the model bench reads them.
+- At ss the curve departs by 37.5 ps, mostly the 2.3% slope difference, against 22 ps for the pump of commit 73ef25d. The folding term stays at 3.7 ps.
+- The dummy does not return to out within a cycle. In the tt curve its mean over each cycle runs from 0.862 V at -5 ns of lag to 0.840 V at +5 ns with out at 0.850 V, and the DN units' drains follow it by 7 mV, so the follower settles slowly against its 8.5 pF and the dummy carries the parked charge of one cycle into the next. The steering nodes then carry a step that depends on the lag into out when they connect, which is the likely source of most of the slope difference. A faster follower, or a smaller dummy capacitance with more tail current, is the next thing to try.
+- The UP side relies on its switches working as cascodes, which holds while out is below about 1 V.
+- The follower's offset sets most of the lock offset (+74 to +100 ps).
+- The dummy's 8.5 pF and the cascode add about 1200 um2 of gate area to the pump, and the bias lines still carry 17 pF each, although the source nodes no longer switch. In a trial with two gate capacitors a line (2.1 pF) the tt curve was unchanged (27.8 ps, slopes 1.008 / 0.992, gain 1.001), so the holds could shrink, which would also shorten the bias start. That trial was not run at ss or ff, nor in the loop bench.
+- The loop bench's state deck at ff and ss, as told above.
