@@ -288,8 +288,15 @@ def blocks(bench, meter, workdir):
         vctrl = vctrl_for_target(oscillator, band, low, high, bottom, top)
         step = KVCO_STEP if vctrl + KVCO_STEP <= high else -KVCO_STEP
         kvco = (oscillator(band, vctrl + step) - oscillator(band, vctrl)) / step
+
+        # the model needs a few points across the window besides those of the search
+        for share in (0.5, 0.25, 0.75):
+            if sum(1 for code, _ in ring.known if code == band) >= model_params.LEAST_TUNING_POINTS:
+                break
+            oscillator(band, low + share * (high - low))
     meter.say(f"band {band} of {[entry.code for entry in chosen]}, vctrl {vctrl:.4f} V, "
               f"Kvco {kvco / 1e6:.0f} MHz/V from {len(ring.known)} oscillator decks")
+
     # the logic's gain trim: the band's counts at the window's ends and one pump constant
     counts = (trim.count(bottom, REFERENCE_HZ), trim.count(top, REFERENCE_HZ))
     try:
@@ -504,10 +511,11 @@ def core_state(bench, needs, fragment):
     start and is never measured.
 
     Away from 27 C the sweep's end is then solved once more by an operating point at the corner's
-    temperature, with the sweep's voltages as guesses. At ff the sweep stepped across to a second
-    solution between -13 and -20 C in which the pump's bias lines sat 50 to 75 mV from their own
-    operating point, and the lock run started with the pump at about 60% of its current, since the
-    17 pF on those lines recover over microseconds (doc/failures/loop-core-state-pump-bias.md).
+    temperature, with the sweep's voltages as guesses. At ff the sweep's points from -20 C down fell
+    back to the transient operating point, which is not a DC solution, and left the pump's bias lines
+    50 to 75 mV from their own operating point; the lock run then started with the pump at about 60%
+    of its current, since the 17 pF on those lines recover over microseconds. The start is checked
+    against the bias block's own operating point (doc/failures/loop-core-state-pump-bias.md).
     """
     sys.path.insert(0, str(ROOT / "benches"))
     import vco
@@ -902,7 +910,10 @@ def main():
         with meter.part("model", "phase-domain model on the settling run's start"):
             table, times, errors = trace
             first = measure.crossings(table["time"], table["v(ref)"], 0.5 * vdd, "rise")[0]
-            params = model_parameters(needs, corner, vdd, keep=workdir / "model_params.json")
+            try:
+                params = model_parameters(needs, corner, vdd, keep=workdir / "model_params.json")
+            except model_params.ParameterError as error:
+                raise SystemExit(f"model parameters: {error}")
             compared, pairs = agreement(params, needs, first, times, errors, args.lead_ns)
             np.savetxt(workdir / "model_agreement.txt", pairs, fmt=["%d", "%.6e", "%.6e"],
                        header="cycle, settling run's phase error (s), model's (s)")
