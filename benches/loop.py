@@ -303,8 +303,8 @@ def blocks(bench, meter, workdir):
         trimmed = trim.icp_code(*counts, NINT)
     except ValueError as error:
         raise SystemExit(f"gain trim: {error}")
-    with meter.part("pump", "pump charge against lag"):
-        curve = pump.charge_curve(header, cells, measured / "pump", vdd)
+    with meter.part("pump", "pump charge against lag, out at the lock point"):
+        curve = pump.charge_curve(header, cells, measured / "pump", vdd, out_v=vctrl)
     with meter.part("filter", "filter capacitance and elements"):
         capacitance = filter_capacitance(bench, vctrl)
         elements = model_bench.filter_values(header, cells, measured, vctrl)

@@ -126,7 +126,7 @@ xbias vdd 0 vref_lo vref_hi nbias pcp ncp bias
 xpfd ref fb up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb vdd {_codes(code)} pcp ncp out vdd 0 cp
 Vmeter out hold 0
-Vhold hold 0 {17 / 36 * vdd:.4f}
+Vhold hold 0 {out_v:.4f}
 .ic {clears}
 
 .control
@@ -216,7 +216,10 @@ def curve_windows(lags):
     return windows
 
 
-def curve_deck(header, netlist, vdd, code, lags):
+def curve_deck(header, netlist, vdd, code, lags, out_v=None):
+    out_v = 17 / 36 * vdd if out_v is None else out_v
+    if not 0 < out_v < vdd:
+        raise ValueError(f"out held at {out_v} V is outside the supply")
     if max(abs(lag) for lag in lags) > CURVE_BEFORE - 0.5e-9 or max(lags) + 1.5e-9 > CURVE_QUIET:
         raise ValueError("a lag leaves its pulse outside the cycle's window")
     windows = curve_windows(lags)
@@ -250,7 +253,7 @@ xbias vdd_bias 0 vref_lo vref_hi nbias pcp ncp bias
 xpfd ref fb up upb dn dnb vdd_logic 0 pfd
 xcp up upb dn dnb vdd_logic {_codes(code).replace("vdd", "vdd_logic")} pcp ncp out vdd_pump 0 cp
 Vmeter out hold 0
-Vhold hold 0 {17 / 36 * vdd:.4f}
+Vhold hold 0 {out_v:.4f}
 .ic {clears}
 * At the default truncation error the charge per cycle scattered by about 0.3 fC at ff.
 .options trtol=1
@@ -265,13 +268,16 @@ quit 0
 """
 
 
-def charge_curve(header, netlist, workdir, vdd, code=32, lags=CURVE_LAGS, span=SPAN):
-    """One transient of the pump behind its pfd and bias over the modulator's swing of fb lag."""
+def charge_curve(header, netlist, workdir, vdd, code=32, lags=CURVE_LAGS, span=SPAN, out_v=None):
+    """One transient of the pump behind its pfd and bias over the modulator's swing of fb lag.
+
+    out is held mid-window (17/36 of vdd) unless out_v is given.
+    """
     header, netlist, workdir = _inputs(header, netlist, workdir)
     unit_amp = unit_current(header, netlist, workdir, vdd)
 
     deck = workdir / "pump_curve.sp"
-    deck.write_text(curve_deck(header, netlist, vdd, code, lags))
+    deck.write_text(curve_deck(header, netlist, vdd, code, lags, out_v))
     names = [f"{kind}{index}" for index in range(len(lags)) for kind in ("charge", "tail")]
     values = ngspice.measures(ngspice.run(deck, cwd=workdir), names + ["reset_up", "reset_dn", "pump_current"])
     return curve_figures(lags, [values[f"charge{index}"] for index in range(len(lags))],

@@ -248,3 +248,11 @@ def test_modulator_lags():
         pump.modulator_lags(8, 104858, 0.0, 6000)
     with pytest.raises(ValueError):
         pump.modulator_lags(8, 104858, 405e6, 100, skip=100)
+
+
+def test_curve_deck_holds_out_where_it_is_told():
+    assert "Vhold hold 0 0.8500" in pump.curve_deck("h.spice", "n.spice", 1.8, CODE, CURVE)
+    assert "Vhold hold 0 0.9614" in pump.curve_deck("h.spice", "n.spice", 1.8, CODE, CURVE, out_v=0.9614)
+    for wrong in (0.0, 1.8, -0.2):
+        with pytest.raises(ValueError):
+            pump.curve_deck("h.spice", "n.spice", 1.8, CODE, CURVE, out_v=wrong)

@@ -84,7 +84,7 @@ At ff the state sweep of the signoff run fell back five times, and every point f
 
 We tried two changes of the state deck on the transistor cycles alone, outside the project. Holding nbias and `xbias.ref_top` with the other presets, at the values of the vco bench's own operating point for the corner (0.762 and 1.137 V at ss), let the ss state deck solve by gmin stepping with no fallback, and the run that had failed passed (ring period 1.30 ns, plan miss 40 ps, no count errors, ratios 1.09 and 0.73). At ff in signoff's compatibility mode the same holds did not help. The sweep still fell back six times, and with ref_top held the V/R amplifier has no feedback, so pcp ended at 1.57 V with the UP units off. Temperature steps of 2 C in place of 7 C, with no holds added, fell back four times in the first twelve points at ff, so finer steps do not help either.
 
-The loop bench's state deck must not hand on a point that came from the transient operating point. It can check its own log and the bias block's state (nbias and `xbias.ref_top` within a few mV of the vco bench's operating point at the corner) and stop with a clear message, or re-solve such a point from the last solved one. The fallback comes from the state deck's method rather than from the pump, since the same netlist solved without one at ff outside signoff and fell back at ss there, while under signoff it fell back at ff and not at ss. The 17 pF on the pump's bias lines do make a wrong starting state of the V/R loop last for microseconds.
+The loop bench now solves the sweep's end once more by an operating point at the corner's temperature, with no transient fallback, and stops unless the bias block's five lines lie within 5 mV of the block's own operating point at the corner (doc/failures/loop-core-state-pump-bias.md). The 17 pF on the pump's bias lines do make a wrong starting state of the V/R loop last for microseconds.
 
 ## What is left
 
@@ -93,4 +93,3 @@ The loop bench's state deck must not hand on a point that came from the transien
 - The UP side relies on its switches working as cascodes, which holds while out is below about 1 V.
 - The follower's offset sets most of the lock offset (+74 to +100 ps).
 - The dummy's 8.5 pF and the cascode add about 1200 um2 of gate area to the pump, and the bias lines still carry 17 pF each, although the source nodes no longer switch. In a trial with two gate capacitors a line (2.1 pF) the tt curve was unchanged (27.8 ps, slopes 1.008 / 0.992, gain 1.001), so the holds could shrink, which would also shorten the bias start. That trial was not run at ss or ff, nor in the loop bench.
-- The loop bench's state deck at ff and ss, as told above.
