@@ -1,4 +1,4 @@
-* v2i_tb: converter current over the control window, with a railed vctrl and from a supply ramp, -40 to 125 C
+* v2i_tb: converter current over the control window, with a railed vctrl and from a supply ramp, -40 to 125 C, and its noise
 
 .include $SIGNOFF_HEADER
 .include spice/bias.sp
@@ -7,16 +7,54 @@
 * supplies
 Vground vss 0 0
 Vsupply vdd vss {vdd}
-Vcontrol vctrl vss 0.5
+Vcontrol vctrl vss dc 0.5 ac 1
 
 * converter, read through a copy of one head unit
 * The supply current also carries the converter's own reference, so the output is taken from a head unit
-* with its drain at mid-supply, times the eight diode units.
+* with its drain at mid-supply, times eight: the current of eight head units.
 Xbias vdd vss vref_lo vref_hi nbias pcp ncp bias
 Xv2i vctrl nbias pbias vdd vss v2i
 Cw_pbias pbias vss 10f  $ about 100 um to the head array
 Vhead head_drain vss {vdd/2}
 Xhead head_drain pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* 33 head units for the noise, core held near its running voltage and its current read through a CCVS
+* The ring's switches drop about 15 mV and are left out.
+Xnoise_head0 core pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xnoise_head1 core pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xnoise_head2 core pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xnoise_head3 core pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xnoise_head4 core pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xnoise_head5 core pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xnoise_head6 core pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xnoise_head7 core pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xnoise_head8 core pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xnoise_head9 core pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xnoise_head10 core pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xnoise_head11 core pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xnoise_head12 core pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xnoise_head13 core pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xnoise_head14 core pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xnoise_head15 core pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xnoise_head16 core pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xnoise_head17 core pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xnoise_head18 core pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xnoise_head19 core pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xnoise_head20 core pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xnoise_head21 core pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xnoise_head22 core pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xnoise_head23 core pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xnoise_head24 core pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xnoise_head25 core pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xnoise_head26 core pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xnoise_head27 core pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xnoise_head28 core pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xnoise_head29 core pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xnoise_head30 core pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xnoise_head31 core pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xnoise_head32 core pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Vcore core vss 1.1
+Hnoise noise_out vss Vcore 1
 
 * second converter, started by a 1 us supply ramp with the control at mid-window
 Vramp vdd_ramp vss pwl(0 0 1u {vdd})
@@ -38,6 +76,23 @@ let rail_ratios = vector(3)
 let fixed = vector(3)
 let middle = vector(3)
 let started = vector(3)
+* a failed noise run leaves these impossible values
+let noise_figures = 0*vector(2) - 1
+
+* noise referred to vctrl at mid-window and the corner's temperature, on the grid points at 10 kHz and 1 MHz
+op
+let noise_point = 17*v(vdd)/36
+alter vcontrol dc = $&noise_point
+noise v(noise_out) vcontrol dec 10 1k 100meg
+* the spectra are in the plot before the integrated one
+setplot previous
+if ( length(frequency) > 30 )
+  if ( abs(frequency[10]/1e4 - 1) < 1e-3 ) and ( abs(frequency[30]/1e6 - 1) < 1e-3 )
+    let noise_figures[0] = 1e9*inoise_spectrum[10]
+    let noise_figures[1] = 1e9*inoise_spectrum[30]
+  end
+end
+setplot const
 
 * loop state lives in the const plot, since every analysis opens a plot of its own
 let row = 0
@@ -92,6 +147,12 @@ while row < 3
   let row = row + 1
 end
 
+let noise_vctrl_10k_nv = noise_figures[0]
+let noise_vctrl_1m_nv = noise_figures[1]
+if ( noise_vctrl_10k_nv <= 0 ) or ( noise_vctrl_1m_nv <= 0 )
+  echo "v2i_tb: the noise measure failed"
+  quit 1
+end
 let span_cold = spans[0]
 let span_room = spans[1]
 let span_hot = spans[2]
@@ -114,6 +175,7 @@ print span_cold span_room span_hot rail_ratio_cold rail_ratio_room rail_ratio_ho
 print fixed_cold_ua fixed_room_ua fixed_hot_ua mid_cold_ua mid_room_ua mid_hot_ua
 print start_cold_ua start_room_ua start_hot_ua
 print span rail_ratio start_error_pct
+print noise_vctrl_10k_nv noise_vctrl_1m_nv
 if ( span < 1.9 ) or ( vecmax(spans) > 3 ) or ( rail_ratio > 1.35 )
   echo "v2i_tb: out of range"
   quit 1
