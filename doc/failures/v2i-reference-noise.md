@@ -74,4 +74,30 @@ The converter now has 170 transistors where it had 41 and draws about 350 µA at
 
 ## In the loop
 
-In the clean-clone CI run of 148bba5 this v2i held every vco bench row, but the loop bench's early correction ratio at ff fell to 0.40, against 0.5 to 2 and 0.78 with the earlier v2i (icp_code 20 and pump gain 0.688 in both runs). So `spice/v2i.sp` was put back to the earlier design, and this one waits for that cause, likely the four control gates' load on vctrl beside the filter's 0.8 pF C3.
+In the clean-clone CI run of 148bba5 this v2i held every vco bench row, but the loop bench's early correction ratio at ff fell to 0.40, against 0.5 to 2 and 0.78 with the earlier v2i (icp_code 20 and pump gain 0.688 in both runs). So `spice/v2i.sp` was put back to the earlier design.
+
+The miss was repeated with `make loop CORNER=ff` on commit 135fe3c (this v2i on e7bd28a), beside a run of e7bd28a itself, both on the schematic:
+
+| figure at ff | earlier v2i, e7bd28a | this v2i, 135fe3c |
+|---|---|---|
+| band, icp_code, pump gain | 27, 20, 0.688 | 27, 20, 0.688 |
+| Kvco, MHz/V | 795.6 | 797.2 |
+| vctrl preset, V | 0.9771 | 0.9786 |
+| filter capacitance, pF | 46.77 | 46.77 |
+| early and late correction ratio | 0.777, 1.040 | 0.395, 0.770 |
+| `cpu_core_state_s` | 106 | 889 |
+
+Everything the bench takes from the blocks is the same, and both ratios fell, so the cause is not a drift of vctrl. Every measured cycle moved the filter by about half the charge of the earlier run at the same phase error (-9.1 against -18.0 fC in the first early cycle, both at -2.46 ns), so the pump ran at about half its current.
+
+The cause is the state the transistor cycles start from, not the control gates' load. `core_state` solves the pll_core operating point at 27 °C and sweeps it to -40 °C. In this run gmin and source stepping failed at 27 °C and at the five points from -13 to -40 °C, and ngspice fell back each time to its 150 ns transient operating point. The points at 6.9, 0.2 and -6.5 °C were solved, but with the v2i's start node at 1.53 V and its sense drain at 0 V. The state written for -40 °C was the end of a 150 ns transient, in which nothing slow had settled:
+
+| node at ff, -40 °C | state the bench used | DC solution |
+|---|---|---|
+| pump `pcp`, V | 1.106 | 1.030 |
+| pump `ncp`, V | 0.742 | 0.798 |
+| v2i `settle`, V | 0.019 | 1.890 |
+| v2i filter midpoint, V | 0.924 | 1.103 |
+
+The pump's bias lines carry 17 pF each and take microseconds to settle, so their errors of 75 and 56 mV cut both pump currents. The DC values are those of the sweep on e7bd28a, of the v2i and bias alone, and of the reruns below, which agree within 0.1 mV.
+
+The same `core_state` deck was run three more times, twice with ngspice directly and once through the bench's own runner, and it converged at all 11 points each time, with the DC values above. The bench's `lock_run` deck, started from that converged state, gave early and late ratios of 0.704 and 0.870, inside the bound. Which points fall back is therefore not fixed by the netlist (the run on e7bd28a also needed source stepping at 27 °C), and no circuit change was made for it. The bench takes a fallback state at the corner's own temperature without a check, although its description accepts one only at the sweep's 27 °C start. In the converged run the ring started at a 1338 ps period, against 1298 ps in the run on e7bd28a, from operating points whose v2i, pump and ring nodes agree within 17 mV. That difference was not explained.
