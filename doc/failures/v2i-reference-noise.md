@@ -64,7 +64,7 @@ The v2i deck prints the same figures at 33 head units, mid-window vctrl and the 
 
 The bench CPU seconds were read with other simulations sharing the machine. Attempt 1 had the filtered long fixed part with 26 fixed units from 16 reference units and no precharge or source resistors. At ss the start from rest in code 32 still ran at 187 MHz at the end of the 300 ns deck, and the fixed part fell 1.6% more from -40 to 125 °C than before, which cost room at ss. Attempt 2 added the precharge and the source resistors with 27 fixed units, which matched the old slope but left the fixed part about 1.2% above its old current. Attempt 3 took it about 2% under. Both moved the band rule's placement. The room is set by a band edge at 400 or 800 MHz, and the rule places the lowest bottom at most 400/1.05 MHz, so a shift of about 1% in the fixed part moves an edge within the 3% step between codes or changes the code. At 1.2% over, ff took code 22 and gained room while tt and ss lost it. At 2% under, tt and ss took the next code up and lost room. Attempt 4 put the fixed part 0.6% under its old current, which kept the old codes and gained room at tt and ff, but at ss the top of code 37 at -40 °C fell to 864.2 MHz and left 8.02% at 800 MHz. Attempt 5 shortened the source resistors from 2.05 to 1.85 µm, which gives the fixed part about 0.2% more when cold.
 
-## What is left
+## State after attempt 5
 
 Attempt 5 is the design as built. It meets range, overlap, start and the v2i limit at every corner (1.2 times the highest `f_vlimit_mhz`, 1079.1 MHz at ff, is 1295 MHz against the divider's 2300 MHz at ss), and its drift room is better than before at tt (3.22 against 2.83%) and ff (-0.75 against -1.18%, still a miss). At ss it is 8.12% against 8.14%, so the room there is 0.02% worse, after five recorded attempts. The noise aim is met at tt and ff by the estimate (10.0 and 8.9 ps at the lock vctrl) but not at ss, where the lock point near the top of the window gives 12.4 ps against 12, with 9.1 ps at mid-window.
 
@@ -100,4 +100,40 @@ The cause is the state the transistor cycles start from, not the control gates' 
 
 The pump's bias lines carry 17 pF each and take microseconds to settle, so their errors of 75 and 56 mV cut both pump currents. The DC values are those of the sweep on e7bd28a, of the v2i and bias alone, and of the reruns below, which agree within 0.1 mV.
 
-The same `core_state` deck was run three more times, twice with ngspice directly and once through the bench's own runner, and it converged at all 11 points each time, with the DC values above. The bench's `lock_run` deck, started from that converged state, gave early and late ratios of 0.704 and 0.870, inside the bound. Which points fall back is therefore not fixed by the netlist (the run on e7bd28a also needed source stepping at 27 °C), and no circuit change was made for it. The bench takes a fallback state at the corner's own temperature without a check, although its description accepts one only at the sweep's 27 °C start. In the converged run the ring started at a 1338 ps period, against 1298 ps in the run on e7bd28a, from operating points whose v2i, pump and ring nodes agree within 17 mV. That difference was not explained.
+The same `core_state` deck was run three more times, twice with ngspice directly and once through the bench's own runner, and it converged at all 11 points each time, with the DC values above. The bench's `lock_run` deck, started from that converged state, gave early and late ratios of 0.704 and 0.870, inside the bound. Which points fall back is therefore not fixed by the netlist (the run on e7bd28a also needed source stepping at 27 °C), and no circuit change was made for it. The bench takes a fallback state at the corner's own temperature without a check, although its description accepts one only at the sweep's 27 °C start. In the converged run the ring started at a 1338 ps period, against 1298 ps in the run on e7bd28a, from operating points whose v2i, pump and ring nodes agree within 17 mV. That difference was not explained. On this branch `spice/v2i.sp` holds this design again.
+
+## Model bench and attempt 6
+
+The model bench (`make phase-noise`) reruns the noise deck at its two noise points with the band and vctrl that its own band rule and tuning give, and integrates the result through the phase-domain loop from 10 kHz to 25 MHz. On commit 135fe3c (the design of attempt 5 on e7bd28a) it gave a v2i term of 15.29 ps at 405 MHz and 11.44 ps at 795 MHz at tt, against 12 ps. At the 405 MHz point (band 28, vctrl 0.561 V) the head current's noise at 1 MHz was 41% from the ring's 33 head units, 35% from the 32 diode units, 19% from the fixed units and 3% from the control devices, and the shares hardly change from 1 to 4 MHz. Referred to vctrl the noise falls only from 49 to 37 nV/√Hz between 100 kHz and 1 MHz and stays near 36 nV/√Hz above, so the reference filter has done its work, and what is left is mostly the thermal noise of the devices that carry the head current.
+
+Attempt 6 (commit d31b8a7) gives the ring's head units and the v2i's diode units w=3 l=2 in place of w=6 l=1. The copy ratio is unchanged, and at a w/l of 1.5 each unit runs deeper in strong inversion at a lower gm per current. The v2i deck (`make v2i`, 33 head units at mid-window and the corner's temperature) and the model bench gave, before (135fe3c) and after (d31b8a7):
+
+| corner | v2i deck, 10 kHz and 1 MHz, nV/√Hz | span, rail ratio | v2i term at 405 and 795 MHz, ps | jitter at 405 and 795 MHz, ps |
+|---|---|---|---|---|
+| tt | 137.3, 34.1 → 118.5, 27.6 | 2.225, 1.218 → 2.263, 1.187 | 15.29, 11.44 → 12.46, 9.46 | 30.36, 20.59 → 29.21, 19.59 |
+| ss | 138.2, 43.4 → 118.1, 36.1 | 2.216, 1.321 → 2.226, 1.188 | not run → 15.23, 13.66 | not run → 29.10, 20.03 |
+| ff | 144.2, 29.0 → 127.3, 23.3 | 2.126, 1.120 → 2.170, 1.111 | not run → 10.18, 8.04 | not run → 34.88, 25.56 |
+
+The term is met at ff and at 795 MHz at tt, and missed at 405 MHz at tt and at both points at ss. The vco bench (`make vco`) on d31b8a7, against attempt 5 as recorded in the table above:
+
+| figure, tt / ss / ff | attempt 5, 8c641cc (table above) | attempt 6, d31b8a7 |
+|---|---|---|
+| chosen codes | 28, 33 / 32, 37 / 23, 27 | 29, 34 / 33, 38 / 23, 27 |
+| `fmin_mhz` | 372.32 / 374.42 / 378.18 | 377.63 / 374.91 / 370.88 |
+| `fmax_mhz` | 948.98 / 873.50 / 975.58 | 954.38 / 864.05 / 965.52 |
+| `overlap_min_pct` | 89.07 / 80.74 / 93.87 | 89.51 / 80.23 / 95.41 |
+| `f_vlimit_mhz` | 1072.40 / 976.93 / 1079.10 | 1058.2 / 948.18 / 1056.4 |
+| `drift_room_min_pct` | 3.22 / 8.12 / -0.75 | 3.11 / 2.76 / 5.62 |
+| `start_failures` (worst gap, °) | 0 (0.10) / 0 (0.20) / 0 (0.14) | 0 (0.09) / 0 (0.20) / 0 (0.16) |
+| `f_top_bare_mhz` | not in the table | 2103.9 / 1696.9 / 2643.5 |
+| `bench_cpu_s` | 514 / 427 / 529 | 660 / 506 / 587 |
+
+Every row holds, and the drift room now holds at ff as well. The longer head units need more voltage across them, so the head current at the top of the window falls sooner as the core voltage rises. At ss, code 63 and vctrl at 1.3 V, the head lost 5.7% at -40 °C and 10.7% at 125 °C from a core at 1.0 V to one at 1.3 V, against 3.4 and 4.9% with w=6 l=1. That lowers `f_vlimit_mhz`, moves tt and ss one code up and takes the bare ring's top at ss to 1696.9 MHz, further under the 1.8 GHz planned for extraction. The loop bench was not run on d31b8a7.
+
+At ss the 405 MHz point (band 33, vctrl 0.533 V) is now about 31% fixed units, 30% head units, 30% diode units and 6% control devices at 1 MHz, and the 795 MHz point (band 38, vctrl 1.013 V) is 67% the limit path (unit diodes 41%, mirror and copies 27%). These shares come from the noise deck at the model bench's operating points.
+
+## What is left
+
+The following were tried only with the noise deck at the model bench's operating points of d31b8a7 (tt operating points of 135fe3c), with the model's own loop, and not on the benches. The same 6 MΩ and 12 pF filter between the unit diodes and the 52 limit gates takes the 795 MHz term from 13.66 to 7.50 ps at ss and from 9.75 to 6.82 ps at tt, and leaves the 405 MHz term within 0.1 ps. It keeps the DC currents, but it needs its own start-up path like the fixed filter's. Fixed and reference units of w=1 l=16 take the 405 MHz term at ss to 14.22 ps, but they also cut the head current there by 4 to 6%, which moves the bands. Head and diode units of w=2 l=2 reach 11.67 ps at tt on the operating points of 135fe3c, with more headroom lost than at w=3 l=2.
+
+So at 405 MHz, where vctrl sits near the bottom of the window and the fixed part carries most of the head current, the noise left is the thermal noise of the three groups in the head current's path (fixed units, diode units and head units), in about equal parts at ss. A cut of the missing 20% in amplitude at ss needs lower gm per current in all three within the headroom at the top of the window, for example source degeneration with kit resistors in the diode and head units (the noise deck's head extraction then has to carry the resistors along), or a smaller share of fixed current at the bottom of the window.
