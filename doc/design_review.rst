@@ -273,19 +273,23 @@ phase-domain model on them.
      - v2i's reference chain is copied into the head current with its flicker noise, about 700 nV/√Hz at
        10 kHz referred to vctrl, which alone gives about 46 ps through the loop against the 12 ps that the
        plan books for v2i and bias.
-     - A filtered reference for the fixed part and four times the converter current brought the noise down
-       four to five times, but that v2i is not in ``spice/`` yet (``doc/failures/v2i-reference-noise.md``).
-     - ``model`` bench: ``jitter_v2i_worst_ps`` against 12 ps as a row of our own, and the v2i deck's noise at
-       10 kHz and 1 MHz. Open (``coiquad:goals:spec.jitter_v2i``).
+     - The fixed part copies a reference of its own through a 6 MΩ and 12 pF filter, the converter runs at
+       four times its old current, and the ring's head units and v2i's diode units are w=3 l=2 for less gm
+       per current (``doc/failures/v2i-reference-noise.md``). Referred to vctrl the noise at 10 kHz fell
+       from about 700 to 120 nV/√Hz.
+     - ``model`` bench: ``jitter_v2i_worst_ps`` against 12 ps as a row of our own (11.7, 14.2 and 9.4 ps at
+       tt, ss and ff at 405 MHz from ``make phase-noise`` on commit 5594c21), and the v2i deck's noise at
+       10 kHz and 1 MHz. Open at ss (``coiquad:goals:spec.jitter_v2i``).
    * - G2
      - major
      - The pump's charge per cycle is not linear over the ±5 ns that the modulator moves the pfd's lag, so
        the modulator's noise folds into the loop's band.
      - The charge is measured against lag over ±5 ns (``coiquad/pump.py``) and the model uses that curve.
-       A current-steered pump cut the departure from a straight line about seven times, but it is not in
-       ``spice/`` yet (``doc/failures/cp-swing-nonlinearity.md``).
-     - ``model`` bench: ``jitter_folding_worst_ps`` against 8 ps as a row of our own. Open
-       (``coiquad:goals:spec.jitter_folding``).
+       The pump is now current-steered, with every unit running all the time and a follower holding the
+       dummy node at out, which cut the departure from a straight line from 128 to 143 ps to 21 to 38 ps
+       and the tail from 5 to 10 fC to under 0.1 fC (``doc/failures/cp-swing-nonlinearity.md``).
+     - ``model`` bench: ``jitter_folding_worst_ps`` against 8 ps as a row of our own (2.6, 3.8 and 0.9 ps at
+       tt, ss and ff from ``make phase-noise`` on commit 5594c21).
    * - G3
      - major
      - The loop bench trimmed the pump from the local Kvco at the lock point and the corner's measured pump
@@ -293,7 +297,8 @@ phase-domain model on them.
      - The model trims exactly as the logic will (``model/trim.py``): the band's counts of fb_clk at vref_lo
        and vref_hi over 256 reference cycles, and one pump constant (425) for every corner.
      - ``model`` bench: ``pm_min_deg`` over every band, ratio 8 to 16 and the window at each corner
-       (``phase_margin`` row), with the fault ``lpf_zero_resistor_half`` planted against it.
+       (``phase_margin`` row), with the fault ``lpf_zero_resistor_half`` planted against it. The loop
+       bench trims its pump by the same rule and prints the two counts.
    * - G4
      - major
      - The ring's top speed for extraction was set on the bare ring, while the buffers' load does not slow
