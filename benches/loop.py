@@ -524,43 +524,34 @@ def core_state(bench, needs, fragment):
     holds = dict(bench.presets(needs["vctrl"]), fb_clk=0.0)
     held = "\n".join(f"Vhold{index} hold{index} 0 {value:.6f}\nRhold{index} hold{index} {node} 1"
                       for index, (node, value) in enumerate(holds.items()))
-    data = bench.workdir / "core_state.txt"
-    text = core_deck(bench, needs, fragment, "core_state", "Vref ref_source 0 0\nRref ref_source ref 50", 1)
-    text += f"""{held}
-.control
+    def solve(name, lines):
+        data = bench.workdir / f"{name}.txt"
+        text = core_deck(bench, needs, fragment, name, "Vref ref_source 0 0\nRref ref_source ref 50", 1)
+        text += f"""{held}
+{lines}
+set wr_singlescale
+set wr_vecnames
+wrdata {data} all
+quit 0
+.endc
+.end
+"""
+        bench.run(name, text)
+        return state_conditions(data, set(holds))
+
+    temperature = vco.corner_temp(str(bench.header))
+    conditions = solve("core_state", f""".control
 set num_threads=1
 optran 1 1 1 50p 150n 0
 option rshunt=1e12
-{vco.temperature_sweep(vco.corner_temp(str(bench.header)))}
-set wr_singlescale
-set wr_vecnames
-wrdata {data} all
-quit 0
-.endc
-.end
-"""
-    bench.run("core_state", text)
-    conditions = state_conditions(data, set(holds))
-    temperature = vco.corner_temp(str(bench.header))
+{vco.temperature_sweep(temperature)}""")
     if temperature != 27:
-        data = bench.workdir / "core_op.txt"
         guesses = conditions.replace(".ic v(", ".nodeset v(")
-        text = core_deck(bench, needs, fragment, "core_op", "Vref ref_source 0 0\nRref ref_source ref 50", 1)
-        text += f"""{held}
-{guesses}
+        conditions = solve("core_op", f"""{guesses}
 .control
 set num_threads=1
 option rshunt=1e12
-op
-set wr_singlescale
-set wr_vecnames
-wrdata {data} all
-quit 0
-.endc
-.end
-"""
-        bench.run("core_op", text)
-        conditions = state_conditions(data, set(holds))
+op""")
     check_bias(conditions, bias_alone(bench))
     path = bench.workdir / "core_state.inc"
     path.write_text(conditions)

@@ -20,19 +20,27 @@ is a hand-written SPICE subcircuit on the kit's devices, and the modulator is sy
 ## Results
 
 Every figure here is from the schematic (junction areas and estimated wire loads, nothing drawn or
-extracted yet), and comes from one CI run: `.ci/run` on a clean clone of commit a857971 with an empty HOME,
-whose `signoff run signoff/coiquad.toml` ran the vco, divider and loop benches at tt, ss and ff side by side
-on 8 cores. The figures are those the benches printed (`build/signoff/coiquad/spec/BENCH/CORNER/command.log`).
-That run's verdict was SIGNOFF OPEN: every failing item is in `signoff/pending`.
+extracted yet), and comes from one CI run: `.ci/run` on a clean clone of commit 049ca2c with an empty HOME,
+whose `signoff run signoff/coiquad.toml` ran the vco, model, divider and loop benches at tt, ss and ff side
+by side on 8 cores, and the model bench again with the planted filter fault. The figures are those the
+benches printed (`build/signoff/coiquad/spec/BENCH/CORNER/command.log`). That run's verdict was
+SIGNOFF OPEN: every failing item is in `signoff/pending`.
 
 | row of the specification | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| range_low (lowest chosen band, bottom) | at most 400 MHz | 373.7 | 375.8 | 379.8 | vco bench |
-| range_high (highest chosen band, top) | at least 800 MHz | 949.5 | 874.2 | 976.2 | vco bench |
-| band_overlap (least, adjacent bands) | at least 10 % | 88.4 | 80.1 | 93.1 | vco bench |
-| lock_typical (16-cycle error at N = 15 3/8) | at most 100 ppm, tt | 46.5 | | | loop bench, settling run |
-| lock_corners | at most 100 ppm | 46.5 | 0.7 | 8.3 | loop bench, settling run |
-| ref_spur, power, jitter, settle, phase_margin, quadrature, duty, model_agreement, logic rows | | | | | not built yet, listed in `signoff/pending` |
+| range_low (lowest chosen band, bottom) | at most 400 MHz | 377.6 | 374.9 | 370.9 | vco bench |
+| range_high (highest chosen band, top) | at least 800 MHz | 954.4 | 864.1 | 965.5 | vco bench |
+| band_overlap (least, adjacent bands) | at least 10 % | 89.5 | 80.2 | 95.4 | vco bench |
+| jitter, 10 kHz to 25 MHz, worst fractional point (ps rms, estimate from device noise) | at most 40 | 27.9 | 27.6 | 34.0 | model bench |
+| phase_margin, least over bands, Nint 8 to 16 and the window, logic's trim (deg) | at least 50 | 55.6 | 53.1 | 56.6 | model bench |
+| settle, 10% step with modulator and dither running (us) | at most 5 | 10, not settled | 10, not settled | 10, not settled | model bench, missed |
+| model_agreement, largest difference per cycle over the peak phase error | at most 20 % | 3.4 | 9.1 | 2.4 | loop bench, settling run against the model |
+| lock_typical (16-cycle error at N = 15 3/8) | at most 100 ppm, tt | 4.6 | | | loop bench, settling run |
+| lock_corners | at most 100 ppm | 4.6 | 31.8 | 6.7 | loop bench, settling run |
+| ref_spur, power, quadrature, duty, logic rows | | | | | not built yet, listed in `signoff/pending` |
+
+The jitter stretch row (32 ps) is missed at ff. The planted fault (the filter's zero resistor at half its
+length) was caught by the phase-margin row.
 
 The bands are chosen at each corner by one rule over all 64 codes (`coiquad/bands.py`, also described in
 `doc/datasheet.md`), between the vref_lo and vref_hi that the bias block gives at that corner.
@@ -41,111 +49,92 @@ The loop rows use the specification's two-run alternative, because the whole loo
 82 CPU-minutes for 3 us at tt and had not settled by then. The settling run has the bias, PFD, pump, filter,
 vforce and the v2i input on transistors, with the modulator RTL in d_cosim, and an oscillator and divider
 that are behavioural, fitted to the chosen band's tuning points measured on the transistor oscillator at that
-corner. The second run has `pll_core` on transistors alone, started from an operating point solved with the
-presets held and followed from 27 °C to the corner's temperature. It starts with the pump off and the
+corner. The pump is trimmed as the logic will trim it, from the band's two counts at the window's ends and
+one pump constant. The phase-domain model runs the same start and is compared with the settling run cycle by
+cycle, using the pump's charge curve measured with its output at the lock point. The second run has
+`pll_core` on transistors alone, started from an operating point solved with the presets held, followed
+from 27 °C to the corner's temperature and solved once more there, and checked against the bias block's own
+operating point (`doc/failures/loop-core-state-pump-bias.md`). It starts with the pump off and the
 reference low, pauses at the second feedback edge after the modulator's release and predicts the next one
 from the ring's period; one reference edge then clears the PFD with the pump still off, the pump is enabled,
 a second reference edge meets the predicted feedback edge, and four come with fb_clk 2 ns early and three
-with it 2 ns late (the first early and late errors came out near −2.5 and +1.1 ns, because the divider's
-intervals follow the modulator). Both runs use a relative tolerance of 2e-3 (`benches/loop.py` says what that
-moved at tt against 1e-3). The lock error over the last 16 cycles is a small residue of the settling run and
-moves by tens of ppm with such details: at tt it read 42.9 ppm at 1e-3 in the run of 180bc96, −0.8 ppm at
-2e-3 in a run outside CI, and 46.5 ppm in this run, whose pump unit current differed in the sixth digit.
+with it 2 ns late. Both runs use a relative tolerance of 2e-3.
 
 | figure of our own (goal) | bound | tt | ss | ff | run |
 |---|---|---|---|---|---|
 | start failures: rest and both latched states, lowest and highest chosen band, every gap within 1° of 90° after settling | 0 | 0 | 0 | 0 | vco bench |
-| worst gap after a start (degrees from 90) | | 0.10 | 0.19 | 0.14 | vco bench |
+| worst gap after a start (degrees from 90) | | 0.09 | 0.20 | 0.16 | vco bench |
 | divider counts against the modulator, transistor run | 0 errors of at least 6 | 0 of 7 | 0 of 7 | 0 of 7 | loop bench, transistor run |
-| filter change over the expected pump charge, early / late fb_clk | 0.5 to 2 | 0.79 / 0.87 | 0.68 / 0.66 | 0.78 / 1.04 | loop bench, transistor run |
-| divider errors at 800 MHz, every ratio 5 to 20 in modulator steps | 0 | 0 of 18 | 0 of 18 | 0 of 18 | divider bench |
-| least counting limit over the corners less 1.2 times the greatest v2i limit | at least 0 | | | 2300 − 1.2 × 1079.3 = 1004.8 | divider and vco benches |
-| least room left for a target at the other end of −40 to 125 °C | at least 0 | 2.83 % | 8.14 % | −1.18 % | vco bench: missed at ff, pending |
+| filter change over the expected pump charge, early / late fb_clk | 0.5 to 2 | 1.02 / 0.86 | 1.08 / 0.67 | 1.00 / 0.89 | loop bench, transistor run |
+| divider errors at 800 MHz, every ratio 5 to 20 in modulator steps | 0 | 0 | 0 | 0 | divider bench |
+| least counting limit over the corners less 1.2 times the greatest v2i limit | at least 0 | | | 2300 − 1.2 × 1058.2 = 1030.2 | divider and vco benches |
+| least room left for a target at the other end of −40 to 125 °C | at least 0 | 3.11 % | 2.76 % | 5.62 % | vco bench |
+| jitter term at 405 MHz: modulator (ps) | at most 18 | 19.6 | 15.1 | 24.4 | model bench: missed, pending |
+| jitter term: pump folding, worst of 405 and 795 MHz (ps) | at most 8 | 2.6 | 3.8 | 1.7 | model bench |
+| jitter term at 405 MHz: v2i and bias (ps) | at most 12 | 11.7 | 14.2 | 9.3 | model bench: missed at ss, pending |
+| jitter term at 405 MHz: ring (ps) | at most 9 | 13.5 | 14.6 | 20.7 | model bench: missed, pending |
+| jitter term at 405 MHz: filter resistors and pump current in power sum (ps) | at most 5 | 8.3 | 10.2 | 6.7 | model bench: missed, pending |
 
 Other figures of the same run:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | window vref_lo / vref_hi from the bias block (V) | 0.504 / 1.198 | 0.481 / 1.137 | 0.528 / 1.259 |
-| chosen band codes | 28, 33 | 32, 37 | 23, 27 |
-| least band span, largest band spacing | 2.178, 1.167 | 2.029, 1.147 | 2.226, 1.153 |
-| Kvco/f over the chosen bands and window (1/V) | 0.92 to 1.33 | 0.87 to 1.31 | 0.90 to 1.29 |
-| top code at vref_hi, bare / loaded by the buffers (MHz) | 2188.1 / 1582.5 | 1782.0 / 1288.8 | 2700.7 / 1954.4 |
-| highest chosen band with vctrl at vdd (MHz) | 1072.5 | 977.1 | 1079.3 |
+| chosen band codes | 29, 34 | 33, 38 | 23, 27 |
+| least band span, largest band spacing | 2.174, 1.163 | 2.016, 1.143 | 2.254, 1.154 |
+| Kvco/f over the chosen bands and window (1/V) | 0.91 to 1.32 | 0.83 to 1.33 | 0.90 to 1.35 |
+| top code at vref_hi, bare / loaded by the buffers (MHz) | 2103.9 / 1518.5 | 1696.9 / 1223.9 | 2643.5 / 1910.6 |
+| highest chosen band with vctrl at vdd (MHz) | 1058.2 | 948.2 | 1056.4 |
 | divider: highest frequency at which every ratio 5 to 20 counts right (MHz, 100 MHz steps) | 3000 | 2300 | 3600 |
-| band chosen for 768.75 MHz, icp_code, pump gain around its lock offset | 33, 18, 0.92 | 37, 32, 0.72 | 27, 20, 0.69 |
-| Kvco of that band at lock (MHz/V) | 780 | 658 | 796 |
-| settling run: within 100 ppm after (us) | 1.61 | 1.57 | 1.51 |
+| band chosen for 768.75 MHz, icp_code from the logic's trim, pump gain around its lock offset | 34, 19, 1.00 | 38, 23, 0.92 | 27, 19, 1.02 |
+| Kvco of that band at lock (MHz/V) | 781 | 622 | 789 |
+| crossover span over bands and ratios, logic's trim (MHz) | 0.69 to 1.00 | 0.71 to 0.97 | 0.74 to 1.04 |
+| settling run: within 100 ppm after (us) | 0.62 | 1.15 | 1.13 |
 
 The tuning curves at tt are in `doc/vco_tuning.png` and the settling run at tt in `doc/lock_tt.png`, both
-from runs of the benches at tt on commit 0987a27 outside CI (the lock run there ended at −23.6 ppm). They show
-the first loop's v2i and divider and have not been redrawn since.
-Block figures are in `doc/datasheet.md`. The oscillator's drift with temperature at a fixed vctrl is in
-`doc/runs/drift.txt`.
+from runs of the benches at tt on commit 0987a27 outside CI. They show the first loop's v2i, pump and divider
+and have not been redrawn since. Block figures are in `doc/datasheet.md`. The oscillator's drift with
+temperature at a fixed vctrl is in `doc/runs/drift.txt`, from the earlier v2i.
 
 ### Simulation cost
 
-CPU seconds as each bench printed them in the same CI run, with nine bench jobs sharing 8 cores, so each is
-slower than on an idle machine.
+CPU seconds as each bench printed them in the same CI run, with up to nine bench jobs sharing 8 cores, so
+each is slower than on an idle machine.
 
 | run | tt | ss | ff |
 |---|---|---|---|
-| vco bench | 435 | 339 | 430 |
-| divider bench | 480 | 427 | 552 |
-| loop bench, whole | 887 | 798 | 1066 |
-| loop bench, band rule and pump gain | 126 | 120 | 137 |
-| loop bench, settling run | 176 | 189 | 206 |
-| loop bench, `pll_core` operating point | 31 | 29 | 109 |
-| loop bench, transistor run: free part, two clearing and seven measured cycles (time steps) | 551 (16026) | 457 (13296) | 609 (18698) |
-| ngspice cost per transistor-step (1326 transistors in `pll_core`) | 25.8 us | 25.7 us | 24.4 us |
-| whole loop on transistors, 3 us (`make loop-full`, an earlier netlist, alone) | 4912 CPU s, 17.8 us a transistor-step, still 121 ppm off at 3 us (`doc/runs/loop_full_tt.txt`) | not run | not run |
+| vco bench | 625 | 486 | 646 |
+| model bench | 422 | 426 | 504 |
+| divider bench | 491 | 435 | 570 |
+| loop bench, whole | 1083 | 1036 | 1455 |
+| loop bench, settling run | 229 | 230 | 263 |
+| loop bench, `pll_core` operating point | 33 | 57 | 120 |
+| loop bench, transistor run (time steps) | 610 (15791) | 513 (13266) | 854 (18687) |
+| ngspice cost per transistor-step (1446 transistors in `pll_core`) | 26.5 us | 26.5 us | 31.4 us |
 
-The whole CI run (`.ci/run`) took 1379 s (23 minutes) of wall time on 8 cores and 101.2 CPU-minutes, as
-GNU time counted them over `make test`, against 139.3 in the run of 180bc96. The cuts: the loop's free part
-and its transistor cycles are one run, paused between the two, where they were two runs of the same deck; the
-loop's two runs use a relative tolerance of 2e-3 in place of 1e-3; the divider's 800 MHz run steps through the
-same sequence as its counting runs and is the lowest of them, so the bisection needs one run less, and a run
-whose reference edge is missing is repeated only when a settle run moves the prediction; the pump's gain has
-a deck of its own that carries one static pump where the old deck carried four (`benches/cp_gain_tb.sp`;
-timed at tt outside CI, 102 and 12 CPU s for the two decks against 234 for the one deck before); latched starts run 100 ns in place of 150; and the vco bench runs its decks one at a time.
-The loop bench at ff is still over the 15 CPU-minutes a corner aimed at (`loop_bench_cost` in
-`signoff/pending`). The run ended `SIGNOFF OPEN` with exit status 0: every failing item is in
-`signoff/pending`. Later commits change documents, the pending list, and the way `benches/loop.py` writes
-the paused run's control block (the same commands, now through the bench's one `control` writer). A second
-clean-clone run, of f502416, which changed only documents and the pending list, took 1577 s and 106.0 CPU-minutes and also ended with exit status 0. A third, of 7653445, ran the same decks
-to the same time steps and figures but took 1770 s and 120.0 CPU-minutes, because each time step cost about
-35% more CPU (34.2 against 25.8 us a transistor-step in the loop bench at tt), so the count moves by a fifth
-with the machine, and 120 is met in two of the three runs and not with margin (`ci_cpu_budget` in
-`signoff/pending`). All three are well under the 240 that two cores allow.
+The model bench with the planted fault ran again at the three corners (498 s of wall time). The whole CI run
+(`.ci/run`) took 2743 s (46 minutes) of wall time on 8 cores and 172.8 CPU-minutes, as GNU time counted them
+over `make test`, against 95.9 in the run of dc95972 before the model bench and its fault joined sign-off.
+That leaves little of the 240 that two cores allow once the phases and integer benches come
+(`ci_cpu_budget` in `signoff/pending`).
 
 ### Phase-domain model
 
-The model (`model/`, NumPy and SciPy) and its bench (`benches/model_bench.py`) are built but not yet a
-sign-off bench, so the jitter, settle and phase-margin rows are still in `signoff/pending`. The bench
-measures every block at its corner and runs the model on them: bands and tuning points, filter elements,
-the pump's charge against lag over ±5 ns, the retime delay, noise from `.noise` of v2i with the ring's head,
-of the pump and of the filter, and the ring's phase noise from charge kicks and `.noise` at 32 points of
-its cycle. Random jitter here is an estimate from simulated sensitivities and device noise. The reference's
-phase noise is an assumption and its term is shown apart (0.12 ps).
+The model (`model/`, NumPy and SciPy) and its bench (`benches/model_bench.py`) judge the jitter, settle and
+phase-margin rows in sign-off. The bench measures every block at its corner and runs the model on them:
+bands and tuning points, filter elements, the pump's charge against lag over ±5 ns, the retime delay, noise
+from `.noise` of v2i with the ring's head, of the pump and of the filter, and the ring's phase noise from
+charge kicks and `.noise` at 32 points of its cycle. The pump is trimmed exactly as the logic will trim it,
+from the band's two counts at vref_lo and vref_hi and one pump constant for every corner. Random jitter here
+is an estimate from simulated sensitivities and device noise. The reference's phase noise is an assumption
+(0.12 ps) and its term is shown apart. The divider, retime, pfd and output buffers are not in the jitter
+yet (`model_unmodelled_noise`).
 
-The figures below are from `make phase-noise CORNER=...` on commit dc95972, with the circuits in `spice/`,
-schematic. Their outputs are in `doc/runs/model_*.txt`, and the phase noise by source at ss is in
-`doc/phase_noise_ss.png`.
-
-| figure | tt | ss | ff |
-|---|---|---|---|
-| least phase margin over bands, ratios 8 to 16 and the window, logic's trim (deg) | 57.1 | 55.5 | 55.5 |
-| crossover span (MHz) | 0.59 to 0.85 | 0.64 to 0.83 | 0.62 to 0.88 |
-| jitter, 10 kHz to 25 MHz, worst of 405 and 795 MHz fractional (ps rms) | 90.4 | 103.5 | 78.9 |
-| terms at 405 MHz: v2i, ring, modulator, folding, filter, pump (ps) | 86.6, 14.5, 15.2, 12.5, 8.3, 3.6 | 100.5, 16.1, 10.7, 10.5, 10.4, 4.1 | 71.2, 16.9, 22.4, 17.8, 6.5, 3.3 |
-| settle of a 10% step with the modulator and dither on (us) | 10, not settled | 10, not settled | 10, not settled |
-| the same without the modulator (us) | 4.62 | 5.22 | 3.42 |
-| bench cost (CPU s) | 328 | 309 | 373 |
-
-The v2i term is the design review's G1 and sets the jitter. A quieter v2i (`doc/failures/v2i-reference-noise.md`)
-brought it to 12 to 18 ps in a run outside the project's circuits, but it cost the loop bench's early
-correction at ff and is not in `spice/`. The settle row needs the modulator's error cancelled
-(`doc/failures/model-settle.md`).
+The table above gives the CI run's figures. `make phase-noise CORNER=...` runs the bench alone and draws the
+phase noise by source. Its runs on commit 5594c21 (the same circuits, outside signoff) are in
+`doc/runs/model_*.txt`, and agree with the CI run within 0.8 ps term by term except the ring's term at ff (16.1
+against 20.7 ps), which also moves the total there (31.6 against 34.0 ps). Their plot at ff, the worst corner, is `doc/phase_noise_ff.png`. The settle row needs the
+modulator's error cancelled, and its three attempts are in `doc/failures/model-settle.md`.
 
 ## Running it
 
@@ -156,8 +145,8 @@ make loop      # set-up, then the closed loop at the typical corner (CORNER=ss o
 make test      # set-up, the project's own tests, every block deck, then signoff run on signoff/coiquad.toml
 ```
 
-`make loop` shows the loop bench's progress as it goes (band rule, pump gain, settling run, transistor
-run, about 15 CPU-minutes at tt) and ends with a summary: the rows that held, and the rows that are not built or
+`make loop` shows the loop bench's progress as it goes (band rule, pump charge curve, settling run with the model beside it, transistor
+run, about 18 CPU-minutes at tt) and ends with a summary: the rows that held, and the rows that are not built or
 not met yet with their reasons from `signoff/pending`. It fails only when a row misses and is not listed
 there. `make vco` does the same for the vco bench.
 

@@ -28,7 +28,8 @@ follows the ratio lines.
 ## Blocks at the typical corner
 
 From `make decks` in the CI run of commit 0987a27 (every `benches/*_tb.sp` at tt, one run each, schematic), except
-the v2i and divider rows, which are from the CI run of 180bc96 after those blocks changed.
+the divider rows, which are from the CI run of 180bc96, and the pfd, cp, v2i and ring rows, which are from the
+clean-clone CI run of 049ca2c after those blocks changed.
 Transistor counts are from `coiquad/netlist.py`.
 
 | block | transistors | figure | value |
@@ -37,14 +38,15 @@ Transistor counts are from `coiquad/netlist.py`.
 | | | window vref_lo / vref_hi | 0.504 / 1.198 V |
 | | | pump unit current, Icp·R1 at code 32 | 0.392 uA, 0.201 V |
 | | | start-up in a 10 us supply ramp | 7.2 us |
-| pfd | 112 | reset pulse (fb late / fb early) | 429 / 463 ps |
-| cp | 230 | UP/DN mismatch at code 32 over 0.5 to 1.2 V | 1.13 % |
-| | | lock offset, incremental gain around it at code 32 (`cp_gain` deck, CI run of a857971) | −86 ps, 0.924 |
+| pfd | 96 | reset pulse (fb late / fb early) | 438 / 437 ps |
+| cp | 236 | current-steered, UP/DN mismatch at code 32 over 0.5 to 1.2 V, leakage with en low | 0.77 %, 0.25 nA |
+| | | lock offset, gain around it, departure from a straight line over ±5 ns, tail, supply current at code 32 (`cp_gain` deck) | +92 ps, 1.001, 28.0 ps, 0.05 fC, 26.2 uA |
 | lpf | 0 | R1, C1, C2, R3, C3 | 16.0 kΩ, 50.1 pF, 2.02 pF, 16.0 kΩ, 0.87 pF |
 | | | zero, poles | 199 kHz, 3.28 and 18.3 MHz |
 | vforce | 11 | on resistance low / high, leakage | 322 / 331 Ω, 0.008 nA |
-| v2i | 41 | current over the window, rail over window top, worst of -40, 27 and 125 °C (run of 180bc96) | 2.22, 1.22 |
-| ring | 154 | frequency in its deck, settled gap offset, quadrature settling after a latched start | 408 MHz, 0.04°, 3.5 ns |
+| v2i | 171 | current over the window, rail over window top, worst of -40, 27 and 125 °C | 2.26, 1.19 |
+| | | noise referred to vctrl at 10 kHz / 1 MHz, 33 head units, mid-window | 118 / 27.6 nV/√Hz |
+| ring | 154 | frequency in its deck, settled gap offset, quadrature settling after a latched start | 415 MHz, 0.04°, 3.5 ns |
 | outbuf | 10 | delay, open-loop duty, power at 800 MHz | 223 ps, 47.8 %, 420 uW |
 | dutyreg | 5 | duty 1 us after a skewed start, 800 / 400 MHz | 50.08 / 49.96 % |
 | tspc23, mmd, retime | 55, 375, 13 | ratio errors for 5, 16 and 20 at 800 MHz (run of 180bc96) | 0 |
@@ -64,3 +66,33 @@ both ways.
 The whole loop on transistors (`make loop-full`) was last run at tt on an earlier netlist (`doc/runs/loop_full_tt.txt`).
 It pulled towards lock from preset codes with fb_clk 6 ns early, but was still 121 ppm off after 3 us, so that
 run does not show lock.
+
+## Loop dynamics and phase noise
+
+The loop is a type-II third-order loop with a crossover near 0.7 to 1 MHz, set at calibration by the gain
+trim: icp_code = 425 × Nint / (count_hi − count_lo), rounded and held within 1 to 63, where the counts are
+fb_clk edges over 256 reference cycles at ratio 8 with vctrl forced to vref_lo and vref_hi in the chosen
+band. The same constant serves every corner.
+
+From the model bench in the clean-clone CI run of 049ca2c (schematic, model estimate from simulated device
+noise), with the logic's trim:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| least phase margin, every band, Nint 8 to 16 and the window (deg) | 55.6 | 53.1 | 56.6 |
+| random jitter, 10 kHz to 25 MHz, 405 MHz fractional (ps rms) | 27.9 | 27.6 | 34.0 |
+| random jitter, 10 kHz to 25 MHz, 795 MHz fractional (ps rms) | 17.7 | 18.4 | 20.6 |
+| settle of a 10% step without the modulator (us) | 3.78 | 4.92 | 2.82 |
+
+The jitter includes the modulator's quantisation through the loop and its folding by the pump's measured
+charge curve, v2i and bias, the ring, the filter resistors and the pump current. The divider, retime, pfd
+and output buffers are not in it yet. The reference is taken as a crystal oscillator of ordinary grade
+(−130 dBc/Hz at 1 kHz, −155 dBc/Hz floor), which adds 0.12 ps. With the modulator and dither running, the
+frequency averaged over one reference cycle wanders by about 800 to 1600 ppm rms at 405 MHz, so a step does not
+settle to 100 ppm in that sense (see the README).
+
+The plot below is from `make phase-noise CORNER=ff` on commit 5594c21, outside signoff, whose ring term at
+ff read 16.1 ps against 20.7 ps in the CI run.
+
+![phase noise by source at ff, 405 MHz](phase_noise_ff.png)
+
