@@ -17,6 +17,8 @@ LAST_CODE = 63
 # that loop.most_margin_constant finds over parameter sets spanning the corners' spreads (pump gain
 # 0.69 to 0.92, R +-20%, C +-10%, Kvco/f 0.87 to 1.33 /V, as the model tests build them): a least
 # margin of 53.6 degrees against 53.0 at 403, with fc at tt about 5% higher.
+# Those gains were the source-switched pump's. The current-steered pump's gain is 0.97 to 1.03, so
+# this constant now puts fc 10 to 15% above 0.85 MHz; it has not been chosen again for that pump.
 PUMP_CONSTANT = 425.0
 
 
