@@ -36,12 +36,12 @@ TARGET_TOLERANCE = 2e-3
 
 # transistor run
 RELTOL = 5e-3
-FREE_EDGES = 3
+FREE_EDGES_MOST = 6
 CLEAR_DELAY_S = 0.2e-9
 CLEAR_HIGH_S = 2e-9
 EDGE_S = 200e-12
 RUN_BOUND_NS = 300
-SETTLE_CYCLES = 2
+SETTLE_CYCLES = 1
 MEASURED_CYCLES = 6
 PLAN_TOLERANCE_S = 250e-12
 VECTORS = ["v(ref)", "v(fb_clk)", "v(clk0)", "v(vctrl)"]
@@ -161,28 +161,37 @@ def locked_control(vectors, data, vdd, cycles):
 
     The pump runs from the start. The run pauses at each fb_clk edge, and a reference edge
     CLEAR_DELAY_S later clears the pfd, so each free edge costs the filter only the pump current
-    times that delay. At fb_clk edge FREE_EDGES the last sixteen ring periods give the reference
-    period, so the reference runs at exactly a sixteenth of the free ring and the loop starts
-    without a frequency error to pull in, and its edges meet the fb_clk edges that the period
-    predicts.
+    times that delay. The first fb_clk edge after sixteen ring periods and a few more for the
+    ring's start is the last of the free run: the sixteen ring periods before it give the
+    reference period, so the reference runs at exactly a sixteenth of the free ring, and its
+    edges meet the fb_clk edges that the period predicts.
     """
     level = 0.5 * vdd
     nominal = 1 / TARGET_HZ
-    lines = [f"* free run to fb_clk edge {FREE_EDGES}, each edge cleared by a reference edge",
+    lines = ["* free run, each fb_clk edge cleared by a reference edge",
              "stop when time > 20p",
-             f"tran 20p {RUN_BOUND_NS}n 0 {nominal / 50:.3e}"]
+             f"tran 20p {RUN_BOUND_NS}n 0 {nominal / 50:.3e}",
+             "let planned = 0"]
     pulses = []
-    for edge in range(FREE_EDGES):
-        lines += ["delete all", f"stop when v(fb_clk) < {level:g}", "resume",
-                  "delete all", f"stop when v(fb_clk) > {level:g}", "resume",
-                  f"meas tran free_edge when v(fb_clk)={level:g} rise=LAST",
-                  "if ( length(free_edge) = 0 )", "  echo FAIL: no fb_clk edge in the free run", "  quit 1", "end",
-                  f"let clear{edge}_t0 = free_edge + {CLEAR_DELAY_S - EDGE_S / 2:.4e}",
-                  f"let clear{edge}_t1 = clear{edge}_t0 + {EDGE_S:.4e}",
-                  f"let clear{edge}_t2 = clear{edge}_t1 + {CLEAR_HIGH_S:.4e}",
-                  f"let clear{edge}_t3 = clear{edge}_t2 + {EDGE_S:.4e}"]
+    for edge in range(FREE_EDGES_MOST):
         pulses.append(f"$&clear{edge}_t0 0 $&clear{edge}_t1 {vdd:g} $&clear{edge}_t2 {vdd:g} $&clear{edge}_t3 0")
-        lines.append(f"alter @vclear[pwl] = [ 0 0 {' '.join(pulses)} ]")
+        lines += ["if ( planned = 0 )",
+                  "  delete all", f"  stop when v(fb_clk) < {level:g}", "  resume",
+                  "  delete all", f"  stop when v(fb_clk) > {level:g}", "  resume",
+                  f"  meas tran free_edge when v(fb_clk)={level:g} rise=LAST",
+                  f"  let clear{edge}_t0 = free_edge + {CLEAR_DELAY_S - EDGE_S / 2:.4e}",
+                  f"  let clear{edge}_t1 = clear{edge}_t0 + {EDGE_S:.4e}",
+                  f"  let clear{edge}_t2 = clear{edge}_t1 + {CLEAR_HIGH_S:.4e}",
+                  f"  let clear{edge}_t3 = clear{edge}_t2 + {EDGE_S:.4e}",
+                  f"  alter @vclear[pwl] = [ 0 0 {' '.join(pulses)} ]",
+                  f"  if ( free_edge > {(NINT + 4) * nominal:.4e} )",
+                  "    let planned = 1",
+                  "  end",
+                  "end"]
+    lines += ["if ( planned = 0 )",
+              f"  echo FAIL: no fb_clk edge late enough to plan from in {FREE_EDGES_MOST}",
+              "  quit 1",
+              "end"]
     lines += ["delete all",
               "* plan: sixteen ring periods to the next fb_clk edge",
               f"let ring_from = free_edge - {(NINT + 0.5) * nominal:.6e}",
