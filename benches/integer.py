@@ -89,10 +89,9 @@ class MeteredBench(loop.Bench):
     def presets(self, vctrl):
         """The loop bench's presets, with each duty regulator's average at half the supply.
 
-        Solved with the ring held still, a regulator's average sits at a rail and its integrator
-        takes some hundreds of ns to come back, and the ring slowed 0.24% over the first 200 ns
-        at tt while it did. At half the supply, the running average of a 50% clock, the
-        integrator starts balanced.
+        Solved with the ring held still, a regulator's average would sit at a rail. At half the
+        supply, the running average of a 50% clock, the operating point took 51 CPU s at tt
+        against 61 (77 against 94 at ss).
         """
         nodes = super().presets(vctrl)
         nodes.update({f"xcore.xosc.xreg{phase}.avg": 0.5 * self.vdd for phase in (0, 90, 180, 270)})

@@ -5,6 +5,8 @@ The integer bench runs the whole loop on transistors at N = 16 and must measure 
 1. Free run with the pump disabled, as the loop bench does it. The first fb_clk edge set DN at 7.4 ns and the pfd stayed so until the planned reference edge at 33 ns. With cp_en low the pump still moved out, so cp_out fell 12 mV and vctrl 9 mV over that time. The ring slowed from 798.8 to 793.7 MHz, and in the record the fb_clk edges lagged the reference by a phase error that grew from 100 to 255 ps. The spur read -57.2 dBc on the first half of the record and -68.3 dBc on the second.
 2. DN set in the starting state, so that the free run had no DN edge to make. It was worse: with cp_en low and DN high from the start, vctrl fell 20 mV in 33 ns, and the plan read a ring at 788.7 MHz.
 3. Pump enabled from the start, and each free fb_clk edge cleared by a reference edge 0.2 ns later. vctrl moved 1.3 mV over the free run, and the plan missed the next fb_clk edge by 29 ps. The ring then slowed from 799.9 to 797.8 MHz over the 160 ns of record, which the loop could not follow: the lock error was -2313 ppm and the phase error grew from 100 to 378 ps. The spur read -81.0 dBc over the whole record, but its floor (the largest bin between carrier and spur) was -59.1 dBc and the halves -63.0 and -65.4 dBc. ss behaved the same (-2155 ppm, halves -63.0 and -71.3 dBc).
-4. Each duty regulator's average preset at half the supply. The operating point is solved with the ring held still, so the regulators' averages sat at a rail, and their integrators pulled vadj back over some hundreds of ns while the ring's load changed.
+4. Each duty regulator's average preset at half the supply. The operating point is solved with the ring held still, so the regulators' averages sat at a rail, which might have pulled vadj and the buffers' load for some hundreds of ns. The operating point got cheaper, but the drift stayed: the free ring read 799.9 MHz over its first 20 ns and 797.1 MHz at 200 ns, the lock error over the record was -1857 ppm, and the phase error grew from 47 to 270 ps. The spur read -66.5 dBc over the whole record, -63.5 and -63.4 dBc on its halves, with the floor at -58.9 dBc.
 
 The cause of attempts 1 and 2 is in the pump: with en low the units' select switches are open, and a DN steering switch that closes connects out to units whose sources float, so out drains until those sources charge. The logic should keep the pfd cleared while the pump is disabled, or a DN edge in calibration will move vctrl by some mV. The bench now keeps the pump enabled and clears every free edge at once (attempt 3), with the regulators started balanced (attempt 4).
+
+The ring's slow drift of about -0.3% in its first 200 ns is not explained yet. It may still be the regulators, whose loop settles in about 200 ns and starts from whatever vadj the held ring left, or a slower node of v2i; the record does not hold the nodes to tell them apart. The vco bench's decks hold vadj with a fixed divider and end 20 to 30 ns after the kick, so they would not show it. Until it is found, the spur is measured while the loop follows that drift, with the lock error and the phase error printed beside it, and the row's figure is the spur over the whole record.
