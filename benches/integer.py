@@ -152,7 +152,7 @@ def lock_point(bench, meter):
     except ValueError as error:
         raise SystemExit(f"gain trim: {error}")
     return {"band": picked.code, "icp": trimmed.code, "vctrl": vctrl, "oscillator_hz": points[-1][1],
-            "low": low, "high": high, "decks": len(ring.known), "bands": [entry.code for entry in chosen]}
+            "decks": len(ring.known)}
 
 
 def locked_control(vectors, data, vdd, cycles):
@@ -280,6 +280,7 @@ def analyse(bench, needs, table, log):
         "icp_code": needs["icp"],
         "vctrl_preset_v": needs["vctrl"],
         "oscillator_decks": needs["decks"],
+        "oscillator_deck_mhz": needs["oscillator_hz"] / 1e6,
         "f_out_mhz": NINT / period / 1e6,
         "plan_miss_ps": miss * 1e12,
         "lock_ppm": measure.lock_error_ppm(paired, period, MEASURED_CYCLES),

@@ -41,7 +41,7 @@ def synthetic_run(beta, lag=10e-12, rises=None):
     log = (f"free_edge = {30e-9:.6e}\nnext_edge = {NEXT_EDGE:.6e}\nreference_period = {PERIOD:.6e}\n"
            "Total analysis time (seconds) = 12.5\nTransient timepoints = 4000\n")
     bench = SimpleNamespace(vdd=VDD, metered=list(CURRENTS))
-    needs = {"band": 34, "icp": 21, "vctrl": 0.97, "decks": 10}
+    needs = {"band": 34, "icp": 21, "vctrl": 0.97, "oscillator_hz": 799.0e6, "decks": 10}
     return bench, needs, table, log
 
 
