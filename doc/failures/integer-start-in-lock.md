@@ -10,3 +10,5 @@ The integer bench runs the whole loop on transistors at N = 16 and must measure 
 The cause of attempts 1 and 2 is in the pump: with en low the units' select switches are open, and a DN steering switch that closes connects out to units whose sources float, so out drains until those sources charge. The logic should keep the pfd cleared while the pump is disabled, or a DN edge in calibration will move vctrl by some mV. The bench now keeps the pump enabled and clears every free edge at once (attempt 3), with the regulators started balanced (attempt 4).
 
 The ring's slow drift of about -0.3% in its first 200 ns is not explained yet. It may still be the regulators, whose loop settles in about 200 ns and starts from whatever vadj the held ring left, or a slower node of v2i; the record does not hold the nodes to tell them apart. The vco bench's decks hold vadj with a fixed divider and end 20 to 30 ns after the kick, so they would not show it. Until it is found, the spur is measured while the loop follows that drift, with the lock error and the phase error printed beside it, and the row's figure is the spur over the whole record.
+
+With attempts 3 and 4 in place, `signoff sim` of the integer bench on commit 053e28b (schematic) gave at tt a lock error of -1571 ppm over the six measured cycles, a phase error growing from 24 to 213 ps, and a spur of -75.2 dBc (halves -79.2 and -74.3 dBc, floor -63.1 dBc). At ss it gave -1406 ppm, 44 to 213 ps and -63.3 dBc (halves -62.2 and -65.9 dBc, floor -54.3 dBc).
