@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""divider bench: mmd and retime through every ratio at 800 MHz and up to the highest counting clock, power and clock load."""
+"""divider bench: mmd and retime through every ratio at 800 MHz and up to the highest counting clock, and a start from stale registers."""
 
 import argparse
 import os
@@ -15,31 +15,43 @@ sys.path.insert(0, str(ROOT))
 from coiquad import divider, measure, ngspice  # noqa: E402
 
 PERIOD = 1.25e-9
-STEPS_PER_CLOCK = 25
 CLOCK_START = 0.2e-9
+
+# At 800 MHz, ten steps a clk cycle move no fb_clk edge by more than 3 ps against 25.
+STEPS_PER_CLOCK = 10
 
 # A ratio set after fb_clk edge k governs the interval from edge k+2 to edge k+3.
 LATENCY = 2
 RESET_RATIO = 8
-SETTLE_INTERVALS = 5
+TAIL_CYCLES = 2
+
+# A settle run at 800 MHz and the reset ratio gives the clock phase of the first fb_clk edge after
+# the operating point. Every sequence run starts the same way, and a counting run's clock moves to
+# its own period one cycle after that edge, since a divider started from its operating point at 3
+# GHz can take ten cycles more to its first edge, and a different number at each clock. The
+# reference is the edge that follows, a reset interval later.
+SETTLE_INTERVALS = 3
 
 # Every ratio from 5 to 20 once, each step one a MASH 1-1-1 can make around some Nint from 8
 # to 16, crossing both range boundaries in each direction. The 800 MHz run and every counting run
 # step through it.
 COUNT_SEQUENCE = [5, 12, 6, 11, 7, 10, 8, 9, 13, 16, 14, 20, 15, 19, 17, 18]
 
-# The counting limit is bisected from the 800 MHz run, which is the lowest counting run, up to
-# 4.0 GHz in five steps, so it is found to 100 MHz.
+# The counting limit is searched on a 100 MHz grid from the 800 MHz run, the lowest counting run,
+# to 3.9 GHz, coming down from the top 400 MHz at a time. A counting run stops at its first wrong
+# interval, so a run above the limit costs a fraction of one that passes.
 COUNT_LOW = 0.8e9
 COUNT_HIGH = 4.0e9
-COUNT_STEPS = 5
+COUNT_FINE = 0.1e9
+COUNT_COARSE = 0.4e9
 
 # The modulator changes the ratio 1.5 clk cycles after each fb_clk rising edge (1.9 ns at 800 MHz),
 # well clear of the capture aperture that opens one clk cycle plus 0.25 ns before the next edge.
 COUNT_DELAY_CYCLES = 1.5
 
-# A counting run predicts its reference edge from an earlier run's clock phase, and the edge it
-# finds must lie within this many clk cycles of the prediction, or the run gets its own settle run.
+# The reference edge must lie within this many clk cycles of its prediction. The delay from a
+# clock edge to fb_clk hardly changes with the clock (284 and 277 ps at 0.8 and 3.1 GHz, tt), so an
+# edge further off is a wrong count.
 PHASE_TOLERANCE = 0.5
 
 # Start from a stale ratio register: every register holds ratio 31 with cells 2 and 3 enabled, as an
@@ -49,10 +61,6 @@ PHASE_TOLERANCE = 0.5
 START_RATIO = 15
 START_STALE = 31
 START_INTERVALS = 4
-
-POWER_RATIO = 16
-POWER_START = 40e-9
-POWER_STOP = 100e-9
 
 
 class BenchError(RuntimeError):
@@ -99,21 +107,82 @@ def ratio_sources(vdd, ratio, changes=()):
     return lines
 
 
+def clock_edges(period, count, switch=None):
+    """Start times of the clock source's first count rising edges, at PERIOD up to edge switch and at period after it."""
+    index = np.arange(count)
+    if switch is None:
+        return CLOCK_START + index * period
+    return CLOCK_START + np.where(index < switch, index * PERIOD, switch * PERIOD + (index - switch) * period)
+
+
+def clock_source(vdd, period, stop, switch=None):
+    """The clock source, with 50 ps edges and a high time of half its cycle less one edge."""
+    if switch is None:
+        return [f"Vclock clock_source 0 pulse(0 {vdd} {CLOCK_START:.5e} 50p 50p {period / 2 - 50e-12:.5e} {period:.5e})"]
+    count = switch + int(np.ceil((stop - CLOCK_START - switch * PERIOD) / period)) + 1
+    starts = clock_edges(period, count, switch)
+    cycles = np.where(np.arange(count) < switch, PERIOD, period)
+    points = [(0.0, 0.0)]
+    for start, cycle in zip(starts, cycles):
+        points += [(start, 0.0), (start + 50e-12, vdd), (start + cycle / 2, vdd), (start + cycle / 2 + 50e-12, 0.0)]
+    lines = ["Vclock clock_source 0 pwl("]
+    for first in range(0, len(points), 8):
+        lines.append("+ " + " ".join(f"{time:.5e} {level:g}" for time, level in points[first:first + 8]))
+    lines.append("+ )")
+    return lines
+
+
+def level_checks(predicted, period):
+    """Times at which fb_clk must be low and then high around each predicted rising edge.
+
+    fb_clk is retimed by clk, so it is high for a whole clk cycle after each rising edge and low
+    for nearly four before it, and a count that is a cycle out misses one of the two samples.
+    """
+    checks = []
+    for edge in predicted:
+        checks += [(edge - 0.5 * period, False), (edge + 0.5 * period, True)]
+    return checks
+
+
+def control(vdd, data, checks=()):
+    """Control block: one run, or a run that stops at the first check fb_clk misses."""
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save fb_clk clk divided"]
+    if not checks:
+        lines.append("run")
+    else:
+        # Each check stops the run, reads the last point of fb_clk and resumes unless it is wrong.
+        lines += ["let missed = 0", f"stop when time > {checks[0][0]:.5e}", "run"]
+        for index, (time, high) in enumerate(checks):
+            lines += [
+                "let level = v(fb_clk)[length(v(fb_clk)) - 1]",
+                f"if level {'<' if high else '>'} {vdd / 2:g}",
+                "  let missed = 1",
+                "end",
+                "delete all",
+                "if missed = 0",
+            ]
+            if index + 1 < len(checks):
+                lines.append(f"  stop when time > {checks[index + 1][0]:.5e}")
+            lines += ["  resume", "end"]
+    lines += [f"wrdata {data} v(fb_clk) v(clk) v(divided)", ".endc"]
+    return lines
+
+
 def write_deck(path, header, netlist, vdd, period, stop, ratio, changes=(), data="divider.txt",
-               steps=STEPS_PER_CLOCK, extra=()):
+               steps=STEPS_PER_CLOCK, extra=(), checks=(), switch=None):
     lines = [
         "* divider run",
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT / 'spice' / 'mmd.sp'}",
         "",
-        "* divider and its drivers on separate supplies, so the divider's own power can be read",
+        "* divider and its drivers on separate supplies",
         f"Vdivider vdd 0 {vdd}",
         f"Vdrive vdd_drive 0 {vdd}",
         "Vss vss 0 0",
         "",
         "* clock through copies of the buffer's last two stages: its output stage as load, then its tap",
-        f"Vclock clock_source 0 pulse(0 {vdd} {CLOCK_START:.5e} 50p 50p {period / 2 - 50e-12:.5e} {period:.5e})",
+        *clock_source(vdd, period, stop, switch),
         *inverter("Dclock1", "clock_b", "clock_source", 4.0, 2.0),
         *inverter("Dclock_out", "clock_out", "clock_b", 12.0, 6.0),
         *inverter("Dclock_tap", "clock_drive", "clock_b", 4.0, 2.0),
@@ -132,14 +201,7 @@ def write_deck(path, header, netlist, vdd, period, stop, ratio, changes=(), data
         "",
         *extra,
         f".tran {period / steps:.4e} {stop:.5e}",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "save fb_clk clk divided vsense#branch vdivider#branch",
-        "run",
-        f"wrdata {data} v(fb_clk) v(clk) v(divided) i(vsense) i(vdivider)",
-        ".endc",
+        *control(vdd, data, checks),
         ".end",
     ]
     Path(path).write_text("\n".join(lines) + "\n")
@@ -150,7 +212,7 @@ def simulate(workdir, name, *args, **kwargs):
     data = f"{name}.txt"
     write_deck(deck, *args, data=data, **kwargs)
     ngspice.run(deck, cwd=workdir)
-    return ngspice.read_table(Path(workdir) / data, ["time", "v(fb_clk)", "v(clk)", "v(divided)", "i(vsense)", "i(vdivider)"])
+    return ngspice.read_table(Path(workdir) / data, ["time", "v(fb_clk)", "v(clk)", "v(divided)"])
 
 
 def feedback_edges(table, vdd):
@@ -159,74 +221,75 @@ def feedback_edges(table, vdd):
     return rises, falls
 
 
-def settle_edge(header, netlist, workdir, vdd, period, steps=STEPS_PER_CLOCK):
-    """Time of the last fb_clk rising edge in a short run held at ratio 8."""
-    stop = CLOCK_START + SETTLE_INTERVALS * RESET_RATIO * period
-    settle = simulate(workdir, "settle", header, netlist, vdd, period, stop, RESET_RATIO, steps=steps)
+def settle_edge(header, netlist, workdir, vdd, steps=STEPS_PER_CLOCK):
+    """Time of the first fb_clk edge at 800 MHz in a short run held at the reset ratio."""
+    stop = CLOCK_START + SETTLE_INTERVALS * RESET_RATIO * PERIOD
+    settle = simulate(workdir, "settle", header, netlist, vdd, PERIOD, stop, RESET_RATIO, steps=steps)
     rises, _ = feedback_edges(settle, vdd)
-    rises = rises[rises < stop - period]
-    if rises.size < 3:
+    if rises.size < 2:
         raise BenchError(f"fb_clk rose {rises.size} times in {stop * 1e9:.1f} ns at ratio {RESET_RATIO}")
-    return rises[-1]
+    return rises[0]
 
 
-def sequence_run(header, netlist, workdir, vdd, period, sequence, ratio_delay, name="sequence", measure_lead=False,
-                 phase=None, steps=STEPS_PER_CLOCK):
+def sequence_run(header, netlist, workdir, vdd, period, sequence, ratio_delay, phase, name="sequence",
+                 measure_lead=False, steps=STEPS_PER_CLOCK, stop_early=False):
     """Which intervals of the sequence were wrong, with the fb_clk high and low times in clk cycles.
 
-    The run holds the reset ratio from its start and then steps through the sequence. Its ratio
-    changes are placed after the predicted fb_clk edges, which come from phase, the clock phase of
-    the reference edge in an earlier run, or from a settle run at this period when there is none.
-    The intervals are then counted from the reference edge that the run itself gave. If that edge
-    is not near its prediction, the run is repeated once after a settle run of its own.
+    The run holds the reset ratio from its start and then steps through the sequence. phase is
+    the clock phase of the settle run's first edge at 800 MHz. The clock moves to period one cycle
+    after that edge, and the ratio changes are placed after the predicted fb_clk edges from the
+    next one on, which is the reference. The intervals are counted from the reference edge that
+    the run itself gave.
 
-    Returns the wrong intervals, the expected ones, the high and low times, the clock phase used
-    and, with measure_lead, the time from each rising edge of the divider's own output, where the
-    ratio register loads, to the fb_clk edge that follows it.
+    With stop_early the run ends at the first sample around a predicted edge that fb_clk misses.
+    The intervals up to there must then show a wrong one, or the run is made again in full, so
+    the answer is that of a whole run. Only the first wrong interval is then worth reading.
+
+    Returns the wrong intervals, the expected ones, the high and low times and, with measure_lead,
+    the time from each rising edge of the divider's own output, where the ratio register loads, to
+    the fb_clk edge that follows it.
     """
     expected = [RESET_RATIO] * LATENCY + list(sequence)
-    for attempt in range(2):
-        if phase is None:
-            phase = divider.clock_phase(settle_edge(header, netlist, workdir, vdd, period, steps),
-                                        CLOCK_START, period)
-        reference = divider.predicted_edge(phase, CLOCK_START, period)
-        predicted = reference + period * np.concatenate(([0], np.cumsum(expected)))
+    settled, lag = phase
+    switch = None if period == PERIOD else settled + 1
+    first = settled + RESET_RATIO
+    indices = first + np.concatenate(([0], np.cumsum(expected)))
+    predicted = clock_edges(period, indices[-1] + 1, switch)[indices] + lag
+    reference = predicted[0]
+    stop = predicted[-1] + TAIL_CYCLES * period
+
+    def run(checked):
         changes = [(predicted[k] + ratio_delay, ratio) for k, ratio in enumerate(sequence)]
-        table = simulate(workdir, name, header, netlist, vdd, period, predicted[-1] + 4 * period,
-                         RESET_RATIO, changes, steps=steps)
+        checks = level_checks(predicted, period) if checked else ()
+        table = simulate(workdir, name, header, netlist, vdd, period, stop, RESET_RATIO, changes,
+                         steps=steps, checks=checks, switch=switch)
         rises, falls = feedback_edges(table, vdd)
-        try:
-            rises = divider.edges_from(rises, reference, period, PHASE_TOLERANCE)
-            break
-        except measure.MeasureError:
-            if attempt:
-                raise
-            # A settle run at this period tells a wrong prediction from a divider that does not
-            # count here; only a prediction that moves is worth the run again.
-            phase = divider.clock_phase(settle_edge(header, netlist, workdir, vdd, period, steps),
-                                        CLOCK_START, period)
-            moved = divider.predicted_edge(phase, CLOCK_START, period) - reference
-            if abs(moved) <= PHASE_TOLERANCE * period:
-                raise
+        rises = divider.edges_from(rises, reference, period, PHASE_TOLERANCE)
+        return table, rises, falls, table["time"][-1] < stop - period
+
+    table, rises, falls, short = run(stop_early)
+    if short and not divider.already_wrong(rises, table["time"][-1], period, expected):
+        # a sample missed by less than the interval tolerance allows
+        table, rises, falls, short = run(False)
 
     wrong = divider.interval_errors(divider.intervals_cycles(rises, period), expected)
+    if short:
+        return wrong, expected, None, None
     high, low = divider.pulse_widths(rises, falls, period)
     if not measure_lead:
-        return wrong, expected, high, low, phase
+        return wrong, expected, high, low
     loads = measure.crossings(table["time"], table["v(divided)"], vdd / 2, "rise")
-    return wrong, expected, high, low, phase, divider.leads(loads, rises)
+    return wrong, expected, high, low, divider.leads(loads, rises)
 
 
 def counts_at(header, netlist, workdir, vdd, frequency, sequence, failures, phase, steps=STEPS_PER_CLOCK):
     """True when every interval of the sequence is right with clk at frequency.
 
-    phase holds the clock phase of the reference edge, shared by the runs of one corner. The first
-    ratio whose interval is wrong is kept in failures, keyed by frequency.
+    The first ratio whose interval is wrong is kept in failures, keyed by frequency.
     """
     period = 1.0 / frequency
-    wrong, expected, _, _, phase[0] = sequence_run(header, netlist, workdir, vdd, period, sequence,
-                                                   COUNT_DELAY_CYCLES * period, name="count",
-                                                   phase=phase[0], steps=steps)
+    wrong, expected, _, _ = sequence_run(header, netlist, workdir, vdd, period, sequence, COUNT_DELAY_CYCLES * period,
+                                         phase, name="count", steps=steps, stop_early=True)
     if np.any(wrong):
         failures[frequency] = expected[int(np.argmax(wrong))]
         return False
@@ -251,7 +314,7 @@ def stale_registers(vdd, ratio):
 
 def start_run(header, netlist, workdir, vdd, steps=STEPS_PER_CLOCK):
     """Clk cycles to the first fb_clk edge, and wrong intervals after the first, from a stale ratio register."""
-    stop = CLOCK_START + (2 * START_STALE + (START_INTERVALS + 1) * START_RATIO) * PERIOD
+    stop = CLOCK_START + (2 * START_STALE + START_INTERVALS * START_RATIO) * PERIOD
     table = simulate(workdir, "start", header, netlist, vdd, PERIOD, stop, START_RATIO, steps=steps,
                      extra=[stale_registers(vdd, START_STALE)])
     rises, _ = feedback_edges(table, vdd)
@@ -260,30 +323,11 @@ def start_run(header, netlist, workdir, vdd, steps=STEPS_PER_CLOCK):
     return (rises[0] - CLOCK_START) / PERIOD, int(np.count_nonzero(wrong))
 
 
-def power_run(header, netlist, workdir, vdd, steps=STEPS_PER_CLOCK):
-    """Divider supply power and the clock charge per rising edge over vdd, at ratio 16."""
-    table = simulate(workdir, "power", header, netlist, vdd, PERIOD, POWER_STOP, POWER_RATIO, steps=steps)
-    time = table["time"]
-    window = (time >= POWER_START) & (time <= POWER_STOP)
-    time = time[window]
-    supply = -table["i(vdivider)"][window]
-    power = vdd * np.trapezoid(supply, time) / (time[-1] - time[0])
-
-    clock = table["v(clk)"][window]
-    sense = table["i(vsense)"][window]
-    rising = np.gradient(clock, time) > 0
-    charge = np.trapezoid(np.where(rising, sense, 0.0), time)
-    edges = measure.crossings(time, clock, vdd / 2, "rise").size
-    if edges < 10:
-        raise BenchError(f"only {edges} clock edges in the power window")
-    return power, charge / edges / vdd
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--ratios", help="comma-separated ratios for the counting limit (default: 5 to 20)")
     parser.add_argument("--count-only", action="store_true",
-                        help="skip the 800 MHz figures, the power run and the start run, and count at 800 MHz like any other clock")
+                        help="skip the 800 MHz figures and the start run, and count at 800 MHz like any other clock")
     parser.add_argument("--no-count", action="store_true", help="skip the counting limit")
     parser.add_argument("--steps-per-clock", type=int, default=STEPS_PER_CLOCK, help="time steps a clk cycle")
     args = parser.parse_args(argv)
@@ -305,17 +349,16 @@ def main(argv=None):
     steps = args.steps_per_clock
 
     failures = {}
-    phase = [None]
     try:
         vdd = corner_vdd(header)
+        phase = divider.clock_phase(settle_edge(header, netlist, workdir, vdd, steps), CLOCK_START, PERIOD)
         if not args.count_only:
             # the 800 MHz run is the lowest counting run as well
-            wrong, _, high, low, phase[0], lead = sequence_run(header, netlist, workdir, vdd, PERIOD, count_sequence,
-                                                               COUNT_DELAY_CYCLES * PERIOD, measure_lead=True,
-                                                               steps=steps)
+            wrong, _, high, low, lead = sequence_run(header, netlist, workdir, vdd, PERIOD, count_sequence,
+                                                     COUNT_DELAY_CYCLES * PERIOD, phase, measure_lead=True,
+                                                     steps=steps)
             if np.any(wrong):
                 failures[COUNT_LOW] = ([RESET_RATIO] * LATENCY + count_sequence)[int(np.argmax(wrong))]
-            power, capacitance = power_run(header, netlist, workdir, vdd, steps)
             start_first, start_wrong = start_run(header, netlist, workdir, vdd, steps)
 
         def passes(frequency):
@@ -332,7 +375,7 @@ def main(argv=None):
                 return False
 
         if not args.no_count:
-            fmax = divider.highest_passing(passes, COUNT_LOW, COUNT_HIGH, COUNT_STEPS)
+            fmax = divider.highest_passing(passes, COUNT_LOW, COUNT_HIGH, COUNT_FINE, COUNT_COARSE)
     except (BenchError, ngspice.SimulationError, measure.MeasureError) as error:
         print(f"divider: {error}", file=sys.stderr)
         return 1
@@ -344,8 +387,6 @@ def main(argv=None):
         print(f"fb_low_min_cycles = {low.min():.3f}")
         print(f"load_lead_min_ps = {lead.min() * 1e12:.0f}")
         print(f"load_lead_max_ps = {lead.max() * 1e12:.0f}")
-        print(f"power_mw = {power * 1e3:.4f}")
-        print(f"clk_cap_ff = {capacitance * 1e15:.2f}")
         print(f"start_first_edge_cycles = {start_first:.2f}")
         print(f"start_wrong_intervals = {start_wrong}")
     if not args.no_count:

@@ -116,20 +116,59 @@ def leads(early, late):
     return late[kept] - early[index[kept]]
 
 
-def highest_passing(passes, low, high, steps):
-    """Highest frequency that passes, by a fixed number of bisection steps between low and high.
+def already_wrong(rises, end, period, expected):
+    """True when a run cut short at end already has a wrong interval by the rule of interval_errors.
 
-    Returns 0 when low fails. Otherwise the answer lies within (high - low) / 2**steps
-    below the true limit, if passing is monotonic, and high itself is never tried.
+    rises start at the reference edge. Besides the whole intervals, the open one after the last
+    rise counts as wrong once it has run past its expected count and the tolerance.
     """
-    if not (0 < low < high) or steps < 1:
-        raise MeasureError("bisection needs 0 < low < high and at least one step")
+    rises = _edges(rises, "rising edges")
+    period = _period(period)
+    expected = np.asarray(expected, dtype=float)
+    if rises.size == 0:
+        raise MeasureError("fb_clk never rose")
+    if expected.ndim != 1 or expected.size == 0:
+        raise MeasureError("no expected intervals")
+    if not (np.isfinite(end) and end >= rises[-1]):
+        raise MeasureError(f"the run ends at {end} s, before its last edge")
+    whole = np.diff(rises) / period
+    common = min(whole.size, expected.size)
+    if np.any(np.abs(whole[:common] - expected[:common]) > CYCLE_TOLERANCE):
+        return True
+    if whole.size >= expected.size:
+        return False
+    return (end - rises[-1]) / period > expected[whole.size] + CYCLE_TOLERANCE
+
+
+def highest_passing(passes, low, high, fine, coarse):
+    """Highest frequency low + k * fine below high that passes, searched from the top.
+
+    low is asked first, and high is taken to fail and never tried. The search comes down from the
+    top in coarse steps to the first frequency that passes and then down the fine points above
+    it, so it needs one passing run, or two, and the failing ones are cheap when a run stops at
+    its first wrong interval. Returns 0 when low fails. The answer passes and the point one fine
+    step above it failed or is high, so it is the limit to within fine if passing is monotonic.
+    """
+    if not (0 < low < high) or not (0 < fine <= coarse):
+        raise MeasureError("the search needs 0 < low < high and 0 < fine <= coarse")
+    points = round((high - low) / fine)
+    stride = round(coarse / fine)
+    if abs(points * fine - (high - low)) > 1e-6 * fine or abs(stride * fine - coarse) > 1e-6 * fine:
+        raise MeasureError("low, high and coarse must lie on the fine grid")
     if not passes(low):
         return 0.0
-    for _ in range(steps):
-        middle = 0.5 * (low + high)
-        if passes(middle):
-            low = middle
-        else:
-            high = middle
-    return float(low)
+
+    def frequency(index):
+        return low + index * fine
+
+    ceiling = points
+    for found in range(points - 1, 0, -stride):
+        if passes(frequency(found)):
+            break
+        ceiling = found
+    else:
+        found = 0
+    for index in range(ceiling - 1, found, -1):
+        if passes(frequency(index)):
+            return float(frequency(index))
+    return float(frequency(found))

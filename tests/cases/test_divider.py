@@ -167,27 +167,100 @@ def test_lead_skips_an_edge_before_the_first_load_and_fails_with_none():
         divider.leads([1e-9, np.nan], [2e-9])
 
 
+# runs cut short
+
+def test_a_run_cut_inside_a_right_interval_shows_nothing_wrong():
+    rises, _ = edges(*feedback([8, 8, 5], [1, 1, 1]))
+    assert not divider.already_wrong(rises, rises[-1] + 4.5 * PERIOD, PERIOD, [8, 8, 5, 12])
+
+
+def test_a_short_whole_interval_is_wrong():
+    rises, _ = edges(*feedback([8, 7, 5], [1, 1, 1]))
+    assert divider.already_wrong(rises, rises[-1] + 0.5 * PERIOD, PERIOD, [8, 8, 5, 12])
+
+
+def test_an_open_interval_past_its_count_is_wrong():
+    rises, _ = edges(*feedback([8, 8], [1, 1]))
+    assert divider.already_wrong(rises, rises[-1] + 5.5 * PERIOD, PERIOD, [8, 8, 5, 12])
+    assert not divider.already_wrong(rises, rises[-1] + 5.05 * PERIOD, PERIOD, [8, 8, 5, 12])
+
+
+def test_a_whole_run_shows_only_its_own_errors():
+    rises, _ = edges(*feedback([8, 8, 5], [1, 1, 1]))
+    assert not divider.already_wrong(rises, rises[-1] + 2 * PERIOD, PERIOD, [8, 8, 5])
+    assert divider.already_wrong(rises, rises[-1] + 2 * PERIOD, PERIOD, [8, 8, 6])
+
+
+@pytest.mark.parametrize("rises, end, expected", [
+    ([], 1e-9, [8]),
+    ([1e-9, 5e-9], 4e-9, [8]),
+    ([1e-9, 5e-9], np.nan, [8]),
+    ([1e-9, np.nan], 9e-9, [8]),
+    ([1e-9, 5e-9], 9e-9, []),
+])
+def test_garbled_cut_run_fails(rises, end, expected):
+    with pytest.raises(MeasureError):
+        divider.already_wrong(rises, end, PERIOD, expected)
+
+
 # counting limit
 
-def test_bisection_finds_a_known_limit_from_below():
-    limit = 1.83e9
+def searched(limit, low=0.8e9, high=4.0e9, fine=0.1e9, coarse=0.4e9):
     calls = []
 
     def passes(frequency):
-        calls.append(frequency)
+        calls.append(round(frequency / 1e6))
         return frequency <= limit
 
-    found = divider.highest_passing(passes, 1.0e9, 4.2e9, 6)
-    assert limit - 3.2e9 / 64 < found <= limit
-    assert len(calls) == 7
+    return divider.highest_passing(passes, low, high, fine, coarse), calls
 
 
-def test_bisection_is_zero_when_the_bottom_fails():
-    assert divider.highest_passing(lambda frequency: False, 1.0e9, 4.2e9, 6) == 0.0
+def test_search_finds_a_limit_between_coarse_points():
+    found, calls = searched(3.03e9)
+    assert found == pytest.approx(3.0e9)
+    assert calls == [800, 3900, 3500, 3100, 2700, 3000]
 
 
-def test_bisection_near_the_top_when_everything_passes():
-    assert divider.highest_passing(lambda frequency: True, 1.0e9, 4.2e9, 6) == pytest.approx(4.2e9 - 3.2e9 / 64)
+def test_search_ends_on_a_coarse_point_after_the_fine_points_above_fail():
+    found, calls = searched(2.33e9)
+    assert found == pytest.approx(2.3e9)
+    assert calls == [800, 3900, 3500, 3100, 2700, 2300, 2600, 2500, 2400]
+
+
+def test_search_below_the_lowest_coarse_point():
+    found, calls = searched(0.95e9)
+    assert found == pytest.approx(0.9e9)
+    assert calls[-3:] == [1100, 1000, 900]
+
+
+def test_search_stops_at_the_top_and_never_tries_high():
+    found, calls = searched(5e9)
+    assert found == pytest.approx(3.9e9)
+    assert calls == [800, 3900]
+
+
+def test_search_is_zero_when_the_bottom_fails():
+    found, calls = searched(0.5e9)
+    assert found == 0.0
+    assert calls == [800]
+
+
+def test_search_is_the_bottom_when_nothing_above_passes():
+    found, calls = searched(0.85e9)
+    assert found == pytest.approx(0.8e9)
+    assert 900 in calls and max(calls) == 3900
+
+
+@pytest.mark.parametrize("low, high, fine, coarse", [
+    (4.0e9, 0.8e9, 0.1e9, 0.4e9),
+    (0.8e9, 4.0e9, 0.4e9, 0.1e9),
+    (0.8e9, 4.0e9, 0.0, 0.4e9),
+    (0.8e9, 4.0e9, 0.3e9, 0.4e9),
+    (0.8e9, 4.0e9, 0.1e9, 0.45e9),
+])
+def test_bad_search_grid_fails(low, high, fine, coarse):
+    with pytest.raises(MeasureError):
+        divider.highest_passing(lambda frequency: True, low, high, fine, coarse)
 
 
 # garbled input
@@ -219,11 +292,6 @@ def test_no_expected_or_garbled_measured_fails():
 def test_no_feedback_edge_fails():
     with pytest.raises(MeasureError):
         divider.edges_from([], 1e-9, PERIOD)
-
-
-def test_bad_bisection_range_fails():
-    with pytest.raises(MeasureError):
-        divider.highest_passing(lambda frequency: True, 4e9, 1e9, 6)
 
 
 # bench constants and stimulus
@@ -260,4 +328,48 @@ def test_stale_registers_hold_the_complement_of_each_bit():
 
 def test_counting_limit_starts_at_the_800_mhz_run_and_steps_100_mhz():
     assert bench.COUNT_LOW == pytest.approx(1 / bench.PERIOD)
-    assert (bench.COUNT_HIGH - bench.COUNT_LOW) / 2 ** bench.COUNT_STEPS == pytest.approx(100e6)
+    assert bench.COUNT_FINE == pytest.approx(100e6)
+    # the 1800 MHz bar is a point of the grid
+    assert ((1800e6 - bench.COUNT_LOW) / bench.COUNT_FINE) == pytest.approx(round((1800e6 - bench.COUNT_LOW) / bench.COUNT_FINE))
+
+
+def test_checks_sample_low_before_and_high_after_each_edge():
+    checks = bench.level_checks([10e-9, 20e-9], 1e-9)
+    assert checks == [(9.5e-9, False), (10.5e-9, True), (19.5e-9, False), (20.5e-9, True)]
+
+
+def test_control_resumes_through_each_check_in_order():
+    lines = bench.control(1.8, "count.txt", [(9.5e-9, False), (10.5e-9, True)])
+    stops = [line.split()[-1] for line in lines if "stop when time" in line]
+    assert stops == ["9.50000e-09", "1.05000e-08"]
+    assert lines.count("  resume") == 2
+    assert "if level > 0.9" in lines and "if level < 0.9" in lines
+    assert lines.index("if level > 0.9") < lines.index("if level < 0.9")
+    assert lines[-2].startswith("wrdata count.txt") and lines[-1] == ".endc"
+    assert "set num_threads=1" in lines
+
+
+def test_control_without_checks_runs_once():
+    lines = bench.control(1.8, "sequence.txt")
+    assert "run" in lines and not any("stop" in line or "resume" in line for line in lines)
+
+
+def test_clock_edges_move_to_the_counting_period_at_the_switch():
+    edges = bench.clock_edges(0.25e-9, 6, switch=2)
+    expected = bench.CLOCK_START + np.array([0, 1, 2, 2 + 0.2, 2 + 0.4, 2 + 0.6]) * bench.PERIOD
+    assert edges == pytest.approx(expected, abs=1e-15)
+    assert bench.clock_edges(0.25e-9, 3) == pytest.approx(bench.CLOCK_START + np.array([0, 0.25e-9, 0.5e-9]))
+
+
+def test_clock_source_is_high_for_half_of_each_cycle_less_an_edge():
+    lines = bench.clock_source(1.8, 0.25e-9, 3e-9, switch=2)
+    words = " ".join(line.lstrip("+") for line in lines[1:-1]).split()
+    points = np.array(words, dtype=float).reshape(-1, 2)
+    assert np.all(np.diff(points[:, 0]) >= 0)
+    time = np.linspace(0, 3e-9, 30001)
+    level = np.interp(time, points[:, 0], points[:, 1])
+    rises = measure.crossings(time, level, 0.9, "rise")
+    falls = measure.crossings(time, level, 0.9, "fall")
+    assert np.diff(rises)[:3] == pytest.approx([bench.PERIOD, bench.PERIOD, 0.25e-9], abs=1e-13)
+    assert (falls - rises[:falls.size])[:3] == pytest.approx([bench.PERIOD / 2, bench.PERIOD / 2, 0.125e-9], abs=1e-13)
+    assert points[-1, 0] >= 3e-9
