@@ -222,13 +222,11 @@ def feedback_edges(table, vdd):
 
 
 def settle_edge(header, netlist, workdir, vdd, steps=STEPS_PER_CLOCK):
-    """Time of the first fb_clk edge at 800 MHz in a short run held at the reset ratio."""
+    """Time of the divider's first fb_clk edge at 800 MHz in a short run held at the reset ratio."""
     stop = CLOCK_START + SETTLE_INTERVALS * RESET_RATIO * PERIOD
     settle = simulate(workdir, "settle", header, netlist, vdd, PERIOD, stop, RESET_RATIO, steps=steps)
     rises, _ = feedback_edges(settle, vdd)
-    if rises.size < 2:
-        raise BenchError(f"fb_clk rose {rises.size} times in {stop * 1e9:.1f} ns at ratio {RESET_RATIO}")
-    return rises[0]
+    return divider.first_steady_edge(rises, PERIOD, RESET_RATIO)
 
 
 def sequence_run(header, netlist, workdir, vdd, period, sequence, ratio_delay, phase, name="sequence",

@@ -37,6 +37,21 @@ def edges_from(rises, reference, period, tolerance=CYCLE_TOLERANCE):
     return rises[start:]
 
 
+def first_steady_edge(rises, period, ratio):
+    """The first rising edge that the next one follows by ratio clk cycles.
+
+    From its operating point fb_clk can cross half supply once before the divider starts, so the
+    first crossing is not always a divider edge.
+    """
+    rises = _edges(rises, "rising edges")
+    period = _period(period)
+    intervals = np.diff(rises) / period
+    steady = np.flatnonzero(np.abs(intervals - ratio) <= CYCLE_TOLERANCE)
+    if steady.size == 0:
+        raise MeasureError(f"no two fb_clk edges {ratio} clk cycles apart")
+    return float(rises[steady[0]])
+
+
 def clock_phase(edge, start, period):
     """An fb_clk edge as the number of the clock source edge before it and its lag behind that edge.
 

@@ -82,6 +82,25 @@ def test_reference_edge_within_a_wider_tolerance():
         divider.edges_from(rises, rises[1] + 0.6 * PERIOD, PERIOD, tolerance=0.5)
 
 
+# first steady edge
+
+def test_first_steady_edge_skips_a_crossing_from_the_operating_point():
+    rises = 0.2e-9 + PERIOD * np.array([0.14, 5.18, 13.18, 21.18])
+    assert divider.first_steady_edge(rises, PERIOD, 8) == pytest.approx(rises[1])
+
+
+def test_first_steady_edge_is_the_first_when_the_divider_starts_at_once():
+    rises = 0.2e-9 + PERIOD * np.array([5.2, 13.2, 21.2])
+    assert divider.first_steady_edge(rises, PERIOD, 8) == pytest.approx(rises[0])
+    assert divider.first_steady_edge(rises, PERIOD / 2, 16) == pytest.approx(rises[0])
+
+
+@pytest.mark.parametrize("rises", [[1e-9], [1e-9, 2e-9, 3e-9], [1e-9, np.nan, 21e-9], [21e-9, 11e-9, 1e-9]])
+def test_no_steady_edge_fails(rises):
+    with pytest.raises(MeasureError):
+        divider.first_steady_edge(rises, PERIOD, 8)
+
+
 # clock phase of the reference edge
 
 def test_clock_phase_of_a_known_edge():
