@@ -30,7 +30,7 @@ TAIL_CYCLES = 2
 # its own period one cycle after that edge, since a divider started from its operating point at 3
 # GHz can take ten cycles more to its first edge, and a different number at each clock. The
 # reference is the edge that follows, a reset interval later.
-SETTLE_INTERVALS = 3
+SETTLE_INTERVALS = 5
 
 # Every ratio from 5 to 20 once, each step one a MASH 1-1-1 can make around some Nint from 8
 # to 16, crossing both range boundaries in each direction. The 800 MHz run and every counting run
@@ -39,11 +39,13 @@ COUNT_SEQUENCE = [5, 12, 6, 11, 7, 10, 8, 9, 13, 16, 14, 20, 15, 19, 17, 18]
 
 # The counting limit is searched on a 100 MHz grid from the 800 MHz run, the lowest counting run,
 # to 3.9 GHz, coming down from the top 400 MHz at a time. A counting run stops at its first wrong
-# interval, so a run above the limit costs a fraction of one that passes.
+# interval, so a run above the limit costs a fraction of one that passes. The coarse steps run the
+# first eight ratios of the sequence alone, 5 to 12, where the divider has failed first so far.
 COUNT_LOW = 0.8e9
 COUNT_HIGH = 4.0e9
 COUNT_FINE = 0.1e9
 COUNT_COARSE = 0.4e9
+PROBE_RATIOS = 8
 
 # The modulator changes the ratio 1.5 clk cycles after each fb_clk rising edge (1.9 ns at 800 MHz),
 # well clear of the capture aperture that opens one clk cycle plus 0.25 ns before the next edge.
@@ -312,7 +314,8 @@ def stale_registers(vdd, ratio):
 
 def start_run(header, netlist, workdir, vdd, steps=STEPS_PER_CLOCK):
     """Clk cycles to the first fb_clk edge, and wrong intervals after the first, from a stale ratio register."""
-    stop = CLOCK_START + (2 * START_STALE + START_INTERVALS * START_RATIO) * PERIOD
+    # room for a first edge a cycle late and a stale interval after it
+    stop = CLOCK_START + (2 * (START_STALE + 1) + (START_INTERVALS - 1) * START_RATIO + TAIL_CYCLES) * PERIOD
     table = simulate(workdir, "start", header, netlist, vdd, PERIOD, stop, START_RATIO, steps=steps,
                      extra=[stale_registers(vdd, START_STALE)])
     rises, _ = feedback_edges(table, vdd)
@@ -359,11 +362,9 @@ def main(argv=None):
                 failures[COUNT_LOW] = ([RESET_RATIO] * LATENCY + count_sequence)[int(np.argmax(wrong))]
             start_first, start_wrong = start_run(header, netlist, workdir, vdd, steps)
 
-        def passes(frequency):
-            if frequency == COUNT_LOW and not args.count_only:
-                return not np.any(wrong)
+        def counted(frequency, sequence):
             try:
-                return counts_at(header, netlist, workdir, vdd, frequency, count_sequence, failures, phase, steps)
+                return counts_at(header, netlist, workdir, vdd, frequency, sequence, failures, phase, steps)
             except (BenchError, measure.MeasureError) as error:
                 # Above the bottom frequency a divider that stops or glitches simply does not count.
                 if frequency == COUNT_LOW:
@@ -372,8 +373,16 @@ def main(argv=None):
                 failures[frequency] = 0
                 return False
 
+        def passes(frequency):
+            if frequency == COUNT_LOW and not args.count_only:
+                return not np.any(wrong)
+            return counted(frequency, count_sequence)
+
+        def probe(frequency):
+            return counted(frequency, count_sequence[:PROBE_RATIOS])
+
         if not args.no_count:
-            fmax = divider.highest_passing(passes, COUNT_LOW, COUNT_HIGH, COUNT_FINE, COUNT_COARSE)
+            fmax = divider.highest_passing(passes, COUNT_LOW, COUNT_HIGH, COUNT_FINE, COUNT_COARSE, probe)
     except (BenchError, ngspice.SimulationError, measure.MeasureError) as error:
         print(f"divider: {error}", file=sys.stderr)
         return 1

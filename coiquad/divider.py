@@ -155,13 +155,15 @@ def already_wrong(rises, end, period, expected):
     return (end - rises[-1]) / period > expected[whole.size] + CYCLE_TOLERANCE
 
 
-def highest_passing(passes, low, high, fine, coarse):
+def highest_passing(passes, low, high, fine, coarse, probe=None):
     """Highest frequency low + k * fine below high that passes, searched from the top.
 
     low is asked first, and high is taken to fail and never tried. The search comes down from the
-    top in coarse steps to the first frequency that passes and then down the fine points above
-    it, so it needs one passing run, or two, and the failing ones are cheap when a run stops at
-    its first wrong interval. Returns 0 when low fails. The answer passes and the point one fine
+    top in coarse steps to the first frequency that passes probe, a cheaper test that every
+    frequency passing passes must pass as well, and then down the fine points from the coarse
+    point above it until one passes in full. A frequency is never asked twice. The failing runs
+    are cheap when a run stops at its first wrong interval, so the search needs one passing run,
+    or two without a probe. Returns 0 when low fails. The answer passes and the point one fine
     step above it failed or is high, so it is the limit to within fine if passing is monotonic.
     """
     if not (0 < low < high) or not (0 < fine <= coarse):
@@ -170,20 +172,28 @@ def highest_passing(passes, low, high, fine, coarse):
     stride = round(coarse / fine)
     if abs(points * fine - (high - low)) > 1e-6 * fine or abs(stride * fine - coarse) > 1e-6 * fine:
         raise MeasureError("low, high and coarse must lie on the fine grid")
-    if not passes(low):
+    answers = {}
+
+    def full(index):
+        if index not in answers:
+            answers[index] = bool(passes(low + index * fine))
+        return answers[index]
+
+    def cheap(index):
+        if probe is None:
+            return full(index)
+        return bool(probe(low + index * fine))
+
+    if not full(0):
         return 0.0
-
-    def frequency(index):
-        return low + index * fine
-
     ceiling = points
-    for found in range(points - 1, 0, -stride):
-        if passes(frequency(found)):
+    for index in range(points - 1, 0, -stride):
+        if cheap(index):
             break
-        ceiling = found
-    else:
-        found = 0
-    for index in range(ceiling - 1, found, -1):
-        if passes(frequency(index)):
-            return float(frequency(index))
-    return float(frequency(found))
+        # a failed probe is a failed frequency
+        answers[index] = False
+        ceiling = index
+    for index in range(ceiling - 1, 0, -1):
+        if full(index):
+            return float(low + index * fine)
+    return float(low)

@@ -270,6 +270,35 @@ def test_search_is_the_bottom_when_nothing_above_passes():
     assert 900 in calls and max(calls) == 3900
 
 
+def test_a_probe_steers_the_coarse_steps_and_full_runs_decide():
+    full, cheap = [], []
+
+    def passes(frequency):
+        full.append(round(frequency / 1e6))
+        return frequency <= 3.03e9
+
+    def probe(frequency):
+        cheap.append(round(frequency / 1e6))
+        return frequency <= 3.25e9
+
+    found = divider.highest_passing(passes, 0.8e9, 4.0e9, 0.1e9, 0.4e9, probe)
+    assert found == pytest.approx(3.0e9)
+    assert cheap == [3900, 3500, 3100]
+    assert full == [800, 3400, 3300, 3200, 3100, 3000]
+
+
+def test_a_failed_probe_is_not_run_again_in_full():
+    full = []
+
+    def passes(frequency):
+        full.append(round(frequency / 1e6))
+        return frequency <= 1.75e9
+
+    found = divider.highest_passing(passes, 0.8e9, 4.0e9, 0.1e9, 0.4e9, lambda frequency: frequency <= 2.0e9)
+    assert found == pytest.approx(1.7e9)
+    assert full == [800, 2200, 2100, 2000, 1900, 1800, 1700]
+
+
 @pytest.mark.parametrize("low, high, fine, coarse", [
     (4.0e9, 0.8e9, 0.1e9, 0.4e9),
     (0.8e9, 4.0e9, 0.4e9, 0.1e9),
