@@ -30,7 +30,7 @@ TAIL_CYCLES = 2
 # its own period one cycle after that edge, since a divider started from its operating point at 3
 # GHz can take ten cycles more to its first edge, and a different number at each clock. The
 # reference is the edge that follows, a reset interval later.
-SETTLE_INTERVALS = 5
+SETTLE_INTERVALS = 4
 
 # Every ratio from 5 to 20 once, each step one a MASH 1-1-1 can make around some Nint from 8
 # to 16, crossing both range boundaries in each direction. The 800 MHz run and every counting run
