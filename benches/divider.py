@@ -38,14 +38,15 @@ SETTLE_INTERVALS = 4
 COUNT_SEQUENCE = [5, 12, 6, 11, 7, 10, 8, 9, 13, 16, 14, 20, 15, 19, 17, 18]
 
 # The counting limit is searched on a 100 MHz grid from the 800 MHz run, the lowest counting run,
-# to 3.9 GHz, coming down from the top 400 MHz at a time. A counting run stops at its first wrong
-# interval, so a run above the limit costs a fraction of one that passes. The coarse steps run the
-# first eight ratios of the sequence alone, 5 to 12, where the divider has failed first so far.
+# to 3.9 GHz, coming down from the top 400 MHz at a time. Every clock is first tried with a short
+# run that ends after the first four ratios of the sequence (5, 12, 6, 11), where the divider has
+# failed first so far, and only a clock that passes it gets the whole sequence. The short run is
+# the same deck with an earlier stop, so its intervals are those of the whole run.
 COUNT_LOW = 0.8e9
 COUNT_HIGH = 4.0e9
 COUNT_FINE = 0.1e9
 COUNT_COARSE = 0.4e9
-PROBE_RATIOS = 8
+PROBE_RATIOS = 4
 
 # The modulator changes the ratio 1.5 clk cycles after each fb_clk rising edge (1.9 ns at 800 MHz),
 # well clear of the capture aperture that opens one clk cycle plus 0.25 ns before the next edge.
@@ -134,44 +135,13 @@ def clock_source(vdd, period, stop, switch=None):
     return lines
 
 
-def level_checks(predicted, period):
-    """Times at which fb_clk must be low and then high around each predicted rising edge.
-
-    fb_clk is retimed by clk, so it is high for a whole clk cycle after each rising edge and low
-    for nearly four before it, and a count that is a cycle out misses one of the two samples.
-    """
-    checks = []
-    for edge in predicted:
-        checks += [(edge - 0.5 * period, False), (edge + 0.5 * period, True)]
-    return checks
-
-
-def control(vdd, data, checks=()):
-    """Control block: one run, or a run that stops at the first check fb_clk misses."""
-    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save fb_clk clk divided"]
-    if not checks:
-        lines.append("run")
-    else:
-        # Each check stops the run, reads the last point of fb_clk and resumes unless it is wrong.
-        lines += ["let missed = 0", f"stop when time > {checks[0][0]:.5e}", "run"]
-        for index, (time, high) in enumerate(checks):
-            lines += [
-                "let level = v(fb_clk)[length(v(fb_clk)) - 1]",
-                f"if level {'<' if high else '>'} {vdd / 2:g}",
-                "  let missed = 1",
-                "end",
-                "delete all",
-                "if missed = 0",
-            ]
-            if index + 1 < len(checks):
-                lines.append(f"  stop when time > {checks[index + 1][0]:.5e}")
-            lines += ["  resume", "end"]
-    lines += [f"wrdata {data} v(fb_clk) v(clk) v(divided)", ".endc"]
-    return lines
+def control(data):
+    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save fb_clk clk divided", "run",
+            f"wrdata {data} v(fb_clk) v(clk) v(divided)", ".endc"]
 
 
 def write_deck(path, header, netlist, vdd, period, stop, ratio, changes=(), data="divider.txt",
-               steps=STEPS_PER_CLOCK, extra=(), checks=(), switch=None):
+               steps=STEPS_PER_CLOCK, extra=(), switch=None):
     lines = [
         "* divider run",
         f".include {header}",
@@ -203,7 +173,7 @@ def write_deck(path, header, netlist, vdd, period, stop, ratio, changes=(), data
         "",
         *extra,
         f".tran {period / steps:.4e} {stop:.5e}",
-        *control(vdd, data, checks),
+        *control(data),
         ".end",
     ]
     Path(path).write_text("\n".join(lines) + "\n")
@@ -232,18 +202,14 @@ def settle_edge(header, netlist, workdir, vdd, steps=STEPS_PER_CLOCK):
 
 
 def sequence_run(header, netlist, workdir, vdd, period, sequence, ratio_delay, phase, name="sequence",
-                 measure_lead=False, steps=STEPS_PER_CLOCK, stop_early=False):
+                 measure_lead=False, steps=STEPS_PER_CLOCK, counted=None):
     """Which intervals of the sequence were wrong, with the fb_clk high and low times in clk cycles.
 
     The run holds the reset ratio from its start and then steps through the sequence. phase is
     the clock phase of the settle run's first edge at 800 MHz. The clock moves to period one cycle
     after that edge, and the ratio changes are placed after the predicted fb_clk edges from the
     next one on, which is the reference. The intervals are counted from the reference edge that
-    the run itself gave.
-
-    With stop_early the run ends at the first sample around a predicted edge that fb_clk misses.
-    The intervals up to there must then show a wrong one, or the run is made again in full, so
-    the answer is that of a whole run. Only the first wrong interval is then worth reading.
+    the run itself gave. With counted, the run stops after that many ratios of the sequence.
 
     Returns the wrong intervals, the expected ones, the high and low times and, with measure_lead,
     the time from each rising edge of the divider's own output, where the ratio register loads, to
@@ -256,25 +222,16 @@ def sequence_run(header, netlist, workdir, vdd, period, sequence, ratio_delay, p
     indices = first + np.concatenate(([0], np.cumsum(expected)))
     predicted = clock_edges(period, indices[-1] + 1, switch)[indices] + lag
     reference = predicted[0]
-    stop = predicted[-1] + TAIL_CYCLES * period
+    changes = [(predicted[k] + ratio_delay, ratio) for k, ratio in enumerate(sequence)]
+    if counted is not None:
+        expected = expected[:LATENCY + counted]
+    stop = predicted[len(expected)] + TAIL_CYCLES * period
 
-    def run(checked):
-        changes = [(predicted[k] + ratio_delay, ratio) for k, ratio in enumerate(sequence)]
-        checks = level_checks(predicted, period) if checked else ()
-        table = simulate(workdir, name, header, netlist, vdd, period, stop, RESET_RATIO, changes,
-                         steps=steps, checks=checks, switch=switch)
-        rises, falls = feedback_edges(table, vdd)
-        rises = divider.edges_from(rises, reference, period, PHASE_TOLERANCE)
-        return table, rises, falls, table["time"][-1] < stop - period
-
-    table, rises, falls, short = run(stop_early)
-    if short and not divider.already_wrong(rises, table["time"][-1], period, expected):
-        # a sample missed by less than the interval tolerance allows
-        table, rises, falls, short = run(False)
-
+    table = simulate(workdir, name, header, netlist, vdd, period, stop, RESET_RATIO, changes, steps=steps,
+                     switch=switch)
+    rises, falls = feedback_edges(table, vdd)
+    rises = divider.edges_from(rises, reference, period, PHASE_TOLERANCE)
     wrong = divider.interval_errors(divider.intervals_cycles(rises, period), expected)
-    if short:
-        return wrong, expected, None, None
     high, low = divider.pulse_widths(rises, falls, period)
     if not measure_lead:
         return wrong, expected, high, low
@@ -282,14 +239,15 @@ def sequence_run(header, netlist, workdir, vdd, period, sequence, ratio_delay, p
     return wrong, expected, high, low, divider.leads(loads, rises)
 
 
-def counts_at(header, netlist, workdir, vdd, frequency, sequence, failures, phase, steps=STEPS_PER_CLOCK):
-    """True when every interval of the sequence is right with clk at frequency.
+def counts_at(header, netlist, workdir, vdd, frequency, sequence, failures, phase, steps=STEPS_PER_CLOCK,
+              counted=None):
+    """True when every interval of the sequence, or of its first counted ratios, is right with clk at frequency.
 
     The first ratio whose interval is wrong is kept in failures, keyed by frequency.
     """
     period = 1.0 / frequency
     wrong, expected, _, _ = sequence_run(header, netlist, workdir, vdd, period, sequence, COUNT_DELAY_CYCLES * period,
-                                         phase, name="count", steps=steps, stop_early=True)
+                                         phase, name="count", steps=steps, counted=counted)
     if np.any(wrong):
         failures[frequency] = expected[int(np.argmax(wrong))]
         return False
@@ -362,9 +320,10 @@ def main(argv=None):
                 failures[COUNT_LOW] = ([RESET_RATIO] * LATENCY + count_sequence)[int(np.argmax(wrong))]
             start_first, start_wrong = start_run(header, netlist, workdir, vdd, steps)
 
-        def counted(frequency, sequence):
+        def counted(frequency, ratios=None):
             try:
-                return counts_at(header, netlist, workdir, vdd, frequency, sequence, failures, phase, steps)
+                return counts_at(header, netlist, workdir, vdd, frequency, count_sequence, failures, phase, steps,
+                                 ratios)
             except (BenchError, measure.MeasureError) as error:
                 # Above the bottom frequency a divider that stops or glitches simply does not count.
                 if frequency == COUNT_LOW:
@@ -376,10 +335,10 @@ def main(argv=None):
         def passes(frequency):
             if frequency == COUNT_LOW and not args.count_only:
                 return not np.any(wrong)
-            return counted(frequency, count_sequence)
+            return counted(frequency)
 
         def probe(frequency):
-            return counted(frequency, count_sequence[:PROBE_RATIOS])
+            return counted(frequency, PROBE_RATIOS)
 
         if not args.no_count:
             fmax = divider.highest_passing(passes, COUNT_LOW, COUNT_HIGH, COUNT_FINE, COUNT_COARSE, probe)

@@ -131,40 +131,15 @@ def leads(early, late):
     return late[kept] - early[index[kept]]
 
 
-def already_wrong(rises, end, period, expected):
-    """True when a run cut short at end already has a wrong interval by the rule of interval_errors.
-
-    rises start at the reference edge. Besides the whole intervals, the open one after the last
-    rise counts as wrong once it has run past its expected count and the tolerance.
-    """
-    rises = _edges(rises, "rising edges")
-    period = _period(period)
-    expected = np.asarray(expected, dtype=float)
-    if rises.size == 0:
-        raise MeasureError("fb_clk never rose")
-    if expected.ndim != 1 or expected.size == 0:
-        raise MeasureError("no expected intervals")
-    if not (np.isfinite(end) and end >= rises[-1]):
-        raise MeasureError(f"the run ends at {end} s, before its last edge")
-    whole = np.diff(rises) / period
-    common = min(whole.size, expected.size)
-    if np.any(np.abs(whole[:common] - expected[:common]) > CYCLE_TOLERANCE):
-        return True
-    if whole.size >= expected.size:
-        return False
-    return (end - rises[-1]) / period > expected[whole.size] + CYCLE_TOLERANCE
-
-
 def highest_passing(passes, low, high, fine, coarse, probe=None):
     """Highest frequency low + k * fine below high that passes, searched from the top.
 
-    low is asked first, and high is taken to fail and never tried. The search comes down from the
-    top in coarse steps to the first frequency that passes probe, a cheaper test that every
-    frequency passing passes must pass as well, and then down the fine points from the coarse
-    point above it until one passes in full. A frequency is never asked twice. The failing runs
-    are cheap when a run stops at its first wrong interval, so the search needs one passing run,
-    or two without a probe. Returns 0 when low fails. The answer passes and the point one fine
-    step above it failed or is high, so it is the limit to within fine if passing is monotonic.
+    low is asked first, and high is taken to fail and never tried. probe is a cheaper test that
+    every frequency that passes must pass as well, and a frequency is only asked to pass after its
+    probe. The search comes down from the top in coarse steps to the first frequency whose probe
+    passes, then down the fine points from the coarse step above it until one passes. No question
+    is asked twice. Returns 0 when low fails. The answer passes and the point one fine step above
+    it failed or is high, so it is the limit to within fine if passing is monotonic.
     """
     if not (0 < low < high) or not (0 < fine <= coarse):
         raise MeasureError("the search needs 0 < low < high and 0 < fine <= coarse")
@@ -172,26 +147,27 @@ def highest_passing(passes, low, high, fine, coarse, probe=None):
     stride = round(coarse / fine)
     if abs(points * fine - (high - low)) > 1e-6 * fine or abs(stride * fine - coarse) > 1e-6 * fine:
         raise MeasureError("low, high and coarse must lie on the fine grid")
+    probed = {}
     answers = {}
-
-    def full(index):
-        if index not in answers:
-            answers[index] = bool(passes(low + index * fine))
-        return answers[index]
 
     def cheap(index):
         if probe is None:
             return full(index)
-        return bool(probe(low + index * fine))
+        if index not in probed:
+            probed[index] = bool(probe(low + index * fine))
+        return probed[index]
 
-    if not full(0):
+    def full(index):
+        if index not in answers:
+            answers[index] = (probe is None or cheap(index)) and bool(passes(low + index * fine))
+        return answers[index]
+
+    if not passes(low):
         return 0.0
     ceiling = points
     for index in range(points - 1, 0, -stride):
         if cheap(index):
             break
-        # a failed probe is a failed frequency
-        answers[index] = False
         ceiling = index
     for index in range(ceiling - 1, 0, -1):
         if full(index):

@@ -186,42 +186,6 @@ def test_lead_skips_an_edge_before_the_first_load_and_fails_with_none():
         divider.leads([1e-9, np.nan], [2e-9])
 
 
-# runs cut short
-
-def test_a_run_cut_inside_a_right_interval_shows_nothing_wrong():
-    rises, _ = edges(*feedback([8, 8, 5], [1, 1, 1]))
-    assert not divider.already_wrong(rises, rises[-1] + 4.5 * PERIOD, PERIOD, [8, 8, 5, 12])
-
-
-def test_a_short_whole_interval_is_wrong():
-    rises, _ = edges(*feedback([8, 7, 5], [1, 1, 1]))
-    assert divider.already_wrong(rises, rises[-1] + 0.5 * PERIOD, PERIOD, [8, 8, 5, 12])
-
-
-def test_an_open_interval_past_its_count_is_wrong():
-    rises, _ = edges(*feedback([8, 8], [1, 1]))
-    assert divider.already_wrong(rises, rises[-1] + 5.5 * PERIOD, PERIOD, [8, 8, 5, 12])
-    assert not divider.already_wrong(rises, rises[-1] + 5.05 * PERIOD, PERIOD, [8, 8, 5, 12])
-
-
-def test_a_whole_run_shows_only_its_own_errors():
-    rises, _ = edges(*feedback([8, 8, 5], [1, 1, 1]))
-    assert not divider.already_wrong(rises, rises[-1] + 2 * PERIOD, PERIOD, [8, 8, 5])
-    assert divider.already_wrong(rises, rises[-1] + 2 * PERIOD, PERIOD, [8, 8, 6])
-
-
-@pytest.mark.parametrize("rises, end, expected", [
-    ([], 1e-9, [8]),
-    ([1e-9, 5e-9], 4e-9, [8]),
-    ([1e-9, 5e-9], np.nan, [8]),
-    ([1e-9, np.nan], 9e-9, [8]),
-    ([1e-9, 5e-9], 9e-9, []),
-])
-def test_garbled_cut_run_fails(rises, end, expected):
-    with pytest.raises(MeasureError):
-        divider.already_wrong(rises, end, PERIOD, expected)
-
-
 # counting limit
 
 def searched(limit, low=0.8e9, high=4.0e9, fine=0.1e9, coarse=0.4e9):
@@ -270,24 +234,25 @@ def test_search_is_the_bottom_when_nothing_above_passes():
     assert 900 in calls and max(calls) == 3900
 
 
-def test_a_probe_steers_the_coarse_steps_and_full_runs_decide():
-    full, cheap = [], []
+def test_a_probe_comes_before_every_full_run():
+    asked = []
 
     def passes(frequency):
-        full.append(round(frequency / 1e6))
+        asked.append(("full", round(frequency / 1e6)))
         return frequency <= 3.03e9
 
     def probe(frequency):
-        cheap.append(round(frequency / 1e6))
+        asked.append(("probe", round(frequency / 1e6)))
         return frequency <= 3.25e9
 
     found = divider.highest_passing(passes, 0.8e9, 4.0e9, 0.1e9, 0.4e9, probe)
     assert found == pytest.approx(3.0e9)
-    assert cheap == [3900, 3500, 3100]
-    assert full == [800, 3400, 3300, 3200, 3100, 3000]
+    assert asked == [("full", 800), ("probe", 3900), ("probe", 3500), ("probe", 3100),
+                     ("probe", 3400), ("probe", 3300), ("probe", 3200), ("full", 3200),
+                     ("full", 3100), ("probe", 3000), ("full", 3000)]
 
 
-def test_a_failed_probe_is_not_run_again_in_full():
+def test_a_failed_probe_is_not_run_in_full():
     full = []
 
     def passes(frequency):
@@ -296,7 +261,7 @@ def test_a_failed_probe_is_not_run_again_in_full():
 
     found = divider.highest_passing(passes, 0.8e9, 4.0e9, 0.1e9, 0.4e9, lambda frequency: frequency <= 2.0e9)
     assert found == pytest.approx(1.7e9)
-    assert full == [800, 2200, 2100, 2000, 1900, 1800, 1700]
+    assert full == [800, 2000, 1900, 1800, 1700]
 
 
 @pytest.mark.parametrize("low, high, fine, coarse", [
@@ -381,25 +346,11 @@ def test_counting_limit_starts_at_the_800_mhz_run_and_steps_100_mhz():
     assert ((1800e6 - bench.COUNT_LOW) / bench.COUNT_FINE) == pytest.approx(round((1800e6 - bench.COUNT_LOW) / bench.COUNT_FINE))
 
 
-def test_checks_sample_low_before_and_high_after_each_edge():
-    checks = bench.level_checks([10e-9, 20e-9], 1e-9)
-    assert checks == [(9.5e-9, False), (10.5e-9, True), (19.5e-9, False), (20.5e-9, True)]
-
-
-def test_control_resumes_through_each_check_in_order():
-    lines = bench.control(1.8, "count.txt", [(9.5e-9, False), (10.5e-9, True)])
-    stops = [line.split()[-1] for line in lines if "stop when time" in line]
-    assert stops == ["9.50000e-09", "1.05000e-08"]
-    assert lines.count("  resume") == 2
-    assert "if level > 0.9" in lines and "if level < 0.9" in lines
-    assert lines.index("if level > 0.9") < lines.index("if level < 0.9")
-    assert lines[-2].startswith("wrdata count.txt") and lines[-1] == ".endc"
-    assert "set num_threads=1" in lines
-
-
-def test_control_without_checks_runs_once():
-    lines = bench.control(1.8, "sequence.txt")
-    assert "run" in lines and not any("stop" in line or "resume" in line for line in lines)
+def test_control_runs_once_on_one_thread():
+    lines = bench.control("sequence.txt")
+    assert lines[0] == ".control" and lines[-1] == ".endc"
+    assert "set num_threads=1" in lines and "run" in lines
+    assert lines[-2].startswith("wrdata sequence.txt")
 
 
 def test_clock_edges_move_to_the_counting_period_at_the_switch():
