@@ -39,14 +39,15 @@ COUNT_SEQUENCE = [5, 12, 6, 11, 7, 10, 8, 9, 13, 16, 14, 20, 15, 19, 17, 18]
 
 # The counting limit is searched on a 100 MHz grid from the 800 MHz run, the lowest counting run,
 # to 3.9 GHz, coming down from the top 400 MHz at a time. Every clock is first tried with a short
-# run that ends after the first four ratios of the sequence (5, 12, 6, 11), where the divider has
-# failed first so far, and only a clock that passes it gets the whole sequence. The short run is
-# the same deck with an earlier stop, so its intervals are those of the whole run.
+# run that ends after the first two ratios of the sequence (5 and 12), since the step from 8 to 5
+# has failed first at every corner so far, and only a clock that passes it gets the whole
+# sequence. The short run is the same deck with an earlier stop, so its intervals are those of
+# the whole run.
 COUNT_LOW = 0.8e9
 COUNT_HIGH = 4.0e9
 COUNT_FINE = 0.1e9
 COUNT_COARSE = 0.4e9
-PROBE_RATIOS = 4
+PROBE_RATIOS = 2
 
 # The modulator changes the ratio 1.5 clk cycles after each fb_clk rising edge (1.9 ns at 800 MHz),
 # well clear of the capture aperture that opens one clk cycle plus 0.25 ns before the next edge.
