@@ -56,7 +56,7 @@ def clock_phase(edge, start, period):
     """An fb_clk edge as the number of the clock source edge before it and its lag behind that edge.
 
     The source edges lie at start + k * period. The lag is in seconds, because it is made of gate
-    delays, so the edge can be predicted at another period with predicted_edge.
+    delays, so it carries over to a clock of another period.
     """
     period = _period(period)
     if not (np.isfinite(edge) and np.isfinite(start)):
@@ -65,15 +65,6 @@ def clock_phase(edge, start, period):
         raise MeasureError(f"fb_clk edge {edge:.4e} s lies before the first clock edge {start:.4e} s")
     index = int(np.floor((edge - start) / period))
     return index, float(edge - start - index * period)
-
-
-def predicted_edge(phase, start, period):
-    """Time of the fb_clk edge of a clock_phase result at another clk period."""
-    index, lag = phase
-    period = _period(period)
-    if index < 0 or not (np.isfinite(lag) and lag >= 0):
-        raise MeasureError(f"no edge at source edge {index} with lag {lag}")
-    return start + index * period + lag
 
 
 def intervals_cycles(rises, period):

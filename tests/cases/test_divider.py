@@ -109,31 +109,17 @@ def test_clock_phase_of_a_known_edge():
     assert lag == pytest.approx(0.3e-9, abs=1e-15)
 
 
-def test_phase_predicts_the_edge_at_another_period():
-    phase = divider.clock_phase(0.2e-9 + 7 * PERIOD + 0.3e-9, 0.2e-9, PERIOD)
-    assert divider.predicted_edge(phase, 0.2e-9, 2 * PERIOD) == pytest.approx(0.2e-9 + 14 * PERIOD + 0.3e-9)
-    # a lag longer than the new period stays in seconds, behind the same source edge
-    assert divider.predicted_edge(phase, 0.2e-9, 0.25e-9) == pytest.approx(0.2e-9 + 7 * 0.25e-9 + 0.3e-9)
-
-
-def test_clock_phase_round_trip_in_either_order_of_periods():
-    for first, second in ((PERIOD, 3 * PERIOD), (3 * PERIOD, PERIOD)):
-        phase = divider.clock_phase(0.2e-9 + 5 * first + 0.1e-9, 0.2e-9, first)
-        back = divider.clock_phase(divider.predicted_edge(phase, 0.2e-9, second), 0.2e-9, second)
-        assert back[0] == 5
-        assert back[1] == pytest.approx(0.1e-9, abs=1e-15)
+def test_clock_phase_of_an_edge_past_the_next_source_edge():
+    # a lag longer than the period stays behind the source edge before the fb_clk edge
+    index, lag = divider.clock_phase(0.2e-9 + 7 * 0.25e-9 + 0.3e-9, 0.2e-9, 0.25e-9)
+    assert index == 8
+    assert lag == pytest.approx(0.05e-9, abs=1e-15)
 
 
 @pytest.mark.parametrize("edge, start", [(0.1e-9, 0.2e-9), (np.nan, 0.2e-9), (1e-9, np.nan)])
 def test_clock_phase_of_a_bad_edge_fails(edge, start):
     with pytest.raises(MeasureError):
         divider.clock_phase(edge, start, PERIOD)
-
-
-@pytest.mark.parametrize("phase", [(-1, 0.1e-9), (3, -0.1e-9), (3, np.nan)])
-def test_bad_phase_fails(phase):
-    with pytest.raises(MeasureError):
-        divider.predicted_edge(phase, 0.2e-9, PERIOD)
 
 
 # high and low times
