@@ -37,11 +37,26 @@ def edges_from(rises, reference, period, tolerance=CYCLE_TOLERANCE):
     return rises[start:]
 
 
+def first_steady_edge(rises, period, ratio):
+    """The first rising edge that the next one follows by ratio clk cycles.
+
+    From its operating point fb_clk can cross half supply once before the divider starts, so the
+    first crossing is not always a divider edge.
+    """
+    rises = _edges(rises, "rising edges")
+    period = _period(period)
+    intervals = np.diff(rises) / period
+    steady = np.flatnonzero(np.abs(intervals - ratio) <= CYCLE_TOLERANCE)
+    if steady.size == 0:
+        raise MeasureError(f"no two fb_clk edges {ratio} clk cycles apart")
+    return float(rises[steady[0]])
+
+
 def clock_phase(edge, start, period):
     """An fb_clk edge as the number of the clock source edge before it and its lag behind that edge.
 
     The source edges lie at start + k * period. The lag is in seconds, because it is made of gate
-    delays, so the edge can be predicted at another period with predicted_edge.
+    delays, so it carries over to a clock of another period.
     """
     period = _period(period)
     if not (np.isfinite(edge) and np.isfinite(start)):
@@ -50,15 +65,6 @@ def clock_phase(edge, start, period):
         raise MeasureError(f"fb_clk edge {edge:.4e} s lies before the first clock edge {start:.4e} s")
     index = int(np.floor((edge - start) / period))
     return index, float(edge - start - index * period)
-
-
-def predicted_edge(phase, start, period):
-    """Time of the fb_clk edge of a clock_phase result at another clk period."""
-    index, lag = phase
-    period = _period(period)
-    if index < 0 or not (np.isfinite(lag) and lag >= 0):
-        raise MeasureError(f"no edge at source edge {index} with lag {lag}")
-    return start + index * period + lag
 
 
 def intervals_cycles(rises, period):
@@ -116,20 +122,45 @@ def leads(early, late):
     return late[kept] - early[index[kept]]
 
 
-def highest_passing(passes, low, high, steps):
-    """Highest frequency that passes, by a fixed number of bisection steps between low and high.
+def highest_passing(passes, low, high, fine, coarse, probe=None):
+    """Highest frequency low + k * fine below high that passes, searched from the top.
 
-    Returns 0 when low fails. Otherwise the answer lies within (high - low) / 2**steps
-    below the true limit, if passing is monotonic, and high itself is never tried.
+    low is asked first, and high is taken to fail and never tried. probe is a cheaper test that
+    every frequency that passes must pass as well, and a frequency is only asked to pass after its
+    probe. The search comes down from the top in coarse steps to the first frequency whose probe
+    passes, then down the fine points from the coarse step above it until one passes. No question
+    is asked twice. Returns 0 when low fails. The answer passes and the point one fine step above
+    it failed or is high, so it is the limit to within fine if passing is monotonic.
     """
-    if not (0 < low < high) or steps < 1:
-        raise MeasureError("bisection needs 0 < low < high and at least one step")
+    if not (0 < low < high) or not (0 < fine <= coarse):
+        raise MeasureError("the search needs 0 < low < high and 0 < fine <= coarse")
+    points = round((high - low) / fine)
+    stride = round(coarse / fine)
+    if abs(points * fine - (high - low)) > 1e-6 * fine or abs(stride * fine - coarse) > 1e-6 * fine:
+        raise MeasureError("low, high and coarse must lie on the fine grid")
+    probed = {}
+    answers = {}
+
+    def cheap(index):
+        if probe is None:
+            return full(index)
+        if index not in probed:
+            probed[index] = bool(probe(low + index * fine))
+        return probed[index]
+
+    def full(index):
+        if index not in answers:
+            answers[index] = (probe is None or cheap(index)) and bool(passes(low + index * fine))
+        return answers[index]
+
     if not passes(low):
         return 0.0
-    for _ in range(steps):
-        middle = 0.5 * (low + high)
-        if passes(middle):
-            low = middle
-        else:
-            high = middle
+    ceiling = points
+    for index in range(points - 1, 0, -stride):
+        if cheap(index):
+            break
+        ceiling = index
+    for index in range(ceiling - 1, 0, -1):
+        if full(index):
+            return float(low + index * fine)
     return float(low)

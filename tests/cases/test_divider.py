@@ -82,6 +82,25 @@ def test_reference_edge_within_a_wider_tolerance():
         divider.edges_from(rises, rises[1] + 0.6 * PERIOD, PERIOD, tolerance=0.5)
 
 
+# first steady edge
+
+def test_first_steady_edge_skips_a_crossing_from_the_operating_point():
+    rises = 0.2e-9 + PERIOD * np.array([0.14, 5.18, 13.18, 21.18])
+    assert divider.first_steady_edge(rises, PERIOD, 8) == pytest.approx(rises[1])
+
+
+def test_first_steady_edge_is_the_first_when_the_divider_starts_at_once():
+    rises = 0.2e-9 + PERIOD * np.array([5.2, 13.2, 21.2])
+    assert divider.first_steady_edge(rises, PERIOD, 8) == pytest.approx(rises[0])
+    assert divider.first_steady_edge(rises, PERIOD / 2, 16) == pytest.approx(rises[0])
+
+
+@pytest.mark.parametrize("rises", [[1e-9], [1e-9, 2e-9, 3e-9], [1e-9, np.nan, 21e-9], [21e-9, 11e-9, 1e-9]])
+def test_no_steady_edge_fails(rises):
+    with pytest.raises(MeasureError):
+        divider.first_steady_edge(rises, PERIOD, 8)
+
+
 # clock phase of the reference edge
 
 def test_clock_phase_of_a_known_edge():
@@ -90,31 +109,17 @@ def test_clock_phase_of_a_known_edge():
     assert lag == pytest.approx(0.3e-9, abs=1e-15)
 
 
-def test_phase_predicts_the_edge_at_another_period():
-    phase = divider.clock_phase(0.2e-9 + 7 * PERIOD + 0.3e-9, 0.2e-9, PERIOD)
-    assert divider.predicted_edge(phase, 0.2e-9, 2 * PERIOD) == pytest.approx(0.2e-9 + 14 * PERIOD + 0.3e-9)
-    # a lag longer than the new period stays in seconds, behind the same source edge
-    assert divider.predicted_edge(phase, 0.2e-9, 0.25e-9) == pytest.approx(0.2e-9 + 7 * 0.25e-9 + 0.3e-9)
-
-
-def test_clock_phase_round_trip_in_either_order_of_periods():
-    for first, second in ((PERIOD, 3 * PERIOD), (3 * PERIOD, PERIOD)):
-        phase = divider.clock_phase(0.2e-9 + 5 * first + 0.1e-9, 0.2e-9, first)
-        back = divider.clock_phase(divider.predicted_edge(phase, 0.2e-9, second), 0.2e-9, second)
-        assert back[0] == 5
-        assert back[1] == pytest.approx(0.1e-9, abs=1e-15)
+def test_clock_phase_of_an_edge_past_the_next_source_edge():
+    # a lag longer than the period stays behind the source edge before the fb_clk edge
+    index, lag = divider.clock_phase(0.2e-9 + 7 * 0.25e-9 + 0.3e-9, 0.2e-9, 0.25e-9)
+    assert index == 8
+    assert lag == pytest.approx(0.05e-9, abs=1e-15)
 
 
 @pytest.mark.parametrize("edge, start", [(0.1e-9, 0.2e-9), (np.nan, 0.2e-9), (1e-9, np.nan)])
 def test_clock_phase_of_a_bad_edge_fails(edge, start):
     with pytest.raises(MeasureError):
         divider.clock_phase(edge, start, PERIOD)
-
-
-@pytest.mark.parametrize("phase", [(-1, 0.1e-9), (3, -0.1e-9), (3, np.nan)])
-def test_bad_phase_fails(phase):
-    with pytest.raises(MeasureError):
-        divider.predicted_edge(phase, 0.2e-9, PERIOD)
 
 
 # high and low times
@@ -169,25 +174,92 @@ def test_lead_skips_an_edge_before_the_first_load_and_fails_with_none():
 
 # counting limit
 
-def test_bisection_finds_a_known_limit_from_below():
-    limit = 1.83e9
+def searched(limit, low=0.8e9, high=4.0e9, fine=0.1e9, coarse=0.4e9):
     calls = []
 
     def passes(frequency):
-        calls.append(frequency)
+        calls.append(round(frequency / 1e6))
         return frequency <= limit
 
-    found = divider.highest_passing(passes, 1.0e9, 4.2e9, 6)
-    assert limit - 3.2e9 / 64 < found <= limit
-    assert len(calls) == 7
+    return divider.highest_passing(passes, low, high, fine, coarse), calls
 
 
-def test_bisection_is_zero_when_the_bottom_fails():
-    assert divider.highest_passing(lambda frequency: False, 1.0e9, 4.2e9, 6) == 0.0
+def test_search_finds_a_limit_between_coarse_points():
+    found, calls = searched(3.03e9)
+    assert found == pytest.approx(3.0e9)
+    assert calls == [800, 3900, 3500, 3100, 2700, 3000]
 
 
-def test_bisection_near_the_top_when_everything_passes():
-    assert divider.highest_passing(lambda frequency: True, 1.0e9, 4.2e9, 6) == pytest.approx(4.2e9 - 3.2e9 / 64)
+def test_search_ends_on_a_coarse_point_after_the_fine_points_above_fail():
+    found, calls = searched(2.33e9)
+    assert found == pytest.approx(2.3e9)
+    assert calls == [800, 3900, 3500, 3100, 2700, 2300, 2600, 2500, 2400]
+
+
+def test_search_below_the_lowest_coarse_point():
+    found, calls = searched(0.95e9)
+    assert found == pytest.approx(0.9e9)
+    assert calls[-3:] == [1100, 1000, 900]
+
+
+def test_search_stops_at_the_top_and_never_tries_high():
+    found, calls = searched(5e9)
+    assert found == pytest.approx(3.9e9)
+    assert calls == [800, 3900]
+
+
+def test_search_is_zero_when_the_bottom_fails():
+    found, calls = searched(0.5e9)
+    assert found == 0.0
+    assert calls == [800]
+
+
+def test_search_is_the_bottom_when_nothing_above_passes():
+    found, calls = searched(0.85e9)
+    assert found == pytest.approx(0.8e9)
+    assert 900 in calls and max(calls) == 3900
+
+
+def test_a_probe_comes_before_every_full_run():
+    asked = []
+
+    def passes(frequency):
+        asked.append(("full", round(frequency / 1e6)))
+        return frequency <= 3.03e9
+
+    def probe(frequency):
+        asked.append(("probe", round(frequency / 1e6)))
+        return frequency <= 3.25e9
+
+    found = divider.highest_passing(passes, 0.8e9, 4.0e9, 0.1e9, 0.4e9, probe)
+    assert found == pytest.approx(3.0e9)
+    assert asked == [("full", 800), ("probe", 3900), ("probe", 3500), ("probe", 3100),
+                     ("probe", 3400), ("probe", 3300), ("probe", 3200), ("full", 3200),
+                     ("full", 3100), ("probe", 3000), ("full", 3000)]
+
+
+def test_a_failed_probe_is_not_run_in_full():
+    full = []
+
+    def passes(frequency):
+        full.append(round(frequency / 1e6))
+        return frequency <= 1.75e9
+
+    found = divider.highest_passing(passes, 0.8e9, 4.0e9, 0.1e9, 0.4e9, lambda frequency: frequency <= 2.0e9)
+    assert found == pytest.approx(1.7e9)
+    assert full == [800, 2000, 1900, 1800, 1700]
+
+
+@pytest.mark.parametrize("low, high, fine, coarse", [
+    (4.0e9, 0.8e9, 0.1e9, 0.4e9),
+    (0.8e9, 4.0e9, 0.4e9, 0.1e9),
+    (0.8e9, 4.0e9, 0.0, 0.4e9),
+    (0.8e9, 4.0e9, 0.3e9, 0.4e9),
+    (0.8e9, 4.0e9, 0.1e9, 0.45e9),
+])
+def test_bad_search_grid_fails(low, high, fine, coarse):
+    with pytest.raises(MeasureError):
+        divider.highest_passing(lambda frequency: True, low, high, fine, coarse)
 
 
 # garbled input
@@ -219,11 +291,6 @@ def test_no_expected_or_garbled_measured_fails():
 def test_no_feedback_edge_fails():
     with pytest.raises(MeasureError):
         divider.edges_from([], 1e-9, PERIOD)
-
-
-def test_bad_bisection_range_fails():
-    with pytest.raises(MeasureError):
-        divider.highest_passing(lambda frequency: True, 4e9, 1e9, 6)
 
 
 # bench constants and stimulus
@@ -260,4 +327,34 @@ def test_stale_registers_hold_the_complement_of_each_bit():
 
 def test_counting_limit_starts_at_the_800_mhz_run_and_steps_100_mhz():
     assert bench.COUNT_LOW == pytest.approx(1 / bench.PERIOD)
-    assert (bench.COUNT_HIGH - bench.COUNT_LOW) / 2 ** bench.COUNT_STEPS == pytest.approx(100e6)
+    assert bench.COUNT_FINE == pytest.approx(100e6)
+    # the 1800 MHz bar is a point of the grid
+    assert ((1800e6 - bench.COUNT_LOW) / bench.COUNT_FINE) == pytest.approx(round((1800e6 - bench.COUNT_LOW) / bench.COUNT_FINE))
+
+
+def test_control_runs_once_on_one_thread():
+    lines = bench.control("sequence.txt")
+    assert lines[0] == ".control" and lines[-1] == ".endc"
+    assert "set num_threads=1" in lines and "run" in lines
+    assert lines[-2].startswith("wrdata sequence.txt")
+
+
+def test_clock_edges_move_to_the_counting_period_at_the_switch():
+    edges = bench.clock_edges(0.25e-9, 6, switch=2)
+    expected = bench.CLOCK_START + np.array([0, 1, 2, 2 + 0.2, 2 + 0.4, 2 + 0.6]) * bench.PERIOD
+    assert edges == pytest.approx(expected, abs=1e-15)
+    assert bench.clock_edges(0.25e-9, 3) == pytest.approx(bench.CLOCK_START + np.array([0, 0.25e-9, 0.5e-9]))
+
+
+def test_clock_source_is_high_for_half_of_each_cycle_less_an_edge():
+    lines = bench.clock_source(1.8, 0.25e-9, 3e-9, switch=2)
+    words = " ".join(line.lstrip("+") for line in lines[1:-1]).split()
+    points = np.array(words, dtype=float).reshape(-1, 2)
+    assert np.all(np.diff(points[:, 0]) >= 0)
+    time = np.linspace(0, 3e-9, 30001)
+    level = np.interp(time, points[:, 0], points[:, 1])
+    rises = measure.crossings(time, level, 0.9, "rise")
+    falls = measure.crossings(time, level, 0.9, "fall")
+    assert np.diff(rises)[:3] == pytest.approx([bench.PERIOD, bench.PERIOD, 0.25e-9], abs=1e-13)
+    assert (falls - rises[:falls.size])[:3] == pytest.approx([bench.PERIOD / 2, bench.PERIOD / 2, 0.125e-9], abs=1e-13)
+    assert points[-1, 0] >= 3e-9
