@@ -9,7 +9,7 @@ VDD = $(shell sed -n 's/^\.param vdd=//p' build/headers/$(CORNER).spice)
 BENCH_ENV = SIGNOFF_HEADER=$(abspath build/headers/$(CORNER).spice) SIGNOFF_NETLIST=$(abspath build/cells.spice) \
 	SIGNOFF_VDD=$(VDD) SIGNOFF_CORNER=$(CORNER)
 
-.PHONY: setup check-tools test unit decks $(BLOCKS) mash-cosim dev-loop divider loop-full vco loop phase-noise signoff pending rtl clean
+.PHONY: setup check-tools test unit decks $(BLOCKS) mash-cosim dev-loop divider loop-full vco loop phase-noise phases-temperature signoff pending rtl clean
 
 # set-up
 setup: check-tools
@@ -77,6 +77,14 @@ phase-noise: $(HEADERS) build/cells.spice
 	@mkdir -p build/phase-noise/$(CORNER)
 	$(BENCH_ENV) SIGNOFF_DIR=$(abspath build/phase-noise/$(CORNER)) $(PYTHON) benches/model_bench.py \
 	  --plot doc/phase_noise_$(CORNER).png | tee doc/runs/model_$(CORNER).txt
+
+# phases bench at tt under mismatch at both ends of the temperature range, three samples each, three runs at
+# a time; figures go to doc/runs
+PHASES_SAMPLES ?= 3
+phases-temperature: $(HEADERS)
+	@mkdir -p doc/runs
+	signoff sim $(CONFIG) phases -j 3 --corner tt --at temp=-40,125 --samples $(PHASES_SAMPLES) \
+	  --out build/signoff/phases-temperature | tee doc/runs/phases_temperature.txt
 
 # signoff benches, one corner while designing, with their progress and a summary at the end
 vco loop: setup $(HEADERS) rtl

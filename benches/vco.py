@@ -525,6 +525,7 @@ def main():
     print(f"vref_hi_v = {high:.4f}")
     print(f"f_top_loaded_mhz = {f_top_loaded / 1e6:.2f}")
     print(f"f_top_bare_mhz = {f_bare / 1e6:.2f}")
+    print(f"top_loaded_over_bare = {f_top_loaded / f_bare:.4f}")
     print(f"f_vlimit_mhz = {f_limit / 1e6:.2f}")
     print(f"drift_room_min_pct = {min(rooms):.2f}")
     judged = [error for error, _ in gaps if error is not None]

@@ -3,22 +3,38 @@
 .subckt outbuf in out tap vadj vdd vss
 
 * coupling
-* The top plate faces the gate so that the bottom-plate parasitic loads the ring node and does not divide the coupled swing.
-Xcc gate in sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 72 fF, several times the gate's own load, yet only about 14 fF seen by the ring
-Cw_ccbottom in vss 3f $ bottom plate to substrate, 36 um^2 of met3 plus 15 um feed
+* The bottom plate faces the gate. Its parasitic then reaches the ring only through the capacitor, which
+* takes a third off its load on the ring node, for a little less coupled swing.
+Xcc in gate sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 72 fF, several times the gate's own load, yet only about 14 fF seen by the ring
+Cw_ccbottom gate vss 3f $ bottom plate to substrate, 36 um^2 of met3 plus 15 um feed to the first stage
 
 * first stage, self biased
 * vadj pulls the gate through a quarter of the self-bias resistance, so the regulator moves the operating point by 80% of its own swing
-XMn1 a gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small and short, so the gate load stays low and the stage still squares 0.37 V pp
-XMp1 a gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nmos for a trip point near vdd/2
-XRself gate a vss sky130_fd_pr__res_xhigh_po_0p35 l=180 $ about 1.2 Mohm, with Radj a 20 ns time constant, 8 periods at 400 MHz
-XRadj gate vadj vss sky130_fd_pr__res_xhigh_po_0p35 l=45 $ about 300 kohm, enough duty range at ff and -40 C
+* Its average delay passes every regulator and sets the gaps: at w=1 its mismatch alone moved one sample's
+* gap by 3.2 degrees at 800 MHz. Twice the width into the same load cuts that delay and its spread.
+XMn1 a gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short, so the gate load stays low and the stage still squares 0.37 V pp
+XMp1 a gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nmos for a trip point near vdd/2
+* The self-bias and vadj resistors are drawn as runs of short segments. Each segment carries its own share of
+* the poly's substrate capacitance, and the gate sees the near segments only: lumped as one device, half of
+* the 180 um run would sit on the gate and slow the ring at its top code by about 4%.
+XRself1 gate self1 vss sky130_fd_pr__res_xhigh_po_0p35 l=22.5 $ eight segments make about 1.2 Mohm, with Radj a 20 ns time constant, 8 periods at 400 MHz
+XRself2 self1 self2 vss sky130_fd_pr__res_xhigh_po_0p35 l=22.5 $ segment of Rself
+XRself3 self2 self3 vss sky130_fd_pr__res_xhigh_po_0p35 l=22.5 $ segment of Rself
+XRself4 self3 self4 vss sky130_fd_pr__res_xhigh_po_0p35 l=22.5 $ segment of Rself
+XRself5 self4 self5 vss sky130_fd_pr__res_xhigh_po_0p35 l=22.5 $ segment of Rself
+XRself6 self5 self6 vss sky130_fd_pr__res_xhigh_po_0p35 l=22.5 $ segment of Rself
+XRself7 self6 self7 vss sky130_fd_pr__res_xhigh_po_0p35 l=22.5 $ segment of Rself
+XRself8 self7 a vss sky130_fd_pr__res_xhigh_po_0p35 l=22.5 $ segment of Rself
+XRadj1 gate adj1 vss sky130_fd_pr__res_xhigh_po_0p35 l=11.25 $ four segments make about 300 kohm, enough duty range at ff and -40 C
+XRadj2 adj1 adj2 vss sky130_fd_pr__res_xhigh_po_0p35 l=11.25 $ segment of Radj
+XRadj3 adj2 adj3 vss sky130_fd_pr__res_xhigh_po_0p35 l=11.25 $ segment of Radj
+XRadj4 adj3 vadj vss sky130_fd_pr__res_xhigh_po_0p35 l=11.25 $ segment of Radj
 Cw_gate gate vss 1f $ 10 um
 Cw_a a vss 1f $ 10 um
 
 * restoring chain
 * out and tap both follow in without inversion
-XMn2 b a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fanout of one from the first stage
+XMn2 b a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the first stage, so the first stage switches fast
 XMp2 b a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ rise matched to fall
 XMn3 c b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fanout of two
 XMp3 c b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rise matched to fall

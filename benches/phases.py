@@ -1,0 +1,432 @@
+#!/usr/bin/env python3
+"""phases bench: quadrature and duty of the four outputs at 800, 600 and 400 MHz in one transient, one mismatch sample a run."""
+
+import argparse
+import math
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import vco  # noqa: E402
+from coiquad import bands, measure, ngspice, phases  # noqa: E402
+from coiquad.meter import Meter  # noqa: E402
+
+NAMES = ("0", "90", "180", "270")
+TARGETS_HZ = (800e6, 600e6, 400e6)
+
+# Each frequency runs SETTLE_CYCLES of its own period and is then measured over MEASURED_CYCLES.
+# The two halves of that window are measured as well, and the change between them is printed to
+# show that the regulators had settled. The step is 1/STEPS_PER_CYCLE of the 800 MHz period
+# throughout.
+SETTLE_CYCLES = (40, 60, 36)
+MEASURED_CYCLES = 16
+STEPS_PER_CYCLE = 32
+CHANGE_S = 0.5e-9
+
+# The run starts from its operating point with the four ring nodes KICK either side of the middle
+# of their running swing, found by a first run of KICK_RUN_STEPS. Each buffer's gate starts KICK
+# from its own operating point the same way, so every coupling capacitor holds its running charge:
+# a kick on the ring alone left the two ring pairs' capacitors apart, and the regulators took about
+# 250 ns to even them out at 800 MHz. The regulators start VADJ_RISE above their own operating
+# point, about where they settle at 800 MHz at tt, and the gates follow by GATE_SHARE of that, the
+# share that Rself and Radj give vadj. Each output's average starts at the operating point's,
+# where the output sits at its regulator's balance.
+KICK = 0.05
+KICK_SIGNS = "--++"
+KICK_RUN_STEPS = 100
+VADJ_RISE = 0.19
+GATE_SHARE = 0.8
+
+# code of the two measured points of the frequency plan, and the head unit's drop in the running ring
+PROBE_CODE = 32
+HEAD_DROP = 0.55
+
+# guesses that size the two measured decks; each holds up to 1.25 times its guess, and a deck
+# whose step proves too coarse is run again
+PROBE_GUESS_HZ = (400e6, 950e6)
+
+CELLS = ("bias", "v2i", "ring", "outbuf", "dutyreg", "tspc23", "retime")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def header_text(path):
+    text = Path(path).read_text(errors="replace")
+    if not text.strip():
+        raise BenchError(f"{path} is empty")
+    return text
+
+
+def last_value(text, pattern, what):
+    found = re.findall(pattern, text, re.MULTILINE | re.IGNORECASE)
+    if not found:
+        raise BenchError(f"the header sets no {what}")
+    return found[-1]
+
+
+def sample(text, seed_variable):
+    """(mismatch on, seed) of the header, checked against SIGNOFF_SEED.
+
+    A run with a seed must have the kit's mismatch switched on and that seed in its options,
+    and a run without one must have it off.
+    """
+    switch = float(last_value(text, r"^\s*\.param\s+MC_MM_SWITCH\s*=\s*([0-9.eE+-]+)", "MC_MM_SWITCH"))
+    seed = int(last_value(text, r"^\s*\.option\b.*\bseed\s*=\s*(\d+)", "seed"))
+    mismatch = switch != 0
+    if seed_variable:
+        if not mismatch:
+            raise BenchError(f"SIGNOFF_SEED is {seed_variable} but the header has mismatch off")
+        if int(seed_variable) != seed:
+            raise BenchError(f"SIGNOFF_SEED is {seed_variable} but the header's seed is {seed}")
+    elif mismatch:
+        raise BenchError("the header has mismatch on but SIGNOFF_SEED is not set")
+    return mismatch, seed
+
+
+def nominal_header(header, workdir):
+    """A copy of the header with the kit's mismatch switched off; the last .param wins."""
+    path = Path(workdir) / "nominal_header.spice"
+    path.write_text(header_text(header) + "\n.param MC_MM_SWITCH=0\n")
+    return path
+
+
+# frequency plan
+
+def head_current(header, netlist, workdir, vdd, window, points=15):
+    """Current of one head unit against vctrl over the window, from a DC sweep.
+
+    A copy of the ring's head unit on v2i's pbias has its drain held HEAD_DROP under vdd, as
+    the running ring holds it.
+    """
+    low, high = window
+    step = (high - low) / (points - 1)
+    deck = Path(workdir) / "head_current.sp"
+    data = deck.with_suffix(".data")
+    deck.write_text(f"""* phases: head unit current against vctrl
+.include {header}
+.include {netlist}
+Vground vss 0 0
+Vsupply vdd vss {vdd}
+Vcontrol vctrl vss {low:.5f}
+Vdrain drain vss {vdd - HEAD_DROP:.4f}
+Xbias vdd vss vref_lo vref_hi nbias pcp ncp bias
+Xv2i vctrl nbias pbias vdd vss v2i
+Xhead drain pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Cw_pbias pbias vss 15f
+.control
+set num_threads=1
+dc Vcontrol {low:.6f} {high + step / 2:.6f} {step:.6f}
+let head = i(Vdrain)
+set wr_singlescale
+set wr_vecnames
+wrdata {data.name} head
+quit 0
+.endc
+.end
+""")
+    ngspice.run(deck)
+    values = np.loadtxt(data, skiprows=1, ndmin=2)
+    if values.shape[0] < points or values.shape[1] != 2:
+        raise BenchError(f"{data.name}: {values.shape[0]} rows of {values.shape[1]} columns, not {points} of 2")
+    volts, current = values[:, 0], values[:, 1]
+    if not (np.all(np.isfinite(current)) and np.all(np.diff(current) > 0)):
+        raise BenchError("the head current does not rise with vctrl over the window")
+    return volts, current
+
+
+class Plan:
+    """Ring frequency against band code and vctrl, predicted from the head current.
+
+    The ring runs at a frequency set by its head current, code times the unit current at vctrl.
+    Two measured points of the loaded ring give that relation as a power law (the ring's vcore
+    rises with its current). At tt it put the chosen bands' ends within 0.5% of the vco bench's
+    measured ones.
+    """
+
+    def __init__(self, volts, current, measured):
+        self.volts, self.unit = np.asarray(volts), np.asarray(current)
+        (code_a, volts_a, freq_a), (code_b, volts_b, freq_b) = measured
+        head_a, head_b = self.head(code_a, volts_a), self.head(code_b, volts_b)
+        self.exponent = math.log(freq_b / freq_a) / math.log(head_b / head_a)
+        self.anchor = (head_a, freq_a)
+
+    def head(self, code, vctrl):
+        return code * float(np.interp(vctrl, self.volts, self.unit))
+
+    def __call__(self, code, vctrl):
+        head_a, freq_a = self.anchor
+        return freq_a * (self.head(code, vctrl) / head_a) ** self.exponent
+
+    def vctrl_for(self, code, target):
+        """vctrl at which code runs at target, by bisection on the predicted curve."""
+        low, high = float(self.volts[0]), float(self.volts[-1])
+        if not self(code, low) <= target <= self(code, high):
+            raise BenchError(f"code {code} does not hold {target / 1e6:.0f} MHz in the window")
+        for _ in range(40):
+            middle = 0.5 * (low + high)
+            low, high = (middle, high) if self(code, middle) < target else (low, middle)
+        return 0.5 * (low + high)
+
+
+def plan(header, netlist, workdir, vdd, pool):
+    """Window, chosen bands, and (code, vctrl, predicted Hz) for each target frequency."""
+    window = vco.window(header, netlist, workdir)
+    volts, current = head_current(header, netlist, workdir, vdd, window)
+    guess = vco.operating_point(header, netlist, workdir, vdd, sum(window) / 2, vco.corner_temp(header))
+    points = [(PROBE_CODE, window[0], PROBE_GUESS_HZ[0]), (PROBE_CODE, window[1], PROBE_GUESS_HZ[1])]
+    found = list(pool.map(lambda point: vco.frequency(header, netlist, workdir, vdd, *point[:2], nodeset=guess,
+                                                      expected=point[2]), points))
+    predicted = Plan(volts, current, [(code, vctrl, freq) for (code, vctrl, _), freq in zip(points, found)])
+
+    def table(pairs):
+        return [predicted(code, window[0] if end == "low" else window[1]) for code, end in pairs]
+
+    chosen = bands.search(table)
+    steps = []
+    for target in TARGETS_HZ:
+        band = chosen[bands.choose(target, chosen)]
+        vctrl = predicted.vctrl_for(band.code, target)
+        steps.append((band.code, vctrl, predicted(band.code, vctrl)))
+    return window, chosen, steps, found
+
+
+# transient deck
+
+def pwl(times, values):
+    points = [f"0 {values[0]:.6g}"]
+    for time, (before, after) in zip(times, zip(values[:-1], values[1:])):
+        points.append(f"{time:.6g} {before:.6g} {time + CHANGE_S:.6g} {after:.6g}")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def schedule(steps):
+    """Start, measured window and its halves, and end of each frequency's part of the run."""
+    parts = []
+    start = 0.0
+    for (_, _, freq), settle in zip(steps, SETTLE_CYCLES):
+        period = 1.0 / freq
+        end = start + (settle + MEASURED_CYCLES + 1) * period
+        last = (end - (MEASURED_CYCLES + 0.5) * period, end - 0.5 * period)
+        middle = 0.5 * (last[0] + last[1])
+        parts.append({"start": start, "last": last, "first_half": (last[0], middle),
+                      "second_half": (middle, last[1]), "end": end})
+        start = end
+    return parts
+
+
+def oscillator():
+    lines = ["* oscillator",
+             "Xbias vdd vss vref_lo vref_hi nbias pcp ncp bias",
+             "Xv2i vctrl nbias pbias vdd vss v2i",
+             "Xring pbias b0 b1 b2 b3 b4 b5 p0 p90 p180 p270 vdd vss ring", "",
+             "* buffers and regulators"]
+    for name in NAMES:
+        lines.append(f"Xbuffer{name} p{name} clk{name} tap{name} vadj{name} vdd vss outbuf")
+        lines.append(f"Xregulator{name} clk{name} vadj{name} nbias vdd vss dutyreg")
+    lines += ["", "* divider clock load on every tap, as on phase 0"]
+    for name in NAMES:
+        lines.append(f"Xcell{name} tap{name} cell_q{name} vdd cell_mod{name} vss vdd vdd vss tspc23 $ first divider cell, dividing by 2")
+        lines.append(f"Xregister{name} vss tap{name} register_q{name} vdd vss retime $ the divider's mod1 register")
+        lines.append(f"Xretime{name} vss tap{name} retime_q{name} vdd vss retime $ retime")
+    lines += ["", "* output loads"]
+    lines += [f"Cout{name} clk{name} vss 57f $ clkbuf_16 input, 7.4 fF in the kit's library, and 50 fF of clock net"
+              for name in NAMES]
+    lines += ["", "* wire loads of the oscillator", "Cw_pbias pbias vss 15f $ 150 um along the head-source array"]
+    lines += [f"Cw_p{name} p{name} vss 3f $ 30 um from the ring to its buffer" for name in NAMES]
+    lines += [f"Cw_tap{name} tap{name} vss 5f $ 50 um to the divider or its dummy" for name in NAMES]
+    return "\n".join(lines)
+
+
+PROBES = ([f"v(p{name})" for name in NAMES] + [f"v(xbuffer{name}.gate)" for name in NAMES]
+          + [f"v(xbuffer{name}.a)" for name in NAMES] + [f"v(clk{name})" for name in NAMES]
+          + [f"v(vadj{name})" for name in NAMES])
+
+
+def deck(path, header, netlist, vdd, steps, parts, initial, analysis, nodeset=None, solver="klu"):
+    changes = [part["end"] for part in parts[:-1]]
+    codes = [code for code, _, _ in steps]
+    lines = [f"* phases: bands {', '.join(map(str, codes))}", f".include {header}", f".include {netlist}", "",
+             "* supplies", "Vground vss 0 0", f"Vsupply vdd vss {vdd}", "",
+             "* control voltage and band code, changed for each frequency",
+             f"Vcontrol control vss {pwl(changes, [vctrl for _, vctrl, _ in steps])}",
+             "Rcontrol control vctrl 1k", "Cw_vctrl vctrl vss 5f $ about 50 um from the loop filter"]
+    for bit in range(6):
+        levels = [vdd if code >> bit & 1 else 0.0 for code in codes]
+        lines.append(f"Vbit{bit} bit{bit} vss {pwl(changes, levels)}")
+        lines.append(f"Rbit{bit} bit{bit} b{bit} 1k")
+    if nodeset:
+        initial += f"\n.include {nodeset}"
+    lines += ["", oscillator(), "", initial, "", f".options method=trap {solver}".rstrip(), ".control", "set num_threads=1",
+              "optran 1 1 1 50p 150n 0", analysis, "quit 0", ".endc", ".end", ""]
+    Path(path).write_text("\n".join(lines))
+    return Path(path)
+
+
+def initial_conditions():
+    ring = " ".join(f"v(p{name})={{kick_middle{sign}{KICK}}}" for name, sign in zip(NAMES, KICK_SIGNS))
+    buffers = " ".join(f"v(xbuffer{name}.gate)={{gate_start{name}}} v(vadj{name})={{vadj_start{name}}} "
+                       f"v(xregulator{name}.avg)={{avg_start{name}}}" for name in NAMES)
+    defaults = " ".join(f"gate_start{name}=0.9 vadj_start{name}=0.9 avg_start{name}=0.9" for name in NAMES)
+    return f".param kick_middle=0.6 {defaults}\n.ic {ring}\n.ic {buffers}"
+
+
+def control(steps, parts, data):
+    """The run's control lines: operating point, kick run, then the run itself."""
+    step = 1.0 / (STEPS_PER_CYCLE * steps[0][2])
+    stop = parts[-1]["end"] + 0.37 * step
+    kick_stop = KICK_RUN_STEPS * step
+    lines = ["op"]
+    for name, sign in zip(NAMES, KICK_SIGNS):
+        lines += [f"let level = v(vadj{name}) + {VADJ_RISE}", f"alterparam vadj_start{name} = $&level",
+                  f"let level = v(xbuffer{name}.gate) + {GATE_SHARE * VADJ_RISE:.4g} {sign} {KICK}",
+                  f"alterparam gate_start{name} = $&level",
+                  f"let level = v(xregulator{name}.avg)", f"alterparam avg_start{name} = $&level"]
+    lines.append(f"tran {step:.4g} {kick_stop:.4g} 0 {step:.4g}")
+    for name in NAMES:
+        lines.append(f"meas tran mean_p{name} avg v(p{name}) from={kick_stop / 3:.4g} to={kick_stop:.4g}")
+    found = " and ".join(f"length(mean_p{name}) > 0" for name in NAMES)
+    lines += [f"if ( {found} )", "else", "  echo FAIL: no running middle from the kick run", "  quit 1", "end",
+              "let level = (" + " + ".join(f"mean_p{name}" for name in NAMES) + ") / 4",
+              "alterparam kick_middle = $&level", "reset",
+              f"save {' '.join(PROBES)}", f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+              "set wr_singlescale", "set wr_vecnames", "option numdgt=7", f"wrdata {data} {' '.join(PROBES)}"]
+    return "\n".join(lines)
+
+
+def nominal_operating_point(header, netlist, workdir, vdd, steps, parts, temp):
+    """.nodeset lines from the run's deck with nominal devices, solved at 27 C and followed to temp.
+
+    With mismatch, the operating point from scratch can fail gmin and source stepping, and these
+    guesses let it converge at once. The ring nodes and vadj are left out, since the run sets them.
+    This deck keeps ngspice's own sparse solver: with KLU its gmin and source stepping failed at tt
+    and it fell back to a transient operating point of 120 CPU s.
+    """
+    data = "nominal_op.data"
+    path = deck(Path(workdir) / "nominal_op.sp", header, netlist, vdd, steps, parts, "",
+                f"{vco.temperature_sweep(temp)}\nset wr_singlescale\nset wr_vecnames\nwrdata {data} all",
+                solver="")
+    ngspice.run(path)
+    skip = {"vdd", "vss", "control", "vctrl", "temp-sweep"} | {f"p{name}" for name in NAMES}
+    skip |= {f"vadj{name}" for name in NAMES} | {f"bit{bit}" for bit in range(6)} | {f"b{bit}" for bit in range(6)}
+    lines = ngspice.nodesets(Path(workdir) / data, skip)
+    guesses = Path(workdir) / "nominal_op.inc"
+    guesses.write_text("* operating point with nominal devices, written by benches/phases.py\n" + lines)
+    return guesses
+
+
+# measurement
+
+def measure_part(table, part, vdd, window):
+    time = table["time"]
+    start, stop = part[window]
+    rises, falls, middles, duties = [], [], {"ring": [], "gate": [], "first": [], "out": []}, []
+    out_edges = []
+    for name in NAMES:
+        rise, fall = phases.window_edges(time, table[f"v(clk{name})"], vdd / 2, start, stop)
+        out_edges.append((rise, fall))
+        rises.append(rise)
+        duties.append(phases.duty(rise, fall))
+    period = (rises[0][-1] - rises[0][0]) / (rises[0].size - 1)
+    gaps = phases.mean_gaps_deg(rises, least_cycles=MEASURED_CYCLES // 2 - 2)
+    for name, (rise, fall) in zip(NAMES, out_edges):
+        middles["out"].append(phases.pulse_phase_deg(rise, fall, period))
+        for level, probe, inverted in (("ring", f"v(p{name})", False), ("gate", f"v(xbuffer{name}.gate)", False),
+                                       ("first", f"v(xbuffer{name}.a)", True)):
+            inside = (time >= start) & (time <= stop)
+            wave = table[probe]
+            middle = 0.5 * (wave[inside].max() + wave[inside].min())
+            edges = phases.window_edges(time, wave, middle, start, stop)
+            middles[level].append(phases.pulse_phase_deg(*edges, period, inverted=inverted))
+    shares = phases.stage_shares_deg(middles, duties)
+    return {"gaps": gaps, "duties": np.array(duties), "period": period, "shares": shares}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--jobs", type=int, default=1, choices=(1, 2, 3))
+    options = parser.parse_args()
+
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        workdir = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as missing:
+        print(f"phases: environment variable {missing} is not set", file=sys.stderr)
+        return 2
+    workdir.mkdir(parents=True, exist_ok=True)
+    corner = os.environ.get("SIGNOFF_CORNER") or Path(header).stem
+    meter = Meter("phases", corner)
+    errors = (BenchError, bands.BandError, ngspice.SimulationError, measure.MeasureError, phases.PhasesError,
+              vco.BenchError)
+    try:
+        text = header_text(header)
+        mismatch, seed = sample(text, os.environ.get("SIGNOFF_SEED", ""))
+        present = vco.cells(netlist)
+        missing = [cell for cell in CELLS if cell not in present]
+        if missing:
+            raise BenchError(f"{netlist} holds no subcircuit {', '.join(missing)}")
+        vdd = float(os.environ["SIGNOFF_VDD"]) if os.environ.get("SIGNOFF_VDD") else vco.corner_vdd(header)
+        nominal = nominal_header(header, workdir)
+
+        with meter.part("plan", "bands and vctrl from the nominal ring"), ThreadPoolExecutor(options.jobs) as pool:
+            window, chosen, steps, anchors = plan(str(nominal), netlist, workdir, vdd, pool)
+        parts = schedule(steps)
+        meter.say("bands " + ", ".join(f"{band.code} ({band.bottom / 1e6:.0f} to {band.top / 1e6:.0f} MHz)"
+                                       for band in chosen))
+
+        with meter.part("start", "nominal operating point"):
+            guesses = nominal_operating_point(str(nominal), netlist, workdir, vdd, steps, parts,
+                                              vco.corner_temp(header))
+        with meter.part("run", "800, 600 and 400 MHz"):
+            data = "phases.data"
+            path = deck(workdir / "phases.sp", header, netlist, vdd, steps, parts, initial_conditions(),
+                        control(steps, parts, data), nodeset=guesses)
+            ngspice.run(path)
+            table = ngspice.read_table(workdir / data, ["time"] + PROBES)
+
+        results = []
+        for part in parts:
+            results.append({window: measure_part(table, part, vdd, window)
+                            for window in ("last", "first_half", "second_half")})
+    except errors as error:
+        print("phases: " + str(error).replace("=", ":"), file=sys.stderr)
+        return 1
+
+    print(f"mismatch = {int(mismatch)}")
+    print(f"seed = {seed}")
+    for target, (code, vctrl, predicted), result in zip(TARGETS_HZ, steps, results):
+        label = f"{target / 1e6:.0f}"
+        last = result["last"]
+        print(f"band_{label} = {code}")
+        print(f"vctrl_{label}_v = {vctrl:.4f}")
+        print(f"freq_{label}_mhz = {1e-6 / last['period']:.2f}")
+        for index, gap in enumerate(last["gaps"]):
+            print(f"gap_{label}_{index}_deg = {gap:.3f}")
+        for name, duty in zip(NAMES, last["duties"]):
+            print(f"duty_{label}_{name}_pct = {100 * duty:.3f}")
+        print(f"quad_error_{label}_deg = {phases.quadrature_error_deg(last['gaps']):.3f}")
+        first, second = result["first_half"], result["second_half"]
+        print(f"gap_change_{label}_deg = {np.max(np.abs(second['gaps'] - first['gaps'])):.3f}")
+        print(f"duty_change_{label}_pct = {100 * np.max(np.abs(second['duties'] - first['duties'])):.3f}")
+        for stage in phases.STAGES:
+            print(f"stage_{stage}_{label}_deg = {np.max(np.abs(last['shares'][stage])):.3f}")
+        stage, share = phases.worst_stage(last["shares"])
+        meter.say(f"{label} MHz: {stage} moves the gaps most ({share:.2f} degrees)")
+    print(f"quad_error_deg = {phases.quadrature_error_deg(results[0]['last']['gaps']):.3f}")
+    print(f"duty_error_pct = {phases.duty_error_pct([r['last']['duties'] for r in results]):.3f}")
+    print(f"cpu_s = {meter.used():.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

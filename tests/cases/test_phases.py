@@ -1,0 +1,156 @@
+import math
+
+import numpy as np
+import pytest
+
+from coiquad import phases
+
+PERIOD = 1.25e-9
+CYCLES = 20
+
+
+def rises_for(skews, period=PERIOD, cycles=CYCLES, order=(0, 1, 2, 3)):
+    """Rising edges of four phases, phase k a quarter period after phase k-1 plus its skew."""
+    base = np.arange(cycles) * period
+    return [base + order[index] * period / 4 + skews[index] for index in range(4)]
+
+
+def square(period, delay, duty, step=2e-12, cycles=CYCLES, edge=20e-12):
+    """A trapezoid of 0 to 1.8 V whose rises are at delay + n * period, halfway up its edges."""
+    time = np.arange(0, cycles * period, step)
+    phase = ((time - delay + edge / 2) % period) / period
+    high = duty * period
+    value = np.clip(np.minimum(phase * period / edge, (high + edge - phase * period) / edge), 0, 1)
+    return time, 1.8 * value
+
+
+# gaps and quadrature
+
+def test_gaps_known_skew():
+    skews = [0.0, 2e-12, -1e-12, 0.5e-12]
+    gaps = phases.mean_gaps_deg(rises_for(skews))
+    expected = [90 + (skews[(k + 1) % 4] - skews[k]) / PERIOD * 360 for k in range(4)]
+    assert gaps == pytest.approx(expected, abs=1e-9)
+    assert gaps.sum() == pytest.approx(360.0)
+    assert phases.quadrature_error_deg(gaps) == pytest.approx(3e-12 / PERIOD * 360)
+
+
+def test_quadrature_error_takes_the_worst_either_sign_and_order():
+    assert phases.quadrature_error_deg([92.0, 87.0, 90.0, 91.0]) == pytest.approx(3.0)
+    assert phases.quadrature_error_deg([91.0, 90.0, 87.0, 92.0]) == pytest.approx(3.0)
+    assert phases.quadrature_error_deg([93.5, 88.0, 89.0, 89.5]) == pytest.approx(3.5)
+    assert phases.quadrature_error_deg([89.5, 89.0, 88.0, 93.5]) == pytest.approx(3.5)
+
+
+def test_swapped_phases_fail():
+    with pytest.raises(phases.PhasesError):
+        phases.mean_gaps_deg(rises_for([0, 0, 0, 0], order=(0, 3, 2, 1)))
+    with pytest.raises(phases.PhasesError):
+        phases.mean_gaps_deg(rises_for([0, 0, 0, 0], order=(0, 2, 1, 3)))
+
+
+def test_gaps_from_waveforms():
+    delays = [0.0, PERIOD / 4 + 3e-12, PERIOD / 2, 3 * PERIOD / 4 - 1e-12]
+    rises = []
+    for delay in delays:
+        time, value = square(PERIOD, delay + 0.1e-9, 0.5)
+        rise, _ = phases.window_edges(time, value, 0.9, 1e-9, time[-1])
+        rises.append(rise)
+    gaps = phases.mean_gaps_deg(rises, least_cycles=10)
+    picoseconds = np.array([3.0, -3.0, -1.0, 1.0])
+    assert gaps == pytest.approx(90 + picoseconds * 1e-12 / PERIOD * 360, abs=0.02)
+
+
+def test_gaps_missing_or_garbled_fail():
+    good = rises_for([0, 0, 0, 0])
+    with pytest.raises(phases.PhasesError):
+        phases.mean_gaps_deg(good[:3])
+    with pytest.raises(phases.PhasesError):
+        phases.mean_gaps_deg([good[0], np.array([]), good[2], good[3]])
+    garbled = [edges.copy() for edges in good]
+    garbled[2][5] = math.nan
+    with pytest.raises(phases.PhasesError):
+        phases.mean_gaps_deg(garbled)
+    backwards = [edges.copy() for edges in good]
+    backwards[1] = backwards[1][::-1]
+    with pytest.raises(phases.PhasesError):
+        phases.mean_gaps_deg(backwards)
+    with pytest.raises(phases.PhasesError):
+        phases.mean_gaps_deg(rises_for([0, 0, 0, 0], cycles=5))
+    with pytest.raises(phases.PhasesError):
+        phases.quadrature_error_deg([90.0, 90.0, math.nan, 90.0])
+    with pytest.raises(phases.PhasesError):
+        phases.quadrature_error_deg([90.0, 90.0, 90.0])
+
+
+# duty
+
+def test_duty_known_answer():
+    time, value = square(PERIOD, 0.1e-9, 0.46)
+    rise, fall = phases.window_edges(time, value, 0.9, 0.5e-9, time[-1])
+    assert phases.duty(rise, fall) == pytest.approx(0.46, abs=1e-4)
+
+
+def test_duty_error_takes_the_worst_either_side_and_order():
+    assert phases.duty_error_pct([0.5, 0.53, 0.49, 0.5]) == pytest.approx(3.0)
+    assert phases.duty_error_pct([0.5, 0.49, 0.53, 0.5]) == pytest.approx(3.0)
+    assert phases.duty_error_pct([0.51, 0.465, 0.52]) == pytest.approx(3.5)
+    assert phases.duty_error_pct([0.52, 0.465, 0.51]) == pytest.approx(3.5)
+
+
+def test_duty_garbled_fails():
+    with pytest.raises(phases.PhasesError):
+        phases.duty([0.0, 1.0], [0.5])
+    with pytest.raises(phases.PhasesError):
+        phases.duty([0.0, 1.0, 2.0, 3.0], [0.5, 0.7, 2.5])
+    with pytest.raises(phases.PhasesError):
+        phases.duty_error_pct([])
+    with pytest.raises(phases.PhasesError):
+        phases.duty_error_pct([0.5, math.nan])
+    with pytest.raises(phases.PhasesError):
+        phases.duty_error_pct([0.5, 1.2])
+
+
+# split by stage
+
+def test_pulse_phase_of_a_known_pulse():
+    time, value = square(PERIOD, 0.2e-9, 0.4)
+    rise, fall = phases.window_edges(time, value, 0.9, 0.5e-9, time[-1])
+    middle = (0.2e-9 + 0.2 * PERIOD) / PERIOD * 360
+    assert phases.pulse_phase_deg(rise, fall, PERIOD) == pytest.approx(middle, abs=0.05)
+    low_middle = (0.2e-9 + 0.7 * PERIOD) / PERIOD * 360
+    assert phases.pulse_phase_deg(rise, fall, PERIOD, inverted=True) == pytest.approx(low_middle, abs=0.05)
+
+
+def test_stage_shares_add_up_and_name_the_stage():
+    ring = np.array([10.0, 100.5, 190.0, 280.0])
+    coupling = np.array([1.0, 1.0, 1.2, 1.0])
+    first = np.array([200.0, 200.0, 200.0, 197.0])
+    chain = np.array([30.0, 30.0, 30.0, 30.0])
+    duties = np.array([0.5, 0.5, 0.51, 0.5])
+    middles = {"ring": ring, "gate": ring + coupling, "first": ring + coupling + first,
+               "out": ring + coupling + first + chain}
+    shares = phases.stage_shares_deg(middles, duties)
+    assert shares["ring"] == pytest.approx([0.5, -0.5, 0.0, 0.0])
+    assert shares["coupling"] == pytest.approx([0.0, 0.2, -0.2, 0.0])
+    assert shares["first"] == pytest.approx([0.0, 0.0, -3.0, 3.0])
+    assert shares["chain"] == pytest.approx([0.0, 0.0, 0.0, 0.0])
+    assert shares["regulator"] == pytest.approx([0.0, -1.8, 1.8, 0.0])
+    rises = middles["out"] - 180 * duties
+    gaps = (np.roll(rises, -1) - rises) % 360
+    assert sum(shares.values()) == pytest.approx(gaps - 90)
+    assert phases.worst_stage(shares) == ("first", pytest.approx(3.0))
+    shares["regulator"] = -shares["regulator"] * 2
+    assert phases.worst_stage(shares) == ("regulator", pytest.approx(3.6))
+
+
+def test_stage_shares_missing_level_fails():
+    middles = {"ring": [0, 90, 180, 270], "gate": [0, 90, 180, 270], "first": [0, 90, 180, 270]}
+    with pytest.raises(phases.PhasesError):
+        phases.stage_shares_deg(middles, [0.5] * 4)
+    middles["out"] = [0, 90, 180]
+    with pytest.raises(phases.PhasesError):
+        phases.stage_shares_deg(middles, [0.5] * 4)
+    middles["out"] = [0, 90, 180, 270]
+    with pytest.raises(phases.PhasesError):
+        phases.stage_shares_deg(middles, [0.5, 0.5, math.nan, 0.5])
