@@ -78,13 +78,17 @@ phase-noise: $(HEADERS) build/cells.spice
 	$(BENCH_ENV) SIGNOFF_DIR=$(abspath build/phase-noise/$(CORNER)) $(PYTHON) benches/model_bench.py \
 	  --plot doc/phase_noise_$(CORNER).png | tee doc/runs/model_$(CORNER).txt
 
-# phases bench at tt under mismatch at both ends of the temperature range, three samples each, three runs at
-# a time; figures go to doc/runs
+# phases bench at tt under mismatch at both ends of the temperature range, three samples each and up to three runs at
+# a time; the figures go to doc/runs with the command and commit that made them
 PHASES_SAMPLES ?= 3
+PHASES_JOBS ?= 3
+PHASES_TEMPERATURE = signoff sim $(CONFIG) phases -j $(PHASES_JOBS) --corner tt --at temp=-40,125 --samples $(PHASES_SAMPLES)
 phases-temperature: $(HEADERS)
-	@mkdir -p doc/runs
-	signoff sim $(CONFIG) phases -j 3 --corner tt --at temp=-40,125 --samples $(PHASES_SAMPLES) \
-	  --out build/signoff/phases-temperature | tee doc/runs/phases_temperature.txt
+	@mkdir -p build doc/runs
+	@status=0; $(PHASES_TEMPERATURE) --out build/signoff/phases-temperature > build/phases_temperature.txt 2>&1 || status=$$?; \
+	{ echo "# $(PHASES_TEMPERATURE), commit $$(git rev-parse --short HEAD), schematic"; \
+	  cat build/phases_temperature.txt; } > doc/runs/phases_temperature.txt; \
+	cat doc/runs/phases_temperature.txt; exit $$status
 
 # signoff benches, one corner while designing, with their progress and a summary at the end
 vco loop: setup $(HEADERS) rtl

@@ -1,4 +1,6 @@
 import math
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -154,3 +156,48 @@ def test_stage_shares_missing_level_fails():
     middles["out"] = [0, 90, 180, 270]
     with pytest.raises(phases.PhasesError):
         phases.stage_shares_deg(middles, [0.5, 0.5, math.nan, 0.5])
+
+
+# the bench's header check and frequency plan
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
+import phases as bench  # noqa: E402
+
+SAMPLE_HEADER = """* tt sample 3
+.param MC_MM_SWITCH=1
+.param MC_PR_SWITCH=0
+.option seed=3
+.temp 27
+"""
+
+
+def test_header_sample_is_read_and_checked():
+    assert bench.sample(SAMPLE_HEADER, "3") == (True, 3)
+    nominal = SAMPLE_HEADER.replace("MC_MM_SWITCH=1", "MC_MM_SWITCH=0").replace("seed=3", "seed=1")
+    assert bench.sample(nominal, "") == (False, 1)
+    assert bench.sample(SAMPLE_HEADER + ".param MC_MM_SWITCH=0\n", "")[0] is False
+    with pytest.raises(bench.BenchError):
+        bench.sample(SAMPLE_HEADER, "4")
+    with pytest.raises(bench.BenchError):
+        bench.sample(SAMPLE_HEADER, "")
+    with pytest.raises(bench.BenchError):
+        bench.sample(nominal, "1")
+    with pytest.raises(bench.BenchError):
+        bench.sample(SAMPLE_HEADER.replace(".option seed=3\n", ""), "3")
+    with pytest.raises(bench.BenchError):
+        bench.sample(SAMPLE_HEADER.replace(".param MC_MM_SWITCH=1\n", ""), "3")
+
+
+def test_plan_power_law_and_vctrl():
+    volts = np.linspace(0.5, 1.2, 15)
+    current = 1e-6 * (1 + 3 * (volts - 0.5))
+    # frequency as head current to the power 0.9, anchored at code 32 and both window ends
+    def truth(code, vctrl):
+        return 400e6 * (code * float(np.interp(vctrl, volts, current)) / (32 * 1e-6)) ** 0.9
+    plan = bench.Plan(volts, current, [(32, 0.5, truth(32, 0.5)), (32, 1.2, truth(32, 1.2))])
+    assert plan.exponent == pytest.approx(0.9)
+    assert plan(29, 0.8) == pytest.approx(truth(29, 0.8))
+    vctrl = plan.vctrl_for(34, 600e6)
+    assert truth(34, vctrl) == pytest.approx(600e6, rel=1e-6)
+    with pytest.raises(bench.BenchError):
+        plan.vctrl_for(34, 2e9)
