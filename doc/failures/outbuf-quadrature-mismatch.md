@@ -1,9 +1,11 @@
 # outbuf: first stage and regulator mismatch broke quadrature
 
-The first run of the phases bench under mismatch (tt, seed 1, schematic) gave a quadrature error of
-5.67 degrees at 800 MHz against the 4 degree row, with gaps of 84.3, 93.5, 92.7 and 89.4 degrees. Seed 2 gave
-2.16 degrees. The bench splits each gap into the stages that move it, from the middles of the pulses at the
-ring node, the buffer's gate, the first stage's output and the buffer's output, and from the output's duty:
+The first runs of the phases bench under mismatch (tt, schematic) gave a quadrature error of 5.67 degrees
+at 800 MHz for seed 1 against the 4 degree row, with gaps of 84.3, 93.5, 92.7 and 89.4 degrees, and 2.16
+degrees for seed 2. They were run directly while the bench was still being written, on headers from
+`benches/header.py` with the mismatch switch set by hand, so they are not signoff's samples 1 and 2. The
+bench splits each gap into the stages that move it, from the middles of the pulses at the ring node, the
+buffer's gate, the first stage's output and the buffer's output, and from the output's duty:
 
 | stage (largest share of a gap, degrees) | seed 1 | seed 2 |
 |---|---|---|
@@ -24,5 +26,5 @@ reference resistors got four times the area (w=0.69, l=129) and its input pair a
 (w=4, l=6). Seed 1 then gave 2.53 degrees at 800 MHz, with the first stage's share at 1.27 and the
 regulator's at 0.88. Those two runs started from a shorter settling schedule than the final bench, so their
 gaps had not settled to better than 0.4 to 0.5 degree. The ten samples of the final circuit are in
-`doc/runs/phases_tt_samples.txt`. The wider first stage slows the ring's loaded top (see
+`doc/runs/phases_tt.txt`. The wider first stage slows the ring's loaded top (see
 `outbuf-input-load.md`).
