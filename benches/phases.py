@@ -25,7 +25,9 @@ TARGETS_HZ = (800e6, 600e6, 400e6)
 # Each frequency runs SETTLE_CYCLES of its own period and is then measured over MEASURED_CYCLES.
 # The two halves of that window are measured as well, and the change between them is printed to
 # show that the regulators had settled. The step is 1/STEPS_PER_CYCLE of the 800 MHz period
-# throughout.
+# throughout. For one sample at tt the 800 MHz quadrature error read 3.34 degrees at 32 steps,
+# 3.00 at 48 and 2.25 at 26, and the 400 MHz one 3.98, 3.96 and 3.67, so the 800 MHz figure
+# carries about a third of a degree of step error.
 SETTLE_CYCLES = (40, 60, 36)
 MEASURED_CYCLES = 16
 STEPS_PER_CYCLE = 32
@@ -326,6 +328,15 @@ def nominal_operating_point(header, netlist, workdir, vdd, steps, parts, temp):
 
 # measurement
 
+def least_cycles(window):
+    """Whole cycles that a window of predicted periods must hold.
+
+    Mismatch moves a sample's ring up to about 4% from the nominal ring's plan, and a cycle cut
+    by either end of the window is not counted, so a window may hold three cycles less than its count.
+    """
+    return MEASURED_CYCLES // 2 - 3 if window != "last" else MEASURED_CYCLES - 3
+
+
 def measure_part(table, part, vdd, window):
     time = table["time"]
     start, stop = part[window]
@@ -337,7 +348,7 @@ def measure_part(table, part, vdd, window):
         rises.append(rise)
         duties.append(phases.duty(rise, fall))
     period = (rises[0][-1] - rises[0][0]) / (rises[0].size - 1)
-    gaps = phases.mean_gaps_deg(rises, least_cycles=MEASURED_CYCLES // 2 - 2)
+    gaps = phases.mean_gaps_deg(rises, least_cycles=least_cycles(window))
     for name, (rise, fall) in zip(NAMES, out_edges):
         middles["out"].append(phases.pulse_phase_deg(rise, fall, period))
         for level, probe, inverted in (("ring", f"v(p{name})", False), ("gate", f"v(xbuffer{name}.gate)", False),
