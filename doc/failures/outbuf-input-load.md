@@ -20,8 +20,10 @@ Rself put about 3 fF straight on the gate. Drawn as segments, the gate sees the 
 behind 150 kohm steps, as in the drawn meander. Attempt 3 was dropped: it bought 0.6% for a third less
 coupled swing at the first stage, whose mismatch sets the gaps.
 
-The phases bench then showed the first stage's own mismatch moving one sample's gap by 3.2 degrees at
-800 MHz (seed 1, tt), so its width was doubled (w=2 and 4). That took the loaded top back to 1215.8 MHz
-(0.717). The ratio stays open: the remaining load is the first stage's gate and Miller capacitance behind
-the coupling capacitor, and a lighter input there costs matching. A faster ring core, or a first stage whose
-gate load does not grow with its matching, is what is left to try.
+The phases bench then showed the first stage's own mismatch moving a gap by 3.2 degrees at 800 MHz in
+one sample at tt (`outbuf-quadrature-mismatch.md`), so its width was doubled (w=2 and 4). That took the
+loaded top back to 1215.8 MHz (0.717). On the circuits of commit 231e080 the vco bench prints top_loaded_over_bare = 0.7165 at ss
+and 0.7131 at tt (`signoff sim signoff/coiquad.toml vco --corner C`, schematic). The ratio stays open. The
+remaining load is the first stage's gate and Miller capacitance behind the coupling capacitor, and a
+lighter input there costs matching. A faster ring core, or a first stage whose gate load does not grow
+with its matching, is what is left to try.
