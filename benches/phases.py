@@ -43,11 +43,6 @@ CHANGE_S = 0.5e-9
 # where the output sits at its regulator's balance.
 KICK = 0.05
 KICK_SIGNS = "--++"
-
-# v2i's filtered fixed reference and its settle node change over microseconds, so they start at the
-# plain operating point. At -40 C one sample's run, solved with the presets alone, left them at 0.92
-# and 1.06 V against 1.13 and 1.80 V, which cut the head current by a quarter for the whole run.
-HELD_NODES = ("xv2i.fixed_gate", "xv2i.settle")
 KICK_RUN_STEPS = 100
 VADJ_RISE = 0.19
 GATE_SHARE = 0.8
@@ -284,9 +279,7 @@ def initial_conditions():
     buffers = " ".join(f"v(xbuffer{name}.gate)={{gate_start{name}}} v(vadj{name})={{vadj_start{name}}} "
                        f"v(xregulator{name}.avg)={{avg_start{name}}}" for name in NAMES)
     defaults = " ".join(f"gate_start{name}=0.9 vadj_start{name}=0.9 avg_start{name}=0.9" for name in NAMES)
-    held = " ".join(f"v({node})={{{node.replace('.', '_')}}}" for node in HELD_NODES)
-    defaults += " " + " ".join(f"{node.replace('.', '_')}=0.9" for node in HELD_NODES)
-    return f".param kick_middle=0.6 {defaults}\n.ic {ring}\n.ic {buffers}\n.ic {held}"
+    return f".param kick_middle=0.6 {defaults}\n.ic {ring}\n.ic {buffers}"
 
 
 def control(steps, parts, data):
@@ -295,8 +288,6 @@ def control(steps, parts, data):
     stop = parts[-1]["end"] + 0.37 * step
     kick_stop = KICK_RUN_STEPS * step
     lines = ["op"]
-    for node in HELD_NODES:
-        lines += [f"let level = v({node})", f"alterparam {node.replace('.', '_')} = $&level"]
     for name, sign in zip(NAMES, KICK_SIGNS):
         lines += [f"let level = v(vadj{name}) + {VADJ_RISE}", f"alterparam vadj_start{name} = $&level",
                   f"let level = v(xbuffer{name}.gate) + {GATE_SHARE * VADJ_RISE:.4g} {sign} {KICK}",
