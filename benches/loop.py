@@ -15,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from coiquad import bands, mash, measure, netlist, ngspice, pump  # noqa: E402
+from coiquad import bands, mash, measure, netlist, ngspice, pump, vco_sweep  # noqa: E402
 from coiquad.meter import Meter  # noqa: E402
 from model import params as model_params, transient, trim  # noqa: E402
 
@@ -55,6 +55,7 @@ CLEAR_HIGH_S = 5e-9
 ENABLE_DELAY_S = 3e-9
 RING_PERIODS = 4
 RUN_BOUND_NS = 300
+TRANSISTOR_TRTOL = 7
 PLAN_TOLERANCE_S = 250e-12
 
 EVENT_STEP_NOTE = "* the step is left to the truncation error and the events, as in the cosim deck\n"
@@ -136,13 +137,15 @@ def control(vectors, tran, data, options="method=trap", note=""):
 
     A 1 Tohm shunt on every node helps the operating point at ff and -40 C, where the
     divider's dynamic nodes float while its clock is still, and the transient operating point
-    that follows failed gmin and source stepping is cut from 10 us to 150 ns.
+    that follows failed gmin and source stepping is cut from 10 us to 150 ns. KLU solves the
+    pll_core matrix (9047 equations) much faster than the default sparse solver: the transistor
+    run at tt took 408 CPU s against 640, with the same correction ratios to three digits.
     """
     saved = " ".join(vectors)
     return f""".control
 set num_threads=1
 optran 1 1 1 50p 150n 0
-option {options} rshunt=1e12
+option {options} rshunt=1e12 klu
 save {saved}
 {note}{tran}
 set wr_singlescale
@@ -271,7 +274,7 @@ def blocks(bench, meter, workdir):
     temperature = vco.corner_temp(header)
     with meter.part("oscillator_state", f"oscillator operating point, 27 C to {temperature:g} C"):
         guess = vco.operating_point(header, cells, measured, vdd, 0.5 * (low + high), temperature)
-    ring = vco.Oscillator(header, cells, measured, vdd, (low, high), nodeset=guess)
+    ring = vco_sweep.CountedOscillator(header, cells, measured, vdd, (low, high), nodeset=guess)
 
     def oscillator(band, vctrl):
         if (band, vctrl) not in ring.known:
@@ -543,14 +546,14 @@ quit 0
     conditions = solve("core_state", f""".control
 set num_threads=1
 optran 1 1 1 50p 150n 0
-option rshunt=1e12
+option rshunt=1e12 klu
 {vco.temperature_sweep(temperature)}""")
     if temperature != 27:
         guesses = conditions.replace(".ic v(", ".nodeset v(")
         conditions = solve("core_op", f"""{guesses}
 .control
 set num_threads=1
-option rshunt=1e12
+option rshunt=1e12 klu
 op""")
     check_bias(conditions, bias_alone(bench))
     path = bench.workdir / "core_state.inc"
@@ -727,6 +730,21 @@ def released_edges(feedback):
     return feedback[feedback > RELEASE_S]
 
 
+def transistor_trtol(block):
+    """The control block with trtol back at TRANSISTOR_TRTOL for the transistor run.
+
+    ngspice cuts trtol from 7 to 1 for the whole deck once it holds an XSPICE device, here only
+    the modulator's bridges. We restore 7, which halves the time steps, since the step is still
+    held to 1/50 of a ring period. The correction ratios moved by at most 0.02 at tt, ss and ff
+    (doc/failures/loop-bench-cost.md). The settling run keeps trtol at 1: with its steps of up to
+    1 ns between edges a pfd flop missed its reset there at 7.
+    """
+    head = ".control\nset num_threads=1\n"
+    if block.count(head) != 1:
+        raise SystemExit("the transistor run's control block does not start as expected")
+    return block.replace(head, f"{head}set xtrtol={TRANSISTOR_TRTOL}\n")
+
+
 def lock_run(bench, needs, lead_ns, meter):
     """Seven reference cycles on transistors alone from the presets, fb_clk early then late by lead_ns.
 
@@ -752,7 +770,7 @@ def lock_run(bench, needs, lead_ns, meter):
     text = core_deck(bench, needs, fragment, name, sources, "cp_en")
     text += f""".include {state}
 {initial_conditions(bench.presets(needs['vctrl']))}
-{paused_control(LOCK_VECTORS, data, bench.vdd, lead, NINT, f"method=trap reltol={RELTOL:g}")}"""
+{transistor_trtol(paused_control(LOCK_VECTORS, data, bench.vdd, lead, NINT, f"method=trap reltol={RELTOL:g}"))}"""
     with meter.part("lock_run", f"free run, then {EARLY_CYCLES + LATE_CYCLES} transistor cycles, fb_clk early then late"):
         try:
             log = bench.run(name, text, stop_on=TRANSIENT_OPERATING_POINT)

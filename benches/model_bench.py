@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from coiquad import bands, ngspice, pump, ring_noise, v2i_noise  # noqa: E402
+from coiquad import bands, ngspice, pump, ring_noise, v2i_noise, vco_sweep  # noqa: E402
 from coiquad.meter import Meter  # noqa: E402
 import vco  # noqa: E402
 
@@ -305,7 +305,7 @@ def measure_blocks(header, netlist, workdir, vdd, corner, meter):
         low, high = vco.window(header, netlist, blocks)
     with meter.part("oscillator_state", f"oscillator operating point, 27 C to {temperature:g} C"):
         guess = vco.operating_point(header, netlist, blocks, vdd, 0.5 * (low + high), temperature)
-    oscillator = vco.Oscillator(header, netlist, blocks, vdd, (low, high), nodeset=guess)
+    oscillator = vco_sweep.CountedOscillator(header, netlist, blocks, vdd, (low, high), nodeset=guess)
     with meter.part("bands", "band rule and tuning points"):
         try:
             chosen = bands.search(bands.Table(oscillator))

@@ -256,7 +256,7 @@ Vmeter out hold 0
 Vhold hold 0 {out_v:.4f}
 .ic {clears}
 * At the default truncation error the charge per cycle scattered by about 0.3 fC at ff.
-.options trtol=1
+.options trtol=1 klu
 
 .control
 set num_threads=1

@@ -366,6 +366,11 @@ def _add_elements(text, lines):
     return _replace(text, r"^\.options method=trap", "\n".join(lines) + "\n.options method=trap", "options line")
 
 
+def _klu(text):
+    """KLU for the transient decks. The noise deck keeps the default solver, since KLU breaks .noise."""
+    return _replace(text, r"^\.options method=trap$", ".options method=trap klu", "options line")
+
+
 def settle(header, netlist, workdir, vdd, code, vctrl, nodeset=None):
     """Run the ring from the vco bench's kicked start until its buffers have re-biased.
 
@@ -378,7 +383,7 @@ def settle(header, netlist, workdir, vdd, code, vctrl, nodeset=None):
                           stop=SETTLE_STOP, save_from=SETTLE_STOP - SETTLE_SAVED,
                           nodeset=nodeset)
     data = deck.with_suffix(".data").name
-    deck.write_text(_replace(deck.read_text(), r"^wrdata \S+ v\(p0\).*$", f"wrdata {data} all", "wrdata line"))
+    deck.write_text(_klu(_replace(deck.read_text(), r"^wrdata \S+ v\(p0\).*$", f"wrdata {data} all", "wrdata line")))
     before = vco.cpu_seconds()
     ngspice.run(deck)
     cost = vco.cpu_seconds() - before
@@ -458,7 +463,7 @@ def kicked_run(header, netlist, workdir, vdd, code, vctrl, initial, period, orig
     data = deck.with_suffix(".data").name
     saved = " ".join(f"v({node})" for node in PHASES + (SUPPLY,))
     text = _replace(text, r"^wrdata \S+ v\(p0\).*$", f"wrdata {data} {saved}", "wrdata line")
-    deck.write_text(text)
+    deck.write_text(_klu(text))
     (Path(workdir) / "kicks.json").write_text(json.dumps({"slots": slots, "times": times, "period": period}))
     before = vco.cpu_seconds()
     ngspice.run(deck)

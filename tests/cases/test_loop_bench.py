@@ -356,3 +356,18 @@ def test_check_bias_without_a_port_fails():
     missing = {port: value for port, value in BIAS.items() if port != "ncp"}
     with pytest.raises(SystemExit, match="ncp"):
         loop.check_bias(start_lines(missing), BIAS)
+
+
+def test_transistor_trtol_is_set_once_before_the_run():
+    block = loop.transistor_trtol(loop.paused_control(["v(ref)"], "d.txt", 1.8, 2e-9, 15, "method=trap"))
+    lines = block.splitlines()
+    assert lines.count(f"set xtrtol={loop.TRANSISTOR_TRTOL}") == 1
+    first_run = next(index for index, line in enumerate(lines) if line.startswith("tran "))
+    assert lines.index(f"set xtrtol={loop.TRANSISTOR_TRTOL}") < first_run
+    # the settling run's block keeps ngspice's own trtol
+    assert "xtrtol" not in loop.control(["v(ref)"], "tran 1n 1u", "d.txt")
+
+
+def test_transistor_trtol_of_a_garbled_block_fails():
+    with pytest.raises(SystemExit):
+        loop.transistor_trtol(".control\nop\n.endc\n")

@@ -112,3 +112,67 @@ def test_gaps_refuse_bad_input():
     garbled[2][500] = np.nan
     with pytest.raises(SweepError):
         gaps_deg(time, garbled, start=5e-9)
+
+
+def test_counted_window_holds_the_periods_at_fifty_steps():
+    from coiquad import vco_sweep
+
+    for expected in (400e6, 800e6):
+        step, settle, stop = vco_sweep.counted_window(expected, 0.37)
+        assert settle == pytest.approx(vco_sweep.SETTLE_PERIODS / expected)
+        assert (stop - settle) * expected == pytest.approx(vco_sweep.MEASURED_PERIODS + 0.5, abs=0.01)
+        # a ring a fifth faster than expected still gets 50 steps a period
+        assert step * 1.2 * expected <= 1 / vco_sweep.STEPS_PER_PERIOD
+        assert step * 2 * expected > 1 / vco_sweep.STEPS_PER_PERIOD
+    assert vco_sweep.counted_window(400e6, 0.37)[2] == pytest.approx(2 * vco_sweep.counted_window(800e6, 0.37)[2])
+
+
+@pytest.mark.parametrize("expected", [0.0, -1e9, float("nan")])
+def test_counted_window_of_no_frequency_fails(expected):
+    from coiquad import vco_sweep
+
+    with pytest.raises(SweepError):
+        vco_sweep.counted_window(expected, 0.37)
+
+
+def fake_ring(monkeypatch):
+    """A CountedOscillator whose decks return 10 MHz per code plus 100 MHz per volt, and the calls."""
+    from coiquad import vco_sweep
+
+    calls = []
+
+    def measure(header, netlist, workdir, vdd, code, vctrl, expected, nodeset=None, temp=None):
+        calls.append((code, vctrl, expected))
+        return 10e6 * code + 100e6 * vctrl
+
+    monkeypatch.setattr(vco_sweep, "counted_frequency", measure)
+    return vco_sweep.CountedOscillator("h", "n", "w", 1.8, (0.5, 1.2)), calls
+
+
+def test_counted_oscillator_runs_each_point_once_in_order(monkeypatch):
+    ring, calls = fake_ring(monkeypatch)
+    found = ring([(30, "low"), (40, "high"), (30, 0.5), (35, 0.8)])
+    assert found == pytest.approx([350e6, 520e6, 350e6, 430e6])
+    assert [(code, vctrl) for code, vctrl, _ in calls] == [(30, 0.5), (40, 1.2), (35, 0.8)]
+    assert ring([(40, "high")]) == pytest.approx([520e6])
+    assert len(calls) == 3
+    assert len(ring.known) == 3
+
+
+def test_counted_oscillator_sizes_each_deck_from_what_it_knows(monkeypatch):
+    ring, calls = fake_ring(monkeypatch)
+    ring([(60, "low"), (30, "low"), (30, "high"), (45, 0.9)])
+    expected = [guess for _, _, guess in calls]
+    assert expected[0] is None
+    # the nearest code at the same vctrl, in proportion to the code
+    assert expected[1] == pytest.approx((600e6 + 50e6) * 30 / 60)
+    # no code at vref_hi yet: the fastest point of the same code
+    assert expected[2] == pytest.approx(350e6)
+    # 0.9 V: nothing at that vctrl, nothing of code 45
+    assert expected[3] is None
+
+
+def test_counted_oscillator_refuses_an_unknown_end(monkeypatch):
+    ring, _ = fake_ring(monkeypatch)
+    with pytest.raises(ValueError):
+        ring([(30, "middle")])

@@ -1,0 +1,61 @@
+# Loop and model benches over their CPU budget
+
+The loop bench cost 1127 CPU s at tt in a run of commit a1dcc2c (`signoff sim ... loop --corner tt`, schematic, on a machine shared with other jobs), and 1083, 1036 and 1455 s at tt, ss and ff in the clean-clone CI run of 049ca2c. Its paused transistor run took 645 s of the 1127, at 28 us of CPU per transistor and time step, where about 16 to 18 us is usual for `pll_core`. The aim is about 15 CPU-minutes a corner for the loop bench and about 5 for the model bench.
+
+## Causes
+
+Two things made the transistor run slow.
+
+- The default sparse solver (Sparse 1.3) on the 9047 equations of `pll_core`. With `option klu` the same deck gave the same waveforms and took two thirds of the time.
+- XSPICE. Once a deck holds an XSPICE device (here the modulator's bridges), ngspice cuts trtol from 7 to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A' devices"). The transistor run then took steps of 16 ps on average under its 26 ps ceiling (1/50 of a ring period), and rejected 28% of them.
+
+## Attempts
+
+Attempts 1 to 5 were run on copies of the tt decks of the run above, attempt 6 in the benches.
+
+1. Device bypass (`option bypass=1`) on the first 20 ns of the transistor run, pump off. Load time fell by a third, but vctrl ended 0.15 mV from the reference run, and 1.8 mV with KLU and trtol 7 as well, where the reference moved 3.7 mV in all. Rejected, since the correction ratios are read from filter changes of about 1 mV.
+2. KLU on the same 20 ns: 33.2 CPU s of analysis against 49.3, with every clk0 and fb_clk edge and vctrl the same to the printed digit. The whole transistor run at tt took 408 s against 640 (17.8 us a transistor-step), with correction ratios 1.0223 and 0.8654 against 1.0225 and 0.8650. Kept for the transistor, settling and `pll_core` operating-point decks, the pump's charge curve and the ring's transient decks. It is not used for `.noise`.
+3. trtol 7 (`set xtrtol=7`) in the first 1 us of the settling run: half the time steps, but at 806 ns the DN flop of the pfd missed its reset. Both outputs had been high, UP fell and DN stayed high for 19 ns, and vctrl fell 28 mV. That run's steps grow to 1 ns between edges. The same run with KLU as well stayed within 85 ps of the reference run's fb_clk edges, so the outcome depends on the step sequence. Rejected for the settling run, which keeps trtol 1.
+4. trtol 7 in the transistor run, whose steps stay under 1/50 of a ring period. With KLU the deck at tt took 264 s and 7564 steps against 408 s and 15870, with ratios 1.0243 and 0.8701, and the plan's miss of the next fb_clk edge went from 46 to 59 ps (250 ps allowed). Kept.
+5. A longer maximum step in the pump's charge curve (20 ps now): at 40, 100 and 500 ps the charges moved by up to 0.25, 0.55 and 3.4 fC, and the nonlinearity went from 26.9 ps to 37.6, 45.2 and 288 ps. Rejected; KLU alone saves 8% there.
+6. Tuning decks counted in ring periods for the loop and model benches (`CountedOscillator` in `coiquad/vco_sweep.py`): 3 periods to settle after the kicked start and 5 timed, against 5 ns and 8 periods in the vco bench's decks. The 8 points that both runs measured at tt read -0.005% to +0.062% from the vco bench's decks. The band part went from 122 to 116 s at tt, because the operating point and the kick run take about 2.5 of the 7.4 s that one deck took alone. Kept.
+
+## Result
+
+Loop bench, schematic, `signoff sim` on the working tree of this change over a1dcc2c, machine shared with other jobs:
+
+| CPU s | tt before | tt | ss | ff |
+|---|---|---|---|---|
+| band rule and tuning points | 122 | 116 | 102 | 199 |
+| pump charge curve | 83 | 61 | 68 | 64 |
+| settling run | 232 | 195 | 183 | 185 |
+| `pll_core` operating point | 39 | 20 | 46 | 72 |
+| transistor run | 645 | 301 | 257 | 524 |
+| time steps of the transistor run | 15791 | 7578 | 7175 | 8821 |
+| whole bench | 1127 | 699 | 664 | 1054 |
+
+| figure | tt before | tt | ss (CI 049ca2c) | ss | ff (CI 049ca2c) | ff |
+|---|---|---|---|---|---|---|
+| correction ratio, early / late | 1.02 / 0.86 | 1.02 / 0.87 | 1.08 / 0.67 | 1.09 / 0.69 | 1.00 / 0.89 | 1.00 / 0.88 |
+| divider count errors, intervals | 0, 7 | 0, 7 | 0, 7 | 0, 7 | 0, 7 | 0, 7 |
+| model agreement (%) | 3.4 | 3.5 | 9.1 | 9.2 | 2.4 | 2.7 |
+| lock error (ppm) | 4.6 | 56.1 | 31.8 | 12.0 | 6.7 | 21.9 |
+
+The lock error is the 16-cycle error at the end of the settling run. Taken every 4 cycles over the last 0.7 us at tt, it ran from -14 to 19 ppm in the run before and from -19 to 56 ppm in the run after, so the end value moves by tens of ppm with any small change (here a preset 0.6 mV lower and KLU).
+
+The bench stays over 15 minutes at ff. There the transistor run needs 8.3 Newton iterations a time step against 5.0 at tt, 41 us a transistor-step.
+
+The model bench, from the same working tree, kept its figures and saved little:
+
+| | tt | ss | ff |
+|---|---|---|---|
+| jitter, CI 049ca2c / now (ps) | 27.9 / 27.8 | 27.6 / 27.5 | 34.0 / 34.0 |
+| least phase margin, CI 049ca2c / now (deg) | 55.6 / 55.6 | 53.1 / 53.0 | 56.6 / 56.6 |
+| band rule and tuning points (CPU s) | 164 | 122 | 173 |
+| pump charge curve (CPU s) | 77 | 75 | 57 |
+| ring phase noise at 405 and 795 MHz (CPU s) | 94, 76 | 73, 66 | 96, 89 |
+| whole bench (CPU s) | 427 | 357 | 438 |
+
+The CI run of 049ca2c, with nine bench jobs sharing 8 cores, had put the whole bench at 422, 426 and 504 s.
+
+It stays over 5 minutes. About a third of each tuning deck (14 of them at tt) goes to its operating point and kick run, which counting in periods does not shorten, and the ring's kicked runs need 200 steps a period over about 49 periods.
