@@ -78,8 +78,8 @@ First review
      - The divider and retime on one phase add 15 to 25 fF, costing 2 to 3° of the 4° quadrature row.
      - Every buffer has a tap. Phase 0's tap clocks the divider and the three others drive dummy copies of
        its clock load.
-     - ``vco`` bench and ``pll_core`` load each tap equally. The quadrature row waits for the phases bench
-       (``bench_phases``).
+     - ``vco`` bench and ``pll_core`` load each tap equally. ``phases`` bench: every tap carries the
+       divider's clock-input load, and the ``quadrature`` row is judged on ten mismatch samples at tt.
    * - R8
      - major
      - Separate quadrature and duty benches with faults at every corner cost 230 to 390 CPU-minutes against
@@ -88,7 +88,9 @@ First review
        measured cost.
      - The loop bench prints its CPU time, transistor count, time steps and cost per transistor-step; the
        README records them with the CI wall time. The whole transistor loop costs about an hour a corner, so
-       the loop row uses the specification's two-run alternative.
+       the loop row uses the specification's two-run alternative. The ``phases`` bench runs 800, 600 and
+       400 MHz in one transient a sample with the regulators carried over (4 to 6 CPU-minutes a sample),
+       and its ten samples fit the CI budget after the divider, loop and model benches were made cheaper.
    * - R9
      - minor
      - An in-band 10% step pushes one window to 65 and the next to 63, so a drop-on-one-miss rule drops lock
@@ -222,7 +224,9 @@ runs named there, on the schematic.
      - The ring's odd mode decayed slowly, and at code 14 it never settled (66° and 115° at tt).
      - Feedforward ratio 0.8 and a higher core supply in the lowest band, from the regular-threshold PMOS.
      - ``ring`` deck: ``decay_ns`` after a latched start in the lowest band (3.5 ns at tt). ``vco`` bench:
-       starts judged to 1° after settling (``start_gap_error_max_deg``).
+       starts judged to 1° after settling (``start_gap_error_max_deg``). ``phases`` bench: gaps after
+       settling under mismatch at 800 MHz (``quadrature``) and 400 MHz (``quad_error_400_deg``), with the
+       change between the halves of the measured window printed.
    * - A1
      - major
      - The ten transistor cycles found their phase with the pump on, never printed their first error, and
@@ -303,8 +307,12 @@ phase-domain model on them.
      - major
      - The ring's top speed for extraction was set on the bare ring, while the buffers' load does not slow
        with extraction, so the loaded top can miss 800 MHz once drawn.
-     - The target is the loaded top at ss.
-     - Not built yet: the drawn ring and its own row (``ring_top_speed_ss``, ``cell_ring_layout``).
+     - The target is the loaded top at ss. The buffers' coupling capacitor has its bottom plate on the gate
+       side, and their bias resistors are segmented so that the gate sees only the near segment. Their
+       first stage was then doubled for matching, which took the loaded top back to 0.717 of the bare one.
+     - ``vco`` bench: ``top_loaded_over_bare`` at every corner. Open after three recorded attempts
+       (``loaded_top_ratio_ss``); the drawn ring and its own row wait (``ring_top_speed_ss``,
+       ``cell_ring_layout``).
    * - G5
      - major
      - The modulator's ripple on vctrl, about ±2000 ppm in the settling run, keeps the settle row out of

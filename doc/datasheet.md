@@ -55,6 +55,56 @@ The drift deck (`make drift`, band code 37 at mid-window over -40 to 125 °C, ±
 corner, and its last results are in `doc/runs/drift.txt`. It is left out of `make decks` to save CI about
 four CPU-minutes, since the vco bench judges the same drift at every corner in sign-off (its drift room).
 
+## Outputs: quadrature, duty and power
+
+Quadrature and duty come from the phases bench: v2i, ring, the four buffers with their regulators, the bias
+block, the divider's clock-input load on every tap and a clkbuf_16 input with 50 fF on every output, in one
+transient at 800, 600 and 400 MHz. The ten mismatch samples below are from `signoff sim signoff/coiquad.toml
+phases --corner tt --samples 10` on commit 231e080 (schematic, tt, 27 °C). Their gaps, duty cycles and the
+share of each stage are in `doc/runs/phases_tt.txt`, and three samples at each end of the temperature range
+are in `doc/runs/phases_temperature.txt`.
+
+| sample | quadrature error at 800 MHz (deg) | at 400 MHz (deg) | worst duty error over 400, 600 and 800 MHz (%) |
+|---|---|---|---|
+| 1 | 3.34 | 3.98 | 0.68 |
+| 2 | 1.70 | 1.12 | 0.65 |
+| 3 | 1.25 | 2.23 | 0.47 |
+| 4 | 0.75 | 2.31 | 0.65 |
+| 5 | 1.50 | 2.87 | 0.49 |
+| 6 | 1.29 | 0.82 | 0.39 |
+| 7 | 1.62 | 2.46 | 0.56 |
+| 8 | 2.29 | 1.83 | 0.59 |
+| 9 | 1.92 | 1.92 | 0.58 |
+| 10 | 1.18 | 2.24 | 1.17 |
+
+At 800 MHz the ring, the buffers' first stage, the rest of each buffer and the regulator move the gaps by
+similar amounts (up to 1.7°), while the coupling capacitors move them by less than 0.1°. The step of 1/32 of
+the 800 MHz period leaves about 0.35° of numerical error in the worst sample (3.00° at 1/48).
+
+Power comes from the integer bench, which runs the whole loop on transistors at N = 16 with one supply branch
+a block. From `signoff sim signoff/coiquad.toml integer --corner tt` on commit e4a64e8 (schematic, tt,
+801 MHz, outputs loaded as above):
+
+| block | power (mW) | share |
+|---|---|---|
+| outbuf (four) | 1.74 | 42.8 % |
+| divider | 0.75 | 18.6 % |
+| v2i | 0.71 | 17.5 % |
+| ring | 0.52 | 12.9 % |
+| bias | 0.13 | 3.2 % |
+| retime | 0.09 | 2.1 % |
+| dutyreg (four) | 0.06 | 1.5 % |
+| cp | 0.04 | 1.0 % |
+| pfd | 0.02 | 0.5 % |
+| vforce, lpf | 0.00 | 0 |
+| all analog blocks | 4.06 | |
+
+The reference spur is measured from the rising edges of clk0 in the same run. On the schematic it read
+-53.1 dBc at tt in that run, but the largest bin between the carrier and the spur was -44.2 dBc, because the
+loop was still following a slow drift of the ring after its start (lock error -1503 ppm), so the record does
+not resolve a spur below that floor. The row is judged at ss on the drawn and extracted ring, which is not
+built yet.
+
 ## Oscillator and loop
 
 The vco, loop and divider benches' figures at the three corners, with their runs and commits, are in the
