@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """integer bench: the whole loop on transistors in lock at N = 16, its supply power by block and its reference spur."""
 
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -45,6 +46,15 @@ SETTLE_CYCLES = 1
 MEASURED_CYCLES = 6
 PLAN_TOLERANCE_S = 250e-12
 VECTORS = ["v(ref)", "v(fb_clk)", "v(clk0)", "v(vctrl)"]
+
+# The operating point holds the ring still, and from there the duty regulators took over 300 ns to reach
+# their running vadj, which moved the ring by 0.3% through the buffers' input load while the loop was
+# measured. So vadj starts VADJ_RISE above the operating point, about where it settles at 800 MHz, and each
+# buffer's gate GATE_SHARE of that, the share that its self-bias and vadj resistors give it, as in the
+# phases bench.
+VADJ_RISE = 0.19
+GATE_SHARE = 0.8
+PHASES = (0, 90, 180, 270)
 
 
 class MeteredBench(loop.Bench):
@@ -218,6 +228,22 @@ def locked_control(vectors, data, vdd, cycles):
     return loop.control(vectors, "\n".join(lines), data, f"method=trap reltol={RELTOL:g}")
 
 
+def running_state(state):
+    """The operating point's initial conditions with each regulator and buffer gate moved to its running level."""
+    text = Path(state).read_text()
+    rises = {f"xcore.xosc.vadj{phase}": VADJ_RISE for phase in PHASES}
+    rises.update({f"xcore.xosc.xbuf{phase}.gate": GATE_SHARE * VADJ_RISE for phase in PHASES})
+    for node, rise in rises.items():
+        pattern = re.compile(rf"^\.ic v\({re.escape(node)}\)=(\S+)$", re.MULTILINE)
+        found = pattern.findall(text)
+        if len(found) != 1:
+            raise SystemExit(f"the operating point's conditions hold {len(found)} lines for {node}, not one")
+        text = pattern.sub(f".ic v({node})={float(found[0]) + rise:.6g}", text)
+    path = Path(state).with_name("running_state.inc")
+    path.write_text(text)
+    return path
+
+
 def locked_run(bench, needs, fragment, meter):
     name = "locked"
     data = bench.workdir / f"{name}.txt"
@@ -230,7 +256,7 @@ def locked_run(bench, needs, fragment, meter):
         state = loop.core_state(bench, needs, fragment)
     vectors = VECTORS + bench.currents()
     text = loop.core_deck(bench, needs, fragment, name, sources, 1)
-    text += f""".include {state}
+    text += f""".include {running_state(state)}
 {loop.initial_conditions(bench.presets(needs['vctrl']))}
 {locked_control(vectors, data, bench.vdd, cycles)}"""
     with meter.part("locked", f"free run, then {cycles} reference cycles in lock"):

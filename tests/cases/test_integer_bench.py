@@ -88,3 +88,30 @@ def test_a_missed_plan_or_a_missing_measure_fails():
     bench, needs, table, log = synthetic_run(0.01)
     with pytest.raises(ngspice.SimulationError):
         integer.analyse(bench, needs, table, log.replace("next_edge", "next"))
+
+
+def state_lines(skip=()):
+    lines = [".ic v(vctrl)=0.99"]
+    for phase in integer.PHASES:
+        if f"vadj{phase}" not in skip:
+            lines.append(f".ic v(xcore.xosc.vadj{phase})=0.86")
+        lines.append(f".ic v(xcore.xosc.xbuf{phase}.gate)=0.85")
+        lines.append(f".ic v(xcore.xosc.xbuf{phase}.gate_extra)=0.5")
+    return "\n".join(lines) + "\n"
+
+
+def test_running_state_moves_regulators_and_gates(tmp_path):
+    state = tmp_path / "core_state.inc"
+    state.write_text(state_lines())
+    text = integer.running_state(state).read_text()
+    assert ".ic v(xcore.xosc.vadj90)=1.05\n" in text
+    assert ".ic v(xcore.xosc.xbuf270.gate)=1.002\n" in text
+    assert ".ic v(xcore.xosc.xbuf0.gate_extra)=0.5\n" in text
+    assert ".ic v(vctrl)=0.99\n" in text
+
+
+def test_running_state_fails_without_a_regulator(tmp_path):
+    state = tmp_path / "core_state.inc"
+    state.write_text(state_lines(skip=("vadj180",)))
+    with pytest.raises(SystemExit, match="vadj180"):
+        integer.running_state(state)
