@@ -12,3 +12,7 @@ The cause of attempts 1 and 2 is in the pump: with en low the units' select swit
 The ring's slow drift of about -0.3% in its first 200 ns is not explained yet. It may still be the regulators, whose loop settles in about 200 ns and starts from whatever vadj the held ring left, or a slower node of v2i; the record does not hold the nodes to tell them apart. The vco bench's decks hold vadj with a fixed divider and end 20 to 30 ns after the kick, so they would not show it. Until it is found, the spur is measured while the loop follows that drift, with the lock error and the phase error printed beside it, and the row's figure is the spur over the whole record.
 
 With attempts 3 and 4 in place, `signoff sim` of the integer bench on commit 053e28b (schematic) gave at tt a lock error of -1571 ppm over the six measured cycles, a phase error growing from 24 to 213 ps, and a spur of -75.2 dBc (halves -79.2 and -74.3 dBc, floor -63.1 dBc). At ss it gave -1406 ppm, 44 to 213 ps and -63.3 dBc (halves -62.2 and -65.9 dBc, floor -54.3 dBc).
+
+The drift was then found in a diagnostic run outside the bench: the locked deck of the tt run above (commit e4a64e8), with vctrl held at its preset by a source and the nodes of the regulators and v2i saved, over 300 ns. v2i's filtered reference and settle node stayed at their operating point (1.130 and 1.800 V) and pbias moved 0.6 mV, but each regulator's vadj went from its operating point of 0.864 V down to 0.833 V and then up past 1.058 V at 264 ns, still rising, while the ring ran at 802.3, 798.6, 800.9 and 800.6 MHz over the same time. vadj moves the buffers' first stage, whose input load is part of the ring node's, so the ring followed the regulators. The bench now starts each vadj 0.19 V above the operating point, near where it settles at 800 MHz, and each buffer's gate by 0.8 of that, as the phases bench does.
+
+With that start, `signoff sim signoff/coiquad.toml integer --corner tt` on commit 467b903 gave a lock error of +444 ppm over the measured cycles, a phase error going from 39 to -14 ps, vctrl moving 0.24 mV, and a spur of -55.1 dBc (halves -56.9 and -65.4 dBc) with its floor at -48.7 dBc. The loop is near lock but the seven-cycle record still carries the end of the start, so the floor does not yet resolve -50 dBc. A run of the same bench with trtol at 7 in the locked run, as the loop bench's transistor run uses, cost 357 CPU s against 565 but raised the floor to -41.6 dBc, so the integer bench keeps trtol at 1.
