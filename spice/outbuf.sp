@@ -17,18 +17,18 @@ XMp1 a gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 * The self-bias and vadj resistors are drawn as runs of short segments. Each segment carries its own share of
 * the poly's substrate capacitance, and the gate sees the near segments only: lumped as one device, half of
 * the 180 um run would sit on the gate and slow the ring at its top code by about 4%.
-XRself1 gate self1 vss sky130_fd_pr__res_xhigh_po_0p35 l=22.5 $ eight segments make about 1.2 Mohm, with Radj a 20 ns time constant, 8 periods at 400 MHz
-XRself2 self1 self2 vss sky130_fd_pr__res_xhigh_po_0p35 l=22.5 $ segment of Rself
-XRself3 self2 self3 vss sky130_fd_pr__res_xhigh_po_0p35 l=22.5 $ segment of Rself
-XRself4 self3 self4 vss sky130_fd_pr__res_xhigh_po_0p35 l=22.5 $ segment of Rself
-XRself5 self4 self5 vss sky130_fd_pr__res_xhigh_po_0p35 l=22.5 $ segment of Rself
-XRself6 self5 self6 vss sky130_fd_pr__res_xhigh_po_0p35 l=22.5 $ segment of Rself
-XRself7 self6 self7 vss sky130_fd_pr__res_xhigh_po_0p35 l=22.5 $ segment of Rself
-XRself8 self7 a vss sky130_fd_pr__res_xhigh_po_0p35 l=22.5 $ segment of Rself
-XRadj1 gate adj1 vss sky130_fd_pr__res_xhigh_po_0p35 l=11.25 $ four segments make about 300 kohm, enough duty range at ff and -40 C
-XRadj2 adj1 adj2 vss sky130_fd_pr__res_xhigh_po_0p35 l=11.25 $ segment of Radj
-XRadj3 adj2 adj3 vss sky130_fd_pr__res_xhigh_po_0p35 l=11.25 $ segment of Radj
-XRadj4 adj3 vadj vss sky130_fd_pr__res_xhigh_po_0p35 l=11.25 $ segment of Radj
+XRself1 gate self1 vss sky130_fd_pr__res_xhigh_po_0p35 l=7.5 $ eight segments make about 400 kohm; with Radj about a 7 ns time constant, so the gate re-biases soon after a latched start
+XRself2 self1 self2 vss sky130_fd_pr__res_xhigh_po_0p35 l=7.5 $ segment of Rself
+XRself3 self2 self3 vss sky130_fd_pr__res_xhigh_po_0p35 l=7.5 $ segment of Rself
+XRself4 self3 self4 vss sky130_fd_pr__res_xhigh_po_0p35 l=7.5 $ segment of Rself
+XRself5 self4 self5 vss sky130_fd_pr__res_xhigh_po_0p35 l=7.5 $ segment of Rself
+XRself6 self5 self6 vss sky130_fd_pr__res_xhigh_po_0p35 l=7.5 $ segment of Rself
+XRself7 self6 self7 vss sky130_fd_pr__res_xhigh_po_0p35 l=7.5 $ segment of Rself
+XRself8 self7 a vss sky130_fd_pr__res_xhigh_po_0p35 l=7.5 $ segment of Rself
+XRadj1 gate adj1 vss sky130_fd_pr__res_xhigh_po_0p35 l=3.75 $ four segments make about 100 kohm, a quarter of Rself as before, for the same duty range
+XRadj2 adj1 adj2 vss sky130_fd_pr__res_xhigh_po_0p35 l=3.75 $ segment of Radj
+XRadj3 adj2 adj3 vss sky130_fd_pr__res_xhigh_po_0p35 l=3.75 $ segment of Radj
+XRadj4 adj3 vadj vss sky130_fd_pr__res_xhigh_po_0p35 l=3.75 $ segment of Radj
 Cw_gate gate vss 1f $ 10 um
 Cw_a a vss 1f $ 10 um
 

@@ -160,7 +160,7 @@ is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 `signoff/pending`, which `make test` prints at the end.
 
 Other targets: one per block deck (`make ring`, `make cp`, `make drift`, ... at `CORNER`), `make vco`, `make divider`,
-`make mash-cosim`, `make dev-loop` (the behavioural development loop, outside every row) and `make loop-full`
+`make mash-cosim`, `make phases-temperature` (the phases bench on three mismatch samples at -40 and 125 °C, tt process), `make dev-loop` (the behavioural development loop, outside every row) and `make loop-full`
 (the whole loop on transistors from preset to lock, about an hour a corner).
 
 ## Layout of the repository
@@ -169,8 +169,8 @@ Other targets: one per block deck (`make ring`, `make cp`, `make drift`, ... at 
 |---|---|
 | `spice/` | one block a file; `oscillator.sp`, `mmd.sp` and `pll_core.sp` are the parents |
 | `rtl/` | `mash111.sv` |
-| `benches/` | block decks (`*_tb.sp`), the `vco`, `loop` and `divider` bench drivers, the d_cosim wrapper (`cosim/`), the development loop (`dev/`) |
-| `coiquad/` | measurements on waveforms, the band rule, the pump's gain and the divider's measurements, the ngspice runner, the bit-true modulator reference, netlist counts |
+| `benches/` | block decks (`*_tb.sp`), the `vco`, `model`, `loop`, `divider`, `phases` and `integer` bench drivers, the d_cosim wrapper (`cosim/`), the development loop (`dev/`) |
+| `coiquad/` | measurements on waveforms, the band rule, the pump's gain and the divider's measurements, gaps and duty of the four phases, the spur from edge times, supply branches by block, the ngspice runner, the bit-true modulator reference, netlist counts |
 | `tests/cases/` | the project's own tests |
 | `signoff/` | the configuration, the copy of the locked limits, and the pending list |
 | `doc/` | design notes, the design review table, failure notes and plots |
