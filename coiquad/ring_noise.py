@@ -402,7 +402,7 @@ def settle(header, netlist, workdir, vdd, code, vctrl, nodeset=None):
 
 
 def plan():
-    """Slots of the kicked run: p0 kicks over one cycle, one of twice the charge, then core supply kicks.
+    """Slots of the kicked run: p0 kicks over one cycle with one of twice the charge, then core supply kicks.
 
     Each slot lasts a little over 1.6 periods, so the p0 kicks visit their phases in steps of
     NODE_STEP / NODE_KICKS of a cycle, which keeps the wait for the next phase short. The core
@@ -411,7 +411,10 @@ def plan():
     """
     kicks = [("node", (index * NODE_STEP % NODE_KICKS) / NODE_KICKS, NODE_CHARGE, 1.0)
              for index in range(NODE_KICKS)]
-    kicks.append(("node", 0.0, 2 * NODE_CHARGE, 1.0))
+    # The kick of twice the charge follows the first at once. Placed after the others, it landed 0.027 of
+    # a cycle later than the first at ff, on the steep side of the peak, where the linear interpolation
+    # between samples read 22% off.
+    kicks.insert(1, ("node", 0.0, 2 * NODE_CHARGE, 1.0))
     kicks += [("supply", index / (NODES * SUPPLY_KICKS), SUPPLY_CHARGE, 1.0 / NODES) for index in range(SUPPLY_KICKS)]
     quiet = (None, 0.0, 0.0, 1.0)
     slots = [quiet]

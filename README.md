@@ -20,27 +20,39 @@ is a hand-written SPICE subcircuit on the kit's devices, and the modulator is sy
 ## Results
 
 Every figure here is from the schematic (junction areas and estimated wire loads, nothing drawn or
-extracted yet), and comes from one CI run: `.ci/run` on a clean clone of commit 049ca2c with an empty HOME,
-whose `signoff run signoff/coiquad.toml` ran the vco, model, divider and loop benches at tt, ss and ff side
-by side on 8 cores, and the model bench again with the planted filter fault. The figures are those the
-benches printed (`build/signoff/coiquad/spec/BENCH/CORNER/command.log`). That run's verdict was
-SIGNOFF OPEN: every failing item is in `signoff/pending`.
+extracted yet). The transistor rows come from one CI run: `.ci/run` on a clean clone of commit 7138b0a with
+an empty HOME, whose `signoff run signoff/coiquad.toml` ran the vco, loop, divider and integer benches at
+their corners, the phases bench on ten mismatch samples at tt, and the model bench, side by side on 8 cores.
+The figures are those the benches printed (`build/signoff/coiquad/spec/BENCH/CORNER/command.log`). That
+run ended in SIGNOFF FAIL, because the model bench stopped at ff on its own linearity check of the ring's
+charge kicks (`doc/failures/ring-noise-kick-phase.md`). The model rows below are from `signoff sim
+signoff/coiquad.toml model --corner C` on the commit that moved that kick, which changes nothing else, and
+the full CI has not been run on that commit here.
 
 | row of the specification | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| range_low (lowest chosen band, bottom) | at most 400 MHz | 377.6 | 374.9 | 370.9 | vco bench |
-| range_high (highest chosen band, top) | at least 800 MHz | 954.4 | 864.1 | 965.5 | vco bench |
-| band_overlap (least, adjacent bands) | at least 10 % | 89.5 | 80.2 | 95.4 | vco bench |
-| jitter, 10 kHz to 25 MHz, worst fractional point (ps rms, estimate from device noise) | at most 40 | 27.9 | 27.6 | 34.0 | model bench |
-| phase_margin, least over bands, Nint 8 to 16 and the window, logic's trim (deg) | at least 50 | 55.6 | 53.1 | 56.6 | model bench |
+| range_low (lowest chosen band, bottom) | at most 400 MHz | 379.9 | 377.9 | 372.4 | vco bench |
+| range_high (highest chosen band, top) | at least 800 MHz | 953.5 | 866.6 | 932.1 | vco bench |
+| band_overlap (least, adjacent bands) | at least 10 % | 88.7 | 79.6 | 87.8 | vco bench |
+| quadrature, worst of ten mismatch samples at 800 MHz (deg) | at most 4 | 3.49 | | | phases bench |
+| duty, worst of ten samples, four outputs, 400, 600 and 800 MHz | at most 3 % | 1.09 | | | phases bench |
+| power, every analog block in lock at 801 MHz, loaded outputs | at most 25 mW, tt | 4.02 | | | integer bench |
+| ref_spur at 800 MHz (schematic; the row is on the extracted ring) | at most -35 dBc, ss | | -70.9 | | integer bench, not resolved, pending |
+| jitter, 10 kHz to 25 MHz, worst fractional point (ps rms, estimate from device noise) | at most 40 | 28.7 | 28.2 | 35.7 | model bench |
+| phase_margin, least over bands, Nint 8 to 16 and the window, logic's trim (deg) | at least 50 | 55.7 | 53.0 | 56.7 | model bench |
 | settle, 10% step with modulator and dither running (us) | at most 5 | 10, not settled | 10, not settled | 10, not settled | model bench, missed |
-| model_agreement, largest difference per cycle over the peak phase error | at most 20 % | 3.4 | 9.1 | 2.4 | loop bench, settling run against the model |
-| lock_typical (16-cycle error at N = 15 3/8) | at most 100 ppm, tt | 4.6 | | | loop bench, settling run |
-| lock_corners | at most 100 ppm | 4.6 | 31.8 | 6.7 | loop bench, settling run |
-| ref_spur, power, quadrature, duty, logic rows | | | | | not built yet, listed in `signoff/pending` |
+| model_agreement, largest difference per cycle over the peak phase error | at most 20 % | 3.5 | 9.2 | 2.6 | loop bench, settling run against the model |
+| lock_typical (16-cycle error at N = 15 3/8) | at most 100 ppm, tt | 9.6 | | | loop bench, settling run |
+| lock_corners | at most 100 ppm | 9.6 | 5.3 | -12.6 | loop bench, settling run |
+| logic rows | | | | | not built yet, listed in `signoff/pending` |
 
-The jitter stretch row (32 ps) is missed at ff. The planted fault (the filter's zero resistor at half its
-length) was caught by the phase-margin row.
+The spur row is judged at ss on the drawn and extracted ring, which is not built yet. On the schematic the
+integer bench read -70.9 dBc at ss, but its seven measured reference cycles were still 1276 ppm off lock there
+(80 ppm at tt, where it read -68.9 dBc), so the record does not yet resolve a spur near -50 dBc
+(`integer_record_settling`). Both planted faults were caught in that run: the filter's zero resistor at half
+its length by the phase-margin row, and a pump hold capacitor with its body on vss (about 45 mW more) by the
+power row. The jitter stretch row (32 ps) is missed at ff, and the modulator, ring and pump-and-filter
+terms miss their budget lines (listed in `signoff/pending`).
 
 The bands are chosen at each corner by one rule over all 64 codes (`coiquad/bands.py`, also described in
 `doc/datasheet.md`), between the vref_lo and vref_hi that the bias block gives at that corner.
@@ -63,60 +75,60 @@ with it 2 ns late. Both runs use a relative tolerance of 2e-3.
 | figure of our own (goal) | bound | tt | ss | ff | run |
 |---|---|---|---|---|---|
 | start failures: rest and both latched states, lowest and highest chosen band, every gap within 1° of 90° after settling | 0 | 0 | 0 | 0 | vco bench |
-| worst gap after a start (degrees from 90) | | 0.09 | 0.20 | 0.16 | vco bench |
+| worst gap after a start (degrees from 90) | | 0.07 | 0.09 | 0.10 | vco bench |
 | divider counts against the modulator, transistor run | 0 errors of at least 6 | 0 of 7 | 0 of 7 | 0 of 7 | loop bench, transistor run |
-| filter change over the expected pump charge, early / late fb_clk | 0.5 to 2 | 1.02 / 0.86 | 1.08 / 0.67 | 1.00 / 0.89 | loop bench, transistor run |
+| filter change over the expected pump charge, early / late fb_clk | 0.5 to 2 | 1.03 / 0.87 | 1.09 / 0.70 | 1.01 / 0.88 | loop bench, transistor run |
 | divider errors at 800 MHz, every ratio 5 to 20 in modulator steps | 0 | 0 | 0 | 0 | divider bench |
-| least counting limit over the corners less 1.2 times the greatest v2i limit | at least 0 | | | 2300 − 1.2 × 1058.2 = 1030.2 | divider and vco benches |
-| least room left for a target at the other end of −40 to 125 °C | at least 0 | 3.11 % | 2.76 % | 5.62 % | vco bench |
-| jitter term at 405 MHz: modulator (ps) | at most 18 | 19.6 | 15.1 | 24.4 | model bench: missed, pending |
-| jitter term: pump folding, worst of 405 and 795 MHz (ps) | at most 8 | 2.6 | 3.8 | 1.7 | model bench |
-| jitter term at 405 MHz: v2i and bias (ps) | at most 12 | 11.7 | 14.2 | 9.3 | model bench: missed at ss, pending |
-| jitter term at 405 MHz: ring (ps) | at most 9 | 13.5 | 14.6 | 20.7 | model bench: missed, pending |
-| jitter term at 405 MHz: filter resistors and pump current in power sum (ps) | at most 5 | 8.3 | 10.2 | 6.7 | model bench: missed, pending |
+| least counting limit over the corners less 1.2 times the greatest v2i limit | at least 0 | | | 2300 − 1.2 × 1056.2 = 1032.6 | divider and vco benches |
+| least room left for a target at the other end of −40 to 125 °C | at least 0 | 1.60 % | 1.46 % | 4.06 % | vco bench |
+| jitter term at 405 MHz: modulator (ps) | at most 18 | 19.3 | 14.9 | 24.7 | model bench |
+| jitter term: pump folding, worst of 405 and 795 MHz (ps) | at most 8 | 2.6 | 3.7 | 1.5 | model bench |
+| jitter term at 405 MHz: v2i and bias (ps) | at most 12 | 11.7 | 14.3 | 8.6 | model bench |
+| jitter term at 405 MHz: ring (ps) | at most 9 | 15.5 | 15.8 | 23.5 | model bench |
+| jitter term at 405 MHz: filter resistors and pump current in power sum (ps) | at most 5 | 8.3 | 10.2 | 6.3 | model bench |
 
 Other figures of the same run:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | window vref_lo / vref_hi from the bias block (V) | 0.504 / 1.198 | 0.481 / 1.137 | 0.528 / 1.259 |
-| chosen band codes | 29, 34 | 33, 38 | 23, 27 |
-| least band span, largest band spacing | 2.174, 1.163 | 2.016, 1.143 | 2.254, 1.154 |
-| Kvco/f over the chosen bands and window (1/V) | 0.91 to 1.32 | 0.83 to 1.33 | 0.90 to 1.35 |
-| top code at vref_hi, bare / loaded by the buffers (MHz) | 2103.9 / 1518.5 | 1696.9 / 1223.9 | 2643.5 / 1910.6 |
-| highest chosen band with vctrl at vdd (MHz) | 1058.2 | 948.2 | 1056.4 |
+| chosen band codes | 29, 34 | 33, 38 | 22, 26 |
+| least band span, largest band spacing | 2.161, 1.162 | 2.007, 1.143 | 2.158, 1.149 |
+| Kvco/f over the chosen bands and window (1/V) | 0.89 to 1.34 | 0.83 to 1.32 | 0.88 to 1.25 |
+| top code at vref_hi, bare / loaded by the buffers (MHz) | 2103.9 / 1513.0 | 1696.9 / 1225.8 | 2643.5 / 1892.2 |
+| loaded top over bare top (design review G4 asks 0.8 at ss) | 0.719 | 0.722 | 0.716 |
+| highest chosen band with vctrl at vdd (MHz) | 1056.2 | 950.3 | 1020.0 |
 | divider: highest frequency at which every ratio 5 to 20 counts right (MHz, 100 MHz steps) | 3000 | 2300 | 3600 |
-| band chosen for 768.75 MHz, icp_code from the logic's trim, pump gain around its lock offset | 34, 19, 1.00 | 38, 23, 0.92 | 27, 19, 1.02 |
-| Kvco of that band at lock (MHz/V) | 781 | 622 | 789 |
-| crossover span over bands and ratios, logic's trim (MHz) | 0.69 to 1.00 | 0.71 to 0.97 | 0.74 to 1.04 |
-| settling run: within 100 ppm after (us) | 0.62 | 1.15 | 1.13 |
+| band chosen for 768.75 MHz, icp_code from the logic's trim, pump gain around its lock offset | 34, 19, 1.00 | 38, 23, 0.91 | 26, 20, 1.02 |
+| Kvco of that band at lock (MHz/V) | 779 | 626 | 732 |
+| settling run: within 100 ppm after (us) | 0.47 | 0.87 | 0.91 |
+| quadrature error at 400 MHz, worst of ten samples (deg) | 4.35 | | |
 
-The tuning curves at tt are in `doc/vco_tuning.png` and the settling run at tt in `doc/lock_tt.png`, both
+The phases bench's per-sample figures of this run and the power by block are in `doc/datasheet.md`. The tuning curves at tt are in `doc/vco_tuning.png` and the settling run at tt in `doc/lock_tt.png`, both
 from runs of the benches at tt on commit 0987a27 outside CI. They show the first loop's v2i, pump and divider
-and have not been redrawn since. Block figures are in `doc/datasheet.md`. The oscillator's drift with
-temperature at a fixed vctrl is in `doc/runs/drift.txt`, from the earlier v2i.
+and have not been redrawn since. The oscillator's drift with temperature at a fixed vctrl is in
+`doc/runs/drift.txt`, from the earlier v2i.
 
 ### Simulation cost
 
-CPU seconds as each bench printed them in the same CI run, with up to nine bench jobs sharing 8 cores, so
+CPU seconds as each bench printed them in the same CI run, with up to eight bench jobs sharing 8 cores, so
 each is slower than on an idle machine.
 
 | run | tt | ss | ff |
 |---|---|---|---|
-| vco bench | 625 | 486 | 646 |
-| model bench | 422 | 426 | 504 |
-| divider bench | 491 | 435 | 570 |
-| loop bench, whole | 1083 | 1036 | 1455 |
-| loop bench, settling run | 229 | 230 | 263 |
-| loop bench, `pll_core` operating point | 33 | 57 | 120 |
-| loop bench, transistor run (time steps) | 610 (15791) | 513 (13266) | 854 (18687) |
-| ngspice cost per transistor-step (1446 transistors in `pll_core`) | 26.5 us | 26.5 us | 31.4 us |
+| vco bench | 721 | 551 | 722 |
+| model bench | 448 | 409 | stopped (661 in `signoff sim` on the next commit) |
+| divider bench | 164 | 181 | 221 |
+| loop bench, whole | 674 | 669 | 1071 |
+| loop bench, transistor run (time steps) | 297 (7456) | 281 (7024) | 557 (8731) |
+| integer bench | 665 | 589 | |
+| phases bench, each of ten samples | 294 to 339 | | |
 
-The model bench with the planted fault ran again at the three corners (498 s of wall time). The whole CI run
-(`.ci/run`) took 2743 s (46 minutes) of wall time on 8 cores and 172.8 CPU-minutes, as GNU time counted them
-over `make test`, against 95.9 in the run of dc95972 before the model bench and its fault joined sign-off.
-That leaves little of the 240 that two cores allow once the phases and integer benches come
-(`ci_cpu_budget` in `signoff/pending`).
+The loop and integer benches solve with KLU, and the loop bench's transistor run takes trtol 7, which ngspice
+otherwise cuts to 1 for the whole deck once it holds an XSPICE device (`doc/failures/loop-bench-cost.md`). The
+divider bench searches its counting limit from the top with short runs first (`doc/failures/divider-bench-cost.md`).
+The whole CI run took 3143 s of wall time on 8 cores and 231.8 CPU-minutes, as GNU time counted them over
+`make test`, against 183.9 in the run of 08bb7d8 before the phases and integer benches joined sign-off.
 
 ### Phase-domain model
 

@@ -59,51 +59,50 @@ four CPU-minutes, since the vco bench judges the same drift at every corner in s
 
 Quadrature and duty come from the phases bench: v2i, ring, the four buffers with their regulators, the bias
 block, the divider's clock-input load on every tap and a clkbuf_16 input with 50 fF on every output, in one
-transient at 800, 600 and 400 MHz. The ten mismatch samples below are from `signoff sim signoff/coiquad.toml
-phases --corner tt --samples 10` on commit 231e080 (schematic, tt, 27 °C). Their gaps, duty cycles and the
-share of each stage are in `doc/runs/phases_tt.txt`, and three samples at each end of the temperature range
+transient at 800, 600 and 400 MHz. The ten mismatch samples below are from the clean-clone CI run of commit 7138b0a (schematic, tt,
+27 °C). The gaps, duty cycles and share of each stage of an earlier run of the same samples (commit 231e080,
+with the buffers' longer self-bias resistors) are in `doc/runs/phases_tt.txt`, and three samples at each end of the temperature range
 are in `doc/runs/phases_temperature.txt`.
 
 | sample | quadrature error at 800 MHz (deg) | at 400 MHz (deg) | worst duty error over 400, 600 and 800 MHz (%) |
 |---|---|---|---|
-| 1 | 3.34 | 3.98 | 0.68 |
-| 2 | 1.70 | 1.12 | 0.65 |
-| 3 | 1.25 | 2.23 | 0.47 |
-| 4 | 0.75 | 2.31 | 0.65 |
-| 5 | 1.50 | 2.87 | 0.49 |
-| 6 | 1.29 | 0.82 | 0.39 |
-| 7 | 1.62 | 2.46 | 0.56 |
-| 8 | 2.29 | 1.83 | 0.59 |
-| 9 | 1.92 | 1.92 | 0.58 |
-| 10 | 1.18 | 2.24 | 1.17 |
+| 1 | 3.49 | 4.35 | 0.83 |
+| 2 | 1.65 | 1.00 | 0.79 |
+| 3 | 1.50 | 2.30 | 0.71 |
+| 4 | 1.00 | 2.29 | 0.93 |
+| 5 | 1.33 | 2.69 | 0.72 |
+| 6 | 1.47 | 0.87 | 0.62 |
+| 7 | 1.88 | 2.72 | 0.71 |
+| 8 | 2.43 | 1.99 | 0.67 |
+| 9 | 1.61 | 2.03 | 0.83 |
+| 10 | 1.08 | 2.16 | 1.09 |
 
-At 800 MHz the ring, the buffers' first stage, the rest of each buffer and the regulator move the gaps by
-similar amounts (up to 1.7°), while the coupling capacitors move them by less than 0.1°. The step of 1/32 of
+In the run of 231e080, at 800 MHz the ring, the buffers' first stage, the rest of each buffer and the regulator moved the gaps by
+similar amounts (up to 1.7°), while the coupling capacitors moved them by less than 0.1°. The step of 1/32 of
 the 800 MHz period leaves about 0.35° of numerical error in the worst sample (3.00° at 1/48).
 
 Power comes from the integer bench, which runs the whole loop on transistors at N = 16 with one supply branch
-a block. From `signoff sim signoff/coiquad.toml integer --corner tt` on commit e4a64e8 (schematic, tt,
-801 MHz, outputs loaded as above):
+a block. From the clean-clone CI run of commit 7138b0a (schematic, tt, 799 MHz, outputs loaded as above):
 
 | block | power (mW) | share |
 |---|---|---|
-| outbuf (four) | 1.74 | 42.8 % |
-| divider | 0.75 | 18.6 % |
-| v2i | 0.71 | 17.5 % |
-| ring | 0.52 | 12.9 % |
+| outbuf (four) | 1.73 | 43.1 % |
+| divider | 0.75 | 18.7 % |
+| v2i | 0.70 | 17.4 % |
+| ring | 0.51 | 12.7 % |
 | bias | 0.13 | 3.2 % |
 | retime | 0.09 | 2.1 % |
-| dutyreg (four) | 0.06 | 1.5 % |
+| dutyreg (four) | 0.05 | 1.3 % |
 | cp | 0.04 | 1.0 % |
 | pfd | 0.02 | 0.5 % |
 | vforce, lpf | 0.00 | 0 |
-| all analog blocks | 4.06 | |
+| all analog blocks | 4.02 | |
 
 The reference spur is measured from the rising edges of clk0 in the same run. On the schematic it read
--53.1 dBc at tt in that run, but the largest bin between the carrier and the spur was -44.2 dBc, because the
-loop was still following a slow drift of the ring after its start (lock error -1503 ppm), so the record does
-not resolve a spur below that floor. The row is judged at ss on the drawn and extracted ring, which is not
-built yet.
+-68.9 dBc at tt and -70.9 dBc at ss in that run, with the largest bin between the carrier and the spur at
+-58.9 and -63.1 dBc. The loop was still 80 ppm (tt) and 1276 ppm (ss) off lock over the seven measured
+reference cycles, so the record does not yet resolve a spur near -50 dBc. The row is judged on the drawn and
+extracted ring, which is not built yet.
 
 ## Oscillator and loop
 
