@@ -16,6 +16,7 @@ from coiquad import bands, measure, ngspice, spur, supply  # noqa: E402
 from coiquad.meter import Meter  # noqa: E402
 from model import trim  # noqa: E402
 import loop  # noqa: E402
+from phases import GATE_SHARE, VADJ_RISE  # noqa: E402
 import vco  # noqa: E402
 
 REFERENCE_HZ = 50e6
@@ -49,11 +50,8 @@ VECTORS = ["v(ref)", "v(fb_clk)", "v(clk0)", "v(vctrl)"]
 
 # The operating point holds the ring still, and from there the duty regulators took over 300 ns to reach
 # their running vadj, which moved the ring by 0.3% through the buffers' input load while the loop was
-# measured. So vadj starts VADJ_RISE above the operating point, about where it settles at 800 MHz, and each
-# buffer's gate GATE_SHARE of that, the share that its self-bias and vadj resistors give it, as in the
-# phases bench.
-VADJ_RISE = 0.19
-GATE_SHARE = 0.8
+# measured. So each vadj and buffer gate starts where the phases bench starts them (VADJ_RISE and
+# GATE_SHARE there), about where they settle at 800 MHz at tt.
 PHASES = (0, 90, 180, 270)
 
 
