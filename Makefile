@@ -33,11 +33,23 @@ build/headers/%.spice: signoff/coiquad.limits.toml benches/header.py
 	@mkdir -p $(@D)
 	$(PYTHON) benches/header.py $* > $@
 
-rtl: build/rtl/mash111.vvp
+# RTL: the package follows coiquad/control.py, and any compiler warning fails the build
+RTL_SOURCES := rtl/pll_ctrl_pkg.sv $(filter-out rtl/pll_ctrl_pkg.sv,$(wildcard rtl/*.sv))
+
+rtl: build/rtl/mash111.vvp build/rtl/pll_ctrl.vvp
+
+rtl/pll_ctrl_pkg.sv: coiquad/control.py coiquad/bands.py rtl/gen_pkg.py
+	$(PYTHON) rtl/gen_pkg.py
 
 build/rtl/mash111.vvp: rtl/mash111.sv
 	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -Wall -o $@ $< 2> $@.log || { cat $@.log; exit 1; }
+	@if [ -s $@.log ]; then cat $@.log; rm -f $@; exit 1; fi
+
+build/rtl/pll_ctrl.vvp: $(RTL_SOURCES)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s pll_ctrl -o $@ $(RTL_SOURCES) 2> $@.log || { cat $@.log; exit 1; }
+	@if [ -s $@.log ]; then cat $@.log; rm -f $@; exit 1; fi
 
 build/cells.spice: $(CELLS:%=spice/%.sp)
 	@mkdir -p $(@D)
