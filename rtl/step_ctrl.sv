@@ -103,7 +103,7 @@ module step_ctrl
 
   logic slew_due;
 
-  assign slew_due = since_word >= TIMER_BITS'(SLEW_CYCLES);
+  assign slew_due = since_word >= TIMER_BITS'(SLEW_CYCLES - 1);
 
   // hop arithmetic steps
   logic [14:0] remainder_shifted;
