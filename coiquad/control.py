@@ -160,3 +160,35 @@ def slew(start_word, target_word):
             present -= step
         words.append(present)
     return words
+
+
+class LockDetector:
+    """The lock flag of pll_ctrl, one window at a time.
+
+    window(edges) takes the fb_clk edges counted in one window of LOCK_WINDOW reference cycles and
+    returns the flag after that window. Lock is declared when LOCK_WINDOWS windows in a row are each
+    within one edge and total exactly; while locked the differences are added up and the flag drops
+    when the sum reaches LOCK_SLIP either way or one window is off by two or more.
+    """
+
+    def __init__(self):
+        self.locked = False
+        self.run = []
+        self.slip = 0
+
+    def window(self, edges):
+        difference = edges - LOCK_WINDOW
+        if self.locked:
+            self.slip += difference
+            if abs(difference) > 1 or abs(self.slip) >= LOCK_SLIP:
+                self.locked = False
+                self.slip = 0
+                self.run = []
+        elif abs(difference) > 1:
+            self.run = []
+        else:
+            self.run = (self.run + [difference])[-LOCK_WINDOWS:]
+            if len(self.run) == LOCK_WINDOWS and sum(self.run) == 0:
+                self.locked = True
+                self.slip = 0
+        return self.locked

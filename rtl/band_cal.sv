@@ -51,6 +51,7 @@ module band_cal
     LIMIT_TOP,
     RETURN,
     SQUARE,
+    LOAD_SELF,
     SELF_PRODUCT,
     DECIDE,
     CROSS_PRODUCT,
@@ -105,23 +106,8 @@ module band_cal
 
   assign middle = (7'(found) + upper) >> 1;
 
-  // multiplier operands
+  // multiplier operands, loaded as each product starts
   logic [11:0] multiplicand, multiplier;
-
-  always_comb begin
-    multiplicand = '0;
-    multiplier   = '0;
-    case (step)
-      LIMIT_BOTTOM: begin multiplicand = found_low;  multiplier = SPACING_BITS; end
-      LIMIT_TOP:    begin multiplicand = found_high; multiplier = OVERLAP_BITS; end
-      SELF_PRODUCT: begin multiplicand = index_low;  multiplier = index_high;   end
-      CROSS_PRODUCT: begin
-        if (index_low_side) begin multiplicand = index_low; multiplier = best_high;  end
-        else                begin multiplicand = best_low;  multiplier = index_high; end
-      end
-      default: ;
-    endcase
-  end
 
   logic [23:0] product_next;
 
@@ -175,6 +161,8 @@ module band_cal
       want_high      <= 1'b0;
       result_ok      <= 1'b0;
       product        <= '0;
+      multiplicand   <= '0;
+      multiplier     <= '0;
       bit_index      <= '0;
       square         <= '0;
       square_sticky  <= 1'b0;
@@ -286,9 +274,11 @@ module band_cal
                   result_ok <= 1'b0;
                   step      <= RETURN;
                 end else begin
-                  product   <= '0;
-                  bit_index <= 5'd11;
-                  step      <= LIMIT_BOTTOM;
+                  product      <= '0;
+                  multiplicand <= found_low;
+                  multiplier   <= SPACING_BITS;
+                  bit_index    <= 5'd11;
+                  step         <= LIMIT_BOTTOM;
                 end
               end
             endcase
@@ -302,10 +292,12 @@ module band_cal
           // next limit: min(bottom * SPACING, top * OVERLAP)
           LIMIT_BOTTOM: begin
             if (bit_index == 5'd0) begin
-              limit     <= product_next;
-              product   <= '0;
-              bit_index <= 5'd11;
-              step      <= LIMIT_TOP;
+              limit        <= product_next;
+              product      <= '0;
+              multiplicand <= found_high;
+              multiplier   <= OVERLAP_BITS;
+              bit_index    <= 5'd11;
+              step         <= LIMIT_TOP;
             end else begin
               product   <= product_next;
               bit_index <= bit_index - 1'b1;
@@ -341,12 +333,18 @@ module band_cal
             square        <= square_sum[25:1];
             square_sticky <= square_sticky | square_sum[0];
             if (bit_index == 5'd29) begin
-              product   <= '0;
-              bit_index <= 5'd11;
-              step      <= step_t'(band_total == '0 ? CLOSE : SELF_PRODUCT);
+              step <= step_t'(band_total == '0 ? CLOSE : LOAD_SELF);
             end else begin
               bit_index <= bit_index + 1'b1;
             end
+          end
+
+          LOAD_SELF: begin
+            product      <= '0;
+            multiplicand <= index_low;
+            multiplier   <= index_high;
+            bit_index    <= 5'd11;
+            step         <= SELF_PRODUCT;
           end
 
           // which end limits this band's room: the bottom when word^2 <= bottom * top * 2^30
@@ -379,7 +377,9 @@ module band_cal
               end
               step <= CLOSE;
             end else begin
-              step <= CROSS_PRODUCT;
+              multiplicand <= index_low_side ? index_low : best_low;
+              multiplier   <= index_low_side ? best_high : index_high;
+              step         <= CROSS_PRODUCT;
             end
           end
 
@@ -400,10 +400,8 @@ module band_cal
 
           CLOSE: begin
             if (band_total != '0 && 4'(index) + 4'd1 < band_total) begin
-              index     <= index + 1'b1;
-              product   <= '0;
-              bit_index <= 5'd11;
-              step      <= SELF_PRODUCT;
+              index <= index + 1'b1;
+              step  <= LOAD_SELF;
             end else begin
               pick_done  <= 1'b1;
               pick_found <= band_total != '0 && {1'b0, word} > best_bottom_word

@@ -30,6 +30,7 @@ module fb_counter (
   // sampled on ref_clk's falling edge
   logic [11:0] gray_meta;
   logic [11:0] gray_sync;
+  logic [11:0] binary_sync;
 
   always_ff @(negedge ref_clk or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
@@ -41,9 +42,14 @@ module fb_counter (
     end
   end
 
-  // Gray to binary
+  // Gray to binary, registered on the rising edge so the users get a whole cycle
   for (genvar bit_index = 0; bit_index < 12; bit_index++) begin : gray_to_binary
-    assign count[bit_index] = ^gray_sync[11:bit_index];
+    assign binary_sync[bit_index] = ^gray_sync[11:bit_index];
+  end
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n) count <= '0;
+    else            count <= binary_sync;
   end
 
 endmodule

@@ -72,16 +72,14 @@ module step_ctrl
   logic [13:0]           remainder;
   logic [5:0]            bit_index;
 
-  // present and new bands
+  // present and new bands; their sums are registered for the hop arithmetic
   logic [11:0] present_low, present_high, new_low, new_high;
   logic [12:0] present_sum, new_sum;
 
   assign present_low  = table_low[band_index*12 +: 12];
   assign present_high = table_high[band_index*12 +: 12];
-  assign new_low      = table_low[hop_index*12 +: 12];
-  assign new_high     = table_high[hop_index*12 +: 12];
-  assign present_sum  = {1'b0, present_low} + {1'b0, present_high};
-  assign new_sum      = {1'b0, new_low} + {1'b0, new_high};
+  assign new_low      = table_low[pick_index*12 +: 12];
+  assign new_high     = table_high[pick_index*12 +: 12];
 
   // the present band holds the target when bottom < target < top, in counts
   logic [25:0] present_bottom_word, present_top_word;
@@ -136,6 +134,8 @@ module step_ctrl
       remainder    <= '0;
       bit_index    <= '0;
       hop_index    <= '0;
+      present_sum  <= '0;
+      new_sum      <= '0;
       pick_start   <= 1'b0;
       row_start    <= 1'b0;
       single_start <= 1'b0;
@@ -187,8 +187,10 @@ module step_ctrl
                 destination <= target;
                 step        <= WALK;
               end else begin
-                hop_index <= pick_index;
-                hop_value <= '0;
+                hop_index   <= pick_index;
+                present_sum <= {1'b0, present_low} + {1'b0, present_high};
+                new_sum     <= {1'b0, new_low} + {1'b0, new_high};
+                hop_value   <= '0;
                 bit_index <= 6'd12;
                 step      <= MULTIPLY;
               end
