@@ -71,7 +71,6 @@ module band_cal
   logic [11:0]           result;
   logic [5:0]            found;
   logic [11:0]           found_low;
-  logic [11:0]           found_high;
   logic [6:0]            upper;
   logic [23:0]           limit;
   logic                  want_high;
@@ -155,7 +154,6 @@ module band_cal
       result         <= '0;
       found          <= '0;
       found_low      <= '0;
-      found_high     <= '0;
       upper          <= '0;
       limit          <= '0;
       want_high      <= 1'b0;
@@ -262,7 +260,6 @@ module band_cal
                 table_low[band_total*12 +: 12]  <= found_low;
                 table_high[band_total*12 +: 12] <= result;
                 band_total <= band_total + 1'b1;
-                found_high <= result;
                 // A top at or under its bottom leaves no gain to trim, so it fails like the rule.
                 if (result <= found_low) begin
                   result_ok <= 1'b0;
@@ -294,7 +291,7 @@ module band_cal
             if (bit_index == 5'd0) begin
               limit        <= product_next;
               product      <= '0;
-              multiplicand <= found_high;
+              multiplicand <= result;
               multiplier   <= OVERLAP_BITS;
               bit_index    <= 5'd11;
               step         <= LIMIT_TOP;

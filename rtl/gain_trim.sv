@@ -43,7 +43,6 @@ module gain_trim
   logic                      filling_row;
   logic [4:0]                nint;
   logic [4:0]                entry;
-  logic [12:0]               divisor;
   logic [11:0]               span;
   logic [NUMERATOR_BITS-1:0] quotient;
   logic [13:0]               remainder;
@@ -56,10 +55,12 @@ module gain_trim
 
   assign numerator_next = (quotient << 1) + (nint[bit_index[2:0]] ? NUMERATOR_BITS'(TWICE_PUMP) : '0);
 
-  // restoring division step
+  // restoring division step, by twice the span
+  logic [12:0] divisor;
   logic [14:0] remainder_shifted;
   logic        subtract;
 
+  assign divisor           = {span, 1'b0};
   assign remainder_shifted = {remainder, quotient[NUMERATOR_BITS-1]};
   assign subtract          = remainder_shifted >= {2'b00, divisor};
 
@@ -81,7 +82,6 @@ module gain_trim
 
   task automatic start_code(input logic [11:0] low, input logic [11:0] high, input logic [4:0] value);
     span      <= high - low;
-    divisor   <= {high - low, 1'b0};
     nint      <= value;
     quotient  <= '0;
     bit_index <= 5'd4;
@@ -94,7 +94,6 @@ module gain_trim
       filling_row  <= 1'b0;
       nint         <= '0;
       entry        <= '0;
-      divisor      <= '0;
       span         <= '0;
       quotient     <= '0;
       remainder    <= '0;
