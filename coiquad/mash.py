@@ -23,6 +23,10 @@ SYNC_EDGES = 2
 
 # A ratio that settles after fb_clk edge k sets the divider interval from edge k + 2 to k + 3.
 DIVIDER_LATENCY = 2
+
+# The pipelined build of mash111 (PIPELINED = 1, as pll_ctrl uses it) gives the same ratios this many
+# edges later, holding RESET_RATIO meanwhile.
+PIPELINE_EDGES = 7
 LEAST_INTERVALS = 6
 
 

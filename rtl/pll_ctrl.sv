@@ -145,7 +145,7 @@ module pll_ctrl
   );
 
   // The modulator is held in reset outside RUN, so the divider counts at exactly COUNT_RATIO.
-  mash111 #(.RESET_RATIO(5'(COUNT_RATIO))) modulator (
+  mash111 #(.RESET_RATIO(5'(COUNT_RATIO)), .PIPELINED(1'b1)) modulator (
     .clk(fb_clk), .rst_n(modulator_run), .nint(nint_fb), .frac(frac_fb), .dither_en(dither_fb), .ratio
   );
 

@@ -1,7 +1,7 @@
-# pll_ctrl: the modulator's accumulators miss fb_clk's period at the slow library
+# pll_ctrl: the modulator's accumulators missed fb_clk's period at the slow library
 
-A quick timing run of pll_ctrl outside the flow (Yosys and abc to the slow sky130hd library, ss at 100 °C and 1.60 V, then OpenROAD's global placement, `repair_design` and `repair_timing` with `flow/pll_ctrl.sdc`) left the worst fb_clk path at 15.4 ns against a period of 4.23 ns (17.5 ns in a second run after the changes below). The path runs through mash111's three 20-bit accumulators, which are chained within one cycle (sum1, then sum2 from sum1, then sum3 from sum2), and the adders came out as ripple chains of majority gates at about 0.7 ns a bit. Even the longest fb_clk period in lock (6.25 ns, ratio 5 at 800 MHz) is far shorter.
+A quick timing run of pll_ctrl outside the flow (Yosys and abc to the slow sky130hd library, ss at 100 °C and 1.60 V, then OpenROAD's global placement, `repair_design` and `repair_timing` with `flow/pll_ctrl.sdc`) left the worst fb_clk path at 15.4 ns against a period of 4.23 ns, and 17.5 ns in a second run. The path ran through mash111's three 20-bit accumulators, which are chained within one cycle (sum1, then sum2 from sum1, then sum3 from sum2). The adders came out as ripple chains of majority gates at about 0.67 ns a bit, and with the flow's own abc speed script the modulator alone still needed 12.5 ns.
 
-Faster adders alone cannot close it, since three chained 20-bit additions with the carry recombination need well over 5 ns at that library. The fix is a pipelined MASH 1-1-1, in which each stage adds the previous stage's registered residue and the carries are delayed to match. It shapes the noise alike but gives another sequence, so `coiquad/mash.py`, its tests and the d_cosim bench must change with it. That has not been done, and the flow's slow-corner rows cannot pass until it is.
+Pipelining the three stages alone was not enough, since one 20-bit adder took 7.4 ns in the same run, and 10-bit parts left 4.13 ns against 3.92. mash111 now has a PIPELINED parameter, which pll_ctrl sets. Each accumulator is cut into five 4-bit parts, and each part runs one edge behind the part that hands it a carry and one behind the part of the stage before that hands it a residue. The carries and the integer part are lined up again at the end. The ratio sequence is exactly the single-cycle one seven edges later (`PIPELINE_EDGES` in `coiquad/mash.py`), word changes and dither included, so the single-cycle build stays the reference and the d_cosim benches keep it. The same quick run then met fb_clk with no slack to spare (0.00 ns, a 4-bit carry chain), without a clock tree or the flow's derate.
 
-On the ref_clk side the same run found a half-cycle path from the Gray count sampled on the falling edge through its conversion into the lock detector. The converted count is now registered on the rising edge.
+On the ref_clk side the first run also found a half-cycle path from the Gray count sampled on the falling edge through its conversion into the lock detector. The converted count is now registered on the rising edge, and ref_clk then met with 3.5 ns to spare.
