@@ -33,13 +33,11 @@ build/headers/%.spice: signoff/coiquad.limits.toml benches/header.py
 	@mkdir -p $(@D)
 	$(PYTHON) benches/header.py $* > $@
 
-# RTL: the package follows coiquad/control.py, and any compiler warning fails the build
+# RTL: the committed package must be what coiquad/control.py gives, and any compiler warning fails
 RTL_SOURCES := rtl/pll_ctrl_pkg.sv $(filter-out rtl/pll_ctrl_pkg.sv,$(wildcard rtl/*.sv))
 
 rtl: build/rtl/mash111.vvp build/rtl/pll_ctrl.vvp
-
-rtl/pll_ctrl_pkg.sv: coiquad/control.py coiquad/bands.py rtl/gen_pkg.py
-	$(PYTHON) rtl/gen_pkg.py
+	$(PYTHON) rtl/gen_pkg.py --check
 
 build/rtl/mash111.vvp: rtl/mash111.sv
 	@mkdir -p $(@D)

@@ -92,12 +92,19 @@ def render():
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the control logic's package from coiquad/control.py.")
     parser.add_argument("--out", type=Path, default=PACKAGE)
+    parser.add_argument("--check", action="store_true", help="fail if the file differs, write nothing")
     args = parser.parse_args(argv)
     try:
         text = render()
     except PackageError as error:
         print(f"gen_pkg: {error}", file=sys.stderr)
         return 1
+    if args.check:
+        if not args.out.exists() or args.out.read_text() != text:
+            print(f"gen_pkg: {args.out} is not what coiquad/control.py gives; run python3 rtl/gen_pkg.py",
+                  file=sys.stderr)
+            return 1
+        return 0
     args.out.write_text(text)
     return 0
 

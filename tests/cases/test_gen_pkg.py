@@ -46,3 +46,17 @@ def test_generator_writes_the_file(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert out.read_text() == generator().render()
+
+
+def test_check_fails_on_a_stale_package(tmp_path):
+    stale = tmp_path / "pkg.sv"
+    stale.write_text(generator().render().replace("PUMP_CONSTANT       =", "PUMP_CONSTANT       = 1 +"))
+    result = subprocess.run([sys.executable, str(ROOT / "rtl" / "gen_pkg.py"), "--check", "--out", str(stale)],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    missing = subprocess.run([sys.executable, str(ROOT / "rtl" / "gen_pkg.py"), "--check", "--out",
+                              str(tmp_path / "absent.sv")], capture_output=True, text=True)
+    assert missing.returncode != 0
+    good = tmp_path / "good.sv"
+    good.write_text(generator().render())
+    assert subprocess.run([sys.executable, str(ROOT / "rtl" / "gen_pkg.py"), "--check", "--out", str(good)]).returncode == 0
