@@ -1,4 +1,4 @@
-* cp_tb: UP and DN currents over the control window and with en low; the gain around the lock offset is in cp_gain_tb
+* cp_tb: UP and DN currents over the control window, with en low and after a supply ramp; the gain around the lock offset is in cp_gain_tb
 
 .include $SIGNOFF_HEADER
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -27,6 +27,19 @@ Vm_dn32 dn32 meter 0
 Vm_off meter off 0
 Vm_up1 meter up1 0
 
+* UP and DN pumps started by a supply ramp from 0 to vdd in 1 us, each behind its own bias as on the chip,
+* so each pair of bias lines carries one pump's 17 pF; nbias carries the four regulator tails and its wire
+Vramp vdd_ramp 0 pwl(0 0 1u {vdd})
+Rramp_high vdd_ramp high_ramp 1k
+Xbias_up vdd_ramp 0 lo_up hi_up nbias_up pcp_up ncp_up bias
+Xbias_dn vdd_ramp 0 lo_dn hi_dn nbias_dn pcp_dn ncp_dn bias
+Cnbias_up nbias_up 0 160f
+Cnbias_dn nbias_dn 0 160f
+Xup_ramp high_ramp low low high_ramp high_ramp low low low low low high_ramp pcp_up ncp_up up_ramp vdd_ramp 0 cp
+Xdn_ramp low high_ramp high_ramp low high_ramp low low low low low high_ramp pcp_dn ncp_dn dn_ramp vdd_ramp 0 cp
+Vm_up_ramp meter up_ramp 0
+Vm_dn_ramp dn_ramp meter 0
+
 .control
 set num_threads=1
 let failures = 0
@@ -41,13 +54,14 @@ let mismatch32 = 200*(up32 - dn32)/(up32 + dn32)
 meas dc mismatch32_max max mismatch32
 meas dc mismatch32_min min mismatch32
 meas dc icp32_mid find up32 at=0.85
+meas dc dn32_mid find dn32 at=0.85
 meas dc unit_mid find up1 at=0.85
 meas dc off_max max off
 if ( length(mismatch32_max) = 0 or length(mismatch32_min) = 0 )
   echo FAIL: no mismatch figures
   quit 1
 end
-if ( length(icp32_mid) = 0 or length(unit_mid) = 0 or length(off_max) = 0 )
+if ( length(icp32_mid) = 0 or length(dn32_mid) = 0 or length(unit_mid) = 0 or length(off_max) = 0 )
   echo FAIL: no current figures
   quit 1
 end
@@ -56,6 +70,8 @@ let icp32_ua = icp32_mid*1e6
 let unit_ua = unit_mid*1e6
 let off_na = off_max*1e9
 print mismatch32_min mismatch32_max mismatch_pct icp32_ua unit_ua off_na
+set up_static = "$&icp32_mid"
+set dn_static = "$&dn32_mid"
 if ( mismatch_pct > 2 )
   echo FAIL: UP and DN differ by more than 2% in the window
   let failures = failures + 1
@@ -63,6 +79,38 @@ end
 * vforce holds vctrl whenever en is low, so a leak under 20 nA moves it by microvolts
 if ( off_na > 20 )
   echo FAIL: pump conducts with en low
+  let failures = failures + 1
+end
+
+* start-up after the supply ramp
+* Time is counted from the ramp's start, so it bounds the wait from any reset release after that.
+tran 20n 40u
+meas tran up_ramp_end avg i(vm_up_ramp) from=35u to=40u
+meas tran dn_ramp_end avg i(vm_dn_ramp) from=35u to=40u
+if ( length(up_ramp_end) = 0 or length(dn_ramp_end) = 0 )
+  echo FAIL: no settled start-up currents
+  quit 1
+end
+let up_error = abs(i(vm_up_ramp)/up_ramp_end - 1)
+let dn_error = abs(i(vm_dn_ramp)/dn_ramp_end - 1)
+meas tran up_settle when up_error=0.01 cross=last
+meas tran dn_settle when dn_error=0.01 cross=last
+if ( length(up_settle) = 0 or length(dn_settle) = 0 )
+  echo FAIL: no start-up time
+  quit 1
+end
+let pump_start_up_us = up_settle*1e6
+let pump_start_dn_us = dn_settle*1e6
+let pump_start_us = max(pump_start_up_us, pump_start_dn_us)
+let up_end_error_pct = 100*(-up_ramp_end/$up_static - 1)
+let dn_end_error_pct = 100*(-dn_ramp_end/$dn_static - 1)
+print pump_start_up_us pump_start_dn_us pump_start_us up_end_error_pct dn_end_error_pct
+if ( pump_start_us > 30 )
+  echo FAIL: UP or DN not within 1% of its end value 10 us before the run ends
+  let failures = failures + 1
+end
+if ( abs(up_end_error_pct) > 0.5 or abs(dn_end_error_pct) > 0.5 )
+  echo FAIL: the ramped pumps end away from the static pumps' currents
   let failures = failures + 1
 end
 
