@@ -53,7 +53,10 @@ LOCK_WINDOWS = 4
 LOCK_SLIP = 2
 
 # start-up: reference cycles from rst_n's release before the first count, for the bias and the
-# pump's bias lines
+# pump's bias lines. From the start of a 1 us supply ramp the pump deck's UP and DN currents come
+# within 1% of their settled values in 8.7, 10.0 and 7.6 us at tt, ss and ff (make cp at each
+# corner, commit 80a9aba, schematic). 1024 cycles (20.5 us) is twice the slowest, which leaves room
+# for the corner crossings and mismatch that were not run.
 BIAS_WAIT_CYCLES = 1024
 
 # reference cycles that vctrl is given to settle at a window end before a count
