@@ -1,6 +1,6 @@
-* pfd: tri-state phase-frequency detector of two kit flip-flops with a delayed reset
+* pfd: tri-state phase-frequency detector of two kit flip-flops with a delayed reset, held cleared while en is low
 
-.subckt pfd ref fb up upb dn dnb vdd vss
+.subckt pfd ref fb en up upb dn dnb vdd vss
 
 * flip-flops
 Xflop_up ref vdd reset_b vss vss vdd vdd q_up sky130_fd_sc_hd__dfrtp_1 $ kit flop, D tied high
@@ -9,7 +9,10 @@ Xflop_dn fb vdd reset_b vss vss vdd vdd q_dn sky130_fd_sc_hd__dfrtp_1 $ kit flop
 * reset through a delay
 * The kit flop's own reset path spreads about 2 to 1 between ss and ff, so no gate delay holds the
 * pulse inside 300 to 500 ps at both. The 18-size delay buffer keeps ff above 300 ps (420 ps at tt into the pump).
-Xboth q_up q_dn vss vss vdd vdd both_b sky130_fd_sc_hd__nand2_1 $ smallest nand, one delay input to drive
+* With en low the pump's units have no source current, yet a DN edge would still drain out through
+* its steering switch, so both flops are held cleared. The and-or-invert's falling edge goes through the
+* same two series nmos as the nand2 it replaces, which keeps the pulse width.
+Xboth q_up q_dn en vss vss vdd vdd both_b sky130_fd_sc_hd__a21boi_1 $ not (q_up and q_dn) and en, one delay input to drive
 Xdelay both_b vss vss vdd vdd reset_b sky130_fd_sc_hd__clkdlybuf4s18_1 $ sets the pulse, about 160 ps of the 420 at tt
 
 * output drivers
@@ -26,6 +29,7 @@ Xdn dn_pre vss vss vdd vdd dn sky130_fd_sc_hd__inv_4 $ as up_bar
 Cw_q_up q_up vss 2f $ 20 um to the nand and two drivers
 Cw_q_dn q_dn vss 2f $ 20 um
 Cw_both_b both_b vss 1f $ 10 um
+Cw_en en vss 2f $ 20 um from the pump's enable
 Cw_reset_b reset_b vss 3f $ 30 um back to both flops
 Cw_up_pre up_pre vss 0.5f $ 5 um
 Cw_dn_pre dn_pre vss 0.5f $ 5 um
