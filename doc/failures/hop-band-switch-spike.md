@@ -1,0 +1,18 @@
+# hop: fast cycles when band units switch on
+
+The hop bench runs the oscillator in the lower chosen band at the hop word, with vctrl held by the loop filter, and then changes the band lines from code 29 to code 34 at tt (target 800 MHz, hop word 696.1 MHz, vctrl 0.988 V). The ring settles 0.36% above the target, so the hop word's band ratio is good, but the first two cycles after the change run at 855 and 873 MHz. The peak over the target is 7.8% against the 5% that the bench's own goal allows (9.1% before the pre-hop error is taken out), and the shortest output period is 998 ps against 1250 ps. No output misses a pulse or carries a runt.
+
+## Cause
+
+The spike follows the head units that switch on, not the order of the bits. A copy of the hop deck whose rising bits (1 and 5) came 1.5 ns after the falling ones ran one cycle at 384 MHz (code 2 for a moment) and then the same 873 MHz cycle. In both runs the cycle average of vcore rose from 1.201 V to as much as 1.239 V, above its settled 1.227 V, and pbias fell by about 6 mV for two cycles. We read the waveforms as follows. An off unit's tail sits at vdd behind its open switch. When the switch closes, the tail falls to vcore, its charge goes into vcore, and through the head device's gate-drain capacitance it pulls pbias down, which raises the current of every enabled unit. With 34 units switching on, the two effects together would give the 8% of the fast cycle, which decays within three cycles. The share of each was not separated.
+
+## Status
+
+The ring and v2i are unchanged, and the goal is listed as unmet. Ways to remove the spike are to hold the tails of the off units near vcore (a steered dummy path, as in the pump), or to slow the switch gates so that the charge spreads over several cycles. A logic that switches the bits in two steps does not help, as the second run shows.
+
+| hop deck at tt (schematic) | bits together | rising bits 1.5 ns later |
+|---|---|---|
+| cycles after the change (MHz) | 855.0, 873.2, 815.5 | 383.8, 873.5, 822.6 |
+| settled, pre-hop error included (MHz) | 811 | 813 |
+| vcore over the fast cycles / settled (V) | 1.239, 1.232 / 1.227 | 1.231 / 1.227 |
+| CPU s | 76 | 73 |
