@@ -8,12 +8,12 @@ Xflop_dn fb vdd reset_b vss vss vdd vdd q_dn sky130_fd_sc_hd__dfrtp_1 $ kit flop
 
 * reset through a delay
 * The kit flop's own reset path spreads about 2 to 1 between ss and ff, so no gate delay holds the
-* pulse inside 300 to 500 ps at both. The 18-size delay buffer keeps ff above 300 ps (420 ps at tt into the pump).
+* pulse inside 300 to 500 ps at both. The 18-size delay buffer keeps ff above 300 ps (450 ps at tt into the pump).
 * With en low the pump's units have no source current, yet a DN edge would still drain out through
-* its steering switch, so both flops are held cleared. The and-or-invert's falling edge goes through the
-* same two series nmos as the nand2 it replaces, which keeps the pulse width.
+* its steering switch, so both flops are held cleared. The cell's falling edge takes the same two series
+* 0.65 um nmos as nand2_1, and the pulse comes out 3 to 4% longer than with that nand.
 Xboth q_up q_dn en vss vss vdd vdd both_b sky130_fd_sc_hd__a21boi_1 $ not (q_up and q_dn) and en, one delay input to drive
-Xdelay both_b vss vss vdd vdd reset_b sky130_fd_sc_hd__clkdlybuf4s18_1 $ sets the pulse, about 160 ps of the 420 at tt
+Xdelay both_b vss vss vdd vdd reset_b sky130_fd_sc_hd__clkdlybuf4s18_1 $ sets the pulse, about 160 ps of the 450 at tt
 
 * output drivers
 * Equal drivers on all four lines keep the UP and DN reset pulses within a few ps of each other, since
@@ -26,7 +26,7 @@ Xdn_pre q_dn vss vss vdd vdd dn_pre sky130_fd_sc_hd__inv_1 $ as up_pre
 Xdn dn_pre vss vss vdd vdd dn sky130_fd_sc_hd__inv_4 $ as up_bar
 
 * wire loads
-Cw_q_up q_up vss 2f $ 20 um to the nand and two drivers
+Cw_q_up q_up vss 2f $ 20 um to the reset gate and two drivers
 Cw_q_dn q_dn vss 2f $ 20 um
 Cw_both_b both_b vss 1f $ 10 um
 Cw_en en vss 2f $ 20 um from the pump's enable
