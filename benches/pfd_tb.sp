@@ -111,7 +111,7 @@ if ( disabled_pulse_v > 0.1*v(vdd_pfd)[0] )
   echo FAIL: UP or DN pulses while en is low
   let failures = failures + 1
 end
-* without the hold a DN edge drained about 9 mV in 25 ns
+* with the enable tied high, this detector moved vctrl by 2.8 mV at tt
 if ( abs(disabled_vctrl_mv) > 0.5 )
   echo FAIL: vctrl moves by more than 0.5 mV while en is low
   let failures = failures + 1
