@@ -6,13 +6,17 @@ The hop bench runs the oscillator in the lower chosen band at the hop word, with
 
 The spike follows the head units that switch on, not the order of the bits. A copy of the hop deck whose rising bits (1 and 5) came 1.5 ns after the falling ones ran one cycle at 384 MHz (code 2 for a moment) and then the same 873 MHz cycle. In both runs the cycle average of vcore rose from 1.201 V to as much as 1.239 V, above its settled 1.227 V, and pbias fell by about 6 mV for two cycles. We read the waveforms as follows. An off unit's tail sits at vdd behind its open switch. When the switch closes, the tail falls to vcore, its charge goes into vcore, and through the head device's gate-drain capacitance it pulls pbias down, which raises the current of every enabled unit. With 34 units switching on, the two effects together would give the 8% of the fast cycle, which decays within three cycles. The share of each was not separated.
 
+## Slower switch gates
+
+Two more copies of the deck had the ring's bit inverters at l=2 in place of l=0.15, which slows the switch gates to a few ns. With the bits switched together the units turning on overlapped those turning off, and the ring ran up to 1248 MHz (56% over the target). With the rising bits 4 ns after the falling ones, the first cycle after the units switched on was still 869 MHz, with vcore at 1.240 V against a settled 1.227 V. The fast cycle therefore does not depend on the gate's speed, which agrees with a charge that comes with every unit that switches on.
+
 ## Status
 
-The ring and v2i are unchanged, and the goal is listed as unmet. Ways to remove the spike are to hold the tails of the off units near vcore (a steered dummy path, as in the pump), or to slow the switch gates so that the charge spreads over several cycles. A logic that switches the bits in two steps does not help, as the second run shows.
+The ring and v2i are unchanged, and the goal is listed as unmet. The likely remedy is in the ring: hold the tails of the off units near vcore (a steered dummy path, as in the pump), so that a unit switching on brings no charge. A logic that switches the bits in two steps does not help, as the runs show.
 
-| hop deck at tt (schematic) | bits together | rising bits 1.5 ns later |
-|---|---|---|
-| cycles after the change (MHz) | 855.0, 873.2, 815.5 | 383.8, 873.5, 822.6 |
-| settled, pre-hop error included (MHz) | 811 | 813 |
-| vcore over the fast cycles / settled (V) | 1.239, 1.232 / 1.227 | 1.231 / 1.227 |
-| CPU s | 76 | 73 |
+| hop deck at tt (schematic) | bits together | rising bits 1.5 ns later | slow gates, together | slow gates, rising bits 4 ns later |
+|---|---|---|---|---|
+| fastest cycle after the units switch on (MHz) | 873.2 | 873.5 | 1248.0 | 869.1 |
+| settled, pre-hop error included (MHz) | 811 | 813 | 794 | 810 |
+| highest cycle average of vcore / settled (V) | 1.239 / 1.227 | 1.231 / 1.227 | 1.316 / 1.222 | 1.240 / 1.227 |
+| CPU s | 76 | 73 | 70 | 79 |
