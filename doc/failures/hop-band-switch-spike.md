@@ -10,6 +10,8 @@ The spike follows the head units that switch on, not the order of the bits. A co
 
 Two more copies of the deck had the ring's bit inverters at l=2 in place of l=0.15, which slows the switch gates to a few ns. With the bits switched together the units turning on overlapped those turning off, and the ring ran up to 1248 MHz (56% over the target). With the rising bits 4 ns after the falling ones, the first cycle after the units switched on was still 869 MHz, with vcore at 1.240 V against a settled 1.227 V. The fast cycle therefore does not depend on the gate's speed, which agrees with a charge that comes with every unit that switches on.
 
+The same bench run outside sign-off at ss and ff (python3 benches/hop.py with each corner's header, commit 862a43c) chose hops that switch few units on: codes 33 to 39 at ss (6 units on, none off) and 24 to 28 at ff (4 on). Their peaks over the target were 0.8% and 1.1%, with 0 bad pulses, against 7.8% at tt, where code 29 to 34 switches 34 units on and 29 off. The spike grows with the units that switch on, as the charge reading expects, so the hop between codes with the most bits changing is the one to judge.
+
 ## Status
 
 The ring and v2i are unchanged, and the goal is listed as unmet. The likely remedy is in the ring: hold the tails of the off units near vcore (a steered dummy path, as in the pump), so that a unit switching on brings no charge. A logic that switches the bits in two steps does not help, as the runs show.
