@@ -230,7 +230,16 @@ def judge(table, vdd, setup, change):
         raise BenchError(f"only {edges.size - before.size} rising edges of clk0 after the change")
     settled_hz = MEAN_CYCLES / (edges[-1] - edges[-1 - MEAN_CYCLES])
     judged = change - JUDGED_BEFORE * hop_period
-    shortest = min(hop.periods(time, table[f"v(clk{name})"], vdd, change).min() for name in NAMES)
+
+    # The cycle that holds the change is judged as well, from each output's last edge before it.
+    def last_before(name):
+        edges = hop.rising_edges(time, table[f"v(clk{name})"], vdd)
+        edges = edges[edges < change]
+        if edges.size == 0:
+            raise BenchError(f"clk{name} has no rising edge before the change")
+        return edges[-1]
+
+    shortest = min(hop.periods(time, table[f"v(clk{name})"], vdd, last_before(name)).min() for name in NAMES)
     runts = sum(hop.runt_pulses(time, table[f"v(clk{name})"], vdd, judged, target_period) for name in NAMES)
     missing = sum(hop.missing_pulses(time, table[f"v(clk{name})"], vdd, judged, hop_period) for name in NAMES)
     vctrl = table["v(vctrl)"]
@@ -241,8 +250,8 @@ def judge(table, vdd, setup, change):
     pre_ratio = pre_hz / setup["hop_hz"]
     return {
         "pre_hop_error_pct": 100 * (pre_ratio - 1),
-        "peak_over_target_pct": hop.peak_over_target_pct(time, clock, vdd, change, setup["target_hz"] * pre_ratio),
-        "peak_over_target_raw_pct": hop.peak_over_target_pct(time, clock, vdd, change, setup["target_hz"]),
+        "peak_over_target_pct": hop.peak_over_target_pct(time, clock, vdd, last_before("0"), setup["target_hz"] * pre_ratio),
+        "peak_over_target_raw_pct": hop.peak_over_target_pct(time, clock, vdd, last_before("0"), setup["target_hz"]),
         "settled_over_target_pct": 100 * (settled_hz / (setup["target_hz"] * pre_ratio) - 1),
         "shortest_period_ps": shortest * 1e12,
         "target_period_ps": target_period * 1e12,

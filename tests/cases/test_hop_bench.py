@@ -24,11 +24,13 @@ def clock(time, edges):
     return np.convolve(value, np.ones(10) / 10, mode="same")
 
 
-def run(pre_hz, post_hz, setup, cycles=10):
-    """Table of four equal clocks, cycles at pre_hz and then 40 at post_hz; the change falls inside the first fast cycle."""
+def run(pre_hz, post_hz, setup, cycles=10, first_hz=None):
+    """Table of four equal clocks, cycles at pre_hz and then 40 at post_hz, the first of them at first_hz
+    if given; the change falls inside that first fast cycle."""
+    first = 1 / (first_hz or post_hz)
     edges = list(0.3e-9 + np.arange(cycles + 1) / pre_hz)
-    change = edges[-1] + 0.4 / post_hz
-    edges += list(edges[-1] + np.arange(1, 41) / post_hz)
+    change = edges[-1] + 0.4 * first
+    edges += list(edges[-1] + first + np.arange(40) / post_hz)
     time = np.arange(0, edges[-1] + 1e-9, 2e-12)
     wave = clock(time, np.array(edges))
     table = {"time": time, "v(vctrl)": np.full_like(time, setup["vctrl"])}
@@ -74,6 +76,14 @@ def test_a_fast_ring_after_the_change_reads_above_the_target():
     figures = bench.judge(table, VDD, setup, change)
     assert figures["peak_over_target_pct"] == pytest.approx(5.0, abs=0.2)
     assert figures["settled_over_target_pct"] == pytest.approx(5.0, abs=0.2)
+
+
+def test_the_cycle_that_holds_the_change_is_judged():
+    setup = {"target_hz": 800e6, "hop_hz": 700e6, "vctrl": 0.9}
+    table, change = run(700e6, 800e6, setup, first_hz=880e6)
+    figures = bench.judge(table, VDD, setup, change)
+    assert figures["peak_over_target_pct"] == pytest.approx(10.0, abs=0.2)
+    assert figures["shortest_period_ps"] == pytest.approx(1e12 / 880e6, rel=2e-3)
 
 
 def test_too_few_edges_before_the_change_fail():
