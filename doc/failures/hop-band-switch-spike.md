@@ -4,7 +4,7 @@ The hop bench runs the oscillator in the lower chosen band at the hop word, with
 
 ## Cause
 
-The spike follows the head units that switch on, not the order of the bits. A copy of the hop deck whose rising bits (1 and 5) came 1.5 ns after the falling ones ran one cycle at 384 MHz (code 2 for a moment) and then the same 873 MHz cycle. In both runs the cycle average of vcore rose from 1.201 V to as much as 1.239 V, above its settled 1.227 V, and pbias fell by about 6 mV for two cycles. We read the waveforms as follows. An off unit's tail sits at vdd behind its open switch. When the switch closes, the tail falls to vcore, its charge goes into vcore, and through the head device's gate-drain capacitance it pulls pbias down, which raises the current of every enabled unit. With 34 units switching on, the two effects together would give the 8% of the fast cycle, which decays within three cycles. The share of each was not separated.
+The spike follows the head units that switch on, not the order of the bits. A copy of the hop deck whose rising bits (1 and 5) came 1.5 ns after the falling ones ran one cycle at 384 MHz (code 2 for a moment) and then the same 873 MHz cycle. In both runs the cycle average of vcore rose from 1.201 V to as much as 1.239 V, above its settled 1.227 V, and pbias fell by about 6 mV for two cycles. We read the waveforms as follows. An off unit's tail sits at vdd behind its open switch. When the switch closes, the tail falls to vcore, its charge goes into vcore, and through the head device's gate-drain capacitance it pulls pbias down, which raises the current of every enabled unit. With 34 units switching on, the two effects together give the 8% of the fast cycles, which decay within three cycles. A diagnostic copy with 200 pF on pbias, which holds it (64 CPU s), still ran the cycle that holds the change at 862 MHz with vcore at 1.240 V, but the next one at 837 MHz in place of 873 MHz. So the tails' charge into vcore sets the first fast cycle, and the pull on pbias the second.
 
 ## Slower switch gates
 
