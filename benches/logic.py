@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """logic bench: pll_ctrl in Icarus, its loops closed around the model's plant by cocotb."""
 
+import argparse
 import json
 import os
 import resource
@@ -25,7 +26,7 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def run(workdir):
+def run(workdir, only=None):
     from cocotb_tools.runner import get_runner
 
     missing = [name for name in SOURCES if not (ROOT / "rtl" / name).is_file()]
@@ -40,7 +41,8 @@ def run(workdir):
                  log_file=workdir / "build.log")
     python_path = os.pathsep.join([str(CASES), str(ROOT), os.environ.get("PYTHONPATH", "")])
     runner.test(hdl_toplevel="pll_ctrl", test_module="cases", test_dir=CASES, build_dir=workdir / "sim_build",
-                extra_env={"LOGIC_RESULTS": str(results), "PYTHONPATH": python_path, "COCOTB_RANDOM_SEED": "1"},
+                extra_env={"LOGIC_RESULTS": str(results), "PYTHONPATH": python_path, "LOGIC_CASES": only or ""},
+                seed=1,
                 log_file=workdir / "sim.log", results_xml=str(workdir / "results.xml"))
     if not results.is_file():
         raise RuntimeError("the simulation wrote no results")
@@ -48,10 +50,13 @@ def run(workdir):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--cases", help="run only the cases whose functions match this pattern, while working")
+    options = parser.parse_args()
     workdir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     try:
-        found = run(workdir)
+        found = run(workdir, options.cases)
     except Exception as error:  # noqa: BLE001
         print(f"logic: {error}".replace("=", ":"), file=sys.stderr)
         return 1

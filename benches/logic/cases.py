@@ -5,17 +5,20 @@ import copy
 import json
 import math
 import os
+import re
+import sys
 from pathlib import Path
 
 import cocotb
 
-from coiquad import bands, control
-
-import harness
-import plant as plant_model
-from harness import BAND, CTRL, DITHER, ENABLE, FREQ, PERIOD_S
-
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from coiquad import bands, control  # noqa: E402
+
+import harness  # noqa: E402
+import plant as plant_model  # noqa: E402
+from harness import CTRL, DITHER, ENABLE, FREQ, PERIOD_S  # noqa: E402
 SETS = ROOT / "tests" / "cases" / "logic"
 RESULTS = Path(os.environ.get("LOGIC_RESULTS", "logic_results.json"))
 CORNERS = ("tt", "ss", "ff")
@@ -68,6 +71,11 @@ class Case:
         state["results"]["figures"][name] = number
 
     def finish(self):
+        bench = state["bench"]
+        if bench is not None:
+            fresh = bench.hazards[state.get("hazards_seen", 0):]
+            state["hazards_seen"] = len(bench.hazards)
+            self.check(not fresh, "; ".join(fresh))
         state["results"]["cases"][self.name] = {"checks": self.checks, "failures": self.failed, "finished": True}
         save()
 
@@ -88,6 +96,11 @@ def slowed(corner, share):
         band["freq_hz"] = [value * share for value in band["freq_hz"]]
     parameters, drift, _ = plant_model.load(data)
     return parameters, drift
+
+
+def inside_range(freq_word):
+    """The word, or the nearest end of the range of words the logic takes."""
+    return min(max(freq_word, control.word(control.NINT_MIN)), control.word(control.NINT_MAX))
 
 
 def nint(freq_word):
@@ -154,8 +167,9 @@ def verify_calibration(case, bench, start, end, table, tag):
     case.check(bool(found), f"{tag}: no count of a band seen")
     measured = {}
     for code, end_name, first, last in found:
+        # a band held at an end after the search looks like a count too, so the stretches add up
         counts = harness.window_counts(loop.ref_times, loop.seen_fb_times, first, last)
-        measured[(code, end_name)] = counts
+        measured[(code, end_name)] = measured.get((code, end_name), set()) | counts
         ratios = {ratio_at(loop, loop.ref_times[k]) for k in range(first, min(last, len(loop.ref_times)))}
         case.check(ratios == {control.COUNT_RATIO}, f"{tag}: ratio {sorted(map(str, ratios))} while counting code "
                    f"{code} at the {end_name} end")
@@ -168,9 +182,14 @@ def verify_calibration(case, bench, start, end, table, tag):
         logic_counts[(code, "high")] = high
         for end_name, count in (("low", low), ("high", high)):
             counts = measured.get((code, end_name))
-            case.check(counts is not None and count in counts,
-                       f"{tag}: band table holds {count} for code {code} at the {end_name} end, the plant gave "
-                       f"{sorted(counts) if counts else 'no count'}")
+            if not case.check(counts is not None and count in counts,
+                              f"{tag}: band table holds {count} for code {code} at the {end_name} end, the plant gave "
+                              f"{sorted(counts) if counts else 'no count'}"):
+                for found_code, found_end, first, last in found:
+                    if (found_code, found_end) == (code, end_name):
+                        offsets = harness.count_offsets(loop.ref_times, loop.seen_fb_times, first, count)
+                        cocotb.log.warning(f"{tag}: code {code} {end_name} held cycles {first} to {last}; "
+                                           f"windows from these cycles after its start give {count}: {offsets}")
 
     def count_at(code, end_name):
         counts = measured.get((code, end_name))
@@ -219,7 +238,9 @@ async def cold_start(case, bench, target_word, tag, expect_fail=False):
             case.check(bench.cycles[-1].icp_code == icp, f"{tag}: icp_code {bench.cycles[-1].icp_code}, "
                        f"control.icp_code gives {icp}")
         del expected
-    return table, (None if waited is None else end - enabled), enabled
+    flags = [cycle.lock == 1 for cycle in bench.cycles] if not expect_fail else []
+    cycles = plant_model.cycles_until(flags, enabled) if waited is not None and not expect_fail else None
+    return table, cycles, enabled
 
 
 def in_lock_state(bench, table, target_word):
@@ -293,7 +314,6 @@ async def move(case, bench, present, new_word, tag):
 
 # cases
 
-@cocotb.test()
 async def cold_start_each_corner(dut):
     """Cold start at each corner's parameters, lock time per corner."""
     for corner in CORNERS:
@@ -309,7 +329,6 @@ async def cold_start_each_corner(dut):
         case.finish()
 
 
-@cocotb.test()
 async def refused_words(dut):
     """nint 7, nint 17 and nint 16 with a fraction are refused in lock."""
     case = Case("refused_word")
@@ -341,7 +360,6 @@ async def refused_words(dut):
     case.finish()
 
 
-@cocotb.test()
 async def steps_from_band_edges(dut):
     """Successive 10% steps up and down from the edge between two bands."""
     case = Case("steps")
@@ -387,7 +405,6 @@ async def steps_from_band_edges(dut):
     case.finish()
 
 
-@cocotb.test()
 async def upward_hop(dut):
     """An upward hop from the top of the lower band: the ring never runs far past its target."""
     case = Case("upward_hop")
@@ -400,7 +417,7 @@ async def upward_hop(dut):
     low, high = table[0], table[1]
     unit = 1 << control.TARGET_SHIFT
     # into the lower band from its bottom, up to its top, then out of it
-    await move(case, bench, present, int(low[1] * unit * 1.06), "to the lower band's bottom")
+    await move(case, bench, present, inside_range(int(low[1] * unit * 1.06)), "to the lower band's bottom")
     near_top = int(low[2] * unit / 1.02)
     await move(case, bench, present, near_top, "to the lower band's top")
     target = int(low[2] * (1 << control.TARGET_SHIFT) * 1.04)
@@ -413,7 +430,6 @@ async def upward_hop(dut):
     case.finish()
 
 
-@cocotb.test()
 async def slip_and_relock(dut):
     """fb_clk stops for a few reference cycles: lock drops and returns."""
     case = Case("slip")
@@ -426,12 +442,13 @@ async def slip_and_relock(dut):
     case.check(dropped is not None, "lock held through a stopped fb_clk")
     back = await bench.wait_for(lambda b: b.lock(), RELOCK_CYCLES)
     case.check(back is not None, f"no relock within {RELOCK_CYCLES} cycles")
-    if back is not None:
-        case.figure("slip_relock_cycles", bench.cycle - start)
+    flags = [cycle.lock == 1 for cycle in bench.cycles]
+    drop = plant_model.cycles_until([not flag for flag in flags], start)
+    if back is not None and drop is not None:
+        case.figure("slip_relock_cycles", plant_model.cycles_until(flags, start + drop) + drop)
     case.finish()
 
 
-@cocotb.test()
 async def constant_error(dut):
     """The ring held 1% short of its target: the accumulated count drops lock."""
     case = Case("constant_error")
@@ -444,17 +461,16 @@ async def constant_error(dut):
     loop.cap_hz = harness.frequency(present["word"]) * (1 - SHORT_PCT / 100)
     per_window = SHORT_PCT / 100 * control.LOCK_WINDOW
     bound = (math.ceil(control.LOCK_SLIP / per_window) + 2) * control.LOCK_WINDOW
-    dropped = await bench.wait_for(lambda b: not b.lock(), bound)
+    await bench.wait_for(lambda b: not b.lock(), bound)
+    dropped = plant_model.cycles_until([cycle.lock != 1 for cycle in bench.cycles], start)
     case.check(dropped is not None, f"lock held {bound} cycles with the ring {SHORT_PCT}% short")
     case.figure("short_ring_cycles_to_drop", dropped if dropped is not None else bound)
     loop.cap_hz = None
     back = await bench.wait_for(lambda b: b.lock(), RELOCK_CYCLES)
     case.check(back is not None, "no relock after the error was taken away")
-    del start
     case.finish()
 
 
-@cocotb.test()
 async def reset_during_move(dut):
     """Reset in the middle of a slewed move: every output returns to reset, and a new start works."""
     case = Case("reset_during_move")
@@ -486,7 +502,6 @@ async def reset_during_move(dut):
     case.finish()
 
 
-@cocotb.test()
 async def calibration_failure(dut):
     """A ring too slow for the band rule: cal_fail with the clock running, then a good word starts again."""
     case = Case("calibration_failure")
@@ -566,7 +581,6 @@ def worst_drift_target(table, loop):
     return worst
 
 
-@cocotb.test()
 async def temperature_ramp(dut):
     """F2: calibrated at one end of the temperature range, the bands drift to the other end's values."""
     for corner in CORNERS:
@@ -597,3 +611,27 @@ async def temperature_ramp(dut):
         loop.drift_from = None
         del cycles
         case.finish()
+
+
+CASES = (cold_start_each_corner, refused_words, steps_from_band_edges, upward_hop, slip_and_relock, constant_error,
+         reset_during_move, calibration_failure, temperature_ramp)
+
+
+@cocotb.test()
+async def logic_bench(dut):
+    """Every case in order on one running loop. A case that raises is left unfinished, and the next goes on."""
+    only = re.compile(os.environ.get("LOGIC_CASES") or ".")
+    for case in CASES:
+        if not only.search(case.__name__):
+            continue
+        try:
+            await case(dut)
+        except Exception as error:  # noqa: BLE001
+            cocotb.log.error(f"{case.__name__} stopped: {error!r}")
+            bench = state["bench"]
+            if bench is not None and bench.task is not None and bench.task.done():
+                cocotb.log.error(f"the loop stopped: {bench.error}")
+                break
+    save()
+    if state["bench"] is not None:
+        state["bench"].stop()

@@ -54,6 +54,8 @@ class Bench:
         self.ratios = []
         self.running = False
         self.error = None
+        self.hazards = []
+        self.task = None
         self.sim_ps = 0
         self.outputs = (dut.band_code, dut.icp_code, dut.cp_en, dut.force_lo, dut.force_hi)
 
@@ -119,7 +121,7 @@ class Bench:
                 try:
                     self.plant.set_inputs(*outputs)
                 except plant_model.PlantError as error:
-                    self.error = str(error)
+                    self.hazards.append(f"{t * 1e6:.3f} us: {error}")
                     self.plant.set_inputs(outputs[0], outputs[1], outputs[2], outputs[3], 0)
                 if rising:
                     readings = [value(signal) for signal in self.outputs]
@@ -135,7 +137,8 @@ class Bench:
         self.dut.reg_we.value = 0
         self.dut.reg_addr.value = 0
         self.dut.reg_wdata.value = 0
-        return cocotb.start_soon(self.drive())
+        self.task = cocotb.start_soon(self.drive())
+        return self.task
 
     # time
 
@@ -266,6 +269,17 @@ def window_counts(ref_times, fb_times, first, end, settle=control.FORCE_SETTLE_C
         counts.add(high - low)
         start += HALF_S
     return counts
+
+
+def count_offsets(ref_times, fb_times, first, count, length=control.COUNT_CYCLES, most=80):
+    """Starts, in cycles after the probe's first cycle, of the windows that hold `count` edges."""
+    found = []
+    for half in range(2 * most):
+        start = ref_times[first] + half * HALF_S
+        edges = sum(1 for t in fb_times if start <= t < start + length * PERIOD_S)
+        if edges == count:
+            found.append(half / 2)
+    return found
 
 
 def settled_count(loop, code, end):

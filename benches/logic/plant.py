@@ -247,6 +247,7 @@ class Plant:
     def start_divider(self, ratio):
         """The divider's first counts, at the ratio the logic drives out of reset."""
         self.last_ratio = ratio
+        self.ratio_log.append((self.t, ratio))
         self.intervals = [ratio] * mash.DIVIDER_LATENCY
         self.target = self.phase + self.intervals.pop(0)
 
@@ -465,3 +466,11 @@ def peak_phase_error(ref_times, fb_times, start_s, end_s):
 def edges_between(times, start_s, end_s):
     """Edges at or after start_s and before end_s."""
     return sum(1 for t in times if start_s <= t < end_s)
+
+
+def cycles_until(flags, start):
+    """Reference cycles from `start` to the first cycle whose flag is set, None when none is."""
+    for index in range(start, len(flags)):
+        if flags[index]:
+            return index - start
+    return None

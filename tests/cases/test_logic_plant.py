@@ -220,3 +220,11 @@ def test_peak_phase_error_pairs_edges_and_unwraps_slips():
     assert plant.peak_phase_error(refs, slipped, 10e-9, 200e-9) == pytest.approx(21e-9)
     with pytest.raises(plant.PlantError):
         plant.peak_phase_error(refs, [], 0.0, 1.0)
+
+
+def test_cycles_until_counts_from_the_start():
+    flags = [False, True, False, False, True, True]
+    assert plant.cycles_until(flags, 0) == 1
+    assert plant.cycles_until(flags, 2) == 2
+    assert plant.cycles_until(flags, 5) == 0
+    assert plant.cycles_until([False, False], 0) is None
