@@ -40,6 +40,11 @@ STEP = 1.10
 # divider's rating (1.2 times the ring at the v2i limit).
 HOP_PEAK_OVER_TARGET_PCT = 10.0
 
+# bands narrowed for the upward hop, a target HOP_OVER_TOP over the band's top from NEAR_TOP under it
+NARROW_SPAN = 1.5
+HOP_OVER_TOP = 1.04
+NEAR_TOP = 1.03
+
 # constant error, slip and relock
 SHORT_PCT = 1.0
 RELOCK_CYCLES = 3000
@@ -127,6 +132,11 @@ async def bench_for(dut, corner):
     return bench
 
 
+def predicted_table(loop):
+    """The band table the rule gives on the plant's settled counts, to aim a case before it calibrates."""
+    return control.choose_bands(lambda code, end: harness.settled_count(loop, code, end))
+
+
 def rule_probes(loop):
     """Counts that control.choose_bands asks for on this plant, for the cold-start bound."""
     asked = []
@@ -165,26 +175,25 @@ def verify_calibration(case, bench, start, end, table, tag):
     loop = bench.plant
     found = harness.probes(bench.cycles[start:end])
     case.check(bool(found), f"{tag}: no count of a band seen")
+    # The search ends on a top count. A band held at vref_lo after it looks like a count, so it is left
+    # out, and a code counted twice in the search was judged by its later count.
+    tops = [number for number, probe in enumerate(found) if probe[1] == "high"]
+    if tops:
+        found = found[:tops[-1] + 1]
     measured = {}
     for code, end_name, first, last in found:
-        # a band held at an end after the search looks like a count too, so the stretches add up
-        counts = harness.window_counts(loop.ref_times, loop.seen_fb_times, first, last)
-        measured[(code, end_name)] = measured.get((code, end_name), set()) | counts
+        measured[(code, end_name)] = harness.window_count(loop.ref_times, loop.seen_fb_times, first)
         ratios = {ratio_at(loop, loop.ref_times[k]) for k in range(first, min(last, len(loop.ref_times)))}
         case.check(ratios == {control.COUNT_RATIO}, f"{tag}: ratio {sorted(map(str, ratios))} while counting code "
                    f"{code} at the {end_name} end")
         held = bench.cycles[first:last]
         case.check(all(not cycle.cp_en for cycle in held), f"{tag}: cp_en high while counting code {code}")
 
-    logic_counts = {}
     for code, low, high in table:
-        logic_counts[(code, "low")] = low
-        logic_counts[(code, "high")] = high
         for end_name, count in (("low", low), ("high", high)):
-            counts = measured.get((code, end_name))
-            if not case.check(counts is not None and count in counts,
-                              f"{tag}: band table holds {count} for code {code} at the {end_name} end, the plant gave "
-                              f"{sorted(counts) if counts else 'no count'}"):
+            given = measured.get((code, end_name))
+            if not case.check(given == count, f"{tag}: band table holds {count} for code {code} at the {end_name} "
+                              f"end, the plant gave {given}"):
                 for found_code, found_end, first, last in found:
                     if (found_code, found_end) == (code, end_name):
                         offsets = harness.count_offsets(loop.ref_times, loop.seen_fb_times, first, count)
@@ -192,11 +201,8 @@ def verify_calibration(case, bench, start, end, table, tag):
                                            f"windows from these cycles after its start give {count}: {offsets}")
 
     def count_at(code, end_name):
-        counts = measured.get((code, end_name))
-        if counts:
-            logic = logic_counts.get((code, end_name))
-            return logic if logic in counts else min(counts)
-        return harness.settled_count(loop, code, end_name)
+        given = measured.get((code, end_name))
+        return given if given is not None else harness.settled_count(loop, code, end_name)
 
     expected = control.choose_bands(count_at)
     case.check(expected == table, f"{tag}: band table {table}, the rule gives {expected}")
@@ -262,6 +268,8 @@ async def move(case, bench, present, new_word, tag):
     loop = bench.plant
     table, index, old_word = present["table"], present["index"], present["word"]
     band = table[index]
+    if not control.word_valid(new_word):
+        raise ValueError(f"{tag}: {new_word:#x} is not a word the logic takes")
     in_band = control.holds(new_word, band)
     start = bench.cycle
     t0 = loop.t
@@ -361,23 +369,24 @@ async def refused_words(dut):
 
 
 async def steps_from_band_edges(dut):
-    """Successive 10% steps up and down from the edge between two bands."""
+    """Successive 10% steps down and up from the edge between the two highest bands."""
     case = Case("steps")
     bench = await bench_for(dut, "tt")
-    parameters, _ = load("tt")
-    loop = bench.plant
-    # start just above the point where the choice changes from the lowest band to the next
-    first = harness.word(420e6)
-    table, cycles, _ = await cold_start(case, bench, first, "steps start")
-    present = in_lock_state(bench, table, first)
-    if len(table) >= 2:
-        low, high = table[0], table[1]
-        crossing = math.sqrt(low[2] * high[1]) * (1 << control.TARGET_SHIFT)
-        edge = int(crossing * 1.002)
-        _, _ = await move(case, bench, present, edge, "to the edge")
+    expected = predicted_table(bench.plant)
+    if not case.check(expected is not None and len(expected) >= 2, "the plant gives fewer than two bands"):
+        case.finish()
+        return
+    lower, upper = expected[-2], expected[-1]
+    # just above the point where the choice changes band, so the upper band has least room below
+    edge = inside_range(int(math.sqrt(lower[2] * upper[1]) * (1 << control.TARGET_SHIFT) * 1.002))
+    table, cycles, _ = await cold_start(case, bench, edge, "steps start")
+    present = in_lock_state(bench, table, edge)
+    if not case.check(present["index"] is not None, "no band for the start"):
+        case.finish()
+        return
     words = []
-    word = present["word"]
-    direction = STEP
+    word = edge
+    direction = 1 / STEP
     for _ in range(10):
         candidate = int(word * direction)
         if not control.word_valid(candidate):
@@ -387,7 +396,6 @@ async def steps_from_band_edges(dut):
         word = candidate
     peak_error = 0.0
     hops = 0
-    upward_peaks = []
     for number, new_word in enumerate(words):
         in_band, figures = await move(case, bench, present, new_word, f"step {number + 1} to "
                                       f"{harness.frequency(new_word) / 1e6:.2f} MHz")
@@ -395,38 +403,71 @@ async def steps_from_band_edges(dut):
             peak_error = max(peak_error, figures["peak_phase_error_s"])
         else:
             hops += 1
-            if figures["upward"]:
-                upward_peaks.append(figures["peak_over_target_pct"])
     case.check(hops >= 1, "no step left its band")
     case.figure("step_peak_phase_error_ns", round(peak_error * 1e9, 3))
     state["present"] = present
-    state["step_upward_peaks"] = upward_peaks
-    del loop, parameters, cycles
+    del cycles
     case.finish()
 
 
+def narrowed(corner, span):
+    """The corner's set with every measured band's curve raised to a power about its middle, so that it
+    spans `span` from vref_lo to vref_hi."""
+    data = copy.deepcopy(json.loads((SETS / f"{corner}.json").read_text()))
+    for band in data["model"]["bands"]:
+        parameters, _, _ = plant_model.load(data)
+        tuning = plant_model.Ring(parameters.bands).measured[band["code"]]
+        bottom = tuning.frequency(parameters.window.vref_lo_v)
+        top = tuning.frequency(parameters.window.vref_hi_v)
+        power = math.log(span) / math.log(top / bottom)
+        middle = math.sqrt(bottom * top)
+        band["freq_hz"] = [middle * (value / middle) ** power for value in band["freq_hz"]]
+    parameters, drift, _ = plant_model.load(data)
+    return parameters, drift
+
+
 async def upward_hop(dut):
-    """An upward hop from the top of the lower band: the ring never runs far past its target."""
+    """An upward hop from near the top of a band: the ring never runs far past its target.
+
+    The corners' bands span about 2.2 each, so the lowest band holds every target up to 800 MHz and no
+    move ever hops up. This case narrows the plant's bands to NARROW_SPAN, so that the rule picks more
+    bands and the step out of one of them goes up."""
     case = Case("upward_hop")
     bench = state["bench"]
-    present = state["present"]
-    table = present["table"]
-    if not case.check(len(table) >= 2, "fewer than two bands to hop between"):
+    await bench.reset_hold()
+    parameters, drift = narrowed("tt", NARROW_SPAN)
+    bench.new_plant(parameters, drift)
+    expected = predicted_table(bench.plant)
+    unit = 1 << control.TARGET_SHIFT
+    chosen = None
+    for index, band in enumerate(expected or []):
+        target = int(band[2] * unit * HOP_OVER_TOP)
+        middle = int(math.sqrt(band[1] * band[2]) * unit)
+        if control.word_valid(target) and control.word_valid(middle) and control.choose(middle, expected) == index:
+            chosen = (index, middle, target)
+    if not case.check(chosen is not None, f"no band of {expected} to hop up from"):
         case.finish()
         return
-    low, high = table[0], table[1]
-    unit = 1 << control.TARGET_SHIFT
-    # into the lower band from its bottom, up to its top, then out of it
-    await move(case, bench, present, inside_range(int(low[1] * unit * 1.06)), "to the lower band's bottom")
-    near_top = int(low[2] * unit / 1.02)
-    await move(case, bench, present, near_top, "to the lower band's top")
-    target = int(low[2] * (1 << control.TARGET_SHIFT) * 1.04)
+    index, middle, target = chosen
+    table, cycles, _ = await cold_start(case, bench, middle, "narrow bands")
+    present = in_lock_state(bench, table, middle)
+    if not case.check(present["index"] == index, f"start in band {present['index']}, not {index}"):
+        case.finish()
+        return
+
+    # up to the band's top in steps it holds, then out of it
+    band = table[index]
+    near_top = int(band[2] * unit / NEAR_TOP)
+    while present["word"] < near_top:
+        await move(case, bench, present, min(int(present["word"] * STEP), near_top), "up the band")
     in_band, figures = await move(case, bench, present, target, "hop up")
     case.check(not in_band, "the step up stayed in its band")
     peak = figures.get("peak_over_target_pct")
     if peak is not None:
         case.figure("hop_peak_over_target_pct", round(peak, 3))
         case.check(peak <= HOP_PEAK_OVER_TARGET_PCT, f"ring {peak:.2f}% over its target in the hop")
+    state["present"] = present
+    del cycles
     case.finish()
 
 
@@ -454,11 +495,10 @@ async def constant_error(dut):
     case = Case("constant_error")
     bench = state["bench"]
     loop = bench.plant
-    present = state["present"]
     await bench.wait(MOVE_SETTLE_CYCLES)
     case.check(bench.lock(), "not in lock before the error")
     start = bench.cycle
-    loop.cap_hz = harness.frequency(present["word"]) * (1 - SHORT_PCT / 100)
+    loop.cap_hz = mean_frequency(loop, control.LOCK_WINDOW) * (1 - SHORT_PCT / 100)
     per_window = SHORT_PCT / 100 * control.LOCK_WINDOW
     bound = (math.ceil(control.LOCK_SLIP / per_window) + 2) * control.LOCK_WINDOW
     await bench.wait_for(lambda b: not b.lock(), bound)
@@ -587,14 +627,13 @@ async def temperature_ramp(dut):
         case = Case(f"temperature_{corner}")
         bench = await bench_for(dut, corner)
         loop = bench.plant
-        table, cycles, _ = await cold_start(case, bench, harness.word(600e6), f"temperature {corner}")
-        worst = worst_drift_target(table, loop) if table else None
-        if not case.check(worst is not None, "no target to hold"):
+        expected = predicted_table(loop)
+        worst = worst_drift_target(expected, loop) if expected else None
+        if not case.check(worst is not None, f"{corner}: no target to hold"):
             case.finish()
             continue
         target, room = worst
-        present = in_lock_state(bench, table, harness.word(600e6))
-        await move(case, bench, present, target, f"to {harness.frequency(target) / 1e6:.2f} MHz")
+        table, cycles, _ = await cold_start(case, bench, target, f"temperature {corner}")
         await bench.wait(MOVE_SETTLE_CYCLES)
         start = bench.cycle
         loop.ramp_drift(loop.t, DRIFT_CYCLES)
@@ -609,7 +648,7 @@ async def temperature_ramp(dut):
                    f"{harness.frequency(target) / 1e6:.2f} MHz (drift room {100 * (room - 1):.2f}%)")
         case.figure(f"temperature_vctrl_room_mv_{corner}", round(margin * 1e3, 2))
         loop.drift_from = None
-        del cycles
+        del cycles, table
         case.finish()
 
 

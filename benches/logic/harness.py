@@ -1,5 +1,6 @@
 """cocotb side of the logic bench: clocks and the plant in time, the register port, and the record."""
 
+import bisect
 import math
 
 import cocotb
@@ -249,26 +250,17 @@ def probes(cycles, settle=control.FORCE_SETTLE_CYCLES, length=control.COUNT_CYCL
     return found
 
 
-def window_counts(ref_times, fb_times, first, end, settle=control.FORCE_SETTLE_CYCLES,
-                  length=control.COUNT_CYCLES, slack=2):
-    """Every count of fb edges over exactly `length` reference cycles, on half-cycle boundaries, that
-    starts no sooner than `settle` cycles after the probe's first cycle and ends by its last, with
-    `slack` cycles either way for the counter's sampling."""
-    counts = set()
-    span = length * PERIOD_S
-    begin = ref_times[first] + (settle - slack) * PERIOD_S
-    finish = ref_times[min(end, len(ref_times) - 1)] + slack * PERIOD_S
-    start = begin
-    low = 0
-    high = 0
-    while start + span <= finish + 1e-15:
-        while low < len(fb_times) and fb_times[low] < start:
-            low += 1
-        while high < len(fb_times) and fb_times[high] < start + span:
-            high += 1
-        counts.add(high - low)
-        start += HALF_S
-    return counts
+# The logic samples its fb_clk count on the falling edge of ref_clk through two flops, so the count it
+# reads on the edge FORCE_SETTLE_CYCLES after a change was taken 1.5 cycles before that edge.
+COUNT_LEAD_CYCLES = 1.5
+
+
+def window_count(ref_times, fb_times, first, settle=control.FORCE_SETTLE_CYCLES, length=control.COUNT_CYCLES):
+    """fb edges in the logic's count window of a probe whose code and end were set at cycle `first`."""
+    start = ref_times[first] + (settle - COUNT_LEAD_CYCLES) * PERIOD_S
+    low = bisect.bisect_left(fb_times, start)
+    high = bisect.bisect_left(fb_times, start + length * PERIOD_S)
+    return high - low
 
 
 def count_offsets(ref_times, fb_times, first, count, length=control.COUNT_CYCLES, most=80):
