@@ -228,3 +228,59 @@ def test_cycles_until_counts_from_the_start():
     assert plant.cycles_until(flags, 2) == 2
     assert plant.cycles_until(flags, 5) == 0
     assert plant.cycles_until([False, False], 0) is None
+
+
+# the bench's own readings
+
+def test_window_count_starts_one_and_a_half_cycles_before_the_settled_edge():
+    import harness
+    from coiquad import control
+
+    refs = [k * 20e-9 for k in range(400)]
+    fbs = [k * 20e-9 + 1e-9 for k in range(400)]
+    assert harness.window_count(refs, fbs, 0) == control.COUNT_CYCLES
+    # the window opens at 610 ns: the edge at 601 ns is before it, the one at 621 ns in it
+    assert harness.window_count(refs, [t for k, t in enumerate(fbs) if k != 30], 0) == control.COUNT_CYCLES
+    assert harness.window_count(refs, [t for k, t in enumerate(fbs) if k != 31], 0) == control.COUNT_CYCLES - 1
+    # and closes at 5730 ns
+    assert harness.window_count(refs, [t for k, t in enumerate(fbs) if k != 286], 0) == control.COUNT_CYCLES - 1
+    assert harness.window_count(refs, [t for k, t in enumerate(fbs) if k != 287], 0) == control.COUNT_CYCLES
+    assert harness.window_count(refs, fbs[::2], 0) == control.COUNT_CYCLES // 2
+    assert harness.window_count(refs, fbs, 10) == control.COUNT_CYCLES
+
+
+class Record:
+    def __init__(self, index, code, low, high):
+        self.index, self.band_code, self.force_lo, self.force_hi = index, code, low, high
+
+
+def test_probes_are_whole_stretches_of_one_code_and_end():
+    import harness
+    from coiquad import control
+
+    length = control.FORCE_SETTLE_CYCLES + control.COUNT_CYCLES
+    records = []
+    for code, low, high, cycles in ((5, 1, 0, length + 3), (6, 1, 0, length - 1), (6, 0, 0, 1), (6, 0, 1, length),
+                                    (7, 1, 0, 2)):
+        records += [Record(len(records) + k, code, low, high) for k in range(cycles)]
+    found = harness.probes(records)
+    assert [(code, end) for code, end, _, _ in found] == [(5, "low"), (6, "high")]
+    assert found[0][2:] == (0, length + 3)
+
+
+def test_worst_drift_target_takes_the_least_room_in_either_order():
+    import cases
+
+    class Loop:
+        pass
+
+    loop = Loop()
+    loop.ring = plant.Ring(plant.load(parameter_set())[0].bands)
+    # band 20 holds 240 to 560 counts here; the other temperature moves its bottom up 10%
+    table = [(20, 240, 560)]
+    loop.drift = {"ratios": {20: (1.10, 1.0)}}
+    target, room = cases.worst_drift_target(table, loop)
+    assert target == cases.harness.word(400e6) and room == pytest.approx(256 / 264)
+    loop.drift = {"ratios": {20: (1.0, 0.90)}}
+    target, room = cases.worst_drift_target(table, loop)
+    assert target == cases.harness.word(800e6) and room == pytest.approx(504 / 512)
