@@ -504,7 +504,8 @@ async def constant_error(dut):
     await bench.wait_for(lambda b: not b.lock(), bound)
     dropped = plant_model.cycles_until([cycle.lock != 1 for cycle in bench.cycles], start)
     case.check(dropped is not None, f"lock held {bound} cycles with the ring {SHORT_PCT}% short")
-    case.figure("short_ring_cycles_to_drop", dropped if dropped is not None else bound)
+    if dropped is not None:
+        case.figure("short_ring_cycles_to_drop", dropped)
     loop.cap_hz = None
     back = await bench.wait_for(lambda b: b.lock(), RELOCK_CYCLES)
     case.check(back is not None, "no relock after the error was taken away")

@@ -250,9 +250,10 @@ def probes(cycles, settle=control.FORCE_SETTLE_CYCLES, length=control.COUNT_CYCL
     return found
 
 
-# The logic samples its fb_clk count on the falling edge of ref_clk through two flops, so the count it
-# reads on the edge FORCE_SETTLE_CYCLES after a change was taken 1.5 cycles before that edge.
-COUNT_LEAD_CYCLES = 1.5
+# The logic samples its fb_clk count on the falling edge of ref_clk through two flops and registers it
+# once more on the rising edge, so the count it reads on the edge FORCE_SETTLE_CYCLES after a change was
+# taken 2.5 cycles before that edge. A change of that pipeline shows as a band table off by one count.
+COUNT_LEAD_CYCLES = 2.5
 
 
 def window_count(ref_times, fb_times, first, settle=control.FORCE_SETTLE_CYCLES, length=control.COUNT_CYCLES):

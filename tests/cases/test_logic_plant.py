@@ -232,19 +232,19 @@ def test_cycles_until_counts_from_the_start():
 
 # the bench's own readings
 
-def test_window_count_starts_one_and_a_half_cycles_before_the_settled_edge():
+def test_window_count_starts_two_and_a_half_cycles_before_the_settled_edge():
     import harness
     from coiquad import control
 
     refs = [k * 20e-9 for k in range(400)]
     fbs = [k * 20e-9 + 1e-9 for k in range(400)]
     assert harness.window_count(refs, fbs, 0) == control.COUNT_CYCLES
-    # the window opens at 610 ns: the edge at 601 ns is before it, the one at 621 ns in it
-    assert harness.window_count(refs, [t for k, t in enumerate(fbs) if k != 30], 0) == control.COUNT_CYCLES
-    assert harness.window_count(refs, [t for k, t in enumerate(fbs) if k != 31], 0) == control.COUNT_CYCLES - 1
-    # and closes at 5730 ns
-    assert harness.window_count(refs, [t for k, t in enumerate(fbs) if k != 286], 0) == control.COUNT_CYCLES - 1
-    assert harness.window_count(refs, [t for k, t in enumerate(fbs) if k != 287], 0) == control.COUNT_CYCLES
+    # the window opens at 590 ns: the edge at 581 ns is before it, the one at 601 ns in it
+    assert harness.window_count(refs, [t for k, t in enumerate(fbs) if k != 29], 0) == control.COUNT_CYCLES
+    assert harness.window_count(refs, [t for k, t in enumerate(fbs) if k != 30], 0) == control.COUNT_CYCLES - 1
+    # and closes at 5710 ns
+    assert harness.window_count(refs, [t for k, t in enumerate(fbs) if k != 285], 0) == control.COUNT_CYCLES - 1
+    assert harness.window_count(refs, [t for k, t in enumerate(fbs) if k != 286], 0) == control.COUNT_CYCLES
     assert harness.window_count(refs, fbs[::2], 0) == control.COUNT_CYCLES // 2
     assert harness.window_count(refs, fbs, 10) == control.COUNT_CYCLES
 
