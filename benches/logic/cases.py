@@ -40,9 +40,12 @@ STEP = 1.10
 # divider's rating (1.2 times the ring at the v2i limit).
 HOP_PEAK_OVER_TARGET_PCT = 10.0
 
-# bands narrowed for the upward hop, a target HOP_OVER_TOP over the band's top from NEAR_TOP under it
+# The upward hop starts NEAR_TOP under a band's top and aims HOP_OVER_TOP over it (at most the range's
+# top, and at least LEAVE_TOP over the band's top); bands are narrowed to NARROW_SPAN where no corner
+# allows such a hop.
 NARROW_SPAN = 1.5
 HOP_OVER_TOP = 1.04
+LEAVE_TOP = 1.005
 NEAR_TOP = 1.03
 
 # constant error, slip and relock
@@ -426,30 +429,42 @@ def narrowed(corner, span):
     return parameters, drift
 
 
+def hop_plan(loop):
+    """(band index, start word, target) of an upward hop the plant allows, or None: a band whose top
+    lies under the range's top, started at its middle and stepped past its top."""
+    expected = predicted_table(loop)
+    unit = 1 << control.TARGET_SHIFT
+    for index, band in enumerate(expected or []):
+        target = min(int(band[2] * unit * HOP_OVER_TOP), control.word(control.NINT_MAX))
+        middle = int(math.sqrt(band[1] * band[2]) * unit)
+        if (target > band[2] * unit * LEAVE_TOP and control.word_valid(middle)
+                and control.choose(middle, expected) == index and control.choose(target, expected) not in (None, index)):
+            return index, middle, target
+    return None
+
+
 async def upward_hop(dut):
     """An upward hop from near the top of a band: the ring never runs far past its target.
 
-    The corners' bands span about 2.2 each, so the lowest band holds every target up to 800 MHz and no
-    move ever hops up. This case narrows the plant's bands to NARROW_SPAN, so that the rule picks more
-    bands and the step out of one of them goes up."""
+    A hop goes up only from a band whose top lies under 800 MHz. We take the first corner whose bands
+    allow one. Where none does (each band spans about 2.2, so the lowest may hold every target), the
+    case narrows the typical corner's bands to NARROW_SPAN, so that the rule picks more of them."""
     case = Case("upward_hop")
     bench = state["bench"]
-    await bench.reset_hold()
-    parameters, drift = narrowed("tt", NARROW_SPAN)
-    bench.new_plant(parameters, drift)
-    expected = predicted_table(bench.plant)
-    unit = 1 << control.TARGET_SHIFT
-    chosen = None
-    for index, band in enumerate(expected or []):
-        target = int(band[2] * unit * HOP_OVER_TOP)
-        middle = int(math.sqrt(band[1] * band[2]) * unit)
-        if control.word_valid(target) and control.word_valid(middle) and control.choose(middle, expected) == index:
-            chosen = (index, middle, target)
-    if not case.check(chosen is not None, f"no band of {expected} to hop up from"):
+    plan = None
+    for corner in CORNERS + ("narrowed",):
+        parameters, drift = narrowed("tt", NARROW_SPAN) if corner == "narrowed" else load(corner)
+        trial = plant_model.Plant(parameters, drift)
+        plan = hop_plan(trial)
+        if plan is not None:
+            break
+    if not case.check(plan is not None, "no corner, nor narrowed bands, allow an upward hop"):
         case.finish()
         return
-    index, middle, target = chosen
-    table, cycles, _ = await cold_start(case, bench, middle, "narrow bands")
+    await bench.reset_hold()
+    bench.new_plant(parameters, drift)
+    index, middle, target = plan
+    table, cycles, _ = await cold_start(case, bench, middle, f"hop at {corner}")
     present = in_lock_state(bench, table, middle)
     if not case.check(present["index"] == index, f"start in band {present['index']}, not {index}"):
         case.finish()
@@ -457,10 +472,11 @@ async def upward_hop(dut):
 
     # up to the band's top in steps it holds, then out of it
     band = table[index]
+    unit = 1 << control.TARGET_SHIFT
     near_top = int(band[2] * unit / NEAR_TOP)
     while present["word"] < near_top:
         await move(case, bench, present, min(int(present["word"] * STEP), near_top), "up the band")
-    in_band, figures = await move(case, bench, present, target, "hop up")
+    in_band, figures = await move(case, bench, present, target, f"hop up at {corner}")
     case.check(not in_band, "the step up stayed in its band")
     peak = figures.get("peak_over_target_pct")
     if peak is not None:
