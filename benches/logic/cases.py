@@ -234,7 +234,7 @@ async def cold_start(case, bench, target_word, tag, expect_fail=False):
 
     table = await bench.band_table()
     if not expect_fail:
-        expected = verify_calibration(case, bench, enabled, end, table, tag)
+        verify_calibration(case, bench, enabled, end, table, tag)
         index = control.choose(target_word, table) if table else None
         case.check(index is not None, f"{tag}: the rule's table holds no band for the target")
         status = await bench.status()
@@ -246,7 +246,6 @@ async def cold_start(case, bench, target_word, tag, expect_fail=False):
             icp = control.icp_code(band[1], band[2], nint(target_word))
             case.check(bench.cycles[-1].icp_code == icp, f"{tag}: icp_code {bench.cycles[-1].icp_code}, "
                        f"control.icp_code gives {icp}")
-        del expected
     flags = [cycle.lock == 1 for cycle in bench.cycles] if not expect_fail else []
     cycles = plant_model.cycles_until(flags, enabled) if waited is not None and not expect_fail else None
     return table, cycles, enabled
@@ -255,10 +254,6 @@ async def cold_start(case, bench, target_word, tag, expect_fail=False):
 def in_lock_state(bench, table, target_word):
     index = control.choose(target_word, table)
     return {"table": table, "index": index, "word": target_word}
-
-
-async def settle_in_lock(bench, cycles):
-    await bench.wait(cycles)
 
 
 def mean_frequency(loop, cycles):
@@ -345,12 +340,11 @@ async def refused_words(dut):
     case = Case("refused_word")
     bench = await bench_for(dut, "tt")
     target = harness.word(620e6)
-    table, cycles, _ = await cold_start(case, bench, target, "refused")
+    table, _, _ = await cold_start(case, bench, target, "refused")
     moved = 0
     for bad in (control.word(7, 0), control.word(17, 0) & 0x1FFFFFF, control.word(16, 1)):
         start = bench.cycle
         before = bench.cycles[-1]
-        ratio_changes = len(bench.plant.ratio_log)
         seen = bench.fb_seen
         await bench.write(FREQ, bad)
         await bench.wait(control.LOCK_WINDOW * 2)
@@ -365,7 +359,6 @@ async def refused_words(dut):
                 case.check(False, f"word {bad:#x}: {name} moved")
         case.check(all(cycle.lock == 1 for cycle in cycles_after), f"word {bad:#x}: lock dropped")
         case.check(bench.fb_seen - seen >= len(cycles_after) - 2, f"word {bad:#x}: fb_clk stopped")
-        del ratio_changes
     case.figure("refused_word_outputs_moved", moved)
     state["present"] = in_lock_state(bench, table, target)
     case.finish()
@@ -382,7 +375,7 @@ async def steps_from_band_edges(dut):
     lower, upper = expected[-2], expected[-1]
     # just above the point where the choice changes band, so the upper band has least room below
     edge = inside_range(int(math.sqrt(lower[2] * upper[1]) * (1 << control.TARGET_SHIFT) * 1.002))
-    table, cycles, _ = await cold_start(case, bench, edge, "steps start")
+    table, _, _ = await cold_start(case, bench, edge, "steps start")
     present = in_lock_state(bench, table, edge)
     if not case.check(present["index"] is not None, "no band for the start"):
         case.finish()
@@ -409,7 +402,6 @@ async def steps_from_band_edges(dut):
     case.check(hops >= 1, "no step left its band")
     case.figure("step_peak_phase_error_ns", round(peak_error * 1e9, 3))
     state["present"] = present
-    del cycles
     case.finish()
 
 
@@ -464,7 +456,7 @@ async def upward_hop(dut):
     await bench.reset_hold()
     bench.new_plant(parameters, drift)
     index, middle, target = plan
-    table, cycles, _ = await cold_start(case, bench, middle, f"hop at {corner}")
+    table, _, _ = await cold_start(case, bench, middle, f"hop at {corner}")
     present = in_lock_state(bench, table, middle)
     if not case.check(present["index"] == index, f"start in band {present['index']}, not {index}"):
         case.finish()
@@ -483,7 +475,6 @@ async def upward_hop(dut):
         case.figure("hop_peak_over_target_pct", round(peak, 3))
         case.check(peak <= HOP_PEAK_OVER_TARGET_PCT, f"ring {peak:.2f}% over its target in the hop")
     state["present"] = present
-    del cycles
     case.finish()
 
 
@@ -567,7 +558,7 @@ async def calibration_failure(dut):
     parameters, drift = slowed("tt", SLOW_RING)
     bench.new_plant(parameters, drift)
     target = harness.word(600e6)
-    table, cycles, enabled = await cold_start(case, bench, target, "slow ring", expect_fail=True)
+    table, _, _ = await cold_start(case, bench, target, "slow ring", expect_fail=True)
     loop = bench.plant
     failed = await bench.status()
     case.check(failed is not None and failed["cal_fail"] == 1, "cal_fail not set")
@@ -607,7 +598,6 @@ async def calibration_failure(dut):
         table = await bench.band_table()
         verify_calibration(case, bench, restart, bench.cycle, table, "restart")
         state["present"] = in_lock_state(bench, table, target)
-    del cycles, enabled
     case.finish()
 
 
@@ -650,7 +640,7 @@ async def temperature_ramp(dut):
             case.finish()
             continue
         target, room = worst
-        table, cycles, _ = await cold_start(case, bench, target, f"temperature {corner}")
+        await cold_start(case, bench, target, f"temperature {corner}")
         await bench.wait(MOVE_SETTLE_CYCLES)
         start = bench.cycle
         loop.ramp_drift(loop.t, DRIFT_CYCLES)
@@ -665,7 +655,6 @@ async def temperature_ramp(dut):
                    f"{harness.frequency(target) / 1e6:.2f} MHz (drift room {100 * (room - 1):.2f}%)")
         case.figure(f"temperature_vctrl_room_mv_{corner}", round(margin * 1e3, 2))
         loop.drift_from = None
-        del cycles, table
         case.finish()
 
 

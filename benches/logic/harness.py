@@ -1,7 +1,6 @@
 """cocotb side of the logic bench: clocks and the plant in time, the register port, and the record."""
 
 import bisect
-import math
 
 import cocotb
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
@@ -280,15 +279,3 @@ def settled_count(loop, code, end):
     tuning, scale = loop.ring.curve(code)
     vref = loop.window.vref_lo_v if end == "low" else loop.window.vref_hi_v
     return control.count(scale * tuning.frequency(vref))
-
-
-def time_to(cycles, start, condition):
-    """Reference cycles from `start` to the first cycle that meets condition, or None."""
-    for cycle in cycles[start:]:
-        if condition(cycle):
-            return cycle.index - start
-    return None
-
-
-def isclose(a, b, tolerance):
-    return a is not None and b is not None and math.isclose(a, b, rel_tol=tolerance)
