@@ -300,8 +300,14 @@ async def move(case, bench, present, new_word, tag):
         await bench.wait(MOVE_SETTLE_CYCLES)
         cycles = bench.since(start)
         if new_index is not None:
-            case.check(cycles[-1].band_code == table[new_index][0],
-                       f"{tag}: band code {cycles[-1].band_code} after the hop, expected {table[new_index][0]}")
+            new_band = table[new_index]
+            case.check(cycles[-1].band_code == new_band[0],
+                       f"{tag}: band code {cycles[-1].band_code} after the hop, expected {new_band[0]}")
+            switch = next((cycle for cycle in cycles if cycle.band_code != band[0]), None)
+            icp = control.icp_code(new_band[1], new_band[2], nint(new_word))
+            case.check(switch is not None and switch.icp_code == icp,
+                       f"{tag}: icp_code {switch.icp_code if switch else None} in the cycle the band changed, "
+                       f"control.icp_code gives {icp}")
         frequencies = plant_model.cycle_frequencies(loop.ref_times[start:], loop.ref_phases[start:])
         figures["peak_over_target_pct"] = plant_model.peak_over_target_pct(frequencies, harness.frequency(new_word))
         figures["upward"] = new_word > old_word

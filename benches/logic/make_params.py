@@ -112,7 +112,7 @@ def main():
 
 def vco_window_of(run, corner):
     """vref_lo and vref_hi that the vco run printed."""
-    log = run / "spec" / "vco" / corner / "run.log"
+    log = run / "spec" / "vco" / corner / "command.log"
     try:
         text = log.read_text()
     except OSError as error:
