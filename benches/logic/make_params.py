@@ -111,8 +111,8 @@ def main():
 
 
 def vco_window_of(run, corner):
-    """vref_lo and vref_hi that the vco run printed."""
-    log = run / "spec" / "vco" / corner / "command.log"
+    """vref_lo and vref_hi of the vco run, from its window deck."""
+    log = run / "spec" / "vco" / corner / "window.log"
     try:
         text = log.read_text()
     except OSError as error:
