@@ -284,3 +284,24 @@ def test_worst_drift_target_takes_the_least_room_in_either_order():
     loop.drift = {"ratios": {20: (1.0, 0.90)}}
     target, room = cases.worst_drift_target(table, loop)
     assert target == cases.harness.word(800e6) and room == pytest.approx(504 / 512)
+
+
+def test_make_params_refuses_a_missing_run(tmp_path, monkeypatch):
+    import make_params
+
+    monkeypatch.setattr(sys, "argv", ["make_params.py", "tt", str(tmp_path / "model"), str(tmp_path / "vco"),
+                                      "--commit", "0" * 40, "--out", str(tmp_path / "tt.json")])
+    with pytest.raises(SystemExit) as stopped:
+        make_params.main()
+    assert "model_params.json" in str(stopped.value)
+    assert not (tmp_path / "tt.json").exists()
+
+
+def test_band_ends_come_from_the_window_or_the_extremes():
+    import make_params
+
+    points = [(1.198, 900e6), (0.504, 400e6), (0.85, 650e6)]
+    assert make_params.ends(points, 0.504129, 1.19773) == (400e6, 900e6)
+    assert make_params.ends(points) == (400e6, 900e6)
+    with pytest.raises(KeyError):
+        make_params.ends(points, 0.6, 1.19773)
