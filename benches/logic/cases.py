@@ -19,6 +19,7 @@ from coiquad import bands, control  # noqa: E402
 import harness  # noqa: E402
 import plant as plant_model  # noqa: E402
 from harness import CTRL, DITHER, ENABLE, FREQ, PERIOD_S  # noqa: E402
+
 SETS = ROOT / "tests" / "cases" / "logic"
 RESULTS = Path(os.environ.get("LOGIC_RESULTS", "logic_results.json"))
 CORNERS = ("tt", "ss", "ff")
