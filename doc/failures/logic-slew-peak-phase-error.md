@@ -2,7 +2,7 @@
 
 The logic walks an in-band move to its target by `control.slew`, one word every SLEW_CYCLES (8) reference cycles, each at most the word shifted right by SLEW_SHIFT (6), so a 10% step takes about seven words over 1.1 µs. The plan asks that the peak phase error of such a move stay under 10 ns, half the pfd's range, with the modulator running.
 
-In the logic bench at tt the ten 10% steps from the edge between bands 29 and 34 peak at 10.3 to 14.8 ns, and the walk up to the top of a narrowed band at 13.4 ns. Lock holds through every one of them, and no cycle slips. The model's own transient (`model.transient.simulate` with the same slewed words, dither on, started in lock with the trim of the first word) gives 11.6 ns for 699 to 636 MHz in band 34 and 13.5 ns for 478 to 434 MHz in band 29, so the plant and the model agree and the miss lies in the slew rate, not in the RTL.
+In the logic bench at tt, nine of the ten 10% steps from the edge between bands 29 and 34 peak at 10.3 to 13.7 ns (the tenth is a hop), and at ss the 10% steps up band 33 towards its top peak at 12.4 to 13.5 ns. Lock holds through every one of them, and no cycle slips. The model's own transient (`model.transient.simulate` with the same slewed words, dither on, started in lock with the trim of the first word) gives 11.6 ns for 699 to 636 MHz in band 34 and 13.5 ns for 478 to 434 MHz in band 29, so the plant and the model agree and the miss lies in the slew rate, not in the RTL.
 
 The ramp is too steep for the loop's crossover at tt (0.68 to 1.0 MHz). The same model runs with slower slews gave:
 
