@@ -6,8 +6,8 @@ import time
 import numpy as np
 
 from coiquad import bands as band_rule
-from coiquad import mash
-from model import loop, noise, params as model_params, pump as pump_curve, transient, trim
+from coiquad import control, mash
+from model import loop, moves, noise, params as model_params, pump as pump_curve, transient, trim
 from model.tuning import Tuning
 
 POINT_WORDS = {"400": (8, 104858), "800": (15, 943718)}
@@ -53,7 +53,7 @@ def window_band(tuning, window):
 class Operating:
     """One noise point: its word, band, trim and linear loop at its measured vctrl."""
 
-    def __init__(self, params, point, constant=trim.PUMP_CONSTANT):
+    def __init__(self, params, point, constant=None):
         self.point = point
         self.word = POINT_WORDS[point.name]
         self.ratio = ratio_of(self.word)
@@ -153,8 +153,14 @@ def worst(figures, names, key):
 
 # settling
 
-def settle_cases(params):
-    """(band, from word, to word) for every step whose two ends lie inside a band's window."""
+def word_of(pair):
+    return control.word(*pair)
+
+
+def settle_cases(params, slowest):
+    """(band, from word, to word): the recorded steps in every band whose window holds both ends,
+    and 10% up and down from the case of the lowest crossover (slowest, from loop.pm_min) where
+    its band holds the target."""
     cases = []
     for band in params.bands:
         tuning = Tuning(band)
@@ -162,40 +168,61 @@ def settle_cases(params):
         for first, second in settle_steps():
             ends = [ratio_of(word) * params.reference_hz for word in (first, second)]
             if all(low < end < high for end in ends):
-                cases.append((band.code, first, second))
+                cases.append((band.code, word_of(first), word_of(second)))
     if not cases:
         raise ValueError("no band holds both ends of any settle step")
-    return cases
+
+    tuning = Tuning(params.band(slowest["band"]))
+    counts = trim.band_counts(tuning, params.window, params.reference_hz)
+    lowest, highest = moves.held_words(counts, tuning.frequency(params.window.vref_lo_v),
+                                       tuning.frequency(params.window.vref_hi_v), params.reference_hz)
+    first = min(max(round(slowest["ratio"] * control.WORD_ONE), lowest), highest)
+    slow_cases = [(slowest["band"], first, second) for second in (moves.tenth_up(first), moves.tenth_down(first))
+                  if lowest <= second <= highest]
+    if not slow_cases:
+        raise ValueError(f"band {slowest['band']} holds no 10% move from ratio {slowest['ratio']:.4f}")
+    return cases, slow_cases
 
 
-def settle_run(params, band, first, second, source="mash", dac_gain=None, constant=trim.PUMP_CONSTANT):
-    """One step from lock at the first word, with the trim of the first word's band and nint."""
+def settle_run(params, band, first, second, source="mash", dac_gain=None, constant=None):
+    """One move from lock at the first word, slewed and with the code rewritten as the logic does
+    it, counted from the register write."""
     tuning = Tuning(params.band(band))
-    icp = trim.band_trim(tuning, params.window, params.reference_hz, first[0], constant).code
-    start = transient.lock_start(params, band, ratio_of(first), icp)
-    ratios = transient.RATIO_SOURCES[source](*first, True)
+    counts = trim.band_counts(tuning, params.window, params.reference_hz)
+    icp = trim.icp_code(*counts, moves.nint_of(first), constant).code
+    start = transient.lock_start(params, band, moves.ratio_of(first), icp)
+    ratios = transient.RATIO_SOURCES[source](*moves.split(first), True)
+    words, codes = moves.schedule(first, second, counts, SETTLE_LEAD_CYCLES, constant)
     run = transient.simulate(params, band, icp, ratios, SETTLE_LEAD_CYCLES + SETTLE_RUN_CYCLES, start,
-                             dac_gain=dac_gain, words=[(SETTLE_LEAD_CYCLES, *second)])
-    target = ratio_of(second) * params.reference_hz
+                             dac_gain=dac_gain, words=words, codes=codes)
+    target = moves.ratio_of(second) * params.reference_hz
     settle, settled = transient.settle_time(run, SETTLE_LEAD_CYCLES, target, SETTLE_BOUND_PPM)
-    return {"settle_s": settle, "settled": settled, "slips": run.slips,
+    return {"settle_s": settle, "settled": settled,
+            "slips": transient.edge_slips(run, SETTLE_LEAD_CYCLES, 1 / params.reference_hz),
             "peak_phase_error_s": transient.peak_phase_error(run, SETTLE_LEAD_CYCLES), "icp": icp}
 
 
-def settle_figures(params, source="mash", dac_gain=None, constant=trim.PUMP_CONSTANT):
-    """Worst settle over the steps and bands, with where it occurred."""
+def settle_figures(params, source="mash", dac_gain=None, constant=None, slowest=None):
+    """Worst settle over the moves and where it occurred, the moves' largest phase error and
+    their slips, and the same two over the moves at the lowest crossover alone."""
+    if slowest is None:
+        slowest = loop.pm_min(params, constant)["slowest"]
+    cases, slow_cases = settle_cases(params, slowest)
     results = []
-    for band, first, second in settle_cases(params):
+    for band, first, second in cases + slow_cases:
         result = settle_run(params, band, first, second, source, dac_gain, constant)
         results.append((result["settle_s"], band, first, second, result))
-    settle, band, first, second, result = max(results, key=lambda entry: entry[0])
+    settle, band, first, second, _ = max(results, key=lambda entry: entry[0])
+    slow = results[len(cases):]
     return {
         "settle_us": settle * 1e6,
         "band": float(band),
-        "from_ratio": ratio_of(first),
-        "to_ratio": ratio_of(second),
-        "peak_phase_error_ps": max(entry[4]["peak_phase_error_s"] for entry in results) * 1e12,
+        "from_ratio": moves.ratio_of(first),
+        "to_ratio": moves.ratio_of(second),
+        "peak_phase_ns": max(entry[4]["peak_phase_error_s"] for entry in results) * 1e9,
         "slips": float(sum(entry[4]["slips"] for entry in results)),
+        "slowest_peak_phase_ns": max(entry[4]["peak_phase_error_s"] for entry in slow) * 1e9,
+        "slowest_slips": float(sum(entry[4]["slips"] for entry in slow)),
         "unsettled": float(sum(not entry[4]["settled"] for entry in results)),
         "steps": float(len(results)),
     }
@@ -210,10 +237,13 @@ def evaluate(params, analyses=None):
     figures = {}
 
     margin = loop.pm_min(params)
+    slowest = margin["slowest"]
     figures.update({
         "pm_min_deg": margin["pm_deg"], "pm_min_band": float(margin["band"]), "pm_min_nint": float(margin["nint"]),
         "pm_min_vctrl_v": margin["vctrl_v"], "fc_min_mhz": margin["fc_min_hz"] / 1e6,
-        "fc_max_mhz": margin["fc_max_hz"] / 1e6, "trim_clamps": float(margin["trim_clamps"]),
+        "fc_max_mhz": margin["fc_max_hz"] / 1e6, "fc_min_band": float(slowest["band"]),
+        "fc_min_ratio": slowest["ratio"], "fc_min_vctrl_v": slowest["vctrl_v"], "margin_cases": float(margin["cases"]),
+        "trim_clamps": float(margin["trim_clamps"]),
     })
 
     analyses = analyses if analyses is not None else {}
@@ -226,8 +256,8 @@ def evaluate(params, analyses=None):
     figures["jitter_worst_point"] = float(worst_name)
     figures["jitter_reference_ps"], _ = worst(figures, names, "jitter_{}_reference_ps")
 
-    modulated = settle_figures(params, "mash")
-    free = settle_figures(params, "average")
+    modulated = settle_figures(params, "mash", slowest=slowest)
+    free = settle_figures(params, "average", slowest=slowest)
     figures.update({
         "settle_us": modulated["settle_us"],
         "settle_band": modulated["band"],
@@ -235,14 +265,18 @@ def evaluate(params, analyses=None):
         "settle_to_ratio": modulated["to_ratio"],
         "settle_unsettled_steps": modulated["unsettled"],
         "settle_steps": modulated["steps"],
-        "settle_peak_phase_error_ps": modulated["peak_phase_error_ps"],
+        "settle_peak_phase_ns": modulated["peak_phase_ns"],
         "settle_slips": modulated["slips"],
+        "settle_slowest_peak_phase_ns": modulated["slowest_peak_phase_ns"],
+        "settle_slowest_slips": modulated["slowest_slips"],
         "settle_free_us": free["settle_us"],
         "settle_free_band": free["band"],
         "settle_free_from_ratio": free["from_ratio"],
         "settle_free_to_ratio": free["to_ratio"],
-        "settle_free_peak_phase_error_ps": free["peak_phase_error_ps"],
+        "settle_free_peak_phase_ns": free["peak_phase_ns"],
         "settle_free_slips": free["slips"],
+        "settle_free_slowest_peak_phase_ns": free["slowest_peak_phase_ns"],
+        "settle_free_slowest_slips": free["slowest_slips"],
     })
     figures["model_cpu_s"] = time.process_time() - started
     return figures

@@ -8,7 +8,7 @@ from scipy import signal
 from scipy.optimize import brentq
 
 from model import pump as pump_curve
-from model import trim
+from model import moves, trim
 from model.tuning import Tuning
 
 LOWEST_RATIO = 8
@@ -108,11 +108,14 @@ def phase_error_step(loop, times):
 
 # least margin over a corner
 
-def operating_loops(params, constant=trim.PUMP_CONSTANT):
+def operating_loops(params, constant=None):
     """Every (band, nint, vctrl, loop, trim) the phase margin row covers.
 
     For each band: each integer ratio whose frequency lies inside the band's window, at the
-    vctrl that gives it, and each tuning point inside the window with the ratio it would need.
+    vctrl that gives it, each tuning point inside the window with the ratio it would need, and
+    every word that chains of 10% moves across the band visit (model.moves), with the code that
+    the logic holds there. The logic rewrites the code at each change of nint, so a state's code
+    is always that of its band and nint.
     """
     window = params.window
     delay = loop_delay(params.reference_hz, params.divider.delay_s)
@@ -120,6 +123,7 @@ def operating_loops(params, constant=trim.PUMP_CONSTANT):
         tuning = Tuning(band)
         low = tuning.frequency(window.vref_lo_v)
         high = tuning.frequency(window.vref_hi_v)
+        counts = trim.band_counts(tuning, window, params.reference_hz)
         cases = []
         for nint in range(LOWEST_RATIO, HIGHEST_RATIO + 1):
             target = nint * params.reference_hz
@@ -129,15 +133,25 @@ def operating_loops(params, constant=trim.PUMP_CONSTANT):
             ratio = freq / params.reference_hz
             if window.vref_lo_v <= vctrl <= window.vref_hi_v and LOWEST_RATIO <= ratio <= HIGHEST_RATIO:
                 cases.append((min(int(math.floor(ratio)), HIGHEST_RATIO), ratio, float(vctrl)))
+
+        # chained moves, and the last word of each nint before its rewrite
+        if moves.holds_any(counts, low, high, params.reference_hz):
+            lowest, highest = moves.held_words(counts, low, high, params.reference_hz)
+            for word in sorted(set(moves.chain(lowest, highest)) | set(moves.nint_ends(lowest, highest))):
+                ratio = moves.ratio_of(word)
+                cases.append((moves.nint_of(word), ratio, tuning.vctrl_for(ratio * params.reference_hz)))
+
         for nint, ratio, vctrl in cases:
-            setting = trim.band_trim(tuning, window, params.reference_hz, nint, constant)
+            setting = trim.icp_code(*counts, nint, constant)
             yield band.code, nint, vctrl, Loop(pump_gain_per_rad(params.pump, setting.code),
                                                tuning.kvco(vctrl), ratio, params.filter, delay), setting
 
 
-def pm_min(params, constant=trim.PUMP_CONSTANT):
-    """Least phase margin over bands, ratios and tuning points, where it occurs, and the crossover span."""
+def pm_min(params, constant=None):
+    """Least phase margin over the cases and where it occurs, the crossover span, and the case of
+    the lowest crossover."""
     worst = None
+    slowest = None
     crossings = []
     clamps = 0
     for band, nint, vctrl, loop, setting in operating_loops(params, constant):
@@ -147,10 +161,13 @@ def pm_min(params, constant=trim.PUMP_CONSTANT):
         if worst is None or margin < worst["pm_deg"]:
             worst = {"pm_deg": margin, "band": band, "nint": nint, "vctrl_v": vctrl, "fc_hz": crossover,
                      "icp_code": setting.code}
+        if slowest is None or crossover < slowest["fc_hz"]:
+            slowest = {"fc_hz": crossover, "band": band, "nint": nint, "ratio": loop.ratio, "vctrl_v": vctrl,
+                       "icp_code": setting.code, "pm_deg": margin}
     if worst is None:
         raise ValueError("no band holds an integer ratio from 8 to 16 inside its window")
     worst.update({"fc_min_hz": min(crossings), "fc_max_hz": max(crossings), "cases": len(crossings),
-                  "trim_clamps": clamps})
+                  "trim_clamps": clamps, "slowest": slowest})
     return worst
 
 

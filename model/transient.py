@@ -134,27 +134,41 @@ class FilterModes:
 
 
 def simulate(params, band, icp, ratios, cycles, start, curve="measured", dac_gain=None, words=(),
-             latency=mash.DIVIDER_LATENCY):
+             latency=mash.DIVIDER_LATENCY, codes=()):
     """Run `cycles` reference cycles and return their Trace.
 
     curve is "measured", "straight" (the least-squares line) or a ChargeCurve. dac_gain, when
     given, adds a charge each cycle that cancels the modulator's accumulated error, sized from
     the pump's incremental current and scaled by dac_gain (1.0 is exact). words holds
-    (reference cycle, nint, frac) changes of the ratio source's word. latency is the number of fb
-    edges from a ratio's step to the interval that counts it, less one: two for the transistor
-    divider, one for the loop bench's behavioural divider, which loads the lines at its fb edge.
+    (reference cycle, nint, frac) changes of the ratio source's word, and codes (reference cycle,
+    icp) changes of the pump code, each taking effect at that reference edge (ref_s[cycle]). latency is the
+    number of fb edges from a ratio's step to the interval that counts it, less one: two for the
+    transistor divider, one for the loop bench's behavioural divider, which loads the lines at its
+    fb edge.
     """
     tuning = Tuning(params.band(band))
     frequency = tuning.frequency
     modes = FilterModes(params.filter)
-    if curve == "measured":
-        charge = pump_curve.measured_curve(params.pump, icp)
-    elif curve == "straight":
-        charge = pump_curve.straight_curve(params.pump, icp)
-    else:
-        charge = curve
-    up_amp, dn_amp = charge.up_amp, charge.dn_amp
-    dac_amp = pump_curve.incremental_amp(params.pump, icp) if dac_gain is not None else 0.0
+    code_changes = {}
+    for change in codes:
+        cycle, code = change
+        if not (isinstance(cycle, int) and isinstance(code, int) and cycle >= 0 and 1 <= code <= 63):
+            raise ValueError(f"pump code change {change} is not (cycle, code 1 to 63)")
+        code_changes[cycle] = code
+    if code_changes and curve not in ("measured", "straight"):
+        raise ValueError("a given charge curve has no other pump code")
+
+    def pump_at(code):
+        if curve == "measured":
+            charge = pump_curve.measured_curve(params.pump, code)
+        elif curve == "straight":
+            charge = pump_curve.straight_curve(params.pump, code)
+        else:
+            charge = curve
+        dac = pump_curve.incremental_amp(params.pump, code) if dac_gain is not None else 0.0
+        return charge, charge.up_amp, charge.dn_amp, dac
+
+    charge, up_amp, dn_amp, dac_amp = pump_at(icp)
 
     period = 1.0 / params.reference_hz
     delay = params.divider.delay_s
@@ -277,10 +291,12 @@ def simulate(params, band, icp, ratios, cycles, start, curve="measured", dac_gai
             ref_times.append(t)
             ref_cycles.append(phase)
             ref_vctrl.append(c0 * z0 + c1 * z1 + c2 * z2)
-            ref_index += 1
-            next_ref = ref_index * period
             if ref_index in word_changes:
                 ratios.set_word(*word_changes[ref_index])
+            if ref_index in code_changes:
+                charge, up_amp, dn_amp, dac_amp = pump_at(code_changes[ref_index])
+            ref_index += 1
+            next_ref = ref_index * period
             if reset_until is not None or up:
                 slips += 1
             else:
@@ -373,8 +389,33 @@ def settle_time(trace, step_cycle, target_hz, bound_ppm):
     return float(trace.ref_s[step_cycle + last] + (trace.ref_s[1] - trace.ref_s[0]) - start), True
 
 
+def edge_errors(trace, step_cycle):
+    """fb edge j less reference edge j from the step on, slips unwrapped."""
+    count = min(trace.fb_edges_s.size, trace.ref_s.size)
+    if not 0 <= step_cycle < count:
+        raise ValueError(f"the trace has {count} paired edges, none from cycle {step_cycle}")
+    errors = trace.fb_edges_s[step_cycle:count] - trace.ref_s[step_cycle:count]
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("an edge time is not a number")
+    return errors
+
+
 def peak_phase_error(trace, step_cycle):
     """Largest distance of fb edge j from reference edge j after the step, slips unwrapped."""
-    count = min(trace.fb_edges_s.size, trace.ref_s.size)
-    errors = trace.fb_edges_s[step_cycle:count] - trace.ref_s[step_cycle:count]
-    return float(np.max(np.abs(errors)))
+    return float(np.max(np.abs(edge_errors(trace, step_cycle))))
+
+
+def edge_slips(trace, step_cycle, period):
+    """Cycle slips from the step on, read from the edges as a tri-state pfd sees them: the pair
+    slips whenever the unwrapped error leaves the span of one period either side of the pairing
+    it holds, and the pfd then pairs the next edge."""
+    pairing = 0
+    slips = 0
+    for error in edge_errors(trace, step_cycle):
+        while error - pairing * period >= period:
+            pairing += 1
+            slips += 1
+        while error - pairing * period <= -period:
+            pairing -= 1
+            slips += 1
+    return slips

@@ -20,31 +20,61 @@ def test_worst_point_is_the_larger(first, second):
 def test_least_margin_and_where(monkeypatch, order):
     cases = list(loop.operating_loops(TYPICAL))
     margins = [60.0 + index for index in range(len(cases))][::order]
+    crossovers = [1e6 + 1e3 * index for index in range(len(cases))][::-order]
     lowest = margins.index(min(margins))
-    lookup = {id(case[3]): margin for case, margin in zip(cases, margins)}
+    slowest = crossovers.index(min(crossovers))
+    lookup = {id(case[3]): (margin, crossover) for case, margin, crossover in zip(cases, margins, crossovers)}
     monkeypatch.setattr(loop, "operating_loops", lambda params, constant=None: iter(cases))
-    monkeypatch.setattr(loop, "phase_margin", lambda model: (lookup[id(model)], 1e6))
+    monkeypatch.setattr(loop, "phase_margin", lambda model: lookup[id(model)])
     result = loop.pm_min(TYPICAL)
     assert result["pm_deg"] == 60.0
     assert (result["band"], result["nint"], result["vctrl_v"]) == (cases[lowest][0], cases[lowest][1], cases[lowest][2])
+    assert result["fc_min_hz"] == 1e6 and result["fc_max_hz"] == max(crossovers)
+    found = result["slowest"]
+    assert (found["band"], found["nint"], found["vctrl_v"], found["ratio"]) == \
+        (cases[slowest][0], cases[slowest][1], cases[slowest][2], cases[slowest][3].ratio)
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_slowest_settle_is_the_figure(monkeypatch, order):
-    cases = figures.settle_cases(TYPICAL)
-    times = [1e-6 * (1 + index) for index in range(len(cases))][::order]
-    slowest = times.index(max(times))
-    table = {case: time for case, time in zip(cases, times)}
+    slowest = loop.pm_min(TYPICAL)["slowest"]
+    cases, slow_cases = figures.settle_cases(TYPICAL, slowest)
+    every = cases + slow_cases
+    times = [1e-6 * (1 + index) for index in range(len(every))][::order]
+    peaks = [1e-9 * (3 + index) for index in range(len(every))][::-order]
+    slowest_index = times.index(max(times))
+    table = {case: (time, peak) for case, time, peak in zip(every, times, peaks)}
 
     def fake(params, band, first, second, source="mash", dac_gain=None, constant=None):
-        return {"settle_s": table[(band, first, second)], "settled": True, "slips": 0,
-                "peak_phase_error_s": 1e-9, "icp": 10}
+        time, peak = table[(band, first, second)]
+        return {"settle_s": time, "settled": True, "slips": 1 if (band, first, second) in slow_cases else 0,
+                "peak_phase_error_s": peak, "icp": 10}
 
     monkeypatch.setattr(figures, "settle_run", fake)
-    result = figures.settle_figures(TYPICAL)
+    result = figures.settle_figures(TYPICAL, slowest=slowest)
     assert result["settle_us"] == pytest.approx(max(times) * 1e6)
-    assert result["band"] == cases[slowest][0]
-    assert result["to_ratio"] == figures.ratio_of(cases[slowest][2])
+    assert result["band"] == every[slowest_index][0]
+    assert result["to_ratio"] == every[slowest_index][2] / 2**20
+    assert result["peak_phase_ns"] == pytest.approx(max(peaks) * 1e9)
+    slow_peaks = [table[case][1] for case in slow_cases]
+    assert result["slowest_peak_phase_ns"] == pytest.approx(max(slow_peaks) * 1e9)
+    assert result["slowest_slips"] == result["slips"] == len(slow_cases)
+
+
+def test_lowest_crossover_moves_both_ways_inside_its_band():
+    slowest = loop.pm_min(TYPICAL)["slowest"]
+    _, slow_cases = figures.settle_cases(TYPICAL, slowest)
+    first = round(slowest["ratio"] * 2**20)
+    assert {case[0] for case in slow_cases} == {slowest["band"]}
+    assert all(case[1] == first for case in slow_cases)
+    for _, start, target in slow_cases:
+        assert target / start == pytest.approx(1.1, rel=1e-6) or target / start == pytest.approx(1 / 1.1, rel=1e-6)
+
+
+def test_lowest_crossover_outside_every_band_fails():
+    slowest = dict(loop.pm_min(TYPICAL)["slowest"], band=40)
+    with pytest.raises(ValueError, match="40"):
+        figures.settle_cases(TYPICAL, slowest)
 
 
 def test_steps_are_ten_percent_both_ways():
@@ -71,8 +101,10 @@ def test_evaluation_of_the_typical_set(tmp_path):
     analyses = {}
     result = figures.evaluate(TYPICAL, analyses)
     wanted = ["jitter_ps", "jitter_400_ps", "jitter_800_ps", "jitter_reference_ps", "settle_us", "settle_free_us",
-              "settle_peak_phase_error_ps", "settle_slips", "pm_min_deg", "pm_min_band", "pm_min_nint",
-              "pm_min_vctrl_v", "fc_min_mhz", "fc_max_mhz", "icp_code_400", "icp_code_800", "model_cpu_s"]
+              "settle_peak_phase_ns", "settle_slips", "settle_slowest_peak_phase_ns", "settle_slowest_slips",
+              "settle_free_peak_phase_ns", "settle_free_slowest_peak_phase_ns", "pm_min_deg", "pm_min_band",
+              "pm_min_nint", "pm_min_vctrl_v", "fc_min_mhz", "fc_max_mhz", "fc_min_band", "fc_min_ratio",
+              "icp_code_400", "icp_code_800", "model_cpu_s"]
     for name in ("400", "800"):
         wanted += [f"jitter_{name}_{source}_ps" for source in ("modulator", "folding", "v2i", "filter", "pump", "ring")]
     for key in wanted:

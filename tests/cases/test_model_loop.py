@@ -69,9 +69,11 @@ def test_more_gain_moves_the_crossover_up():
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_pump_constant_with_the_most_margin_over_the_spreads(order):
+    # too little gain loses margin on the slow sets, too much on the fast ones
     sets = [params.load(entry) for entry in spread_sets()]
-    candidates = [380.0, 403.0, 425.0, 450.0][::order]
+    candidates = [250, 330, 450, 700][::order]
+    least = {constant: min(loop.pm_min(entry, constant)["pm_deg"] for entry in sets) for constant in candidates}
     constant, margin = loop.most_margin_constant(sets, candidates)
-    assert constant == 425.0
-    assert margin == pytest.approx(min(loop.pm_min(entry, 425.0)["pm_deg"] for entry in sets))
-    assert margin > min(loop.pm_min(entry, 403.0)["pm_deg"] for entry in sets)
+    assert constant == 450
+    assert margin == pytest.approx(least[450])
+    assert margin > max(least[250], least[330], least[700]) + 3
