@@ -38,13 +38,22 @@ OVERLAP = round(1 / (bands.OVERLAP * (1 + bands.ERROR)) * (1 << RULE_BITS))
 TOP_COUNT = -(-int(bands.HIGH_HZ * bands.MARGIN) // int(COUNT_HZ))
 
 # gain trim: icp_code = round(PUMP_CONSTANT * nint / (count_hi - count_lo)), clamped to 1..63
-PUMP_CONSTANT = 425
+# With C1 far above C2, fc = Icp R1 Kvco / (2 pi N). The unit current is the window over Rref and the
+# counts give Kvco over the same window, so the window cancels and
+# PUMP_CONSTANT = 2 pi fc (Rref / R1) (COUNT_CYCLES / COUNT_RATIO) / (gain fref), with gain the pump's
+# charge per unit phase over its DC current. 352 gives the most margin that python3 -m model.constant
+# finds over the model bench's parameter sets at tt, ss and ff (signoff sim, schematic, circuits of
+# 97684b8, pump gain 0.96 to 1.02): 55.5 degrees least, at ss, against 53.0 at the former 425.
+PUMP_CONSTANT = 352
 ICP_MIN = 1
 ICP_MAX = 63
 
 # slewed moves: every SLEW_CYCLES reference cycles the word moves toward its target by at most
 # word >> SLEW_SHIFT, and lands exactly on it
-SLEW_SHIFT = 6
+# A 10% move takes 25 words, 4 us. A walk twice as fast peaked above 10 ns of phase error (half the pfd's
+# range) at the lowest crossover with the modulator running, in the model at every corner.
+# SLEW_CYCLES must stay at least 8, since each word crosses to fb_clk by a handshake.
+SLEW_SHIFT = 8
 SLEW_CYCLES = 8
 
 # lock: windows of LOCK_WINDOW reference cycles

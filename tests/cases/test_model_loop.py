@@ -57,7 +57,7 @@ def test_built_filter_at_tt_gives_its_crossover():
     loaded = params.load(typical())
     result = loop.pm_min(loaded)
     assert 50 < result["pm_deg"] < 65
-    assert 0.5e6 < result["fc_min_hz"] < result["fc_max_hz"] < 1.2e6
+    assert 0.4e6 < result["fc_min_hz"] < result["fc_max_hz"] < 1.2e6
     assert result["trim_clamps"] == 0
 
 
@@ -77,3 +77,20 @@ def test_pump_constant_with_the_most_margin_over_the_spreads(order):
     assert constant == 450
     assert margin == pytest.approx(least[450])
     assert margin > max(least[250], least[330], least[700]) + 3
+
+
+@pytest.mark.parametrize("peak", [437, 263])
+def test_constant_search_finds_the_integer_peak(monkeypatch, peak):
+    from model import constant
+
+    # margin falls away from the peak, a little faster on the first set
+    monkeypatch.setattr(loop, "pm_min", lambda entry, value: {"pm_deg": 60.0 - (1 + entry) * abs(value - peak) / 100})
+    assert constant.search([0, 1], 200, 700, 10) == (peak, 60.0)
+
+
+@pytest.mark.parametrize("low, high, step", [(500, 400, 10), (0, 400, 10), (300, 400, 0)])
+def test_constant_search_refuses_an_empty_range(low, high, step):
+    from model import constant
+
+    with pytest.raises(ValueError):
+        constant.search([], low, high, step)

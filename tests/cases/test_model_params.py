@@ -200,10 +200,10 @@ def test_trim_by_hand():
     setting = trim.icp_code(358, 704, 15, constant=403)
     assert setting.code == 17 and not setting.clamped
     # 425 * 15 / 346 = 18.42 and 425 * 8 / 231 = 14.72
-    assert trim.icp_code(358, 704, 15).code == 18
-    assert trim.icp_code(238, 469, 8).code == 15
+    assert trim.icp_code(358, 704, 15, constant=425).code == 18
+    assert trim.icp_code(238, 469, 8, constant=425).code == 15
     # 425 * 10 / 340 = 12.5 rounds up
-    assert trim.icp_code(100, 440, 10).code == 13
+    assert trim.icp_code(100, 440, 10, constant=425).code == 13
 
 
 def test_trim_clamps_are_reported():

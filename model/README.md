@@ -1,6 +1,6 @@
 # Phase-domain model
 
-The model takes one corner's parameter set, measured on the blocks at that corner, and gives the figures of the jitter, settle and phase margin rows. The linear loop is G(s) = Kpd Z(s) Kv(s) / N with the pfd's half-period sampling delay and the divider's delay, where Kpd is the pump's incremental current around its lock offset over 2π, Z is the filter's transimpedance from the pump to vctrl and Kv = 2π Kvco / s with the local Kvco of the band's tuning curve. The gain trim is the logic's rule and nothing else: two counts of fb_clk at vref_lo and vref_hi and one pump constant for every corner.
+The model takes one corner's parameter set, measured on the blocks at that corner, and gives the figures of the jitter, settle and phase margin rows. The linear loop is G(s) = Kpd Z(s) Kv(s) / N with the pfd's half-period sampling delay and the divider's delay, where Kpd is the pump's incremental current around its lock offset over 2π, Z is the filter's transimpedance from the pump to vctrl and Kv = 2π Kvco / s with the local Kvco of the band's tuning curve. The gain trim is the logic's rule and nothing else: two counts of fb_clk at vref_lo and vref_hi and one pump constant for every corner, taken with the logic's rounding from `coiquad.control`. The logic writes the code again at every change of nint, in-band moves included, so the pump always holds the code of its band and present nint.
 
 The time domain runs event by event. The pfd is two flops with a reset pulse, so a cycle slip happens as it does in the circuit. The pump delivers the measured charge per cycle for the lag it sees, the filter follows its exact modal solution between events, the oscillator's phase is the integral of the band's tuning curve over vctrl's path, and the divider counts the bit-true modulator's ratios (`coiquad.mash.Mash111`) two fb edges late. Phase errors in lock are resolved far below 0.1 ps.
 
@@ -42,8 +42,10 @@ The "400" point is N = 8 + 104858/2^20 and the "800" point N = 15 + 943718/2^20,
 
 | figure | meaning |
 |---|---|
-| `pm_min_deg`, `pm_min_band`, `pm_min_nint`, `pm_min_vctrl_v` | least margin over every band, every integer ratio from 8 to 16 inside its window and every tuning point inside it, each with the trim of its band and nint, and where it occurred |
+| `pm_min_deg`, `pm_min_band`, `pm_min_nint`, `pm_min_vctrl_v` | least margin over the margin cases (below), each with the trim of its band and nint, and where it occurred |
 | `fc_min_mhz`, `fc_max_mhz` | crossover span over the same cases |
+| `fc_min_band`, `fc_min_ratio`, `fc_min_vctrl_v` | the case of the lowest crossover |
+| `margin_cases` | number of cases judged |
 | `jitter_ps` | worst of the two points, 10 kHz to 25 MHz, reference left out |
 | `jitter_400_ps`, `jitter_800_ps` | one point, root sum of squares of the terms below (the modulator with the measured pump in place of the first two) |
 | `jitter_N_modulator_ps` | quantisation through the loop, time domain with the pump curve's straight-line fit |
@@ -52,16 +54,24 @@ The "400" point is N = 8 + 104858/2^20 and the "800" point N = 15 + 943718/2^20,
 | `jitter_reference_ps` | the assumed reference, worst point, shown apart |
 | `icp_code_400`, `icp_code_800` | the trim at each point |
 | `lock_ppm_rms_N`, `lock_ppm_peak_N` | frequency averaged per reference cycle in fractional lock |
-| `settle_us` | worst settle of the 10% steps with modulator and dither running: the time from the step until the per-cycle average last leaves 100 ppm; a step that never settles gives the run's 10 µs |
-| `settle_free_us` | the same steps with the divider on the exact average ratio |
-| `settle_peak_phase_error_ps`, `settle_slips` | the steps' largest fb edge error (slips unwrapped) and their cycle slips |
+| `settle_us` | worst settle of the 10% moves with modulator and dither running: the time from the register write until the per-cycle average last leaves 100 ppm; a move that never settles gives the run's 10 µs |
+| `settle_free_us` | the same moves with the divider on the exact average ratio |
+| `settle_peak_phase_ns`, `settle_slips` | the moves' largest fb edge error (slips unwrapped) and their cycle slips, modulator running |
+| `settle_slowest_peak_phase_ns`, `settle_slowest_slips` | the same over the moves at the lowest crossover alone |
+| `settle_free_*` | each of the above without the modulator |
 | `model_cpu_s` | CPU seconds of the evaluation |
 
 The jitter figures are estimates from simulated sensitivities and device noise. The modulator terms come from 2^15 reference cycles in lock, dither on, with the output phase sampled once a reference cycle and a Welch spectrum of 3 kHz bins.
 
-## Settle steps
+## Margin cases
 
-The steps are 10 to 11 and back, and 8 + 157287/2^20 and 13 + 314573/2^20 up by 10% and back, each from lock at its first word in every band whose window holds both ends, with the trim of the first word. The settle row is missed with the modulator running, and the note *model: the settle row is missed with the modulator running* records why and the three attempts (`model.attempts`): filter and bandwidth within the margin row, a cancelling pump DAC, and quarter-period division.
+For each chosen band the cases are every integer ratio from 8 to 16 inside the band's window, every tuning point inside it with the ratio it would need, and every word that the logic's in-band moves visit (`model.moves`). Those are chains of 10% moves from the lowest word that the band holds to its highest and back, each walked by `control.slew`, plus the last word of every nint, where the gain is lowest before the code is rewritten. A word is held when the logic's counts say so and its frequency lies inside the band's measured span. Every case has the code of its band and nint.
+
+## Settle moves
+
+A move starts from lock at its first word and is made as the logic makes it. The register write is at cycle 150, the words of `control.slew` follow one every `SLEW_CYCLES` reference cycles (the first one interval after the write), and the pump code changes in the same cycle whenever nint changes. Settle time is counted from the write. The moves are 10 to 11 and back, and 8 + 157287/2^20 and 13 + 314573/2^20 up by 10% and back, in every band whose window holds both ends, and 10% up and down from the word of the lowest crossover in its band, where the band holds the target. The settle row is missed with the modulator running, and the note *model: the settle row is missed with the modulator running* records why and the three attempts (`model.attempts`): filter and bandwidth within the margin row, a cancelling pump DAC, and quarter-period division.
+
+Slips are read from the edges as a tri-state pfd sees them: fb edge j is paired with reference edge j, and the pair slips whenever the error leaves one period either side of the pairing that the pfd holds.
 
 ## The loop bench's settling run
 
