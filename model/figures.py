@@ -267,16 +267,16 @@ def evaluate(params, analyses=None):
         "settle_steps": modulated["steps"],
         "settle_peak_phase_ns": modulated["peak_phase_ns"],
         "settle_slips": modulated["slips"],
-        "settle_slowest_peak_phase_ns": modulated["slowest_peak_phase_ns"],
-        "settle_slowest_slips": modulated["slowest_slips"],
+        "settle_fc_min_peak_phase_ns": modulated["slowest_peak_phase_ns"],
+        "settle_fc_min_slips": modulated["slowest_slips"],
         "settle_free_us": free["settle_us"],
         "settle_free_band": free["band"],
         "settle_free_from_ratio": free["from_ratio"],
         "settle_free_to_ratio": free["to_ratio"],
         "settle_free_peak_phase_ns": free["peak_phase_ns"],
         "settle_free_slips": free["slips"],
-        "settle_free_slowest_peak_phase_ns": free["slowest_peak_phase_ns"],
-        "settle_free_slowest_slips": free["slowest_slips"],
+        "settle_free_fc_min_peak_phase_ns": free["slowest_peak_phase_ns"],
+        "settle_free_fc_min_slips": free["slowest_slips"],
     })
     figures["model_cpu_s"] = time.process_time() - started
     return figures

@@ -10,6 +10,12 @@ python3 -m model PARAMS.json [--plot PNG] [--attempts]
 
 It prints one `name = value` line a figure. `model.figures.evaluate(params)` returns the same as a dict of floats, and `model.figures.plot_phase_noise(params, path)` writes the output phase noise by source at the worst noise point. One corner takes about 6 CPU seconds, and the attempts another 30.
 
+```
+python3 -m model.constant TT.json SS.json FF.json
+```
+
+gives the pump constant whose least margin over the corners' margin cases is largest, searched in steps of 10 and then 1, with each corner's least margin and crossover span.
+
 ## Parameter set
 
 Frequencies are in Hz, spectra one-sided. Every field is checked, and a missing, unknown or garbled one raises `ParameterError` with its name.
@@ -57,7 +63,7 @@ The "400" point is N = 8 + 104858/2^20 and the "800" point N = 15 + 943718/2^20,
 | `settle_us` | worst settle of the 10% moves with modulator and dither running: the time from the register write until the per-cycle average last leaves 100 ppm; a move that never settles gives the run's 10 µs |
 | `settle_free_us` | the same moves with the divider on the exact average ratio |
 | `settle_peak_phase_ns`, `settle_slips` | the moves' largest fb edge error (slips unwrapped) and their cycle slips, modulator running |
-| `settle_slowest_peak_phase_ns`, `settle_slowest_slips` | the same over the moves at the lowest crossover alone |
+| `settle_fc_min_peak_phase_ns`, `settle_fc_min_slips` | the same over the moves at the lowest crossover alone |
 | `settle_free_*` | each of the above without the modulator |
 | `model_cpu_s` | CPU seconds of the evaluation |
 

@@ -26,4 +26,6 @@ These figures are from the model (`python3 -m model PARAMS --attempts`, commit 9
 
 Together, (b) and (c) leave 32 ppm rms at 405 MHz and 14 ppm at 795 MHz, far better than their separate factors suggest, because the quarter quantum also shrinks the pulse widths that (b) leaves behind. Some steps then settle, and the worst takes 8.1 µs, still over the row.
 
+Every move is now walked by the logic's slew and the settle time is counted from the register write, so the 4 µs walk of a 10% move (model-slew-peak.md) comes on top of the settling itself, and the modulator-free moves take 5.8 to 7.7 µs at the corners. The attempts above stepped the word at once.
+
 The row stays unmet. Its best figure is that of (a), the only attempt on the circuit as built: 10 µs, unsettled, with 3.76 µs for the same steps without the modulator. The next step is the specification's later work on cancelling the modulator's quantisation noise, with a DAC whose charge arrives with the pfd's pulse and quarter-period division beside it.
