@@ -242,7 +242,8 @@ def evaluate(params, analyses=None):
         "pm_min_deg": margin["pm_deg"], "pm_min_band": float(margin["band"]), "pm_min_nint": float(margin["nint"]),
         "pm_min_vctrl_v": margin["vctrl_v"], "fc_min_mhz": margin["fc_min_hz"] / 1e6,
         "fc_max_mhz": margin["fc_max_hz"] / 1e6, "fc_min_band": float(slowest["band"]),
-        "fc_min_ratio": slowest["ratio"], "fc_min_vctrl_v": slowest["vctrl_v"], "margin_cases": float(margin["cases"]),
+        "fc_min_ratio": slowest["ratio"], "fc_min_nint": float(slowest["nint"]),
+        "fc_min_vctrl_v": slowest["vctrl_v"], "margin_cases": float(margin["cases"]),
         "trim_clamps": float(margin["trim_clamps"]),
     })
 

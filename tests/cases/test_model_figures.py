@@ -103,7 +103,7 @@ def test_evaluation_of_the_typical_set(tmp_path):
     wanted = ["jitter_ps", "jitter_400_ps", "jitter_800_ps", "jitter_reference_ps", "settle_us", "settle_free_us",
               "settle_peak_phase_ns", "settle_slips", "settle_fc_min_peak_phase_ns", "settle_fc_min_slips",
               "settle_free_peak_phase_ns", "settle_free_fc_min_peak_phase_ns", "pm_min_deg", "pm_min_band",
-              "pm_min_nint", "pm_min_vctrl_v", "fc_min_mhz", "fc_max_mhz", "fc_min_band", "fc_min_ratio",
+              "pm_min_nint", "pm_min_vctrl_v", "fc_min_mhz", "fc_max_mhz", "fc_min_band", "fc_min_ratio", "fc_min_nint",
               "icp_code_400", "icp_code_800", "model_cpu_s"]
     for name in ("400", "800"):
         wanted += [f"jitter_{name}_{source}_ps" for source in ("modulator", "folding", "v2i", "filter", "pump", "ring")]

@@ -50,7 +50,7 @@ The "400" point is N = 8 + 104858/2^20 and the "800" point N = 15 + 943718/2^20,
 |---|---|
 | `pm_min_deg`, `pm_min_band`, `pm_min_nint`, `pm_min_vctrl_v` | least margin over the margin cases (below), each with the trim of its band and nint, and where it occurred |
 | `fc_min_mhz`, `fc_max_mhz` | crossover span over the same cases |
-| `fc_min_band`, `fc_min_ratio`, `fc_min_vctrl_v` | the case of the lowest crossover |
+| `fc_min_band`, `fc_min_ratio`, `fc_min_nint`, `fc_min_vctrl_v` | the case of the lowest crossover; its nint sets the code, and a ratio just under an integer is the last word of the nint below |
 | `margin_cases` | number of cases judged |
 | `jitter_ps` | worst of the two points, 10 kHz to 25 MHz, reference left out |
 | `jitter_400_ps`, `jitter_800_ps` | one point, root sum of squares of the terms below (the modulator with the measured pump in place of the first two) |
