@@ -13,4 +13,6 @@ The ramp is too steep for the loop's crossover at tt (0.68 to 1.0 MHz). The same
 | 7, 8 | 9.3 ns | 8.3 ns | 11.5 ns | 9.6 ns |
 | 7, 16 | 7.2 ns | 5.7 ns | 7.6 ns | 6.7 ns |
 
-Only the slowest of these clears 10 ns with room, and it stretches a 10% move to about 3.9 µs, which the settle row (5 µs from the write) must then absorb. The slew constants have not been changed yet, so the logic bench's steps and upward-hop cases keep this miss.
+Only the slowest of these clears 10 ns with room, and it stretches a 10% move to about 3.9 µs, which the settle row (5 µs from the write) must then absorb.
+
+The fix is a slew of the same rate in finer steps: a 256th of the word every 8 reference cycles (SLEW_SHIFT 8), about 4 µs for 10%, chosen with the pump constant 352 in the model (`doc/failures/model-slew-peak.md`). With it the logic bench (`python3 benches/logic.py` on the merge of both changes) reads failures = 0, with the largest peak of its in-band steps at 8.73 ns. The walk's length is kept as `plan_slew_time` in the pending list.
