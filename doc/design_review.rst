@@ -54,7 +54,8 @@ First review
      - Bands span at least 1.45 with neighbours at most 1.18 apart (tightened from 1.2 by the second
        review's case 6).
      - ``vco`` bench: ``band_overlap`` row at every corner, with ``span_min`` and ``spacing_max`` printed.
-       The logic half waits for the logic (``review_R4_logic``).
+       ``logic`` bench, case ``steps``: successive 10% steps up and down from the edge between two bands
+       keep band, lock and the trimmed icp_code, and the step that leaves the band hops.
    * - R5
      - major
      - A railed vctrl at ff and −40 °C drives the ring past the divider's limit, the divider drops counts and
@@ -64,7 +65,9 @@ First review
      - ``vco`` bench prints ``f_vlimit_mhz`` in the highest chosen band and the ``divider`` bench the
        least counting limit over every ratio from 5 to 20, both in sign-off, with the goal
        ``divider_margin_mhz``. Missed: 1150 MHz at ss against 1.2 times 1147 MHz
-       (``coiquad:goals:divider_margin_mhz``). The logic half waits for the logic (``review_R5_logic``).
+       (``coiquad:goals:divider_margin_mhz``). ``logic`` bench, cases ``calibration_failure`` and
+       ``refused_word``: cal_fail with vctrl parked at vref_lo and the ring running, and refused words that
+       move nothing.
    * - R6
      - major
      - An extracted ring runs at 0.45 to 0.8 of its bare schematic, so a top of 1.0 GHz at ss fails the
@@ -96,7 +99,8 @@ First review
      - An in-band 10% step pushes one window to 65 and the next to 63, so a drop-on-one-miss rule drops lock
        on about 40% of steps.
      - Lock holds while four windows total exactly 256 and none is off by more than one.
-     - Not built yet: the logic bench (``review_R9``).
+     - ``logic`` bench: every in-band step of case ``steps`` keeps lock, and case ``slip`` drops it and
+       locks again.
    * - R10
      - minor
      - The jitter budget booked 18 ps for the modulator at 400 MHz, below the plan's own figure.
@@ -121,7 +125,8 @@ Second review
        never puts a 64-cycle window off by two, so the lock flag stays high while the loop slips.
      - While locked, the difference between fb_clk and ref_clk counts is accumulated across windows, and the
        flag drops when it reaches two.
-     - Not built yet: logic bench case with a constant 1% error (``case_lock_accumulated_error``).
+     - ``logic`` bench, case ``constant_error``: a ring 1% short drops lock after 176 reference cycles. The
+       planted fault ``logic_slip_not_accumulated`` takes each window alone and is caught there.
    * - 2
      - An even ring has a latched state, and with feedforward weaker than the main path it can latch from
        rest, so no band would count.
@@ -142,19 +147,23 @@ Second review
        15 ns passes a 20 ns constraint and fails on silicon.
      - The shortest fb_clk period and the ratio's arrival window at the divider are stated (``spice/mmd.sp``)
        and become the flow's constraints.
-     - Not built yet: the flow (``case_fb_clk_timing``).
+     - ``flow/pll_ctrl.sdc`` holds the periods and the window (fb_clk 4.23 ns, ratio 3.49 ns after its
+       edge). The flow that reads it is not built yet (``case_fb_clk_timing``).
    * - 5
      - An upward band hop leaves vctrl where it was, so the ring jumps about 20% above its old frequency,
        beyond the target and beyond 800 MHz, while the tile is still clocked.
      - Before an upward hop the loop settles at the target over the band ratio, then band and ratio change
        together.
-     - Not built yet: logic and integer benches (``case_band_hop_overshoot``).
+     - ``logic`` bench, case ``upward_hop``: the frequency averaged per reference cycle peaks 0.15% over the
+       target. ``hop`` bench at tt on transistors: no runt or missing pulse, but the first cycles run 7.8%
+       fast while the switched head units charge the core (``coiquad:goals:spec.hop_peak_over_target``).
    * - 6
      - With 1.45 span and 1.2 spacing, some targets can hold neither +10% nor −10% in one band, and a small
        move that leaves the band has no rule.
      - Neighbouring bands are at most 1.18 apart, and any move whose target leaves the band takes a hop,
        whatever its size.
-     - ``vco`` bench prints ``spacing_max``; the logic half is not built yet (``case_move_leaving_band``).
+     - ``vco`` bench prints ``spacing_max``. ``logic`` bench, case ``steps``: a 10% step that leaves the band
+       takes a hop.
 
 Review of the first loop
 ------------------------
@@ -321,3 +330,46 @@ phase-domain model on them.
        bandwidth, a cancelling pump DAC, quarter-period division) are run in the model and recorded
        (``doc/failures/model-settle.md``).
      - ``model`` bench: ``settle_us`` and its attempts. Open (``coiquad:spec:settle``).
+
+Review of the model and the transistor benches
+----------------------------------------------
+
+The model with device noise and the phases and integer benches were reviewed after they landed. These
+findings are covered by the ``model`` and ``logic`` benches, which both take the control logic's numbers
+from ``coiquad/control.py``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 26 24
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - H1
+     - major
+     - The margin cases trimmed the pump afresh for every integer ratio, while an in-band move kept the code
+       of the ratio it started from. Six 10% steps down a band leave 1.9 times the gain and 49° of margin.
+     - The logic rewrites icp_code whenever nint changes, in-band moves included, in the same reference
+       cycle as the new word.
+     - ``model`` bench: ``pm_min_deg`` over every word of 10% moves walked across each band with the code
+       of its nint (709 to 731 cases a corner). ``logic`` bench: icp_code against the rule after every
+       move and in the cycle a hop changes band.
+   * - H2
+     - major
+     - A bare 10% step peaks at 18 to 19 ns of the pfd's 20 ns, so at the lowest crossover with the
+       modulator on top it slips.
+     - Every move is walked, a 256th of the word every 8 reference cycles. A walk of 1 to 2 µs still
+       peaked at 10.9 to 12.6 ns, so a 10% move takes 4 µs (``plan_slew_time``).
+     - ``model`` bench: ``settle_fc_min_peak_phase_ns`` and ``settle_fc_min_slips`` at each corner's lowest
+       crossover, with the settle time counted from the register write. ``logic`` bench: the peak phase
+       error of every in-band step (``step_peak_phase_error_ns``).
+   * - H3
+     - major
+     - The pump constant 425 was chosen for the source-switched pump's gain of 0.69 to 0.92, so the
+       current-steered pump's crossover sat 10 to 15% high.
+     - The constant is 352, the value whose least margin over the three corners' parameter sets is largest.
+       The RTL package, the model and the loop bench all read it from ``coiquad/control.py``.
+     - ``model`` bench: ``pm_min_deg`` and the crossover span. ``make rtl`` fails when the generated
+       package differs from ``coiquad/control.py``.

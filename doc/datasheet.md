@@ -25,6 +25,96 @@ At ratio 5 and 800 MHz the modulator therefore has 4.7 ns from its clock edge. A
 registers rest at ratio 4, so the first interval is short and every interval from the first fb_clk edge on
 follows the ratio lines.
 
+## Control logic
+
+The control logic `pll_ctrl` (`rtl/`, synthesisable SystemVerilog) starts the synthesiser, chooses its band,
+trims the pump, reports lock and moves a running clock. It runs on ref_clk, except the modulator, the
+receiving end of the word handshake and the fb_clk counter, which run on fb_clk. Its numbers come from
+`coiquad/control.py` through the generated package `rtl/pll_ctrl_pkg.sv`, and the model and the benches read
+the same module. How the modules carry this out is described in `doc/logic.md`.
+
+| port | direction | clock | meaning |
+|---|---|---|---|
+| ref_clk | in | | 50 MHz reference |
+| rst_n | in | asynchronous | reset, active low, released through two flops in each clock domain |
+| reg_we, reg_addr[2:0], reg_wdata[31:0] | in | ref_clk | register write, taken at a rising edge of ref_clk |
+| reg_rdata[31:0] | out | | register at reg_addr |
+| fb_clk | in | | divider output |
+| lock | out | ref_clk | lock flag |
+| band_code[5:0], icp_code[5:0], cp_en, force_lo, force_hi | out | ref_clk | to the analog core; cp_en low also holds the pfd in reset |
+| ratio[4:0] | out | fb_clk | divider ratio |
+
+| address | register | fields | reset |
+|---|---|---|---|
+| 0 | CTRL | [0] enable, [1] cal_start (write 1 to calibrate again, reads 0), [2] dither_en | 0 |
+| 1 | FREQ | [24:20] nint, [19:0] frac; a write starts a move | nint 8, frac 0 |
+| 2 | STATUS, read only | [0] lock, [1] busy, [2] cal_fail, [3] bad_word, [6:4] band index, [12:7] icp_code, [16:13] state | 0 |
+| 3 | OVERRIDE | [5:0] band code, [6] band override, [12:7] icp code, [13] icp override (test only) | 0 |
+| 4 | BAND | write [2:0] to select an entry; read [5:0] code, [17:6] count at vref_lo, [29:18] count at vref_hi, [31] valid | 0 |
+
+A FREQ word with nint outside 8 to 16, or a nonzero frac at 16, is refused. bad_word is set, the word is
+ignored and the clock keeps running. The next good word clears bad_word. A register write within two
+reference cycles of the release of rst_n is lost. STATUS.state reads 0 off, 1 bias wait, 2 band search,
+3 band choice, 4 trim, 5 launch, 6 running and 7 calibration failed.
+
+### Start-up and calibration
+
+Nothing moves until CTRL.enable is set. The steps below are counted in reference cycles of 20 ns.
+
+| step | cycles | outputs |
+|---|---|---|
+| bias and pump bias lines settle | 1024 | cp_en low, force_lo high |
+| each count: vctrl settles at the window end, then fb_clk is counted at ratio 8 | 32 + 256 | cp_en low, force_lo or force_hi, ratio 8 |
+| band search: per band one count, up to six bisection counts, one count at vref_hi | up to 8 counts | |
+| band choice for the word | 30 + 15 to 27 a band | |
+| pump code row of the band, nint 7 to 17 | 221 | |
+| launch: vforce released, cp_en high, modulator started | 1 | |
+| lock declared after four windows | 256 or more | lock high |
+
+The pump's UP and DN currents come within 1% of their settled values 8.74, 9.97 and 7.57 µs after a 1 µs
+supply ramp at tt, ss and ff (`make cp` at each corner, schematic), so the 20.5 µs wait has about twice the
+slowest. In the logic bench a cold start locks 124.1, 125.4 and 131.2 µs after enable with the tt, ss and ff
+parameter sets. The band rule is that of `coiquad/bands.py` in counts, one count being 1.5625 MHz of ring
+frequency. If no band can be chosen, or none holds the word, STATUS.cal_fail is set and the ring keeps
+running with cp_en low and vctrl held at vref_lo in the lowest band found (code 1 if none). The next good
+FREQ write, or cal_start, starts again.
+
+### Gain trim
+
+icp_code = round(352 × nint / (count_hi − count_lo)), held within 1 to 63, from the band's two counts. The
+code is written again whenever nint changes, in-band moves and hops included, in the same reference cycle
+as the word. The constant gives the largest least phase margin over the three corners' parameter sets
+(`model` bench, design review H3).
+
+### Moves
+
+| move | what the logic does | what the tile sees |
+|---|---|---|
+| target held by the present band | the word walks to the target, a 256th of the word every 8 reference cycles (a 10% move takes 4 µs), first step 3 cycles after the write | the clock ramps, lock stays high |
+| target outside the present band, any size | the word walks in the old band to the frequency that the new band gives at the same vctrl, then band code, word and icp_code change in one reference cycle | the clock keeps toggling, lock drops at the change and returns after reacquisition, busy stays high while the new band's pump row is computed (221 cycles) |
+| write during a move | the move is retargeted from the present word | as above |
+| refused word | nothing moves | bad_word high, the clock runs on |
+
+The walk's rate keeps the phase error under 10 ns, half the pfd's range, at every corner's lowest
+crossover with the modulator running (7.9, 8.0 and 7.1 ns in the model at tt, ss and ff, 8.7 ns in the logic
+bench). On transistors an upward hop at tt gives no missing or runt pulse, but its first cycles run up to
+7.8% fast while the newly switched head units charge the ring's core (`hop` bench, not met, see the README).
+
+### Lock
+
+fb_clk edges are counted in windows of 64 reference cycles that open and close on the falling edge of
+ref_clk. Lock is declared when four windows in a row each count within one edge of 64 and total exactly 256.
+While locked, the windows' differences are summed, and lock drops when the sum reaches two either way or
+one window is off by two or more. A ring 1% short therefore drops lock within 176 reference cycles in the
+logic bench, while the one-edge swings of a walked move do not.
+
+### Timing
+
+`flow/pll_ctrl.sdc` constrains ref_clk at 20 ns and fb_clk at 4.23 ns, its shortest period (the ring at
+code 63 and vref_hi at ff, counted at ratio 8). The ratio must be stable 3.49 ns after an fb_clk edge. The
+word reaches the modulator through a toggle handshake with two-flop synchronisers both ways, and the
+pipelined modulator gives its first ratio of a new word 7 fb_clk edges later.
+
 ## Blocks at the typical corner
 
 From `make decks` in the CI run of commit 0987a27 (every `benches/*_tb.sp` at tt, one run each, schematic), except
@@ -118,10 +208,9 @@ run does not show lock.
 
 ## Loop dynamics and phase noise
 
-The loop is a type-II third-order loop with a crossover near 0.7 to 1 MHz, set at calibration by the gain
-trim: icp_code = 425 × Nint / (count_hi − count_lo), rounded and held within 1 to 63, where the counts are
-fb_clk edges over 256 reference cycles at ratio 8 with vctrl forced to vref_lo and vref_hi in the chosen
-band. The same constant serves every corner.
+The loop is a type-II third-order loop with a crossover of 0.60 to 0.87 MHz over every band, integer ratio
+and the window, set by the gain trim of the control logic (section Control logic). The same pump constant
+serves every corner.
 
 From the model bench in the clean-clone CI run of 049ca2c (schematic, model estimate from simulated device
 noise), with the logic's trim:

@@ -13,33 +13,7 @@ pll_ctrl starts the synthesiser, calibrates its bands, trims the pump, moves the
 | fb_counter | fb_clk edge count, passed to ref_clk as a Gray code |
 | mash111 | MASH 1-1-1 modulator, pipelined build (`PIPELINED = 1`) |
 
-## Ports
-
-| port | dir | width | clock | meaning |
-|---|---|---|---|---|
-| ref_clk | in | 1 | | 50 MHz reference |
-| rst_n | in | 1 | async | reset, active low |
-| reg_we, reg_addr, reg_wdata | in | 1, 3, 32 | ref_clk | register write, taken at a rising ref_clk edge |
-| reg_rdata | out | 32 | | register at reg_addr, combinational |
-| fb_clk | in | 1 | | divider output |
-| lock | out | 1 | ref_clk | lock flag |
-| band_code | out | 6 | ref_clk | ring head units enabled |
-| icp_code | out | 6 | ref_clk | pump current code |
-| cp_en | out | 1 | ref_clk | pump on; low also holds the pfd in reset in the analog core |
-| force_lo, force_hi | out | 1 | ref_clk | vforce holds vctrl at vref_lo or vref_hi |
-| ratio | out | 5 | fb_clk | divider ratio |
-
-## Registers
-
-| addr | name | bits | reset |
-|---|---|---|---|
-| 0 | CTRL | [0] enable, [1] cal_start (write 1 to recalibrate, reads 0), [2] dither_en | 0 |
-| 1 | FREQ | [24:20] nint, [19:0] frac | nint 8, frac 0 |
-| 2 | STATUS | [0] lock, [1] busy, [2] cal_fail, [3] bad_word, [6:4] band index, [12:7] icp_code, [16:13] state | 0 |
-| 3 | OVERRIDE | [5:0] band code, [6] band override, [12:7] icp code, [13] icp override | 0 |
-| 4 | BAND | write [2:0] entry index; read [5:0] code, [17:6] count_lo, [29:18] count_hi, [31] entry valid | 0 |
-
-A FREQ word with nint outside 8 to 16, or frac not 0 at nint 16, is refused: bad_word is set, the word is ignored and the clock keeps running. The next good word clears bad_word. The overrides act on the outputs only and are meant for test. STATUS state reads 0 off, 1 bias wait, 2 search, 3 choice, 4 trim, 5 launch, 6 running, 7 calibration failed. busy is high in states 1 to 5 and during a move.
+The ports, registers, sequences and lock rule as a user sees them are in the datasheet (section Control logic). This page covers how the modules carry them out.
 
 ## Start-up and calibration
 
