@@ -16,7 +16,7 @@ from coiquad import bands, measure, ngspice, spur, supply  # noqa: E402
 from coiquad.meter import Meter  # noqa: E402
 from model import trim  # noqa: E402
 import loop  # noqa: E402
-from phases import GATE_SHARE, VADJ_RISE  # noqa: E402
+from phases import GATE_SHARE  # noqa: E402
 import vco  # noqa: E402
 
 REFERENCE_HZ = 50e6
@@ -50,8 +50,10 @@ VECTORS = ["v(ref)", "v(fb_clk)", "v(clk0)", "v(vctrl)"]
 
 # The operating point holds the ring still, and from there the duty regulators took over 300 ns to reach
 # their running vadj, which moved the ring by 0.3% through the buffers' input load while the loop was
-# measured. So each vadj and buffer gate starts where the phases bench starts them (VADJ_RISE and
-# GATE_SHARE there), about where they settle at 800 MHz at tt.
+# measured. So each vadj starts VADJ_RISE above its operating point, about where the regulators settled
+# at 800 MHz at tt before the buffers' resistors were shortened, and each buffer gate follows by the
+# phases bench's GATE_SHARE of that.
+VADJ_RISE = 0.19
 PHASES = (0, 90, 180, 270)
 
 

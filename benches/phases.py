@@ -22,29 +22,34 @@ from coiquad.meter import Meter  # noqa: E402
 NAMES = ("0", "90", "180", "270")
 TARGETS_HZ = (800e6, 600e6, 400e6)
 
-# Each frequency runs SETTLE_CYCLES of its own period and is then measured over MEASURED_CYCLES.
-# The two halves of that window are measured as well, and the change between them is printed to
-# show that the regulators had settled. The step is 1/STEPS_PER_CYCLE of the 800 MHz period
-# throughout. For one sample at tt the 800 MHz quadrature error read 3.34 degrees at 32 steps,
-# 3.00 at 48 and 2.25 at 26, and the 400 MHz one 3.98, 3.96 and 3.67, so the 800 MHz figure
-# carries about a third of a degree of step error.
-SETTLE_CYCLES = (40, 60, 36)
+# Each frequency has a transient of its own, run in the order of TARGETS_HZ, which runs
+# SETTLE_CYCLES of its period and is then measured over MEASURED_CYCLES. The two halves of that
+# window are measured as well, and the change between them is printed to show how far the
+# regulators had settled. The step is 1/STEPS_PER_CYCLE of the 800 MHz period throughout: at 1/32
+# of the 600 MHz period the settled gaps at 600 MHz moved by up to 0.6 degrees. For one sample at
+# tt the 800 MHz quadrature error read 3.34 degrees at 32 steps, 3.00 at 48 and 2.25 at 26, and the
+# 400 MHz one 3.98, 3.96 and 3.67, so the 800 MHz figure carries about a third of a degree of step
+# error.
+SETTLE_CYCLES = (64, 16, 16)
 MEASURED_CYCLES = 16
 STEPS_PER_CYCLE = 32
-CHANGE_S = 0.5e-9
 
-# The run starts from its operating point with the four ring nodes KICK either side of the middle
-# of their running swing, found by a first run of KICK_RUN_STEPS. Each buffer's gate starts KICK
-# from its own operating point the same way, so every coupling capacitor holds its running charge:
-# a kick on the ring alone left the two ring pairs' capacitors apart, and the regulators took about
-# 250 ns to even them out at 800 MHz. The regulators start VADJ_RISE above their own operating
-# point, about where they settle at 800 MHz at tt, and the gates follow by GATE_SHARE of that, the
-# share that Rself and Radj give vadj. Each output's average starts at the operating point's,
-# where the output sits at its regulator's balance.
+# The first transient starts from the sample's operating point. Its ring nodes start KICK either
+# side of the middle of their running swing, which the plan's two probe decks measure at code
+# PROBE_CODE and interpolate by head current. Each buffer's gate starts KICK from its own
+# operating point the same way, so every coupling capacitor holds its running charge. The
+# regulators start VADJ_RISES above their own operating point, the mean of where the four of one
+# sample at tt settled at each frequency, and the gates follow by GATE_SHARE of that, the share
+# that Rself and Radj give vadj. Each output's average starts at the operating point's, where the
+# output sits at its regulator's balance.
+#
+# A regulator settles in about 200 ns from there, since each one's own level lies up to 15 mV from
+# that mean. The offsets from the mean hold from one frequency to the next within about 4 mV, so
+# each later transient starts from the regulators, gates and averages of the one before, moved by
+# the difference of the rises, and needs only enough cycles for the ring and gates to restart.
 KICK = 0.05
 KICK_SIGNS = "--++"
-KICK_RUN_STEPS = 100
-VADJ_RISE = 0.19
+VADJ_RISES = (0.171, 0.182, 0.183)
 GATE_SHARE = 0.8
 
 # code of the two measured points of the frequency plan, and the head unit's drop in the running ring
@@ -180,15 +185,27 @@ class Plan:
         return 0.5 * (low + high)
 
 
+def running_middle(workdir, name):
+    """Mean of the four ring nodes in a probe deck's kick run, from its log."""
+    log = Path(workdir) / f"{name}.log"
+    if not log.is_file():
+        raise BenchError(f"no log {log}")
+    means = ngspice.measures(log.read_text(errors="replace"), [f"mean_p{phase}" for phase in NAMES])
+    return sum(means.values()) / len(means)
+
+
 def plan(header, netlist, workdir, vdd, pool):
-    """Window, chosen bands, and (code, vctrl, predicted Hz) for each target frequency."""
+    """Window, chosen bands, and (code, vctrl, predicted Hz, ring middle) for each target frequency."""
     window = vco.window(header, netlist, workdir)
     volts, current = head_current(header, netlist, workdir, vdd, window)
     guess = vco.operating_point(header, netlist, workdir, vdd, sum(window) / 2, vco.corner_temp(header))
     points = [(PROBE_CODE, window[0], PROBE_GUESS_HZ[0]), (PROBE_CODE, window[1], PROBE_GUESS_HZ[1])]
-    found = list(pool.map(lambda point: vco.frequency(header, netlist, workdir, vdd, *point[:2], nodeset=guess,
-                                                      expected=point[2]), points))
+    names = [f"probe_{index}" for index in range(len(points))]
+    found = list(pool.map(lambda point, name: vco.frequency(header, netlist, workdir, vdd, *point[:2], name=name,
+                                                            nodeset=guess, expected=point[2]), points, names))
+    middles = [running_middle(workdir, name) for name in names]
     predicted = Plan(volts, current, [(code, vctrl, freq) for (code, vctrl, _), freq in zip(points, found)])
+    heads = [predicted.head(code, vctrl) for code, vctrl, _ in points]
 
     def table(pairs):
         return [predicted(code, window[0] if end == "low" else window[1]) for code, end in pairs]
@@ -198,31 +215,24 @@ def plan(header, netlist, workdir, vdd, pool):
     for target in TARGETS_HZ:
         band = chosen[bands.choose(target, chosen)]
         vctrl = predicted.vctrl_for(band.code, target)
-        steps.append((band.code, vctrl, predicted(band.code, vctrl)))
+        middle = float(np.interp(predicted.head(band.code, vctrl), heads, middles))
+        steps.append((band.code, vctrl, predicted(band.code, vctrl), middle))
     return window, chosen, steps, found
 
 
 # transient deck
 
-def pwl(times, values):
-    points = [f"0 {values[0]:.6g}"]
-    for time, (before, after) in zip(times, zip(values[:-1], values[1:])):
-        points.append(f"{time:.6g} {before:.6g} {time + CHANGE_S:.6g} {after:.6g}")
-    return "pwl(" + " ".join(points) + ")"
-
-
 def schedule(steps):
-    """Start, measured window and its halves, and end of each frequency's part of the run."""
+    """Step, stop, measured window and its halves of each frequency's transient, from its own start."""
+    step = 1.0 / (STEPS_PER_CYCLE * steps[0][2])
     parts = []
-    start = 0.0
-    for (_, _, freq), settle in zip(steps, SETTLE_CYCLES):
+    for (_, _, freq, _), settle in zip(steps, SETTLE_CYCLES):
         period = 1.0 / freq
-        end = start + (settle + MEASURED_CYCLES + 1) * period
+        end = (settle + MEASURED_CYCLES + 1) * period
         last = (end - (MEASURED_CYCLES + 0.5) * period, end - 0.5 * period)
         middle = 0.5 * (last[0] + last[1])
-        parts.append({"start": start, "last": last, "first_half": (last[0], middle),
+        parts.append({"step": step, "stop": end + 0.37 * step, "last": last, "first_half": (last[0], middle),
                       "second_half": (middle, last[1]), "end": end})
-        start = end
     return parts
 
 
@@ -252,19 +262,21 @@ def oscillator():
 PROBES = ([f"v(p{name})" for name in NAMES] + [f"v(xbuffer{name}.gate)" for name in NAMES]
           + [f"v(xbuffer{name}.a)" for name in NAMES] + [f"v(clk{name})" for name in NAMES]
           + [f"v(vadj{name})" for name in NAMES])
+SAVED = PROBES + [f"v(xregulator{name}.avg)" for name in NAMES]
 
 
-def deck(path, header, netlist, vdd, steps, parts, initial, analysis, nodeset=None, solver="klu"):
-    changes = [part["end"] for part in parts[:-1]]
-    codes = [code for code, _, _ in steps]
-    lines = [f"* phases: bands {', '.join(map(str, codes))}", f".include {header}", f".include {netlist}", "",
-             "* supplies", "Vground vss 0 0", f"Vsupply vdd vss {vdd}", "",
-             "* control voltage and band code, changed for each frequency",
-             f"Vcontrol control vss {pwl(changes, [vctrl for _, vctrl, _ in steps])}",
+def deck(path, header, netlist, vdd, steps, initial, analysis, nodeset=None, solver="klu"):
+    """The oscillator deck, with vctrl and the band code set by parameters, first frequency's by default."""
+    code, vctrl = steps[0][:2]
+    defaults = [f"vctrl_level={vctrl:.6g}"] + [f"bit{bit}_level={vdd if code >> bit & 1 else 0:g}" for bit in range(6)]
+    lines = [f"* phases: bands {', '.join(str(step[0]) for step in steps)}", f".include {header}", f".include {netlist}",
+             "", "* supplies", "Vground vss 0 0", f"Vsupply vdd vss {vdd}", "",
+             "* control voltage and band code, set for each frequency",
+             f".param {' '.join(defaults)}",
+             "Vcontrol control vss {vctrl_level}",
              "Rcontrol control vctrl 1k", "Cw_vctrl vctrl vss 5f $ about 50 um from the loop filter"]
     for bit in range(6):
-        levels = [vdd if code >> bit & 1 else 0.0 for code in codes]
-        lines.append(f"Vbit{bit} bit{bit} vss {pwl(changes, levels)}")
+        lines.append(f"Vbit{bit} bit{bit} vss {{bit{bit}_level}}")
         lines.append(f"Rbit{bit} bit{bit} b{bit} 1k")
     if nodeset:
         initial += f"\n.include {nodeset}"
@@ -282,30 +294,59 @@ def initial_conditions():
     return f".param kick_middle=0.6 {defaults}\n.ic {ring}\n.ic {buffers}"
 
 
-def control(steps, parts, data):
-    """The run's control lines: operating point, kick run, then the run itself."""
-    step = 1.0 / (STEPS_PER_CYCLE * steps[0][2])
-    stop = parts[-1]["end"] + 0.37 * step
-    kick_stop = KICK_RUN_STEPS * step
-    lines = ["op"]
+def data_name(target):
+    return f"phases_{target / 1e6:.0f}.data"
+
+
+def start_levels(rise, vadj, gate, average):
+    """Control lines that set the four regulators' start from levels named by vadj, gate and average.
+
+    Each names an expression with {name} for the phase, such as 'v(vadj{name})'. vadj starts rise
+    above its level, the gate GATE_SHARE of that above its own and KICK to the side of its ring node.
+    """
+    lines = []
     for name, sign in zip(NAMES, KICK_SIGNS):
-        lines += [f"let level = v(vadj{name}) + {VADJ_RISE}", f"alterparam vadj_start{name} = $&level",
-                  f"let level = v(xbuffer{name}.gate) + {GATE_SHARE * VADJ_RISE:.4g} {sign} {KICK}",
+        lines += [f"let level = {vadj.format(name=name)} + {rise:.4g}", f"alterparam vadj_start{name} = $&level",
+                  f"let level = {gate.format(name=name)} + {GATE_SHARE * rise:.4g} {sign} {KICK}",
                   f"alterparam gate_start{name} = $&level",
-                  f"let level = v(xregulator{name}.avg)", f"alterparam avg_start{name} = $&level"]
-    lines.append(f"tran {step:.4g} {kick_stop:.4g} 0 {step:.4g}")
-    for name in NAMES:
-        lines.append(f"meas tran mean_p{name} avg v(p{name}) from={kick_stop / 3:.4g} to={kick_stop:.4g}")
-    found = " and ".join(f"length(mean_p{name}) > 0" for name in NAMES)
-    lines += [f"if ( {found} )", "else", "  echo FAIL: no running middle from the kick run", "  quit 1", "end",
-              "let level = (" + " + ".join(f"mean_p{name}" for name in NAMES) + ") / 4",
-              "alterparam kick_middle = $&level", "reset",
-              f"save {' '.join(PROBES)}", f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
-              "set wr_singlescale", "set wr_vecnames", "option numdgt=7", f"wrdata {data} {' '.join(PROBES)}"]
+                  f"let level = {average.format(name=name)}", f"alterparam avg_start{name} = $&level"]
+    return lines
+
+
+def control(vdd, steps, parts):
+    """The run's control lines: the operating point, then one transient a frequency.
+
+    The first starts from the operating point with its regulators preset. Each later one starts
+    from the regulators, gates and averages of the one before, over its measured window, moved by
+    the difference of their VADJ_RISES. Starts are set by parameters, which take effect at a reset.
+    """
+    lines = ["op", "* first frequency's start from the operating point"]
+    lines += start_levels(VADJ_RISES[0], "v(vadj{name})", "v(xbuffer{name}.gate)", "v(xregulator{name}.avg)")
+    for index, (target, part) in enumerate(zip(TARGETS_HZ, parts)):
+        code, vctrl, _, middle = steps[index]
+        lines += [f"* {target / 1e6:.0f} MHz", f"alterparam vctrl_level = {vctrl:.6g}"]
+        lines += [f"alterparam bit{bit}_level = {vdd if code >> bit & 1 else 0:g}" for bit in range(6)]
+        lines += [f"alterparam kick_middle = {middle:.4f}", "reset", f"save {' '.join(SAVED)}",
+                  f"tran {part['step']:.4g} {part['stop']:.6g} 0 {part['step']:.4g}",
+                  "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+                  f"wrdata {data_name(target)} {' '.join(PROBES)}"]
+        if index + 1 == len(TARGETS_HZ):
+            break
+        start, stop = part["last"]
+        ends = []
+        for name in NAMES:
+            for node, probe in (("vadj", f"v(vadj{name})"), ("gate", f"v(xbuffer{name}.gate)"),
+                                ("average", f"v(xregulator{name}.avg)")):
+                lines.append(f"meas tran {node}_end{name} avg {probe} from={start:.6g} to={stop:.6g}")
+                ends.append(f"length({node}_end{name}) > 0")
+        lines += [f"if ( {' and '.join(ends)} )", "else",
+                  f"  echo FAIL: no regulator levels at the end of {target / 1e6:.0f} MHz", "  quit 1", "end"]
+        rise = VADJ_RISES[index + 1] - VADJ_RISES[index]
+        lines += start_levels(rise, "vadj_end{name}", "gate_end{name}", "average_end{name}")
     return "\n".join(lines)
 
 
-def nominal_operating_point(header, netlist, workdir, vdd, steps, parts, temp):
+def nominal_operating_point(header, netlist, workdir, vdd, steps, temp):
     """.nodeset lines from the run's deck with nominal devices, solved at 27 C and followed to temp.
 
     With mismatch, the operating point from scratch can fail gmin and source stepping, and these
@@ -314,7 +355,7 @@ def nominal_operating_point(header, netlist, workdir, vdd, steps, parts, temp):
     and it fell back to a transient operating point of 120 CPU s.
     """
     data = "nominal_op.data"
-    path = deck(Path(workdir) / "nominal_op.sp", header, netlist, vdd, steps, parts, "",
+    path = deck(Path(workdir) / "nominal_op.sp", header, netlist, vdd, steps, "",
                 f"{vco.temperature_sweep(temp)}\nset wr_singlescale\nset wr_vecnames\nwrdata {data} all",
                 solver="")
     ngspice.run(path)
@@ -396,17 +437,15 @@ def main():
                                        for band in chosen))
 
         with meter.part("start", "nominal operating point"):
-            guesses = nominal_operating_point(str(nominal), netlist, workdir, vdd, steps, parts,
-                                              vco.corner_temp(header))
+            guesses = nominal_operating_point(str(nominal), netlist, workdir, vdd, steps, vco.corner_temp(header))
         with meter.part("run", "800, 600 and 400 MHz"):
-            data = "phases.data"
-            path = deck(workdir / "phases.sp", header, netlist, vdd, steps, parts, initial_conditions(),
-                        control(steps, parts, data), nodeset=guesses)
+            path = deck(workdir / "phases.sp", header, netlist, vdd, steps, initial_conditions(),
+                        control(vdd, steps, parts), nodeset=guesses)
             ngspice.run(path)
-            table = ngspice.read_table(workdir / data, ["time"] + PROBES)
+            tables = [ngspice.read_table(workdir / data_name(target), ["time"] + PROBES) for target in TARGETS_HZ]
 
         results = []
-        for part in parts:
+        for table, part in zip(tables, parts):
             results.append({window: measure_part(table, part, vdd, window)
                             for window in ("last", "first_half", "second_half")})
     except errors as error:
@@ -415,7 +454,7 @@ def main():
 
     print(f"mismatch = {int(mismatch)}")
     print(f"seed = {seed}")
-    for target, (code, vctrl, predicted), result in zip(TARGETS_HZ, steps, results):
+    for target, (code, vctrl, _, _), result in zip(TARGETS_HZ, steps, results):
         label = f"{target / 1e6:.0f}"
         last = result["last"]
         print(f"band_{label} = {code}")

@@ -1,0 +1,69 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
+import phases  # noqa: E402
+
+from coiquad import ngspice  # noqa: E402
+
+STEPS = [(34, 0.985, 800e6, 0.502), (29, 0.853, 600e6, 0.466), (29, 0.544, 400e6, 0.434)]
+
+
+def kick_log(path, means):
+    lines = [f"mean_p{name}             =  {mean:.6e} from=  1.33e-09 to=  4.0e-09"
+             for name, mean in zip(phases.NAMES, means)]
+    path.write_text("Circuit: probe\n" + "\n".join(lines) + "\n")
+
+
+def test_the_running_middle_is_the_mean_of_the_four_nodes(tmp_path):
+    kick_log(tmp_path / "probe_0.log", (0.52, 0.41, 0.37, 0.44))
+    assert phases.running_middle(tmp_path, "probe_0") == pytest.approx(0.435)
+
+
+def test_a_missing_log_or_node_mean_fails(tmp_path):
+    with pytest.raises(phases.BenchError):
+        phases.running_middle(tmp_path, "probe_0")
+    (tmp_path / "probe_1.log").write_text("mean_p0 = 0.5\nmean_p90 = 0.5\nmean_p180 = 0.5\n")
+    with pytest.raises(ngspice.SimulationError):
+        phases.running_middle(tmp_path, "probe_1")
+
+
+def test_each_frequency_has_its_own_windows_at_the_800_mhz_step():
+    parts = phases.schedule(STEPS)
+    for (_, _, freq, _), part, settle in zip(STEPS, parts, phases.SETTLE_CYCLES):
+        period = 1 / freq
+        assert part["step"] == pytest.approx(1 / (800e6 * phases.STEPS_PER_CYCLE))
+        assert part["end"] == pytest.approx((settle + phases.MEASURED_CYCLES + 1) * period)
+        assert part["last"][1] - part["last"][0] == pytest.approx(phases.MEASURED_CYCLES * period)
+        assert part["first_half"][1] == pytest.approx(part["second_half"][0])
+        assert part["last"][1] < part["end"] < part["stop"] < part["end"] + part["step"]
+
+
+def test_the_first_frequency_starts_from_the_operating_point_and_the_rest_from_the_one_before():
+    lines = phases.control(1.8, STEPS, phases.schedule(STEPS)).splitlines()
+    assert lines[0] == "op"
+    resets = [index for index, line in enumerate(lines) if line == "reset"]
+    trans = [index for index, line in enumerate(lines) if line.startswith("tran ")]
+    assert len(resets) == len(trans) == 3
+    assert all(reset < tran for reset, tran in zip(resets, trans))
+    first = lines[:resets[0]]
+    assert f"let level = v(vadj90) + {phases.VADJ_RISES[0]:.4g}" in first
+    assert "let level = v(xregulator270.avg)" in first
+    for later, (before, after) in enumerate(zip(phases.VADJ_RISES[:-1], phases.VADJ_RISES[1:]), start=1):
+        block = lines[trans[later - 1]:resets[later]]
+        window = phases.schedule(STEPS)[later - 1]["last"]
+        assert f"meas tran vadj_end0 avg v(vadj0) from={window[0]:.6g} to={window[1]:.6g}" in block
+        assert f"let level = vadj_end0 + {after - before:.4g}" in block
+        assert f"let level = gate_end180 + {phases.GATE_SHARE * (after - before):.4g} + {phases.KICK}" in block
+        assert any(line.startswith("  echo FAIL") for line in block)
+    starts = [0] + trans[:-1]
+    for (code, vctrl, _, middle), start, reset in zip(STEPS, starts, resets):
+        block = lines[start:reset]
+        assert f"alterparam vctrl_level = {vctrl:.6g}" in block
+        assert f"alterparam kick_middle = {middle:.4f}" in block
+        assert f"alterparam bit0_level = {1.8 if code & 1 else 0:g}" in block
+        assert f"alterparam bit5_level = {1.8 if code & 32 else 0:g}" in block
+    assert [line.split()[1] for line in lines if line.startswith("wrdata")] == [
+        "phases_800.data", "phases_600.data", "phases_400.data"]
