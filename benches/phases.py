@@ -26,7 +26,7 @@ TARGETS_HZ = (800e6, 600e6, 400e6)
 # SETTLE_CYCLES of its period and is then measured over MEASURED_CYCLES. The two halves of that
 # window are measured as well, and the change between them is printed to show how far the
 # regulators had settled. The step is 1/STEPS_PER_CYCLE of the 800 MHz period throughout: at 1/32
-# of the 600 MHz period the settled gaps at 600 MHz moved by up to 0.6 degrees. For one sample at
+# of the 600 MHz period the settled gaps at 600 MHz moved by up to 0.8 degrees. For one sample at
 # tt the 800 MHz quadrature error read 3.34 degrees at 32 steps, 3.00 at 48 and 2.25 at 26, and the
 # 400 MHz one 3.98, 3.96 and 3.67, so the 800 MHz figure carries about a third of a degree of step
 # error.
@@ -43,10 +43,12 @@ STEPS_PER_CYCLE = 32
 # that Rself and Radj give vadj. Each output's average starts at the operating point's, where the
 # output sits at its regulator's balance.
 #
-# A regulator settles in about 200 ns from there, since each one's own level lies up to 15 mV from
-# that mean. The offsets from the mean hold from one frequency to the next within about 4 mV, so
-# each later transient starts from the regulators, gates and averages of the one before, moved by
-# the difference of the rises, and needs only enough cycles for the ring and gates to restart.
+# A regulator settles in about 200 ns from there, since each one's own level lies up to 25 mV from
+# that mean. The offsets from the mean carried from 800 to 600 MHz within 4 mV and from 600 to
+# 400 MHz within 10 mV, so each later transient starts from the regulators, gates and averages of
+# the one before, moved by the difference of the rises. None of the three has settled fully when it
+# is measured: for that sample the settled 800 MHz quadrature error was about half a degree above
+# what this schedule reads.
 KICK = 0.05
 KICK_SIGNS = "--++"
 VADJ_RISES = (0.171, 0.182, 0.183)
