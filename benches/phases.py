@@ -25,13 +25,15 @@ TARGETS_HZ = (800e6, 600e6, 400e6)
 # Each frequency has a transient of its own, run in the order of TARGETS_HZ, which runs
 # SETTLE_CYCLES of its period and is then measured over MEASURED_CYCLES. The two halves of that
 # window are measured as well, and the change between them is printed to show how far the
-# regulators had settled. The step is 1/STEPS_PER_CYCLE of the 800 MHz period throughout: at 1/32
-# of the 600 MHz period the settled gaps at 600 MHz moved by up to 0.8 degrees. For one sample at
-# tt the 800 MHz quadrature error read 3.34 degrees at 32 steps, 3.00 at 48 and 2.25 at 26, and the
-# 400 MHz one 3.98, 3.96 and 3.67, so the 800 MHz figure carries about a third of a degree of step
-# error.
+# regulators had settled. On a settled run of one sample, windows of 12 cycles scattered the
+# quadrature error by 0.06 degree rms against 0.05 at 16, far less than the settling leaves.
+#
+# The step is 1/STEPS_PER_CYCLE of the 800 MHz period throughout: at 1/32 of the 600 MHz period
+# the settled gaps at 600 MHz moved by up to 0.8 degrees. For one sample at tt the 800 MHz
+# quadrature error read 3.34 degrees at 32 steps, 3.00 at 48 and 2.25 at 26, and the 400 MHz one
+# 3.98, 3.96 and 3.67, so the 800 MHz figure carries about a third of a degree of step error.
 SETTLE_CYCLES = (64, 16, 16)
-MEASURED_CYCLES = 16
+MEASURED_CYCLES = 12
 STEPS_PER_CYCLE = 32
 
 # The first transient starts from the sample's operating point. Its ring nodes start KICK either

@@ -9,11 +9,12 @@ Sample 1 at tt, figures over the last 16 cycles of each frequency:
 | run | quad_error_deg (800 MHz) | quad_error_600_deg | quad_error_400_deg | duty_error_pct |
 |---|---|---|---|---|
 | one transient, 40, 60 and 36 settling cycles (commit 8233f9c) | 3.492 | 3.900 | 4.352 | 0.835 |
-| one transient a frequency, 64, 16 and 16 cycles (commit 09ccb14) | 3.545 | 3.236 | 3.685 | 1.309 |
+| one transient a frequency, 64, 16 and 16 cycles, 16 measured (commit 09ccb14) | 3.545 | 3.236 | 3.685 | 1.309 |
+| the same with 12 measured cycles (this bench) | 3.518 | 3.234 | 3.575 | 1.375 |
 | each frequency settled, 400 to 500 ns | 3.99 to 4.13 | 3.77 to 3.85 | 4.53 | 0.76 |
 
 The ranges in the last row are two windows 40 cycles apart near the end of the run. At 1/32 of the 600 MHz period instead of the 800 MHz one, the settled gaps at 600 MHz moved by up to 0.8 degree, and the quadrature error over four windows 20 cycles apart spread from 3.98 to 4.51 degrees against 3.74 to 3.85, so the step was kept.
 
-The settled offsets of the four regulators from their mean carried from 800 to 600 MHz within 4 mV and from 600 to 400 MHz within 10 mV. The bench now runs one transient a frequency. The first starts from the operating point with vadj raised by the settled mean at 800 MHz (0.171 V), and each later one starts from the regulators, gates and averages of the one before, taken over its measured window and moved by the difference of the settled means (0.182 V at 600 MHz and 0.183 V at 400 MHz). That gives 64, 16 and 16 cycles of settling, 238 ns of transient against 331 ns, and 27% fewer time steps.
+The settled offsets of the four regulators from their mean carried from 800 to 600 MHz within 4 mV and from 600 to 400 MHz within 10 mV. The bench now runs one transient a frequency. The first starts from the operating point with vadj raised by the settled mean at 800 MHz (0.171 V), and each later one starts from the regulators, gates and averages of the one before, taken over its measured window and moved by the difference of the settled means (0.182 V at 600 MHz and 0.183 V at 400 MHz). That gives 64, 16 and 16 cycles of settling. Over the settled run, windows of 12 cycles scattered the quadrature error by 0.06 degree rms from one to the next against 0.05 at 16, so the measured window was cut to 12 cycles. The transient is 217 ns against 331 ns, with 6938 time steps against 10425 in sample 1.
 
-This bench still does not settle. Its 800 MHz figure for sample 1 is about as far from the settled one as before (3.55 against 4.0 to 4.1 degrees), and the settled figure sits at the quadrature row's 4 degrees. Settling every frequency to within 0.1 degree would take about 150 ns from the operating point and 60 to 100 ns after each change, some 400 ns of transient in all, more than the single transient cost. The step error of about a third of a degree (1/32 against 1/48 of the 800 MHz period) was measured on the unsettled bench and has not been measured on a settled run.
+This bench still does not settle. Its 800 MHz figure for sample 1 is about as far from the settled one as before (3.52 against 4.0 to 4.1 degrees), and the settled figure sits at the quadrature row's 4 degrees. Settling every frequency to within 0.1 degree would take about 150 ns from the operating point and 60 to 100 ns after each change, some 400 ns of transient in all, more than the single transient cost. The step error of about a third of a degree (1/32 against 1/48 of the 800 MHz period) was measured on the unsettled bench and has not been measured on a settled run.
