@@ -32,7 +32,7 @@ TARGETS_HZ = (800e6, 600e6, 400e6)
 # the settled gaps at 600 MHz moved by up to 0.8 degrees. For one sample at tt the 800 MHz
 # quadrature error read 3.34 degrees at 32 steps, 3.00 at 48 and 2.25 at 26, and the 400 MHz one
 # 3.98, 3.96 and 3.67, so the 800 MHz figure carries about a third of a degree of step error.
-SETTLE_CYCLES = (64, 16, 16)
+SETTLE_CYCLES = (120, 16, 16)
 MEASURED_CYCLES = 12
 STEPS_PER_CYCLE = 32
 

@@ -18,3 +18,5 @@ The ranges in the last row are two windows 40 cycles apart near the end of the r
 The settled offsets of the four regulators from their mean carried from 800 to 600 MHz within 4 mV and from 600 to 400 MHz within 10 mV. The bench now runs one transient a frequency. The first starts from the operating point with vadj raised by the settled mean at 800 MHz (0.171 V), and each later one starts from the regulators, gates and averages of the one before, taken over its measured window and moved by the difference of the settled means (0.182 V at 600 MHz and 0.183 V at 400 MHz). That gives 64, 16 and 16 cycles of settling. Over the settled run, windows of 12 cycles scattered the quadrature error by 0.06 degree rms from one to the next against 0.05 at 16, so the measured window was cut to 12 cycles. The transient is 217 ns against 331 ns, with 6938 time steps against 10425 in sample 1.
 
 This bench still does not settle. Its 800 MHz figure for sample 1 is about as far from the settled one as before (3.52 against 4.0 to 4.1 degrees), and the settled figure sits at the quadrature row's 4 degrees. Settling every frequency to within 0.1 degree would take about 150 ns from the operating point and 60 to 100 ns after each change, some 400 ns of transient in all, more than the single transient cost. The step error of about a third of a degree (1/32 against 1/48 of the 800 MHz period) was measured on the unsettled bench. On the settled run it is small: the same sample at 800 MHz alone, 250 ns at 1/48 of the period, read 3.97 to 4.15 degrees over its last 80 ns (mean 4.09) against 4.05 to 4.23 (mean 4.12) at 1/32. Settled, sample 1 misses the quadrature row's 4 degrees.
+
+The bench now settles 800 MHz for 120 cycles (150 ns) from the operating point, as long as the settled run needed to reach its last tenth of a degree. In `signoff sim signoff/coiquad.toml phases --corner tt --samples 3` (schematic) sample 1 then reads 4.135 degrees, inside the settled run's 3.99 to 4.13, so the quadrature row is missed on that sample and stands in the pending list. Samples 2 and 3 read 1.00 and 1.90 degrees, and each sample costs about 330 to 360 CPU s with three runs sharing the machine.
