@@ -8,7 +8,8 @@ import re
 import resource
 import string
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
+from contextlib import nullcontext
 from pathlib import Path
 
 import numpy as np
@@ -65,14 +66,17 @@ BUFFERED_STEP = 15.7e-12
 BARE_STEP = 5.9e-12
 OFF_GRID = 0.37
 
-# Start-up decks run until the odd mode has decayed, and their gaps are judged over a window of
-# twice JUDGED_CYCLES periods of the settled band, so a ring that is still speeding up at the
-# end is judged too. From rest the bias needs about 75 ns at tt and several hundred at ss
-# before nbias is up, so that case runs longer. From a latched state the ring deck settles
-# within 1 degree in under 8 ns, and the buffers re-bias with about 20 ns, so 100 ns leaves
-# more than three of those before the judged window.
-LATCHED_STOP = 100e-9
-REST_STOP = 300e-9
+# the bare ring's top deck is sized for the loaded top over this ratio
+BARE_GUESS_RATIO = 0.72
+
+# Start-up decks are judged over a window of twice JUDGED_CYCLES periods of the settled band that
+# opens at a fixed time, so a ring that is still speeding up at the end is judged too. From rest the
+# bias needs about 75 ns at tt and several hundred at ss before nbias is up, and nbias creeps for
+# longer, so that window opens late. From a latched state the ring settles within 1 degree in under
+# 8 ns and the buffers re-bias in about 7 ns; at tt in the lowest band the gaps were within 0.08
+# degrees, the floor that the time step leaves, from 28 ns on.
+REST_JUDGED_FROM = 257e-9
+LATCHED_JUDGED_FROM = 40e-9
 JUDGED_CYCLES = 8
 GAP_LIMIT_DEG = 1.0
 STARTS = ("rest", "latch0101", "latch1010")
@@ -80,6 +84,23 @@ STARTS = ("rest", "latch0101", "latch1010")
 
 class BenchError(RuntimeError):
     pass
+
+
+class Serial:
+    """An executor that runs each job at once, in the caller's thread, for a run on one core."""
+
+    @staticmethod
+    def submit(function, *args, **keywords):
+        future = Future()
+        try:
+            future.set_result(function(*args, **keywords))
+        except Exception as error:
+            future.set_exception(error)
+        return future
+
+    @staticmethod
+    def map(function, jobs):
+        return [function(job) for job in jobs]
 
 
 def corner_vdd(header):
@@ -321,8 +342,8 @@ def start_gaps(header, netlist, workdir, vdd, code, vctrl, start, expected, node
     """
     Path(workdir).mkdir(parents=True, exist_ok=True)
     step = 1.0 / (STEPS_PER_CYCLE * 1.25 * expected)
-    stop = (REST_STOP if start == "rest" else LATCHED_STOP) + OFF_GRID * step
-    judged_from = stop - 2 * JUDGED_CYCLES / expected
+    judged_from = REST_JUDGED_FROM if start == "rest" else LATCHED_JUDGED_FROM
+    stop = judged_from + 2 * JUDGED_CYCLES / expected + OFF_GRID * step
     deck = write_deck(Path(workdir) / f"start_{start}_{code}.sp", header, netlist, vdd, code, vctrl, start=start,
                       step=step, stop=stop, save_from=judged_from - 2 * step, nodeset=nodeset)
     time, phases = _run(deck)
@@ -334,13 +355,11 @@ def start_gaps(header, netlist, workdir, vdd, code, vctrl, start, expected, node
     return error, running
 
 
-class Oscillator:
+class Oscillator(vco_sweep.CountedOscillator):
     """Buffered-ring frequencies at one temperature and window, kept once run.
 
-    Called with a list of (code, end) pairs, end being 'low', 'high' or a vctrl in volts, it
-    returns their frequencies in Hz, running the new ones on the pool (one after another
-    without one). It is the measure that bands.search takes, so the loop bench chooses its
-    band as this bench does:
+    It is vco_sweep.CountedOscillator with this bench's order of arguments, so the loop and model
+    benches choose their bands as this bench does:
 
         oscillator = Oscillator(header, netlist, workdir, vdd, (low, high), nodeset=guess)
         chosen = bands.search(oscillator)
@@ -348,51 +367,7 @@ class Oscillator:
     """
 
     def __init__(self, header, netlist, workdir, vdd, window, pool=None, nodeset=None, temp=None, guide=None):
-        self.header, self.netlist, self.workdir, self.vdd = header, netlist, Path(workdir), vdd
-        self.low, self.high = window
-        self.pool, self.nodeset, self.temp, self.guide = pool, nodeset, temp, guide
-        self.known = {}
-
-    def voltage(self, end):
-        if end in ("low", "high"):
-            return self.low if end == "low" else self.high
-        return float(end)
-
-    def expect(self, code, end):
-        """A frequency to size the deck by, or None.
-
-        In order: the nearest code run at the same vctrl, scaled in proportion to the code; the
-        fastest point of the same code; the same code and window end in the guide, another
-        Oscillator (the same ring at another temperature).
-        """
-        vctrl = self.voltage(end)
-        near = [(abs(known - code), known, value) for (known, volts), value in self.known.items()
-                if abs(volts - vctrl) < 1e-6]
-        if near:
-            _, known, value = min(near)
-            return value * code / known
-        same = [value for (known, _), value in self.known.items() if known == code]
-        if same:
-            return max(same)
-        if self.guide is not None and end in ("low", "high"):
-            return self.guide.known.get((code, self.guide.voltage(end)))
-        return None
-
-    def __call__(self, pairs):
-        jobs = [(code, self.voltage(end)) for code, end in pairs]
-        guesses = {}
-        for (code, end), job in zip(pairs, jobs):
-            if job not in self.known and job not in guesses:
-                guesses[job] = self.expect(code, end)
-        fresh = list(guesses)
-
-        def run(job):
-            return frequency(self.header, self.netlist, self.workdir, self.vdd, *job, nodeset=self.nodeset,
-                             temp=self.temp, expected=guesses[job])
-
-        found = self.pool.map(run, fresh) if self.pool else map(run, fresh)
-        self.known.update(zip(fresh, found))
-        return [self.known[job] for job in jobs]
+        super().__init__(header, netlist, workdir, vdd, window, nodeset=nodeset, temp=temp, pool=pool, guide=guide)
 
 
 def drift(chosen, there):
@@ -455,22 +430,23 @@ def main():
         vdd = float(os.environ["SIGNOFF_VDD"]) if os.environ.get("SIGNOFF_VDD") else corner_vdd(header)
         temp = corner_temp(header)
         low, high = window(header, netlist, workdir)
-        with ThreadPoolExecutor(max_workers=options.jobs) as pool:
+        with (ThreadPoolExecutor(max_workers=options.jobs) if options.jobs > 1 else nullcontext(Serial())) as pool:
+            # on one core each deck runs in turn, sized from every deck before it
+            shared = pool if options.jobs > 1 else None
             guess = operating_point(header, netlist, workdir, vdd, 0.5 * (low + high), temp)
-            here = Oscillator(header, netlist, workdir, vdd, (low, high), pool, nodeset=guess)
+            here = Oscillator(header, netlist, workdir, vdd, (low, high), shared, nodeset=guess)
 
             # top code, then the rule
             f_top_loaded = here([(63, "high")])[0]
-            bare = pool.submit(frequency, header, netlist, workdir, vdd, 63, high, False)
+            bare = pool.submit(vco_sweep.counted_frequency, header, netlist, workdir, vdd, 63, high,
+                               f_top_loaded / BARE_GUESS_RATIO, loaded=False)
             table = bands.Table(here)
             chosen = bands.search(table)
             volts = [low + share * (high - low) for share in CURVE_POINTS]
             middle = here([(band.code, volts[1]) for band in chosen])
 
             # v2i limit in the highest band
-            top_band = chosen[-1].code
-            limit = pool.submit(lambda: frequency(header, netlist, workdir, vdd, top_band, vdd, name="f_vlimit",
-                                                  nodeset=guess))
+            limit = pool.submit(here, [(chosen[-1].code, vdd)])
 
             # drift to the other ends of the temperature range
             rooms = []
@@ -478,7 +454,7 @@ def main():
                 far_window = window(header, netlist, workdir, temp=other)
                 far_guess = operating_point(header, netlist, workdir, vdd, sum(far_window) / 2, other,
                                             name=f"operating_point_{other:g}C")
-                there = Oscillator(header, netlist, workdir, vdd, far_window, pool, nodeset=far_guess, temp=other,
+                there = Oscillator(header, netlist, workdir, vdd, far_window, shared, nodeset=far_guess, temp=other,
                                    guide=here)
                 rooms.append(drift(chosen, there))
 
@@ -487,7 +463,7 @@ def main():
             cases += [(chosen[-1].code, high, start, chosen[-1].top) for start in STARTS]
             gaps = list(pool.map(lambda case: start_gaps(header, netlist, workdir, vdd, *case, nodeset=guess),
                                  cases))
-            f_bare, f_limit = bare.result(), limit.result()
+            f_bare, f_limit = bare.result(), limit.result()[0]
     except errors as error:
         print("vco: " + str(error).replace("=", ":"), file=sys.stderr)
         return 1

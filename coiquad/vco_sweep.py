@@ -119,13 +119,18 @@ def gap_error_deg(time, phases, start, least_cycles=5):
     return float(np.max(np.abs(rows - 90.0)))
 
 
-# Tuning decks of the loop and model benches, counted in ring periods. The vco bench's decks run
-# 5 ns before they time 8 periods, 12 periods in all at 800 MHz. These run SETTLE_PERIODS of the
-# expected period and time MEASURED_PERIODS, with KLU as the solver.
+# Tuning decks of every bench, counted in ring periods: SETTLE_PERIODS of the expected period after
+# the kicked start, then MEASURED_PERIODS timed.
 SETTLE_PERIODS = 3
 MEASURED_PERIODS = 5
 STEPS_PER_PERIOD = 50
 GUESS_MARGIN = 1.25
+
+# A deck with nothing to go by is sized for this frequency, and run again from what it found.
+FIRST_GUESS_HZ = 1e9
+
+# Kvco/f of the chosen bands runs 0.8 to 1.5 per volt
+GUESS_GAIN_PER_V = 1.1
 
 
 def _vco():
@@ -150,34 +155,35 @@ def counted_window(expected, off_grid):
     return step, settle, settle + (MEASURED_PERIODS + 0.5) / expected + off_grid * step
 
 
-def counted_frequency(header, netlist, workdir, vdd, code, vctrl, expected, nodeset=None, temp=None):
+def counted_frequency(header, netlist, workdir, vdd, code, vctrl, expected, nodeset=None, temp=None, loaded=True):
     """Ring frequency in Hz from a tuning deck counted in periods of the expected frequency.
 
-    Without an expected frequency the vco bench's own deck is run. A deck whose step was over
-    1/STEPS_PER_PERIOD of the measured period is run again sized by what it measured, and one
-    that held too few periods is run again twice as long.
+    loaded False runs the bare ring (see vco.frequency). Without an expected frequency the deck is
+    sized for FIRST_GUESS_HZ. A deck whose step was over 1/STEPS_PER_PERIOD of the measured period
+    is run again sized by what it measured, and one that held too few periods is run again sized by
+    the periods it did hold.
+
+    The default sparse solver is kept: on these decks of about 420 transistors KLU took the same
+    time points and 60% more iterations.
     """
     vco = _vco()
-    if not expected:
-        return vco.frequency(header, netlist, workdir, vdd, code, vctrl, nodeset=nodeset, temp=temp)
+    expected = expected or FIRST_GUESS_HZ
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    name = f"f_counted_{code}_{vctrl:.3f}" + (f"_{temp:g}C" if temp is not None else "")
+    kind = "counted" if loaded else "bare"
+    name = f"f_{kind}_{code}_{vctrl:.3f}" + (f"_{temp:g}C" if temp is not None else "")
+    source = netlist if loaded else vco.bare_netlist(netlist, workdir)
     names = ["time"] + [f"v({node})" for node in vco.PHASES]
     for _ in range(3):
         step, settle, stop = counted_window(expected, vco.OFF_GRID)
-        deck = vco.write_deck(workdir / f"{name}.sp", header, netlist, vdd, code, vctrl, step=step, stop=stop,
-                              save_from=settle, nodeset=nodeset, temp=temp)
-        text = deck.read_text()
-        if text.count(".options method=trap\n") != 1:
-            raise SweepError(f"{deck.name}: the vco deck has no options line to add the solver to")
-        deck.write_text(text.replace(".options method=trap\n", ".options method=trap klu\n"))
+        deck = vco.write_deck(workdir / f"{name}.sp", header, source, vdd, code, vctrl, loaded=loaded, step=step,
+                              stop=stop, save_from=settle, nodeset=nodeset, temp=temp)
         ngspice.run(deck, log=deck.with_suffix(".log"))
         table = ngspice.read_table(deck.with_suffix(".data"), names)
         try:
             value = vco.ring_frequency(table["time"], table["v(p0)"], least_cycles=MEASURED_PERIODS - 1)
         except measure.MeasureError:
-            expected *= 0.5
+            expected = short_deck_guess(table["time"], table["v(p0)"], expected)
             continue
         if step <= 1.0 / (STEPS_PER_PERIOD * value):
             return value
@@ -185,18 +191,62 @@ def counted_frequency(header, netlist, workdir, vdd, code, vctrl, expected, node
     raise SweepError(f"{name}: no frequency after three decks")
 
 
+def short_deck_guess(time, value, expected):
+    """The next deck's frequency after one that held too few periods: what it held, else half."""
+    try:
+        return _vco().ring_frequency(time, value, least_cycles=1)
+    except measure.MeasureError:
+        return 0.5 * expected
+
+
+def expected_frequency(known, code, vctrl, guide=None):
+    """A frequency in Hz to size the deck of (code, vctrl) by, or None.
+
+    known maps (code, vctrl) to the frequencies measured so far, and guide is the same point
+    measured on the same ring elsewhere (another temperature), or None. In order:
+
+    1. the same code at vctrl on either side, interpolated in ln f;
+    2. the nearest code at the same vctrl, in proportion to the code;
+    3. the guide;
+    4. the same code at its nearest vctrl, scaled down at GUESS_GAIN_PER_V below it and taken
+       as it is above it, where v2i may already limit.
+    """
+    def same(first, second):
+        return abs(first - second) < 1e-6
+
+    own = sorted((volts, value) for (known_code, volts), value in known.items() if known_code == code)
+    below = [(volts, value) for volts, value in own if volts < vctrl and not same(volts, vctrl)]
+    above = [(volts, value) for volts, value in own if volts > vctrl and not same(volts, vctrl)]
+    if below and above:
+        (v0, f0), (v1, f1) = below[-1], above[0]
+        return f0 * (f1 / f0) ** ((vctrl - v0) / (v1 - v0))
+    near = [(abs(known_code - code), known_code, value) for (known_code, volts), value in known.items()
+            if same(volts, vctrl)]
+    if near:
+        _, known_code, value = min(near)
+        return value * code / known_code
+    if guide:
+        return guide
+    if not own:
+        return None
+    volts, value = min(own, key=lambda point: abs(point[0] - vctrl))
+    return value * math.exp(GUESS_GAIN_PER_V * min(vctrl - volts, 0.0))
+
+
 class CountedOscillator:
-    """vco.Oscillator's measure (its cache and its guesses) on decks counted in ring periods.
+    """Ring frequencies at one temperature and window on decks counted in ring periods, kept once run.
 
     Called with (code, end) pairs, end being 'low', 'high' or a vctrl in volts, it returns their
-    frequencies in Hz, so bands.search and the model bench's tuning points take it as they take
-    the vco bench's.
+    frequencies in Hz, running the new ones on the pool (one after another without one). It is
+    the measure that bands.search and the model bench's tuning points take, so every bench
+    chooses its bands alike. guide is another CountedOscillator of the same ring at another
+    temperature, whose window ends size the decks here.
     """
 
-    def __init__(self, header, netlist, workdir, vdd, window, nodeset=None, temp=None):
+    def __init__(self, header, netlist, workdir, vdd, window, nodeset=None, temp=None, pool=None, guide=None):
         self.header, self.netlist, self.workdir, self.vdd = header, netlist, workdir, vdd
         self.low, self.high = window
-        self.nodeset, self.temp = nodeset, temp
+        self.nodeset, self.temp, self.pool, self.guide = nodeset, temp, pool, guide
         self.known = {}
 
     def voltage(self, end):
@@ -205,20 +255,29 @@ class CountedOscillator:
         return float(end)
 
     def expect(self, code, end):
-        """The nearest code run at the same vctrl scaled by the code, else the fastest point of the code."""
-        vctrl = self.voltage(end)
-        near = [(abs(known - code), known, value) for (known, volts), value in self.known.items()
-                if abs(volts - vctrl) < 1e-6]
-        if near:
-            _, known, value = min(near)
-            return value * code / known
-        same = [value for (known, _), value in self.known.items() if known == code]
-        return max(same) if same else None
+        guide = None
+        if self.guide is not None and end in ("low", "high"):
+            guide = self.guide.known.get((code, self.guide.voltage(end)))
+        return expected_frequency(self.known, code, self.voltage(end), guide)
+
+    def run(self, job, expected):
+        return counted_frequency(self.header, self.netlist, self.workdir, self.vdd, *job, expected,
+                                 nodeset=self.nodeset, temp=self.temp)
 
     def __call__(self, pairs):
         jobs = [(code, self.voltage(end)) for code, end in pairs]
+        if self.pool is None:
+            for (code, end), job in zip(pairs, jobs):
+                if job not in self.known:
+                    self.known[job] = self.run(job, self.expect(code, end))
+            return [self.known[job] for job in jobs]
+
+        # on a pool every deck of the batch is sized from what was known before it
+        guesses = {}
         for (code, end), job in zip(pairs, jobs):
-            if job not in self.known:
-                self.known[job] = counted_frequency(self.header, self.netlist, self.workdir, self.vdd, *job,
-                                                    self.expect(code, end), nodeset=self.nodeset, temp=self.temp)
+            if job not in self.known and job not in guesses:
+                guesses[job] = self.expect(code, end)
+        fresh = list(guesses)
+        found = self.pool.map(lambda job: self.run(job, guesses[job]), fresh)
+        self.known.update(zip(fresh, found))
         return [self.known[job] for job in jobs]

@@ -148,31 +148,43 @@ def test_drift_runs_the_chosen_codes_at_the_other_end():
 
 
 def test_oscillator_runs_each_point_once(monkeypatch):
+    from coiquad import vco_sweep
+
     calls = []
 
-    def frequency(header, netlist, workdir, vdd, code, vctrl, **keywords):
-        calls.append((code, vctrl, keywords["expected"]))
+    def frequency(header, netlist, workdir, vdd, code, vctrl, expected, **keywords):
+        calls.append((code, vctrl, expected))
         return 30e6 * code * (1 + vctrl)
 
     class Pool:
         map = staticmethod(lambda function, jobs: [function(job) for job in jobs])
 
-    monkeypatch.setattr(vco, "frequency", frequency)
+    monkeypatch.setattr(vco_sweep, "counted_frequency", frequency)
     oscillator = vco.Oscillator("header", "cells", "work", 1.8, (0.5, 1.2), Pool())
     assert oscillator([(10, "low"), (10, "high"), (10, "low")]) == pytest.approx([450e6, 660e6, 450e6])
     assert oscillator([(20, "low"), (20, 0.85)]) == pytest.approx([900e6, 1110e6])
     assert [call[:2] for call in calls] == [(10, 0.5), (10, 1.2), (20, 0.5), (20, 0.85)]
+    # nothing known before the first batch
+    assert calls[0][2] is None and calls[1][2] is None
     assert calls[2][2] == pytest.approx(900e6)
+    # a batch is sized from what was known before it: nothing at 0.85 V, nothing of code 20
     assert calls[3][2] is None
-    assert oscillator([(10, 0.85), (11, 0.7)]) == pytest.approx([555e6, 561e6])
-    assert calls[4][2] == pytest.approx(555e6)
-    assert calls[5][2] is None
-    assert oscillator([(11, 0.6)]) == pytest.approx([528e6])
-    assert calls[6][2] == pytest.approx(561e6)
     warm = vco.Oscillator("header", "cells", "work", 1.8, (0.52, 1.25), Pool(), guide=oscillator)
     warm([(10, "high"), (12, "high")])
-    assert calls[7][:2] == (10, 1.25) and calls[7][2] == pytest.approx(660e6)
-    assert calls[8][2] is None
+    assert calls[4][:2] == (10, 1.25) and calls[4][2] == pytest.approx(660e6)
+    assert calls[5][2] is None
+
+
+def test_serial_executor_runs_at_once_and_keeps_errors():
+    assert vco.Serial.submit(lambda a, b=0: a + b, 2, b=3).result() == 5
+    assert vco.Serial.map(lambda job: 2 * job, [1, 4]) == [2, 8]
+
+    def broken():
+        raise vco.BenchError("no deck")
+
+    future = vco.Serial.submit(broken)
+    with pytest.raises(vco.BenchError):
+        future.result()
 
 
 def test_corner_temperature_and_supply_from_the_header(monkeypatch, tmp_path):

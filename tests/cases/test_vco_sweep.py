@@ -1,6 +1,11 @@
+import math
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
+from coiquad import vco_sweep
 from coiquad.vco_sweep import SweepError, band_figures, gap_error_deg, gaps_deg, relative_gain
 
 
@@ -115,8 +120,6 @@ def test_gaps_refuse_bad_input():
 
 
 def test_counted_window_holds_the_periods_at_fifty_steps():
-    from coiquad import vco_sweep
-
     for expected in (400e6, 800e6):
         step, settle, stop = vco_sweep.counted_window(expected, 0.37)
         assert settle == pytest.approx(vco_sweep.SETTLE_PERIODS / expected)
@@ -129,16 +132,12 @@ def test_counted_window_holds_the_periods_at_fifty_steps():
 
 @pytest.mark.parametrize("expected", [0.0, -1e9, float("nan")])
 def test_counted_window_of_no_frequency_fails(expected):
-    from coiquad import vco_sweep
-
     with pytest.raises(SweepError):
         vco_sweep.counted_window(expected, 0.37)
 
 
 def fake_ring(monkeypatch):
     """A CountedOscillator whose decks return 10 MHz per code plus 100 MHz per volt, and the calls."""
-    from coiquad import vco_sweep
-
     calls = []
 
     def measure(header, netlist, workdir, vdd, code, vctrl, expected, nodeset=None, temp=None):
@@ -161,15 +160,86 @@ def test_counted_oscillator_runs_each_point_once_in_order(monkeypatch):
 
 def test_counted_oscillator_sizes_each_deck_from_what_it_knows(monkeypatch):
     ring, calls = fake_ring(monkeypatch)
-    ring([(60, "low"), (30, "low"), (30, "high"), (45, 0.9)])
+    ring([(60, "high"), (60, "low"), (30, "low"), (30, "high"), (45, 0.9)])
     expected = [guess for _, _, guess in calls]
     assert expected[0] is None
+    # the same code 0.7 V higher, scaled down
+    assert expected[1] == pytest.approx(720e6 * math.exp(-0.7 * vco_sweep.GUESS_GAIN_PER_V))
     # the nearest code at the same vctrl, in proportion to the code
-    assert expected[1] == pytest.approx((600e6 + 50e6) * 30 / 60)
-    # no code at vref_hi yet: the fastest point of the same code
-    assert expected[2] == pytest.approx(350e6)
+    assert expected[2] == pytest.approx(650e6 * 30 / 60)
+    assert expected[3] == pytest.approx(720e6 * 30 / 60)
     # 0.9 V: nothing at that vctrl, nothing of code 45
-    assert expected[3] is None
+    assert expected[4] is None
+
+
+def test_counted_oscillator_takes_its_guide_at_the_window_ends(monkeypatch):
+    ring, calls = fake_ring(monkeypatch)
+    ring([(30, "low"), (30, "high")])
+    far = vco_sweep.CountedOscillator("h", "n", "w", 1.8, (0.45, 1.3), guide=ring)
+    far([(30, "high"), (30, "low"), (30, 0.9)])
+    guesses = [guess for _, _, guess in calls[2:]]
+    assert guesses[:2] == pytest.approx([420e6, 350e6])
+    assert guesses[2] == pytest.approx(345e6 * (430 / 345) ** (0.45 / 0.85))
+
+
+def test_expected_frequency_by_rule():
+    known = {(30, 0.5): 400e6, (30, 1.2): 900e6, (40, 0.5): 520e6}
+    # ln f linear in vctrl between the code's own points
+    assert vco_sweep.expected_frequency(known, 30, 0.85) == pytest.approx(600e6)
+    # same vctrl, another code, in proportion
+    assert vco_sweep.expected_frequency(known, 35, 0.5) == pytest.approx(400e6 * 35 / 30)
+    assert vco_sweep.expected_frequency(known, 40, 1.2, guide=1e9) == pytest.approx(900e6 * 40 / 30)
+    # a guide counts ahead of the code's other vctrl
+    assert vco_sweep.expected_frequency(known, 40, 0.85, guide=1e9) == pytest.approx(1e9)
+    # above the code's only point it is taken as it is, below it is scaled down
+    assert vco_sweep.expected_frequency(known, 40, 0.85) == pytest.approx(520e6)
+    lone = {(50, 1.2): 1.4e9}
+    assert vco_sweep.expected_frequency(lone, 50, 1.8) == pytest.approx(1.4e9)
+    assert vco_sweep.expected_frequency(lone, 50, 0.5) == pytest.approx(1.4e9 * math.exp(-0.7 * 1.1))
+    assert vco_sweep.expected_frequency({}, 45, 0.9) is None
+
+
+def test_counted_frequency_resizes_a_deck_that_held_too_few_periods(monkeypatch, tmp_path):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
+    import vco
+
+    decks = []
+
+    def write_deck(path, *args, step=None, stop=None, save_from=None, **keywords):
+        decks.append((step, save_from, stop))
+        return Path(path)
+
+    def read_table(path, names):
+        step, start, stop = decks[-1]
+        time = np.arange(start, stop, step / 4)
+        table = {"time": time}
+        for lag, name in zip((0, 90, 180, 270), names[1:]):
+            table[name] = 0.9 * (1 + np.sin(2 * np.pi * 450e6 * time - np.radians(lag)))
+        return table
+
+    monkeypatch.setattr(vco, "write_deck", write_deck)
+    monkeypatch.setattr(vco_sweep.ngspice, "run", lambda deck, log=None: "")
+    monkeypatch.setattr(vco_sweep.ngspice, "read_table", read_table)
+    # sized for 1 GHz, the first deck holds about two periods of a 450 MHz ring
+    value = vco_sweep.counted_frequency("h", "n", tmp_path, 1.8, 30, 0.6, None)
+    assert value == pytest.approx(450e6, rel=1e-3)
+    assert len(decks) == 2
+    assert decks[0][0] == pytest.approx(1 / (50 * 1.25 * vco_sweep.FIRST_GUESS_HZ))
+    assert decks[1][0] > 2 * decks[0][0]
+    assert (decks[1][2] - decks[1][1]) * 450e6 >= vco_sweep.MEASURED_PERIODS
+
+
+def test_counted_frequency_fails_on_a_still_ring(monkeypatch, tmp_path):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
+    import vco
+
+    monkeypatch.setattr(vco, "write_deck", lambda path, *args, **keywords: Path(path))
+    monkeypatch.setattr(vco_sweep.ngspice, "run", lambda deck, log=None: "")
+    time = np.linspace(0, 10e-9, 1000)
+    monkeypatch.setattr(vco_sweep.ngspice, "read_table",
+                        lambda path, names: dict(zip(names, [time] + [np.full_like(time, 0.6)] * 4)))
+    with pytest.raises(SweepError):
+        vco_sweep.counted_frequency("h", "n", tmp_path, 1.8, 30, 0.6, 500e6)
 
 
 def test_counted_oscillator_refuses_an_unknown_end(monkeypatch):
