@@ -436,10 +436,14 @@ def main():
             guess = operating_point(header, netlist, workdir, vdd, 0.5 * (low + high), temp)
             here = Oscillator(header, netlist, workdir, vdd, (low, high), shared, nodeset=guess)
 
-            # top code, then the rule
-            f_top_loaded = here([(63, "high")])[0]
+            # Top code, then the rule. Three periods of the top code are not enough for the kick to
+            # die out (1525 against 1513 MHz at tt, and the bare ring 1.3% high), so these two
+            # decks run at least SETTLE before they are timed.
+            f_top_loaded = vco_sweep.counted_frequency(header, netlist, workdir, vdd, 63, high, None, nodeset=guess,
+                                                       least_settle=SETTLE)
+            here.known[(63, high)] = f_top_loaded
             bare = pool.submit(vco_sweep.counted_frequency, header, netlist, workdir, vdd, 63, high,
-                               f_top_loaded / BARE_GUESS_RATIO, loaded=False)
+                               f_top_loaded / BARE_GUESS_RATIO, loaded=False, least_settle=SETTLE)
             table = bands.Table(here)
             chosen = bands.search(table)
             volts = [low + share * (high - low) for share in CURVE_POINTS]

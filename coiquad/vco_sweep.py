@@ -141,24 +141,27 @@ def _vco():
     return vco
 
 
-def counted_window(expected, off_grid):
+def counted_window(expected, off_grid, least_settle=0.0):
     """Step, start of the saved window and stop of a tuning deck for a ring expected at `expected` Hz.
 
     The step leaves STEPS_PER_PERIOD steps a period for a ring up to GUESS_MARGIN faster, and
-    the window holds half a period more than MEASURED_PERIODS. The stop is moved off_grid of a
+    the window holds half a period more than MEASURED_PERIODS. The window opens after
+    SETTLE_PERIODS or least_settle seconds, whichever is longer. The stop is moved off_grid of a
     step further, as in the vco bench's decks.
     """
     if not (math.isfinite(expected) and expected > 0):
         raise SweepError(f"expected frequency {expected} is not a frequency")
     step = 1.0 / (STEPS_PER_PERIOD * GUESS_MARGIN * expected)
-    settle = SETTLE_PERIODS / expected
+    settle = max(SETTLE_PERIODS / expected, least_settle)
     return step, settle, settle + (MEASURED_PERIODS + 0.5) / expected + off_grid * step
 
 
-def counted_frequency(header, netlist, workdir, vdd, code, vctrl, expected, nodeset=None, temp=None, loaded=True):
+def counted_frequency(header, netlist, workdir, vdd, code, vctrl, expected, nodeset=None, temp=None, loaded=True,
+                      least_settle=0.0):
     """Ring frequency in Hz from a tuning deck counted in periods of the expected frequency.
 
-    loaded False runs the bare ring (see vco.frequency). Without an expected frequency the deck is
+    loaded False runs the bare ring (see vco.frequency). least_settle is the shortest run in
+    seconds before the timed periods (see counted_window). Without an expected frequency the deck is
     sized for FIRST_GUESS_HZ. A deck whose step was over 1/STEPS_PER_PERIOD of the measured period
     is run again sized by what it measured, and one that held too few periods is run again sized by
     the periods it did hold.
@@ -175,7 +178,7 @@ def counted_frequency(header, netlist, workdir, vdd, code, vctrl, expected, node
     source = netlist if loaded else vco.bare_netlist(netlist, workdir)
     names = ["time"] + [f"v({node})" for node in vco.PHASES]
     for _ in range(3):
-        step, settle, stop = counted_window(expected, vco.OFF_GRID)
+        step, settle, stop = counted_window(expected, vco.OFF_GRID, least_settle)
         deck = vco.write_deck(workdir / f"{name}.sp", header, source, vdd, code, vctrl, loaded=loaded, step=step,
                               stop=stop, save_from=settle, nodeset=nodeset, temp=temp)
         ngspice.run(deck, log=deck.with_suffix(".log"))

@@ -130,6 +130,14 @@ def test_counted_window_holds_the_periods_at_fifty_steps():
     assert vco_sweep.counted_window(400e6, 0.37)[2] == pytest.approx(2 * vco_sweep.counted_window(800e6, 0.37)[2])
 
 
+def test_counted_window_opens_no_earlier_than_least_settle():
+    step, settle, stop = vco_sweep.counted_window(1.5e9, 0.37, least_settle=5e-9)
+    assert settle == pytest.approx(5e-9)
+    assert (stop - settle) * 1.5e9 == pytest.approx(vco_sweep.MEASURED_PERIODS + 0.5, abs=0.01)
+    # a slow ring's own three periods are longer than the least settle
+    assert vco_sweep.counted_window(400e6, 0.37, least_settle=5e-9)[1] == pytest.approx(3 / 400e6)
+
+
 @pytest.mark.parametrize("expected", [0.0, -1e9, float("nan")])
 def test_counted_window_of_no_frequency_fails(expected):
     with pytest.raises(SweepError):
