@@ -39,7 +39,10 @@ VCTRL_STEPS = 6
 KVCO_STEP = 0.05
 
 BEHAVIOURAL_PRESET = 6
-SETTLE_STOP_US = 3.2
+# The settling run settles within 100 ppm by 0.47, 0.87 and 0.91 us (tt, ss, ff), and after that its
+# 16-cycle lock error wanders within about 40 ppm of zero wherever it ends (ff: -18 to 36 ppm for ends
+# from 1.6 to 3.2 us), so 2.2 us leaves more than twice the slowest settling before the lock window.
+SETTLE_STOP_US = 2.2
 FULL_STOP_US = 3.0
 FULL_REFERENCE_DELAY_NS = 23
 
