@@ -73,10 +73,11 @@ BARE_GUESS_RATIO = 0.72
 # opens at a fixed time, so a ring that is still speeding up at the end is judged too. From rest the
 # bias needs about 75 ns at tt and several hundred at ss before nbias is up, and nbias creeps for
 # longer, so that window opens late. From a latched state the ring settles within 1 degree in under
-# 8 ns and the buffers re-bias in about 7 ns; at tt in the lowest band the gaps were within 0.08
-# degrees, the floor that the time step leaves, from 28 ns on.
+# 8 ns and the buffers re-bias in about 7 ns. Judged from 40 ns, the lowest band at ss still read
+# 0.13 degrees against 0.10 from 58 ns, so the latched window opens at 55 ns, where the lowest
+# band's window opened before, and the faster bands' decks end earlier.
 REST_JUDGED_FROM = 257e-9
-LATCHED_JUDGED_FROM = 40e-9
+LATCHED_JUDGED_FROM = 55e-9
 JUDGED_CYCLES = 8
 GAP_LIMIT_DEG = 1.0
 STARTS = ("rest", "latch0101", "latch1010")
