@@ -59,3 +59,27 @@ The model bench, from the same working tree, kept its figures and saved little:
 The CI run of 049ca2c, with nine bench jobs sharing 8 cores, had put the whole bench at 422, 426 and 504 s.
 
 It stays over 5 minutes. About a third of each tuning deck (14 of them at tt) goes to its operating point and kick run, which counting in periods does not shorten, and the ring's kicked runs need 200 steps a period over about 49 periods.
+
+## Newton iterations at ff
+
+The transistor run at ff needs 8.4 Newton iterations a time step against 5 at tt, with the step held near its 26 ps ceiling at both. We looked for the cause on the first 10 ns of the ff deck of commit 97684b8 (free run, pump off), each change alone:
+
+| change | iterations | time points | iterations a point |
+|---|---|---|---|
+| none (-40 C) | 4107 | 497 | 8.3 |
+| `.temp 27`, same ff models and start | 2364 | 443 | 5.3 |
+| gmin 1e-10, as control option or `.options` | 4107 | 497 | 8.3 |
+| no rshunt | 4105 | 497 | 8.3 |
+| abstol 1e-10 | 4105 | 497 | 8.3 |
+| vntol 1e-5 | 3959 | 495 | 8.0 |
+| every pump unit enabled (icp_code 63) | 3716 | 487 | 7.6 |
+| trtol 3 in place of 7 | 3707 | 595 | 6.2 |
+| gear in place of trap | 4294 | 600 | 7.2 |
+
+The cold corner is the cause. The oscillator alone (bias, v2i, ring and buffers, band 29, latched start, ff) took 4.2 iterations a point at -40 C and 3.9 at 27 C, so the extra iterations sit in the rest of the deck: the divider, retime, the pfd's kit flops, the pump and the clkbuf_16 loads. We take the cause to be their edges, which are fastest at ff and -40 C, so that a step of 26 ps spans more of an edge, but did not isolate it further. No node floats badly enough for gmin or the shunt to matter, and the start is not the cause, since the rate holds over the whole run. Neither tolerance nor start changes it at a fixed accuracy, so the transistor run is left as it was. Without the `klu` option in the control block the first 25 ns took the same 10761 iterations and 1237 time points, so that option does not act in this deck.
+
+## Settling run and tuning decks
+
+The settling run now stops at 2.2 us in place of 3.2 us. It settles within 100 ppm by 0.47, 0.87 and 0.91 us at tt, ss and ff (clean-clone CI run of 7138b0a), and after that the 16-cycle lock error wanders. Ending the ff run of 97684b8 at 1.6, 1.8, 2.0, 2.2, 2.4, 2.8 and 3.2 us gave -17.6, -13.3, -15.2, 7.9, 35.5, -21.8 and -12.6 ppm.
+
+The tuning decks lost their `klu` option, which on these decks of about 420 transistors took the same time points with 60% more iterations, and each deck is sized from the points known when it runs (`doc/failures/vco-bench-cost.md`). At ff on a shared machine the band part went from 425 to 201 CPU s with the same 12 decks, band 26, vctrl 1.0184 V against 1.0177 V and Kvco 731 MHz/V against 732.

@@ -1,0 +1,30 @@
+# vco bench: over its share of the CI time
+
+The vco bench cost 721, 551 and 722 CPU s at tt, ss and ff in the clean-clone CI run of 7138b0a, against about 500 a corner that CI's room allows it. A run of commit 97684b8 at tt (`signoff sim ... vco --corner tt`, schematic, on a machine shared with other jobs, so every figure here is about 1.5 to 2 times what CI counts) showed where it went, deck by deck:
+
+| part | decks | CPU s |
+|---|---|---|
+| window and operating points at 27, -40 and 125 C | 6 | 30 |
+| band rule and the middle of each chosen band | 11 | 183 |
+| top code loaded and bare, v2i limit | 4 | 239 |
+| chosen bands at -40 and 125 C | 12 | 244 |
+| starts from rest and from both latched states | 6 | 720 |
+| whole bench | 39 | 1415 |
+
+## Causes
+
+- Each tuning deck ran 5 ns and then timed eight periods at a step of at most 15.7 ps, or 28 ns when it had no frequency to go by. Ten of the 33 tuning decks ran twice. A deck guessed from the top of the same code held too few periods at vref_lo, and one at -40 or 125 C took that same guess ahead of the same code at 27 C, so both ran again at 28 ns.
+- The top code, the bare ring and the v2i limit ran without a guess, at 28 ns each, and the loaded top twice (39 to 50 CPU s a deck).
+- The latched starts ran to 100 ns in every band, so the highest band was judged from 81 ns on although the lowest was judged from 58 ns.
+
+## Fix
+
+The bench now measures every tuning point on the decks that the loop and model benches already used (`CountedOscillator` in `coiquad/vco_sweep.py`): 3 periods of the expected frequency after the kick, 5 timed, 50 steps a period for a ring up to 1.25 times faster. `vco.Oscillator` is that class, so every bench chooses its bands by the same measure. Each deck is sized from what is known when it runs, in this order: the same code on both sides of its vctrl, the nearest code at the same vctrl, the same point at the other temperature, the same code at its nearest vctrl. A deck that held too few periods runs again sized by the periods it did hold. On one core the decks run in turn, each sized from every deck before it.
+
+Three periods are too short for the top code (1525 against 1513 MHz at tt, the bare ring 2131 against 2104 MHz), so the loaded and bare top decks run at least 5 ns before they are timed, as before (1516 and 2108 MHz, ratio 0.7192 against 0.7191).
+
+The latched starts are judged from 55 ns in every band. Judged from 40 ns, the lowest band at ss read 0.13 degrees against 0.10 judged from 58 ns, and the figure would have moved. The start from rest keeps its window from 257 ns.
+
+The counted decks dropped `klu` from their options line. On a latched deck of the same circuit, 30 ns at tt, KLU took the same 994 time points and 6500 Newton iterations against 4066, and 16 CPU s against 12.
+
+## Result
