@@ -28,3 +28,24 @@ The latched starts are judged from 55 ns in every band. Judged from 40 ns, the l
 The counted decks dropped `klu` from their options line. On a latched deck of the same circuit, 30 ns at tt, KLU took the same 994 time points and 6500 Newton iterations against 4066, and 16 CPU s against 12.
 
 ## Result
+
+Figures of the clean-clone CI run of 7138b0a against `signoff sim signoff/coiquad.toml vco --corner C -j 1` on commit 6bf1fa9 (schematic, one bench at a time on a machine shared with other jobs):
+
+| figure | tt before | tt | ss before | ss | ff before | ff |
+|---|---|---|---|---|---|---|
+| chosen band codes | 29, 34 | 29, 34 | 33, 38 | 33, 38 | 22, 26 | 22, 26 |
+| range_low (MHz) | 379.9 | 379.87 | 377.9 | 377.91 | 372.4 | 372.37 |
+| range_high (MHz) | 953.5 | 954.12 | 866.6 | 867.08 | 932.1 | 932.29 |
+| band_overlap (%) | 88.7 | 88.77 | 79.6 | 79.61 | 87.8 | 87.74 |
+| Kvco/f over the chosen bands (1/V) | 0.89 to 1.34 | 0.895 to 1.338 | 0.83 to 1.32 | 0.829 to 1.324 | 0.88 to 1.25 | 0.879 to 1.247 |
+| top code loaded / bare (MHz) | 1513.0 / 2103.9 | 1516.3 / 2108.3 | 1225.8 / 1696.9 | 1227.4 / 1699.7 | 1892.2 / 2643.5 | 1894.9 / 2646.7 |
+| top_loaded_over_bare | 0.719 | 0.7192 | 0.722 | 0.7221 | 0.716 | 0.7159 |
+| vco_f_vlimit (MHz) | 1056.2 | 1057.6 | 950.3 | 951.2 | 1020.0 | 1020.9 |
+| vco_drift_room (%) | 1.60 | 1.62 | 1.46 | 1.58 | 4.06 | 4.10 |
+| vco_start_failures | 0 | 0 | 0 | 0 | 0 | 0 |
+| worst gap after a start (degrees) | 0.07 | 0.084 | 0.09 | 0.099 | 0.10 | 0.108 |
+| bench CPU s | 721 | 1016 | 551 | 700 | 722 | 921 |
+
+Every frequency reads within 0.2% of before, the size of the short decks' own error against a settled ring (`doc/failures/vco-short-deck-kick.md`). The drift room at ss moved most, by 0.12 points. The CPU seconds of the two columns are not comparable, since this machine ran about twice as slow as CI at the time. The same deck of the start from rest, unchanged by this work, took 152.6 CPU s in the run of 97684b8 and 120.8 in a run twenty minutes later, so the load alone moves a run by a fifth. Measured deck by deck on 97684b8 and on the working tree with the latched window at 40 ns, within half an hour of each other at tt, the tuning, top, limit and drift decks fell from 666 to 243 CPU s and the whole bench from 1415 to 802.
+
+The starts are now two thirds of the bench, and the start from rest in the highest band alone a quarter. The ring stands for the first 60 ns from rest at tt while the bias comes up, and for several hundred ns at ss, all at the step of the running ring. That is the next place to look.
