@@ -83,3 +83,22 @@ The cold corner is the cause. The oscillator alone (bias, v2i, ring and buffers,
 The settling run now stops at 2.2 us in place of 3.2 us. It settles within 100 ppm by 0.47, 0.87 and 0.91 us at tt, ss and ff (clean-clone CI run of 7138b0a), and after that the 16-cycle lock error wanders. Ending the ff run of 97684b8 at 1.6, 1.8, 2.0, 2.2, 2.4, 2.8 and 3.2 us gave -17.6, -13.3, -15.2, 7.9, 35.5, -21.8 and -12.6 ppm.
 
 The tuning decks lost their `klu` option, which on these decks of about 420 transistors took the same time points with 60% more iterations, and each deck is sized from the points known when it runs (`doc/failures/vco-bench-cost.md`). At ff on a shared machine the band part went from 425 to 201 CPU s with the same 12 decks, band 26, vctrl 1.0184 V against 1.0177 V and Kvco 731 MHz/V against 732.
+
+Loop bench at ff, `signoff sim signoff/coiquad.toml loop --corner ff -j 1`, schematic, on a shared machine: commit 97684b8 against commit 6bf1fa9, about an hour apart.
+
+| | 97684b8 | 6bf1fa9 |
+|---|---|---|
+| band rule and tuning points (CPU s, decks) | 425, 12 | 201, 12 |
+| pump charge curve (CPU s) | 118 | 100 |
+| settling run (CPU s, time steps) | 352, 23390 | 272, 16064 |
+| `pll_core` operating point (CPU s) | 95 | 84 |
+| transistor run (CPU s, time steps) | 831, 8731 | 901, 8759 |
+| whole bench (CPU s) | 1846 | 1581 |
+| band, vctrl preset, Kvco | 26, 1.0177 V, 732 MHz/V | 26, 1.0184 V, 731 MHz/V |
+| lock error (ppm), model agreement (%) | -12.6, 2.56 | 6.7, 2.33 |
+| count errors of intervals, correction ratios early / late | 0 of 7, 1.008 / 0.876 | 0 of 7, 1.008 / 0.873 |
+| settling run within 100 ppm after (us) | 0.91 | 1.20 |
+
+At tt on 6bf1fa9 the same run gave 1032 CPU s (band part 202, settling run 288, transistor run 404), lock error 41.3 ppm, agreement 3.40%, 0 count errors of 7 and ratios 1.030 / 0.872.
+
+The settling time moved with the 0.7 mV change of the preset. The 16-cycle error sits near 100 ppm from about 0.8 to 1.2 us in both ff runs (-102 ppm at 0.88 us in the first, -102 ppm at 1.19 us in the second), so which window is the last one over the bound is a matter of a few ppm. At tt the second run crossed last at 1.27 us against 0.47 us in the CI run of 7138b0a. That figure is not a row, but it shows the lock run's last microsecond is needed.
