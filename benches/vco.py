@@ -74,7 +74,7 @@ BARE_GUESS_RATIO = 0.72
 # bias needs about 75 ns at tt and several hundred at ss before nbias is up, and nbias creeps for
 # longer, so that window opens late. From a latched state the ring settles within 1 degree in under
 # 8 ns and the buffers re-bias in about 7 ns. Judged from 40 ns, the lowest band at ss still read
-# 0.13 degrees against 0.10 from 58 ns, so the latched window opens at 55 ns, where the lowest
+# 0.13 degrees, and 0.08 from 55 ns, so the latched window opens at 55 ns, near where the lowest
 # band's window opened before, and the faster bands' decks end earlier.
 REST_JUDGED_FROM = 257e-9
 LATCHED_JUDGED_FROM = 55e-9

@@ -23,7 +23,7 @@ The bench now measures every tuning point on the decks that the loop and model b
 
 Three periods are too short for the top code (1525 against 1513 MHz at tt, the bare ring 2131 against 2104 MHz), so the loaded and bare top decks run at least 5 ns before they are timed, as before (1516 and 2108 MHz, ratio 0.7192 against 0.7191).
 
-The latched starts are judged from 55 ns in every band. Judged from 40 ns, the lowest band at ss read 0.13 degrees against 0.10 judged from 58 ns, and the figure would have moved. The start from rest keeps its window from 257 ns.
+The latched starts are judged from 55 ns in every band, near where the lowest band's window opened before (58 ns). Judged from 40 ns, the lowest band at ss read 0.13 degrees against the worst of 0.09 there before, and 0.08 judged from 55 ns. The start from rest keeps its window from 257 ns.
 
 The counted decks dropped `klu` from their options line. On a latched deck of the same circuit, 30 ns at tt, KLU took the same 994 time points and 6500 Newton iterations against 4066, and 16 CPU s against 12.
 
