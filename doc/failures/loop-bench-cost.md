@@ -103,4 +103,4 @@ At tt on 6bf1fa9 the same run gave 1032 CPU s (band part 202, settling run 288, 
 
 The settling time moved with the 0.7 mV change of the preset. The 16-cycle error sits near 100 ppm from about 0.8 to 1.2 us in both ff runs (-102 ppm at 0.88 us in the first, -102 ppm at 1.19 us in the second), so which window is the last one over the bound is a matter of a few ppm. At tt the run of 6bf1fa9 settled at 1.29 us against 0.47 us in the CI run of 7138b0a. That figure is not a row, and the 2.2 us run still leaves 0.9 us after it, of which the lock error takes the last 0.32.
 
-The model bench takes the same tuning decks and still gives each chosen band its five points over the window, from 14, 16 and 15 decks at tt, ss and ff. `signoff sim signoff/coiquad.toml model --corner C -j 1` on 6bf1fa9 (schematic, the shared machine above) put its band part at 184, 208 and 211 CPU s, against 233, 252 and 286 in the runs of 5594c21 in `doc/runs`, whose load is not known. Its figures at tt and ff match the clean-clone CI run of 7138b0a to the printed digit of the README: least phase margin 55.67 and 56.72 degrees, jitter terms at tt 19.37 (modulator), 11.74 (v2i), 15.44 (ring) and 8.26 ps (pump and filter), at ff 24.77, 8.62, 23.43 and 6.26 ps.
+The model bench takes the same tuning decks and still gives each chosen band its five points over the window, from 14, 16 and 15 decks at tt, ss and ff. `signoff sim signoff/coiquad.toml model --corner C -j 1` on 6bf1fa9 (schematic, the shared machine above) put its band part at 184, 208 and 211 CPU s, against 233, 252 and 286 in the runs of 5594c21 in `doc/runs`, whose load is not known. Its figures at tt and ff are within 0.1 of those of the clean-clone CI run of 7138b0a (55.6 and 56.7 degrees, jitter terms 19.3, 11.7, 15.5 and 8.3 ps at tt, 24.7, 8.6, 23.5 and 6.3 ps at ff): least phase margin 55.67 and 56.72 degrees, jitter terms at tt 19.37 (modulator), 11.74 (v2i), 15.44 (ring) and 8.26 ps (pump and filter), at ff 24.77, 8.62, 23.43 and 6.26 ps.
