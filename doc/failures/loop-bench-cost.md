@@ -99,7 +99,7 @@ Loop bench at ff, `signoff sim signoff/coiquad.toml loop --corner ff -j 1`, sche
 | count errors of intervals, correction ratios early / late | 0 of 7, 1.008 / 0.876 | 0 of 7, 1.008 / 0.873 |
 | settling run within 100 ppm after (us) | 0.91 | 1.20 |
 
-At tt on 6bf1fa9 the same run gave 1032 CPU s (band part 202, settling run 288, transistor run 404), lock error 41.3 ppm, agreement 3.40%, 0 count errors of 7 and ratios 1.030 / 0.872.
+At tt on 6bf1fa9 the same run gave 1032 CPU s (band part 202, settling run 288, transistor run 404), lock error 41.3 ppm, agreement 3.40%, 0 count errors of 7 and ratios 1.030 / 0.872. At ss it gave 902 CPU s (band part 149, settling run 192, transistor run 379), lock error 33.4 ppm, agreement 9.16%, 0 count errors of 7 and ratios 1.086 / 0.698, and settled at 0.88 us.
 
 The settling time moved with the 0.7 mV change of the preset. The 16-cycle error sits near 100 ppm from about 0.8 to 1.2 us in both ff runs (-102 ppm at 0.88 us in the first, -102 ppm at 1.19 us in the second), so which window is the last one over the bound is a matter of a few ppm. At tt the run of 6bf1fa9 settled at 1.29 us against 0.47 us in the CI run of 7138b0a. That figure is not a row, and the 2.2 us run still leaves 0.9 us after it, of which the lock error takes the last 0.32.
 
