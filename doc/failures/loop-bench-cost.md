@@ -59,3 +59,48 @@ The model bench, from the same working tree, kept its figures and saved little:
 The CI run of 049ca2c, with nine bench jobs sharing 8 cores, had put the whole bench at 422, 426 and 504 s.
 
 It stays over 5 minutes. About a third of each tuning deck (14 of them at tt) goes to its operating point and kick run, which counting in periods does not shorten, and the ring's kicked runs need 200 steps a period over about 49 periods.
+
+## Newton iterations at ff
+
+The transistor run at ff needs 8.4 Newton iterations a time step against 5 at tt, with the step held near its 26 ps ceiling at both. We looked for the cause on the first 10 ns of the ff deck of commit 97684b8 (free run, pump off), each change alone:
+
+| change | iterations | time points | iterations a point |
+|---|---|---|---|
+| none (-40 C) | 4107 | 497 | 8.3 |
+| `.temp 27`, same ff models and start | 2364 | 443 | 5.3 |
+| gmin 1e-10, as control option or `.options` | 4107 | 497 | 8.3 |
+| no rshunt | 4105 | 497 | 8.3 |
+| abstol 1e-10 | 4105 | 497 | 8.3 |
+| vntol 1e-5 | 3959 | 495 | 8.0 |
+| every pump unit enabled (icp_code 63) | 3716 | 487 | 7.6 |
+| trtol 3 in place of 7 | 3707 | 595 | 6.2 |
+| gear in place of trap | 4294 | 600 | 7.2 |
+
+The cold corner is the cause. The oscillator alone (bias, v2i, ring and buffers, band 29, latched start, ff) took 4.2 iterations a point at -40 C and 3.9 at 27 C, so the extra iterations sit in the rest of the deck: the divider, retime, the pfd's kit flops, the pump and the clkbuf_16 loads. We take the cause to be their edges, which are fastest at ff and -40 C, so that a step of 26 ps spans more of an edge, but did not isolate it further. No node floats badly enough for gmin or the shunt to matter, and the start is not the cause, since the rate holds over the whole run. Neither tolerance nor start changes it at a fixed accuracy, so the transistor run is left as it was. Without the `klu` option in the control block the first 25 ns took the same 10761 iterations and 1237 time points, so that option does not act in this deck.
+
+## Settling run and tuning decks
+
+The settling run now stops at 2.2 us in place of 3.2 us. It settles within 100 ppm by 0.47, 0.87 and 0.91 us at tt, ss and ff (clean-clone CI run of 7138b0a), and after that the 16-cycle lock error wanders. Ending the ff run of 97684b8 at 1.6, 1.8, 2.0, 2.2, 2.4, 2.8 and 3.2 us gave -17.6, -13.3, -15.2, 7.9, 35.5, -21.8 and -12.6 ppm.
+
+The tuning decks lost their `klu` option, which on these decks of about 420 transistors took the same time points with 60% more iterations, and each deck is sized from the points known when it runs (`doc/failures/vco-bench-cost.md`). At ff on a shared machine the band part went from 425 to 201 CPU s with the same 12 decks, band 26, vctrl 1.0184 V against 1.0177 V and Kvco 731 MHz/V against 732.
+
+Loop bench at ff, `signoff sim signoff/coiquad.toml loop --corner ff -j 1`, schematic, on a shared machine: commit 97684b8 against commit 6bf1fa9, about an hour apart.
+
+| | 97684b8 | 6bf1fa9 |
+|---|---|---|
+| band rule and tuning points (CPU s, decks) | 425, 12 | 201, 12 |
+| pump charge curve (CPU s) | 118 | 100 |
+| settling run (CPU s, time steps) | 352, 23390 | 272, 16064 |
+| `pll_core` operating point (CPU s) | 95 | 84 |
+| transistor run (CPU s, time steps) | 831, 8731 | 901, 8759 |
+| whole bench (CPU s) | 1846 | 1581 |
+| band, vctrl preset, Kvco | 26, 1.0177 V, 732 MHz/V | 26, 1.0184 V, 731 MHz/V |
+| lock error (ppm), model agreement (%) | -12.6, 2.56 | 6.7, 2.33 |
+| count errors of intervals, correction ratios early / late | 0 of 7, 1.008 / 0.876 | 0 of 7, 1.008 / 0.873 |
+| settling run within 100 ppm after (us) | 0.91 | 1.20 |
+
+At tt on 6bf1fa9 the same run gave 1032 CPU s (band part 202, settling run 288, transistor run 404), lock error 41.3 ppm, agreement 3.40%, 0 count errors of 7 and ratios 1.030 / 0.872. At ss it gave 902 CPU s (band part 149, settling run 192, transistor run 379), lock error 33.4 ppm, agreement 9.16%, 0 count errors of 7 and ratios 1.086 / 0.698, and settled at 0.88 us.
+
+The settling time moved with the 0.7 mV change of the preset. The 16-cycle error sits near 100 ppm from about 0.8 to 1.2 us in both ff runs (-102 ppm at 0.88 us in the first, -102 ppm at 1.19 us in the second), so which window is the last one over the bound is a matter of a few ppm. At tt the run of 6bf1fa9 settled at 1.29 us against 0.47 us in the CI run of 7138b0a. That figure is not a row, and the 2.2 us run still leaves 0.9 us after it, of which the lock error takes the last 0.32.
+
+The model bench takes the same tuning decks and still gives each chosen band its five points over the window, from 14, 16 and 15 decks at tt, ss and ff. `signoff sim signoff/coiquad.toml model --corner C -j 1` on 6bf1fa9 (schematic, the shared machine above) put its band part at 184, 208 and 211 CPU s, against 233, 252 and 286 in the runs of 5594c21 in `doc/runs`, whose load is not known. Its figures at tt and ff are within 0.1 of those of the clean-clone CI run of 7138b0a (55.6 and 56.7 degrees, jitter terms 19.3, 11.7, 15.5 and 8.3 ps at tt, 24.7, 8.6, 23.5 and 6.3 ps at ff): least phase margin 55.67 and 56.72 degrees, jitter terms at tt 19.37 (modulator), 11.74 (v2i), 15.44 (ring) and 8.26 ps (pump and filter), at ff 24.77, 8.62, 23.43 and 6.26 ps.
