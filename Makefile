@@ -9,7 +9,7 @@ VDD = $(shell sed -n 's/^\.param vdd=//p' build/headers/$(CORNER).spice)
 BENCH_ENV = SIGNOFF_HEADER=$(abspath build/headers/$(CORNER).spice) SIGNOFF_NETLIST=$(abspath build/cells.spice) \
 	SIGNOFF_VDD=$(VDD) SIGNOFF_CORNER=$(CORNER)
 
-.PHONY: setup check-tools test unit decks $(BLOCKS) mash-cosim dev-loop divider loop-full vco loop phase-noise phases-temperature signoff pending rtl clean
+.PHONY: setup check-tools test unit decks $(BLOCKS) mash-cosim dev-loop divider loop-full vco loop logic phase-noise phases-temperature signoff pending rtl clean
 
 # set-up
 setup: check-tools
@@ -101,7 +101,7 @@ phases-temperature: $(HEADERS)
 	cat doc/runs/phases_temperature.txt; exit $$status
 
 # signoff benches, one corner while designing, with their progress and a summary at the end
-vco loop: setup $(HEADERS) rtl
+vco loop logic: setup $(HEADERS) rtl
 	@tclsh benches/main.tcl $(CONFIG) $@ $(CORNER)
 
 # the open items are printed whatever the verdict; the verdict is the exit status

@@ -5,7 +5,9 @@ coiquad is a fractional-N clock synthesiser IP for SKY130. It multiplies a 50 MH
 A third-order MASH 1-1-1 modulator drives a multi-modulus divider of TSPC 2/3 cells. The oscillator is a
 four-stage ring of static inverters with feedforward inverters between opposite nodes for quadrature, tuned by
 steering its whole core current through a PMOS head source with 63 binary-weighted units. Every analog block
-is a hand-written SPICE subcircuit on the kit's devices, and the modulator is synthesisable SystemVerilog.
+is a hand-written SPICE subcircuit on the kit's devices. The control logic `pll_ctrl` (synthesisable
+SystemVerilog) starts the synthesiser, calibrates its bands, trims the pump for the band and ratio, reports
+lock and walks or hops the frequency while the clock runs.
 
 ```
  ref_clk ──► pfd ──up/dn──► cp ──► lpf ──vctrl──► v2i ──pbias──► ring ──4 phases──► outbuf ×4 ──► clk_out[3:0]
@@ -13,7 +15,8 @@ is a hand-written SPICE subcircuit on the kit's devices, and the modulator is sy
               │          icp_code       vforce (cal)         band_code          tap ×4│  dutyreg ×4
               └── fb_clk ◄── retime ◄── mmd (tspc23 ×4) ◄──── tap of phase 0 ◄────────┘
                                  ▲
-                     ratio[4:0] from mash111 (RTL, clocked by fb_clk)
+   ratio[4:0], band_code, icp_code, cp_en, force_lo/hi from pll_ctrl (RTL: sequencer, band search,
+   gain trim, lock detector, slewed moves and hops, registers, MASH 1-1-1 on fb_clk)
  bias (beta multiplier, window ladder, V/R pump reference) feeds v2i, dutyreg and cp
 ```
 
@@ -160,7 +163,8 @@ make test      # set-up, the project's own tests, every block deck, then signoff
 `make loop` shows the loop bench's progress as it goes (band rule, pump charge curve, settling run with the model beside it, transistor
 run, about 18 CPU-minutes at tt) and ends with a summary: the rows that held, and the rows that are not built or
 not met yet with their reasons from `signoff/pending`. It fails only when a row misses and is not listed
-there. `make vco` does the same for the vco bench.
+there. `make vco` does the same for the vco bench, and `make logic` for the logic bench (`pll_ctrl` in Icarus
+under cocotb, around the model with the committed parameter sets of `tests/cases/logic/`, about 2 CPU-minutes).
 
 `make setup` alone installs the Python packages of `requirements.txt` and checks for the tools below.
 `.ci/run` installs the Debian packages it needs and then runs `make test`.
@@ -180,9 +184,10 @@ Other targets: one per block deck (`make ring`, `make cp`, `make drift`, ... at 
 | folder | contents |
 |---|---|
 | `spice/` | one block a file; `oscillator.sp`, `mmd.sp` and `pll_core.sp` are the parents |
-| `rtl/` | `mash111.sv` |
-| `benches/` | block decks (`*_tb.sp`), the `vco`, `model`, `loop`, `divider`, `phases` and `integer` bench drivers, the d_cosim wrapper (`cosim/`), the development loop (`dev/`) |
-| `coiquad/` | measurements on waveforms, the band rule, the pump's gain and the divider's measurements, gaps and duty of the four phases, the spur from edge times, supply branches by block, the ngspice runner, the bit-true modulator reference, netlist counts |
+| `rtl/` | `pll_ctrl` and its modules, one a file, and the package generated from `coiquad/control.py` by `rtl/gen_pkg.py` |
+| `flow/` | the logic's clocks and port timing (`pll_ctrl.sdc`) for the flow |
+| `benches/` | block decks (`*_tb.sp`), the `vco`, `model`, `loop`, `divider`, `phases`, `integer`, `pump` and `hop` bench drivers, the logic bench (`logic.py` with its plant and cases in `logic/`), the reset test (`reset.tcl`), the d_cosim wrapper (`cosim/`), the development loop (`dev/`) |
+| `coiquad/` | the control logic's numbers and integer arithmetic (`control.py`, the one source for the RTL, the model and the benches), measurements on waveforms, the band rule, the pump's gain and the divider's measurements, gaps and duty of the four phases, the spur from edge times, supply branches by block, the ngspice runner, the bit-true modulator reference, netlist counts |
 | `tests/cases/` | the project's own tests |
 | `signoff/` | the configuration, the copy of the locked limits, and the pending list |
 | `doc/` | design notes, the design review table, failure notes and plots |
