@@ -17,6 +17,10 @@ from coiquad import bands, control, hop, measure, ngspice  # noqa: E402
 from coiquad.meter import Meter  # noqa: E402
 
 NAMES = phases.NAMES
+
+# start of the regulators and the kick run that finds the ring's running middle, as the integer bench starts
+VADJ_RISE = 0.19
+KICK_RUN_STEPS = 100
 CELLS = ("bias", "lpf", "vforce", "v2i", "ring", "outbuf", "dutyreg", "tspc23", "retime")
 
 # The ring runs BEFORE_CYCLES of the hop word's period in the lower band, the band lines then change
@@ -174,11 +178,11 @@ PROBES = [f"v(clk{name})" for name in NAMES] + ["v(vctrl)"]
 
 def control_lines(step, stop, data):
     """Operating point, a kick run that finds the ring's running middle, then the run (as in the phases bench)."""
-    kick_stop = phases.KICK_RUN_STEPS * step
+    kick_stop = KICK_RUN_STEPS * step
     lines = ["op"]
     for name, sign in zip(NAMES, phases.KICK_SIGNS):
-        lines += [f"let level = v(vadj{name}) + {phases.VADJ_RISE}", f"alterparam vadj_start{name} = $&level",
-                  f"let level = v(xbuffer{name}.gate) + {phases.GATE_SHARE * phases.VADJ_RISE:.4g} {sign} {phases.KICK}",
+        lines += [f"let level = v(vadj{name}) + {VADJ_RISE}", f"alterparam vadj_start{name} = $&level",
+                  f"let level = v(xbuffer{name}.gate) + {phases.GATE_SHARE * VADJ_RISE:.4g} {sign} {phases.KICK}",
                   f"alterparam gate_start{name} = $&level",
                   f"let level = v(xregulator{name}.avg)", f"alterparam avg_start{name} = $&level"]
     lines.append(f"tran {step:.4g} {kick_stop:.4g} 0 {step:.4g}")
