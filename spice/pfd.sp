@@ -1,6 +1,6 @@
-* pfd: tri-state phase-frequency detector of two kit flip-flops with a delayed reset, held cleared while en is low
+* pfd: tri-state phase-frequency detector of two kit flip-flops with a delayed reset
 
-.subckt pfd ref fb en up upb dn dnb vdd vss
+.subckt pfd ref fb up upb dn dnb vdd vss
 
 * flip-flops
 Xflop_up ref vdd reset_b vss vss vdd vdd q_up sky130_fd_sc_hd__dfrtp_1 $ kit flop, D tied high
@@ -8,12 +8,9 @@ Xflop_dn fb vdd reset_b vss vss vdd vdd q_dn sky130_fd_sc_hd__dfrtp_1 $ kit flop
 
 * reset through a delay
 * The kit flop's own reset path spreads about 2 to 1 between ss and ff, so no gate delay holds the
-* pulse inside 300 to 500 ps at both. The 18-size delay buffer keeps ff above 300 ps (450 ps at tt into the pump).
-* With en low the pump's units have no source current, yet a DN edge would still drain out through
-* its steering switch, so both flops are held cleared. The cell's falling edge takes the same two series
-* 0.65 um nmos as nand2_1, and the pulse comes out 3 to 4% longer than with that nand.
-Xboth q_up q_dn en vss vss vdd vdd both_b sky130_fd_sc_hd__a21boi_1 $ not (q_up and q_dn) and en, one delay input to drive
-Xdelay both_b vss vss vdd vdd reset_b sky130_fd_sc_hd__clkdlybuf4s18_1 $ sets the pulse, about 160 ps of the 450 at tt
+* pulse inside 300 to 500 ps at both. The 18-size delay buffer keeps ff above 300 ps (420 ps at tt into the pump).
+Xboth q_up q_dn vss vss vdd vdd both_b sky130_fd_sc_hd__nand2_1 $ smallest nand, one delay input to drive
+Xdelay both_b vss vss vdd vdd reset_b sky130_fd_sc_hd__clkdlybuf4s18_1 $ sets the pulse, about 160 ps of the 420 at tt
 
 * output drivers
 * Equal drivers on all four lines keep the UP and DN reset pulses within a few ps of each other, since
@@ -26,10 +23,9 @@ Xdn_pre q_dn vss vss vdd vdd dn_pre sky130_fd_sc_hd__inv_1 $ as up_pre
 Xdn dn_pre vss vss vdd vdd dn sky130_fd_sc_hd__inv_4 $ as up_bar
 
 * wire loads
-Cw_q_up q_up vss 2f $ 20 um to the reset gate and two drivers
+Cw_q_up q_up vss 2f $ 20 um to the nand and two drivers
 Cw_q_dn q_dn vss 2f $ 20 um
 Cw_both_b both_b vss 1f $ 10 um
-Cw_en en vss 2f $ 20 um from the pump's enable
 Cw_reset_b reset_b vss 3f $ 30 um back to both flops
 Cw_up_pre up_pre vss 0.5f $ 5 um
 Cw_dn_pre dn_pre vss 0.5f $ 5 um

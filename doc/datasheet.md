@@ -41,7 +41,7 @@ the same module. How the modules carry this out is described in `doc/logic.md`.
 | reg_rdata[31:0] | out | | register at reg_addr |
 | fb_clk | in | | divider output |
 | lock | out | ref_clk | lock flag |
-| band_code[5:0], icp_code[5:0], cp_en, force_lo, force_hi | out | ref_clk | to the analog core; cp_en low also holds the pfd in reset |
+| band_code[5:0], icp_code[5:0], cp_en, force_lo, force_hi | out | ref_clk | to the analog core |
 | ratio[4:0] | out | fb_clk | divider ratio |
 
 | address | register | fields | reset |

@@ -19,3 +19,7 @@ pfd_tb has a third detector with its pump and filter. Its enable falls 3 ns befo
 | first lag after en rises (ps) | 1003.8 | 1003.9 | 1004.0 |
 
 A copy of the deck with the third detector's enable tied high, as the pfd was before, reads 1.88 V pulses and vctrl +2.77 mV at tt and fails both checks. The pulse is 3 to 4% longer than with the nand2 at every corner, and at ss it stays over the 500 ps of the plan (doc/failures/pfd-reset-spread.md).
+
+## Withdrawn
+
+In the clean-clone CI run of 4d935fa the integer bench, which solves pll_core's operating point with cp_en high and the pfd's flops held clear, failed dynamic gmin and source stepping at ss with this enable in place, and ngspice stopped on an out-of-range power in a model expression. The same bench with the old pfd (nand2 in the reset path) solved that operating point in 105 CPU s. There was no time left to find which node the new gate leaves undetermined, so the enable was taken out again and the drain stays listed (`cp_disabled_dn_drain`). The next try should hold the a21boi's output with the rest of the pfd's state, or add the enable as a separate gate after the nand2.
