@@ -23,38 +23,48 @@ lock and walks or hops the frequency while the clock runs.
 ## Results
 
 Every figure here is from the schematic (junction areas and estimated wire loads, nothing drawn or
-extracted yet). The transistor rows come from one CI run: `.ci/run` on a clean clone of commit 7138b0a with
-an empty HOME, whose `signoff run signoff/coiquad.toml` ran the vco, loop, divider and integer benches at
-their corners, the phases bench on ten mismatch samples at tt, and the model bench, side by side on 8 cores.
-The figures are those the benches printed (`build/signoff/coiquad/spec/BENCH/CORNER/command.log`). That
-run ended in SIGNOFF FAIL, because the model bench stopped at ff on its own linearity check of the ring's
-charge kicks (`doc/failures/ring-noise-kick-phase.md`). The model rows below are from `signoff sim
-signoff/coiquad.toml model --corner C` on the commit that moved that kick, which changes nothing else, and
-the full CI has not been run on that commit here.
+extracted yet). Unless a row says otherwise it comes from one run: `.ci/run` on a clean clone of commit
+4d935fa with an empty HOME, whose `signoff run signoff/coiquad.toml` ran every bench at its corners side by
+side on 8 cores. The figures are those the benches printed (`build/signoff/coiquad/spec/BENCH/CORNER/command.log`).
+That run ended in SIGNOFF FAIL for two reasons, both mended after it without a second whole run. The hop
+bench stopped on a constant that the phases bench no longer had (`doc/failures/hop-bench-phases-constants.md`),
+and the integer bench failed its pll_core operating point at ss and ran out of time at tt, after the pfd had
+taken an enable in its reset gate (`doc/failures/pfd-disabled-drain.md`). The enable was taken out again, and
+the power and spur rows below are from the CI run of 7138b0a, with that pfd.
 
 | row of the specification | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
 | range_low (lowest chosen band, bottom) | at most 400 MHz | 379.9 | 377.9 | 372.4 | vco bench |
-| range_high (highest chosen band, top) | at least 800 MHz | 953.5 | 866.6 | 932.1 | vco bench |
-| band_overlap (least, adjacent bands) | at least 10 % | 88.7 | 79.6 | 87.8 | vco bench |
-| quadrature, worst of ten mismatch samples at 800 MHz (deg) | at most 4 | 3.49 | | | phases bench |
-| duty, worst of ten samples, four outputs, 400, 600 and 800 MHz | at most 3 % | 1.09 | | | phases bench |
-| power, every analog block in lock at 801 MHz, loaded outputs | at most 25 mW, tt | 4.02 | | | integer bench |
-| ref_spur at 800 MHz (schematic; the row is on the extracted ring) | at most -35 dBc, ss | | -70.9 | | integer bench, not resolved, pending |
-| jitter, 10 kHz to 25 MHz, worst fractional point (ps rms, estimate from device noise) | at most 40 | 28.7 | 28.2 | 35.7 | model bench |
-| phase_margin, least over bands, Nint 8 to 16 and the window, logic's trim (deg) | at least 50 | 55.7 | 53.0 | 56.7 | model bench |
-| settle, 10% step with modulator and dither running (us) | at most 5 | 10, not settled | 10, not settled | 10, not settled | model bench, missed |
-| model_agreement, largest difference per cycle over the peak phase error | at most 20 % | 3.5 | 9.2 | 2.6 | loop bench, settling run against the model |
-| lock_typical (16-cycle error at N = 15 3/8) | at most 100 ppm, tt | 9.6 | | | loop bench, settling run |
-| lock_corners | at most 100 ppm | 9.6 | 5.3 | -12.6 | loop bench, settling run |
-| logic rows | | | | | not built yet, listed in `signoff/pending` |
+| range_high (highest chosen band, top) | at least 800 MHz | 954.1 | 867.1 | 932.3 | vco bench |
+| band_overlap (least, adjacent bands) | at least 10 % | 88.8 | 79.6 | 87.7 | vco bench |
+| quadrature, worst of ten mismatch samples at 800 MHz (deg) | at most 4 | 4.135, missed | | | phases bench, regulators settled |
+| duty, worst of ten samples, four outputs, 400, 600 and 800 MHz | at most 3 % | 1.39 | | | phases bench |
+| power, every analog block in lock at 801 MHz, loaded outputs | at most 25 mW, tt | 4.02 | | | integer bench, CI run of 7138b0a |
+| ref_spur at 800 MHz (schematic; the row is on the extracted ring) | at most -35 dBc, ss | | -70.9 | | integer bench, CI run of 7138b0a, not resolved, pending |
+| jitter, 10 kHz to 25 MHz, worst fractional point (ps rms, estimate from device noise) | at most 40 | 28.1 | 28.4 | 35.3 | model bench |
+| phase_margin, least over bands, Nint 8 to 16, the window and the words of walked moves, logic's trim (deg) | at least 50 | 57.2 | 55.6 | 55.5 | model bench |
+| settle, 10% move counted from the register write, modulator and dither running (us) | at most 5 | 10, not settled | 10, not settled | 10, not settled | model bench, missed |
+| model_agreement, largest difference per cycle over the peak phase error | at most 20 % | 3.0 | 12.3 | 2.1 | loop bench, settling run against the model |
+| lock_typical (16-cycle error at N = 15 3/8) | at most 100 ppm, tt | -1.7 | | | loop bench, settling run |
+| lock_corners | at most 100 ppm | -1.7 | 8.7 | 7.1 | loop bench, settling run |
+| logic_bench, failed checks of the logic bench | 0 | 0 | | | logic bench |
+| logic_reset, outputs unknown 8 cycles after reset | 0 | 0 | | | reset bench |
+| logic route and slack rows | | | | | flow not built yet, listed in `signoff/pending` |
+
+The quadrature row had read as met (3.49 degrees in the CI run of 7138b0a) because the phases bench took
+its figures about 100 ns before the duty regulators had settled. It now settles 800 MHz for 150 ns, and
+sample 1 reads 4.135 degrees, the value that a 500 ns run of the same sample settles at
+(`doc/failures/phases-regulator-settling.md`). The row is listed in `signoff/pending` until the ring's and
+the buffers' matching are improved.
 
 The spur row is judged at ss on the drawn and extracted ring, which is not built yet. On the schematic the
 integer bench read -70.9 dBc at ss, but its seven measured reference cycles were still 1276 ppm off lock there
 (80 ppm at tt, where it read -68.9 dBc), so the record does not yet resolve a spur near -50 dBc
-(`integer_record_settling`). Both planted faults were caught in that run: the filter's zero resistor at half
-its length by the phase-margin row, and a pump hold capacitor with its body on vss (about 45 mW more) by the
-power row. The jitter stretch row (32 ps) is missed at ff, and the modulator, ring and pump-and-filter
+(`integer_record_settling`). Three faults are planted, each a patch applied to a copy: the filter's zero
+resistor at half its length, caught by the phase-margin row; a pump hold capacitor with its body on vss
+(about 45 mW more), caught by a short bench of the pump and bias alone (`pump_bias_power`, 0.18 to 0.22 mW
+without it); and a lock detector that takes each window alone, caught by the logic bench's constant 1%
+error. The jitter stretch row (32 ps) is missed at ff, and the modulator, v2i, ring and pump-and-filter
 terms miss their budget lines (listed in `signoff/pending`).
 
 The bands are chosen at each corner by one rule over all 64 codes (`coiquad/bands.py`, also described in
@@ -114,24 +124,29 @@ and have not been redrawn since. The oscillator's drift with temperature at a fi
 
 ### Simulation cost
 
-CPU seconds as each bench printed them in the same CI run, with up to eight bench jobs sharing 8 cores, so
-each is slower than on an idle machine.
+CPU seconds as each bench printed them in the CI run of 4d935fa, with up to eight bench jobs sharing 8 cores,
+so each is slower than on an idle machine.
 
 | run | tt | ss | ff |
 |---|---|---|---|
-| vco bench | 721 | 551 | 722 |
-| model bench | 448 | 409 | stopped (661 in `signoff sim` on the next commit) |
-| divider bench | 164 | 181 | 221 |
-| loop bench, whole | 674 | 669 | 1071 |
-| loop bench, transistor run (time steps) | 297 (7456) | 281 (7024) | 557 (8731) |
-| integer bench | 665 | 589 | |
-| phases bench, each of ten samples | 294 to 339 | | |
+| vco bench | 935 | 832 | 1003 |
+| model bench | 721 | 684 | 773 |
+| divider bench | 253 | 261 | 342 |
+| loop bench, whole | 1029 | 990 | 1558 |
+| loop bench, transistor run | 461 | 410 | 896 |
+| integer bench | over 1800, stopped | failed | |
+| phases bench, each of ten samples (3908 in all) | 352 to 407 | | |
+| pump bench | 2 | 8 | 10 |
+| hop bench (its own run on 22b4996) | 168 | | |
+| logic bench (no corner) | 92 | | |
+| reset bench (no corner) | under 1 | | |
 
-The loop and integer benches solve with KLU, and the loop bench's transistor run takes trtol 7, which ngspice
-otherwise cuts to 1 for the whole deck once it holds an XSPICE device (`doc/failures/loop-bench-cost.md`). The
-divider bench searches its counting limit from the top with short runs first (`doc/failures/divider-bench-cost.md`).
-The whole CI run took 3143 s of wall time on 8 cores and 231.8 CPU-minutes, as GNU time counted them over
-`make test`, against 183.9 in the run of 08bb7d8 before the phases and integer benches joined sign-off.
+By these counts the benches cost about 170 CPU-minutes before the integer bench and the faults, which
+rerun the model bench at three corners (about 36 CPU-minutes), the pump bench and the logic bench. That is
+more than the 200 CPU-minutes that leave room on a machine of two cores once the flow and the extracted ring
+are added, so `ci_cpu_budget` stays open. The same decks cost about half as much CPU on a quiet machine
+(`doc/failures/vco-bench-cost.md`). The loop and integer benches solve with KLU, and the divider bench searches
+its counting limit from the top with short runs first (`doc/failures/divider-bench-cost.md`).
 
 ### Phase-domain model
 
