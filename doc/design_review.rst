@@ -373,3 +373,19 @@ from ``coiquad/control.py``.
        The RTL package, the model and the loop bench all read it from ``coiquad/control.py``.
      - ``model`` bench: ``pm_min_deg`` and the crossover span. ``make rtl`` fails when the generated
        package differs from ``coiquad/control.py``.
+   * - H4
+     - blocker
+     - CI spent 287 CPU-minutes on 8 cores, more than a machine of 2 cores can run in 120 minutes, before
+       the logic, flow and extracted ring were added.
+     - The vco bench's tuning decks are counted in ring periods and sized from the points known, the
+       phases bench runs one transient a frequency, the loop's settling run is shorter, and the pump hold
+       fault is judged on a bench of the pump and bias alone.
+     - Each bench prints its CPU seconds and ``.ci/run`` its wall and CPU time. Still open
+       (``ci_cpu_budget``): about 170 CPU-minutes before the integer bench and the faults in the CI run of
+       4d935fa.
+   * - H5
+     - major
+     - The ring's noise term moved between runs of the same circuits and was the largest term at ff.
+     - Not built yet: a convergence figure of the charge kicks and a check against a transient with seeded
+       noise (``review_H5``).
+     - ``model`` bench: ``jitter_ring_worst_ps`` (26.3 ps at ff in the CI run of 4d935fa).
