@@ -30,7 +30,8 @@ That run ended in SIGNOFF FAIL for two reasons, both mended after it without a s
 bench stopped on a constant that the phases bench no longer had (`doc/failures/hop-bench-phases-constants.md`),
 and the integer bench failed its pll_core operating point at ss and ran out of time at tt, after the pfd had
 taken an enable in its reset gate (`doc/failures/pfd-disabled-drain.md`). The enable was taken out again, and
-the power and spur rows below are from the CI run of 7138b0a, with that pfd.
+the power and spur rows below are from the CI run of 7138b0a, with that pfd. With the enable taken out, `signoff
+sim signoff/coiquad.toml integer --corner ss` solved the operating point again and read -70.2 dBc.
 
 | row of the specification | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
