@@ -30,8 +30,9 @@ That run ended in SIGNOFF FAIL for two reasons, both mended after it without a s
 bench stopped on a constant that the phases bench no longer had (`doc/failures/hop-bench-phases-constants.md`),
 and the integer bench failed its pll_core operating point at ss and ran out of time at tt, after the pfd had
 taken an enable in its reset gate (`doc/failures/pfd-disabled-drain.md`). The enable was taken out again, and
-the power and spur rows below are from the CI run of 7138b0a, with that pfd. With the enable taken out, `signoff
-sim signoff/coiquad.toml integer --corner ss` solved the operating point again and read -70.2 dBc.
+the spur row below is from the CI run of 7138b0a, with that pfd. With the enable taken out, `signoff sim
+signoff/coiquad.toml integer` on f88503c read 4.01 mW at tt (1051 CPU s, over the bench's old 30 minutes under
+CI's load, so it now has 60) and -70.2 dBc at ss.
 
 | row of the specification | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
@@ -40,7 +41,7 @@ sim signoff/coiquad.toml integer --corner ss` solved the operating point again a
 | band_overlap (least, adjacent bands) | at least 10 % | 88.8 | 79.6 | 87.7 | vco bench |
 | quadrature, worst of ten mismatch samples at 800 MHz (deg) | at most 4 | 4.135, missed | | | phases bench, regulators settled |
 | duty, worst of ten samples, four outputs, 400, 600 and 800 MHz | at most 3 % | 1.39 | | | phases bench |
-| power, every analog block in lock at 801 MHz, loaded outputs | at most 25 mW, tt | 4.02 | | | integer bench, CI run of 7138b0a |
+| power, every analog block in lock at 801 MHz, loaded outputs | at most 25 mW, tt | 4.01 | | | integer bench, `signoff sim` on f88503c |
 | ref_spur at 800 MHz (schematic; the row is on the extracted ring) | at most -35 dBc, ss | | -70.9 | | integer bench, CI run of 7138b0a, not resolved, pending |
 | jitter, 10 kHz to 25 MHz, worst fractional point (ps rms, estimate from device noise) | at most 40 | 28.1 | 28.4 | 35.3 | model bench |
 | phase_margin, least over bands, Nint 8 to 16, the window and the words of walked moves, logic's trim (deg) | at least 50 | 57.2 | 55.6 | 55.5 | model bench |
@@ -135,7 +136,7 @@ so each is slower than on an idle machine.
 | divider bench | 253 | 261 | 342 |
 | loop bench, whole | 1029 | 990 | 1558 |
 | loop bench, transistor run | 461 | 410 | 896 |
-| integer bench | over 1800, stopped | failed | |
+| integer bench | over 1800, stopped (1051 in its own run on f88503c) | failed (920 in its own run) | |
 | phases bench, each of ten samples (3908 in all) | 352 to 407 | | |
 | pump bench | 2 | 8 | 10 |
 | hop bench (its own run on 22b4996) | 168 | | |
