@@ -59,6 +59,13 @@ ENABLE_DELAY_S = 3e-9
 RING_PERIODS = 4
 RUN_BOUND_NS = 300
 TRANSISTOR_TRTOL = 7
+
+# Below 0 C the transistor run takes 1/70 of a ring period as its longest step, not 1/50. At ff and
+# -40 C the Newton iterations a step grow steeply with the step: the first 10 ns of the ff deck took
+# 4539, 4029, 3106 and 2966 iterations at 1/35, 1/50, 1/60 and 1/70, and 3508 at 1/100.
+RING_STEPS = 50
+COLD_RING_STEPS = 70
+COLD_BELOW_C = 0
 PLAN_TOLERANCE_S = 250e-12
 
 EVENT_STEP_NOTE = "* the step is left to the truncation error and the events, as in the cosim deck\n"
@@ -510,8 +517,9 @@ def core_state(bench, needs, fragment):
     At ff and -40 C the decks' own operating point fails gmin and source stepping, and the
     transient one that ngspice then runs drops the presets. So the presets are held by sources
     through 1 ohm, the operating point is solved at 27 C and followed to the corner's temperature,
-    and every node's voltage becomes an initial condition of the decks. Their own operating point
-    then solves only fb_clk and the devices' internal nodes. Used as guesses alone, the voltages
+    and every node's voltage becomes an initial condition of the decks. The transistor run starts
+    from them with `uic`, and the --full run's own operating point solves only fb_clk and the
+    devices' internal nodes. Used as guesses alone, the voltages
     still failed at ff in band 27. At ss the 27 C point itself failed every kind of stepping, so
     that point may fall back to a 150 ns transient operating point, which is only the sweep's
     start and is never measured.
@@ -661,7 +669,12 @@ def reference_points(edges, vdd):
     return points
 
 
-def paused_control(vectors, data, vdd, lead, next_count, options):
+def ring_steps(temperature):
+    """Time steps a ring period in the transistor run at this temperature."""
+    return COLD_RING_STEPS if temperature < COLD_BELOW_C else RING_STEPS
+
+
+def paused_control(vectors, data, vdd, lead, next_count, options, steps=RING_STEPS):
     """Control block of the transistor cycles: free run, plan, then the reference and the pump.
 
     The run starts with the pump off and the reference low, and pauses at the FREE_EDGES-th fb_clk
@@ -669,12 +682,17 @@ def paused_control(vectors, data, vdd, lead, next_count, options):
     times next_count, the ring cycles of the coming interval, predicts the next fb_clk edge. The
     reference and the pump enable are then altered to the plan of reference_offsets, and the run
     goes on to half a period after the last reference edge.
+
+    The run starts from the decks' .ic lines with `uic`, without an operating point. At ff and
+    -40 C that operating point failed plain Newton from the presets and took 30 CPU s of gmin
+    stepping, while the devices' internal body nodes, which no .ic can name, settle from 0 V within
+    the first few fs of the transient.
     """
     level = 0.5 * vdd
     nominal = 1 / TARGET_HZ
     lines = [f"* free run, pump off and reference low, to fb_clk edge {FREE_EDGES} after the release",
              f"stop when time > {RELEASE_S:.4e}",
-             f"tran 20p {RUN_BOUND_NS}n 0 {nominal / 50:.3e}"]
+             f"tran 20p {RUN_BOUND_NS}n 0 {nominal / steps:.3e} uic"]
     for _ in range(FREE_EDGES):
         lines += ["delete all", f"stop when v(fb_clk) < {level:g}", "resume",
                   "delete all", f"stop when v(fb_clk) > {level:g}", "resume"]
@@ -773,7 +791,8 @@ def lock_run(bench, needs, lead_ns, meter):
     text = core_deck(bench, needs, fragment, name, sources, "cp_en")
     text += f""".include {state}
 {initial_conditions(bench.presets(needs['vctrl']))}
-{transistor_trtol(paused_control(LOCK_VECTORS, data, bench.vdd, lead, NINT, f"method=trap reltol={RELTOL:g}"))}"""
+{transistor_trtol(paused_control(LOCK_VECTORS, data, bench.vdd, lead, NINT, f"method=trap reltol={RELTOL:g}",
+                                  ring_steps(needs["temperature"])))}"""
     with meter.part("lock_run", f"free run, then {EARLY_CYCLES + LATE_CYCLES} transistor cycles, fb_clk early then late"):
         try:
             log = bench.run(name, text, stop_on=TRANSIENT_OPERATING_POINT)
@@ -828,6 +847,7 @@ def lock_run(bench, needs, lead_ns, meter):
         "transistor_correction_ratio": early_ratio,
         "transistor_late_correction_ratio": late_ratio,
         "transistor_correction_sign_ok": 1 if signs_ok else 0,
+        "transistor_ring_steps": ring_steps(needs["temperature"]),
         "transistor_cpu_s": spent["cpu_s"],
         "transistor_timesteps": spent["timesteps"],
     }

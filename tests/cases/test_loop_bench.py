@@ -225,6 +225,24 @@ def test_paused_control_follows_the_count_it_is_given(tmp_path):
     assert ngspice.measures(log, ["next_edge"])["next_edge"] == pytest.approx(12.2e-9 + 16 * period, abs=2e-12)
 
 
+def test_paused_control_starts_from_the_presets_at_the_step_it_is_given():
+    period = 1 / loop.TARGET_HZ
+    for steps in (50, 70):
+        block = loop.paused_control(["v(ref)"], "d.txt", 1.8, 2e-9, 15, "method=trap", steps)
+        runs = [line for line in block.splitlines() if line.startswith("tran ")]
+        assert len(runs) == 1
+        fields = runs[0].split()
+        assert fields[-1] == "uic"
+        assert float(fields[-2]) == pytest.approx(period / steps, rel=1e-3)
+
+
+def test_ring_steps_are_finer_only_below_freezing():
+    assert loop.ring_steps(-40.0) == 70
+    assert loop.ring_steps(27.0) == 50
+    assert loop.ring_steps(125.0) == 50
+    assert loop.ring_steps(-1.0) > loop.ring_steps(0.0)
+
+
 def test_paused_control_without_the_ring_clock_fails(tmp_path):
     deck, _, _ = plan_deck(tmp_path, PLAN_VECTORS[:3])
     with pytest.raises(ngspice.SimulationError):
