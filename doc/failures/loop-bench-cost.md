@@ -104,3 +104,29 @@ At tt on 6bf1fa9 the same run gave 1032 CPU s (band part 202, settling run 288, 
 The settling time moved with the 0.7 mV change of the preset. The 16-cycle error sits near 100 ppm from about 0.8 to 1.2 us in both ff runs (-102 ppm at 0.88 us in the first, -102 ppm at 1.19 us in the second), so which window is the last one over the bound is a matter of a few ppm. At tt the run of 6bf1fa9 settled at 1.29 us against 0.47 us in the CI run of 7138b0a. That figure is not a row, and the 2.2 us run still leaves 0.9 us after it, of which the lock error takes the last 0.32.
 
 The model bench takes the same tuning decks and still gives each chosen band its five points over the window, from 14, 16 and 15 decks at tt, ss and ff. `signoff sim signoff/coiquad.toml model --corner C -j 1` on 6bf1fa9 (schematic, the shared machine above) put its band part at 184, 208 and 211 CPU s, against 233, 252 and 286 in the runs of 5594c21 in `doc/runs`, whose load is not known. Its figures at tt and ff are within 0.1 of those of the clean-clone CI run of 7138b0a (55.6 and 56.7 degrees, jitter terms 19.3, 11.7, 15.5 and 8.3 ps at tt, 24.7, 8.6, 23.5 and 6.3 ps at ff): least phase margin 55.67 and 56.72 degrees, jitter terms at tt 19.37 (modulator), 11.74 (v2i), 15.44 (ring) and 8.26 ps (pump and filter), at ff 24.77, 8.62, 23.43 and 6.26 ps.
+
+## Cold corner: step and start of the transistor run
+
+Two more things made the ff transistor run dear, both found on copies of the ff decks of commit d50625c.
+
+- The Newton iterations a step at ff and -40 C depend steeply on the longest step, which the ring's 1/50 of a period sets for more than 80% of the run. Over the first 10 ns of the deck the iterations were 4539, 4029, 3106, 2966 and 3508 at 1/35, 1/50, 1/60, 1/70 and 1/100 of a ring period, against 2381 at 1/50 with `.temp 27`. Below 0 C the run now takes 1/70, which is both cheaper and finer. At tt 1/35 would have cut the iterations by 13%, but the late correction ratio moved by 0.008, so tt and ss keep 1/50.
+- The operating point at the start of the run failed plain Newton from the presets at ff (500 iterations with `itl1=500` did not converge either) and took 30 CPU s of dynamic gmin stepping. The run now starts from the presets with `uic`. The devices' internal body nodes, which no `.ic` can name, start at 0 V and settle within a few fs: 4 fs into the run every named node was within 0.2 mV of the operating point's value, and vctrl within 1 uV.
+
+Loop bench, `signoff sim signoff/coiquad.toml loop --corner C -j 1`, schematic. The runs of d50625c (before) were made first, on a machine shared with other jobs at a load of about 3. The runs of 6f2ce59 (after) were made with a load of 5 to 6, where the parts that did not change (band rule, pump curve, settling run) cost 1.24 to 1.31 times as much, so CPU seconds across the two columns can't be compared directly. The iterations and time points can.
+
+| ff | d50625c | 6f2ce59 |
+|---|---|---|
+| band rule, pump curve, settling run (CPU s) | 103, 56, 127 | 135, 73, 164 |
+| `pll_core` operating point (CPU s) | 54 | 73 |
+| transistor run (CPU s) | 596 | 511 |
+| of which the run's own operating point (CPU s) | 30 | none |
+| transistor run: iterations, time points, rejected | 74857, 8756, 867 | 54069, 10426, 455 |
+| whole bench (CPU s) | 947 | 972 |
+| plan miss (ps) | 64.8 | 42.8 |
+| correction ratio, early / late | 1.0064 / 0.8674 | 1.0070 / 0.8688 |
+| filter change, early / late (mV) | -1.709 / 0.896 | -1.726 / 0.909 |
+| count errors of intervals | 0 of 7 | 0 of 7 |
+
+Scaled by the 1.30 of the unchanged parts, the transistor run at ff costs about 390 CPU s at the load of the first run, 34% less, and the bench about 745 s. The iterations of the run fell by 28%.
+
+At tt, where neither the step nor the start changed the cost (37987 iterations and 7454 time points against 38016 and 7453), the bench cost 584 and 729 CPU s in the two runs, from the load alone. The correction ratios went from 1.0296 / 0.8684 to 1.0279 / 0.8685 and the plan miss from 130.6 to 133.1 ps with `uic`. The settling run, lock error (24.6 ppm at tt, -4.2 ppm at ff) and model agreement (3.3% and 2.1%) are unchanged.
