@@ -130,3 +130,5 @@ Loop bench, `signoff sim signoff/coiquad.toml loop --corner C -j 1`, schematic. 
 Scaled by the 1.30 of the unchanged parts, the transistor run at ff costs about 390 CPU s at the load of the first run, 34% less, and the bench about 745 s. The iterations of the run fell by 28%.
 
 At tt, where neither the step nor the start changed the cost (37987 iterations and 7454 time points against 38016 and 7453), the bench cost 584 and 729 CPU s in the two runs, from the load alone. The correction ratios went from 1.0296 / 0.8684 to 1.0279 / 0.8685 and the plan miss from 130.6 to 133.1 ps with `uic`. The settling run, lock error (24.6 ppm at tt, -4.2 ppm at ff) and model agreement (3.3% and 2.1%) are unchanged.
+
+At ss the same holds: 33035 iterations and 7027 time points against 33028 and 7024, the bench at 581 and 773 CPU s in the two runs (the unchanged parts 1.25 to 1.5 times as dear in the second), correction ratios 1.1104 / 0.6538 against 1.1102 / 0.6546, plan miss 67.5 against 65.9 ps, 0 count errors of 7, lock error -11.4 ppm and agreement 12.5% in both.
