@@ -166,3 +166,64 @@ def worst_stage(shares):
 def window_edges(time, value, level, start, stop):
     """Rising and falling crossings of level between start and stop."""
     return (_edges(time, value, level, "rise", start, stop), _edges(time, value, level, "fall", start, stop))
+
+
+# settling
+
+# Largest moves between two consecutive measured windows that still count as settled. The duty
+# regulators settle with a time constant near 170 ns at tt, so vadj must move by under 10 mV/us,
+# which leaves under 2 mV to go, about 0.1 degree of gap and 0.06% of duty. The gap and duty bounds
+# sit above the scatter of a 6-cycle window on a settled run (up to 0.3 degree between neighbours).
+SETTLED = {"gap_deg": 0.5, "duty_pct": 0.15, "vadj_mv_per_us": 10.0}
+
+
+def window_mean(time, value, start, stop):
+    """Time average of a waveform from start to stop, by the trapezoid rule on the samples inside."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.ndim != 1:
+        raise PhasesError("time and value differ in shape")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise PhasesError(f"fewer than two samples from {start:.4g} to {stop:.4g} s")
+    if not np.all(np.isfinite(value[inside])):
+        raise PhasesError("a waveform holds a value that is not finite")
+    span = time[inside][-1] - time[inside][0]
+    if span <= 0:
+        raise PhasesError("a window of no length")
+    return float(np.trapezoid(value[inside], time[inside]) / span)
+
+
+def settling_moves(first, second, spacing):
+    """Largest moves of gaps (degrees), duty (percent) and vadj (mV/us) from one window to the next.
+
+    first and second hold 'gaps', 'duties' and 'vadj' (four each, vadj as window means in volts),
+    and spacing is the time in seconds between the two windows' middles.
+    """
+    if not (math.isfinite(spacing) and spacing > 0):
+        raise PhasesError("the windows need a positive spacing")
+    values = {}
+    for key in ("gaps", "duties", "vadj"):
+        pair = []
+        for window in (first, second):
+            if key not in window:
+                raise PhasesError(f"a window holds no {key}")
+            array = np.asarray(window[key], dtype=float)
+            if array.shape != (4,) or not np.all(np.isfinite(array)):
+                raise PhasesError(f"{key} needs four finite values a window")
+            pair.append(array)
+        values[key] = np.max(np.abs(pair[1] - pair[0]))
+    return {"gap_deg": float(values["gaps"]), "duty_pct": float(100.0 * values["duties"]),
+            "vadj_mv_per_us": float(values["vadj"] / spacing * 1e-3)}
+
+
+def check_settled(moves, label, bounds=SETTLED):
+    """Raise PhasesError naming every move of label over its bound."""
+    over = []
+    for key, bound in bounds.items():
+        if key not in moves or not math.isfinite(moves[key]):
+            raise PhasesError(f"{label}: no {key} to judge settling by")
+        if moves[key] > bound:
+            over.append(f"{key} {moves[key]:.3g} over {bound:g}")
+    if over:
+        raise PhasesError(f"{label} has not settled: " + ", ".join(over))

@@ -201,3 +201,71 @@ def test_plan_power_law_and_vctrl():
     assert truth(34, vctrl) == pytest.approx(600e6, rel=1e-6)
     with pytest.raises(bench.BenchError):
         plan.vctrl_for(34, 2e9)
+
+
+# settling
+
+def settling_record(drift_per_ns, cycles=24, period=PERIOD, step=5e-12):
+    """vadj rising drift_per_ns volts a nanosecond, gaps and duty following it at 0.06 degree and 0.02% a mV."""
+    time = np.arange(0, cycles * period, step)
+    vadj = 1.0 + drift_per_ns * time * 1e9
+    return time, vadj
+
+
+def window_of(time, vadj, start, stop, offset=0.0):
+    mean = phases.window_mean(time, vadj, start, stop)
+    shift = (mean - 1.0) * 1e3
+    return {"gaps": [90 + 0.06 * shift + offset, 90 - 0.06 * shift, 90, 90],
+            "duties": [0.5 + 0.0002 * shift, 0.5, 0.5, 0.5], "vadj": [mean, mean, 1.0, 1.0]}
+
+
+def test_window_mean_of_a_ramp_and_a_square():
+    time = np.linspace(0, 10e-9, 1001)
+    assert phases.window_mean(time, 2 * time / 1e-9, 2e-9, 6e-9) == pytest.approx(8.0, abs=0.02)
+    time, value = square(PERIOD, 0.0, 0.3)
+    assert phases.window_mean(time, value, 2 * PERIOD, 12 * PERIOD) == pytest.approx(0.54, abs=2e-3)
+
+
+def test_a_settled_record_passes_and_a_drifting_one_fails():
+    half = 6 * PERIOD
+    for drift, settled in ((0.002e-3, True), (0.14e-3, False)):
+        time, vadj = settling_record(drift)
+        first = window_of(time, vadj, 6 * PERIOD, 12 * PERIOD)
+        second = window_of(time, vadj, 12 * PERIOD, 18 * PERIOD)
+        moves = phases.settling_moves(first, second, half)
+        assert moves["vadj_mv_per_us"] == pytest.approx(drift * 1e6, rel=1e-3)
+        if settled:
+            phases.check_settled(moves, "800 MHz")
+        else:
+            with pytest.raises(phases.PhasesError, match="vadj_mv_per_us"):
+                phases.check_settled(moves, "800 MHz")
+
+
+def test_settling_moves_take_the_worst_either_sign_and_order():
+    still = {"gaps": [90, 90, 90, 90], "duties": [0.5] * 4, "vadj": [1.0] * 4}
+    moved = {"gaps": [90.2, 89.4, 90, 90.4], "duties": [0.5, 0.4985, 0.5012, 0.5], "vadj": [1.0, 1.0003, 0.9998, 1.0]}
+    for first, second in ((still, moved), (moved, still)):
+        moves = phases.settling_moves(first, second, 5e-9)
+        assert moves["gap_deg"] == pytest.approx(0.6)
+        assert moves["duty_pct"] == pytest.approx(0.15)
+        assert moves["vadj_mv_per_us"] == pytest.approx(60.0)
+    with pytest.raises(phases.PhasesError, match="gap_deg"):
+        phases.check_settled(phases.settling_moves(still, moved, 1e-6), "400 MHz")
+
+
+def test_settling_garbled_or_missing_fails():
+    still = {"gaps": [90, 90, 90, 90], "duties": [0.5] * 4, "vadj": [1.0] * 4}
+    with pytest.raises(phases.PhasesError):
+        phases.settling_moves(still, {"gaps": [90, 90, 90], "duties": [0.5] * 4, "vadj": [1.0] * 4}, 5e-9)
+    with pytest.raises(phases.PhasesError):
+        phases.settling_moves(still, {"gaps": [90, 90, 90, math.nan], "duties": [0.5] * 4, "vadj": [1.0] * 4}, 5e-9)
+    with pytest.raises(phases.PhasesError):
+        phases.settling_moves(still, {"gaps": [90] * 4, "duties": [0.5] * 4}, 5e-9)
+    with pytest.raises(phases.PhasesError):
+        phases.settling_moves(still, still, 0.0)
+    with pytest.raises(phases.PhasesError):
+        phases.check_settled({"gap_deg": 0.1, "duty_pct": 0.01}, "600 MHz")
+    with pytest.raises(phases.PhasesError):
+        phases.window_mean([0, 1e-9, 2e-9], [1.0, math.nan, 1.0], 0, 2e-9)
+    with pytest.raises(phases.PhasesError):
+        phases.window_mean([0, 1e-9, 2e-9], [1.0, 1.0, 1.0], 3e-9, 4e-9)
