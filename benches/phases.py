@@ -24,10 +24,10 @@ TARGETS_HZ = (800e6, 600e6, 400e6)
 
 # Each frequency is measured in a transient of its own, run in the order of TARGETS_HZ, over
 # MEASURED_CYCLES after START_TIME. The duty regulators settle with a time constant near 170 ns, too
-# slow to wait for, so every transient starts with them at their settled levels instead. A regulator
-# drives Radj and Rself, so its DC gain is only about REGULATOR_GAIN: its avg node settles where the
-# operating point holds it, less the rise of vadj from the operating point over that gain (13.5 mV
-# for a rise near 0.18 V). vadj settles where the output's mean voltage meets that level.
+# slow to wait for, so every transient starts with them at their settled levels instead. vadj
+# settles where the output's mean voltage meets the regulator's balance, the avg level at which vadj
+# stands still. One sample at tt settled BALANCE_DROP under the avg of its operating point, and vadj
+# there moved at REGULATOR_RATE times the avg's distance from its balance.
 # PROBE_RUNS short transients at each frequency find that vadj, the first by a step of NOMINAL_SLOPE
 # (the output's mean voltage per volt of vadj, plus the gain's share) and the next by the secant
 # through the last two. The two halves of the measured window are compared, and a frequency whose
@@ -41,14 +41,16 @@ PROBE_RUNS = (2, 1, 1)
 MEASURED_CYCLES = 12
 STEPS_PER_CYCLE = 32
 NOMINAL_SLOPE = 0.67
-REGULATOR_GAIN = 13.0
+REGULATOR_RATE = 0.028e9
+BALANCE_DROP = 0.0135
 
 # The first probe starts from the operating point. Its ring nodes start KICK either side of the
 # middle of their running swing, which the plan's two probe decks measure at code PROBE_CODE and
 # interpolate by head current. Each buffer's gate starts KICK from its running mean the same way,
 # so every coupling capacitor holds its running charge. vadj starts VADJ_RISES above the operating
 # point, the mean of where the four of one sample at tt settled at each frequency, and the gate
-# follows by GATE_SHARE of every move of vadj, the share that Rself and Radj give it. Each later
+# follows by GATE_SHARE of that rise, the share that Rself and Radj give it. Later, each gate starts
+# at that share of vadj plus the rest of its first stage's mean over the last window. Each later
 # frequency starts from the settled levels of the one before, moved by the difference of the rises.
 KICK = 0.05
 KICK_SIGNS = "--++"
@@ -312,9 +314,13 @@ def preset(vdd, part):
     for name, sign in zip(NAMES, KICK_SIGNS):
         lines += [f"alterparam vadj_start{name} = $vadj{name}", f"let level = $gate{name} {sign} {KICK}",
                   f"alterparam gate_start{name} = $&level",
-                  f"let level = $balance{name} - ($vadj{name} - $op_vadj{name}) / {REGULATOR_GAIN}",
-                  f"alterparam avg_start{name} = $&level"]
+                  f"alterparam avg_start{name} = $balance{name}"]
     return lines + ["reset", f"save {' '.join(SAVED)}", f"tran {part['step']:.4g} {part['stop']:.6g} 0 {part['step']:.4g}"]
+
+
+def gate_level(vadj, first):
+    """A buffer gate's running mean, which Radj and Rself set from vadj and the first stage's mean."""
+    return f"{GATE_SHARE} * {vadj} + {1 - GATE_SHARE:.4g} * {first}"
 
 
 def keep(name, expression):
@@ -328,37 +334,45 @@ def check(names, what):
 
 
 def probe_lines(vdd, tag, probe, first):
-    """Measures of one probe and the next vadj and gate of every phase.
+    """Measures of one probe and the next vadj, gate and balance of every phase.
 
-    Each phase's output mean, vadj and gate are averaged over its own whole cycles. The error is the
-    output's mean less the level at which its regulator balances for that vadj. The first probe steps
-    vadj by NOMINAL_SLOPE, and a later one by the secant through this probe and the one before, its
-    slope held within a factor of two of NOMINAL_SLOPE.
+    Each phase's output mean and its regulator's avg are averaged over its own whole cycles, and vadj
+    over each half of them. A regulator balances where its vadj stands still, so its balance is the
+    avg's mean plus vadj's rate over REGULATOR_RATE. The error is the output's mean less that
+    balance. The first probe steps vadj by NOMINAL_SLOPE, and a later one by the secant through this
+    probe and the one before, its slope held within a factor of two of NOMINAL_SLOPE.
     """
     lines, names = [], []
     for name in NAMES:
         edge = f"v(clk{name})={vdd / 2:g}"
-        window = f"from=$&{tag}_open{name} to=$&{tag}_close{name}"
-        lines += [f"meas tran {tag}_open{name} when {edge} rise=1 td={probe['open']:.6g}",
-                  f"meas tran {tag}_close{name} when {edge} rise={PROBE_CYCLES + 1} td={probe['open']:.6g}",
+        opened, closed = f"{tag}_open{name}", f"{tag}_close{name}"
+        window = f"from=$&{opened} to=$&{closed}"
+        lines += [f"meas tran {opened} when {edge} rise=1 td={probe['open']:.6g}",
+                  f"meas tran {closed} when {edge} rise={PROBE_CYCLES + 1} td={probe['open']:.6g}",
+                  f"let {tag}_middle{name} = ({opened} + {closed}) / 2",
                   f"meas tran {tag}_mean{name} avg v(clk{name}) {window}",
-                  f"meas tran {tag}_vadj{name} avg v(vadj{name}) {window}",
-                  f"meas tran {tag}_gate{name} avg v(xbuffer{name}.gate) {window}"]
-        names += [f"{tag}_{kind}{name}" for kind in ("open", "close", "mean", "vadj", "gate")]
+                  f"meas tran {tag}_avg{name} avg v(xregulator{name}.avg) {window}",
+                  f"meas tran {tag}_early{name} avg v(vadj{name}) from=$&{opened} to=$&{tag}_middle{name}",
+                  f"meas tran {tag}_late{name} avg v(vadj{name}) from=$&{tag}_middle{name} to=$&{closed}",
+                  f"meas tran {tag}_first{name} avg v(xbuffer{name}.a) {window}"]
+        names += [f"{tag}_{kind}{name}" for kind in ("open", "close", "mean", "avg", "early", "late", "first")]
     lines += check(names, f"no output means in probe {tag}")
     for name in NAMES:
-        mean, vadj = f"{tag}_mean{name}", f"{tag}_vadj{name}"
-        lines += [f"let error = {mean} - $balance{name} + ({vadj} - $op_vadj{name}) / {REGULATOR_GAIN}",
-                  f"let slope = {NOMINAL_SLOPE}"]
+        opened, closed = f"{tag}_open{name}", f"{tag}_close{name}"
+        early, late = f"{tag}_early{name}", f"{tag}_late{name}"
+        lines += [f"let vadj = ({early} + {late}) / 2",
+                  f"let rate = 2 * ({late} - {early}) / ({closed} - {opened})"]
+        lines += keep(f"balance{name}", f"{tag}_avg{name} + rate / {REGULATOR_RATE:g}")
+        lines += [f"let error = {tag}_mean{name} - $balance{name}", f"let slope = {NOMINAL_SLOPE}"]
         if not first:
-            lines += [f"let moved = {vadj} - $last_vadj{name}", "if ( abs(moved) > 1e-3 )",
+            lines += [f"let moved = vadj - $last_vadj{name}", "if ( abs(moved) > 1e-3 )",
                       f"  let slope = (error - ($last_error{name})) / moved", "end",
                       f"if ( slope < {NOMINAL_SLOPE / 2} )", f"  let slope = {NOMINAL_SLOPE / 2}", "end",
                       f"if ( slope > {NOMINAL_SLOPE * 2} )", f"  let slope = {NOMINAL_SLOPE * 2}", "end"]
         lines += keep(f"step{name}", "(0 - error) / slope")
-        lines += keep(f"vadj{name}", f"{vadj} + ($step{name})")
-        lines += keep(f"gate{name}", f"{tag}_gate{name} + {GATE_SHARE} * ($step{name})")
-        lines += keep(f"last_vadj{name}", vadj) + keep(f"last_error{name}", "error")
+        lines += keep(f"vadj{name}", f"vadj + ($step{name})")
+        lines += keep(f"gate{name}", gate_level(f"$vadj{name}", f"{tag}_first{name}"))
+        lines += keep(f"last_vadj{name}", "vadj") + keep(f"last_error{name}", "error")
         lines.append(f'echo "{tag}_step{name} = $step{name}"')
     return lines
 
@@ -371,7 +385,7 @@ def control(vdd, steps, parts):
     """
     lines = ["op", "* balance and first start from the operating point"]
     for name in NAMES:
-        lines += keep(f"balance{name}", f"v(xregulator{name}.avg)") + keep(f"op_vadj{name}", f"v(vadj{name})")
+        lines += keep(f"balance{name}", f"v(xregulator{name}.avg) - {BALANCE_DROP}")
         lines += keep(f"vadj{name}", f"v(vadj{name}) + {VADJ_RISES[0]}")
         lines += keep(f"gate{name}", f"v(xbuffer{name}.gate) + {GATE_SHARE * VADJ_RISES[0]:.4g}")
     for index, (target, part) in enumerate(zip(TARGETS_HZ, parts)):
@@ -393,12 +407,12 @@ def control(vdd, steps, parts):
         names = []
         for name in NAMES:
             lines += [f"meas tran vadj_end{name} avg v(vadj{name}) from={start:.6g} to={stop:.6g}",
-                      f"meas tran gate_end{name} avg v(xbuffer{name}.gate) from={start:.6g} to={stop:.6g}"]
-            names += [f"vadj_end{name}", f"gate_end{name}"]
+                      f"meas tran first_end{name} avg v(xbuffer{name}.a) from={start:.6g} to={stop:.6g}"]
+            names += [f"vadj_end{name}", f"first_end{name}"]
         lines += check(names, f"no regulator levels at the end of {label} MHz")
         for name in NAMES:
             lines += keep(f"vadj{name}", f"vadj_end{name} + {rise:.4g}")
-            lines += keep(f"gate{name}", f"gate_end{name} + {GATE_SHARE * rise:.4g}")
+            lines += keep(f"gate{name}", gate_level(f"$vadj{name}", f"first_end{name}"))
     return "\n".join(lines)
 
 

@@ -59,12 +59,11 @@ def test_every_transient_starts_from_the_balance_and_carried_levels():
     assert len(resets) == len(trans) == sum(phases.PROBE_RUNS) + 3
     assert all(reset + 2 == tran for reset, tran in zip(resets, trans))
     first = lines[:resets[0]]
-    assert "let level = v(xregulator90.avg)" in first
+    assert f"let level = v(xregulator90.avg) - {phases.BALANCE_DROP}" in first
     assert f"let level = v(vadj90) + {phases.VADJ_RISES[0]}" in first
     for reset in resets:
         block = lines[reset - 20:reset]
-        assert f"let level = $balance270 - ($vadj270 - $op_vadj270) / {phases.REGULATOR_GAIN}" in block
-        assert "alterparam avg_start270 = $&level" in block
+        assert "alterparam avg_start270 = $balance270" in block
         assert "alterparam vadj_start0 = $vadj0" in block
         assert f"let level = $gate180 + {phases.KICK}" in block
         assert f"let level = $gate0 - {phases.KICK}" in block
@@ -73,8 +72,9 @@ def test_every_transient_starts_from_the_balance_and_carried_levels():
 def test_probes_step_vadj_to_the_balance_and_the_data_is_written_once_a_frequency():
     lines = control_lines()
     text = "\n".join(lines)
-    gain = phases.REGULATOR_GAIN
-    assert f"let error = probe800_1_mean0 - $balance0 + (probe800_1_vadj0 - $op_vadj0) / {gain}" in text
+    assert "let rate = 2 * (probe800_1_late0 - probe800_1_early0) / (probe800_1_close0 - probe800_1_open0)" in text
+    assert f"let level = probe800_1_avg0 + rate / {phases.REGULATOR_RATE:g}" in text
+    assert "let error = probe800_1_mean0 - $balance0" in text
     assert "let level = (0 - error) / slope" in text
     assert "let slope = (error - ($last_error90)) / moved" in text
     assert text.count("let slope = (error") == 4 * (sum(phases.PROBE_RUNS) - len(phases.PROBE_RUNS))
@@ -86,6 +86,9 @@ def test_probes_step_vadj_to_the_balance_and_the_data_is_written_once_a_frequenc
     window = phases.schedule(STEPS)[0]["last"]
     assert f"meas tran vadj_end0 avg v(vadj0) from={window[0]:.6g} to={window[1]:.6g}" in lines
     assert f"let level = vadj_end0 + {rise:.4g}" in lines
+    share = phases.GATE_SHARE
+    assert f"let level = {share} * $vadj90 + {1 - share:.4g} * first_end90" in lines
+    assert f"let level = {share} * $vadj180 + {1 - share:.4g} * probe400_1_first180" in lines
     for code, vctrl, _, middle in STEPS:
         assert f"alterparam vctrl_level = {vctrl:.6g}" in lines
         assert f"alterparam kick_middle = {middle:.4f}" in lines
