@@ -22,36 +22,35 @@ from coiquad.meter import Meter  # noqa: E402
 NAMES = ("0", "90", "180", "270")
 TARGETS_HZ = (800e6, 600e6, 400e6)
 
-# Each frequency is measured in a transient of its own, run in the order of TARGETS_HZ, over
-# MEASURED_CYCLES after START_TIME. The duty regulators settle with a time constant near 170 ns, too
-# slow to wait for, so every transient starts with them at their settled levels instead. vadj
-# settles where the output's mean voltage meets the regulator's balance, the avg level at which vadj
-# stands still. One sample at tt settled BALANCE_DROP under the avg of its operating point, and vadj
-# there moved at REGULATOR_RATE times the avg's distance from its balance.
-# PROBE_RUNS short transients at each frequency find that vadj, the first by a step of NOMINAL_SLOPE
-# (the output's mean voltage per volt of vadj, plus the gain's share) and the next by the secant
-# through the last two. The two halves of the measured window are compared, and a frequency whose
-# figures or vadj still move fails the bench.
+# Each frequency has a transient of its own, run in the order of TARGETS_HZ, which runs
+# SETTLE_CYCLES of its period and is then measured over MEASURED_CYCLES. The two halves of that
+# window are measured as well, and a frequency whose gaps, duty or vadj still move between them by
+# more than phases.SETTLED fails the bench. On a settled run of one sample, windows of 12 cycles scattered the
+# quadrature error by 0.06 degree rms against 0.05 at 16, far less than the settling leaves.
 #
 # The step is 1/STEPS_PER_CYCLE of the 800 MHz period throughout: at 1/32 of the 600 MHz period
-# the settled gaps at 600 MHz moved by up to 0.8 degrees.
-START_TIME = 10e-9
-PROBE_CYCLES = 4
-PROBE_RUNS = (2, 1, 1)
+# the settled gaps at 600 MHz moved by up to 0.8 degrees. For one sample at tt the 800 MHz
+# quadrature error read 3.34 degrees at 32 steps, 3.00 at 48 and 2.25 at 26, and the 400 MHz one
+# 3.98, 3.96 and 3.67, so the 800 MHz figure carries about a third of a degree of step error.
+SETTLE_CYCLES = (120, 16, 16)
 MEASURED_CYCLES = 12
 STEPS_PER_CYCLE = 32
-NOMINAL_SLOPE = 0.67
-REGULATOR_RATE = 0.028e9
-BALANCE_DROP = 0.0135
 
-# The first probe starts from the operating point. Its ring nodes start KICK either side of the
-# middle of their running swing, which the plan's two probe decks measure at code PROBE_CODE and
-# interpolate by head current. Each buffer's gate starts KICK from its running mean the same way,
-# so every coupling capacitor holds its running charge. vadj starts VADJ_RISES above the operating
-# point, the mean of where the four of one sample at tt settled at each frequency, and the gate
-# follows by GATE_SHARE of that rise, the share that Rself and Radj give it. Later, each gate starts
-# at that share of vadj plus the rest of its first stage's mean over the last window. Each later
-# frequency starts from the settled levels of the one before, moved by the difference of the rises.
+# The first transient starts from the sample's operating point. Its ring nodes start KICK either
+# side of the middle of their running swing, which the plan's two probe decks measure at code
+# PROBE_CODE and interpolate by head current. Each buffer's gate starts KICK from its own
+# operating point the same way, so every coupling capacitor holds its running charge. The
+# regulators start VADJ_RISES above their own operating point, the mean of where the four of one
+# sample at tt settled at each frequency, and the gates follow by GATE_SHARE of that, the share
+# that Rself and Radj give vadj. Each output's average starts at the operating point's, where the
+# output sits at its regulator's balance.
+#
+# A regulator settles in about 200 ns from there, since each one's own level lies up to 25 mV from
+# that mean. The offsets from the mean carried from 800 to 600 MHz within 4 mV and from 600 to
+# 400 MHz within 10 mV, so each later transient starts from the regulators, gates and averages of
+# the one before, moved by the difference of the rises. None of the three has settled fully when it
+# is measured: for that sample the settled 800 MHz quadrature error was about half a degree above
+# what this schedule reads.
 KICK = 0.05
 KICK_SIGNS = "--++"
 VADJ_RISES = (0.171, 0.182, 0.183)
@@ -228,21 +227,16 @@ def plan(header, netlist, workdir, vdd, pool):
 # transient deck
 
 def schedule(steps):
-    """Step, probe and measured transients of each frequency, times from each transient's start.
-
-    A probe's window opens at START_TIME and closes PROBE_CYCLES rising edges later, phase by phase.
-    """
+    """Step, stop, measured window and its halves of each frequency's transient, from its own start."""
     step = 1.0 / (STEPS_PER_CYCLE * steps[0][2])
     parts = []
-    for (_, _, freq, _), probes in zip(steps, PROBE_RUNS):
+    for (_, _, freq, _), settle in zip(steps, SETTLE_CYCLES):
         period = 1.0 / freq
-        settle = math.ceil(START_TIME / period)
         end = (settle + MEASURED_CYCLES + 1) * period
         last = (end - (MEASURED_CYCLES + 0.5) * period, end - 0.5 * period)
         middle = 0.5 * (last[0] + last[1])
-        probe = {"step": step, "open": START_TIME, "stop": START_TIME + (PROBE_CYCLES + 2) * period + 0.37 * step}
         parts.append({"step": step, "stop": end + 0.37 * step, "last": last, "first_half": (last[0], middle),
-                      "second_half": (middle, last[1]), "end": end, "probes": [probe] * probes})
+                      "second_half": (middle, last[1]), "end": end})
     return parts
 
 
@@ -269,10 +263,10 @@ def oscillator():
     return "\n".join(lines)
 
 
-WRITTEN = ([f"v(p{name})" for name in NAMES] + [f"v(xbuffer{name}.gate)" for name in NAMES]
+PROBES = ([f"v(p{name})" for name in NAMES] + [f"v(xbuffer{name}.gate)" for name in NAMES]
           + [f"v(xbuffer{name}.a)" for name in NAMES] + [f"v(clk{name})" for name in NAMES]
           + [f"v(vadj{name})" for name in NAMES])
-SAVED = WRITTEN + [f"v(xregulator{name}.avg)" for name in NAMES]
+SAVED = PROBES + [f"v(xregulator{name}.avg)" for name in NAMES]
 
 
 def deck(path, header, netlist, vdd, steps, initial, analysis, nodeset=None, solver="klu"):
@@ -308,111 +302,51 @@ def data_name(target):
     return f"phases_{target / 1e6:.0f}.data"
 
 
-def preset(vdd, part):
-    """Control lines that set the four regulators' start from the variables vadj, gate and balance."""
+def start_levels(rise, vadj, gate, average):
+    """Control lines that set the four regulators' start from levels named by vadj, gate and average.
+
+    Each names an expression with {name} for the phase, such as 'v(vadj{name})'. vadj starts rise
+    above its level, the gate GATE_SHARE of that above its own and KICK to the side of its ring node.
+    """
     lines = []
     for name, sign in zip(NAMES, KICK_SIGNS):
-        lines += [f"alterparam vadj_start{name} = $vadj{name}", f"let level = $gate{name} {sign} {KICK}",
+        lines += [f"let level = {vadj.format(name=name)} + {rise:.4g}", f"alterparam vadj_start{name} = $&level",
+                  f"let level = {gate.format(name=name)} + {GATE_SHARE * rise:.4g} {sign} {KICK}",
                   f"alterparam gate_start{name} = $&level",
-                  f"alterparam avg_start{name} = $balance{name}"]
-    return lines + ["reset", f"save {' '.join(SAVED)}", f"tran {part['step']:.4g} {part['stop']:.6g} 0 {part['step']:.4g}"]
-
-
-def gate_level(vadj, first):
-    """A buffer gate's running mean, which Radj and Rself set from vadj and the first stage's mean."""
-    return f"{GATE_SHARE} * {vadj} + {1 - GATE_SHARE:.4g} * {first}"
-
-
-def keep(name, expression):
-    """Control lines that keep an expression in a variable, which outlives the transient's plot."""
-    return [f"let level = {expression}", f'set {name} = "$&level"']
-
-
-def check(names, what):
-    lengths = " and ".join(f"length({name}) > 0" for name in names)
-    return [f"if ( {lengths} )", "else", f"  echo FAIL: {what}", "  quit 1", "end"]
-
-
-def probe_lines(vdd, tag, probe, first):
-    """Measures of one probe and the next vadj, gate and balance of every phase.
-
-    Each phase's output mean and its regulator's avg are averaged over its own whole cycles, and vadj
-    over each half of them. A regulator balances where its vadj stands still, so its balance is the
-    avg's mean plus vadj's rate over REGULATOR_RATE. The error is the output's mean less that
-    balance. The first probe steps vadj by NOMINAL_SLOPE, and a later one by the secant through this
-    probe and the one before, its slope held within a factor of two of NOMINAL_SLOPE.
-    """
-    lines, names = [], []
-    for name in NAMES:
-        edge = f"v(clk{name})={vdd / 2:g}"
-        opened, closed = f"{tag}_open{name}", f"{tag}_close{name}"
-        window = f"from=$&{opened} to=$&{closed}"
-        lines += [f"meas tran {opened} when {edge} rise=1 td={probe['open']:.6g}",
-                  f"meas tran {closed} when {edge} rise={PROBE_CYCLES + 1} td={probe['open']:.6g}",
-                  f"let {tag}_middle{name} = ({opened} + {closed}) / 2",
-                  f"meas tran {tag}_mean{name} avg v(clk{name}) {window}",
-                  f"meas tran {tag}_avg{name} avg v(xregulator{name}.avg) {window}",
-                  f"meas tran {tag}_early{name} avg v(vadj{name}) from=$&{opened} to=$&{tag}_middle{name}",
-                  f"meas tran {tag}_late{name} avg v(vadj{name}) from=$&{tag}_middle{name} to=$&{closed}",
-                  f"meas tran {tag}_first{name} avg v(xbuffer{name}.a) {window}"]
-        names += [f"{tag}_{kind}{name}" for kind in ("open", "close", "mean", "avg", "early", "late", "first")]
-    lines += check(names, f"no output means in probe {tag}")
-    for name in NAMES:
-        opened, closed = f"{tag}_open{name}", f"{tag}_close{name}"
-        early, late = f"{tag}_early{name}", f"{tag}_late{name}"
-        lines += [f"let vadj = ({early} + {late}) / 2",
-                  f"let rate = 2 * ({late} - {early}) / ({closed} - {opened})"]
-        lines += keep(f"balance{name}", f"{tag}_avg{name} + rate / {REGULATOR_RATE:g}")
-        lines += [f"let error = {tag}_mean{name} - $balance{name}", f"let slope = {NOMINAL_SLOPE}"]
-        if not first:
-            lines += [f"let moved = vadj - $last_vadj{name}", "if ( abs(moved) > 1e-3 )",
-                      f"  let slope = (error - ($last_error{name})) / moved", "end",
-                      f"if ( slope < {NOMINAL_SLOPE / 2} )", f"  let slope = {NOMINAL_SLOPE / 2}", "end",
-                      f"if ( slope > {NOMINAL_SLOPE * 2} )", f"  let slope = {NOMINAL_SLOPE * 2}", "end"]
-        lines += keep(f"step{name}", "(0 - error) / slope")
-        lines += keep(f"vadj{name}", f"vadj + ($step{name})")
-        lines += keep(f"gate{name}", gate_level(f"$vadj{name}", f"{tag}_first{name}"))
-        lines += keep(f"last_vadj{name}", "vadj") + keep(f"last_error{name}", "error")
-        lines.append(f'echo "{tag}_step{name} = $step{name}"')
+                  f"let level = {average.format(name=name)}", f"alterparam avg_start{name} = $&level"]
     return lines
 
 
 def control(vdd, steps, parts):
-    """The run's control lines: the operating point, then probes and one measured transient a frequency.
+    """The run's control lines: the operating point, then one transient a frequency.
 
-    Starts are set by parameters, which take effect at a reset, and carried from one transient to
-    the next in variables.
+    The first starts from the operating point with its regulators preset. Each later one starts
+    from the regulators, gates and averages of the one before, over its measured window, moved by
+    the difference of their VADJ_RISES. Starts are set by parameters, which take effect at a reset.
     """
-    lines = ["op", "* balance and first start from the operating point"]
-    for name in NAMES:
-        lines += keep(f"balance{name}", f"v(xregulator{name}.avg) - {BALANCE_DROP}")
-        lines += keep(f"vadj{name}", f"v(vadj{name}) + {VADJ_RISES[0]}")
-        lines += keep(f"gate{name}", f"v(xbuffer{name}.gate) + {GATE_SHARE * VADJ_RISES[0]:.4g}")
+    lines = ["op", "* first frequency's start from the operating point"]
+    lines += start_levels(VADJ_RISES[0], "v(vadj{name})", "v(xbuffer{name}.gate)", "v(xregulator{name}.avg)")
     for index, (target, part) in enumerate(zip(TARGETS_HZ, parts)):
         code, vctrl, _, middle = steps[index]
-        label = f"{target / 1e6:.0f}"
-        lines += [f"* {label} MHz", f"alterparam vctrl_level = {vctrl:.6g}"]
+        lines += [f"* {target / 1e6:.0f} MHz", f"alterparam vctrl_level = {vctrl:.6g}"]
         lines += [f"alterparam bit{bit}_level = {vdd if code >> bit & 1 else 0:g}" for bit in range(6)]
-        lines.append(f"alterparam kick_middle = {middle:.4f}")
-        for number, probe in enumerate(part["probes"]):
-            lines += [f"* probe {number + 1} at {label} MHz"] + preset(vdd, probe)
-            lines += probe_lines(vdd, f"probe{label}_{number + 1}", probe, number == 0)
-        lines += [f"* measured at {label} MHz"] + preset(vdd, part)
-        lines += ["set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-                  f"wrdata {data_name(target)} {' '.join(WRITTEN)}"]
+        lines += [f"alterparam kick_middle = {middle:.4f}", "reset", f"save {' '.join(SAVED)}",
+                  f"tran {part['step']:.4g} {part['stop']:.6g} 0 {part['step']:.4g}",
+                  "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+                  f"wrdata {data_name(target)} {' '.join(PROBES)}"]
         if index + 1 == len(TARGETS_HZ):
             break
         start, stop = part["last"]
+        ends = []
+        for name in NAMES:
+            for node, probe in (("vadj", f"v(vadj{name})"), ("gate", f"v(xbuffer{name}.gate)"),
+                                ("average", f"v(xregulator{name}.avg)")):
+                lines.append(f"meas tran {node}_end{name} avg {probe} from={start:.6g} to={stop:.6g}")
+                ends.append(f"length({node}_end{name}) > 0")
+        lines += [f"if ( {' and '.join(ends)} )", "else",
+                  f"  echo FAIL: no regulator levels at the end of {target / 1e6:.0f} MHz", "  quit 1", "end"]
         rise = VADJ_RISES[index + 1] - VADJ_RISES[index]
-        names = []
-        for name in NAMES:
-            lines += [f"meas tran vadj_end{name} avg v(vadj{name}) from={start:.6g} to={stop:.6g}",
-                      f"meas tran first_end{name} avg v(xbuffer{name}.a) from={start:.6g} to={stop:.6g}"]
-            names += [f"vadj_end{name}", f"first_end{name}"]
-        lines += check(names, f"no regulator levels at the end of {label} MHz")
-        for name in NAMES:
-            lines += keep(f"vadj{name}", f"vadj_end{name} + {rise:.4g}")
-            lines += keep(f"gate{name}", gate_level(f"$vadj{name}", f"first_end{name}"))
+        lines += start_levels(rise, "vadj_end{name}", "gate_end{name}", "average_end{name}")
     return "\n".join(lines)
 
 
@@ -513,7 +447,7 @@ def main():
             path = deck(workdir / "phases.sp", header, netlist, vdd, steps, initial_conditions(),
                         control(vdd, steps, parts), nodeset=guesses)
             ngspice.run(path)
-            tables = [ngspice.read_table(workdir / data_name(target), ["time"] + WRITTEN) for target in TARGETS_HZ]
+            tables = [ngspice.read_table(workdir / data_name(target), ["time"] + PROBES) for target in TARGETS_HZ]
 
         results = []
         for table, part in zip(tables, parts):
