@@ -173,7 +173,8 @@ def window_edges(time, value, level, start, stop):
 # Largest moves between two consecutive measured windows that still count as settled. The duty
 # regulators settle with a time constant near 170 ns at tt, so vadj must move by under 10 mV/us,
 # which leaves under 2 mV to go, about 0.1 degree of gap and 0.06% of duty. The gap and duty bounds
-# sit above the scatter of a 6-cycle window on a settled run (up to 0.3 degree between neighbours).
+# sit above the scatter between neighbouring windows of six cycles late in the bench's 800 MHz run
+# (up to 0.3 degree), where vadj moves far faster than its bound.
 SETTLED = {"gap_deg": 0.5, "duty_pct": 0.15, "vadj_mv_per_us": 10.0}
 
 
