@@ -8,7 +8,7 @@ The duty regulators of the phases bench settle slowly, so we tried to start ever
 | the same, less the rise of vadj over a gain of 13 | 1bc04c5 | 1.9 to 6.0 mV | 227 to 275 mV/us | 257, 237 |
 | avg mean plus vadj's rate over 0.028/ns | f5de37d | 4.4 to 16.0 mV | 319 to 511 mV/us | 265, 271 |
 
-None converged. The second probe's step was as large as the first one's or larger, and in every measured window vadj still moved faster than in the bench that simply waited (108 to 196 mV/us). Ten nanoseconds after a reset the ring, the gates and the avg nodes are still on their way, and the output's mean over the next four cycles did not tell where vadj would settle.
+None converged. The second probe's step was as large as the first one's or larger, and in every measured window vadj still moved faster than in the bench that simply waited (108 to 194 mV/us in the same two samples). Ten nanoseconds after a reset the ring, the gates and the avg nodes are still on their way, and the output's mean over the next four cycles did not tell where vadj would settle.
 
 The probes also made the bench dearer. A sample's transients cost 203 to 231 CPU s against 172 and 187 for the three of the old schedule, although their total length fell from 286 to about 185 ns. In the old schedule of sample 1 the 600 and 400 MHz transients cost about 26 ms a time step and the 800 MHz one, most of it near settled, about 17 ms, so the first nanoseconds after every reset are the dear part. The bench went back to one transient a frequency.
 
