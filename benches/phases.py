@@ -24,8 +24,8 @@ TARGETS_HZ = (800e6, 600e6, 400e6)
 
 # Each frequency has a transient of its own, run in the order of TARGETS_HZ, which runs
 # SETTLE_CYCLES of its period and is then measured over MEASURED_CYCLES. The two halves of that
-# window are measured as well, and the change between them is printed to show how far the
-# regulators had settled. On a settled run of one sample, windows of 12 cycles scattered the
+# window are measured as well, and a frequency whose gaps, duty or vadj still move between them by
+# more than phases.SETTLED fails the bench. On a settled run of one sample, windows of 12 cycles scattered the
 # quadrature error by 0.06 degree rms against 0.05 at 16, far less than the settling leaves.
 #
 # The step is 1/STEPS_PER_CYCLE of the 800 MHz period throughout: at 1/32 of the 600 MHz period
@@ -404,7 +404,8 @@ def measure_part(table, part, vdd, window):
             edges = phases.window_edges(time, wave, middle, start, stop)
             middles[level].append(phases.pulse_phase_deg(*edges, period, inverted=inverted))
     shares = phases.stage_shares_deg(middles, duties)
-    return {"gaps": gaps, "duties": np.array(duties), "period": period, "shares": shares}
+    vadj = [phases.window_mean(time, table[f"v(vadj{name})"], start, stop) for name in NAMES]
+    return {"gaps": gaps, "duties": np.array(duties), "period": period, "shares": shares, "vadj": vadj}
 
 
 def main():
@@ -450,8 +451,10 @@ def main():
 
         results = []
         for table, part in zip(tables, parts):
-            results.append({window: measure_part(table, part, vdd, window)
-                            for window in ("last", "first_half", "second_half")})
+            result = {window: measure_part(table, part, vdd, window) for window in ("last", "first_half", "second_half")}
+            spacing = 0.5 * (part["last"][1] - part["last"][0])
+            result["moves"] = phases.settling_moves(result["first_half"], result["second_half"], spacing)
+            results.append(result)
     except errors as error:
         print("phases: " + str(error).replace("=", ":"), file=sys.stderr)
         return 1
@@ -469,9 +472,10 @@ def main():
         for name, duty in zip(NAMES, last["duties"]):
             print(f"duty_{label}_{name}_pct = {100 * duty:.3f}")
         print(f"quad_error_{label}_deg = {phases.quadrature_error_deg(last['gaps']):.3f}")
-        first, second = result["first_half"], result["second_half"]
-        print(f"gap_change_{label}_deg = {np.max(np.abs(second['gaps'] - first['gaps'])):.3f}")
-        print(f"duty_change_{label}_pct = {100 * np.max(np.abs(second['duties'] - first['duties'])):.3f}")
+        moves = result["moves"]
+        print(f"gap_change_{label}_deg = {moves['gap_deg']:.3f}")
+        print(f"duty_change_{label}_pct = {moves['duty_pct']:.3f}")
+        print(f"vadj_change_{label}_mv_per_us = {moves['vadj_mv_per_us']:.2f}")
         for stage in phases.STAGES:
             print(f"stage_{stage}_{label}_deg = {np.max(np.abs(last['shares'][stage])):.3f}")
         stage, share = phases.worst_stage(last["shares"])
@@ -479,6 +483,15 @@ def main():
     print(f"quad_error_deg = {phases.quadrature_error_deg(results[0]['last']['gaps']):.3f}")
     print(f"duty_error_pct = {phases.duty_error_pct([r['last']['duties'] for r in results]):.3f}")
     print(f"cpu_s = {meter.used():.0f}")
+    unsettled = []
+    for target, result in zip(TARGETS_HZ, results):
+        try:
+            phases.check_settled(result["moves"], f"{target / 1e6:.0f} MHz")
+        except phases.PhasesError as error:
+            unsettled.append(str(error))
+    if unsettled:
+        print("phases: " + "; ".join(unsettled).replace("=", ":"), file=sys.stderr)
+        return 1
     return 0
 
 
