@@ -312,7 +312,8 @@ def measure_blocks(header, netlist, workdir, vdd, corner, meter):
         except bands.BandError as error:
             raise BenchError(f"band rule: {error}") from error
         curves = tuning(oscillator, chosen, low, high)
-    meter.say(f"bands {[band.code for band in chosen]} from {len(oscillator.known)} oscillator decks")
+    meter.say(f"bands {[band.code for band in chosen]} from {len(oscillator.known)} oscillator decks, "
+              f"{oscillator.found} of them finding their own middle")
 
     with meter.part("filter", "loop filter elements"):
         values = filter_values(header, netlist, blocks, 0.5 * (low + high))

@@ -39,7 +39,8 @@ MEASURED_CYCLES = 8
 # buffers' coupling capacitors take about 20 ns to recover from a start at any other level, and
 # half the operating point's core supply sits about 0.3 V above that middle (the ring is still
 # there), which read 0.6% high at tt. So a short first run finds the middle: the mean of the four
-# phases, in which the fundamental cancels, over its last two thirds.
+# phases, in which the fundamental cancels, over its last two thirds. That run and its two resets
+# load the models three times, so a deck whose middle is known from a deck nearby skips them.
 KICK = 0.15
 KICK_RUN_STEPS = 100
 
@@ -159,13 +160,14 @@ def temperature_sweep(temp):
 
 
 def write_deck(path, header, netlist, vdd, code, vctrl, loaded=True, start="kick", step=BUFFERED_STEP,
-               stop=STOP, save_from=SETTLE, nodeset=None, sweep_to=None, temp=None):
+               stop=STOP, save_from=SETTLE, nodeset=None, sweep_to=None, temp=None, middle=None):
     """Write one transient deck; start is 'kick', 'rest', 'latch0101' or 'latch1010'.
 
     loaded adds the four buffers and their loads (see `buffers`). nodeset names a file of
     .nodeset lines, the starting guess of the operating point. sweep_to, a temperature, writes
     a deck that solves the operating point from 27 C to that temperature instead, and writes
-    every node's voltage. temp overrides the header's temperature.
+    every node's voltage. temp overrides the header's temperature. middle, in volts, kicks the
+    ring about that level at once instead of finding it with a first run (see `kick_centre`).
     """
     if not 0 <= code <= 63:
         raise BenchError(f"band code {code} is outside 0 to 63")
@@ -179,7 +181,7 @@ def write_deck(path, header, netlist, vdd, code, vctrl, loaded=True, start="kick
     initial = ""
     uic = ""
     if start == "kick":
-        initial = (".param kick_middle=0\n.ic " + " ".join(f"v({node})={{kick_middle{sign}{KICK}}}"
+        initial = (f".param kick_middle={0 if middle is None else middle:.4f}\n.ic " + " ".join(f"v({node})={{kick_middle{sign}{KICK}}}"
                                                           for node, sign in zip(PHASES, "--++")))
     elif start == "rest":
         supply = f"pwl(0 0 1n {vdd})"
@@ -195,7 +197,7 @@ def write_deck(path, header, netlist, vdd, code, vctrl, loaded=True, start="kick
     else:
         phases = " ".join(f"v({node})" for node in PHASES)
         analysis = f"tran {step:.3g} {stop:.3g} {save_from:.3g} {step:.3g} {uic}\nwrdata {data} {phases}"
-        if start == "kick":
+        if start == "kick" and middle is None:
             analysis = kick_centre(step) + analysis
     fields = {
         "code": code, "vctrl": f"{vctrl:.4f}", "header": header, "netlist": netlist, "supply": supply,
@@ -440,9 +442,10 @@ def main():
             # Top code, then the rule. Three periods of the top code are not enough for the kick to
             # die out (1525 against 1513 MHz at tt, and the bare ring 1.3% high), so these two
             # decks run at least SETTLE before they are timed.
-            f_top_loaded = vco_sweep.counted_frequency(header, netlist, workdir, vdd, 63, high, None, nodeset=guess,
-                                                       least_settle=SETTLE)
+            f_top_loaded, top_middle = vco_sweep.counted_deck(header, netlist, workdir, vdd, 63, high, None,
+                                                              nodeset=guess, least_settle=SETTLE)
             here.known[(63, high)] = f_top_loaded
+            here.middles[(63, high)] = top_middle
             bare = pool.submit(vco_sweep.counted_frequency, header, netlist, workdir, vdd, 63, high,
                                f_top_loaded / BARE_GUESS_RATIO, loaded=False, least_settle=SETTLE)
             table = bands.Table(here)
@@ -485,6 +488,8 @@ def main():
             verdict = "stands"
         print(f"start {start} code {code}: {verdict}", file=sys.stderr)
     print(f"band rule: {table.asked} simulations at the window ends", file=sys.stderr)
+    print(f"oscillator decks: {len(here.known)} here, {here.found} of them finding their own middle",
+          file=sys.stderr)
 
     try:
         figures = vco_sweep.band_figures([curves[band.code] for band in chosen])

@@ -23,8 +23,8 @@ the next code up already breaks the bounds of step 2, when code 63 ends before s
 or when no band holds a target.
 
 Frequency rises monotonically with the code and nearly in proportion to the head current, so
-`search` predicts each code from the frequencies already known and then measures the code and
-its upper neighbour to confirm or step. It needs a bounded number of measurements.
+`search` predicts each code from the frequencies already known, measures it and narrows the
+bracket around the limit, one deck at a time. It needs a bounded number of measurements.
 """
 
 import math
@@ -39,8 +39,11 @@ LEAST_BANDS = 2
 FIRST_CODE = 1
 LAST_CODE = 63
 
-# A search that has not closed its bracket by then has a measurement that is not monotone.
-MOST_PROBES = 8
+# Probes after the first PREDICTED_PROBES halve the bracket, which a proportional guess on a
+# curved table can close one code at a time. A search that has not closed its bracket after
+# MOST_PROBES has a measurement that is not monotone.
+PREDICTED_PROBES = 4
+MOST_PROBES = 12
 
 
 class BandError(ValueError):
@@ -129,16 +132,14 @@ def highest_code(table, limit, least=FIRST_CODE):
         if probes_left == 0:
             raise BandError(f"no bracket around {limit / 1e6:.2f} MHz after {MOST_PROBES} probes")
         probes_left -= 1
-        guess = min(max(table.predict(limit, below, above), below + 1), above - 1)
-        probes = [(guess, "low")] + ([(guess + 1, "low")] if guess + 1 < above else [])
-        table.fetch(probes)
-        for code, _ in probes:
-            if low[code] <= limit:
-                below = max(below, code)
-            else:
-                above = min(above, code)
-        if above <= below:
-            raise BandError(f"frequency at vref_lo is not monotone in the code near code {below}")
+        if MOST_PROBES - probes_left > PREDICTED_PROBES:
+            guess = (below + above) // 2
+        else:
+            guess = min(max(table.predict(limit, below, above), below + 1), above - 1)
+        if table(guess, "low") <= limit:
+            below = guess
+        else:
+            above = guess
     return below if below >= least else None
 
 

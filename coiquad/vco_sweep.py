@@ -132,6 +132,14 @@ FIRST_GUESS_HZ = 1e9
 # Kvco/f of the chosen bands runs 0.8 to 1.5 per volt
 GUESS_GAIN_PER_V = 1.1
 
+# A deck kicked about a middle taken from its neighbours is run again about its own measured middle
+# when the two differ by more than MIDDLE_TOLERANCE. At tt, code 29, vref_lo, a middle 30 mV high
+# read 0.06% fast and 100 mV high 0.18%. Neighbours count as near within NEAR_CODES codes, and
+# within CROSS_CODES where their difference is known at another vctrl.
+MIDDLE_TOLERANCE = 0.02
+NEAR_CODES = 4
+CROSS_CODES = 8
+
 
 def _vco():
     benches = str(Path(__file__).resolve().parent.parent / "benches")
@@ -157,17 +165,29 @@ def counted_window(expected, off_grid, least_settle=0.0):
 
 
 def counted_frequency(header, netlist, workdir, vdd, code, vctrl, expected, nodeset=None, temp=None, loaded=True,
-                      least_settle=0.0):
+                      least_settle=0.0, middle=None):
     """Ring frequency in Hz from a tuning deck counted in periods of the expected frequency.
 
     loaded False runs the bare ring (see vco.frequency). least_settle is the shortest run in
     seconds before the timed periods (see counted_window). Without an expected frequency the deck is
     sized for FIRST_GUESS_HZ. A deck whose step was over 1/STEPS_PER_PERIOD of the measured period
     is run again sized by what it measured, and one that held too few periods is run again sized by
-    the periods it did hold.
+    the periods it did hold. middle is as for counted_deck.
 
     The default sparse solver is kept: on these decks of about 420 transistors KLU took the same
     time points and 60% more iterations.
+    """
+    return counted_deck(header, netlist, workdir, vdd, code, vctrl, expected, nodeset, temp, loaded, least_settle,
+                        middle)[0]
+
+
+def counted_deck(header, netlist, workdir, vdd, code, vctrl, expected, nodeset=None, temp=None, loaded=True,
+                 least_settle=0.0, middle=None):
+    """Frequency in Hz and running middle in volts of one tuning deck (see counted_frequency).
+
+    With a middle the ring is kicked about it in the deck's only run; without one a first run finds
+    it (see vco.kick_centre). A deck whose measured middle is more than MIDDLE_TOLERANCE from the
+    one it was kicked about is run again about the measured one.
     """
     vco = _vco()
     expected = expected or FIRST_GUESS_HZ
@@ -177,10 +197,10 @@ def counted_frequency(header, netlist, workdir, vdd, code, vctrl, expected, node
     name = f"f_{kind}_{code}_{vctrl:.3f}" + (f"_{temp:g}C" if temp is not None else "")
     source = netlist if loaded else vco.bare_netlist(netlist, workdir)
     names = ["time"] + [f"v({node})" for node in vco.PHASES]
-    for _ in range(3):
+    for _ in range(4):
         step, settle, stop = counted_window(expected, vco.OFF_GRID, least_settle)
         deck = vco.write_deck(workdir / f"{name}.sp", header, source, vdd, code, vctrl, loaded=loaded, step=step,
-                              stop=stop, save_from=settle, nodeset=nodeset, temp=temp)
+                              stop=stop, save_from=settle, nodeset=nodeset, temp=temp, middle=middle)
         ngspice.run(deck, log=deck.with_suffix(".log"))
         table = ngspice.read_table(deck.with_suffix(".data"), names)
         try:
@@ -188,10 +208,25 @@ def counted_frequency(header, netlist, workdir, vdd, code, vctrl, expected, node
         except measure.MeasureError:
             expected = short_deck_guess(table["time"], table["v(p0)"], expected)
             continue
-        if step <= 1.0 / (STEPS_PER_PERIOD * value):
-            return value
-        expected = value
-    raise SweepError(f"{name}: no frequency after three decks")
+        found = running_middle(table["time"], [table[column] for column in names[1:]])
+        if step > 1.0 / (STEPS_PER_PERIOD * value):
+            expected = value
+        elif middle is not None and abs(found - middle) > MIDDLE_TOLERANCE:
+            middle = found
+        else:
+            return value, found
+    raise SweepError(f"{name}: no frequency after four decks")
+
+
+def running_middle(time, phases):
+    """Time average of the mean of the four phases, in which the fundamental cancels, in volts."""
+    time = np.asarray(time, dtype=float)
+    if len(phases) != 4:
+        raise SweepError("the running middle needs the four phases")
+    mean = np.mean([np.asarray(value, dtype=float) for value in phases], axis=0)
+    if time.size < 2 or mean.shape != time.shape or not np.all(np.isfinite(mean)) or time[-1] <= time[0]:
+        raise SweepError("no running middle from a garbled or empty window")
+    return float(np.sum(0.5 * (mean[1:] + mean[:-1]) * np.diff(time)) / (time[-1] - time[0]))
 
 
 def short_deck_guess(time, value, expected):
@@ -236,6 +271,53 @@ def expected_frequency(known, code, vctrl, guide=None):
     return value * math.exp(GUESS_GAIN_PER_V * min(vctrl - volts, 0.0))
 
 
+def expected_middle(middles, code, vctrl, guide=None):
+    """A running middle in volts to kick the deck of (code, vctrl) about, or None to find it in the deck.
+
+    middles maps (code, vctrl) to the middles measured so far, and guide is (middle, shift): the
+    same point's middle on the same ring at another temperature and the mean shift from there to
+    here over the points measured at both (0 when there are none). In order:
+
+    1. the same code at vctrl on either side, interpolated;
+    2. the codes nearest to code, within NEAR_CODES, at the same vctrl: interpolated or carried on
+       along a line through the two nearest, or the one's own middle;
+    3. a code within CROSS_CODES at vctrl, moved by what code and that code differ by at another
+       vctrl where both are known;
+    4. the guide with its shift.
+    """
+    def same(first, second):
+        return abs(first - second) < 1e-6
+
+    own = sorted((volts, value) for (known_code, volts), value in middles.items() if known_code == code)
+    below = [(volts, value) for volts, value in own if volts < vctrl and not same(volts, vctrl)]
+    above = [(volts, value) for volts, value in own if volts > vctrl and not same(volts, vctrl)]
+    exact = [value for volts, value in own if same(volts, vctrl)]
+    if exact:
+        return exact[0]
+    if below and above:
+        (v0, m0), (v1, m1) = below[-1], above[0]
+        return m0 + (m1 - m0) * (vctrl - v0) / (v1 - v0)
+    near = sorted((abs(known_code - code), known_code, value) for (known_code, volts), value in middles.items()
+                  if same(volts, vctrl) and abs(known_code - code) <= NEAR_CODES)
+    if len(near) >= 2:
+        (_, c0, m0), (_, c1, m1) = near[:2]
+        return m0 + (m1 - m0) * (code - c0) / (c1 - c0)
+    if near:
+        return near[0][2]
+    crossing = []
+    for (other, volts), value in middles.items():
+        if same(volts, vctrl) and 0 < abs(other - code) <= CROSS_CODES:
+            for own_volts, own_value in own:
+                there = middles.get((other, own_volts))
+                if there is not None:
+                    crossing.append((abs(other - code), abs(own_volts - vctrl), value + own_value - there))
+    if crossing:
+        return min(crossing)[2]
+    if guide is not None:
+        return guide[0] + guide[1]
+    return None
+
+
 class CountedOscillator:
     """Ring frequencies at one temperature and window on decks counted in ring periods, kept once run.
 
@@ -251,6 +333,8 @@ class CountedOscillator:
         self.low, self.high = window
         self.nodeset, self.temp, self.pool, self.guide = nodeset, temp, pool, guide
         self.known = {}
+        self.middles = {}
+        self.found = 0
 
     def voltage(self, end):
         if end in ("low", "high"):
@@ -263,24 +347,43 @@ class CountedOscillator:
             guide = self.guide.known.get((code, self.guide.voltage(end)))
         return expected_frequency(self.known, code, self.voltage(end), guide)
 
-    def run(self, job, expected):
-        return counted_frequency(self.header, self.netlist, self.workdir, self.vdd, *job, expected,
-                                 nodeset=self.nodeset, temp=self.temp)
+    def middle(self, code, end):
+        """The middle to kick (code, end) about, from this ring's decks or its guide's (see expected_middle)."""
+        guide = None
+        if self.guide is not None and end in ("low", "high"):
+            there = self.guide.middles.get((code, self.guide.voltage(end)))
+            if there is not None:
+                shifts = []
+                for (known_code, volts), value in self.guide.middles.items():
+                    for side in ("low", "high"):
+                        here = self.middles.get((known_code, self.voltage(side)))
+                        if abs(volts - self.guide.voltage(side)) < 1e-6 and here is not None:
+                            shifts.append(here - value)
+                guide = (there, float(np.mean(shifts)) if shifts else 0.0)
+        return expected_middle(self.middles, code, self.voltage(end), guide)
+
+    def run(self, job, expected, middle=None):
+        value, found = counted_deck(self.header, self.netlist, self.workdir, self.vdd, *job, expected,
+                                    nodeset=self.nodeset, temp=self.temp, middle=middle)
+        self.middles[job] = found
+        if middle is None:
+            self.found += 1
+        return value
 
     def __call__(self, pairs):
         jobs = [(code, self.voltage(end)) for code, end in pairs]
         if self.pool is None:
             for (code, end), job in zip(pairs, jobs):
                 if job not in self.known:
-                    self.known[job] = self.run(job, self.expect(code, end))
+                    self.known[job] = self.run(job, self.expect(code, end), self.middle(code, end))
             return [self.known[job] for job in jobs]
 
         # on a pool every deck of the batch is sized from what was known before it
         guesses = {}
         for (code, end), job in zip(pairs, jobs):
             if job not in self.known and job not in guesses:
-                guesses[job] = self.expect(code, end)
+                guesses[job] = (self.expect(code, end), self.middle(code, end))
         fresh = list(guesses)
-        found = self.pool.map(lambda job: self.run(job, guesses[job]), fresh)
+        found = self.pool.map(lambda job: self.run(job, *guesses[job]), fresh)
         self.known.update(zip(fresh, found))
         return [self.known[job] for job in jobs]

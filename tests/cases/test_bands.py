@@ -119,3 +119,45 @@ def test_drift_room_needs_matching_tables():
 def test_band_refuses_a_top_below_its_bottom():
     with pytest.raises(BandError):
         Band(5, 500e6, 400e6)
+
+
+def rule_by_scan(bottom, top):
+    """The band rule worked code by code over all 63 codes, to check the search against."""
+    codes = [code for code in range(1, 64) if bottom(code) <= 400e6 / 1.05]
+    chosen = [max(codes)]
+    while top(chosen[-1]) < 840e6 or len(chosen) < 2:
+        limit = min(bottom(chosen[-1]) * 1.18, top(chosen[-1]) / 1.10) / 1.01
+        chosen.append(max(code for code in range(chosen[-1] + 1, 64) if bottom(code) <= limit))
+    return chosen
+
+
+@pytest.mark.parametrize("bottom", [
+    lambda code: 12e6 * code + 20e6,
+    lambda code: 0.5e6 * code ** 2 + 150e6,
+    lambda code: 70e6 * math.sqrt(code),
+    lambda code: 28e6 * code,
+])
+def test_search_agrees_with_the_rule_code_by_code(bottom):
+    asked = []
+
+    def measure(pairs):
+        asked.extend(pairs)
+        return [bottom(code) * (2.2 if end == "high" else 1.0) for code, end in pairs]
+
+    chosen = bands.search(measure)
+    assert [band.code for band in chosen] == rule_by_scan(bottom, lambda code: 2.2 * bottom(code))
+    assert len(asked) == len(set(asked)) <= 14
+
+
+def test_search_on_a_table_like_the_ring_at_tt():
+    # bottoms near the ring's at tt: 12.2 MHz a code from 380 MHz at code 29, tops 2.2 times
+    asked = []
+
+    def measure(pairs):
+        asked.extend(pairs)
+        return [(380e6 + 12.2e6 * (code - 29)) * (2.2 if end == "high" else 1.0) for code, end in pairs]
+
+    assert [band.code for band in bands.search(measure)] == [29, 34]
+    # code 63 and one each side of both limits, then the two tops
+    assert sorted(asked) == [(29, "high"), (29, "low"), (30, "low"), (34, "high"), (34, "low"), (35, "low"),
+                             (63, "low")]

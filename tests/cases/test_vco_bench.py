@@ -154,12 +154,12 @@ def test_oscillator_runs_each_point_once(monkeypatch):
 
     def frequency(header, netlist, workdir, vdd, code, vctrl, expected, **keywords):
         calls.append((code, vctrl, expected))
-        return 30e6 * code * (1 + vctrl)
+        return 30e6 * code * (1 + vctrl), 0.4
 
     class Pool:
         map = staticmethod(lambda function, jobs: [function(job) for job in jobs])
 
-    monkeypatch.setattr(vco_sweep, "counted_frequency", frequency)
+    monkeypatch.setattr(vco_sweep, "counted_deck", frequency)
     oscillator = vco.Oscillator("header", "cells", "work", 1.8, (0.5, 1.2), Pool())
     assert oscillator([(10, "low"), (10, "high"), (10, "low")]) == pytest.approx([450e6, 660e6, 450e6])
     assert oscillator([(20, "low"), (20, 0.85)]) == pytest.approx([900e6, 1110e6])

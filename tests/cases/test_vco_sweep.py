@@ -148,11 +148,11 @@ def fake_ring(monkeypatch):
     """A CountedOscillator whose decks return 10 MHz per code plus 100 MHz per volt, and the calls."""
     calls = []
 
-    def measure(header, netlist, workdir, vdd, code, vctrl, expected, nodeset=None, temp=None):
-        calls.append((code, vctrl, expected))
-        return 10e6 * code + 100e6 * vctrl
+    def measure(header, netlist, workdir, vdd, code, vctrl, expected, nodeset=None, temp=None, middle=None):
+        calls.append((code, vctrl, expected, middle))
+        return 10e6 * code + 100e6 * vctrl, 0.3 + 0.001 * code + 0.1 * vctrl
 
-    monkeypatch.setattr(vco_sweep, "counted_frequency", measure)
+    monkeypatch.setattr(vco_sweep, "counted_deck", measure)
     return vco_sweep.CountedOscillator("h", "n", "w", 1.8, (0.5, 1.2)), calls
 
 
@@ -160,7 +160,7 @@ def test_counted_oscillator_runs_each_point_once_in_order(monkeypatch):
     ring, calls = fake_ring(monkeypatch)
     found = ring([(30, "low"), (40, "high"), (30, 0.5), (35, 0.8)])
     assert found == pytest.approx([350e6, 520e6, 350e6, 430e6])
-    assert [(code, vctrl) for code, vctrl, _ in calls] == [(30, 0.5), (40, 1.2), (35, 0.8)]
+    assert [(code, vctrl) for code, vctrl, *_ in calls] == [(30, 0.5), (40, 1.2), (35, 0.8)]
     assert ring([(40, "high")]) == pytest.approx([520e6])
     assert len(calls) == 3
     assert len(ring.known) == 3
@@ -169,7 +169,7 @@ def test_counted_oscillator_runs_each_point_once_in_order(monkeypatch):
 def test_counted_oscillator_sizes_each_deck_from_what_it_knows(monkeypatch):
     ring, calls = fake_ring(monkeypatch)
     ring([(60, "high"), (60, "low"), (30, "low"), (30, "high"), (45, 0.9)])
-    expected = [guess for _, _, guess in calls]
+    expected = [guess for _, _, guess, _ in calls]
     assert expected[0] is None
     # the same code 0.7 V higher, scaled down
     assert expected[1] == pytest.approx(720e6 * math.exp(-0.7 * vco_sweep.GUESS_GAIN_PER_V))
@@ -185,7 +185,7 @@ def test_counted_oscillator_takes_its_guide_at_the_window_ends(monkeypatch):
     ring([(30, "low"), (30, "high")])
     far = vco_sweep.CountedOscillator("h", "n", "w", 1.8, (0.45, 1.3), guide=ring)
     far([(30, "high"), (30, "low"), (30, 0.9)])
-    guesses = [guess for _, _, guess in calls[2:]]
+    guesses = [guess for _, _, guess, _ in calls[2:]]
     assert guesses[:2] == pytest.approx([420e6, 350e6])
     assert guesses[2] == pytest.approx(345e6 * (430 / 345) ** (0.45 / 0.85))
 
@@ -254,3 +254,106 @@ def test_counted_oscillator_refuses_an_unknown_end(monkeypatch):
     ring, _ = fake_ring(monkeypatch)
     with pytest.raises(ValueError):
         ring([(30, "middle")])
+
+
+def test_running_middle_of_four_phases():
+    time = np.linspace(0.0, 5.5e-9, 5501)
+    phases = [0.42 + 0.5 * np.sin(2 * np.pi * 1e9 * time - np.radians(lag)) for lag in (0, 90, 180, 270)]
+    assert vco_sweep.running_middle(time, phases) == pytest.approx(0.42, abs=1e-4)
+    # one node 0.2 V higher moves the mean of four by 0.05 V, not 0.2
+    phases[2] = phases[2] + 0.2
+    assert vco_sweep.running_middle(time, phases) == pytest.approx(0.47, abs=1e-4)
+
+
+def test_running_middle_refuses_bad_input():
+    time = np.linspace(0.0, 1e-9, 100)
+    level = np.full_like(time, 0.4)
+    with pytest.raises(SweepError):
+        vco_sweep.running_middle(time, [level] * 3)
+    garbled = level.copy()
+    garbled[10] = np.nan
+    with pytest.raises(SweepError):
+        vco_sweep.running_middle(time, [level, level, garbled, level])
+    with pytest.raises(SweepError):
+        vco_sweep.running_middle(time[:1], [level[:1]] * 4)
+
+
+def test_expected_middle_by_rule():
+    middles = {(30, 0.5): 0.42, (30, 1.2): 0.49, (32, 0.5): 0.43}
+    # the same code on either side of vctrl
+    assert vco_sweep.expected_middle(middles, 30, 0.85) == pytest.approx(0.455)
+    # near codes at the same vctrl, between them and beyond them
+    assert vco_sweep.expected_middle(middles, 31, 0.5) == pytest.approx(0.425)
+    assert vco_sweep.expected_middle(middles, 29, 0.5) == pytest.approx(0.415)
+    assert vco_sweep.expected_middle(middles, 34, 0.5) == pytest.approx(0.44)
+    # one near code alone
+    assert vco_sweep.expected_middle(middles, 28, 1.2) == pytest.approx(0.49)
+    # too far a code, or another vctrl of the same code only: found in the deck
+    assert vco_sweep.expected_middle(middles, 40, 0.5) is None
+    assert vco_sweep.expected_middle({(30, 0.5): 0.42}, 30, 0.85) is None
+    # code 36 at 1.2 V: code 30's middle there, moved by what codes 36 and 30 differ by at 0.5 V
+    crossed = dict(middles)
+    crossed[(36, 0.5)] = 0.45
+    assert vco_sweep.expected_middle(crossed, 36, 1.2) == pytest.approx(0.49 + 0.45 - 0.42)
+    assert vco_sweep.expected_middle(crossed, 40, 1.2) is None
+    # a guide with its shift comes last
+    assert vco_sweep.expected_middle(middles, 40, 0.5, guide=(0.5, -0.01)) == pytest.approx(0.49)
+    assert vco_sweep.expected_middle(middles, 31, 0.5, guide=(0.5, -0.01)) == pytest.approx(0.425)
+
+
+def test_counted_oscillator_kicks_about_known_middles(monkeypatch):
+    ring, calls = fake_ring(monkeypatch)
+    ring([(30, "low"), (31, "low"), (30, "high"), (30, 0.85)])
+    middles = [middle for *_, middle in calls]
+    assert middles[0] is None
+    assert middles[1] == pytest.approx(0.38)
+    assert middles[2] is None
+    assert middles[3] == pytest.approx(0.3 + 0.03 + 0.085)
+    # at another temperature the guide's middle, shifted by what the two share
+    far = vco_sweep.CountedOscillator("h", "n", "w", 1.8, (0.45, 1.3), guide=ring)
+    far([(30, "low"), (30, "high")])
+    assert calls[4][3] == pytest.approx(0.38)
+    # code 30 read 0.375 V at the far low end against 0.38 V in the guide, so 0.45 V moves to 0.445 V
+    assert calls[5][3] == pytest.approx(0.445)
+
+
+def fake_decks(monkeypatch, middle_read):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
+    import vco
+
+    decks = []
+
+    def write_deck(path, *args, step=None, stop=None, save_from=None, middle=None, **keywords):
+        decks.append((step, save_from, stop, middle))
+        return Path(path)
+
+    def read_table(path, names):
+        step, start, stop, _ = decks[-1]
+        time = np.arange(start, stop, step / 4)
+        table = {"time": time}
+        for lag, name in zip((0, 90, 180, 270), names[1:]):
+            table[name] = middle_read + 0.5 * np.sin(2 * np.pi * 450e6 * time - np.radians(lag))
+        return table
+
+    monkeypatch.setattr(vco, "write_deck", write_deck)
+    monkeypatch.setattr(vco_sweep.ngspice, "run", lambda deck, log=None: "")
+    monkeypatch.setattr(vco_sweep.ngspice, "read_table", read_table)
+    return decks
+
+
+def test_counted_deck_runs_again_about_its_own_middle(monkeypatch, tmp_path):
+    decks = fake_decks(monkeypatch, 0.43)
+    value, middle = vco_sweep.counted_deck("h", "n", tmp_path, 1.8, 30, 0.6, 450e6, middle=0.50)
+    assert value == pytest.approx(450e6, rel=1e-3)
+    assert middle == pytest.approx(0.43, abs=2e-3)
+    assert [deck[3] for deck in decks] == [0.50, pytest.approx(0.43, abs=2e-3)]
+
+
+def test_counted_deck_keeps_a_middle_within_tolerance(monkeypatch, tmp_path):
+    decks = fake_decks(monkeypatch, 0.43)
+    vco_sweep.counted_deck("h", "n", tmp_path, 1.8, 30, 0.6, 450e6, middle=0.44)
+    assert [deck[3] for deck in decks] == [0.44]
+    # without a middle the deck finds its own and is not run again
+    decks.clear()
+    assert vco_sweep.counted_deck("h", "n", tmp_path, 1.8, 30, 0.6, 450e6)[1] == pytest.approx(0.43, abs=2e-3)
+    assert [deck[3] for deck in decks] == [None]
