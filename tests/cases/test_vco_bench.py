@@ -247,3 +247,46 @@ def test_kick_run_finds_the_middle_from_the_four_phases():
     assert "let kick_level = (mean_p0 + mean_p90 + mean_p180 + mean_p270) / 4" in lines
     assert lines.index("  quit 1") < lines.index("let kick_level = (mean_p0 + mean_p90 + mean_p180 + mean_p270) / 4")
     assert lines[-2:] == ["alterparam kick_middle = $&kick_level", "reset"]
+
+
+def test_start_from_rest_is_judged_after_the_hand_off(monkeypatch, tmp_path):
+    decks = []
+
+    def write_deck(path, *args, start=None, stop=None, save_from=None, max_step=None, state=None, **keywords):
+        decks.append((Path(path).name, start, stop, max_step, state))
+        if max_step is not None:
+            Path(path).with_suffix(".data").write_text(" time p0 p90 p180 p270 xring.vcore m.x1#body\n"
+                                                       " 1e-9 0.1 0.2 0.3 0.4 1.2 0.0\n")
+        return Path(path)
+
+    def run(deck):
+        # 20 degrees off until 9 ns after the hand-off, exact after it
+        time = np.linspace(0.0, 40e-9, 80000)
+        lag = np.where(time < vco.REST_HANDOFF_LEAD - 1e-9, 110.0, 90.0)
+        return time, [0.5 * (1 + np.sin(2 * np.pi * 1e9 * time - np.radians(k * lag))) for k in range(4)]
+
+    monkeypatch.setattr(vco, "write_deck", write_deck)
+    monkeypatch.setattr(vco.ngspice, "run", lambda deck, log=None: "")
+    monkeypatch.setattr(vco, "_run", run)
+    found, running = vco.start_gaps("header", "cells", tmp_path, 1.8, 34, 1.2, "rest", 1e9)
+    assert found == pytest.approx(0.0, abs=0.05)
+    assert running == pytest.approx(1e9, rel=1e-3)
+    (coarse, _, handoff, max_step, _), (fine, start, stop, fine_step, state) = decks
+    assert handoff == pytest.approx(vco.REST_JUDGED_FROM - vco.REST_HANDOFF_LEAD)
+    assert max_step == pytest.approx(vco.REST_COARSE / (50 * 1.25 * 1e9))
+    assert start == "state" and fine_step is None
+    assert stop + handoff == pytest.approx(vco.REST_JUDGED_FROM + 16e-9, abs=0.1e-9)
+    text = Path(state).read_text()
+    assert ".ic v(p0)=0.1\n" in text and ".ic v(xring.vcore)=1.2\n" in text and "#" not in text.split("\n", 1)[1]
+
+
+def test_hand_off_needs_the_ring_nodes(tmp_path):
+    data = tmp_path / "run.data"
+    data.write_text(" time p0 p90 p180 xring.vcore\n 1e-9 0.1 0.2 0.3 1.2\n")
+    with pytest.raises(vco.BenchError):
+        vco.handoff_state(data, tmp_path / "state.inc")
+    data.write_text(" time p0 p90 p180 p270\n 1e-9 0.1 nan 0.3 0.4\n")
+    with pytest.raises(vco.ngspice.SimulationError):
+        vco.handoff_state(data, tmp_path / "state.inc")
+    with pytest.raises(vco.ngspice.SimulationError):
+        vco.handoff_state(tmp_path / "missing.data", tmp_path / "state.inc")
