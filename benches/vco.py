@@ -79,15 +79,6 @@ BARE_GUESS_RATIO = 0.72
 # band's window opened before, and the faster bands' decks end earlier.
 REST_JUDGED_FROM = 257e-9
 LATCHED_JUDGED_FROM = 55e-9
-
-# The start from rest runs to REST_HANDOFF_LEAD before its window with the step cap REST_COARSE
-# times the window's, and from there on a second deck at the window's step, started from every
-# node's voltage at the hand-off. The coarse run keeps the truncation error control, so the slow
-# bias settles as before, while its ring ran 0.5% fast in the highest band at tt. 10 ns of the
-# fine step is ample for that: a latched start settles within 1 degree in 8 ns. Escape from a
-# latch is judged by the latched starts, which run at the fine step throughout.
-REST_COARSE = 4
-REST_HANDOFF_LEAD = 10e-9
 JUDGED_CYCLES = 8
 GAP_LIMIT_DEG = 1.0
 STARTS = ("rest", "latch0101", "latch1010")
@@ -169,17 +160,14 @@ def temperature_sweep(temp):
 
 
 def write_deck(path, header, netlist, vdd, code, vctrl, loaded=True, start="kick", step=BUFFERED_STEP,
-               stop=STOP, save_from=SETTLE, nodeset=None, sweep_to=None, temp=None, middle=None, max_step=None,
-               state=None):
-    """Write one transient deck; start is 'kick', 'rest', 'latch0101', 'latch1010' or 'state'.
+               stop=STOP, save_from=SETTLE, nodeset=None, sweep_to=None, temp=None, middle=None):
+    """Write one transient deck; start is 'kick', 'rest', 'latch0101' or 'latch1010'.
 
     loaded adds the four buffers and their loads (see `buffers`). nodeset names a file of
     .nodeset lines, the starting guess of the operating point. sweep_to, a temperature, writes
     a deck that solves the operating point from 27 C to that temperature instead, and writes
     every node's voltage. temp overrides the header's temperature. middle, in volts, kicks the
     ring about that level at once instead of finding it with a first run (see `kick_centre`).
-    max_step caps the step instead of step, and writes every node's voltage. A 'state' start
-    sets every node to the .ic lines in the file state.
     """
     if not 0 <= code <= 63:
         raise BenchError(f"band code {code} is outside 0 to 63")
@@ -201,15 +189,11 @@ def write_deck(path, header, netlist, vdd, code, vctrl, loaded=True, start="kick
     elif start in ("latch0101", "latch1010"):
         levels = [0 if bit == "0" else vdd for bit in start[-4:]]
         initial = ".ic " + " ".join(f"v({node})={level}" for node, level in zip(PHASES, levels))
-    elif start == "state" and state is not None:
-        initial = f".include {state}"
     else:
         raise BenchError(f"unknown start {start}")
     data = path.with_suffix(".data").name
     if sweep_to is not None:
         analysis = f"{temperature_sweep(sweep_to)}\nwrdata {data} all"
-    elif max_step is not None:
-        analysis = f"tran {step:.3g} {stop:.6g} {save_from:.6g} {max_step:.3g} {uic}\nwrdata {data} all"
     else:
         phases = " ".join(f"v({node})" for node in PHASES)
         analysis = f"tran {step:.3g} {stop:.3g} {save_from:.3g} {step:.3g} {uic}\nwrdata {data} {phases}"
@@ -220,7 +204,7 @@ def write_deck(path, header, netlist, vdd, code, vctrl, loaded=True, start="kick
         "temperature": f".temp {temp:g}" if temp is not None else "",
         "buffers": buffers() if loaded else "",
         "initial": initial, "analysis": analysis,
-        "nodeset": f".include {nodeset}" if nodeset and start not in ("rest", "state") else "",
+        "nodeset": f".include {nodeset}" if nodeset and start != "rest" else "",
     }
     for bit in range(6):
         fields[f"bit{bit}"] = f"{vdd if code >> bit & 1 else 0}"
@@ -353,17 +337,6 @@ def window(header, netlist, workdir, temp=None):
     return parse_window(ngspice.run(deck))
 
 
-def handoff_state(data, path):
-    """A file of .ic lines that sets every node to its voltage on the last row of a run's data."""
-    skip = {"vdd", "vss", "control", "vctrl"} | {f"bit{bit}" for bit in range(6)} | {f"b{bit}" for bit in range(6)}
-    lines = ngspice.nodesets(data, skip).replace(".nodeset ", ".ic ")
-    for node in PHASES:
-        if f"v({node})=" not in lines:
-            raise BenchError(f"{Path(data).name} holds no voltage of {node} to start from")
-    Path(path).write_text("* every node at the hand-off, written by benches/vco.py\n" + lines)
-    return Path(path)
-
-
 def start_gaps(header, netlist, workdir, vdd, code, vctrl, start, expected, nodeset=None):
     """The largest gap error in degrees over the last periods of a start, and the frequency there.
 
@@ -374,22 +347,9 @@ def start_gaps(header, netlist, workdir, vdd, code, vctrl, start, expected, node
     step = 1.0 / (STEPS_PER_CYCLE * 1.25 * expected)
     judged_from = REST_JUDGED_FROM if start == "rest" else LATCHED_JUDGED_FROM
     stop = judged_from + 2 * JUDGED_CYCLES / expected + OFF_GRID * step
-    name = Path(workdir) / f"start_{start}_{code}.sp"
-    if start == "rest":
-        handoff = judged_from - REST_HANDOFF_LEAD
-        coarse = write_deck(name.with_name(f"start_rest_{code}_coarse.sp"), header, netlist, vdd, code, vctrl,
-                            start="rest", step=step, stop=handoff, save_from=handoff - 3 * REST_COARSE * step,
-                            max_step=REST_COARSE * step)
-        ngspice.run(coarse, log=coarse.with_suffix(".log"))
-        state = handoff_state(coarse.with_suffix(".data"), coarse.with_suffix(".inc"))
-        deck = write_deck(name, header, netlist, vdd, code, vctrl, start="state", step=step, stop=stop - handoff,
-                          save_from=REST_HANDOFF_LEAD - 2 * step, state=state)
-        time, phases = _run(deck)
-        time = time + handoff
-    else:
-        deck = write_deck(name, header, netlist, vdd, code, vctrl, start=start, step=step, stop=stop,
-                          save_from=judged_from - 2 * step, nodeset=nodeset)
-        time, phases = _run(deck)
+    deck = write_deck(Path(workdir) / f"start_{start}_{code}.sp", header, netlist, vdd, code, vctrl, start=start,
+                      step=step, stop=stop, save_from=judged_from - 2 * step, nodeset=nodeset)
+    time, phases = _run(deck)
     error = vco_sweep.gap_error_deg(time, phases, judged_from, least_cycles=JUDGED_CYCLES)
     try:
         running = ring_frequency(time, phases[0], least_cycles=2)
