@@ -55,7 +55,7 @@ Rfb fb_src fb 50
 
 * pump at code 32 behind the pfd with its own bias, out held mid-window
 Xbias_pfd vdd_bias_pfd 0 vref_lo_pfd vref_hi_pfd nbias_pfd pcp_pfd ncp_pfd bias
-Xpfd ref fb up upb dn dnb vdd_pfd 0 pfd
+Xpfd ref fb high up upb dn dnb vdd_pfd 0 pfd
 Xcp up upb dn dnb high low low low low low high pcp_pfd ncp_pfd cp_out vdd_pump 0 cp
 Vm_pfd cp_out meter 0
 .ic v(xpfd.xflop_up.a_1108_47#)=0 v(xpfd.xflop_up.a_1283_21#)={vdd}

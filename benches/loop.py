@@ -413,7 +413,7 @@ xmash fb_clk rst_n r0 r1 r2 r3 r4 vdd 0 mash_cosim
 
 * transistor blocks
 xbias vdd 0 vref_lo vref_hi nbias pcp ncp bias
-xpfd ref fb_clk up upb dn dnb vdd 0 pfd
+xpfd ref fb_clk vdd up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb vdd {icps} pcp ncp cp_out vdd 0 cp
 xlpf cp_out vctrl 0 lpf
 xforce vctrl vref_lo vref_hi 0 0 vdd 0 vforce

@@ -191,7 +191,7 @@ Rclk clk_source tap 50
 Vd d_source 0 pulse(0 {vdd} {1e-9 + 2.5 * period:.4e} 100p 100p {4 * period:.4e} {8 * period:.4e})
 Rd d_source d 50
 xretime d tap fb vdd 0 retime
-xpfd ref fb up upb dn dnb vdd 0 pfd
+xpfd ref fb vdd up upb dn dnb vdd 0 pfd
 Vref ref 0 0
 Cw_fb fb 0 5f
 .control

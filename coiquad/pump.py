@@ -123,7 +123,7 @@ Rfb fb_source fb 50
 
 * pump behind its own pfd and bias, out held mid-window
 xbias vdd 0 vref_lo vref_hi nbias pcp ncp bias
-xpfd ref fb up upb dn dnb vdd 0 pfd
+xpfd ref fb vdd up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb vdd {_codes(code)} pcp ncp out vdd 0 cp
 Vmeter out hold 0
 Vhold hold 0 {out_v:.4f}
@@ -250,7 +250,7 @@ Rfb fb_source fb 50
 
 * pump behind its own pfd and bias, out held mid-window
 xbias vdd_bias 0 vref_lo vref_hi nbias pcp ncp bias
-xpfd ref fb up upb dn dnb vdd_logic 0 pfd
+xpfd ref fb vdd_logic up upb dn dnb vdd_logic 0 pfd
 xcp up upb dn dnb vdd_logic {_codes(code).replace("vdd", "vdd_logic")} pcp ncp out vdd_pump 0 cp
 Vmeter out hold 0
 Vhold hold 0 {out_v:.4f}

@@ -6,7 +6,7 @@
 xbias vdd vss vref_lo vref_hi nbias pcp ncp bias
 
 * phase detector and pump
-xpfd ref fb_clk up upb dn dnb vdd vss pfd
+xpfd ref fb_clk cp_en up upb dn dnb vdd vss pfd
 xcp up upb dn dnb cp_en icp0 icp1 icp2 icp3 icp4 icp5 pcp ncp cp_out vdd vss cp
 xlpf cp_out vctrl vss lpf
 xforce vctrl vref_lo vref_hi force_lo force_hi vdd vss vforce
