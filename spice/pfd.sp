@@ -15,9 +15,8 @@ Xdelay both_b vss vss vdd vdd reset_b sky130_fd_sc_hd__clkdlybuf4s18_1 $ sets th
 * output drivers, gated by en
 * With en low the pump's units have no source current, yet a DN edge would still drain the output
 * through its steering switch, so the first gate of every line takes en and holds the pump's switches
-* off. The flops and their reset run on, which leaves the reset pulse as it was. An enable in the reset
-* gate itself cleared the flops as well, but the pll_core operating point at ss then failed
-* (see the failure note on the disabled pump's drain).
+* off. The flops and their reset run on, so the reset path is the one without enable. The nand2 pull-down
+* shortens the pulse by 4 to 6%, which leaves ff about 10 ps above 300 ps.
 * Equal drivers on all four lines keep the UP and DN reset pulses within a few ps of each other, since
 * the pump's steering switches are only 1 to 2 um wide.
 Xup_bar q_up en vss vss vdd vdd upb sky130_fd_sc_hd__nand2_4 $ drives 2 um of steering switch and the line to the pump

@@ -4,22 +4,41 @@ With cp_en low the pump's units have no source current, but the pfd still answer
 
 ## Fix
 
-The pfd has an enable input, and pll_core drives it from cp_en. The nand2 of the reset path is replaced by the kit's `sky130_fd_sc_hd__a21boi_1` with en on its inverted input, so reset_b = NOT(q_up AND q_dn) AND en and both flops are held cleared while en is low. Its falling output goes through the same two series nmos of 0.65 um as the nand2, so the reset pulse keeps its width. When en rises, reset_b follows after the delay buffer, about 0.4 ns.
+The pfd has an enable input, and pll_core drives it from cp_en. The first gate of each of the four output lines is a kit nand2 with en on its second input (`nand2_4` for upb and dnb, `nand2_2` ahead of the `inv_4` for up and dn), so UP and DN stay low and UPB and DNB high while en is low. The flops and their delayed reset are those of the pfd before the enable and keep running while en is low, so the detector leaves its disabled time with both flops cleared or inside one reset pulse. Every other pfd in the benches ties en high.
+
+The nand2's pull-down is two nmos in series, so the output lines rise a little later than behind the inverters they replace and the pulse on UP and DN is 4 to 6% shorter. At ss that moves it toward the plan's 500 ps. At ff it leaves 10 ps above the plan's 300 ps.
 
 ## Checked
 
-pfd_tb has a third detector with its pump and filter. Its enable falls 3 ns before the first reference edge, with the pump's units still in their running state, stays low for three reference cycles with fb late by 1 ns, and rises again. The deck fails if UP or DN rises above 10% of the supply or vctrl moves by more than 0.5 mV while en is low, or if the first cycle after en rises does not pass 1 ns on UP.
+pfd_tb has a third detector with its pump and filter. Its enable falls 3 ns before the first reference edge, with the pump's units still in their running state, stays low for three reference cycles with fb late by 1 ns, and rises again. The deck fails if UP or DN rises above 10% of the supply or vctrl moves by more than 0.5 mV while en is low, or if the first cycle after en rises does not pass 1 ns on UP. With that enable tied high, which is the pfd as it was before, the same detector read 1.88 V pulses and vctrl +2.77 mV at tt in attempt 1's copy of the deck and failed both checks.
 
-| pfd_tb (make pfd at each corner, schematic) | tt | ss | ff |
+| pfd_tb on 713b050 (schematic) | tt | ss | ff |
 |---|---|---|---|
-| reset pulse, fb late / early, nand2 (ps) | 437.8 / 437.1 | 612.8 / 614.3 | 330.7 / 328.3 |
-| reset pulse, fb late / early, a21boi (ps) | 451.9 / 454.0 | 633.9 / 638.4 | 341.9 / 340.6 |
-| largest UP or DN with en low (V) | 0.000007 | 0.000008 | 0.000007 |
+| reset pulse, fb late / early, pfd without enable (ps) | 437.8 / 437.1 | 612.8 / 614.3 | 330.7 / 328.3 |
+| reset pulse, fb late / early, gated drivers (ps) | 418.8 / 417.7 | 584.9 / 587.1 | 313.9 / 309.9 |
+| largest UP or DN with en low (V) | 0.00045 | 0.00040 | 0.00048 |
 | vctrl change over three cycles with en low (mV) | 0.045 | 0.059 | 0.031 |
-| first lag after en rises (ps) | 1003.8 | 1003.9 | 1004.0 |
+| first lag after en rises (ps) | 1005.1 | 1005.8 | 1006.1 |
+| CPU s | 119 | 123 | 111 |
 
-A copy of the deck with the third detector's enable tied high, as the pfd was before, reads 1.88 V pulses and vctrl +2.77 mV at tt and fails both checks. The pulse is 3 to 4% longer than with the nand2 at every corner, and at ss it stays over the 500 ps of the plan (doc/failures/pfd-reset-spread.md).
+The deck still fails at ss on the pulse, which stays over the plan's 500 ps as it did without the enable (doc/failures/pfd-reset-spread.md). The drain checks pass at every corner.
 
-## Withdrawn
+The integer bench solved pll_core's operating point at ss with this pfd in 84 CPU s (signoff sim on 713b050).
 
-In the clean-clone CI run of 4d935fa the integer bench, which solves pll_core's operating point with cp_en high and the pfd's flops held clear, failed dynamic gmin and source stepping at ss with this enable in place, and ngspice stopped on an out-of-range power in a model expression. The same bench with the old pfd (nand2 in the reset path) solved that operating point in 105 CPU s. There was no time left to find which node the new gate leaves undetermined, so the enable was taken out again and the drain stays listed (`cp_disabled_dn_drain`). The next try should hold the a21boi's output with the rest of the pfd's state, or add the enable as a separate gate after the nand2.
+## Attempt 1: enable in the reset gate
+
+The nand2 of the reset path was replaced by the kit's `sky130_fd_sc_hd__a21boi_1` with en on its inverted input, so reset_b = NOT(q_up AND q_dn) AND en and both flops were held cleared while en was low. The pfd deck passed its drain checks at every corner, with a pulse 3 to 4% longer than with the nand2 (451.9, 633.9 and 341.9 ps at tt, ss and ff). In the clean-clone CI run of 4d935fa the integer bench's pll_core operating point then failed gmin and source stepping at ss, and ngspice stopped on an out-of-range power in the bias block's resistor expression. The enable was taken out again.
+
+## Cause of the failed operating point
+
+The smallest deck that shows the failure is the integer bench's own `core_state` deck, which solves pll_core with its presets held through 1 ohm and follows it from 27 C to the ss corner's 125 C in 7 K steps. It was run alone at ss, with the bench's `.spiceinit`, once with each gate. The nand2 solved all 15 points in 65 CPU s. The a21boi solved 27 and 34 C by true gmin stepping and failed every kind of stepping at 41 C, and its transient operating point then blew up in the bias ladder.
+
+No pfd node is left undetermined by the a21boi. With en tied high and the flops' presets held, its output sits at the supply like the nand2's. The nodes that move are in the divider, whose clock is still in this deck. In the nand2 deck the state of the divider's cell 3 flips between points (q3 at 0 V at 27 C, 1.71 V at 34 C and 0 V from 41 C on), and two dynamic nodes held only by leakage (cell 0's xm and the retime latch's x) drift from 0.82 and 0.90 V at 27 C to 1.53 and 1.60 V at 55 C. The 41 C point needs true gmin stepping with either gate. The a21boi only changes Newton's path enough that this marginal point no longer converges. The lasting fix is a preset on the divider's cell states in the pll_core decks, which this work did not change.
+
+## Attempt 2: reset gate held with the presets
+
+The a21boi's output (both_b) and reset_b were held at the supply through 1 ohm along with the flops' presets, in the same `core_state` deck at ss. It failed gmin and source stepping at 41 C as attempt 1 did, as expected once the cause was in the divider, and was dropped.
+
+## Attempt 3: enable at the output drivers
+
+The enable was moved out of the reset path into the first gate of each output line, which is the fix above. With `nand2_1` ahead of up and dn the `core_state` deck solved all 15 points at ss in 73 CPU s, but the pulse came out 7 to 8% shorter (407.9, 565.7 and 310.7 ps at tt, ss and ff). The `nand2_2` brings the pull-down back to that of the `inv_1` it replaces, and the pulse to 4 to 6% under the pfd without enable.
