@@ -33,6 +33,10 @@ The integer bench (signoff sim on 713b050, schematic) solved pll_core's operatin
 | lock error over the measured cycles (ppm) | 6.8 | -1190 |
 | whole bench (CPU s) | 642 | 554 |
 
+The loop bench at ss (same commit) solved its pll_core operating point in 83 CPU s and met its lock, agreement and transistor-cycle rows (lock 8.8 ppm, agreement 11.5%, correction ratios 1.09 and 0.64), in 772 CPU s.
+
+The gain deck at tt, whose pfd ties en high, still passes, but the pump's curve through the gated drivers differs from the one through the inverters: offset 56.2 ps against 91.8, gain 1.027 against 1.001 of 32 units, and departure from the straight line 39.5 ps against 28.0 (204 and 154 CPU s).
+
 ## Attempt 1: enable in the reset gate
 
 The nand2 of the reset path was replaced by the kit's `sky130_fd_sc_hd__a21boi_1` with en on its inverted input, so reset_b = NOT(q_up AND q_dn) AND en and both flops were held cleared while en was low. The pfd deck passed its drain checks at every corner, with a pulse 3 to 4% longer than with the nand2 (451.9, 633.9 and 341.9 ps at tt, ss and ff). In the clean-clone CI run of 4d935fa the integer bench's pll_core operating point then failed gmin and source stepping at ss, and ngspice stopped on an out-of-range power in the bias block's resistor expression. The enable was taken out again.
