@@ -33,7 +33,15 @@ The integer bench (signoff sim on 713b050, schematic) solved pll_core's operatin
 | lock error over the measured cycles (ppm) | 6.8 | -1190 |
 | whole bench (CPU s) | 642 | 554 |
 
-The loop bench at ss (same commit) solved its pll_core operating point in 83 CPU s and met its lock, agreement and transistor-cycle rows (lock 8.8 ppm, agreement 11.5%, correction ratios 1.09 and 0.64), in 772 CPU s.
+The loop bench (same commit) solved its pll_core operating point and met its lock, agreement and transistor-cycle rows at ss and tt.
+
+| loop bench on 713b050 | tt | ss |
+|---|---|---|
+| pll_core operating point (CPU s) | 24 | 83 |
+| lock (ppm) | 57.6 | 8.8 |
+| model agreement (%) | 4.5 | 11.5 |
+| correction ratios, early / late | 1.01 / 0.88 | 1.09 / 0.64 |
+| whole bench (CPU s) | 786 | 772 |
 
 The gain deck at tt, whose pfd ties en high, still passes, but the pump's curve through the gated drivers differs from the one through the inverters: offset 56.2 ps against 91.8, gain 1.027 against 1.001 of 32 units, and departure from the straight line 39.5 ps against 28.0 (204 and 154 CPU s).
 
