@@ -6,7 +6,7 @@ With cp_en low the pump's units have no source current, but the pfd still answer
 
 The pfd has an enable input, and pll_core drives it from cp_en. The first gate of each of the four output lines is a kit nand2 with en on its second input (`nand2_4` for upb and dnb, `nand2_2` ahead of the `inv_4` for up and dn), so UP and DN stay low and UPB and DNB high while en is low. The flops and their delayed reset are those of the pfd before the enable and keep running while en is low, so the detector leaves its disabled time with both flops cleared or inside one reset pulse. Every other pfd in the benches ties en high.
 
-The nand2's pull-down is two nmos in series, so the output lines rise a little later than behind the inverters they replace and the pulse on UP and DN is 4 to 6% shorter. At ss that moves it toward the plan's 500 ps. At ff it leaves 10 ps above the plan's 300 ps.
+The nand2's pull-down is two nmos in series, so each line turns its steering switch on a little later than behind the inverter it replaces, while it turns it off as before, and the pulse on UP and DN is 4 to 6% shorter. At ss that moves it toward the plan's 500 ps. At ff it leaves 10 ps above the plan's 300 ps.
 
 ## Checked
 
