@@ -23,15 +23,15 @@ pfd_tb has a third detector with its pump and filter. Its enable falls 3 ns befo
 
 The deck still fails at ss on the pulse, which stays over the plan's 500 ps as it did without the enable (doc/failures/pfd-reset-spread.md). The drain checks pass at every corner.
 
-The integer bench (signoff sim on 713b050, schematic) solved pll_core's operating point with this pfd at ss and tt and locked at both.
+The integer bench (signoff sim on 713b050, schematic) solved pll_core's operating point with this pfd at tt, ss and ff and locked at each.
 
-| integer bench on 713b050 | tt | ss |
-|---|---|---|
-| pll_core operating point (CPU s) | 30 | 84 |
-| ref_spur (dBc) | -75.3 | -71.5 |
-| power (mW) | 4.01 | 3.60 |
-| lock error over the measured cycles (ppm) | 6.8 | -1190 |
-| whole bench (CPU s) | 642 | 554 |
+| integer bench on 713b050 | tt | ss | ff |
+|---|---|---|---|
+| pll_core operating point (CPU s) | 30 | 84 | 226 |
+| ref_spur (dBc) | -75.3 | -71.5 | -62.1 |
+| power (mW) | 4.01 | 3.60 | 4.55 |
+| lock error over the measured cycles (ppm) | 6.8 | -1190 | -14.8 |
+| whole bench (CPU s) | 642 | 554 | 1479 |
 
 The loop bench (same commit) solved its pll_core operating point and met its lock, agreement and transistor-cycle rows at ss and tt.
 
