@@ -13,7 +13,7 @@ made it. Nothing has been drawn yet.
 | ref_clk | in | 50 MHz reference |
 | band_code[5:0] | in | head-source units enabled in the ring (active high) |
 | icp_code[5:0] | in | pump current in units of vref_hi / 192 kΩ / 16 (0.39 µA at tt), where 192 kΩ is the bias block's resistor of twelve R1 segments |
-| cp_en | in | pump enable |
+| cp_en | in | pump enable; while it is low the pfd holds UP and DN low as well |
 | force_lo, force_hi | in | hold vctrl at vref_lo or vref_hi (calibration) |
 | ratio[4:0] | in | divider ratio for the next feedback cycle, from mash111 |
 | fb_clk | out | divided and retimed clock to the logic |
@@ -128,9 +128,10 @@ Transistor counts are from `coiquad/netlist.py`.
 | | | window vref_lo / vref_hi | 0.504 / 1.198 V |
 | | | pump unit current, Icp·R1 at code 32 | 0.392 uA, 0.201 V |
 | | | start-up in a 10 us supply ramp | 7.2 us |
-| pfd | 96 | reset pulse (fb late / fb early) | 438 / 437 ps |
+| pfd | 124 | reset pulse (fb late / fb early), pfd deck through `coiquad.ngspice` on 713b050 | 419 / 418 ps |
+| | | largest UP or DN and vctrl change over three cycles with en low, same run | 0.45 mV, 0.045 mV |
 | cp | 236 | current-steered, UP/DN mismatch at code 32 over 0.5 to 1.2 V, leakage with en low | 0.77 %, 0.25 nA |
-| | | lock offset, gain around it, departure from a straight line over ±5 ns, tail, supply current at code 32 (`cp_gain` deck) | +92 ps, 1.001, 28.0 ps, 0.05 fC, 26.2 uA |
+| | | lock offset, gain around it, departure from a straight line over ±5 ns (`cp_gain` deck through `coiquad.ngspice` on 713b050, pfd with its enable) | +56 ps, 1.027, 39.5 ps |
 | lpf | 0 | R1, C1, C2, R3, C3 | 16.0 kΩ, 50.1 pF, 2.02 pF, 16.0 kΩ, 0.87 pF |
 | | | zero, poles | 199 kHz, 3.28 and 18.3 MHz |
 | vforce | 11 | on resistance low / high, leakage | 322 / 331 Ω, 0.008 nA |
