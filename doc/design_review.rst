@@ -382,10 +382,12 @@ from ``coiquad/control.py``.
        the logic, flow and extracted ring were added.
      - The vco bench's tuning decks are counted in ring periods and sized from the points known, the
        phases bench runs one transient a frequency, the loop's settling run is shorter, and the pump hold
-       fault is judged on a bench of the pump and bias alone.
+       fault is judged on a bench of the pump and bias alone. The filter fault is judged on a filter bench
+       of its own, the loop's cold transistor run starts from its presets at a finer step, and the tuning
+       decks take their kick level from decks already run.
      - Each bench prints its CPU seconds and ``.ci/run`` its wall and CPU time. Still open
-       (``ci_cpu_budget``): about 170 CPU-minutes before the integer bench and the faults in the CI run of
-       4d935fa.
+       (``ci_cpu_budget``): 274.7 CPU-minutes in the clean-clone CI run of 5a0c55b, of which the phases
+       samples took 73.
    * - H5
      - major
      - The ring's noise term moved between runs of the same circuits and was the largest term at ff.

@@ -24,48 +24,52 @@ lock and walks or hops the frequency while the clock runs.
 
 Every figure here is from the schematic (junction areas and estimated wire loads, nothing drawn or
 extracted yet). Unless a row says otherwise it comes from one run: `.ci/run` on a clean clone of commit
-4d935fa with an empty HOME, whose `signoff run signoff/coiquad.toml` ran every bench at its corners side by
-side on 8 cores. The figures are those the benches printed (`build/signoff/coiquad/spec/BENCH/CORNER/command.log`).
-That run ended in SIGNOFF FAIL for two reasons, both mended after it without a second whole run. The hop
-bench stopped on a constant that the phases bench no longer had (`doc/failures/hop-bench-phases-constants.md`),
-and the integer bench failed its pll_core operating point at ss and ran out of time at tt, after the pfd had
-taken an enable in its reset gate (`doc/failures/pfd-disabled-drain.md`). The enable was taken out again, and
-the spur row below is from the CI run of 7138b0a, with that pfd. With the enable taken out, `signoff sim
-signoff/coiquad.toml integer` on f88503c read 4.01 mW at tt (1051 CPU s, over the bench's old 30 minutes under
-CI's load, so it now has 60) and -70.2 dBc at ss.
+5a0c55b with an empty HOME, whose `signoff run signoff/coiquad.toml` ran every bench at its corners side by
+side on 8 cores and ended in SIGNOFF OPEN, every failed item being on the pending list. The figures are those
+the benches printed (`build/signoff/coiquad/spec/BENCH/CORNER/command.log`).
 
 | row of the specification | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| range_low (lowest chosen band, bottom) | at most 400 MHz | 379.9 | 377.9 | 372.4 | vco bench |
-| range_high (highest chosen band, top) | at least 800 MHz | 954.1 | 867.1 | 932.3 | vco bench |
-| band_overlap (least, adjacent bands) | at least 10 % | 88.8 | 79.6 | 87.7 | vco bench |
-| quadrature, worst of ten mismatch samples at 800 MHz (deg) | at most 4 | 4.135, missed | | | phases bench, regulators settled |
-| duty, worst of ten samples, four outputs, 400, 600 and 800 MHz | at most 3 % | 1.39 | | | phases bench |
-| power, every analog block in lock at 801 MHz, loaded outputs | at most 25 mW, tt | 4.01 | | | integer bench, `signoff sim` on f88503c |
-| ref_spur at 800 MHz (schematic; the row is on the extracted ring) | at most -35 dBc, ss | | -70.9 | | integer bench, CI run of 7138b0a, not resolved, pending |
-| jitter, 10 kHz to 25 MHz, worst fractional point (ps rms, estimate from device noise) | at most 40 | 28.1 | 28.4 | 35.3 | model bench |
-| phase_margin, least over bands, Nint 8 to 16, the window and the words of walked moves, logic's trim (deg) | at least 50 | 57.2 | 55.6 | 55.5 | model bench |
+| range_low (lowest chosen band, bottom) | at most 400 MHz | 379.8 | 377.9 | 372.4 | vco bench |
+| range_high (highest chosen band, top) | at least 800 MHz | 953.7 | 866.8 | 932.2 | vco bench |
+| band_overlap (least, adjacent bands) | at least 10 % | 88.8 | 79.7 | 87.8 | vco bench |
+| quadrature, worst of ten mismatch samples at 800 MHz (deg) | at most 4 | 4.135, missed | | | phases bench, after 150 ns at 800 MHz |
+| duty, worst of ten samples, four outputs, 400, 600 and 800 MHz | at most 3 % | 1.39 | | | phases bench, regulators not settled at any frequency (`phases_regulator_settling`) |
+| power, every analog block in lock at 801 MHz, loaded outputs | at most 25 mW, tt | 4.01 | | | integer bench |
+| ref_spur at 800 MHz (schematic; the row is on the extracted ring) | at most -35 dBc, ss | | -71.5 | | integer bench, record not resolved, pending |
+| jitter, 10 kHz to 25 MHz, worst fractional point (ps rms, estimate from device noise) | at most 40 | 27.8 | 28.6 | 34.8 | model bench |
+| phase_margin, least over bands, Nint 8 to 16, the window and the words of walked moves, logic's trim (deg) | at least 50 | 57.0 | 55.7 | 55.8 | model bench |
+| filter_margin (own row), the margin cases with the filter simulated at the corner, the rest from the committed parameter set (deg) | at least 50 | 57.2 | 55.5 | 55.6 | filter bench |
+| pump_bias_power (own row), cp and bias, en high at code 63 or en low (mW) | at most 0.7 | 0.18 | 0.20 | 0.22 | pump bench |
 | settle, 10% move counted from the register write, modulator and dither running (us) | at most 5 | 10, not settled | 10, not settled | 10, not settled | model bench, missed |
-| model_agreement, largest difference per cycle over the peak phase error | at most 20 % | 3.0 | 12.3 | 2.1 | loop bench, settling run against the model |
-| lock_typical (16-cycle error at N = 15 3/8) | at most 100 ppm, tt | -1.7 | | | loop bench, settling run |
-| lock_corners | at most 100 ppm | -1.7 | 8.7 | 7.1 | loop bench, settling run |
+| model_agreement, largest difference per cycle over the peak phase error | at most 20 % | 4.4 | 11.6 | 2.1 | loop bench, settling run against the model |
+| lock_typical (16-cycle error at N = 15 3/8) | at most 100 ppm, tt | -26.2 | | | loop bench, settling run |
+| lock_corners | at most 100 ppm | -26.2 | -20.8 | 2.1 | loop bench, settling run |
 | logic_bench, failed checks of the logic bench | 0 | 0 | | | logic bench |
 | logic_reset, outputs unknown 8 cycles after reset | 0 | 0 | | | reset bench |
 | logic route and slack rows | | | | | flow not built yet, listed in `signoff/pending` |
 
 The quadrature row had read as met (3.49 degrees in the CI run of 7138b0a) because the phases bench took
-its figures about 100 ns before the duty regulators had settled. It now settles 800 MHz for 150 ns, and
-sample 1 reads 4.135 degrees, the value that a 500 ns run of the same sample settles at
-(`doc/failures/phases-regulator-settling.md`). The row is listed in `signoff/pending` until the ring's and
-the buffers' matching are improved.
+its figures about 100 ns before the duty regulators had settled. It now runs 800 MHz for 150 ns, and
+sample 1 reads 4.135 degrees, close to the 3.99 to 4.13 that a 500 ns run of the same sample reads
+(`doc/failures/phases-regulator-settling.md`). The bench also judges its own settling from how fast each
+regulator's vadj still moves between the halves of the measured window (10 mV/us at most). By that bound no
+frequency of any sample has settled (`unsettled_frequencies = 3` in all ten), so the count is printed and the
+settling is listed as `phases_regulator_settling`. A start from short probe runs did not converge and cost
+more (`doc/failures/phases-probe-start.md`). The quadrature row is listed until the ring's and the buffers'
+matching are improved.
 
 The spur row is judged at ss on the drawn and extracted ring, which is not built yet. On the schematic the
-integer bench read -70.9 dBc at ss, but its seven measured reference cycles were still 1276 ppm off lock there
-(80 ppm at tt, where it read -68.9 dBc), so the record does not yet resolve a spur near -50 dBc
-(`integer_record_settling`). Three faults are planted, each a patch applied to a copy: the filter's zero
-resistor at half its length, caught by the phase-margin row; a pump hold capacitor with its body on vss
-(about 45 mW more), caught by a short bench of the pump and bias alone (`pump_bias_power`, 0.18 to 0.22 mW
-without it); and a lock detector that takes each window alone, caught by the logic bench's constant 1%
+integer bench read -71.5 dBc at ss, but its seven measured reference cycles were still 1190 ppm off lock there
+(132 ppm at tt, where it read -68.2 dBc), so the record does not yet resolve a spur near -50 dBc
+(`integer_record_settling`). The pfd now holds UP and DN low while cp_en is low: cp_en gates the first driver
+of each output line, and the integer and loop benches solve pll_core's operating point with it at tt and ss
+(`doc/failures/pfd-disabled-drain.md`, attempt 3).
+
+Three faults are planted, each a patch applied to a copy, and each is caught in about a minute: the filter's
+zero resistor at half its length, caught by the filter bench's own margin row (41.5, 45.8 and 36.7 degrees);
+a pump hold capacitor with its body on vss (about 45 mW more), caught by the pump bench's own row
+(`pump_bias_power`); and a lock detector that takes each window alone, caught by the logic bench's constant 1%
 error. The jitter stretch row (32 ps) is missed at ff, and the modulator, v2i, ring and pump-and-filter
 terms miss their budget lines (listed in `signoff/pending`).
 
@@ -126,27 +130,33 @@ and have not been redrawn since. The oscillator's drift with temperature at a fi
 
 ### Simulation cost
 
-CPU seconds as each bench printed them in the CI run of 4d935fa, with up to eight bench jobs sharing 8 cores,
-so each is slower than on an idle machine.
+CPU seconds as each bench printed them in the clean-clone CI run of 5a0c55b, with up to eight bench jobs
+sharing 8 cores, so each is slower than on an idle machine.
 
 | run | tt | ss | ff |
 |---|---|---|---|
-| vco bench | 935 | 832 | 1003 |
-| model bench | 721 | 684 | 773 |
-| divider bench | 253 | 261 | 342 |
-| loop bench, whole | 1029 | 990 | 1558 |
-| loop bench, transistor run | 461 | 410 | 896 |
-| integer bench | over 1800, stopped (1051 in its own run on f88503c) | failed (920 in its own run) | |
-| phases bench, each of ten samples (3908 in all) | 352 to 407 | | |
-| pump bench | 2 | 8 | 10 |
-| hop bench (its own run on 22b4996) | 168 | | |
-| logic bench (no corner) | 92 | | |
+| vco bench | 1035 | 842 | 1096 |
+| model bench | 699 | 666 | 801 |
+| divider bench | 212 | 222 | 276 |
+| loop bench, whole | 836 | 802 | 1142 |
+| loop bench, transistor run | 391 | 344 | 615 |
+| integer bench | 1050 | 847 | |
+| phases bench, each of ten samples (4357 in all) | 356 to 493 | | |
+| pump bench | 2 | 6 | 8 |
+| filter bench | 2 | 2 | 2 |
+| hop bench | 139 | | |
+| logic bench (no corner) | 79 | | |
 | reset bench (no corner) | under 1 | | |
 
-By these counts the benches cost about 170 CPU-minutes before the integer bench and the faults, which
-rerun the model bench at three corners (about 36 CPU-minutes), the pump bench and the logic bench. That is
-more than the 200 CPU-minutes that leave room on a machine of two cores once the flow and the extracted ring
-are added, so `ci_cpu_budget` stays open. The same decks cost about half as much CPU on a quiet machine
+The whole run took 3126 s of wall time and 274.7 CPU-minutes (302.3 in the run before, on 7b508fb). The
+three faults now take 83 s after the rows instead of 1092, because the filter fault is judged on the filter
+bench (1.4 to 2 CPU s a corner) instead of the model bench. The loop's cold transistor run starts from its
+presets and takes 1/70 of a ring period below 0 C, which needs 28% fewer Newton iterations at ff
+(`doc/failures/loop-bench-cost.md`). The tuning decks take their kick level from decks already run, and the
+band search probes one code at a time (`doc/failures/vco-model-bench-cost.md`). The phases samples, the vco
+bench's six start decks and the model's ring noise are unchanged, and they hold most of what is left. The run
+is still over the 200 CPU-minutes that leave room on a machine of two cores once the flow and the extracted
+ring are added, so `ci_cpu_budget` stays open. The same decks cost about half as much CPU on a quiet machine
 (`doc/failures/vco-bench-cost.md`). The loop and integer benches solve with KLU, and the divider bench searches
 its counting limit from the top with short runs first (`doc/failures/divider-bench-cost.md`).
 
