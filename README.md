@@ -156,8 +156,9 @@ presets and takes 1/70 of a ring period below 0 C, which needs 28% fewer Newton 
 band search probes one code at a time (`doc/failures/vco-model-bench-cost.md`). The phases samples, the vco
 bench's six start decks and the model's ring noise are unchanged, and they hold most of what is left. The run
 is still over the 200 CPU-minutes that leave room on a machine of two cores once the flow and the extracted
-ring are added, so `ci_cpu_budget` stays open. The same decks cost about half as much CPU on a quiet machine
-(`doc/failures/vco-bench-cost.md`). The loop and integer benches solve with KLU, and the divider bench searches
+ring are added, so `ci_cpu_budget` stays open. The load of CI does not explain much of it: `signoff sim` of the
+vco bench at tt on 5a0c55b, with three other benches beside it on 8 cores, took 1020 CPU s against 1035 in
+CI. The loop and integer benches solve with KLU, and the divider bench searches
 its counting limit from the top with short runs first (`doc/failures/divider-bench-cost.md`).
 
 ### Phase-domain model
