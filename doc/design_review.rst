@@ -312,7 +312,7 @@ phase-domain model on them.
      - ``model`` bench: ``pm_min_deg`` over every band, ratio 8 to 16 and the window at each corner
        (``phase_margin`` row). The fault ``lpf_zero_resistor_half`` is planted against the ``filter``
        bench's ``filter_margin`` row, the same cases with the filter simulated at the corner and the rest
-       of the loop from the corner's committed parameter set (41.5, 45.8 and 36.7 deg with the fault,
+       of the loop from the corner's committed parameter set, made on 97684b8 (41.5, 45.8 and 36.7 deg with the fault,
        against 57.2, 55.5 and 55.6 without, in about 1.4 CPU s a corner). The loop
        bench trims its pump by the same rule and prints the two counts.
    * - G4

@@ -39,7 +39,7 @@ the benches printed (`build/signoff/coiquad/spec/BENCH/CORNER/command.log`).
 | ref_spur at 800 MHz (schematic; the row is on the extracted ring) | at most -35 dBc, ss | | -71.5 | | integer bench, record not resolved, pending |
 | jitter, 10 kHz to 25 MHz, worst fractional point (ps rms, estimate from device noise) | at most 40 | 27.8 | 28.6 | 34.8 | model bench |
 | phase_margin, least over bands, Nint 8 to 16, the window and the words of walked moves, logic's trim (deg) | at least 50 | 57.0 | 55.7 | 55.8 | model bench |
-| filter_margin (own row), the margin cases with the filter simulated at the corner, the rest from the committed parameter set (deg) | at least 50 | 57.2 | 55.5 | 55.6 | filter bench |
+| filter_margin (own row), the margin cases with the filter simulated at the corner, the rest from the committed parameter set of 97684b8 (deg) | at least 50 | 57.2 | 55.5 | 55.6 | filter bench, model on committed curves (`filter_bench_parameter_set`) |
 | pump_bias_power (own row), cp and bias, en high at code 63 or en low (mW) | at most 0.7 | 0.18 | 0.20 | 0.22 | pump bench |
 | settle, 10% move counted from the register write, modulator and dither running (us) | at most 5 | 10, not settled | 10, not settled | 10, not settled | model bench, missed |
 | model_agreement, largest difference per cycle over the peak phase error | at most 20 % | 4.4 | 11.6 | 2.1 | loop bench, settling run against the model |
