@@ -191,4 +191,21 @@ foreach name $outputs {
 puts "reset_check_cycles = $check_cycles"
 puts "output_bits = $bits"
 puts "unknown_outputs = $unknown"
+
+# CPU of this process and of the Icarus runs it waited for, from the kernel's own count
+proc cpu_seconds {} {
+    set stream [open /proc/self/stat]
+    set text [read $stream]
+    close $stream
+    set fields [split [string trim [string range $text [string last ")" $text]+2 end]]]
+    set ticks [exec getconf CLK_TCK]
+    set total 0
+    foreach index {11 12 13 14} {
+        set value [lindex $fields $index]
+        if {![string is integer -strict $value]} { fail "unreadable CPU time in /proc/self/stat" }
+        incr total $value
+    }
+    return [expr {double($total) / $ticks}]
+}
+puts [format "cpu_s = %.2f" [cpu_seconds]]
 if {$named ne ""} { puts "still unknown: [join $named {, }]" }
