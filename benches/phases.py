@@ -36,6 +36,13 @@ SETTLE_CYCLES = (120, 16, 16)
 MEASURED_CYCLES = 12
 STEPS_PER_CYCLE = 32
 
+# The run's truncation tolerance is raised from ngspice's 7 so that every step is the bench's own
+# step above. At 7 ngspice cut and rejected steps at every edge: on the 800 MHz transient of sample
+# 1 it took 5634 time points and rejected 1711 against 4265 and none at 50, and 38263 Newton
+# iterations against 27133, while vadj moved by at most 2 mV and the quadrature error by 0.18
+# degree, inside the step error above.
+TRTOL = 50
+
 # The first transient starts from the sample's operating point. Its ring nodes start KICK either
 # side of the middle of their running swing, which the plan's two probe decks measure at code
 # PROBE_CODE and interpolate by head current. Each buffer's gate starts KICK from its own
@@ -269,7 +276,7 @@ PROBES = ([f"v(p{name})" for name in NAMES] + [f"v(xbuffer{name}.gate)" for name
 SAVED = PROBES + [f"v(xregulator{name}.avg)" for name in NAMES]
 
 
-def deck(path, header, netlist, vdd, steps, initial, analysis, nodeset=None, solver="klu"):
+def deck(path, header, netlist, vdd, steps, initial, analysis, nodeset=None, solver="klu", options=""):
     """The oscillator deck, with vctrl and the band code set by parameters, first frequency's by default."""
     code, vctrl = steps[0][:2]
     defaults = [f"vctrl_level={vctrl:.6g}"] + [f"bit{bit}_level={vdd if code >> bit & 1 else 0:g}" for bit in range(6)]
@@ -284,7 +291,7 @@ def deck(path, header, netlist, vdd, steps, initial, analysis, nodeset=None, sol
         lines.append(f"Rbit{bit} bit{bit} b{bit} 1k")
     if nodeset:
         initial += f"\n.include {nodeset}"
-    lines += ["", oscillator(), "", initial, "", f".options method=trap {solver}".rstrip(), ".control", "set num_threads=1",
+    lines += ["", oscillator(), "", initial, "", " ".join(f".options method=trap {solver} {options}".split()), ".control", "set num_threads=1",
               "optran 1 1 1 50p 150n 0", analysis, "quit 0", ".endc", ".end", ""]
     Path(path).write_text("\n".join(lines))
     return Path(path)
@@ -331,7 +338,7 @@ def control(vdd, steps, parts):
         lines += [f"* {target / 1e6:.0f} MHz", f"alterparam vctrl_level = {vctrl:.6g}"]
         lines += [f"alterparam bit{bit}_level = {vdd if code >> bit & 1 else 0:g}" for bit in range(6)]
         lines += [f"alterparam kick_middle = {middle:.4f}", "reset", f"save {' '.join(SAVED)}",
-                  f"tran {part['step']:.4g} {part['stop']:.6g} 0 {part['step']:.4g}",
+                  f"tran {part['step']:.4g} {part['stop']:.6g} 0 {part['step']:.4g}", "rusage all",
                   "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
                   f"wrdata {data_name(target)} {' '.join(PROBES)}"]
         if index + 1 == len(TARGETS_HZ):
@@ -445,7 +452,7 @@ def main():
             guesses = nominal_operating_point(str(nominal), netlist, workdir, vdd, steps, vco.corner_temp(header))
         with meter.part("run", "800, 600 and 400 MHz"):
             path = deck(workdir / "phases.sp", header, netlist, vdd, steps, initial_conditions(),
-                        control(vdd, steps, parts), nodeset=guesses)
+                        control(vdd, steps, parts), nodeset=guesses, options=f"trtol={TRTOL:g}")
             ngspice.run(path)
             tables = [ngspice.read_table(workdir / data_name(target), ["time"] + PROBES) for target in TARGETS_HZ]
 

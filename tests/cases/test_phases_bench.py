@@ -67,3 +67,16 @@ def test_the_first_frequency_starts_from_the_operating_point_and_the_rest_from_t
         assert f"alterparam bit5_level = {1.8 if code & 32 else 0:g}" in block
     assert [line.split()[1] for line in lines if line.startswith("wrdata")] == [
         "phases_800.data", "phases_600.data", "phases_400.data"]
+
+
+def test_the_run_takes_the_bench_step_and_the_operating_point_keeps_its_solver(tmp_path):
+    parts = phases.schedule(STEPS)
+    run = phases.deck(tmp_path / "phases.sp", "header.spice", "cells.spice", 1.8, STEPS, phases.initial_conditions(),
+                      phases.control(1.8, STEPS, parts), options=f"trtol={phases.TRTOL:g}")
+    options = [line for line in run.read_text().splitlines() if line.startswith(".options")]
+    assert options == [".options method=trap klu trtol=50"]
+    start = phases.deck(tmp_path / "nominal_op.sp", "header.spice", "cells.spice", 1.8, STEPS, "", "op", solver="")
+    assert [line for line in start.read_text().splitlines() if line.startswith(".options")] == [".options method=trap"]
+    lines = phases.control(1.8, STEPS, parts).splitlines()
+    trans = [index for index, line in enumerate(lines) if line.startswith("tran ")]
+    assert all(lines[index + 1] == "rusage all" for index in trans)
