@@ -1,0 +1,47 @@
+# phases bench: ten samples took a quarter of the CI time
+
+The phases bench runs once for each of the ten mismatch samples at tt, and its samples took 356 to 493 CPU s each in the last clean-clone CI run, about 73 CPU-minutes. Almost all of that is the one deck that runs 800, 600 and 400 MHz, about 286 ns of transient at a step of 1/32 of the 800 MHz period. The plan (about 32 CPU s) and the nominal operating point (about 20) come before it.
+
+## Cause
+
+ngspice's truncation error control, not the step, set the time points. On the 800 MHz transient of sample 1 (166 ns, the deck of `signoff sim signoff/coiquad.toml phases --corner tt --samples 3` on 0e0fea9, run again outside signoff with `rusage`), ngspice took 5634 time points where the step allows 4256, rejected 1711 more, and spent 38263 Newton iterations on them, about five an attempt. Raising the iteration limit (`itl4=40`) gave the same counts to the last digit, so the rejections are truncation ones. The default sparse solver took as many iterations as KLU and 14% more time.
+
+## Attempts
+
+All were run on copies of that deck of sample 1, from the same operating point and start.
+
+| run of 800 MHz from the operating point | length | accepted | rejected | Newton iterations | CPU s |
+|---|---|---|---|---|---|
+| bench as it was: step 1/32 of the period, trtol 7 | 166 ns | 5634 | 1711 | 37414 | 171 |
+| step 1/16, trtol 7 | 450 ns | 14407 | 6806 | 110330 | 506 |
+| step 1/8, trtol 7 | 450 ns | 14433 | 6863 | 110594 | 515 |
+| step 1/8, trtol 50 | 450 ns | 2898 | 14 | 28520 | 132 |
+| step 1/32, trtol 14 | 166 ns | 4811 | 826 | 32850 | 148 |
+| step 1/32, trtol 50 | 166 ns | 4265 | 0 | 27133 | 112 |
+
+1. Settling on a coarse step and measuring on a fine one. At trtol 7 a longer step bought nothing, since the truncation control held the step near 31 ps whatever the ceiling, and rejected more. At trtol 50 and 1/8 of the period the steps were long, but the outputs' duty read 1.2 to 1.7% low and the regulators followed that error: vadj rose by 60 to 85 mV over 450 ns where the run at trtol 7 settled within 3 mV after 250 ns. So the regulators' levels do not integrate well on a coarse step, and a fine run from that state would have to settle all over again.
+2. trtol 14 at the bench's step cut a third of the rejections and still varied the step, and moved vadj by up to 2.6 mV from the bench's run at 166 ns.
+3. trtol 50 at the bench's step gives exactly one step a time point and no rejections. vadj of the four phases stayed within 2 mV of the bench's run all through the 166 ns, the duty within 0.05%, and the quadrature error read 3.97 degrees at 166 ns against 4.14 at trtol 7 and 4.05 with the sparse solver instead of KLU.
+
+The regulators of the run at a step of 1/8 with trtol 7 settled near 250 ns, 1015, 1032, 1019 and 991 mV for sample 1, and then drifted down by 1 to 3 mV up to 440 ns. The bench's 166 ns leave 2 to 4 mV of vadj to go.
+
+## Fix
+
+Every transient of the run now uses trtol 50, so ngspice steps at the bench's 1/32 of the 800 MHz period throughout, and each transient prints ngspice's counts (`rusage all`) in the log. The schedule, the start and the windows are unchanged.
+
+## Result
+
+`signoff sim signoff/coiquad.toml phases --corner tt --samples 3 -j 2` (schematic), on 0e0fea9 and on cdb1cda an hour apart, with other work sharing the machine:
+
+| sample | quadrature at 800, 600, 400 MHz (degrees) | duty error (%) | time points of the run | CPU s (run / whole bench) |
+|---|---|---|---|---|
+| 1 before | 4.135, 3.564, 3.522 | 1.285 | 9314 | 406 / 458 |
+| 1 | 3.969, 3.588, 3.613 | 1.361 | 7376 | 245 / 287 |
+| 2 before | 1.004, 1.299, 1.539 | 1.392 | 9229 | 372 / 422 |
+| 2 | 1.006, 1.119, 1.282 | 1.321 | 7378 | 228 / 277 |
+| 3 before | 1.897, 1.594, 1.778 | 0.982 | 9266 | 345 / 396 |
+| 3 | 1.848, 1.784, 1.846 | 1.035 | 7376 | 173 / 214 |
+
+The time points are the rows each run wrote (every accepted point). The figures moved by up to 0.26 degree and 0.08% of duty, less than the moves between the two halves of the old bench's own windows (up to 0.48 degree and 0.31%), which its unsettled regulators leave. Those moves are now 0.09 to 0.33 degree and 0.03 to 0.32%. A run of the 800 MHz transient of sample 1 at 1/48 of the period with trtol 50 read 3.935 degrees at 166 ns against 3.969 at 1/32, with vadj within 1.8 mV, and at 122 CPU s it still cost less than the old run at 1/32.
+
+Each transient after the first starts with an operating point found by gmin stepping, which took about 28 CPU s of the 600 MHz transient's 69 s in sample 1 and 7 s of the 400 MHz one's 58 s (`Total analysis time` against `Transient analysis time` in the log). That is the next place to look.
