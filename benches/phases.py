@@ -29,18 +29,17 @@ TARGETS_HZ = (800e6, 600e6, 400e6)
 # quadrature error by 0.06 degree rms against 0.05 at 16, far less than the settling leaves.
 #
 # The step is 1/STEPS_PER_CYCLE of the 800 MHz period throughout: at 1/32 of the 600 MHz period
-# the settled gaps at 600 MHz moved by up to 0.8 degrees. For one sample at tt the 800 MHz
-# quadrature error read 3.34 degrees at 32 steps, 3.00 at 48 and 2.25 at 26, and the 400 MHz one
-# 3.98, 3.96 and 3.67, so the 800 MHz figure carries about a third of a degree of step error.
+# the settled gaps at 600 MHz moved by up to 0.8 degrees.
 SETTLE_CYCLES = (120, 16, 16)
 MEASURED_CYCLES = 12
 STEPS_PER_CYCLE = 32
 
-# The run's truncation tolerance is raised from ngspice's 7 so that every step is the bench's own
-# step above. At 7 ngspice cut and rejected steps at every edge: on the 800 MHz transient of sample
-# 1 it took 5634 time points and rejected 1711 against 4265 and none at 50, and 38263 Newton
-# iterations against 27133, while vadj moved by at most 2 mV and the quadrature error by 0.18
-# degree, inside the step error above.
+# The run's truncation tolerance is raised from ngspice's 7 so that every step is exactly the
+# step above. At 7 ngspice cut and rejected steps at every edge: on the 800 MHz transient of
+# sample 1 it took 5634 time points and rejected 1711, with 38263 Newton iterations, against 4265,
+# none and 27133 at 50, while vadj moved by at most 2 mV and the quadrature error by 0.18 degree.
+# With every step fixed, the same transient read 3.969 degrees at 1/32 of the period and 3.935 at
+# 1/48, with vadj within 1.8 mV.
 TRTOL = 50
 
 # The first transient starts from the sample's operating point. Its ring nodes start KICK either
