@@ -19,7 +19,7 @@ All were run on copies of that deck of sample 1, from the same operating point a
 | step 1/32, trtol 14 | 166 ns | 4811 | 826 | 32850 | 148 |
 | step 1/32, trtol 50 | 166 ns | 4265 | 0 | 27133 | 112 |
 
-1. Settling on a coarse step and measuring on a fine one. At trtol 7 a longer step bought nothing, since the truncation control held the step near 31 ps whatever the ceiling, and rejected more. At trtol 50 and 1/8 of the period the steps were long, but the outputs' duty read 1.2 to 1.7% low and the regulators followed that error: vadj rose by 60 to 85 mV over 450 ns where the run at trtol 7 settled within 3 mV after 250 ns. So the regulators' levels do not integrate well on a coarse step, and a fine run from that state would have to settle all over again.
+1. Settling on a coarse step and measuring on a fine one. At trtol 7 a longer step bought nothing, since the truncation control held the step near 31 ps whatever the ceiling, and rejected more. At trtol 50 and 1/8 of the period the steps were long, but the outputs' duty read 0.7 to 1.3% below the run at trtol 7 and the regulators followed that error: at 440 ns vadj stood 25 to 85 mV above that run's and still rose, where the run at trtol 7 had settled within 3 mV after 250 ns. So the regulators' levels do not integrate well on a coarse step, and a fine run from that state would have to settle all over again.
 2. trtol 14 at the bench's step cut a third of the rejections and still varied the step, and moved vadj by up to 2.6 mV from the bench's run at 166 ns.
 3. trtol 50 at the bench's step gives exactly one step a time point and no rejections. vadj of the four phases stayed within 2 mV of the bench's run all through the 166 ns, the duty within 0.05%, and the quadrature error read 3.97 degrees at 166 ns against 4.14 at trtol 7 and 4.05 with the sparse solver instead of KLU.
 
