@@ -12,10 +12,10 @@ All were run on copies of that deck of sample 1, from the same operating point a
 
 | run of 800 MHz from the operating point | length | accepted | rejected | Newton iterations | CPU s |
 |---|---|---|---|---|---|
-| bench as it was: step 1/32 of the period, trtol 7 | 166 ns | 5634 | 1711 | 37414 | 171 |
-| step 1/16, trtol 7 | 450 ns | 14407 | 6806 | 110330 | 506 |
-| step 1/8, trtol 7 | 450 ns | 14433 | 6863 | 110594 | 515 |
-| step 1/8, trtol 50 | 450 ns | 2898 | 14 | 28520 | 132 |
+| bench as it was: step 1/32 of the period, trtol 7 | 166 ns | 5634 | 1711 | 38263 | 171 |
+| step 1/16, trtol 7 | 450 ns | 14407 | 6806 | 111179 | 506 |
+| step 1/8, trtol 7 | 450 ns | 14433 | 6863 | 111443 | 515 |
+| step 1/8, trtol 50 | 450 ns | 2898 | 14 | 29369 | 132 |
 | step 1/32, trtol 14 | 166 ns | 4811 | 826 | 32850 | 148 |
 | step 1/32, trtol 50 | 166 ns | 4265 | 0 | 27133 | 112 |
 
