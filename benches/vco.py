@@ -70,17 +70,22 @@ OFF_GRID = 0.37
 # the bare ring's top deck is sized for the loaded top over this ratio
 BARE_GUESS_RATIO = 0.72
 
-# Start-up decks are judged over a window of twice JUDGED_CYCLES periods of the settled band that
-# opens at a fixed time, so a ring that is still speeding up at the end is judged too. From rest the
-# bias needs about 75 ns at tt and several hundred at ss before nbias is up, and nbias creeps for
-# longer, so that window opens late. From a latched state the ring settles within 1 degree in under
-# 8 ns and the buffers re-bias in about 7 ns. Judged from 40 ns, the lowest band at ss still read
-# 0.13 degrees, and 0.08 from 55 ns, so the latched window opens at 55 ns, near where the lowest
-# band's window opened before, and the faster bands' decks end earlier.
-REST_JUDGED_FROM = 257e-9
-LATCHED_JUDGED_FROM = 55e-9
+# Start-up decks run in blocks of SETTLE_BLOCK_PERIODS periods of the settled band, and their judged
+# window opens at the end of the first SETTLED_BLOCKS blocks in a row in which nbias averaged within
+# BIAS_TOLERANCE of its operating point and the ring's core supply averaged within CORE_TOLERANCE of
+# the block before. The window holds twice JUDGED_CYCLES periods of the settled band, so a ring below
+# half speed there is not judged, nor is a start that has not settled by REST_LATEST or LATCHED_LATEST,
+# where its deck stops. From rest nbias creeps for microseconds at ss (5% low at 257 ns, 3% at
+# 290 ns), so its tolerance is wide and the core supply tells when the ring has come up.
+SETTLE_BLOCK_PERIODS = 2
+SETTLED_BLOCKS = 2
+BIAS_TOLERANCE = 0.1
+CORE_TOLERANCE = 0.005
+REST_LATEST = 500e-9
+LATCHED_LATEST = 150e-9
 JUDGED_CYCLES = 8
 GAP_LIMIT_DEG = 1.0
+SETTLE_NODES = ("nbias", "xring.vcore")
 STARTS = ("rest", "latch0101", "latch1010")
 
 
@@ -160,7 +165,7 @@ def temperature_sweep(temp):
 
 
 def write_deck(path, header, netlist, vdd, code, vctrl, loaded=True, start="kick", step=BUFFERED_STEP,
-               stop=STOP, save_from=SETTLE, nodeset=None, sweep_to=None, temp=None, middle=None):
+               stop=STOP, save_from=SETTLE, nodeset=None, sweep_to=None, temp=None, middle=None, settle=None):
     """Write one transient deck; start is 'kick', 'rest', 'latch0101' or 'latch1010'.
 
     loaded adds the four buffers and their loads (see `buffers`). nodeset names a file of
@@ -168,6 +173,8 @@ def write_deck(path, header, netlist, vdd, code, vctrl, loaded=True, start="kick
     a deck that solves the operating point from 27 C to that temperature instead, and writes
     every node's voltage. temp overrides the header's temperature. middle, in volts, kicks the
     ring about that level at once instead of finding it with a first run (see `kick_centre`).
+    settle, a tuple (block, blocks, judged, bias level) of `settling_run`, runs a start until it
+    has settled and been judged instead of to stop.
     """
     if not 0 <= code <= 63:
         raise BenchError(f"band code {code} is outside 0 to 63")
@@ -194,6 +201,9 @@ def write_deck(path, header, netlist, vdd, code, vctrl, loaded=True, start="kick
     data = path.with_suffix(".data").name
     if sweep_to is not None:
         analysis = f"{temperature_sweep(sweep_to)}\nwrdata {data} all"
+    elif settle is not None:
+        nodes = " ".join(f"v({node})" for node in PHASES + SETTLE_NODES)
+        analysis = settling_run(step, *settle, uic=uic) + f"\nwrdata {data} {nodes}"
     else:
         phases = " ".join(f"v({node})" for node in PHASES)
         analysis = f"tran {step:.3g} {stop:.3g} {save_from:.3g} {step:.3g} {uic}\nwrdata {data} {phases}"
@@ -337,25 +347,140 @@ def window(header, netlist, workdir, temp=None):
     return parse_window(ngspice.run(deck))
 
 
-def start_gaps(header, netlist, workdir, vdd, code, vctrl, start, expected, nodeset=None):
-    """The largest gap error in degrees over the last periods of a start, and the frequency there.
+def settling_run(step, block, blocks, judged, bias_level, uic=""):
+    """Control lines of a start-up run that stops once settled and judged (see SETTLE_BLOCK_PERIODS).
 
-    The gap error is None when fewer than JUDGED_CYCLES periods fall in the judged window, and
-    the frequency is None when the ring stands. expected is the band's settled frequency.
+    The run pauses at the end of every block, measures it, and goes on to the next block until the
+    window opens, then runs the judged time more. It stops after `blocks` blocks if it never settles.
+    It echoes the window's start (0 when it never opened) as window_opens.
+    """
+    nodes = " ".join(f"v({node})" for node in PHASES + SETTLE_NODES)
+    stop = blocks * block + judged + OFF_GRID * step
+    return "\n".join([
+        f"save {nodes}",
+        "let count = 0", "let steady = 0", "let opens = 0", "let core_last = -1",
+        f"stop when time > {block:.6g}",
+        f"tran {step:.3g} {stop:.6g} 0 {step:.3g} {uic}".rstrip(),
+        "while opens = 0",
+        f"  let block_from = count * {block:.6g}",
+        f"  let block_to = block_from + {block:.6g}",
+        "  meas tran core_mean avg v(xring.vcore) from=$&block_from to=$&block_to",
+        "  meas tran bias_mean avg v(nbias) from=$&block_from to=$&block_to",
+        "  let steady = steady + 1",
+        f"  if ( abs(core_mean - core_last) > {CORE_TOLERANCE:g} or abs(bias_mean - {bias_level:.6g}) > "
+        f"{BIAS_TOLERANCE * bias_level:.6g} )",
+        "    let steady = 0",
+        "  end",
+        "  let core_last = core_mean",
+        "  let count = count + 1",
+        f"  if steady >= {SETTLED_BLOCKS}",
+        "    let opens = block_to",
+        "    break",
+        "  end",
+        f"  if count >= {blocks}",
+        "    break",
+        "  end",
+        "  delete all",
+        f"  let block_next = block_to + {block:.6g}",
+        "  stop when time > $&block_next",
+        "  resume",
+        "end",
+        "delete all",
+        "if opens > 0",
+        f"  let judged_to = opens + {judged:.6g}",
+        "  stop when time > $&judged_to",
+        "  resume",
+        "end",
+        'echo "window_opens = $&opens"',
+    ])
+
+
+def block_means(time, value, block, count):
+    """Means of value over the first `count` blocks of `block` seconds from time 0."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    area = np.concatenate(([0.0], np.cumsum(np.diff(time) * 0.5 * (value[1:] + value[:-1]))))
+    edges = np.arange(count + 1) * block
+    return np.diff(np.interp(edges, time, area)) / block
+
+
+def settled_from(time, bias, core, bias_level, block):
+    """Start of the judged window by the rule of SETTLE_BLOCK_PERIODS, or None when the run never settled.
+
+    time, bias (nbias) and core (the ring's core supply) are the run's saved points from time 0,
+    and bias_level is nbias at the operating point. Only whole blocks inside the run count.
+    """
+    time = np.asarray(time, dtype=float)
+    if time.size < 2 or not 0.0 <= time[0] < 0.01 * block or not np.all(np.diff(time) > 0):
+        raise measure.MeasureError("the settling needs the run's points from its start in order")
+    for wave in (bias, core):
+        if np.shape(wave) != time.shape or not np.all(np.isfinite(wave)):
+            raise measure.MeasureError("a settling wave is garbled or differs in length from the time axis")
+    if not (math.isfinite(bias_level) and bias_level > 0 and block > 0):
+        raise measure.MeasureError("the settling needs a positive bias level and block")
+    count = int(time[-1] / block * (1 + 1e-9))
+    biases = block_means(time, bias, block, count)
+    cores = block_means(time, core, block, count)
+    steady = 0
+    for index in range(1, count):
+        if (abs(cores[index] - cores[index - 1]) <= CORE_TOLERANCE
+                and abs(biases[index] - bias_level) <= BIAS_TOLERANCE * bias_level):
+            steady += 1
+        else:
+            steady = 0
+        if steady >= SETTLED_BLOCKS:
+            return (index + 1) * block
+    return None
+
+
+def bias_level(nodeset):
+    """nbias at the operating point, from the .nodeset file of `operating_point`."""
+    if nodeset is None:
+        raise BenchError("a start is judged against nbias at the operating point, and no nodeset was given")
+    found = re.findall(r"^\.nodeset\s+v\(nbias\)\s*=\s*(\S+)", Path(nodeset).read_text(errors="replace"),
+                       re.MULTILINE | re.IGNORECASE)
+    try:
+        level = float(found[-1])
+    except (IndexError, ValueError):
+        raise BenchError(f"{nodeset} holds no readable nbias") from None
+    if not (math.isfinite(level) and level > 0):
+        raise BenchError(f"{nodeset} sets nbias to {level}")
+    return level
+
+
+def start_gaps(header, netlist, workdir, vdd, code, vctrl, start, expected, nodeset=None):
+    """The largest gap error in degrees once a start has settled, the frequency there, and the window's start.
+
+    The gap error is None when the start never settled or fewer than JUDGED_CYCLES periods fall in
+    the judged window, and the frequency is None when the ring stands. expected is the band's
+    settled frequency.
     """
     Path(workdir).mkdir(parents=True, exist_ok=True)
+    level = bias_level(nodeset)
     step = 1.0 / (STEPS_PER_CYCLE * 1.25 * expected)
-    judged_from = REST_JUDGED_FROM if start == "rest" else LATCHED_JUDGED_FROM
-    stop = judged_from + 2 * JUDGED_CYCLES / expected + OFF_GRID * step
+    block = SETTLE_BLOCK_PERIODS / expected
+    blocks = math.ceil((REST_LATEST if start == "rest" else LATCHED_LATEST) / block)
+    settle = (block, blocks, 2 * JUDGED_CYCLES / expected, level)
     deck = write_deck(Path(workdir) / f"start_{start}_{code}.sp", header, netlist, vdd, code, vctrl, start=start,
-                      step=step, stop=stop, save_from=judged_from - 2 * step, nodeset=nodeset)
-    time, phases = _run(deck)
-    error = vco_sweep.gap_error_deg(time, phases, judged_from, least_cycles=JUDGED_CYCLES)
+                      step=step, nodeset=nodeset, settle=settle)
+    table = _run_settling(deck)
+    opens = settled_from(table["time"], table["v(nbias)"], table["v(xring.vcore)"], level, block)
+    if opens is None:
+        return None, None, None
+    window = table["time"] >= opens
+    phases = [table[f"v({node})"] for node in PHASES]
+    error = vco_sweep.gap_error_deg(table["time"], phases, opens, least_cycles=JUDGED_CYCLES)
     try:
-        running = ring_frequency(time, phases[0], least_cycles=2)
+        running = ring_frequency(table["time"][window], phases[0][window], least_cycles=2)
     except measure.MeasureError:
         running = None
-    return error, running
+    return error, running, opens
+
+
+def _run_settling(path):
+    ngspice.run(path, log=Path(path).with_suffix(".log"))
+    data = Path(path).with_suffix(".data")
+    return ngspice.read_table(data, ["time"] + [f"v({node})" for node in PHASES + SETTLE_NODES])
 
 
 class Oscillator(vco_sweep.CountedOscillator):
@@ -479,9 +604,11 @@ def main():
     curves = {band.code: (volts, [band.bottom, value, band.top]) for band, value in zip(chosen, middle)}
     for code, (_, freqs) in curves.items():
         print(f"band code {code}: " + ", ".join(f"{f / 1e6:.1f}" for f in freqs) + " MHz", file=sys.stderr)
-    for (code, _, start, _), (error, running) in zip(cases, gaps):
-        if error is not None:
-            verdict = f"worst gap {error:.2f} degrees from 90"
+    for (code, _, start, _), (error, running, opens) in zip(cases, gaps):
+        if opens is None:
+            verdict = "not settled"
+        elif error is not None:
+            verdict = f"worst gap {error:.2f} degrees from 90, judged from {opens * 1e9:.0f} ns"
         elif running is not None:
             verdict = f"runs at {running / 1e6:.1f} MHz at the end, too slow for {JUDGED_CYCLES} periods there"
         else:
@@ -514,11 +641,11 @@ def main():
     print(f"top_loaded_over_bare = {f_top_loaded / f_bare:.4f}")
     print(f"f_vlimit_mhz = {f_limit / 1e6:.2f}")
     print(f"drift_room_min_pct = {min(rooms):.2f}")
-    judged = [error for error, _ in gaps if error is not None]
+    judged = [error for error, _, _ in gaps if error is not None]
     if judged:
         print(f"start_gap_error_max_deg = {max(judged):.3f}")
     print(f"start_unjudged = {len(gaps) - len(judged)}")
-    print(f"start_failures = {sum(1 for error, _ in gaps if error is None or error > GAP_LIMIT_DEG)}")
+    print(f"start_failures = {sum(1 for error, _, _ in gaps if error is None or error > GAP_LIMIT_DEG)}")
     print(f"bench_cpu_s = {cpu_seconds():.0f}")
 
     if options.plot:

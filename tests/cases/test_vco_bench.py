@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -219,24 +220,137 @@ def test_bench_frequency_lengthens_a_short_deck(fake_runs, monkeypatch, tmp_path
     assert len(stops) == 2 and stops[1] >= vco.STOP > stops[0]
 
 
-@pytest.mark.parametrize("lags, error", [((0, 90, 180, 270), 0.0), ((0, 90, 183, 270), 3.0)])
-def test_start_gaps_judge_the_end_of_the_run(monkeypatch, tmp_path, lags, error):
-    def run(deck):
-        time = np.linspace(100e-9, 150e-9, 50000)
-        return time, [0.5 * (1 + np.sin(2 * np.pi * 400e6 * time - np.radians(lag))) for lag in lags]
+NBIAS = 0.76
 
-    monkeypatch.setattr(vco, "write_deck", lambda path, *args, **keywords: Path(path))
-    monkeypatch.setattr(vco, "_run", run)
-    found, running = vco.start_gaps("header", "cells", tmp_path, 1.8, 20, 0.5, "latch0101", 400e6)
+
+def settling_waves(core_step_at=40e-9, bias=NBIAS, lags=(0, 90, 180, 270), stop=150e-9, hz=400e6, swing=1.0):
+    """A started ring: the core supply falls from 1.5 to 1.0 V by a ramp that ends at core_step_at."""
+    time = np.linspace(0.0, stop, 60001)
+    core = 1.5 - 0.5 * np.clip(time / core_step_at, 0.0, 1.0)
+    table = {"time": time, "v(nbias)": np.full_like(time, bias), "v(xring.vcore)": core}
+    for node, lag in zip(vco.PHASES, lags):
+        table[f"v({node})"] = 0.9 + 0.5 * swing * np.sin(2 * np.pi * hz * time - np.radians(lag))
+    return table
+
+
+@pytest.fixture
+def nodeset(tmp_path):
+    path = tmp_path / "operating_point.inc"
+    path.write_text(f"* guess\n.nodeset v(pbias)=0.9\n.nodeset v(nbias)={NBIAS}\n.nodeset v(xring.vcore)=1.6\n")
+    return path
+
+
+def test_block_means_of_a_ramp():
+    time = np.linspace(0.0, 40e-9, 4001)
+    assert vco.block_means(time, time * 1e9, 10e-9, 4) == pytest.approx([5, 15, 25, 35])
+
+
+def test_settling_opens_after_two_steady_blocks():
+    # ramp ends at 50 ns: blocks 5 and 6 differ by 50 mV, 6 to 7 and 7 to 8 by nothing
+    table = settling_waves(core_step_at=50e-9)
+    assert vco.settled_from(table["time"], table["v(nbias)"], table["v(xring.vcore)"], NBIAS, 10e-9) == \
+        pytest.approx(80e-9)
+    # a flat core from the start opens after the third block
+    flat = np.full_like(table["time"], 1.2)
+    assert vco.settled_from(table["time"], table["v(nbias)"], flat, NBIAS, 10e-9) == pytest.approx(30e-9)
+    assert vco.settled_from(table["time"], table["v(nbias)"], flat, NBIAS, 20e-9) == pytest.approx(60e-9)
+
+
+@pytest.mark.parametrize("bias, opens", [(0.92 * NBIAS, 80e-9), (1.08 * NBIAS, 80e-9),
+                                         (0.88 * NBIAS, None), (1.12 * NBIAS, None)])
+def test_settling_waits_for_nbias_either_side(bias, opens):
+    table = settling_waves(core_step_at=50e-9, bias=bias)
+    found = vco.settled_from(table["time"], table["v(nbias)"], table["v(xring.vcore)"], NBIAS, 10e-9)
+    assert found == (None if opens is None else pytest.approx(opens))
+
+
+@pytest.mark.parametrize("share, settles", [(0.8, True), (1.2, False), (-1.2, False)])
+def test_settling_refuses_a_creeping_core(share, settles):
+    # CORE_TOLERANCE a block is the bound, in either direction
+    time = np.linspace(0.0, 200e-9, 20001)
+    core = 1.0 + share * vco.CORE_TOLERANCE * time / 10e-9
+    found = vco.settled_from(time, np.full_like(time, NBIAS), core, NBIAS, 10e-9)
+    assert (found is not None) == settles
+
+
+def test_settling_refuses_garbled_waves():
+    table = settling_waves()
+    time, bias, core = table["time"], table["v(nbias)"], table["v(xring.vcore)"]
+    garbled = core.copy()
+    garbled[100] = np.nan
+    with pytest.raises(measure.MeasureError):
+        vco.settled_from(time, bias, garbled, NBIAS, 10e-9)
+    with pytest.raises(measure.MeasureError):
+        vco.settled_from(time, bias, core[:-1], NBIAS, 10e-9)
+    with pytest.raises(measure.MeasureError):
+        vco.settled_from(time + 5e-9, bias, core, NBIAS, 10e-9)
+    with pytest.raises(measure.MeasureError):
+        vco.settled_from(time[::-1], bias, core, NBIAS, 10e-9)
+    with pytest.raises(measure.MeasureError):
+        vco.settled_from(time, bias, core, float("nan"), 10e-9)
+
+
+def test_bias_level_from_the_nodeset(nodeset, tmp_path):
+    assert vco.bias_level(nodeset) == NBIAS
+    with pytest.raises(vco.BenchError):
+        vco.bias_level(None)
+    for text in ("* guess\n.nodeset v(pbias)=0.9\n", ".nodeset v(nbias)=0.7x6\n", ".nodeset v(nbias)=-0.2\n"):
+        path = tmp_path / "bad.inc"
+        path.write_text(text)
+        with pytest.raises(vco.BenchError):
+            vco.bias_level(path)
+
+
+@pytest.fixture
+def fake_start(monkeypatch):
+    class Start:
+        table = None
+        decks = []
+
+    def write_deck(path, *args, **keywords):
+        Start.decks.append(keywords)
+        return Path(path)
+
+    monkeypatch.setattr(vco, "write_deck", write_deck)
+    monkeypatch.setattr(vco, "_run_settling", lambda deck: Start.table)
+    Start.decks = []
+    return Start
+
+
+@pytest.mark.parametrize("lags, error", [((0, 90, 180, 270), 0.0), ((0, 90, 183, 270), 3.0),
+                                         ((0, 270, 180, 90), 180.0)])
+def test_start_gaps_judge_the_settled_ring(fake_start, nodeset, tmp_path, lags, error):
+    fake_start.table = settling_waves(core_step_at=40e-9, lags=lags)
+    found, running, opens = vco.start_gaps("header", "cells", tmp_path, 1.8, 20, 0.5, "latch0101", 400e6, nodeset)
     assert found == pytest.approx(error, abs=0.05)
     assert running == pytest.approx(400e6, rel=1e-3)
+    # blocks of 5 ns: the ramp ends with the eighth, and the eleventh is the second steady one
+    assert opens == pytest.approx(55e-9)
+    block, blocks, judged, level = fake_start.decks[0]["settle"]
+    assert (block, judged, level) == pytest.approx((5e-9, 40e-9, NBIAS))
+    assert blocks == 30
 
 
-def test_start_gaps_of_a_standing_ring(monkeypatch, tmp_path):
-    time = np.linspace(100e-9, 150e-9, 5000)
-    monkeypatch.setattr(vco, "write_deck", lambda path, *args, **keywords: Path(path))
-    monkeypatch.setattr(vco, "_run", lambda deck: (time, [np.full_like(time, level) for level in (0, 1, 0, 1)]))
-    assert vco.start_gaps("header", "cells", tmp_path, 1.8, 20, 0.5, "latch0101", 400e6) == (None, None)
+def test_start_gaps_of_a_standing_ring(fake_start, nodeset, tmp_path):
+    table = settling_waves()
+    for node, level in zip(vco.PHASES, (0, 1, 0, 1)):
+        table[f"v({node})"] = np.full_like(table["time"], level)
+    fake_start.table = table
+    assert vco.start_gaps("header", "cells", tmp_path, 1.8, 20, 0.5, "rest", 400e6, nodeset)[:2] == (None, None)
+    assert fake_start.decks[0]["settle"][1] == 100
+
+
+def test_start_gaps_of_a_ring_still_speeding_up(fake_start, nodeset, tmp_path):
+    fake_start.table = settling_waves(core_step_at=400e-9)
+    assert vco.start_gaps("header", "cells", tmp_path, 1.8, 20, 0.5, "rest", 400e6, nodeset) == (None, None, None)
+
+
+def test_start_gaps_of_a_slow_ring_are_not_judged(fake_start, nodeset, tmp_path):
+    # settled from 55 ns, but at 180 MHz the 40 ns left hold fewer than 8 periods
+    fake_start.table = settling_waves(core_step_at=40e-9, stop=95e-9, hz=180e6)
+    error, running, opens = vco.start_gaps("header", "cells", tmp_path, 1.8, 20, 0.5, "rest", 400e6, nodeset)
+    assert error is None and opens == pytest.approx(55e-9)
+    assert running == pytest.approx(180e6, rel=1e-2)
 
 
 def test_kick_run_finds_the_middle_from_the_four_phases():
@@ -247,3 +361,51 @@ def test_kick_run_finds_the_middle_from_the_four_phases():
     assert "let kick_level = (mean_p0 + mean_p90 + mean_p180 + mean_p270) / 4" in lines
     assert lines.index("  quit 1") < lines.index("let kick_level = (mean_p0 + mean_p90 + mean_p180 + mean_p270) / 4")
     assert lines[-2:] == ["alterparam kick_middle = $&kick_level", "reset"]
+
+
+SETTLING_DECK = """* settling run on an RC stand-in for the oscillator
+.subckt ring supply p0 p90 p180 p270
+Rcore supply vcore 1k
+Ccore vcore 0 {core_farads}
+Vp0 p0 0 sin(0.9 0.5 1g 0 0 0)
+Vp90 p90 0 sin(0.9 0.5 1g 0 0 -90)
+Vp180 p180 0 sin(0.9 0.5 1g 0 0 180)
+Vp270 p270 0 sin(0.9 0.5 1g 0 0 90)
+.ends
+Vsupply supply 0 pwl(0 0 1n 1.5)
+Xring supply p0 p90 p180 p270 ring
+Vbias nbias 0 pwl(0 0 20n 0.76)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{analysis}
+wrdata settling.data v(p0) v(p90) v(p180) v(p270) v(nbias) v(xring.vcore)
+quit 0
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("core_farads, settles", [("10p", True), ("100p", False)])
+def test_settling_run_stops_where_the_bench_opens_the_window(tmp_path, core_farads, settles):
+    from coiquad import ngspice
+
+    block, blocks, judged = 4e-9, 25, 16e-9
+    analysis = vco.settling_run(10e-12, block, blocks, judged, NBIAS)
+    deck = tmp_path / "settling.sp"
+    deck.write_text(SETTLING_DECK.format(core_farads=core_farads, analysis=analysis))
+    log = ngspice.run(deck)
+    echoed = float(re.findall(r"^window_opens = (\S+)", log, re.MULTILINE)[-1])
+    table = ngspice.read_table(tmp_path / "settling.data", ["time", "v(nbias)", "v(xring.vcore)"])
+    opens = vco.settled_from(table["time"], table["v(nbias)"], table["v(xring.vcore)"], NBIAS, block)
+    if settles:
+        # means of blocks k - 1 and k of a 10 ns rise to 1.5 V differ by 0.61 exp(-0.4 k) V, within
+        # 5 mV from k = 13, and k = 14 is the second such block
+        assert vco.CORE_TOLERANCE == 0.005 and vco.SETTLED_BLOCKS == 2
+        assert opens == pytest.approx(60e-9)
+        assert echoed == pytest.approx(opens)
+        assert table["time"][-1] == pytest.approx(opens + judged, abs=0.1e-9)
+    else:
+        assert opens is None and echoed == 0
+        assert table["time"][-1] == pytest.approx(blocks * block, abs=0.1e-9)
