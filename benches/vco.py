@@ -75,8 +75,13 @@ BARE_GUESS_RATIO = 0.72
 # BIAS_TOLERANCE of its operating point and the ring's core supply averaged within CORE_TOLERANCE of
 # the block before. The window holds twice JUDGED_CYCLES periods of the settled band, so a ring below
 # half speed there is not judged, nor is a start that has not settled by REST_LATEST or LATCHED_LATEST,
-# where its deck stops. From rest nbias creeps for microseconds at ss (5% low at 257 ns, 3% at
-# 290 ns), so its tolerance is wide and the core supply tells when the ring has come up.
+# where its deck stops. A latched ring starts with the bias at its operating point and settles in 6
+# to 8 periods.
+#
+# From rest the window opens at REST_JUDGED_FROM at the earliest. The core supply settles well before
+# the ring does there: at tt in the lowest band the rule alone opened at 105 ns, where v2i's reference
+# still dips and the ring slows from 349 to 315 MHz, and the gaps read 1.86 degrees. nbias creeps for
+# microseconds at ss (5% low at 257 ns, 3% at 290 ns), so a tighter nbias bound would never be met.
 SETTLE_BLOCK_PERIODS = 2
 SETTLED_BLOCKS = 2
 BIAS_TOLERANCE = 0.1
@@ -85,6 +90,7 @@ REST_LATEST = 500e-9
 LATCHED_LATEST = 150e-9
 JUDGED_CYCLES = 8
 GAP_LIMIT_DEG = 1.0
+REST_JUDGED_FROM = 257e-9
 SETTLE_NODES = ("nbias", "xring.vcore")
 STARTS = ("rest", "latch0101", "latch1010")
 
@@ -347,19 +353,22 @@ def window(header, netlist, workdir, temp=None):
     return parse_window(ngspice.run(deck))
 
 
-def settling_run(step, block, blocks, judged, bias_level, uic=""):
+def settling_run(step, block, blocks, judged, bias_level, first=0, uic=""):
     """Control lines of a start-up run that stops once settled and judged (see SETTLE_BLOCK_PERIODS).
 
     The run pauses at the end of every block, measures it, and goes on to the next block until the
-    window opens, then runs the judged time more. It stops after `blocks` blocks if it never settles.
-    It echoes the window's start (0 when it never opened) as window_opens.
+    window opens, then runs the judged time more. The window opens after `first` blocks at the
+    earliest, so the blocks before the last few of those are not measured. The run stops after
+    `blocks` blocks if it never settles. It echoes the window's start (0 when it never opened) as
+    window_opens.
     """
     nodes = " ".join(f"v({node})" for node in PHASES + SETTLE_NODES)
     stop = blocks * block + judged + OFF_GRID * step
+    skipped = max(0, first - SETTLED_BLOCKS - 1)
     return "\n".join([
         f"save {nodes}",
-        "let count = 0", "let steady = 0", "let opens = 0", "let core_last = -1",
-        f"stop when time > {block:.6g}",
+        f"let count = {skipped}", "let steady = 0", "let opens = 0", "let core_last = -1",
+        f"stop when time > {(skipped + 1) * block:.6g}",
         f"tran {step:.3g} {stop:.6g} 0 {step:.3g} {uic}".rstrip(),
         "while opens = 0",
         f"  let block_from = count * {block:.6g}",
@@ -373,7 +382,7 @@ def settling_run(step, block, blocks, judged, bias_level, uic=""):
         "  end",
         "  let core_last = core_mean",
         "  let count = count + 1",
-        f"  if steady >= {SETTLED_BLOCKS}",
+        f"  if ( steady >= {SETTLED_BLOCKS} and count >= {first} )",
         "    let opens = block_to",
         "    break",
         "  end",
@@ -404,11 +413,12 @@ def block_means(time, value, block, count):
     return np.diff(np.interp(edges, time, area)) / block
 
 
-def settled_from(time, bias, core, bias_level, block):
+def settled_from(time, bias, core, bias_level, block, first=0):
     """Start of the judged window by the rule of SETTLE_BLOCK_PERIODS, or None when the run never settled.
 
     time, bias (nbias) and core (the ring's core supply) are the run's saved points from time 0,
-    and bias_level is nbias at the operating point. Only whole blocks inside the run count.
+    and bias_level is nbias at the operating point. Only whole blocks inside the run count, and the
+    window opens after `first` blocks at the earliest.
     """
     time = np.asarray(time, dtype=float)
     if time.size < 2 or not 0.0 <= time[0] < 0.01 * block or not np.all(np.diff(time) > 0):
@@ -428,7 +438,7 @@ def settled_from(time, bias, core, bias_level, block):
             steady += 1
         else:
             steady = 0
-        if steady >= SETTLED_BLOCKS:
+        if steady >= SETTLED_BLOCKS and index + 1 >= first:
             return (index + 1) * block
     return None
 
@@ -460,11 +470,12 @@ def start_gaps(header, netlist, workdir, vdd, code, vctrl, start, expected, node
     step = 1.0 / (STEPS_PER_CYCLE * 1.25 * expected)
     block = SETTLE_BLOCK_PERIODS / expected
     blocks = math.ceil((REST_LATEST if start == "rest" else LATCHED_LATEST) / block)
-    settle = (block, blocks, 2 * JUDGED_CYCLES / expected, level)
+    first = math.ceil(REST_JUDGED_FROM / block) if start == "rest" else 0
+    settle = (block, blocks, 2 * JUDGED_CYCLES / expected, level, first)
     deck = write_deck(Path(workdir) / f"start_{start}_{code}.sp", header, netlist, vdd, code, vctrl, start=start,
                       step=step, nodeset=nodeset, settle=settle)
     table = _run_settling(deck)
-    opens = settled_from(table["time"], table["v(nbias)"], table["v(xring.vcore)"], level, block)
+    opens = settled_from(table["time"], table["v(nbias)"], table["v(xring.vcore)"], level, block, first)
     if opens is None:
         return None, None, None
     window = table["time"] >= opens

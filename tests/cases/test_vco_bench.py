@@ -326,9 +326,9 @@ def test_start_gaps_judge_the_settled_ring(fake_start, nodeset, tmp_path, lags, 
     assert running == pytest.approx(400e6, rel=1e-3)
     # blocks of 5 ns: the ramp ends with the eighth, and the eleventh is the second steady one
     assert opens == pytest.approx(55e-9)
-    block, blocks, judged, level = fake_start.decks[0]["settle"]
+    block, blocks, judged, level, first = fake_start.decks[0]["settle"]
     assert (block, judged, level) == pytest.approx((5e-9, 40e-9, NBIAS))
-    assert blocks == 30
+    assert (blocks, first) == (30, 0)
 
 
 def test_start_gaps_of_a_standing_ring(fake_start, nodeset, tmp_path):
@@ -340,6 +340,19 @@ def test_start_gaps_of_a_standing_ring(fake_start, nodeset, tmp_path):
     assert fake_start.decks[0]["settle"][1] == 100
 
 
+def test_start_from_rest_is_judged_from_its_earliest_time(fake_start, nodeset, tmp_path):
+    fake_start.table = settling_waves(core_step_at=40e-9, stop=320e-9)
+    error, running, opens = vco.start_gaps("header", "cells", tmp_path, 1.8, 20, 0.5, "rest", 400e6, nodeset)
+    # 257 ns is within the 52nd block of 5 ns
+    assert opens == pytest.approx(260e-9) and error == pytest.approx(0.0, abs=0.05)
+    assert fake_start.decks[0]["settle"][4] == 52
+    table = fake_start.table
+    assert vco.settled_from(table["time"], table["v(nbias)"], table["v(xring.vcore)"], NBIAS, 5e-9, 52) == \
+        pytest.approx(260e-9)
+    assert vco.settled_from(table["time"], table["v(nbias)"], table["v(xring.vcore)"], NBIAS, 5e-9, 0) == \
+        pytest.approx(55e-9)
+
+
 def test_start_gaps_of_a_ring_still_speeding_up(fake_start, nodeset, tmp_path):
     fake_start.table = settling_waves(core_step_at=400e-9)
     assert vco.start_gaps("header", "cells", tmp_path, 1.8, 20, 0.5, "rest", 400e6, nodeset) == (None, None, None)
@@ -348,7 +361,7 @@ def test_start_gaps_of_a_ring_still_speeding_up(fake_start, nodeset, tmp_path):
 def test_start_gaps_of_a_slow_ring_are_not_judged(fake_start, nodeset, tmp_path):
     # settled from 55 ns, but at 180 MHz the 40 ns left hold fewer than 8 periods
     fake_start.table = settling_waves(core_step_at=40e-9, stop=95e-9, hz=180e6)
-    error, running, opens = vco.start_gaps("header", "cells", tmp_path, 1.8, 20, 0.5, "rest", 400e6, nodeset)
+    error, running, opens = vco.start_gaps("header", "cells", tmp_path, 1.8, 20, 0.5, "latch1010", 400e6, nodeset)
     assert error is None and opens == pytest.approx(55e-9)
     assert running == pytest.approx(180e6, rel=1e-2)
 
@@ -387,19 +400,21 @@ quit 0
 """
 
 
-@pytest.mark.parametrize("core_farads, settles", [("10p", True), ("100p", False)])
-def test_settling_run_stops_where_the_bench_opens_the_window(tmp_path, core_farads, settles):
+@pytest.mark.parametrize("core_farads, first, settles", [("10p", 0, True), ("100p", 0, False), ("10p", 20, True)])
+def test_settling_run_stops_where_the_bench_opens_the_window(tmp_path, core_farads, first, settles):
     from coiquad import ngspice
 
     block, blocks, judged = 4e-9, 25, 16e-9
-    analysis = vco.settling_run(10e-12, block, blocks, judged, NBIAS)
+    analysis = vco.settling_run(10e-12, block, blocks, judged, NBIAS, first)
     deck = tmp_path / "settling.sp"
     deck.write_text(SETTLING_DECK.format(core_farads=core_farads, analysis=analysis))
     log = ngspice.run(deck)
     echoed = float(re.findall(r"^window_opens = (\S+)", log, re.MULTILINE)[-1])
     table = ngspice.read_table(tmp_path / "settling.data", ["time", "v(nbias)", "v(xring.vcore)"])
-    opens = vco.settled_from(table["time"], table["v(nbias)"], table["v(xring.vcore)"], NBIAS, block)
-    if settles:
+    opens = vco.settled_from(table["time"], table["v(nbias)"], table["v(xring.vcore)"], NBIAS, block, first)
+    if first:
+        assert opens == pytest.approx(first * block) and echoed == pytest.approx(opens)
+    elif settles:
         # means of blocks k - 1 and k of a 10 ns rise to 1.5 V differ by 0.61 exp(-0.4 k) V, within
         # 5 mV from k = 13, and k = 14 is the second such block
         assert vco.CORE_TOLERANCE == 0.005 and vco.SETTLED_BLOCKS == 2
