@@ -12,7 +12,6 @@ A tuning deck kicked the ring about the middle of its running swing, which it fo
 2. The band search measures one code at a time and narrows its bracket, with halving after four predicted probes. At tt the vco bench's search took 7 decks against 8. On tables of other shapes it never took more decks than before. Kept.
 3. The start from rest run to 10 ns before its window with four times the step, then at the window's step from every node's voltage (`.ic` on each node, without `uic`). At tt the highest band read 0.065 degrees and 942.42 MHz against 0.070 and 942.54 from the single deck, at 73 CPU s against 127. At ff the lowest band's coarse part took 55205 Newton iterations for 4502 accepted points, against 39735 for 8354 in the whole fine deck, so it cost more than it saved, and twice the step instead of four times took 57319. Rejected, and the start decks are as before.
 4. A longer maximum step in the pump's charge curve, 50 ps against 20: 33 s of analysis against about 55, but charges moved by up to 0.38 fC at tt and 0.62 fC at ff, as much as the scatter that trtol 1 was set to remove, as in attempt 5 of "Loop and model benches over their CPU budget". Rejected.
-
 5. Every start deck run in blocks of two periods of its band, pausing at each block's end, and judged once nbias was within 10% of its operating point and the ring's core supply had moved less than 5 mV from the block before in two blocks in a row. The deck stops 16 periods after that. A ring that stands is still judged (and fails), and one whose core supply still moves never opens its window and fails. From a latched state the window opened after 8 periods in the lowest band and 8 to 9 ns in the highest, and the gaps read 0.13 to 0.43 degrees against 0.03 to 0.10 from 55 ns, since the window now opens earlier. From rest the rule opened too early: at tt in the lowest band at 105 ns, where v2i's reference still dips and the ring slows from 349 to 315 MHz, so the gaps read 1.86 degrees, and the highest band at 99 ns read 0.77 degrees at 698 MHz against 953 MHz settled. The core supply settles well before the ring there. Kept for the latched starts, and the start from rest now opens at the first settled block from 257 ns on.
 
 ## Result
