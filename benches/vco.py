@@ -179,8 +179,8 @@ def write_deck(path, header, netlist, vdd, code, vctrl, loaded=True, start="kick
     a deck that solves the operating point from 27 C to that temperature instead, and writes
     every node's voltage. temp overrides the header's temperature. middle, in volts, kicks the
     ring about that level at once instead of finding it with a first run (see `kick_centre`).
-    settle, a tuple (block, blocks, judged, bias level) of `settling_run`, runs a start until it
-    has settled and been judged instead of to stop.
+    settle, the arguments (block, blocks, judged, bias level, first) of `settling_run`, runs a
+    start until it has settled and been judged instead of to stop.
     """
     if not 0 <= code <= 63:
         raise BenchError(f"band code {code} is outside 0 to 63")
