@@ -44,7 +44,8 @@ XLp fb_load fb_clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 XLn fb_load fb_clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cw_fb_clk fb_clk vss 10f
 
-.tran 25p 260n
+* ten steps a clk cycle, as in the divider bench; against 25 ps no ratio moved
+.tran 125p 260n
 
 .control
 set num_threads=1

@@ -56,7 +56,8 @@ foreach f 800e6 400e6
     reset
   end
   let stop = 256/$f
-  let step_max = 0.01/$f
+  * 50 steps a cycle moved the delays by at most 3 ps and the duties by at most 0.23% against 100
+  let step_max = 0.02/$f
   tran 5p $&stop 0 $&step_max
   let period = 1/$f
   let vmid = 0.5*v(vdd)[0]

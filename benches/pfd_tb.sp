@@ -51,7 +51,10 @@ Xlpf_off cp_off vctrl_off 0 lpf
 .control
 set num_threads=1
 let failures = 0
-tran 10p 90n
+
+* The run ends 3 ns after the first UP pulse with en high (it falls near 67 ns). A 20 ps step moved no
+* edge figure by more than 1.6 ps against a 10 ps step, and the supply current by 0.2%.
+tran 20p 70n 0 20p
 
 * pulse widths in the third reference cycle
 let half = 0.5*v(vdd_pfd)[0]

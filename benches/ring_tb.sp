@@ -49,7 +49,9 @@ Ctap270 tap270 vss 20f
 .options method=trap
 .control
 set num_threads=1
-tran 5p 60n 0 5p
+* 10 ps is about 240 steps a cycle. Against 5 ps it moved no gap by more than 0.002 degrees and the
+* decay by 7 ps.
+tran 10p 60n 0 10p
 
 * slicing levels
 * Every node is sliced at the middle of its own swing over the last 10 ns.
