@@ -33,7 +33,9 @@ Xfaster clk faster_out mod_out faster_mod vss vdd vdd vss tspc23
 Cw_out out vss 1.5f
 Cw_mod_out mod_out vss 1.5f
 
-.tran 10p 160n
+* ten steps a clk cycle, as in the divider bench; against 10 ps no ratio moved and the parked levels
+* moved by under 2 mV
+.tran 125p 160n
 
 .control
 set num_threads=1
