@@ -1,6 +1,6 @@
 * cp_gain_tb: the pump behind the pfd, its net charge per cycle over the modulator's swing of fb lag, and its gain around the lock offset
-* The static pumps of cp_tb but one are left out, so the transient carries the pfd, the pump, one unit pump
-* and their biases.
+* The static pumps of cp_tb are left out. The unit pump sits in a circuit of its own, solved once after the
+* transient, so the transient carries only the pfd, its pump and their bias.
 
 .include $SIGNOFF_HEADER
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -12,21 +12,14 @@
 Vbias_pfd vdd_bias_pfd 0 {vdd}
 Vpfd vdd_pfd 0 {vdd}
 Vpump vdd_pump 0 {vdd}
-Vstatic vdd_static 0 {vdd}
 
 * logic levels through 1 kohm
 Vhigh high_src 0 {vdd}
 Rhigh high_src high 1k
 Rlow low 0 1k
 
-* a static pump at code 1 on a bias of its own, for the unit current
-* Each pump holds its bias lines with 17 pF of its own, so a pump that shares the pfd pump's bias
-* doubles that hold and moves the lock offset; this one does not share it.
-Vbias vdd_bias 0 {vdd}
-Xbias vdd_bias 0 vref_lo vref_hi nbias pcp ncp bias
+* pump output held mid-window
 Vout meter 0 0.85
-Xup1 high low low high high high low low low low low pcp ncp up1 vdd_static 0 cp
-Vm_up1 meter up1 0
 
 * clocks through 50 ohm with 200 ps edges
 * fb runs one cycle at -5 ns, then one cycle at each lag from -5 to +5 ns, two VCO periods at 400 MHz
@@ -66,17 +59,6 @@ Vm_pfd cp_out meter 0
 .control
 set num_threads=1
 let failures = 0
-
-* unit current: the pump at code 1 with UP held on, out held by the meter
-op
-let unit_mid = -i(vm_up1)
-if ( length(unit_mid) = 0 )
-  echo FAIL: no unit current
-  quit 1
-end
-let unit_ua = unit_mid*1e6
-print unit_ua
-set unit_amp = "$&unit_mid"
 
 * net charge per cycle against the lag, and the tail once every pulse is over
 tran 20p 324.5n 0 20p
@@ -179,6 +161,36 @@ let charges[13] = charge13
 let tails[13] = tail13
 let charges[14] = charge14
 let tails[14] = tail14
+
+* unit current: a static pump at code 1 with UP held on, out held by the meter, on a bias of its own
+* Each pump holds its bias lines with 17 pF of its own, so a pump that shared the pfd pump's bias would
+* double that hold and move the lock offset. A circuit of its own keeps it out of the transient.
+set charge_plot = $curplot
+setcs header = "$SIGNOFF_HEADER"
+circbyline * cp_gain_tb unit pump
+circbyline .include $header
+circbyline .include spice/bias.sp
+circbyline .include spice/cp.sp
+circbyline Vbias vdd_bias 0 {vdd}
+circbyline Vstatic vdd_static 0 {vdd}
+circbyline Vhigh high_src 0 {vdd}
+circbyline Rhigh high_src high 1k
+circbyline Rlow low 0 1k
+circbyline Xbias vdd_bias 0 vref_lo vref_hi nbias pcp ncp bias
+circbyline Vout meter 0 0.85
+circbyline Xup1 high low low high high high low low low low low pcp ncp up1 vdd_static 0 cp
+circbyline Vm_up1 meter up1 0
+circbyline .end
+op
+let unit_mid = -i(vm_up1)
+if ( length(unit_mid) = 0 )
+  echo FAIL: no unit current
+  quit 1
+end
+let unit_ua = unit_mid*1e6
+print unit_ua
+set unit_amp = "$&unit_mid"
+setplot $charge_plot
 
 * lock offset where the net charge crosses zero
 let crossings = 0
