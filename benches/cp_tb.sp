@@ -27,19 +27,6 @@ Vm_dn32 dn32 meter 0
 Vm_off meter off 0
 Vm_up1 meter up1 0
 
-* UP and DN pumps started by a supply ramp from 0 to vdd in 1 us, each behind its own bias as on the chip,
-* so each pair of bias lines carries one pump's 17 pF; nbias carries the four regulator tails and its wire
-Vramp vdd_ramp 0 pwl(0 0 1u {vdd})
-Rramp_high vdd_ramp high_ramp 1k
-Xbias_up vdd_ramp 0 lo_up hi_up nbias_up pcp_up ncp_up bias
-Xbias_dn vdd_ramp 0 lo_dn hi_dn nbias_dn pcp_dn ncp_dn bias
-Cnbias_up nbias_up 0 160f
-Cnbias_dn nbias_dn 0 160f
-Xup_ramp high_ramp low low high_ramp high_ramp low low low low low high_ramp pcp_up ncp_up up_ramp vdd_ramp 0 cp
-Xdn_ramp low high_ramp high_ramp low high_ramp low low low low low high_ramp pcp_dn ncp_dn dn_ramp vdd_ramp 0 cp
-Vm_up_ramp meter up_ramp 0
-Vm_dn_ramp dn_ramp meter 0
-
 .control
 set num_threads=1
 let failures = 0
@@ -83,8 +70,32 @@ if ( off_na > 20 )
 end
 
 * start-up after the supply ramp
+* UP and DN pumps started by a supply ramp from 0 to vdd in 1 us, each behind its own bias as on the chip,
+* so each pair of bias lines carries one pump's 17 pF; nbias carries the four regulator tails and its wire.
+* They sit in a circuit of their own, which keeps the static pumps out of the transient and each
+* circuit's netlist short (ngspice reads a long one in time that grows faster than its length).
 * Time is counted from the ramp's start, so it bounds the wait from any reset release after that.
+set static_failures = "$&failures"
+setcs header = "$SIGNOFF_HEADER"
+circbyline * cp_tb pumps from a supply ramp
+circbyline .include $header
+circbyline .include spice/bias.sp
+circbyline .include spice/cp.sp
+circbyline Rlow low 0 1k
+circbyline Vout meter 0 0.85
+circbyline Vramp vdd_ramp 0 pwl(0 0 1u {vdd})
+circbyline Rramp_high vdd_ramp high_ramp 1k
+circbyline Xbias_up vdd_ramp 0 lo_up hi_up nbias_up pcp_up ncp_up bias
+circbyline Xbias_dn vdd_ramp 0 lo_dn hi_dn nbias_dn pcp_dn ncp_dn bias
+circbyline Cnbias_up nbias_up 0 160f
+circbyline Cnbias_dn nbias_dn 0 160f
+circbyline Xup_ramp high_ramp low low high_ramp high_ramp low low low low low high_ramp pcp_up ncp_up up_ramp vdd_ramp 0 cp
+circbyline Xdn_ramp low high_ramp high_ramp low high_ramp low low low low low high_ramp pcp_dn ncp_dn dn_ramp vdd_ramp 0 cp
+circbyline Vm_up_ramp meter up_ramp 0
+circbyline Vm_dn_ramp dn_ramp meter 0
+circbyline .end
 tran 20n 40u
+let failures = $static_failures
 meas tran up_ramp_end avg i(vm_up_ramp) from=35u to=40u
 meas tran dn_ramp_end avg i(vm_dn_ramp) from=35u to=40u
 if ( length(up_ramp_end) = 0 or length(dn_ramp_end) = 0 )
