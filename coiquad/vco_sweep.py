@@ -1,6 +1,9 @@
 """Band figures of the ring oscillator and its start-up verdict."""
 
 import math
+import os
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -387,3 +390,190 @@ class CountedOscillator:
         found = self.pool.map(lambda job: self.run(job, *guesses[job]), fresh)
         self.known.update(zip(fresh, found))
         return [self.known[job] for job in jobs]
+
+
+# ngspice's note of a circuit it could not load, which `source` prints without failing
+NOT_LOADED = re.compile(r"no circuit loaded|circuit not parsed", re.IGNORECASE)
+
+
+class Session:
+    """One ngspice process in pipe mode that holds a parsed circuit and runs analyses on it in turn.
+
+    Parsing the loaded oscillator takes about a third of a tuning deck, and a `reset` parses it
+    again, so a bench's tuning points are run as alterations of one circuit. Every command's
+    output goes to the log and is checked as ngspice.run checks a batch log.
+    """
+
+    def __init__(self, deck, log):
+        self.deck, self.log = Path(deck), Path(log)
+        self.count = 0
+        self.stream = open(self.log, "w")
+        self.process = subprocess.Popen(["ngspice", "-p"], cwd=self.deck.parent, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1,
+                                        env=dict(os.environ, SPICE_NO_DATASEG_CHECK="1"))
+        text = self.send(["set num_threads=1", f"source {self.deck.name}"])
+        if NOT_LOADED.search(text) or "Circuit:" not in text:
+            self.close()
+            raise ngspice.SimulationError(f"{self.deck.name}: the circuit did not load (log {self.log})")
+
+    def send(self, lines):
+        """Run the command lines and return their output; a failure in it raises SimulationError."""
+        if self.process is None:
+            raise ngspice.SimulationError(f"{self.deck.name}: the session is closed")
+        self.count += 1
+        marker = f"session_done_{self.count}"
+        try:
+            self.process.stdin.write("\n".join(lines) + f"\necho {marker}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise ngspice.SimulationError(f"{self.deck.name}: ngspice has stopped (log {self.log})") from None
+        output = []
+        for line in self.process.stdout:
+            output.append(line)
+            if line.strip() == marker:
+                break
+        else:
+            self.stream.write("".join(output))
+            self.close()
+            raise ngspice.SimulationError(f"{self.deck.name}: ngspice stopped before {marker} (log {self.log})")
+        text = "".join(output)
+        self.stream.write(text)
+        self.stream.flush()
+        found = ngspice.FAILURE.search(text)
+        if found:
+            line = text[text.rfind("\n", 0, found.start()) + 1:text.find("\n", found.end())]
+            raise ngspice.SimulationError(f"{self.deck.name}: {line.strip()} (log {self.log})")
+        return text
+
+    def close(self):
+        """Quit ngspice and wait for it, so that its CPU time counts as the caller's children's."""
+        if self.process is None:
+            return
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
+        self.process.stdout.read()
+        self.process.wait()
+        self.process = None
+        self.stream.close()
+
+
+def session_netlist(text):
+    """A tuning deck from vco.write_deck made into a circuit for a session.
+
+    The control block and the kick's parameter go, and the kick's .ic line becomes a hold: each
+    ring node is tied to its own source through 1 milliohm while the node `hold` is at 1 V and time is
+    0, which is during the transient's operating point alone, as with .ic. The sources can then be
+    altered between runs without parsing the circuit again. At time above 0 the holds carry no
+    current at all.
+    """
+    if ".control" not in text or len(re.findall(r"^\.ic ", text, re.MULTILINE)) != 1:
+        raise SweepError("the tuning deck has no control block or not one .ic line to replace")
+    text = text[:text.index(".control")] + ".end\n"
+    text = re.sub(r"^\.param kick_middle=.*\n", "", text, flags=re.MULTILINE)
+    holds = ["* ring start, held during the transient's operating point", "Vhold hold vss 0"]
+    for node in _vco().PHASES:
+        holds += [f"Vkick_{node} kick_{node} vss 0",
+                  f"Bkick_{node} {node} kick_{node} I = (v({node}) - v(kick_{node})) * v(hold) * (time > 0 ? 0 : 1e3)"]
+    return re.sub(r"^\.ic .*$", "\n".join(holds), text, count=1, flags=re.MULTILINE)
+
+
+class SessionOscillator(CountedOscillator):
+    """A CountedOscillator whose decks run in one ngspice session (see Session), on one core.
+
+    Each point alters the band bits, vctrl and the ring's start of the one circuit, and runs the
+    counted deck's analyses as counted_deck does, with the same steps, windows and reruns. A point
+    without a middle first solves the operating point with the ring free, kicks the ring about
+    half its core supply for KICK_RUN_STEPS steps and takes the running middle from that, as the
+    batch deck's kick run does. Use it as a context manager, so that ngspice quits and its time
+    is counted where the points were run.
+    """
+
+    def __init__(self, header, netlist, workdir, vdd, window, nodeset=None, temp=None, guide=None):
+        super().__init__(header, netlist, workdir, vdd, window, nodeset=nodeset, temp=temp, guide=guide)
+        self.session = None
+        self.points = 0
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *error):
+        self.close()
+
+    def close(self):
+        if self.session is not None:
+            self.session.close()
+            self.session = None
+
+    def open(self):
+        vco = _vco()
+        workdir = Path(self.workdir)
+        workdir.mkdir(parents=True, exist_ok=True)
+        deck = vco.write_deck(workdir / "tuning_session.sp", self.header, self.netlist, self.vdd, 1,
+                              self.low, nodeset=self.nodeset, temp=self.temp, middle=0.0)
+        deck.write_text(session_netlist(deck.read_text()))
+        self.session = Session(deck, workdir / "tuning_session.log")
+        self.session.send(["optran 1 1 1 50p 150n 0", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"])
+
+    def kicks(self, middle):
+        vco = _vco()
+        return [f"alter vkick_{node} dc = {middle + (vco.KICK if sign == '+' else -vco.KICK):.6f}"
+                for node, sign in zip(vco.PHASES, "--++")]
+
+    def kick_run(self, step):
+        """The running middle from a short run kicked about half the core supply (see vco.kick_centre)."""
+        vco = _vco()
+        text = self.session.send(["alter vhold dc = 0", "op", "let kick_level = v(xring.vcore) / 2",
+                                  "print kick_level", "destroy all"])
+        level = ngspice.measures(text, ["kick_level"])["kick_level"]
+        stop = vco.KICK_RUN_STEPS * step
+        lines = ["alter vhold dc = 1"] + self.kicks(level) + [f"tran {step:.3g} {stop:.3g} 0 {step:.3g}"]
+        names = [f"mean_{node}" for node in vco.PHASES]
+        lines += [f"meas tran {name} avg v({node}) from={stop / 3:.3g} to={stop:.3g}"
+                  for name, node in zip(names, vco.PHASES)]
+        text = self.session.send(lines + ["destroy all"])
+        means = ngspice.measures(text, names)
+        return sum(means.values()) / len(means)
+
+    def deck(self, code, vctrl, expected, middle):
+        """Frequency and running middle of one point, as counted_deck gives them."""
+        vco = _vco()
+        if self.session is None:
+            self.open()
+        self.points += 1
+        expected = expected or FIRST_GUESS_HZ
+        name = f"f_counted_{code}_{vctrl:.3f}" + (f"_{self.temp:g}C" if self.temp is not None else "")
+        names = ["time"] + [f"v({node})" for node in vco.PHASES]
+        point = [f"alter vbit{bit} dc = {self.vdd if code >> bit & 1 else 0}" for bit in range(6)]
+        point.append(f"alter vcontrol dc = {vctrl:.4f}")
+        self.session.send(point)
+        data = Path(self.workdir) / f"{name}.data"
+        for _ in range(4):
+            step, settle, stop = counted_window(expected, vco.OFF_GRID)
+            kick = self.kick_run(step) if middle is None else middle
+            self.session.send(["alter vhold dc = 1"] + self.kicks(kick)
+                              + [f"tran {step:.3g} {stop:.3g} {settle:.3g} {step:.3g}",
+                                 f"wrdata {data.name} {' '.join(names[1:])}", "destroy all"])
+            table = ngspice.read_table(data, names)
+            try:
+                value = vco.ring_frequency(table["time"], table["v(p0)"], least_cycles=MEASURED_PERIODS - 1)
+            except measure.MeasureError:
+                expected = short_deck_guess(table["time"], table["v(p0)"], expected)
+                continue
+            found = running_middle(table["time"], [table[column] for column in names[1:]])
+            if step > 1.0 / (STEPS_PER_PERIOD * value):
+                expected = value
+            elif middle is not None and abs(found - middle) > MIDDLE_TOLERANCE:
+                middle = found
+            else:
+                return value, found
+        raise SweepError(f"{name}: no frequency after four runs")
+
+    def run(self, job, expected, middle=None):
+        value, found = self.deck(*job, expected, middle)
+        self.middles[job] = found
+        if middle is None:
+            self.found += 1
+        return value
