@@ -411,10 +411,13 @@ class Session:
         self.process = subprocess.Popen(["ngspice", "-p"], cwd=self.deck.parent, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1,
                                         env=dict(os.environ, SPICE_NO_DATASEG_CHECK="1"))
-        text = self.send(["set num_threads=1", f"source {self.deck.name}"])
-        if NOT_LOADED.search(text) or "Circuit:" not in text:
+        try:
+            text = self.send(["set num_threads=1", f"source {self.deck.name}"])
+            if NOT_LOADED.search(text) or "Circuit:" not in text:
+                raise ngspice.SimulationError(f"{self.deck.name}: the circuit did not load (log {self.log})")
+        except ngspice.SimulationError:
             self.close()
-            raise ngspice.SimulationError(f"{self.deck.name}: the circuit did not load (log {self.log})")
+            raise
 
     def send(self, lines):
         """Run the command lines and return their output; a failure in it raises SimulationError."""
