@@ -326,9 +326,10 @@ class CountedOscillator:
 
     Called with (code, end) pairs, end being 'low', 'high' or a vctrl in volts, it returns their
     frequencies in Hz, running the new ones on the pool (one after another without one). It is
-    the measure that bands.search and the model bench's tuning points take, so every bench
-    chooses its bands alike. guide is another CountedOscillator of the same ring at another
-    temperature, whose window ends size the decks here.
+    the measure that bands.search takes in the vco bench, and SessionOscillator runs the same
+    decks for the model, loop and integer benches, so every bench chooses its bands alike. guide
+    is another CountedOscillator of the same ring at another temperature, whose window ends size
+    the decks here.
     """
 
     def __init__(self, header, netlist, workdir, vdd, window, nodeset=None, temp=None, pool=None, guide=None):
