@@ -519,7 +519,10 @@ class SessionOscillator(CountedOscillator):
                               self.low, nodeset=self.nodeset, temp=self.temp, middle=0.0)
         deck.write_text(session_netlist(deck.read_text()))
         self.session = Session(deck, workdir / "tuning_session.log")
-        self.session.send(["optran 1 1 1 50p 150n 0", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"])
+        # only the phases and the core supply that the kick run reads are kept
+        saved = " ".join(f"v({node})" for node in vco.PHASES)
+        self.session.send(["optran 1 1 1 50p 150n 0", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+                           f"save {saved} v(xring.vcore)"])
 
     def kicks(self, middle):
         vco = _vco()
