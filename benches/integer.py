@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from coiquad import bands, measure, ngspice, spur, supply, vco_sweep  # noqa: E402
+from coiquad import bands, measure, ngspice, spur, supply  # noqa: E402
 from coiquad.meter import Meter  # noqa: E402
 from model import trim  # noqa: E402
 import loop  # noqa: E402
@@ -134,16 +134,17 @@ def lock_point(bench, meter):
     temperature = vco.corner_temp(header)
     with meter.part("oscillator_state", f"oscillator operating point, 27 C to {temperature:g} C"):
         guess = vco.operating_point(header, cells, measured, vdd, 0.5 * (low + high), temperature)
-    ring = vco_sweep.SessionOscillator(header, cells, measured, vdd, (low, high), nodeset=guess)
-    with meter.part("band", "band rule and vctrl for 800 MHz"), ring:
+    ring = vco.Oscillator(header, cells, measured, vdd, (low, high), nodeset=guess)
+    with meter.part("band", "band rule"):
         table = bands.Table(ring)
         try:
             chosen = bands.search(table)
             picked = chosen[bands.choose(TARGET_HZ, chosen)]
         except bands.BandError as error:
             raise SystemExit(f"band rule: {error}")
-        meter.say(f"band {picked.code} of {[entry.code for entry in chosen]} from {table.asked} oscillator decks")
+    meter.say(f"band {picked.code} of {[entry.code for entry in chosen]} from {table.asked} oscillator decks")
 
+    with meter.part("vctrl", "vctrl for 800 MHz"):
         points = [(low, picked.bottom), (high, picked.top)]
         for _ in range(SECANT_STEPS):
             (v0, f0), (v1, f1) = points[-2], points[-1]
@@ -338,8 +339,7 @@ def main():
         fragment = modulator(bench)
         table, log = locked_run(bench, needs, fragment, meter)
         figures = analyse(bench, needs, table, log)
-    except (vco.BenchError, vco_sweep.SweepError, ngspice.SimulationError, measure.MeasureError,
-            supply.SupplyError) as error:
+    except (vco.BenchError, ngspice.SimulationError, measure.MeasureError, supply.SupplyError) as error:
         raise SystemExit(f"integer: {error}") from error
     for name, value in meter.parts.items():
         figures[f"cpu_{name}_s"] = value

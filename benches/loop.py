@@ -284,14 +284,14 @@ def blocks(bench, meter, workdir):
     temperature = vco.corner_temp(header)
     with meter.part("oscillator_state", f"oscillator operating point, 27 C to {temperature:g} C"):
         guess = vco.operating_point(header, cells, measured, vdd, 0.5 * (low + high), temperature)
-    ring = vco_sweep.SessionOscillator(header, cells, measured, vdd, (low, high), nodeset=guess)
+    ring = vco_sweep.CountedOscillator(header, cells, measured, vdd, (low, high), nodeset=guess)
 
     def oscillator(band, vctrl):
         if (band, vctrl) not in ring.known:
             meter.say(f"loaded oscillator, band {band} at {vctrl:.3f} V")
         return ring([(band, vctrl)])[0]
 
-    with meter.part("band", "band rule, vctrl for the target and Kvco"), ring:
+    with meter.part("band", "band rule, vctrl for the target and Kvco"):
         try:
             chosen = bands.search(ring)
             picked = chosen[bands.choose(TARGET_HZ, chosen)]

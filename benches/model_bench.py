@@ -305,8 +305,8 @@ def measure_blocks(header, netlist, workdir, vdd, corner, meter):
         low, high = vco.window(header, netlist, blocks)
     with meter.part("oscillator_state", f"oscillator operating point, 27 C to {temperature:g} C"):
         guess = vco.operating_point(header, netlist, blocks, vdd, 0.5 * (low + high), temperature)
-    with meter.part("bands", "band rule and tuning points"), \
-            vco_sweep.SessionOscillator(header, netlist, blocks, vdd, (low, high), nodeset=guess) as oscillator:
+    oscillator = vco_sweep.CountedOscillator(header, netlist, blocks, vdd, (low, high), nodeset=guess)
+    with meter.part("bands", "band rule and tuning points"):
         try:
             chosen = bands.search(bands.Table(oscillator))
         except bands.BandError as error:
