@@ -384,10 +384,12 @@ from ``coiquad/control.py``.
        phases bench runs one transient a frequency, the loop's settling run is shorter, and the pump hold
        fault is judged on a bench of the pump and bias alone. The filter fault is judged on a filter bench
        of its own, the loop's cold transistor run starts from its presets at a finer step, and the tuning
-       decks take their kick level from decks already run.
+       decks take their kick level from decks already run. The phases run steps at exactly its own
+       step, the latched start decks stop once settled, and the block decks end after their last judged
+       event.
      - Each bench prints its CPU seconds and ``.ci/run`` its wall and CPU time. Still open
-       (``ci_cpu_budget``): 274.7 CPU-minutes in the clean-clone CI run of 5a0c55b, of which the phases
-       samples took 73.
+       (``ci_cpu_budget``): 227.7 CPU-minutes and 2727 s in the clean-clone CI run of 87bcfdd, under
+       the 240 of two cores but over the 200 asked for.
    * - H5
      - major
      - The ring's noise term moved between runs of the same circuits and was the largest term at ff.

@@ -24,7 +24,7 @@ lock and walks or hops the frequency while the clock runs.
 
 Every figure here is from the schematic (junction areas and estimated wire loads, nothing drawn or
 extracted yet). Unless a row says otherwise it comes from one run: `.ci/run` on a clean clone of commit
-5a0c55b with an empty HOME, whose `signoff run signoff/coiquad.toml` ran every bench at its corners side by
+87bcfdd with an empty HOME, whose `signoff run signoff/coiquad.toml` ran every bench at its corners side by
 side on 8 cores and ended in SIGNOFF OPEN, every failed item being on the pending list. The figures are those
 the benches printed (`build/signoff/coiquad/spec/BENCH/CORNER/command.log`).
 
@@ -33,14 +33,14 @@ the benches printed (`build/signoff/coiquad/spec/BENCH/CORNER/command.log`).
 | range_low (lowest chosen band, bottom) | at most 400 MHz | 379.8 | 377.9 | 372.4 | vco bench |
 | range_high (highest chosen band, top) | at least 800 MHz | 953.7 | 866.8 | 932.2 | vco bench |
 | band_overlap (least, adjacent bands) | at least 10 % | 88.8 | 79.7 | 87.8 | vco bench |
-| quadrature, worst of ten mismatch samples at 800 MHz (deg) | at most 4 | 4.135, missed | | | phases bench, after 150 ns at 800 MHz |
-| duty, worst of ten samples, four outputs, 400, 600 and 800 MHz | at most 3 % | 1.39 | | | phases bench, regulators not settled at any frequency (`phases_regulator_settling`) |
+| quadrature, worst of ten mismatch samples at 800 MHz (deg) | at most 4 | 3.97 | | | phases bench, after 150 ns at 800 MHz, regulators not settled |
+| duty, worst of ten samples, four outputs, 400, 600 and 800 MHz | at most 3 % | 1.41 | | | phases bench, regulators not settled at any frequency (`phases_regulator_settling`) |
 | power, every analog block in lock at 801 MHz, loaded outputs | at most 25 mW, tt | 4.01 | | | integer bench |
 | ref_spur at 800 MHz (schematic; the row is on the extracted ring) | at most -35 dBc, ss | | -71.5 | | integer bench, record not resolved, pending |
 | jitter, 10 kHz to 25 MHz, worst fractional point (ps rms, estimate from device noise) | at most 40 | 27.8 | 28.6 | 34.8 | model bench |
 | phase_margin, least over bands, Nint 8 to 16, the window and the words of walked moves, logic's trim (deg) | at least 50 | 57.0 | 55.7 | 55.8 | model bench |
 | filter_margin (own row), the margin cases with the filter simulated at the corner, the rest from the committed parameter set of 97684b8 (deg) | at least 50 | 57.2 | 55.5 | 55.6 | filter bench, model on committed curves (`filter_bench_parameter_set`) |
-| pump_bias_power (own row), cp and bias, en high at code 63 or en low (mW) | at most 0.7 | 0.18 | 0.20 | 0.22 | pump bench |
+| pump_bias_power (own row), cp and bias, en high at code 63 or en low (mW) | at most 0.7 | 0.20 | 0.18 | 0.22 | pump bench |
 | settle, 10% move counted from the register write, modulator and dither running (us) | at most 5 | 10, not settled | 10, not settled | 10, not settled | model bench, missed |
 | model_agreement, largest difference per cycle over the peak phase error | at most 20 % | 4.4 | 11.6 | 2.1 | loop bench, settling run against the model |
 | lock_typical (16-cycle error at N = 15 3/8) | at most 100 ppm, tt | -26.2 | | | loop bench, settling run |
@@ -49,15 +49,15 @@ the benches printed (`build/signoff/coiquad/spec/BENCH/CORNER/command.log`).
 | logic_reset, outputs unknown 8 cycles after reset | 0 | 0 | | | reset bench |
 | logic route and slack rows | | | | | flow not built yet, listed in `signoff/pending` |
 
-The quadrature row had read as met (3.49 degrees in the CI run of 7138b0a) because the phases bench took
-its figures about 100 ns before the duty regulators had settled. It now runs 800 MHz for 150 ns, and
-sample 1 reads 4.135 degrees, close to the 3.99 to 4.13 that a 500 ns run of the same sample reads
-(`doc/failures/phases-regulator-settling.md`). The bench also judges its own settling from how fast each
-regulator's vadj still moves between the halves of the measured window (10 mV/us at most). By that bound no
-frequency of any sample has settled (`unsettled_frequencies = 3` in all ten), so the count is printed and the
-settling is listed as `phases_regulator_settling`. A start from short probe runs did not converge and cost
-more (`doc/failures/phases-probe-start.md`). The quadrature row is listed until the ring's and the buffers'
-matching are improved.
+The quadrature row is met by 0.03 degree, and only just. The phases bench now steps at exactly 1/32 of the
+800 MHz period, with ngspice's truncation tolerance raised so that it neither shortens nor rejects steps
+(`doc/failures/phases-bench-cost.md`). Sample 1 read 4.135 degrees before that change and 3.969 after it,
+and 3.935 at 1/48 of the period, so the fixed step is the more accurate of the two. The bench still measures
+after 150 ns at 800 MHz, before the duty regulators have settled: by its own bound (vadj moving at most
+10 mV/us between the halves of the measured window) no frequency of any sample has settled
+(`unsettled_frequencies = 3` in all ten), and a 500 ns run of sample 1 on the earlier step read 3.99 to
+4.13 degrees (`doc/failures/phases-regulator-settling.md`). So the row will hold only once the ring's and the
+buffers' matching leave room, and that is listed with the settling as `phases_regulator_settling`.
 
 The spur row is judged at ss on the drawn and extracted ring, which is not built yet. On the schematic the
 integer bench read -71.5 dBc at ss, but its seven measured reference cycles were still 1190 ppm off lock there
@@ -94,17 +94,17 @@ with it 2 ns late. Both runs use a relative tolerance of 2e-3.
 | figure of our own (goal) | bound | tt | ss | ff | run |
 |---|---|---|---|---|---|
 | start failures: rest and both latched states, lowest and highest chosen band, every gap within 1° of 90° after settling | 0 | 0 | 0 | 0 | vco bench |
-| worst gap after a start (degrees from 90) | | 0.07 | 0.09 | 0.10 | vco bench |
+| worst gap after a start (degrees from 90), judged from the first settled block | | 0.20 | 0.41 | 0.30 | vco bench |
 | divider counts against the modulator, transistor run | 0 errors of at least 6 | 0 of 7 | 0 of 7 | 0 of 7 | loop bench, transistor run |
-| filter change over the expected pump charge, early / late fb_clk | 0.5 to 2 | 1.03 / 0.87 | 1.09 / 0.70 | 1.01 / 0.88 | loop bench, transistor run |
+| filter change over the expected pump charge, early / late fb_clk | 0.5 to 2 | 1.01 / 0.87 | 1.09 / 0.63 | 1.00 / 0.88 | loop bench, transistor run |
 | divider errors at 800 MHz, every ratio 5 to 20 in modulator steps | 0 | 0 | 0 | 0 | divider bench |
-| least counting limit over the corners less 1.2 times the greatest v2i limit | at least 0 | | | 2300 − 1.2 × 1056.2 = 1032.6 | divider and vco benches |
-| least room left for a target at the other end of −40 to 125 °C | at least 0 | 1.60 % | 1.46 % | 4.06 % | vco bench |
-| jitter term at 405 MHz: modulator (ps) | at most 18 | 19.3 | 14.9 | 24.7 | model bench |
-| jitter term: pump folding, worst of 405 and 795 MHz (ps) | at most 8 | 2.6 | 3.7 | 1.5 | model bench |
-| jitter term at 405 MHz: v2i and bias (ps) | at most 12 | 11.7 | 14.3 | 8.6 | model bench |
-| jitter term at 405 MHz: ring (ps) | at most 9 | 15.5 | 15.8 | 23.5 | model bench |
-| jitter term at 405 MHz: filter resistors and pump current in power sum (ps) | at most 5 | 8.3 | 10.2 | 6.3 | model bench |
+| least counting limit over the corners less 1.2 times the greatest v2i limit | at least 0 | | | 2300 − 1.2 × 1057.6 = 1030.9 | divider and vco benches |
+| least room left for a target at the other end of −40 to 125 °C | at least 0 | 1.63 % | 1.62 % | 4.05 % | vco bench |
+| jitter term at 405 MHz: modulator (ps) | at most 18 | 16.0 | 12.6 | 20.5 | model bench |
+| jitter term: pump folding, worst of 405 and 795 MHz (ps) | at most 8 | 2.4 | 3.2 | 2.3 | model bench |
+| jitter term at 405 MHz: v2i and bias (ps) | at most 12 | 12.5 | 15.3 | 9.2 | model bench |
+| jitter term at 405 MHz: ring (ps) | at most 9 | 16.6 | 17.2 | 25.6 | model bench |
+| jitter term at 405 MHz: filter resistors and pump current in power sum (ps) | at most 5 | 8.8 | 10.9 | 6.6 | model bench |
 
 Other figures of the same run:
 
@@ -112,13 +112,13 @@ Other figures of the same run:
 |---|---|---|---|
 | window vref_lo / vref_hi from the bias block (V) | 0.504 / 1.198 | 0.481 / 1.137 | 0.528 / 1.259 |
 | chosen band codes | 29, 34 | 33, 38 | 22, 26 |
-| least band span, largest band spacing | 2.161, 1.162 | 2.007, 1.143 | 2.158, 1.149 |
+| least band span, largest band spacing | 2.162, 1.161 | 2.008, 1.142 | 2.158, 1.149 |
 | Kvco/f over the chosen bands and window (1/V) | 0.89 to 1.34 | 0.83 to 1.32 | 0.88 to 1.25 |
-| top code at vref_hi, bare / loaded by the buffers (MHz) | 2103.9 / 1513.0 | 1696.9 / 1225.8 | 2643.5 / 1892.2 |
+| top code at vref_hi, bare / loaded by the buffers (MHz) | 2108.3 / 1516.3 | 1699.7 / 1227.4 | 2646.7 / 1894.9 |
 | loaded top over bare top (design review G4 asks 0.8 at ss) | 0.719 | 0.722 | 0.716 |
-| highest chosen band with vctrl at vdd (MHz) | 1056.2 | 950.3 | 1020.0 |
+| highest chosen band with vctrl at vdd (MHz) | 1057.6 | 951.2 | 1020.9 |
 | divider: highest frequency at which every ratio 5 to 20 counts right (MHz, 100 MHz steps) | 3000 | 2300 | 3600 |
-| band chosen for 768.75 MHz, icp_code from the logic's trim, pump gain around its lock offset | 34, 19, 1.00 | 38, 23, 0.91 | 26, 20, 1.02 |
+| band chosen for 768.75 MHz, icp_code from the logic's trim, pump gain around its lock offset | 34, 16, 1.03 | 38, 19, 0.90 | 26, 16, 1.04 |
 | Kvco of that band at lock (MHz/V) | 779 | 626 | 732 |
 | settling run: within 100 ppm after (us) | 0.47 | 0.87 | 0.91 |
 | quadrature error at 400 MHz, worst of ten samples (deg) | 4.35 | | |
@@ -130,36 +130,39 @@ and have not been redrawn since. The oscillator's drift with temperature at a fi
 
 ### Simulation cost
 
-CPU seconds as each bench printed them in the clean-clone CI run of 5a0c55b, with up to eight bench jobs
+CPU seconds as each bench printed them in the clean-clone CI run of 87bcfdd, with up to eight bench jobs
 sharing 8 cores, so each is slower than on an idle machine.
 
 | run | tt | ss | ff |
 |---|---|---|---|
-| vco bench | 1035 | 842 | 1096 |
-| model bench | 699 | 666 | 801 |
-| divider bench | 212 | 222 | 276 |
-| loop bench, whole | 836 | 802 | 1142 |
-| loop bench, transistor run | 391 | 344 | 615 |
-| integer bench | 1050 | 847 | |
-| phases bench, each of ten samples (4357 in all) | 356 to 493 | | |
-| pump bench | 2 | 6 | 8 |
+| vco bench | 702 | 608 | 731 |
+| model bench | 630 | 569 | 705 |
+| divider bench | 234 | 261 | 310 |
+| loop bench, whole | 866 | 876 | 1177 |
+| loop bench, transistor run | 405 | 381 | 609 |
+| integer bench | 928 | 759 | |
+| phases bench, each of ten samples (3023 in all) | 268 to 336 | | |
+| pump bench | 1 | 7 | 10 |
 | filter bench | 2 | 2 | 2 |
-| hop bench | 139 | | |
-| logic bench (no corner) | 79 | | |
+| hop bench | 130 | | |
+| logic bench (no corner) | 71 | | |
 | reset bench (no corner) | under 1 | | |
 
-The whole run took 3126 s of wall time and 274.7 CPU-minutes (302.3 in the run before, on 7b508fb). The
-three faults now take 83 s after the rows instead of 1092, because the filter fault is judged on the filter
-bench (1.4 to 2 CPU s a corner) instead of the model bench. The loop's cold transistor run starts from its
-presets and takes 1/70 of a ring period below 0 C, which needs 28% fewer Newton iterations at ff
-(`doc/failures/loop-bench-cost.md`). The tuning decks take their kick level from decks already run, and the
-band search probes one code at a time (`doc/failures/vco-model-bench-cost.md`). The phases samples, the vco
-bench's six start decks and the model's ring noise are unchanged, and they hold most of what is left. The run
-is still over the 200 CPU-minutes that leave room on a machine of two cores once the flow and the extracted
-ring are added, so `ci_cpu_budget` stays open. The load of CI does not explain much of it: `signoff sim` of the
-vco bench at tt on 5a0c55b, with three other benches beside it on 8 cores, took 1020 CPU s against 1035 in
-CI. The loop and integer benches solve with KLU, and the divider bench searches
-its counting limit from the top with short runs first (`doc/failures/divider-bench-cost.md`).
+The whole run took 2727 s of wall time and 227.7 CPU-minutes, against 3126 s and 274.7 in the run of 5a0c55b.
+The benches took about 211 of those minutes, the three faults 74 s after the rows, and the unit tests, the
+block decks and the set-up the rest. Three changes made the difference. The phases run steps at exactly its
+own step, which removed the steps that ngspice cut and rejected at every edge (each sample 268 to 336 CPU s
+against 356 to 493, `doc/failures/phases-bench-cost.md`). The vco bench's latched starts stop 16 periods after
+the bias and core supply have settled, at half their former cost, while the starts from rest still open their
+window at 257 ns (`doc/failures/vco-model-bench-cost.md`). The block decks end after the last event they judge,
+at steps sized to what they measure, and carry no static circuit through a transient
+(`doc/failures/block-decks-cost.md`). All tuning decks of a bench in one ngspice session saved nothing once
+the sign-off's own ngspice settings were in place (`doc/failures/tuning-deck-parse-cost.md`). The run is under
+the 240 CPU-minutes that two cores can run in 120 minutes, but over the 200 that leave room for the flow and
+the extracted ring, so `ci_cpu_budget` stays open. The model's ring noise, the integer bench's record, the
+loop's transistor run and the starts from rest hold most of what is left. The loop and integer benches solve
+with KLU, and the divider bench searches its counting limit from the top with short runs first
+(`doc/failures/divider-bench-cost.md`).
 
 ### Phase-domain model
 

@@ -150,27 +150,27 @@ four CPU-minutes, since the vco bench judges the same drift at every corner in s
 
 Quadrature and duty come from the phases bench: v2i, ring, the four buffers with their regulators, the bias
 block, the divider's clock-input load on every tap and a clkbuf_16 input with 50 fF on every output, in one
-transient at 800, 600 and 400 MHz. The ten mismatch samples below are from the clean-clone CI run of commit 7138b0a (schematic, tt,
-27 °C). The gaps, duty cycles and share of each stage of an earlier run of the same samples (commit 231e080,
+transient at 800, 600 and 400 MHz. The ten mismatch samples below are from the clean-clone CI run of commit 87bcfdd (schematic, tt,
+27 °C), measured after 150 ns at 800 MHz and 16 cycles at 600 and 400 MHz, before the duty regulators have settled. The gaps, duty cycles and share of each stage of an earlier run of the same samples (commit 231e080,
 with the buffers' longer self-bias resistors) are in `doc/runs/phases_tt.txt`, and three samples at each end of the temperature range
 are in `doc/runs/phases_temperature.txt`.
 
 | sample | quadrature error at 800 MHz (deg) | at 400 MHz (deg) | worst duty error over 400, 600 and 800 MHz (%) |
 |---|---|---|---|
-| 1 | 3.49 | 4.35 | 0.83 |
-| 2 | 1.65 | 1.00 | 0.79 |
-| 3 | 1.50 | 2.30 | 0.71 |
-| 4 | 1.00 | 2.29 | 0.93 |
-| 5 | 1.33 | 2.69 | 0.72 |
-| 6 | 1.47 | 0.87 | 0.62 |
-| 7 | 1.88 | 2.72 | 0.71 |
-| 8 | 2.43 | 1.99 | 0.67 |
-| 9 | 1.61 | 2.03 | 0.83 |
-| 10 | 1.08 | 2.16 | 1.09 |
+| 1 | 3.97 | 3.61 | 1.36 |
+| 2 | 1.01 | 1.28 | 1.32 |
+| 3 | 1.85 | 1.85 | 1.03 |
+| 4 | 1.66 | 1.84 | 1.41 |
+| 5 | 1.78 | 2.97 | 1.02 |
+| 6 | 0.92 | 1.36 | 1.20 |
+| 7 | 2.18 | 1.97 | 1.26 |
+| 8 | 2.30 | 2.03 | 1.00 |
+| 9 | 2.08 | 2.20 | 1.25 |
+| 10 | 1.76 | 1.89 | 1.33 |
 
 In the run of 231e080, at 800 MHz the ring, the buffers' first stage, the rest of each buffer and the regulator moved the gaps by
-similar amounts (up to 1.7°), while the coupling capacitors moved them by less than 0.1°. The step of 1/32 of
-the 800 MHz period leaves about 0.35° of numerical error in the worst sample (3.00° at 1/48).
+similar amounts (up to 1.7°), while the coupling capacitors moved them by less than 0.1°. Every step of the
+run is exactly 1/32 of the 800 MHz period, and the worst sample reads 3.935° at 1/48 against 3.969°.
 
 Power comes from the integer bench, which runs the whole loop on transistors at N = 16 with one supply branch
 a block. From the clean-clone CI run of commit 7138b0a (schematic, tt, 799 MHz, outputs loaded as above):
