@@ -59,10 +59,8 @@ foreach f 800e6 400e6
     alterparam kick=150u
     reset
   end
-  * The run ends one 16-cycle window at 400 MHz (two at 800 MHz) after the cycle judged at 1 us, and the
-  * regulator current and the last vadj are read in that window. Against a run to 1.2 us no figure moved.
   let step_max = 0.025/$f
-  tran 5p 1.04u 0 $&step_max
+  tran 5p 1.2u 0 $&step_max
   let period = 1/$f
   let vmid = 0.5*v(vdd)[0]
   let failures = 0
@@ -82,7 +80,7 @@ foreach f 800e6 400e6
   * The mean voltage is what the regulator holds, and it integrates accurately on a coarse time step,
   * whereas a thresholded copy of the output picks up errors of a step at every edge.
   let window = 16*period
-  let windows = floor(1.04u/window)
+  let windows = floor(1.2u/window)
   let settle_ns = 0
   let k = 0
   while k < windows
@@ -103,8 +101,8 @@ foreach f 800e6 400e6
 
   * vadj at the end and the regulator's supply current
   meas tran vadj_early find v(vadj) at=12n
-  meas tran vadj_end find v(vadj) at=1.03u
-  meas tran i_reg avg i(Vreg) from=1u to=1.04u
+  meas tran vadj_end find v(vadj) at=1.19u
+  meas tran i_reg avg i(Vreg) from=1u to=1.2u
   if ( length(vadj_end) > 0 and length(i_reg) > 0 and length(vadj_early) > 0 )
   else
     echo FAIL: no vadj or regulator current at $f

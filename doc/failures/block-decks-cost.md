@@ -11,7 +11,6 @@ The fixes, each checked against the figures of the deck before it:
 | Deck | Change | Largest change of a figure |
 |---|---|---|
 | pfd_tb | run to 70 ns, 20 ps step | 1.6 ps on an edge figure, 0.2% on the supply current |
-| dutyreg_tb | run to 1.04 us, step unchanged | none at the printed digits (vadj 0.4 uV) |
 | ring_tb | 10 ps step (about 240 a cycle) | 0.002 degrees on a gap, 7 ps on the decay |
 | outbuf_tb | 1/50 of a period | 3 ps on a delay, 0.23% on a duty, 0.3 fF on the input charge |
 | mmd_tb, tspc23_tb | 125 ps, ten steps a clk cycle | no ratio, under 2 mV on a parked level |
@@ -26,7 +25,7 @@ Measured on commit a9ff292 (tt, schematic, `ngspice -b` on each deck with `rusag
 
 | Deck | Before | After | Time points before | after |
 |---|---|---|---|---|
-| dutyreg_tb | 385 | 283 | 83245 | 72109 |
+| dutyreg_tb, run to 1.04 us (reverted, see below) | 385 | 283 | 83245 | 72109 |
 | pfd_tb | 230 | 94 | 9176 | 3640 |
 | cp_gain_tb | 189 | 83 | 16664 | 16664 |
 | cp_tb | 98 | 43 | 2011 | 2011 |
@@ -36,3 +35,5 @@ Measured on commit a9ff292 (tt, schematic, `ngspice -b` on each deck with `rusag
 | tspc23_tb | 25 | 11 | | |
 
 The dutyreg runs before and after were not made side by side, and their Newton iterations fell by 13% (375 to 325 thousand), so about 335 CPU-s is the fairer figure for it at equal load. The decks left alone (v2i_tb, bias_tb, vforce_tb, lpf_tb) cost about 100 CPU-s.
+
+The dutyreg deck first ended at 1.04 us, which moved no figure, but it also cut the check that the output stays within 1% of half the supply after 1 us from ten 16-cycle windows at 800 MHz to two. That is a weaker check, so the deck runs to 1.2 us again and keeps its former cost.
