@@ -389,7 +389,8 @@ from ``coiquad/control.py``.
        event.
      - Each bench prints its CPU seconds and ``.ci/run`` its wall and CPU time. Still open
        (``ci_cpu_budget``): 227.7 CPU-minutes and 2727 s in the clean-clone CI run of 87bcfdd, under
-       the 240 of two cores but over the 200 asked for.
+       the 240 of two cores but over the 200 asked for, and 258.7 in a second run of the same work
+       (4b7504f).
    * - H5
      - major
      - The ring's noise term moved between runs of the same circuits and was the largest term at ff.

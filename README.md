@@ -157,9 +157,11 @@ the bias and core supply have settled, at half their former cost, while the star
 window at 257 ns (`doc/failures/vco-model-bench-cost.md`). The block decks end after the last event they judge,
 at steps sized to what they measure, and carry no static circuit through a transient
 (`doc/failures/block-decks-cost.md`). All tuning decks of a bench in one ngspice session saved nothing once
-the sign-off's own ngspice settings were in place (`doc/failures/tuning-deck-parse-cost.md`). The run is under
-the 240 CPU-minutes that two cores can run in 120 minutes, but over the 200 that leave room for the flow and
-the extracted ring, so `ci_cpu_budget` stays open. The model's ring noise, the integer bench's record, the
+the sign-off's own ngspice settings were in place (`doc/failures/tuning-deck-parse-cost.md`). A second fresh-clone run of 4b7504f (the same
+work, with the dutyreg deck back at 1.2 us) spent 258.7 CPU-minutes and 3160 s, every bench 10 to 30% dearer
+with the same figures, so the figure varies by about 15% between runs here. The 240 CPU-minutes that two
+cores can run in 120 minutes are not held with room, and the 200 that leave room for the flow and the
+extracted ring are not met, so `ci_cpu_budget` stays open. The model's ring noise, the integer bench's record, the
 loop's transistor run and the starts from rest hold most of what is left. The loop and integer benches solve
 with KLU, and the divider bench searches its counting limit from the top with short runs first
 (`doc/failures/divider-bench-cost.md`).
