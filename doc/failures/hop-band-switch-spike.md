@@ -12,9 +12,23 @@ Two more copies of the deck had the ring's bit inverters at l=2 in place of l=0.
 
 The same bench run outside sign-off at ss and ff (python3 benches/hop.py with each corner's header, commit 862a43c) chose hops that switch few units on: codes 33 to 39 at ss (6 units on, none off) and 24 to 28 at ff (4 on). Their peaks over the target were 0.8% and 1.1%, with 0 bad pulses, against 7.8% at tt, where code 29 to 34 switches 34 units on and 29 off. The spike grows with the units that switch on, as the charge reading expects, so the hop between codes with the most bits changing is the one to judge.
 
+## Steered head units
+
+A third attempt, on a copy of the ring, gave each unit a second switch (w=4 l=0.15) from its tail to a dump node, driven by the bit again through one more minimum inverter, so that an off unit's current flows into a diode-connected nfet_01v8 and its tail stays near the core supply. With the dump diode at w=4 l=1 the dump node sat at 1.39 V before the hop against vcore at 1.20 V, and the first cycle after the hop still ran at 886 MHz (9.8% over the target in the hop bench). At w=5.5 l=1 it sat at 1.27 V, the first cycle ran at 824 MHz, and the hop bench read 1.35% over the target (2.9% before the pre-hop error is taken out), a shortest period of 1215 ps and no bad pulses. The vco bench at tt on the same copy chose the same bands (29 and 34) with the range, overlap, loaded top and start gaps within 0.1% and 0.02 degree of the ring without steering.
+
+The copy is not in spice/ring.sp yet. The hop deck's operating point no longer converges by gmin or source stepping on it, with or without a nodeset on the dump node, and falls back to the transient operating point (137 CPU s for the operating point alone, and 223 against 59 for the hop run). The loop, integer, phases and model benches all start from such operating points, and the model's `.noise` needs one, so the steering waits until its operating point converges. It goes in with the drawn ring, where the head array is laid out again.
+
+| hop bench at tt (schematic) | ring without steering | steered, dump diode w=4 l=1 | steered, dump diode w=5.5 l=1 |
+|---|---|---|---|
+| dump node before the hop (V) | none | 1.39 | 1.27 |
+| first cycle after the units switch on (MHz) | 873 | 886 | 824 |
+| peak over the target (%) | 7.8 | 9.8 | 1.35 |
+| shortest period (ps) | 998 | 1121 | 1215 |
+| hop run (CPU s) | 59 | 259 | 223 |
+
 ## Status
 
-The ring and v2i are unchanged, and the goal is listed as unmet. The likely remedy is in the ring: hold the tails of the off units near vcore (a steered dummy path, as in the pump), so that a unit switching on brings no charge. A logic that switches the bits in two steps does not help, as the runs show.
+The ring and v2i are unchanged, and the goal is listed as unmet after three attempts. Steering the off units' current into a dump node near the core supply meets it at tt on a copy, and waits for an operating point that converges. A logic that switches the bits in two steps does not help, as the runs show.
 
 | hop deck at tt (schematic) | bits together | rising bits 1.5 ns later | slow gates, together | slow gates, rising bits 4 ns later |
 |---|---|---|---|---|
