@@ -38,15 +38,17 @@ SETTLE_INTERVALS = 4
 COUNT_SEQUENCE = [5, 12, 6, 11, 7, 10, 8, 9, 13, 16, 14, 20, 15, 19, 17, 18]
 
 # The counting limit is searched on a 100 MHz grid from the 800 MHz run, the lowest counting run,
-# to 3.9 GHz, coming down from the top 400 MHz at a time. Every clock is first tried with a short
-# run that ends after the first two ratios of the sequence (5 and 12), since the step from 8 to 5
-# has failed first at every corner so far, and only a clock that passes it gets the whole
-# sequence. The short run is the same deck with an earlier stop, so its intervals are those of
-# the whole run.
+# to 3.9 GHz. The search starts from a guess made from the settle run: the limit times the lag of
+# the first steady fb_clk edge behind its clock edge came to 0.81 to 0.85 at tt, ss and ff (3000,
+# 2300 and 3600 MHz against lags of 284, 352 and 230 ps), so the guess is 0.83 over the lag. A
+# wrong guess costs runs, not accuracy. Every clock but the guess is first tried with a short run
+# that ends after the first two ratios of the sequence (5 and 12), since the step from 8 to 5 has
+# failed first at every corner so far, and only a clock that passes it gets the whole sequence.
+# The short run is the same deck with an earlier stop, so its intervals are those of the whole run.
 COUNT_LOW = 0.8e9
 COUNT_HIGH = 4.0e9
 COUNT_FINE = 0.1e9
-COUNT_COARSE = 0.4e9
+LIMIT_TIMES_LAG = 0.83
 PROBE_RATIOS = 2
 
 # The modulator changes the ratio 1.5 clk cycles after each fb_clk rising edge (1.9 ns at 800 MHz),
@@ -341,7 +343,8 @@ def main(argv=None):
             return counted(frequency, PROBE_RATIOS)
 
         if not args.no_count:
-            fmax = divider.highest_passing(passes, COUNT_LOW, COUNT_HIGH, COUNT_FINE, COUNT_COARSE, probe)
+            guess = LIMIT_TIMES_LAG / phase[1] if phase[1] > 0 else COUNT_HIGH
+            fmax = divider.highest_passing(passes, COUNT_LOW, COUNT_HIGH, COUNT_FINE, guess, probe)
     except (BenchError, ngspice.SimulationError, measure.MeasureError) as error:
         print(f"divider: {error}", file=sys.stderr)
         return 1

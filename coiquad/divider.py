@@ -122,22 +122,26 @@ def leads(early, late):
     return late[kept] - early[index[kept]]
 
 
-def highest_passing(passes, low, high, fine, coarse, probe=None):
-    """Highest frequency low + k * fine below high that passes, searched from the top.
+def highest_passing(passes, low, high, fine, guess, probe=None):
+    """Highest frequency low + k * fine below high that passes, searched from a guess.
 
     low is asked first, and high is taken to fail and never tried. probe is a cheaper test that
-    every frequency that passes must pass as well, and a frequency is only asked to pass after its
-    probe. The search comes down from the top in coarse steps to the first frequency whose probe
-    passes, then down the fine points from the coarse step above it until one passes. No question
-    is asked twice. Returns 0 when low fails. The answer passes and the point one fine step above
-    it failed or is high, so it is the limit to within fine if passing is monotonic.
+    every frequency that passes must pass as well. From the grid point at or below guess the search
+    probes upwards one fine step at a time until a probe fails, and asks the point below that to
+    pass. When the probe just above the guess fails, the guess itself is asked to pass without a
+    probe, since a good guess then needs one probe in all. Below a failed guess the probes step
+    down 1, 2, 4 and more fine points to one that passes. The points under the lowest failed probe
+    are then asked to pass from the top down, each after its probe. No question is asked twice.
+    Returns 0 when low fails. The answer passes and the point one fine step above it failed or is
+    high, so it is the limit to within fine if passing is monotonic.
     """
-    if not (0 < low < high) or not (0 < fine <= coarse):
-        raise MeasureError("the search needs 0 < low < high and 0 < fine <= coarse")
+    if not (0 < low < high) or not (0 < fine):
+        raise MeasureError("the search needs 0 < low < high and 0 < fine")
     points = round((high - low) / fine)
-    stride = round(coarse / fine)
-    if abs(points * fine - (high - low)) > 1e-6 * fine or abs(stride * fine - coarse) > 1e-6 * fine:
-        raise MeasureError("low, high and coarse must lie on the fine grid")
+    if abs(points * fine - (high - low)) > 1e-6 * fine:
+        raise MeasureError("low and high must lie on the fine grid")
+    if np.isnan(guess):
+        raise MeasureError(f"the guess must be a number, not {guess}")
     probed = {}
     answers = {}
 
@@ -148,18 +152,35 @@ def highest_passing(passes, low, high, fine, coarse, probe=None):
             probed[index] = bool(probe(low + index * fine))
         return probed[index]
 
-    def full(index):
+    def full(index, unprobed=False):
         if index not in answers:
-            answers[index] = (probe is None or cheap(index)) and bool(passes(low + index * fine))
+            answers[index] = (probe is None or unprobed or cheap(index)) and bool(passes(low + index * fine))
         return answers[index]
 
     if not passes(low):
         return 0.0
-    ceiling = points
-    for index in range(points - 1, 0, -stride):
-        if cheap(index):
-            break
+    start = int(np.clip(np.floor((guess - low) / fine + 1e-6), 1, points - 1))
+
+    # up from the guess
+    ceiling = start + 1
+    while ceiling < points and cheap(ceiling):
+        ceiling += 1
+    if ceiling > start + 1:
+        if full(ceiling - 1):
+            return float(low + (ceiling - 1) * fine)
+        ceiling -= 1
+    elif full(start, unprobed=True):
+        return float(low + start * fine)
+    else:
+        ceiling = start
+
+    # down from a failed guess
+    stride = 1
+    index = ceiling - 1
+    while index > 0 and not cheap(index):
         ceiling = index
+        index -= stride
+        stride *= 2
     for index in range(ceiling - 1, 0, -1):
         if full(index):
             return float(low + index * fine)

@@ -174,92 +174,111 @@ def test_lead_skips_an_edge_before_the_first_load_and_fails_with_none():
 
 # counting limit
 
-def searched(limit, low=0.8e9, high=4.0e9, fine=0.1e9, coarse=0.4e9):
-    calls = []
-
-    def passes(frequency):
-        calls.append(round(frequency / 1e6))
-        return frequency <= limit
-
-    return divider.highest_passing(passes, low, high, fine, coarse), calls
-
-
-def test_search_finds_a_limit_between_coarse_points():
-    found, calls = searched(3.03e9)
-    assert found == pytest.approx(3.0e9)
-    assert calls == [800, 3900, 3500, 3100, 2700, 3000]
-
-
-def test_search_ends_on_a_coarse_point_after_the_fine_points_above_fail():
-    found, calls = searched(2.33e9)
-    assert found == pytest.approx(2.3e9)
-    assert calls == [800, 3900, 3500, 3100, 2700, 2300, 2600, 2500, 2400]
-
-
-def test_search_below_the_lowest_coarse_point():
-    found, calls = searched(0.95e9)
-    assert found == pytest.approx(0.9e9)
-    assert calls[-3:] == [1100, 1000, 900]
-
-
-def test_search_stops_at_the_top_and_never_tries_high():
-    found, calls = searched(5e9)
-    assert found == pytest.approx(3.9e9)
-    assert calls == [800, 3900]
-
-
-def test_search_is_zero_when_the_bottom_fails():
-    found, calls = searched(0.5e9)
-    assert found == 0.0
-    assert calls == [800]
-
-
-def test_search_is_the_bottom_when_nothing_above_passes():
-    found, calls = searched(0.85e9)
-    assert found == pytest.approx(0.8e9)
-    assert 900 in calls and max(calls) == 3900
-
-
-def test_a_probe_comes_before_every_full_run():
+def searched(limit, guess, probe_limit=None, low=0.8e9, high=4.0e9, fine=0.1e9):
+    """The search's answer and its questions in order, as ("full" or "probe", MHz)."""
     asked = []
 
     def passes(frequency):
         asked.append(("full", round(frequency / 1e6)))
-        return frequency <= 3.03e9
+        return frequency <= limit
 
     def probe(frequency):
         asked.append(("probe", round(frequency / 1e6)))
-        return frequency <= 3.25e9
+        return frequency <= (limit if probe_limit is None else probe_limit)
 
-    found = divider.highest_passing(passes, 0.8e9, 4.0e9, 0.1e9, 0.4e9, probe)
+    return divider.highest_passing(passes, low, high, fine, guess, probe), asked
+
+
+def test_search_from_a_right_guess_takes_one_probe():
+    found, asked = searched(3.03e9, 3.04e9)
     assert found == pytest.approx(3.0e9)
-    assert asked == [("full", 800), ("probe", 3900), ("probe", 3500), ("probe", 3100),
-                     ("probe", 3400), ("probe", 3300), ("probe", 3200), ("full", 3200),
-                     ("full", 3100), ("probe", 3000), ("full", 3000)]
+    assert asked == [("full", 800), ("probe", 3100), ("full", 3000)]
+
+
+def test_search_from_a_low_guess_probes_up():
+    found, asked = searched(3.03e9, 2.75e9)
+    assert found == pytest.approx(3.0e9)
+    assert asked == [("full", 800), ("probe", 2800), ("probe", 2900), ("probe", 3000), ("probe", 3100),
+                     ("full", 3000)]
+
+
+def test_search_from_a_high_guess_comes_down_past_passing_probes():
+    found, asked = searched(3.03e9, 3.35e9, probe_limit=3.25e9)
+    assert found == pytest.approx(3.0e9)
+    assert asked == [("full", 800), ("probe", 3400), ("full", 3300), ("probe", 3200), ("full", 3200),
+                     ("probe", 3100), ("full", 3100), ("probe", 3000), ("full", 3000)]
+
+
+def test_search_from_a_far_guess_comes_down_in_growing_steps():
+    found, asked = searched(2.33e9, 3.9e9)
+    assert found == pytest.approx(2.3e9)
+    assert asked == [("full", 800), ("full", 3900), ("probe", 3800), ("probe", 3700), ("probe", 3500),
+                     ("probe", 3100), ("probe", 2300), ("probe", 3000), ("probe", 2900), ("probe", 2800),
+                     ("probe", 2700), ("probe", 2600), ("probe", 2500), ("probe", 2400), ("full", 2300)]
 
 
 def test_a_failed_probe_is_not_run_in_full():
-    full = []
+    found, asked = searched(1.75e9, 1.55e9, probe_limit=2.0e9)
+    assert found == pytest.approx(1.7e9)
+    assert [mhz for kind, mhz in asked if kind == "full"] == [800, 2000, 1900, 1800, 1700]
+
+
+def test_search_stops_at_the_top_and_never_tries_high():
+    found, asked = searched(5e9, 3.65e9)
+    assert found == pytest.approx(3.9e9)
+    assert asked == [("full", 800), ("probe", 3700), ("probe", 3800), ("probe", 3900), ("full", 3900)]
+
+
+def test_search_is_zero_when_the_bottom_fails():
+    found, asked = searched(0.5e9, 3e9)
+    assert found == 0.0
+    assert asked == [("full", 800)]
+
+
+def test_search_is_the_bottom_when_nothing_above_passes():
+    found, asked = searched(0.85e9, 0.5e9)
+    assert found == pytest.approx(0.8e9)
+    assert asked == [("full", 800), ("probe", 1000), ("full", 900)]
+
+
+@pytest.mark.parametrize("guess", [0.0, -1e9, 1e12, np.inf])
+def test_a_guess_off_the_grid_is_brought_onto_it(guess):
+    found, asked = searched(3.03e9, guess)
+    assert found == pytest.approx(3.0e9)
+    assert len(asked) == len(set(asked))
+
+
+def test_search_finds_the_limit_from_every_guess_without_asking_twice():
+    for limit in np.arange(0.85e9, 4.0e9, 0.1e9):
+        for guess in np.arange(0.8e9, 4.05e9, 0.1e9):
+            found, asked = searched(limit, guess, probe_limit=limit + 0.2e9)
+            assert found == pytest.approx(limit - 0.05e9)
+            assert len(asked) == len(set(asked))
+            fulls = [mhz for kind, mhz in asked if kind == "full"]
+            assert max(fulls) < 4000
+
+
+def test_search_without_a_probe_asks_each_point_in_full():
+    asked = []
 
     def passes(frequency):
-        full.append(round(frequency / 1e6))
-        return frequency <= 1.75e9
+        asked.append(round(frequency / 1e6))
+        return frequency <= 3.03e9
 
-    found = divider.highest_passing(passes, 0.8e9, 4.0e9, 0.1e9, 0.4e9, lambda frequency: frequency <= 2.0e9)
-    assert found == pytest.approx(1.7e9)
-    assert full == [800, 2000, 1900, 1800, 1700]
+    assert divider.highest_passing(passes, 0.8e9, 4.0e9, 0.1e9, 2.95e9) == pytest.approx(3.0e9)
+    assert asked == [800, 3000, 3100]
 
 
-@pytest.mark.parametrize("low, high, fine, coarse", [
-    (4.0e9, 0.8e9, 0.1e9, 0.4e9),
-    (0.8e9, 4.0e9, 0.4e9, 0.1e9),
-    (0.8e9, 4.0e9, 0.0, 0.4e9),
-    (0.8e9, 4.0e9, 0.3e9, 0.4e9),
-    (0.8e9, 4.0e9, 0.1e9, 0.45e9),
+@pytest.mark.parametrize("low, high, fine, guess", [
+    (4.0e9, 0.8e9, 0.1e9, 3e9),
+    (0.8e9, 4.0e9, 0.0, 3e9),
+    (0.8e9, 4.0e9, -0.1e9, 3e9),
+    (0.8e9, 4.0e9, 0.3e9, 3e9),
+    (0.8e9, 4.0e9, 0.1e9, np.nan),
 ])
-def test_bad_search_grid_fails(low, high, fine, coarse):
+def test_bad_search_grid_or_guess_fails(low, high, fine, guess):
     with pytest.raises(MeasureError):
-        divider.highest_passing(lambda frequency: True, low, high, fine, coarse)
+        divider.highest_passing(lambda frequency: True, low, high, fine, guess)
 
 
 # garbled input
