@@ -174,6 +174,8 @@ def write_deck(path, header, netlist, vdd, period, stop, ratio, changes=(), data
         "Cw_fb_clk fb_clk vss 10f $ about 100 um to the PFD and the logic",
         "",
         *extra,
+        "* KLU takes the same steps as the default solver at 800 MHz for about a fifth less CPU",
+        ".options klu",
         f".tran {period / steps:.4e} {stop:.5e}",
         *control(data),
         ".end",
