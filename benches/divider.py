@@ -41,10 +41,11 @@ COUNT_SEQUENCE = [5, 12, 6, 11, 7, 10, 8, 9, 13, 16, 14, 20, 15, 19, 17, 18]
 # to 3.9 GHz. The search starts from a guess made from the settle run: the limit times the lag of
 # the first steady fb_clk edge behind its clock edge came to 0.81 to 0.85 at tt, ss and ff (3000,
 # 2300 and 3600 MHz against lags of 284, 352 and 230 ps), so the guess is 0.83 over the lag. A
-# wrong guess costs runs, not accuracy. Every clock but the guess is first tried with a short run
-# that ends after the first two ratios of the sequence (5 and 12), since the step from 8 to 5 has
-# failed first at every corner so far, and only a clock that passes it gets the whole sequence.
-# The short run is the same deck with an earlier stop, so its intervals are those of the whole run.
+# wrong guess costs runs, not accuracy. A clock is first tried with a short run that ends after
+# the first two ratios of the sequence (5 and 12), since the step from 8 to 5 has failed first at
+# every corner so far, and only a clock that passes it gets the whole sequence. The guess skips
+# the short run when the clock above it fails. The short run is the same deck with an earlier
+# stop, so its intervals are those of the whole run.
 COUNT_LOW = 0.8e9
 COUNT_HIGH = 4.0e9
 COUNT_FINE = 0.1e9

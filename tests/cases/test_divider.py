@@ -351,6 +351,22 @@ def test_counting_limit_starts_at_the_800_mhz_run_and_steps_100_mhz():
     assert ((1800e6 - bench.COUNT_LOW) / bench.COUNT_FINE) == pytest.approx(round((1800e6 - bench.COUNT_LOW) / bench.COUNT_FINE))
 
 
+@pytest.mark.parametrize("lag, limit", [(284e-12, 3.0e9), (352e-12, 2.3e9), (230e-12, 3.6e9)])
+def test_guess_from_the_lag_is_the_limit_or_one_step_under(lag, limit):
+    guess = bench.LIMIT_TIMES_LAG / lag
+    step = np.floor((guess - bench.COUNT_LOW) / bench.COUNT_FINE + 1e-6) * bench.COUNT_FINE + bench.COUNT_LOW
+    assert limit - bench.COUNT_FINE - 1e6 < step < limit + 1e6
+
+
+def test_deck_asks_for_klu_before_the_transient(tmp_path):
+    deck = tmp_path / "run.sp"
+    bench.write_deck(deck, "header.spice", "cells.spice", 1.8, bench.PERIOD, 10e-9, 8)
+    lines = deck.read_text().splitlines()
+    assert ".options klu" in lines
+    assert lines.index(".options klu") < next(k for k, line in enumerate(lines) if line.startswith(".tran"))
+    assert not any(line.startswith(".noise") for line in lines)
+
+
 def test_control_runs_once_on_one_thread():
     lines = bench.control("sequence.txt")
     assert lines[0] == ".control" and lines[-1] == ".endc"
