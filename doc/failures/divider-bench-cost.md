@@ -27,7 +27,7 @@ Steps are not set by the largest step: fewer than 2% of the steps in the 800 MHz
 Two changes were kept.
 
 1. The search starts from a guess. The counting limit times the lag of the settle run's first steady fb_clk edge behind its clock edge came to 0.853, 0.809 and 0.828 at tt, ss and ff, so the guess is 0.83 over the lag, taken to the grid point at or below it. The search probes upwards from there until a short run fails and runs the whole sequence one point below. When the short run just above the guess fails, the guess gets the whole sequence without its own short run. At tt this asks short runs at 3000 and 3100 MHz and the whole sequence at 3000, and at ss and ff one short run (2400 and 3700 MHz) and the whole sequence (2300 and 3600 MHz), where the search from the top asked 5, 8 and 5 short runs. Every deck is the one the search from the top wrote for its clock, so the answer comes from the same decks. A guess that is off by a few steps costs a short run a step, and the search still ends on a point that passes under one that fails.
-2. Every deck carries `.options klu`. On the first 100 ns of the ff sequence deck, KLU took exactly the same 3587 accepted and 616 rejected points and 26810 iterations as the default solver, with no edge moved by 0.01 ps, for 33 against 41 CPU-s run back to back. In the whole 3000 MHz run at tt it took 34214 iterations against 34234 and moved fb_clk edges by up to 1.4 ps, with every interval still within 0.01 clk cycle of its count. The settle run's lag, and with it every deck's ratio changes, came out the same to the last written digit.
+2. Every deck carries `.options klu`. On the first 100 ns of the ff sequence deck, KLU took exactly the same 3587 accepted and 616 rejected points and 26810 iterations as the default solver, with no edge moved by 0.01 ps, for 33 against 41 CPU-s run back to back. Three alternating pairs of the tt settle deck took 8.4, 8.8 and 7.4 CPU-s with KLU against 10.6, 12.1 and 9.3 without, since both the matrix load and the factoring take less time. In the whole 3000 MHz run at tt it took 34214 iterations against 34234 and moved fb_clk edges by up to 1.4 ps, with every interval still within 0.01 clk cycle of its count. The settle run's lag, and with it every deck's ratio changes, came out the same to the last written digit.
 
 Three changes were tried on the first 100 ns of the ff sequence deck and rejected:
 
@@ -36,3 +36,16 @@ Three changes were tried on the first 100 ns of the ff sequence deck and rejecte
 5. `.option reltol=2e-3` cut the iterations by 16% to 22595, but moved fb_clk edges by up to 9 ps and the divider's own output by 17.5 ps, more than the 3 ps that the choice of ten steps a clk cycle allows.
 
 A cheaper lead-in for the counting runs (a coarser step or a state carried over from the settle run) was not tried, because it changes the counting decks themselves, and the tt limit sits on a margin that a sub-picosecond change has moved before (attempt 3).
+
+On commit 872c7f3 (`signoff sim signoff/coiquad.toml divider`, schematic) every figure of the bench is that of 530552d at each corner:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| wrong intervals at 800 MHz | 0 of 18 | 0 of 18 | 0 of 18 |
+| shortest fb_clk high and low time (clk cycles) | 1.072, 3.926 | 1.090, 3.908 | 1.065, 3.932 |
+| load lead (ps) | 1121 to 1134 | 1086 to 1094 | 1160 to 1164 |
+| first edge from stale registers (clk cycles) | 31.23 | 31.28 | 31.18 |
+| wrong intervals after it | 0 | 0 | 0 |
+| counting limit (MHz), first wrong ratio above it | 3000, 5 | 2300, 5 | 3600, 5 |
+
+The last counting deck at each corner is the same text as before, but for its KLU line. The Newton iterations over all decks fell from 160925, 174847 and 211033 to 134007, 117326 and 167705, and with KLU's fifth less CPU an iteration that comes to 36, 48 and 39% less CPU at tt, ss and ff. Measured CPU moved by more than that from run to run on the shared machine. Runs of the two commits one after the other gave 151 against 300 CPU-s at ss and 246 against 401 at ff, and three such pairs at tt gave 165 against 328, 222 against 264 and 187 against 233 (means 191 and 275, 31% less).
