@@ -37,7 +37,7 @@ Three changes were tried on the first 100 ns of the ff sequence deck and rejecte
 
 A cheaper lead-in for the counting runs (a coarser step or a state carried over from the settle run) was not tried, because it changes the counting decks themselves, and the tt limit sits on a margin that a sub-picosecond change has moved before (attempt 3).
 
-On commit 872c7f3 (`signoff sim signoff/coiquad.toml divider`, schematic) every figure of the bench is that of 530552d at each corner:
+On commit 872c7f3 (`signoff sim signoff/coiquad.toml divider`, schematic; the ss run on 4c785f7, which differs only in a comment) every figure of the bench is that of 530552d at each corner:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -48,4 +48,4 @@ On commit 872c7f3 (`signoff sim signoff/coiquad.toml divider`, schematic) every 
 | wrong intervals after it | 0 | 0 | 0 |
 | counting limit (MHz), first wrong ratio above it | 3000, 5 | 2300, 5 | 3600, 5 |
 
-The last counting deck at each corner is the same text as before, but for its KLU line. The Newton iterations over all decks fell from 160925, 174847 and 211033 to 134007, 117326 and 167705, and with KLU's fifth less CPU an iteration that comes to 36, 48 and 39% less CPU at tt, ss and ff. Measured CPU moved by more than that from run to run on the shared machine. Runs of the two commits one after the other gave 151 against 300 CPU-s at ss and 246 against 401 at ff, and three such pairs at tt gave 165 against 328, 222 against 264 and 187 against 233 (means 191 and 275, 31% less).
+The last counting deck at each corner is the same text as before, but for its KLU line. The Newton iterations over all decks fell from 160925, 174847 and 211033 to 133987 at tt, and by the same decks' counts without KLU to 117326 and 167705 at ss and ff, and with KLU's fifth less CPU an iteration that comes to 36, 48 and 39% less CPU at tt, ss and ff. Measured CPU moved by more than that from run to run on the shared machine. Runs of the two commits one after the other gave 151 against 300 CPU-s at ss and 246 against 401 at ff, and three such pairs at tt gave 165 against 328, 222 against 264 and 187 against 233 (means 191 and 275, 31% less).
