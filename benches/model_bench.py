@@ -28,6 +28,12 @@ NOISE_POINTS = {"400": (8, 104858), "800": (15, 943718)}
 # tuning points of each chosen band, as shares of the window
 TUNING_SHARES = (0.0, 0.25, 0.5, 0.75, 1.0)
 
+# The pump's charge curve without its points at 2 and 3 ns either side. The curve is straight from 1 to
+# 5 ns, where interpolation read within 0.03 fC of those points at tt and ff, and each point dropped
+# is one reference cycle less in the deck.
+CHARGE_LAGS = tuple(lag for lag in pump.CURVE_LAGS
+                    if not any(abs(abs(lag) - dropped) < 1e-12 for dropped in (2e-9, 3e-9)))
+
 NOISE_SWEEP = "dec 10 1k 100Meg"
 FILTER_PROBE_HZ = 1e6
 
@@ -318,7 +324,7 @@ def measure_blocks(header, netlist, workdir, vdd, corner, meter):
     with meter.part("filter", "loop filter elements"):
         values = filter_values(header, netlist, blocks, 0.5 * (low + high))
     with meter.part("pump", "pump charge against lag"):
-        curve = pump.charge_curve(header, netlist, blocks / "pump", vdd)
+        curve = pump.charge_curve(header, netlist, blocks / "pump", vdd, lags=CHARGE_LAGS)
     with meter.part("divider", "retime delay"):
         delay = divider_delay(header, netlist, blocks, vdd)
 
@@ -342,9 +348,11 @@ def measure_blocks(header, netlist, workdir, vdd, corner, meter):
         vctrl = vctrl_at(curve_here, target)
         counts = [trim.count(picked.bottom, REFERENCE_HZ), trim.count(picked.top, REFERENCE_HZ)]
         code = trim.icp_code(*counts, nint).code
+        # The ring's running middle from the band's tuning decks spares the settling run its own kick run.
+        middle = vco_sweep.expected_middle(oscillator.middles, picked.code, vctrl)
         with meter.part(f"ring_{name}", f"ring phase noise at {target / 1e6:.1f} MHz, band {picked.code}, {vctrl:.3f} V"):
             ring = ring_noise.phase_noise(header, netlist, blocks / f"ring_{name}", vdd, picked.code, vctrl,
-                                          nodeset=guess)
+                                          nodeset=guess, middle=middle)
         with meter.part(f"noise_{name}", f"v2i and pump noise at {target / 1e6:.1f} MHz, icp_code {code}"):
             v2i = v2i_noise.spectrum(header, netlist, blocks / f"v2i_{name}", vdd, picked.code, vctrl, ring["core_v"])
             lags = pump.modulator_lags(nint, frac, target)

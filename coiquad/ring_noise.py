@@ -347,6 +347,8 @@ def node_capacitance(freq, admittance2):
 
 
 # decks
+# Every deck here keeps ngspice's default sparse solver. KLU breaks .noise, and in the transient decks
+# it took a third more Newton iterations for the same time points.
 
 def _vco():
     if str(ROOT / "benches") not in sys.path:
@@ -366,13 +368,11 @@ def _add_elements(text, lines):
     return _replace(text, r"^\.options method=trap", "\n".join(lines) + "\n.options method=trap", "options line")
 
 
-def _klu(text):
-    """KLU for the transient decks. The noise deck keeps the default solver, since KLU breaks .noise."""
-    return _replace(text, r"^\.options method=trap$", ".options method=trap klu", "options line")
-
-
-def settle(header, netlist, workdir, vdd, code, vctrl, nodeset=None):
+def settle(header, netlist, workdir, vdd, code, vctrl, nodeset=None, middle=None):
     """Run the ring from the vco bench's kicked start until its buffers have re-biased.
+
+    middle, in volts, kicks the ring about that level at once instead of finding it with a first
+    run (see vco.kick_centre).
 
     Returns .ic lines for every node at the end, the period and the last p0 rising crossing
     counted from the end, the run's CPU seconds, and the core supply's mean over its last four
@@ -381,9 +381,9 @@ def settle(header, netlist, workdir, vdd, code, vctrl, nodeset=None):
     vco = _vco()
     deck = vco.write_deck(Path(workdir) / "settle.sp", header, netlist, vdd, code, vctrl, step=SETTLE_STEP,
                           stop=SETTLE_STOP, save_from=SETTLE_STOP - SETTLE_SAVED,
-                          nodeset=nodeset)
+                          nodeset=nodeset, middle=middle)
     data = deck.with_suffix(".data").name
-    deck.write_text(_klu(_replace(deck.read_text(), r"^wrdata \S+ v\(p0\).*$", f"wrdata {data} all", "wrdata line")))
+    deck.write_text(_replace(deck.read_text(), r"^wrdata \S+ v\(p0\).*$", f"wrdata {data} all", "wrdata line"))
     before = vco.cpu_seconds()
     ngspice.run(deck)
     cost = vco.cpu_seconds() - before
@@ -466,7 +466,7 @@ def kicked_run(header, netlist, workdir, vdd, code, vctrl, initial, period, orig
     data = deck.with_suffix(".data").name
     saved = " ".join(f"v({node})" for node in PHASES + (SUPPLY,))
     text = _replace(text, r"^wrdata \S+ v\(p0\).*$", f"wrdata {data} {saved}", "wrdata line")
-    deck.write_text(_klu(text))
+    deck.write_text(text)
     (Path(workdir) / "kicks.json").write_text(json.dumps({"slots": slots, "times": times, "period": period}))
     before = vco.cpu_seconds()
     ngspice.run(deck)
@@ -504,7 +504,7 @@ def noise_run(header, netlist, workdir, vdd, code, vctrl, points, devices, guess
     return [read_noise(Path(workdir) / f"noise_{index}.data", devices, count) for index in range(len(points))], cost
 
 
-def phase_noise(header, netlist, workdir, vdd, band_code, vctrl, nodeset=None):
+def phase_noise(header, netlist, workdir, vdd, band_code, vctrl, nodeset=None, middle=None):
     """S_phi(f) of the free-running ring at one band code and vctrl, with the vco bench's buffers as load.
 
     The estimate comes from simulated sensitivities and device noise (ngspice's devices are
@@ -519,14 +519,15 @@ def phase_noise(header, netlist, workdir, vdd, band_code, vctrl, nodeset=None):
 
     qmax is p0's swing times its capacitance, read from the .noise gain at the two highest
     frequencies and averaged over the bias points. S_phi does not depend on it, since the
-    kicks give Gamma / qmax, and it only scales the ISF figures returned.
+    kicks give Gamma / qmax, and it only scales the ISF figures returned. middle is as for settle.
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     devices = node_devices(netlist)
 
     # settle, then kick
-    initial, period, last_rise, settle_cost, core = settle(header, netlist, workdir, vdd, band_code, vctrl, nodeset)
+    initial, period, last_rise, settle_cost, core = settle(header, netlist, workdir, vdd, band_code, vctrl,
+                                                           nodeset, middle)
     table, slots, times, kicked_cost = kicked_run(header, netlist, workdir, vdd, band_code, vctrl, initial,
                                                   period, last_rise)
     time = table["time"]

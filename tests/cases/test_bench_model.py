@@ -113,3 +113,15 @@ def test_worst_terms_with_a_missing_or_garbled_term_fail():
     figures["jitter_800_ring_ps"] = float("nan")
     with pytest.raises(model_bench.BenchError):
         model_bench.worst_terms(figures)
+
+
+def test_charge_lags_keep_the_ends_and_both_sides():
+    lags = np.array(model_bench.CHARGE_LAGS)
+    measured = list(model_bench.pump.CURVE_LAGS)
+    assert set(model_bench.CHARGE_LAGS) < set(measured)
+    assert lags[0] == measured[0] and lags[-1] == measured[-1] and 0.0 in model_bench.CHARGE_LAGS
+    assert np.count_nonzero(lags < 0) >= 3 and np.count_nonzero(lags > 0) >= 3
+    for dropped in (2e-9, 3e-9):
+        assert not np.any(np.isclose(np.abs(lags), dropped, rtol=0, atol=1e-12))
+    assert len(lags) == len(measured) - 4
+

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -249,3 +250,36 @@ def test_printed_stop_is_never_early():
         assert stop >= needed
         assert float(f"{stop:.3g}") == stop
         assert stop - needed < 0.011 * needed
+
+
+CELLS = "".join(f".subckt {name} a b\n.ends {name}\n" for name in ("bias", "v2i", "ring", "outbuf"))
+
+
+class Written(Exception):
+    pass
+
+
+def settle_deck(tmp_path, monkeypatch, middle):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CELLS)
+
+    def run(deck, *args, **kwargs):
+        raise Written(Path(deck).read_text())
+
+    monkeypatch.setattr(ring_noise.ngspice, "run", run)
+    with pytest.raises(Written) as deck:
+        ring_noise.settle(tmp_path / "header.spice", netlist, tmp_path, 1.8, 29, 0.55, middle=middle)
+    return str(deck.value)
+
+
+def test_settling_run_kicks_about_a_given_middle(tmp_path, monkeypatch):
+    deck = settle_deck(tmp_path, monkeypatch, 0.4408)
+    assert ".param kick_middle=0.4408" in deck
+    assert "alterparam" not in deck
+    assert "klu" not in deck
+
+
+def test_settling_run_without_a_middle_finds_its_own(tmp_path, monkeypatch):
+    deck = settle_deck(tmp_path, monkeypatch, None)
+    assert "alterparam kick_middle = $&kick_level" in deck
+    assert deck.count("reset") == 2
