@@ -347,8 +347,8 @@ def node_capacitance(freq, admittance2):
 
 
 # decks
-# Every deck here keeps ngspice's default sparse solver. KLU breaks .noise, and in the transient decks
-# it took a third more Newton iterations for the same time points.
+# Every deck here keeps ngspice's default sparse solver. KLU breaks .noise, and in the kicked run at
+# 405 MHz it took a third more Newton iterations for the same time points (as many at 795 MHz).
 
 def _vco():
     if str(ROOT / "benches") not in sys.path:
