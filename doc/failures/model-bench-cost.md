@@ -2,7 +2,7 @@
 
 The model bench took 630, 569 and 705 CPU s at tt, ss and ff in the clean-clone CI run of 4b7504f, and the budget asks for about 30% less at each corner. In a run of 530552d at tt (`signoff sim signoff/coiquad.toml model --corner tt -j 1`, schematic, on a machine with about six other jobs) it took 814 CPU s: band rule and tuning points 232, pump charge curve 132, ring phase noise 259 at 405 MHz and 167 at 795 MHz, the rest 24. In the ring's part at 405 MHz the kicked run took about 200 s, the settling run 39 and the 32 `.noise` points 20.
 
-On this machine the CPU seconds of one deck moved by up to 45% from run to run with the load alone (the same 40 ns of the kicked run took 46 to 68 CPU s with the same 15071 Newton iterations), so the attempts below are judged by their Newton iterations and time points, read with `rusage all` from decks of the bench run again by hand.
+On this machine the CPU seconds of one deck moved by up to 40% from run to run with the load alone (the first 40 ns of the kicked run took 46 and 64 CPU s in two runs with the same 15071 Newton iterations, the second saving only the five vectors it writes), so the attempts below are judged by their Newton iterations and time points, read with `rusage all` from decks of the bench run again by hand.
 
 ## Attempts
 
@@ -16,7 +16,7 @@ On this machine the CPU seconds of one deck moved by up to 45% from run to run w
 
 ## Result
 
-`signoff sim signoff/coiquad.toml model --corner C -j 1`, schematic, on the same loaded machine: 530552d (before) and the commit of this note (after).
+`signoff sim signoff/coiquad.toml model --corner C -j 1`, schematic, on the same loaded machine: 530552d (before) and 2dfcdf0 (after).
 
 | figure | tt before | tt after | ff before | ff after |
 |---|---|---|---|---|
