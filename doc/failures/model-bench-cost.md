@@ -33,6 +33,8 @@ On this machine the CPU seconds of one deck moved by up to 40% from run to run w
 | ring phase noise, 405 and 795 MHz (CPU s) | 259, 167 | 256, 215 | 290, 161 | 267, 177 |
 | whole bench (CPU s) | 820 | 813 | 835 | 846 |
 
+At ss, 2dfcdf0 gave jitter 28.537 ps, least phase margin 55.676 degrees, terms of 12.596 (modulator), 2.679 (folding), 15.262 (v2i), 17.222 (ring) and 10.909 ps (pump and filter), settle 10 and 7.66 us, in 712 CPU s. The clean-clone CI run of 4b7504f had 28.6 ps and 55.7 degrees there, and no run of 530552d at ss was made alongside.
+
 The CPU seconds in the table are not a comparison. In the after run at tt the ring's part at 795 MHz took 215 s against 167 with 9970 time points against 9969 and, by attempt 1, the same iterations, and at ff the band part took 242 s against 207 with the same decks. By the counts, the pump deck now runs 245 ns against 325 (12 cycles of 16), the kicked run at 405 MHz takes about a quarter fewer iterations and the settling runs about 30% fewer, while the band part, the kicked run at 795 MHz and the `.noise` points are unchanged. Weighted by their shares of the run of 530552d at tt, that is about 100 CPU s or 12% of the bench, well short of what was asked.
 
 What is left is the 13 to 14 tuning decks of the band rule, which the model bench shares with the vco and loop benches through `coiquad/vco_sweep.py` and `coiquad/bands.py`, and the kicked runs, whose length is set by their 23 kicks and five quiet slots at 200 steps a period. Neither was changed here.
