@@ -94,6 +94,21 @@ REST_JUDGED_FROM = 257e-9
 SETTLE_NODES = ("nbias", "xring.vcore")
 STARTS = ("rest", "latch0101", "latch1010")
 
+# Start decks step at 1/START_STEPS_PER_CYCLE of the settled band's period, which no start exceeds.
+# Against 125 steps a period on the latched decks at tt (codes 29 and 34), the worst gap read
+# 0.006 and 0.003 degrees apart at 50 steps and 0.015 and 0.002 at the former 62.5, and 0.24 and
+# 0.08 at 31.
+START_STEPS_PER_CYCLE = 50
+START_OPTIONS = "trtol=50"
+
+# From rest the ring stands while the bias comes up (to about 57 ns at tt and 35 ns at ss). A first
+# deck runs that part at STANDING_STEPS times the start step and stops once a ring node falls
+# below STANDING_LOW after the supply ramp (RAMP_END), or at REST_JUDGED_FROM. The start deck then
+# goes on from every node's voltage there.
+STANDING_STEPS = 8
+STANDING_LOW = 0.3
+RAMP_END = 5e-9
+
 
 class BenchError(RuntimeError):
     pass
@@ -171,8 +186,12 @@ def temperature_sweep(temp):
 
 
 def write_deck(path, header, netlist, vdd, code, vctrl, loaded=True, start="kick", step=BUFFERED_STEP,
-               stop=STOP, save_from=SETTLE, nodeset=None, sweep_to=None, temp=None, middle=None, settle=None):
-    """Write one transient deck; start is 'kick', 'rest', 'latch0101' or 'latch1010'.
+               stop=STOP, save_from=SETTLE, nodeset=None, sweep_to=None, temp=None, middle=None, settle=None,
+               saves=None, options=""):
+    """Write one transient deck; start is 'kick', 'rest', 'latch0101', 'latch1010', 'standing' or 'continue'.
+
+    'standing' runs from rest to stop and writes every node (see STANDING_STEPS), and 'continue'
+    goes on from the node voltages of the .ic file that nodeset names, with the supply up.
 
     loaded adds the four buffers and their loads (see `buffers`). nodeset names a file of
     .nodeset lines, the starting guess of the operating point. sweep_to, a temperature, writes
@@ -180,7 +199,9 @@ def write_deck(path, header, netlist, vdd, code, vctrl, loaded=True, start="kick
     every node's voltage. temp overrides the header's temperature. middle, in volts, kicks the
     ring about that level at once instead of finding it with a first run (see `kick_centre`).
     settle, the arguments (block, blocks, judged, bias level, first) of `settling_run`, runs a
-    start until it has settled and been judged instead of to stop.
+    start until it has settled and been judged instead of to stop. saves, a list of node names,
+    keeps only those vectors in memory (the ring nodes and xring.vcore at least, which the kick
+    run reads), in place of every node. options are added to the deck's options line.
     """
     if not 0 <= code <= 63:
         raise BenchError(f"band code {code} is outside 0 to 63")
@@ -196,16 +217,24 @@ def write_deck(path, header, netlist, vdd, code, vctrl, loaded=True, start="kick
     if start == "kick":
         initial = (f".param kick_middle={0 if middle is None else middle:.4f}\n.ic " + " ".join(f"v({node})={{kick_middle{sign}{KICK}}}"
                                                           for node, sign in zip(PHASES, "--++")))
-    elif start == "rest":
+    elif start in ("rest", "standing"):
         supply = f"pwl(0 0 1n {vdd})"
         uic = "uic"
+    elif start == "continue":
+        if nodeset is None:
+            raise BenchError("a continued start needs the file of node voltages to go on from")
+        initial = f".include {nodeset}"
     elif start in ("latch0101", "latch1010"):
         levels = [0 if bit == "0" else vdd for bit in start[-4:]]
         initial = ".ic " + " ".join(f"v({node})={level}" for node, level in zip(PHASES, levels))
     else:
         raise BenchError(f"unknown start {start}")
     data = path.with_suffix(".data").name
-    if sweep_to is not None:
+    if start == "standing":
+        stops = "\n".join(f"stop when time > {RAMP_END:.3g} when v({node}) < {STANDING_LOW:g}" for node in PHASES)
+        analysis = (f"{stops}\ntran {step:.3g} {stop:.6g} 0 {step:.3g} uic\n"
+                    f"wrdata {data} all")
+    elif sweep_to is not None:
         analysis = f"{temperature_sweep(sweep_to)}\nwrdata {data} all"
     elif settle is not None:
         nodes = " ".join(f"v({node})" for node in PHASES + SETTLE_NODES)
@@ -215,12 +244,14 @@ def write_deck(path, header, netlist, vdd, code, vctrl, loaded=True, start="kick
         analysis = f"tran {step:.3g} {stop:.3g} {save_from:.3g} {step:.3g} {uic}\nwrdata {data} {phases}"
         if start == "kick" and middle is None:
             analysis = kick_centre(step) + analysis
+        if saves:
+            analysis = "save " + " ".join(f"v({node})" for node in saves) + "\n" + analysis
     fields = {
         "code": code, "vctrl": f"{vctrl:.4f}", "header": header, "netlist": netlist, "supply": supply,
         "temperature": f".temp {temp:g}" if temp is not None else "",
         "buffers": buffers() if loaded else "",
-        "initial": initial, "analysis": analysis,
-        "nodeset": f".include {nodeset}" if nodeset and start != "rest" else "",
+        "initial": initial, "analysis": analysis, "options": f" {options}" if options else "",
+        "nodeset": f".include {nodeset}" if nodeset and start not in ("rest", "standing", "continue") else "",
     }
     for bit in range(6):
         fields[f"bit{bit}"] = f"{vdd if code >> bit & 1 else 0}"
@@ -467,13 +498,18 @@ def start_gaps(header, netlist, workdir, vdd, code, vctrl, start, expected, node
     """
     Path(workdir).mkdir(parents=True, exist_ok=True)
     level = bias_level(nodeset)
-    step = 1.0 / (STEPS_PER_CYCLE * 1.25 * expected)
+    step = 1.0 / (START_STEPS_PER_CYCLE * expected)
     block = SETTLE_BLOCK_PERIODS / expected
-    blocks = math.ceil((REST_LATEST if start == "rest" else LATCHED_LATEST) / block)
-    first = math.ceil(REST_JUDGED_FROM / block) if start == "rest" else 0
-    settle = (block, blocks, 2 * JUDGED_CYCLES / expected, level, first)
-    deck = write_deck(Path(workdir) / f"start_{start}_{code}.sp", header, netlist, vdd, code, vctrl, start=start,
-                      step=step, nodeset=nodeset, settle=settle)
+    name = f"start_{start}_{code}"
+    handover = 0.0
+    if start == "rest":
+        handover, nodeset = standing(header, netlist, workdir, vdd, code, vctrl, name, STANDING_STEPS * step)
+    latest = (REST_LATEST if start == "rest" else LATCHED_LATEST) - handover
+    first = math.ceil((REST_JUDGED_FROM - handover) / block) if start == "rest" else 0
+    settle = (block, math.ceil(latest / block), 2 * JUDGED_CYCLES / expected, level, first)
+    deck = write_deck(Path(workdir) / f"{name}.sp", header, netlist, vdd, code, vctrl,
+                      start="continue" if start == "rest" else start, step=step, nodeset=nodeset, settle=settle,
+                      options=START_OPTIONS)
     table = _run_settling(deck)
     opens = settled_from(table["time"], table["v(nbias)"], table["v(xring.vcore)"], level, block, first)
     if opens is None:
@@ -485,7 +521,23 @@ def start_gaps(header, netlist, workdir, vdd, code, vctrl, start, expected, node
         running = ring_frequency(table["time"][window], phases[0][window], least_cycles=2)
     except measure.MeasureError:
         running = None
-    return error, running, opens
+    return error, running, handover + opens
+
+
+def standing(header, netlist, workdir, vdd, code, vctrl, name, step):
+    """Run a start from rest while the ring stands; return the time it stopped and a file of .ic lines there."""
+    deck = write_deck(Path(workdir) / f"{name}_standing.sp", header, netlist, vdd, code, vctrl, start="standing",
+                      step=step, stop=REST_JUDGED_FROM)
+    ngspice.run(deck, log=deck.with_suffix(".log"))
+    data = deck.with_suffix(".data")
+    handover = ngspice.read_table(data, ["time"])["time"][-1]
+    if not 0 < handover <= REST_JUDGED_FROM * (1 + 1e-6):
+        raise BenchError(f"{deck.name} stopped at {handover} s")
+    skip = {"vdd", "vss", "control"} | {f"bit{bit}" for bit in range(6)}
+    path = deck.with_suffix(".inc")
+    path.write_text(f"* node voltages at {handover:.6g} s from rest, written by benches/vco.py\n"
+                    + ngspice.nodesets(data, skip).replace(".nodeset ", ".ic "))
+    return handover, path
 
 
 def _run_settling(path):
@@ -505,8 +557,10 @@ class Oscillator(vco_sweep.CountedOscillator):
         band = chosen[bands.choose(target_hz, chosen)]
     """
 
-    def __init__(self, header, netlist, workdir, vdd, window, pool=None, nodeset=None, temp=None, guide=None):
-        super().__init__(header, netlist, workdir, vdd, window, nodeset=nodeset, temp=temp, pool=pool, guide=guide)
+    def __init__(self, header, netlist, workdir, vdd, window, pool=None, nodeset=None, temp=None, guide=None,
+                 lean=False):
+        super().__init__(header, netlist, workdir, vdd, window, nodeset=nodeset, temp=temp, pool=pool, guide=guide,
+                         lean=lean)
 
 
 def drift(chosen, there):
@@ -573,17 +627,17 @@ def main():
             # on one core each deck runs in turn, sized from every deck before it
             shared = pool if options.jobs > 1 else None
             guess = operating_point(header, netlist, workdir, vdd, 0.5 * (low + high), temp)
-            here = Oscillator(header, netlist, workdir, vdd, (low, high), shared, nodeset=guess)
+            here = Oscillator(header, netlist, workdir, vdd, (low, high), shared, nodeset=guess, lean=True)
 
             # Top code, then the rule. Three periods of the top code are not enough for the kick to
             # die out (1525 against 1513 MHz at tt, and the bare ring 1.3% high), so these two
             # decks run at least SETTLE before they are timed.
             f_top_loaded, top_middle = vco_sweep.counted_deck(header, netlist, workdir, vdd, 63, high, None,
-                                                              nodeset=guess, least_settle=SETTLE)
+                                                              nodeset=guess, least_settle=SETTLE, lean=True)
             here.known[(63, high)] = f_top_loaded
             here.middles[(63, high)] = top_middle
             bare = pool.submit(vco_sweep.counted_frequency, header, netlist, workdir, vdd, 63, high,
-                               f_top_loaded / BARE_GUESS_RATIO, loaded=False, least_settle=SETTLE)
+                               f_top_loaded / BARE_GUESS_RATIO, loaded=False, least_settle=SETTLE, lean=True)
             table = bands.Table(here)
             chosen = bands.search(table)
             volts = [low + share * (high - low) for share in CURVE_POINTS]
@@ -591,6 +645,7 @@ def main():
 
             # v2i limit in the highest band
             limit = pool.submit(here, [(chosen[-1].code, vdd)])
+            spent = [("window, tuning, top and limit", cpu_seconds())]
 
             # drift to the other ends of the temperature range
             rooms = []
@@ -599,8 +654,9 @@ def main():
                 far_guess = operating_point(header, netlist, workdir, vdd, sum(far_window) / 2, other,
                                             name=f"operating_point_{other:g}C")
                 there = Oscillator(header, netlist, workdir, vdd, far_window, shared, nodeset=far_guess, temp=other,
-                                   guide=here)
+                                   guide=here, lean=True)
                 rooms.append(drift(chosen, there))
+            spent.append(("drift", cpu_seconds()))
 
             # starts in the lowest and highest chosen band
             cases = [(chosen[0].code, low, start, chosen[0].bottom) for start in STARTS]
@@ -608,6 +664,7 @@ def main():
             gaps = list(pool.map(lambda case: start_gaps(header, netlist, workdir, vdd, *case, nodeset=guess),
                                  cases))
             f_bare, f_limit = bare.result(), limit.result()[0]
+            spent.append(("starts", cpu_seconds()))
     except errors as error:
         print("vco: " + str(error).replace("=", ":"), file=sys.stderr)
         return 1
@@ -625,6 +682,10 @@ def main():
         else:
             verdict = "stands"
         print(f"start {start} code {code}: {verdict}", file=sys.stderr)
+    # parts overlap when the decks run on a pool
+    print("CPU s: " + ", ".join(f"{name} {now - before:.0f}"
+                                for (name, now), before in zip(spent, [0.0] + [now for _, now in spent])),
+          file=sys.stderr)
     print(f"band rule: {table.asked} simulations at the window ends", file=sys.stderr)
     print(f"oscillator decks: {len(here.known)} here, {here.found} of them finding their own middle",
           file=sys.stderr)

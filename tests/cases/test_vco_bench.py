@@ -306,14 +306,21 @@ def fake_start(monkeypatch):
     class Start:
         table = None
         decks = []
+        handover = 0.0
 
     def write_deck(path, *args, **keywords):
         Start.decks.append(keywords)
         return Path(path)
 
+    def standing(header, netlist, workdir, vdd, code, vctrl, name, step):
+        Start.decks.append({"start": "standing", "step": step})
+        return Start.handover, Path(workdir) / f"{name}_standing.inc"
+
     monkeypatch.setattr(vco, "write_deck", write_deck)
+    monkeypatch.setattr(vco, "standing", standing)
     monkeypatch.setattr(vco, "_run_settling", lambda deck: Start.table)
     Start.decks = []
+    Start.handover = 0.0
     return Start
 
 
@@ -337,7 +344,7 @@ def test_start_gaps_of_a_standing_ring(fake_start, nodeset, tmp_path):
         table[f"v({node})"] = np.full_like(table["time"], level)
     fake_start.table = table
     assert vco.start_gaps("header", "cells", tmp_path, 1.8, 20, 0.5, "rest", 400e6, nodeset)[:2] == (None, None)
-    assert fake_start.decks[0]["settle"][1] == 100
+    assert fake_start.decks[1]["settle"][1] == 100
 
 
 def test_start_from_rest_is_judged_from_its_earliest_time(fake_start, nodeset, tmp_path):
@@ -345,12 +352,32 @@ def test_start_from_rest_is_judged_from_its_earliest_time(fake_start, nodeset, t
     error, running, opens = vco.start_gaps("header", "cells", tmp_path, 1.8, 20, 0.5, "rest", 400e6, nodeset)
     # 257 ns is within the 52nd block of 5 ns
     assert opens == pytest.approx(260e-9) and error == pytest.approx(0.0, abs=0.05)
-    assert fake_start.decks[0]["settle"][4] == 52
+    assert fake_start.decks[1]["settle"][4] == 52
     table = fake_start.table
     assert vco.settled_from(table["time"], table["v(nbias)"], table["v(xring.vcore)"], NBIAS, 5e-9, 52) == \
         pytest.approx(260e-9)
     assert vco.settled_from(table["time"], table["v(nbias)"], table["v(xring.vcore)"], NBIAS, 5e-9, 0) == \
         pytest.approx(55e-9)
+
+
+def test_start_from_rest_goes_on_from_where_the_ring_stood(fake_start, nodeset, tmp_path):
+    # the standing deck stopped at 40 ns, so the continued deck's 217 ns are 257 ns from rest
+    fake_start.handover = 40e-9
+    fake_start.table = settling_waves(core_step_at=40e-9, stop=280e-9)
+    error, running, opens = vco.start_gaps("header", "cells", tmp_path, 1.8, 20, 0.5, "rest", 400e6, nodeset)
+    standing, start = fake_start.decks
+    assert standing["step"] == pytest.approx(vco.STANDING_STEPS * 50e-12)
+    assert start["start"] == "continue" and start["nodeset"] == tmp_path / "start_rest_20_standing.inc"
+    assert start["step"] == pytest.approx(50e-12)
+    assert start["settle"][1] == 92 and start["settle"][4] == 44
+    assert opens == pytest.approx(260e-9) and error == pytest.approx(0.0, abs=0.05)
+
+
+def test_latched_starts_step_at_fifty_a_settled_period(fake_start, nodeset, tmp_path):
+    fake_start.table = settling_waves(core_step_at=40e-9)
+    vco.start_gaps("header", "cells", tmp_path, 1.8, 20, 0.5, "latch1010", 400e6, nodeset)
+    assert [deck["start"] for deck in fake_start.decks] == ["latch1010"]
+    assert fake_start.decks[0]["step"] == pytest.approx(50e-12)
 
 
 def test_start_gaps_of_a_ring_still_speeding_up(fake_start, nodeset, tmp_path):
@@ -424,3 +451,47 @@ def test_settling_run_stops_where_the_bench_opens_the_window(tmp_path, core_fara
     else:
         assert opens is None and echoed == 0
         assert table["time"][-1] == pytest.approx(blocks * block, abs=0.1e-9)
+
+
+def test_standing_deck_stops_once_a_ring_node_falls(netlist, tmp_path):
+    deck = vco.write_deck(tmp_path / "standing.sp", "corner.spice", netlist, 1.8, 29, 0.5, start="standing",
+                          step=0.4e-9, stop=257e-9, nodeset=tmp_path / "guess.inc").read_text()
+    for node in vco.PHASES:
+        assert f"stop when time > 5e-09 when v({node}) < 0.3" in deck
+    assert "tran 4e-10 2.57e-07 0 4e-10 uic" in deck and "wrdata standing.data all" in deck
+    assert "Vsupply vdd vss pwl(0 0 1n 1.8)" in deck and "guess.inc" not in deck
+
+
+def test_continued_deck_starts_from_its_node_voltages(netlist, tmp_path):
+    with pytest.raises(vco.BenchError):
+        vco.write_deck(tmp_path / "go_on.sp", "corner.spice", netlist, 1.8, 29, 0.5, start="continue")
+    deck = vco.write_deck(tmp_path / "go_on.sp", "corner.spice", netlist, 1.8, 29, 0.5, start="continue",
+                          nodeset=tmp_path / "there.inc", settle=(5e-9, 40, 40e-9, NBIAS, 30),
+                          options="trtol=50").read_text()
+    assert f".include {tmp_path / 'there.inc'}" in deck and "Vsupply vdd vss 1.8\n" in deck
+    assert " uic" not in deck and ".options method=trap trtol=50" in deck
+
+
+STANDING_DATA = """ time vdd bit0 p0 xring.vcore vsupply#branch
+ 0.0 0.0 0.0 0.0 0.0 0.0
+ 2.0e-08 1.8 0.0 0.55 1.25 -1e-4
+ {last} 1.8 0.0 {p0} 1.19 -2e-4
+"""
+
+
+@pytest.mark.parametrize("last, p0, fails", [("5.7e-08", "0.29", None), ("3.0e-07", "0.29", vco.BenchError),
+                                             ("5.7e-08", "nan", vco.ngspice.SimulationError)])
+def test_standing_hands_over_its_last_point(monkeypatch, netlist, tmp_path, last, p0, fails):
+    def run(deck, log=None):
+        Path(deck).with_suffix(".data").write_text(STANDING_DATA.format(last=last, p0=p0))
+        return ""
+
+    monkeypatch.setattr(vco.ngspice, "run", run)
+    if fails:
+        with pytest.raises(fails):
+            vco.standing("corner.spice", netlist, tmp_path, 1.8, 29, 0.5, "start_rest_29", 0.4e-9)
+        return
+    handover, path = vco.standing("corner.spice", netlist, tmp_path, 1.8, 29, 0.5, "start_rest_29", 0.4e-9)
+    assert handover == pytest.approx(57e-9)
+    lines = path.read_text().splitlines()
+    assert lines[1:] == [".ic v(p0)=0.29", ".ic v(xring.vcore)=1.19"]
