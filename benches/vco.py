@@ -97,9 +97,10 @@ STARTS = ("rest", "latch0101", "latch1010")
 # Start decks step at 1/START_STEPS_PER_CYCLE of the settled band's period, which no start exceeds.
 # Against 125 steps a period on the latched decks at tt (codes 29 and 34), the worst gap read
 # 0.006 and 0.003 degrees apart at 50 steps and 0.015 and 0.002 at the former 62.5, and 0.24 and
-# 0.08 at 31.
+# 0.08 at 31. A trtol of 50, which holds every step at the maximum, took 30% fewer Newton
+# iterations on the lowest band's latched deck but moved its worst gap by 0.044 degrees, and by
+# 0.085 on the bench's worst start at tt, so ngspice's own trtol is kept.
 START_STEPS_PER_CYCLE = 50
-START_OPTIONS = "trtol=50"
 
 # From rest the ring stands while the bias comes up (to about 57 ns at tt and 35 ns at ss). A first
 # deck runs that part at STANDING_STEPS times the start step and stops once a ring node falls
@@ -187,7 +188,7 @@ def temperature_sweep(temp):
 
 def write_deck(path, header, netlist, vdd, code, vctrl, loaded=True, start="kick", step=BUFFERED_STEP,
                stop=STOP, save_from=SETTLE, nodeset=None, sweep_to=None, temp=None, middle=None, settle=None,
-               saves=None, options=""):
+               saves=None, counts=False):
     """Write one transient deck; start is 'kick', 'rest', 'latch0101', 'latch1010', 'standing' or 'continue'.
 
     'standing' runs from rest to stop and writes every node (see STANDING_STEPS), and 'continue'
@@ -201,7 +202,8 @@ def write_deck(path, header, netlist, vdd, code, vctrl, loaded=True, start="kick
     settle, the arguments (block, blocks, judged, bias level, first) of `settling_run`, runs a
     start until it has settled and been judged instead of to stop. saves, a list of node names,
     keeps only those vectors in memory (the ring nodes and xring.vcore at least, which the kick
-    run reads), in place of every node. options are added to the deck's options line.
+    run reads), in place of every node. counts adds ngspice's count of time points and iterations
+    to the log.
     """
     if not 0 <= code <= 63:
         raise BenchError(f"band code {code} is outside 0 to 63")
@@ -250,7 +252,7 @@ def write_deck(path, header, netlist, vdd, code, vctrl, loaded=True, start="kick
         "code": code, "vctrl": f"{vctrl:.4f}", "header": header, "netlist": netlist, "supply": supply,
         "temperature": f".temp {temp:g}" if temp is not None else "",
         "buffers": buffers() if loaded else "",
-        "initial": initial, "analysis": analysis, "options": f" {options}" if options else "",
+        "initial": initial, "analysis": analysis + ("\nrusage all" if counts else ""),
         "nodeset": f".include {nodeset}" if nodeset and start not in ("rest", "standing", "continue") else "",
     }
     for bit in range(6):
@@ -509,7 +511,7 @@ def start_gaps(header, netlist, workdir, vdd, code, vctrl, start, expected, node
     settle = (block, math.ceil(latest / block), 2 * JUDGED_CYCLES / expected, level, first)
     deck = write_deck(Path(workdir) / f"{name}.sp", header, netlist, vdd, code, vctrl,
                       start="continue" if start == "rest" else start, step=step, nodeset=nodeset, settle=settle,
-                      options=START_OPTIONS)
+                      counts=True)
     table = _run_settling(deck)
     opens = settled_from(table["time"], table["v(nbias)"], table["v(xring.vcore)"], level, block, first)
     if opens is None:
@@ -527,7 +529,7 @@ def start_gaps(header, netlist, workdir, vdd, code, vctrl, start, expected, node
 def standing(header, netlist, workdir, vdd, code, vctrl, name, step):
     """Run a start from rest while the ring stands; return the time it stopped and a file of .ic lines there."""
     deck = write_deck(Path(workdir) / f"{name}_standing.sp", header, netlist, vdd, code, vctrl, start="standing",
-                      step=step, stop=REST_JUDGED_FROM)
+                      step=step, stop=REST_JUDGED_FROM, counts=True)
     ngspice.run(deck, log=deck.with_suffix(".log"))
     data = deck.with_suffix(".data")
     handover = ngspice.read_table(data, ["time"])["time"][-1]

@@ -32,7 +32,7 @@ ${buffers}
 ${initial}
 ${nodeset}
 
-.options method=trap${options}
+.options method=trap
 .control
 set num_threads=1
 * Should gmin and source stepping fail, the transient operating point runs 150 ns instead of

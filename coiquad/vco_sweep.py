@@ -191,7 +191,7 @@ def counted_deck(header, netlist, workdir, vdd, code, vctrl, expected, nodeset=N
     With a middle the ring is kicked about it in the deck's only run; without one a first run finds
     it (see vco.kick_centre). A deck whose measured middle is more than MIDDLE_TOLERANCE from the
     one it was kicked about is run again about the measured one. lean keeps only the vectors of
-    LEAN_NODES in memory, which reads the same frequency at less cost.
+    LEAN_NODES in memory and adds ngspice's counts of time points and iterations to the log.
     """
     vco = _vco()
     expected = expected or FIRST_GUESS_HZ
@@ -205,7 +205,7 @@ def counted_deck(header, netlist, workdir, vdd, code, vctrl, expected, nodeset=N
         step, settle, stop = counted_window(expected, vco.OFF_GRID, least_settle)
         deck = vco.write_deck(workdir / f"{name}.sp", header, source, vdd, code, vctrl, loaded=loaded, step=step,
                               stop=stop, save_from=settle, nodeset=nodeset, temp=temp, middle=middle,
-                              saves=LEAN_NODES if lean else None)
+                              saves=LEAN_NODES if lean else None, counts=lean)
         ngspice.run(deck, log=deck.with_suffix(".log"))
         table = ngspice.read_table(deck.with_suffix(".data"), names)
         try:

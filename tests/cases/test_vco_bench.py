@@ -467,9 +467,9 @@ def test_continued_deck_starts_from_its_node_voltages(netlist, tmp_path):
         vco.write_deck(tmp_path / "go_on.sp", "corner.spice", netlist, 1.8, 29, 0.5, start="continue")
     deck = vco.write_deck(tmp_path / "go_on.sp", "corner.spice", netlist, 1.8, 29, 0.5, start="continue",
                           nodeset=tmp_path / "there.inc", settle=(5e-9, 40, 40e-9, NBIAS, 30),
-                          options="trtol=50").read_text()
+                          counts=True).read_text()
     assert f".include {tmp_path / 'there.inc'}" in deck and "Vsupply vdd vss 1.8\n" in deck
-    assert " uic" not in deck and ".options method=trap trtol=50" in deck
+    assert " uic" not in deck and "rusage all\nquit 0" in deck
 
 
 STANDING_DATA = """ time vdd bit0 p0 xring.vcore vsupply#branch
