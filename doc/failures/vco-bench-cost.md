@@ -49,3 +49,56 @@ Figures of the clean-clone CI run of 7138b0a against `signoff sim signoff/coiqua
 Every frequency reads within 0.2% of before, the size of the short decks' own error against a settled ring (`doc/failures/vco-short-deck-kick.md`). The drift room at ss moved most, by 0.12 points. The CPU seconds of the two columns are not comparable, since this machine ran about twice as slow as CI at the time. The same deck of the start from rest, unchanged by this work, took 152.6 CPU s in the run of 97684b8 and 120.8 in a run twenty minutes later, so the load alone moves a run by a fifth. Measured deck by deck on 97684b8 and on the working tree with the latched window at 40 ns, within half an hour of each other at tt, the tuning, top, limit and drift decks fell from 666 to 243 CPU s and the whole bench from 1415 to 802.
 
 The starts are now two thirds of the bench, and the start from rest in the highest band alone a quarter. The ring stands for the first 60 ns from rest at tt while the bias comes up, and for several hundred ns at ss, all at the step of the running ring. That is the next place to look.
+
+## Start decks, second pass
+
+The CI budget then asked the bench for about 30% less at every corner. Runs of 530552d (`signoff sim signoff/coiquad.toml vco --corner C -j 1`, schematic) cost 892, 736 and 837 CPU s at tt, ss and ff, the tt run on a quiet machine and the other two beside five other jobs. Timed deck by deck from the files each deck wrote (the bench runs them one after another), the parts were:
+
+| part | tt | ss | ff |
+|---|---|---|---|
+| window, operating point, band rule, top, bare top, v2i limit, middles | 184 | 174 | 213 |
+| drift decks with their windows and operating points | 141 | 55 | 51 |
+| starts from rest (2 decks) | 428 | 372 | 405 |
+| latched starts (4 decks) | 125 | 134 | 141 |
+
+The six start decks took 31274, 29140 and 32130 accepted time points at tt, ss and ff, the counts of the table in "vco and model benches over their CPU share", where they took 126580, 108326 and 141718 Newton iterations.
+
+### Where the ring from rest stands
+
+From rest the ring stands until a node first falls below 0.3 V at 64 ns at tt (both bands), 35 ns at ss (band 33, where one node latches low before the ring runs at 85 ns) and 38 ns at ff (band 22). After that the ring follows nbias as it creeps up. Against each band's settled frequency from its tuning deck:
+
+| corner, band | at 100 ns | after the dip | at 257 ns | rising at 257 ns |
+|---|---|---|---|---|
+| tt, 29 | 359 MHz (-5.5%), near its peak | 313 MHz at 130 ns | -2.9% | 0.4% in 10 ns |
+| tt, 34 | 736 MHz (-23%) | 599 MHz at 120 ns | -1.3% | 0.2% in 10 ns |
+| ss, 33 | 127 MHz | 294 MHz at 170 ns | -9.5% | 1.1% in 10 ns |
+| ff, 22 | 371 MHz (-0.4%), after 421 MHz at 70 ns | 371 MHz at 100 ns | -0.1% | settled within 1% from 170 ns |
+
+So the ring itself has not settled at 257 ns at tt or ss, and opening the window earlier on a ring criterion would only pay at ff and in tt's highest band. A criterion on the block's frequency alone opens too early. At tt the lowest band's frequency stands still near its peak at 100 ns before it dips, and at ff the ring passes within 1% of its settled frequency at 100 ns on its way down. Only a criterion that holds over the whole judged window (every block within 1% of the settled frequency) would be safe, and it needs the frequency of each block inside the ngspice control loop. It was not built, and the window keeps its 257 ns.
+
+### Attempts
+
+1. Start decks at 50 steps a period of the settled band instead of 62.5. In the judged window the ring runs within a few percent of that band, so the tuning decks' margin for a wrong guess is not needed. Before the window the ring from rest at ff overshoots by 13%, which leaves 44 steps a period where nothing is judged. On the latched decks of code 29 and 34 at tt (0101), against 125 steps a period, the worst gap read 0.006 and 0.003 degrees apart at 50 steps, 0.015 and 0.002 at 62.5, and 0.24 and 0.08 at 31. Newton iterations fell from 8644 to 8209 and from 6347 to 5638. Kept.
+2. trtol 50 in the start decks, so that every step is the maximum step as in the phases bench. On the same two decks the iterations fell to 5768 and 5144 and nearly every rejected point went, but the worst gaps moved by 0.044 and 0.022 degrees, and in the whole bench at tt (d3daf1f) the worst start read 0.288 degrees against 0.203. That is several times the step's own error, so it was dropped.
+3. The start from rest in two decks. The first runs from rest at 8 times the start step, with ngspice's own step control, and stops once a ring node falls below 0.3 V after 5 ns (or at 257 ns). The second goes on from every node's voltage there (`.ic` on each node, the supply up) at the start step and judges the start as before, with its blocks counted from the hand-over so that the window still opens at the first settled block from 257 ns. At tt the first deck stopped at 63.77 ns in code 34, where the single deck's first node crossed 0.3 V at 63.66 ns, and took 402 points and 1301 iterations for what the single deck ran in about 3800 points. Kept. Unlike attempt 3 of "vco and model benches over their CPU share", the coarse part ends before the ring runs.
+4. Tuning decks that keep only the four ring nodes and the core supply in memory (`lean`, for this bench only). The frequencies are the same to the last digit. The CPU time of one deck run four times moved more with the load (9.9 to 14.3 s) than between the two kinds, so no saving can be claimed for it. Kept, since it costs nothing.
+
+### Result
+
+`signoff sim signoff/coiquad.toml vco --corner tt -j 1` on 231db08 (schematic, beside five other jobs) took 869 CPU s, with the same tuning decks at 223 s against 184 on the quiet run of 530552d, so the CPU figures do not compare. By counts, the six start decks took 22487 accepted points and 105197 Newton iterations against 31274 and 126580 (-28% and -17%), and the tuning and drift decks are unchanged (56391 iterations in 20 decks). Since device evaluation is most of each iteration, the bench at tt is about a tenth cheaper, well short of the 30% asked. The figures:
+
+| figure | tt before | tt after |
+|---|---|---|
+| chosen band codes | 29, 34 | 29, 34 |
+| range_low, range_high (MHz) | 379.83, 953.73 | 379.83, 953.73 |
+| band_overlap (%) | 88.83 | 88.83 |
+| Kvco/f (1/V) | 0.8942 to 1.3381 | 0.8942 to 1.3381 |
+| top loaded / bare (MHz) | 1516.26 / 2108.34 | 1516.26 / 2108.34 |
+| vco_f_vlimit (MHz) | 1057.57 | 1057.57 |
+| vco_drift_room (%) | 1.63 | 1.63 |
+| vco_start_failures | 0 | 0 |
+| worst gap, rest 29 / rest 34 (degrees) | 0.06 / 0.07 | 0.05 / 0.08 |
+| worst gap of all starts (degrees) | 0.203 | 0.228 |
+| window from rest opens at (ns) | 258, 258 | 260, 259 |
+
+The worst start (latch1010, code 29) moved by 0.025 degrees with the coarser step. The former step itself read 0.015 degrees off a step of 125 a period on the latched deck (0101) of that band.
