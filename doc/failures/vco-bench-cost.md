@@ -80,25 +80,36 @@ So the ring itself has not settled at 257 ns at tt or ss, and opening the window
 
 1. Start decks at 50 steps a period of the settled band instead of 62.5. In the judged window the ring runs within a few percent of that band, so the tuning decks' margin for a wrong guess is not needed. Before the window the ring from rest at ff overshoots by 13%, which leaves 44 steps a period where nothing is judged. On the latched decks of code 29 and 34 at tt (0101), against 125 steps a period, the worst gap read 0.006 and 0.003 degrees apart at 50 steps, 0.015 and 0.002 at 62.5, and 0.24 and 0.08 at 31. Newton iterations fell from 8644 to 8209 and from 6347 to 5638. Kept.
 2. trtol 50 in the start decks, so that every step is the maximum step as in the phases bench. On the same two decks the iterations fell to 5768 and 5144 and nearly every rejected point went, but the worst gaps moved by 0.044 and 0.022 degrees, and in the whole bench at tt (d3daf1f) the worst start read 0.288 degrees against 0.203. That is several times the step's own error, so it was dropped.
-3. The start from rest in two decks. The first runs from rest at 8 times the start step, with ngspice's own step control, and stops once a ring node falls below 0.3 V after 5 ns (or at 257 ns). The second goes on from every node's voltage there (`.ic` on each node, the supply up) at the start step and judges the start as before, with its blocks counted from the hand-over so that the window still opens at the first settled block from 257 ns. At tt the first deck stopped at 63.77 ns in code 34, where the single deck's first node crossed 0.3 V at 63.66 ns, and took 402 points and 1301 iterations for what the single deck ran in about 3800 points. Kept. Unlike attempt 3 of "vco and model benches over their CPU share", the coarse part ends before the ring runs.
+3. The start from rest in two decks. The first runs from rest at 8 times the start step, with ngspice's own step control, and stops once a ring node falls below 0.3 V after 5 ns (or at 257 ns). The second goes on from every node's voltage there (`.ic` on each node, the supply up) at the start step and judges the start as before, with its blocks counted from the hand-over so that the window still opens at the first settled block from 257 ns. At tt the first deck stopped at 63.77 ns in code 34, where the single deck's first node crossed 0.3 V at 63.66 ns, and took 402 points and 1301 iterations for what the single deck ran in about 3800 points. At ss in code 33, where the first node to move latches low slowly, the first deck reached 0.3 V at 38.0 ns against 35.4 ns in the single deck, with the same nodes moving the same way (p0 and p270 falling, p180 rising). Kept. Unlike attempt 3 of "vco and model benches over their CPU share", the coarse part ends before the ring runs.
 4. Tuning decks that keep only the four ring nodes and the core supply in memory (`lean`, for this bench only). The frequencies are the same to the last digit. The CPU time of one deck run four times moved more with the load (9.9 to 14.3 s) than between the two kinds, so no saving can be claimed for it. Kept, since it costs nothing.
 
 ### Result
 
-`signoff sim signoff/coiquad.toml vco --corner tt -j 1` on 231db08 (schematic, beside five other jobs) took 869 CPU s, with the same tuning decks at 223 s against 184 on the quiet run of 530552d, so the CPU figures do not compare. By counts, the six start decks took 22487 accepted points and 105197 Newton iterations against 31274 and 126580 (-28% and -17%), and the tuning and drift decks are unchanged (56391 iterations in 20 decks). Since device evaluation is most of each iteration, the bench at tt is about a tenth cheaper, well short of the 30% asked. The figures:
+`signoff sim signoff/coiquad.toml vco --corner C -j 1` on 231db08 (schematic) took 869, 537 and 946 CPU s at tt, ss and ff, beside three to five other jobs whose number changed from run to run. The same tuning decks took 223 s at tt against 184 on the quiet run of 530552d, so these CPU figures do not compare. By counts, which the start and tuning decks now write to their logs, the six start decks took:
 
-| figure | tt before | tt after |
-|---|---|---|
-| chosen band codes | 29, 34 | 29, 34 |
-| range_low, range_high (MHz) | 379.83, 953.73 | 379.83, 953.73 |
-| band_overlap (%) | 88.83 | 88.83 |
-| Kvco/f (1/V) | 0.8942 to 1.3381 | 0.8942 to 1.3381 |
-| top loaded / bare (MHz) | 1516.26 / 2108.34 | 1516.26 / 2108.34 |
-| vco_f_vlimit (MHz) | 1057.57 | 1057.57 |
-| vco_drift_room (%) | 1.63 | 1.63 |
-| vco_start_failures | 0 | 0 |
-| worst gap, rest 29 / rest 34 (degrees) | 0.06 / 0.07 | 0.05 / 0.08 |
-| worst gap of all starts (degrees) | 0.203 | 0.228 |
-| window from rest opens at (ns) | 258, 258 | 260, 259 |
+| corner | accepted points before | after | Newton iterations before | after |
+|---|---|---|---|---|
+| tt | 31274 | 22487 | 126580 | 105197 (-17%) |
+| ss | 29140 | 21971 | 108326 | 91643 (-15%) |
+| ff | 32130 | 25076 | 141718 | 127754 (-10%) |
 
-The worst start (latch1010, code 29) moved by 0.025 degrees with the coarser step. The former step itself read 0.015 degrees off a step of 125 a period on the latched deck (0101) of that band.
+The tuning and drift decks run as before. Since device evaluation is most of each iteration and the starts are about 60% of the bench, the bench is 6 to 10% cheaper, far short of the 30% asked. The iterations per point rose, since the coarser step leaves the lowest band's decks rejecting about a sixth of their points at the fast edges of the buffers. The figures, before (530552d) and after (231db08):
+
+| figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| chosen band codes | 29, 34 | 29, 34 | 33, 38 | 33, 38 | 22, 26 | 22, 26 |
+| range_low (MHz) | 379.83 | 379.83 | 377.86 | 377.86 | 372.39 | 372.39 |
+| range_high (MHz) | 953.73 | 953.73 | 866.79 | 866.79 | 932.17 | 932.17 |
+| band_overlap (%) | 88.83 | 88.83 | 79.67 | 79.67 | 87.75 | 87.75 |
+| Kvco/f (1/V) | 0.8942 to 1.3381 | same | 0.8287 to 1.3238 | same | 0.8791 to 1.2465 | same |
+| top loaded / bare (MHz) | 1516.3 / 2108.3 | same | 1227.4 / 1699.7 | same | 1894.9 / 2646.7 | same |
+| vco_f_vlimit (MHz) | 1057.57 | 1057.57 | 951.17 | 951.17 | 1020.9 | 1020.9 |
+| vco_drift_room (%) | 1.63 | 1.63 | 1.62 | 1.62 | 4.05 | 4.05 |
+| vco_start_failures | 0 | 0 | 0 | 0 | 0 | 0 |
+| worst gap from rest, lowest / highest band (degrees) | 0.06 / 0.07 | 0.05 / 0.08 | 0.08 / 0.07 | 0.08 / 0.05 | 0.04 / 0.10 | 0.07 / 0.10 |
+| worst gap of all starts (degrees) | 0.203 | 0.228 | 0.408 | 0.395 | 0.301 | 0.229 |
+| window from rest opens (ns) | 258, 258 | 260, 259 | 259, 258 | 260, 258 | 258, 257 | 259, 258 |
+
+Every tuning figure is equal to the last digit. The worst gaps of the latched starts move by up to 0.07 degrees either way (ff, latch1010 in code 26: 0.30 before, 0.20 after), and the former step itself read 0.015 degrees off a step of 125 a period on the latched deck (0101) of code 29 at tt.
+
+Two parts are left where the cost is. The start from rest runs about 195 ns of a running ring at the start step before its window opens, which only a criterion held over the whole judged window (above) could shorten, and then only at ff and in the highest band at tt. The lowest band's decks reject about a sixth of their points at the buffers' edges, and a larger trtol that removes those moved the gaps too far.
