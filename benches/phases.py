@@ -323,12 +323,17 @@ def start_levels(rise, vadj, gate, average):
     return lines
 
 
-def control(vdd, steps, parts):
+def control(vdd, steps, parts, nodes):
     """The run's control lines: the operating point, then one transient a frequency.
 
     The first starts from the operating point with its regulators preset. Each later one starts
     from the regulators, gates and averages of the one before, over its measured window, moved by
     the difference of their VADJ_RISES. Starts are set by parameters, which take effect at a reset.
+
+    The preset start flips every buffer and divider cell away from the operating point, and from
+    the nominal guesses each start's operating point needed gmin stepping, up to 6000 Newton
+    iterations. So the first transient keeps every guessed node, and its start becomes the later
+    starts' guesses (nodes lists them, one for each guess parameter).
     """
     lines = ["op", "* first frequency's start from the operating point"]
     lines += start_levels(VADJ_RISES[0], "v(vadj{name})", "v(xbuffer{name}.gate)", "v(xregulator{name}.avg)")
@@ -336,12 +341,17 @@ def control(vdd, steps, parts):
         code, vctrl, _, middle = steps[index]
         lines += [f"* {target / 1e6:.0f} MHz", f"alterparam vctrl_level = {vctrl:.6g}"]
         lines += [f"alterparam bit{bit}_level = {vdd if code >> bit & 1 else 0:g}" for bit in range(6)]
-        lines += [f"alterparam kick_middle = {middle:.4f}", "reset", f"save {' '.join(SAVED)}",
+        saved = SAVED + ([f"v({node})" for node in nodes if f"v({node})" not in SAVED] if index == 0 else [])
+        lines += [f"alterparam kick_middle = {middle:.4f}", "reset", f"save {' '.join(saved)}",
                   f"tran {part['step']:.4g} {part['stop']:.6g} 0 {part['step']:.4g}", "rusage all",
                   "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
                   f"wrdata {data_name(target)} {' '.join(PROBES)}"]
         if index + 1 == len(TARGETS_HZ):
             break
+        if index == 0:
+            lines.append("* later starts' guesses")
+            for number, node in enumerate(nodes):
+                lines += [f"let level = v({node})[0]", f"alterparam guess{number} = $&level"]
         start, stop = part["last"]
         ends = []
         for name in NAMES:
@@ -373,8 +383,26 @@ def nominal_operating_point(header, netlist, workdir, vdd, steps, temp):
     skip |= {f"vadj{name}" for name in NAMES} | {f"bit{bit}" for bit in range(6)} | {f"b{bit}" for bit in range(6)}
     lines = ngspice.nodesets(Path(workdir) / data, skip)
     guesses = Path(workdir) / "nominal_op.inc"
-    guesses.write_text("* operating point with nominal devices, written by benches/phases.py\n" + lines)
-    return guesses
+    text, nodes = guess_parameters(lines)
+    guesses.write_text("* operating point with nominal devices, written by benches/phases.py\n" + text)
+    return guesses, nodes
+
+
+def guess_parameters(lines):
+    """.nodeset lines turned into parameters, so that a run can move its guesses; returns text and nodes.
+
+    Each node's guess is the parameter guess<i>, in the order of the nodes returned.
+    """
+    nodes, text = [], []
+    for line in lines.splitlines():
+        found = re.fullmatch(r"\.nodeset v\(([^()\s]+)\)=(\S+)", line.strip())
+        if not found:
+            raise BenchError(f"not a .nodeset line: '{line}'")
+        text += [f".param guess{len(nodes)}={found.group(2)}", f".nodeset v({found.group(1)})={{guess{len(nodes)}}}"]
+        nodes.append(found.group(1))
+    if not nodes:
+        raise BenchError("no node to guess")
+    return "\n".join(text) + "\n", nodes
 
 
 # measurement
@@ -448,10 +476,11 @@ def main():
                                        for band in chosen))
 
         with meter.part("start", "nominal operating point"):
-            guesses = nominal_operating_point(str(nominal), netlist, workdir, vdd, steps, vco.corner_temp(header))
+            guesses, nodes = nominal_operating_point(str(nominal), netlist, workdir, vdd, steps,
+                                                     vco.corner_temp(header))
         with meter.part("run", "800, 600 and 400 MHz"):
             path = deck(workdir / "phases.sp", header, netlist, vdd, steps, initial_conditions(),
-                        control(vdd, steps, parts), nodeset=guesses, options=f"trtol={TRTOL:g}")
+                        control(vdd, steps, parts, nodes), nodeset=guesses, options=f"trtol={TRTOL:g}")
             ngspice.run(path)
             tables = [ngspice.read_table(workdir / data_name(target), ["time"] + PROBES) for target in TARGETS_HZ]
 
