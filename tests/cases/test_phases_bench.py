@@ -9,6 +9,7 @@ import phases  # noqa: E402
 from coiquad import ngspice  # noqa: E402
 
 STEPS = [(34, 0.985, 800e6, 0.502), (29, 0.853, 600e6, 0.466), (29, 0.544, 400e6, 0.434)]
+NODES = ["xbuffer0.b", "clk90", "xregulator0.avg"]
 
 
 def kick_log(path, means):
@@ -42,7 +43,7 @@ def test_each_frequency_has_its_own_windows_at_the_800_mhz_step():
 
 
 def test_the_first_frequency_starts_from_the_operating_point_and_the_rest_from_the_one_before():
-    lines = phases.control(1.8, STEPS, phases.schedule(STEPS)).splitlines()
+    lines = phases.control(1.8, STEPS, phases.schedule(STEPS), NODES).splitlines()
     assert lines[0] == "op"
     resets = [index for index, line in enumerate(lines) if line == "reset"]
     trans = [index for index, line in enumerate(lines) if line.startswith("tran ")]
@@ -72,11 +73,39 @@ def test_the_first_frequency_starts_from_the_operating_point_and_the_rest_from_t
 def test_the_run_takes_the_bench_step_and_the_operating_point_keeps_its_solver(tmp_path):
     parts = phases.schedule(STEPS)
     run = phases.deck(tmp_path / "phases.sp", "header.spice", "cells.spice", 1.8, STEPS, phases.initial_conditions(),
-                      phases.control(1.8, STEPS, parts), options=f"trtol={phases.TRTOL:g}")
+                      phases.control(1.8, STEPS, parts, NODES), options=f"trtol={phases.TRTOL:g}")
     options = [line for line in run.read_text().splitlines() if line.startswith(".options")]
     assert options == [".options method=trap klu trtol=50"]
     start = phases.deck(tmp_path / "nominal_op.sp", "header.spice", "cells.spice", 1.8, STEPS, "", "op", solver="")
     assert [line for line in start.read_text().splitlines() if line.startswith(".options")] == [".options method=trap"]
-    lines = phases.control(1.8, STEPS, parts).splitlines()
+    lines = phases.control(1.8, STEPS, parts, NODES).splitlines()
     trans = [index for index, line in enumerate(lines) if line.startswith("tran ")]
     assert all(lines[index + 1] == "rusage all" for index in trans)
+
+
+def test_nodesets_become_guess_parameters_in_order():
+    text, nodes = phases.guess_parameters(".nodeset v(clk0)=1.798\n.nodeset v(xbuffer0.gate)=0.853\n")
+    assert nodes == ["clk0", "xbuffer0.gate"]
+    assert text.splitlines() == [".param guess0=1.798", ".nodeset v(clk0)={guess0}",
+                                 ".param guess1=0.853", ".nodeset v(xbuffer0.gate)={guess1}"]
+
+
+def test_a_garbled_or_empty_nodeset_list_fails():
+    with pytest.raises(phases.BenchError):
+        phases.guess_parameters(".nodeset v(clk0)=1.798\n.ic v(clk90)=0\n")
+    with pytest.raises(phases.BenchError):
+        phases.guess_parameters("")
+
+
+def test_the_first_start_becomes_the_guess_of_the_later_ones():
+    lines = phases.control(1.8, STEPS, phases.schedule(STEPS), NODES).splitlines()
+    resets = [index for index, line in enumerate(lines) if line == "reset"]
+    trans = [index for index, line in enumerate(lines) if line.startswith("tran ")]
+    saves = [line.split()[1:] for line in lines if line.startswith("save ")]
+    assert saves[0] == phases.SAVED + ["v(xbuffer0.b)"]
+    assert saves[1] == saves[2] == phases.SAVED
+    between = lines[trans[0]:resets[1]]
+    for number, node in enumerate(NODES):
+        at = between.index(f"let level = v({node})[0]")
+        assert between[at + 1] == f"alterparam guess{number} = $&level"
+    assert not any(line.startswith("alterparam guess") for line in lines[:trans[0]] + lines[resets[1]:])
