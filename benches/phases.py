@@ -323,6 +323,14 @@ def start_levels(rise, vadj, gate, average):
     return lines
 
 
+def guess_update(nodes):
+    """Control lines that make the last run's start the guess of every node."""
+    lines = ["* guesses from this start"]
+    for number, node in enumerate(nodes):
+        lines += [f"let level = v({node})[0]", f"alterparam guess{number} = $&level"]
+    return lines
+
+
 def control(vdd, steps, parts, nodes):
     """The run's control lines: the operating point, then one transient a frequency.
 
@@ -332,8 +340,11 @@ def control(vdd, steps, parts, nodes):
 
     The preset start flips every buffer and divider cell away from the operating point, and from
     the nominal guesses each start's operating point needed gmin stepping, up to 6000 Newton
-    iterations. So the first transient keeps every guessed node, and its start becomes the later
-    starts' guesses (nodes lists them, one for each guess parameter).
+    iterations. So the first transient keeps every guessed node (nodes lists them, one for each
+    guess parameter), and its start is the guess of the next start's operating point. That one
+    converges at once, but it left the ring's core up to 1.2 mV from where gmin stepping put it,
+    which moved the 600 MHz gaps by 0.02 degree. So each later start is solved twice: a short run
+    from the guesses, whose start becomes the guesses of the run that is measured.
     """
     lines = ["op", "* first frequency's start from the operating point"]
     lines += start_levels(VADJ_RISES[0], "v(vadj{name})", "v(xbuffer{name}.gate)", "v(xregulator{name}.avg)")
@@ -341,17 +352,20 @@ def control(vdd, steps, parts, nodes):
         code, vctrl, _, middle = steps[index]
         lines += [f"* {target / 1e6:.0f} MHz", f"alterparam vctrl_level = {vctrl:.6g}"]
         lines += [f"alterparam bit{bit}_level = {vdd if code >> bit & 1 else 0:g}" for bit in range(6)]
-        saved = SAVED + ([f"v({node})" for node in nodes if f"v({node})" not in SAVED] if index == 0 else [])
-        lines += [f"alterparam kick_middle = {middle:.4f}", "reset", f"save {' '.join(saved)}",
+        lines.append(f"alterparam kick_middle = {middle:.4f}")
+        guessed = [f"v({node})" for node in nodes if f"v({node})" not in SAVED]
+        if index > 0:
+            lines += ["reset", f"save {' '.join(SAVED + guessed)}",
+                      f"tran {part['step']:.4g} {2 * part['step']:.4g} 0 {part['step']:.4g}", "rusage all"]
+            lines += guess_update(nodes)
+        lines += ["reset", f"save {' '.join(SAVED + (guessed if index == 0 else []))}",
                   f"tran {part['step']:.4g} {part['stop']:.6g} 0 {part['step']:.4g}", "rusage all",
                   "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
                   f"wrdata {data_name(target)} {' '.join(PROBES)}"]
         if index + 1 == len(TARGETS_HZ):
             break
         if index == 0:
-            lines.append("* later starts' guesses")
-            for number, node in enumerate(nodes):
-                lines += [f"let level = v({node})[0]", f"alterparam guess{number} = $&level"]
+            lines += guess_update(nodes)
         start, stop = part["last"]
         ends = []
         for name in NAMES:
