@@ -42,13 +42,25 @@ def test_each_frequency_has_its_own_windows_at_the_800_mhz_step():
         assert part["last"][1] < part["end"] < part["stop"] < part["end"] + part["step"]
 
 
+def measured_runs(lines):
+    """Indices of the transients longer than a few steps."""
+    return [index for index, line in enumerate(lines)
+            if line.startswith("tran ") and float(line.split()[2]) > 4 * float(line.split()[1])]
+
+
+def first_reset(lines, tran):
+    """Index of the first reset after the transient before tran (or the start)."""
+    before = [index for index in measured_runs(lines) if index < tran]
+    start = before[-1] if before else 0
+    return next(index for index in range(start, tran) if lines[index] == "reset")
+
+
 def test_the_first_frequency_starts_from_the_operating_point_and_the_rest_from_the_one_before():
     lines = phases.control(1.8, STEPS, phases.schedule(STEPS), NODES).splitlines()
     assert lines[0] == "op"
-    resets = [index for index, line in enumerate(lines) if line == "reset"]
-    trans = [index for index, line in enumerate(lines) if line.startswith("tran ")]
-    assert len(resets) == len(trans) == 3
-    assert all(reset < tran for reset, tran in zip(resets, trans))
+    trans = measured_runs(lines)
+    resets = [first_reset(lines, tran) for tran in trans]
+    assert len(trans) == 3
     first = lines[:resets[0]]
     assert f"let level = v(vadj90) + {phases.VADJ_RISES[0]:.4g}" in first
     assert "let level = v(xregulator270.avg)" in first
@@ -97,15 +109,23 @@ def test_a_garbled_or_empty_nodeset_list_fails():
         phases.guess_parameters("")
 
 
-def test_the_first_start_becomes_the_guess_of_the_later_ones():
-    lines = phases.control(1.8, STEPS, phases.schedule(STEPS), NODES).splitlines()
-    resets = [index for index, line in enumerate(lines) if line == "reset"]
+def test_the_first_start_becomes_the_guess_of_the_later_ones_which_are_solved_twice():
+    parts = phases.schedule(STEPS)
+    lines = phases.control(1.8, STEPS, parts, NODES).splitlines()
     trans = [index for index, line in enumerate(lines) if line.startswith("tran ")]
-    saves = [line.split()[1:] for line in lines if line.startswith("save ")]
-    assert saves[0] == phases.SAVED + ["v(xbuffer0.b)"]
-    assert saves[1] == saves[2] == phases.SAVED
-    between = lines[trans[0]:resets[1]]
-    for number, node in enumerate(NODES):
-        at = between.index(f"let level = v({node})[0]")
-        assert between[at + 1] == f"alterparam guess{number} = $&level"
-    assert not any(line.startswith("alterparam guess") for line in lines[:trans[0]] + lines[resets[1]:])
+    runs = measured_runs(lines)
+    assert len(trans) == 5 and runs == [trans[0], trans[2], trans[4]]
+    saves = [lines[index - 1].split()[1:] for index in trans]
+    assert saves[0] == saves[1] == saves[3] == phases.SAVED + ["v(xbuffer0.b)"]
+    assert saves[2] == saves[4] == phases.SAVED
+    for short, part in ((trans[1], parts[1]), (trans[3], parts[2])):
+        assert lines[short] == f"tran {part['step']:.4g} {2 * part['step']:.4g} 0 {part['step']:.4g}"
+    updates = [index for index, line in enumerate(lines) if line == "alterparam guess0 = $&level"]
+    assert len(updates) == 3
+    assert trans[0] < updates[0] < trans[1] < updates[1] < trans[2] < trans[3] < updates[2] < trans[4]
+    assert not any(line.startswith("wrdata") for line in lines[trans[1]:trans[2]] + lines[trans[3]:trans[4]])
+    for update in updates:
+        block = lines[update - 1:update + 2 * len(NODES) - 1]
+        for number, node in enumerate(NODES):
+            assert block[2 * number:2 * number + 2] == [f"let level = v({node})[0]", f"alterparam guess{number} = $&level"]
+    assert not any(line.startswith("alterparam guess") for line in lines[:trans[0]])
