@@ -45,3 +45,24 @@ Every transient of the run now uses trtol 50, so ngspice steps at the bench's 1/
 The time points are the rows each run wrote (every accepted point). The figures moved by up to 0.26 degree and 0.08% of duty, less than the moves between the two halves of the old bench's own windows (up to 0.48 degree and 0.31%), which its unsettled regulators leave. Those moves are now 0.09 to 0.33 degree and 0.03 to 0.32%. A run of the 800 MHz transient of sample 1 at 1/48 of the period with trtol 50 read 3.935 degrees at 166 ns against 3.969 at 1/32, with vadj within 1.8 mV, and at 122 CPU s it still cost less than the old run at 1/32.
 
 Each transient after the first starts with an operating point found by gmin stepping, which took about 28 CPU s of the 600 MHz transient's 69 s in sample 1 and 7 s of the 400 MHz one's 58 s (`Total analysis time` against `Transient analysis time` in the log). That is the next place to look.
+
+## Operating points of the later starts
+
+Every transient begins with the operating point of its preset start, in which the ring nodes, gates, vadj and averages are held by `.ic`. From the nominal guesses that point needed gmin stepping: in samples 1 to 3 (the deck of `signoff sim signoff/coiquad.toml phases --corner tt --samples 3 -j 1` on 530552d, with `rusage all`) the 800 MHz start took 849, 2182 and 1159 Newton iterations, the 600 MHz start 5919, 1696 and 1298, and the 400 MHz start 1499, 1722 and 785, against about 6 a time point in the transients themselves. The gates of the preset start sit above their switching points, so every buffer chain is at its rails and every divider cell clocked, while the guesses come from the operating point with the chains at their middles.
+
+| attempt | later starts' Newton iterations (600, 400 MHz) | figures against 530552d |
+|---|---|---|
+| guesses from the 800 MHz start | 15 to 30 | sample 2 at 600 MHz 0.019 degree and 0.014% off |
+| the same, each later start solved twice | about 55 and 50 (both solutions) | see below |
+
+1. Guesses from the 800 MHz start. The first transient keeps every guessed node, and its start becomes the guess of the later starts through parameters of the `.nodeset` lines, since a reset keeps no solution. Each later operating point then converged at once, but in sample 2 the ring's core (xring.vcore) at the 600 MHz start came out 1.16 mV from where gmin stepping put it, inside ngspice's relative tolerance, and a run at reltol 1e-6 agreed with the gmin stepping to the microvolt. The 600 MHz gaps moved by up to 0.024 degree. Not kept alone.
+2. Each later start solved twice. A run of two steps from those guesses finds the start, and its solution becomes the guesses of the run that is measured. From 1.16 mV off, the second solution lands 6.5 uV from the one at reltol 1e-6. Kept.
+
+The 800 MHz start keeps its gmin stepping, since no guess near its flipped chains is at hand before it, and so do the operating points of the nominal deck and, in sample 1, the run's first operating point.
+
+Other attempts on the same decks, none kept:
+
+- reltol 2e-3 on the 800 MHz transient of sample 1: 25901 transient Newton iterations against 26284, and the quadrature error read 3.971 degrees against 3.969. The iterations are not held by the tolerance.
+- The nominal deck's operating point from the vco bench's guesses (bias, v2i, ring and buffers at band 32): 2363 Newton iterations against 2361 without them, with the same gmin stepping. Its own solution as guesses took 9 iterations, so it is the regulators and divider cells that lack a guess.
+- The head current's DC sweep needs dynamic gmin stepping at every one of its 15 points (3171 Newton iterations, about 4 CPU s). itl2=200 gave the same currents and 3197 iterations.
+- Source stepping in place of gmin stepping (`optran 1 0 1`): it failed on the run's first operating point, and the transient operating point that followed cost more than two CPU-minutes.
