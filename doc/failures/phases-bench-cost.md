@@ -48,7 +48,7 @@ Each transient after the first starts with an operating point found by gmin step
 
 ## Operating points of the later starts
 
-Every transient begins with the operating point of its preset start, in which the ring nodes, gates, vadj and averages are held by `.ic`. From the nominal guesses that point needed gmin stepping: in samples 1 to 3 (the deck of `signoff sim signoff/coiquad.toml phases --corner tt --samples 3 -j 1` on 530552d, with `rusage all`) the 800 MHz start took 849, 2182 and 1159 Newton iterations, the 600 MHz start 5919, 1696 and 1298, and the 400 MHz start 1499, 1722 and 785, against about 6 a time point in the transients themselves. The gates of the preset start sit above their switching points, so every buffer chain is at its rails and every divider cell clocked, while the guesses come from the operating point with the chains at their middles.
+Every transient begins with the operating point of its preset start, in which the ring nodes, gates, vadj and averages are held by `.ic`. From the nominal guesses that point needed gmin stepping: in samples 1 to 3 (the deck of `signoff sim signoff/coiquad.toml phases --corner tt --samples 3 -j 1` on 530552d, with `rusage all`) the 800 MHz start took 849, 2182 and 1159 Newton iterations, the 600 MHz start 5919, 1650 and 1298, and the 400 MHz start 1499, 1722 and 785, against about 6 a time point in the transients themselves. The gates of the preset start sit above their switching points, so every buffer chain is at its rails and every divider cell clocked, while the guesses come from the operating point with the chains at their middles.
 
 | attempt | later starts' Newton iterations (600, 400 MHz) | figures against 530552d |
 |---|---|---|
@@ -59,6 +59,16 @@ Every transient begins with the operating point of its preset start, in which th
 2. Each later start solved twice. A run of two steps from those guesses finds the start, and its solution becomes the guesses of the run that is measured. From 1.16 mV off, the second solution lands 6.5 uV from the one at reltol 1e-6. Kept.
 
 The 800 MHz start keeps its gmin stepping, since no guess near its flipped chains is at hand before it, and so do the operating points of the nominal deck and, in sample 1, the run's first operating point.
+
+Samples 1 to 3 of `signoff sim signoff/coiquad.toml phases --corner tt --samples 3 -j 1` (schematic), on 530552d and with both later starts solved twice, counted from `rusage all` in the run's log (the run's first operating point prints no count):
+
+| sample | Newton iterations of the starts, before / after | of the transients, before / after | quadrature (degrees) and duty error (%), before / after |
+|---|---|---|---|
+| 1 | 8267 / 888 | 50955 / 51544 | 3.969, 1.361 / 3.969, 1.361 |
+| 2 | 5554 / 2220 | 50181 / 50368 | 1.006, 1.321 / 1.006, 1.316 |
+| 3 | 3242 / 1198 | 53125 / 53547 | 1.848, 1.035 / 1.848, 1.035 |
+
+The 800 MHz figures are unchanged to the last digit, since that start is solved as before. Samples 1 and 3 read every 600 and 400 MHz figure within 0.001 degree and 0.001%. Sample 2 reads its 600 MHz figures within 0.003 degree, but at 400 MHz its gaps moved by up to 0.039 degree (quad_error_400_deg 1.282 to 1.315) and a duty by 0.028%, which moved its duty error from 1.321 to 1.316%. That start agreed with the old one within 2.2 uV on every saved node, and the waveforms part only later in the run, so the 400 MHz figures of that sample carry about 0.04 degree of numerical spread of their own. The two extra short runs add two circuit loads a sample, and the transients took 0.4 to 1.2% more Newton iterations.
 
 Other attempts on the same decks, none kept:
 
