@@ -70,6 +70,8 @@ Samples 1 to 3 of `signoff sim signoff/coiquad.toml phases --corner tt --samples
 
 The 800 MHz figures are unchanged to the last digit, since that start is solved as before. Samples 1 and 3 read every 600 and 400 MHz figure within 0.001 degree and 0.001%. Sample 2 reads its 600 MHz figures within 0.003 degree, but at 400 MHz its gaps moved by up to 0.039 degree (quad_error_400_deg 1.282 to 1.315) and a duty by 0.028%, which moved its duty error from 1.321 to 1.316%. That start agreed with the old one within 2.2 uV on every saved node, and the waveforms part only later in the run, so the 400 MHz figures of that sample carry about 0.04 degree of numerical spread of their own. The two extra short runs add two circuit loads a sample, and the transients took 0.4 to 1.2% more Newton iterations.
 
+The CPU time of a sample moved more with the host than with this change. Whole samples 1, 2 and 3 cost 398, 382 and 418 CPU s before and 363, 363 and 398 after on a machine at a load of 7, but the old bench run again next cost 328, 315 and 351, and the new one after that 422 and 414 for samples 1 and 2, its unchanged plan and nominal deck 20 to 50% dearer than in the run before. The counts above are the comparison to trust. At about 6 ms a Newton iteration they are worth about 40, 19 and 11 CPU s for samples 1 to 3, less about 3 s for the two extra circuit loads, so between 3 and 12% of a sample, short of the quarter that was aimed at. The rest of a sample is the three transients (about 51000 to 54000 Newton iterations), the plan (about 30 CPU s) and the nominal deck (about 16 CPU s), none of which this change touches.
+
 Other attempts on the same decks, none kept:
 
 - reltol 2e-3 on the 800 MHz transient of sample 1: 25901 transient Newton iterations against 26284, and the quadrature error read 3.971 degrees against 3.969. The iterations are not held by the tolerance.
