@@ -323,12 +323,28 @@ def start_levels(rise, vadj, gate, average):
     return lines
 
 
-def control(vdd, steps, parts):
+def guess_update(nodes):
+    """Control lines that make the last run's start the guess of every node."""
+    lines = ["* guesses from this start"]
+    for number, node in enumerate(nodes):
+        lines += [f"let level = v({node})[0]", f"alterparam guess{number} = $&level"]
+    return lines
+
+
+def control(vdd, steps, parts, nodes):
     """The run's control lines: the operating point, then one transient a frequency.
 
     The first starts from the operating point with its regulators preset. Each later one starts
     from the regulators, gates and averages of the one before, over its measured window, moved by
     the difference of their VADJ_RISES. Starts are set by parameters, which take effect at a reset.
+
+    The preset start flips every buffer and divider cell away from the operating point, and from
+    the nominal guesses each start's operating point needed gmin stepping, up to 6000 Newton
+    iterations. So the first transient keeps every guessed node (nodes lists them, one for each
+    guess parameter), and its start is the guess of the next start's operating point. That one
+    converges at once, but it left the ring's core up to 1.2 mV from where gmin stepping put it,
+    which moved the 600 MHz gaps by 0.02 degree. So each later start is solved twice: a short run
+    from the guesses, whose start becomes the guesses of the run that is measured.
     """
     lines = ["op", "* first frequency's start from the operating point"]
     lines += start_levels(VADJ_RISES[0], "v(vadj{name})", "v(xbuffer{name}.gate)", "v(xregulator{name}.avg)")
@@ -336,12 +352,20 @@ def control(vdd, steps, parts):
         code, vctrl, _, middle = steps[index]
         lines += [f"* {target / 1e6:.0f} MHz", f"alterparam vctrl_level = {vctrl:.6g}"]
         lines += [f"alterparam bit{bit}_level = {vdd if code >> bit & 1 else 0:g}" for bit in range(6)]
-        lines += [f"alterparam kick_middle = {middle:.4f}", "reset", f"save {' '.join(SAVED)}",
+        lines.append(f"alterparam kick_middle = {middle:.4f}")
+        guessed = [f"v({node})" for node in nodes if f"v({node})" not in SAVED]
+        if index > 0:
+            lines += ["reset", f"save {' '.join(SAVED + guessed)}",
+                      f"tran {part['step']:.4g} {2 * part['step']:.4g} 0 {part['step']:.4g}", "rusage all"]
+            lines += guess_update(nodes)
+        lines += ["reset", f"save {' '.join(SAVED + (guessed if index == 0 else []))}",
                   f"tran {part['step']:.4g} {part['stop']:.6g} 0 {part['step']:.4g}", "rusage all",
                   "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
                   f"wrdata {data_name(target)} {' '.join(PROBES)}"]
         if index + 1 == len(TARGETS_HZ):
             break
+        if index == 0:
+            lines += guess_update(nodes)
         start, stop = part["last"]
         ends = []
         for name in NAMES:
@@ -373,8 +397,26 @@ def nominal_operating_point(header, netlist, workdir, vdd, steps, temp):
     skip |= {f"vadj{name}" for name in NAMES} | {f"bit{bit}" for bit in range(6)} | {f"b{bit}" for bit in range(6)}
     lines = ngspice.nodesets(Path(workdir) / data, skip)
     guesses = Path(workdir) / "nominal_op.inc"
-    guesses.write_text("* operating point with nominal devices, written by benches/phases.py\n" + lines)
-    return guesses
+    text, nodes = guess_parameters(lines)
+    guesses.write_text("* operating point with nominal devices, written by benches/phases.py\n" + text)
+    return guesses, nodes
+
+
+def guess_parameters(lines):
+    """.nodeset lines turned into parameters, so that a run can move its guesses; returns text and nodes.
+
+    Each node's guess is the parameter guess<i>, in the order of the nodes returned.
+    """
+    nodes, text = [], []
+    for line in lines.splitlines():
+        found = re.fullmatch(r"\.nodeset v\(([^()\s]+)\)=(\S+)", line.strip())
+        if not found:
+            raise BenchError(f"not a .nodeset line: '{line}'")
+        text += [f".param guess{len(nodes)}={found.group(2)}", f".nodeset v({found.group(1)})={{guess{len(nodes)}}}"]
+        nodes.append(found.group(1))
+    if not nodes:
+        raise BenchError("no node to guess")
+    return "\n".join(text) + "\n", nodes
 
 
 # measurement
@@ -448,10 +490,11 @@ def main():
                                        for band in chosen))
 
         with meter.part("start", "nominal operating point"):
-            guesses = nominal_operating_point(str(nominal), netlist, workdir, vdd, steps, vco.corner_temp(header))
+            guesses, nodes = nominal_operating_point(str(nominal), netlist, workdir, vdd, steps,
+                                                     vco.corner_temp(header))
         with meter.part("run", "800, 600 and 400 MHz"):
             path = deck(workdir / "phases.sp", header, netlist, vdd, steps, initial_conditions(),
-                        control(vdd, steps, parts), nodeset=guesses, options=f"trtol={TRTOL:g}")
+                        control(vdd, steps, parts, nodes), nodeset=guesses, options=f"trtol={TRTOL:g}")
             ngspice.run(path)
             tables = [ngspice.read_table(workdir / data_name(target), ["time"] + PROBES) for target in TARGETS_HZ]
 
