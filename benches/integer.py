@@ -225,7 +225,7 @@ def locked_control(vectors, data, vdd, cycles):
               "delete all",
               "stop when time > $&run_end",
               "resume"]
-    return loop.control(vectors, "\n".join(lines), data, f"method=trap reltol={RELTOL:g}")
+    return loop.transistor_trtol(loop.control(vectors, "\n".join(lines), data, f"method=trap reltol={RELTOL:g}"))
 
 
 def running_state(state):
