@@ -43,6 +43,7 @@ CLEAR_DELAY_S = 0.2e-9
 CLEAR_HIGH_S = 2e-9
 EDGE_S = 200e-12
 RUN_BOUND_NS = 300
+RING_STEPS = 50
 SETTLE_CYCLES = 1
 MEASURED_CYCLES = 6
 PLAN_TOLERANCE_S = 250e-12
@@ -179,7 +180,7 @@ def locked_control(vectors, data, vdd, cycles):
     nominal = 1 / TARGET_HZ
     lines = ["* free run, each fb_clk edge cleared by a reference edge",
              "stop when time > 20p",
-             f"tran 20p {RUN_BOUND_NS}n 0 {nominal / 50:.3e}",
+             f"tran 20p {RUN_BOUND_NS}n 0 {nominal / RING_STEPS:.3e}",
              "let planned = 0"]
     pulses = []
     for edge in range(FREE_EDGES_MOST):

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 from types import SimpleNamespace
@@ -115,3 +116,10 @@ def test_running_state_fails_without_a_regulator(tmp_path):
     state.write_text(state_lines(skip=("vadj180",)))
     with pytest.raises(SystemExit, match="vadj180"):
         integer.running_state(state)
+
+
+def test_locked_control_keeps_trtol_and_the_ring_step():
+    block = integer.locked_control(["v(ref)"], "locked.txt", VDD, 7)
+    assert block.count("set xtrtol=7\n") == 1
+    step = float(re.search(r"^tran 20p \S+ 0 (\S+)$", block, re.MULTILINE).group(1))
+    assert step == pytest.approx(1 / (integer.RING_STEPS * 800e6), rel=1e-3)
