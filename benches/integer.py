@@ -43,7 +43,10 @@ CLEAR_DELAY_S = 0.2e-9
 CLEAR_HIGH_S = 2e-9
 EDGE_S = 200e-12
 RUN_BOUND_NS = 300
-RING_STEPS = 50
+# The locked run steps at most 1/35 of a ring period, coarser than the 1/50 that frequency decks use.
+# At tt the spur floor, the power and the free ring's frequency stayed within the scatter that 1/50 itself
+# shows between trtol 1 and 7 (doc/failures/integer-bench-cost.md).
+RING_STEPS = 35
 SETTLE_CYCLES = 1
 MEASURED_CYCLES = 6
 PLAN_TOLERANCE_S = 250e-12
@@ -174,7 +177,8 @@ def locked_control(vectors, data, vdd, cycles):
     times that delay. The first fb_clk edge after sixteen ring periods and a few more for the
     ring's start is the last of the free run: the sixteen ring periods before it give the
     reference period, so the reference runs at exactly a sixteenth of the free ring, and its
-    edges meet the fb_clk edges that the period predicts.
+    edges meet the fb_clk edges that the period predicts. The modulator's bridges would cut trtol to 1
+    for the whole deck, so the run puts it back at 7, as the loop bench's transistor run does.
     """
     level = 0.5 * vdd
     nominal = 1 / TARGET_HZ

@@ -1,0 +1,30 @@
+# integer bench: over its share of the CI time
+
+The integer bench cost 987 and 795 CPU s at tt and ss in the second fresh-clone CI run of 4b7504f, and the locked run (free run, then seven reference cycles in lock) took 773 and 534 s of it. Its log showed why. The modulator's XSPICE bridges make ngspice cut trtol from 7 to 1 for the whole deck, and at tt the run then took 14902 time points over 207 ns, 3848 of them rejected, at 18.8 ps on average under its ceiling of 1/50 of a ring period (25 ps). At ss the same ceiling held most steps, with 10643 time points and 1450 rejected.
+
+## Attempts
+
+Every run below is `signoff sim signoff/coiquad.toml integer --corner C -j 1` on the schematic, on a machine shared with other jobs. Its load moved the band rule, which none of the attempts touched, from 116 to 156 CPU s, so the time points and Newton iterations of the locked run compare better than its CPU seconds.
+
+1. The modulator replaced by kit tie cells (`sky130_fd_sc_hd__conb_1`) on the ratio lines, with the same wire loads. At a zero fractional word mash111 holds the ratio at 16 in every cycle, and the deck would hold no XSPICE device. The lines also sit at ratio 16 in the operating point, where the bridges leave them at 0, which makes the divider's first intervals 4 and 24 ring periods and keeps the free run going to the fb_clk edge at 46 ns. At tt the `pll_core` operating point then failed gmin and source stepping, fell back to the transient operating point in 178 CPU s, and left vref_hi 5.2 mV from the bias block's own point, so the bench stopped. Rejected.
+2. trtol back at 7 in the locked run (`set xtrtol=7`), as in the loop bench's transistor run. With the record now near lock this was tried again: the earlier trial raised the floor to -41.6 dBc on a record that still carried its start (doc/failures/integer-start-in-lock.md). No step was rejected, and the floor at tt went from -58.4 to -63.5 dBc. Kept.
+3. The ceiling from 1/50 to 1/35 of a ring period, on top of attempt 2. Kept.
+
+| tt | 530552d | trtol 7 (276a718) | and 1/35 |
+|---|---|---|---|
+| locked run: time points, rejected | 14902, 3848 | 8332, 0 | 5849, 1 |
+| locked run: Newton iterations | 63671 | 42037 | 33637 |
+| locked run (CPU s) | 855 | 490 | 438 |
+| band rule (CPU s, not changed) | 143 | 129 | 156 |
+| whole bench (CPU s) | 1085 | 700 | 692 |
+| f_out_mhz | 798.49 | 797.79 | 798.13 |
+| lock_ppm | 132 | 200 | 267 |
+| phase error, first and last (ps) | 2.4, -13.6 | 0.7, -23.3 | -1.7, -33.7 |
+| spur_dbc | -68.17 | -66.94 | -63.86 |
+| spur_floor_dbc | -58.35 | -63.47 | -59.53 |
+| spur halves (dBc) | -61.7, -64.6 | -69.5, -71.7 | -62.9, -62.8 |
+| power_mw | 4.0144 | 4.0176 | 4.0216 |
+
+The spur reads below its own floor in every column, so none of them resolves a spur under about -58 dBc, and the three readings differ by less than the floors do. The ring's frequency in the free run moved by -880 and -445 ppm, within the 0.2% of a short frequency deck's own error, and the power by 0.08 and 0.18%, most of it in the output buffers, which follow the frequency. The lock error is the end of the start (see the record's settling in doc/failures/integer-start-in-lock.md), and moved by tens of ppm, as the loop bench's does with any small change.
+
+The 35 steps a ring period raised the iterations a step from 5.0 to 5.8, so the ceiling cut the iterations by 20% where it cut the time points by 30%.
