@@ -28,3 +28,30 @@ Every run below is `signoff sim signoff/coiquad.toml integer --corner C -j 1` on
 The spur reads below its own floor in every column, so none of them resolves a spur under about -58 dBc, and the three readings differ by less than the floors do. The ring's frequency in the free run moved by -880 and -445 ppm, within the 0.2% of a short frequency deck's own error, and the power by 0.08 and 0.18%, most of it in the output buffers, which follow the frequency. The lock error is the end of the start (see the record's settling in doc/failures/integer-start-in-lock.md), and moved by tens of ppm, as the loop bench's does with any small change.
 
 The 35 steps a ring period raised the iterations a step from 5.0 to 5.8, so the ceiling cut the iterations by 20% where it cut the time points by 30%.
+
+At ss the same two changes gave:
+
+| ss | CI run of 4b7504f | trtol 7 (276a718) | and 1/35 (41ea715) |
+|---|---|---|---|
+| locked run: time points, rejected | 10643, 1450 | 8390, 0 | 5885, 0 |
+| locked run: Newton iterations | 44997 | 37768 | 29972 |
+| locked run (CPU s) | 534 | 511 | 335 |
+| band rule (CPU s, not changed) | 119 | 116 | 153 |
+| whole bench (CPU s) | 795 | 773 | 631 |
+| f_out_mhz | 797.30 | 797.23 | 797.10 |
+| lock_ppm | -1190 | -1297 | -1267 |
+| phase error, first and last (ps) | 22.7, 166.4 | 27.3, 183.5 | 25.7, 178.4 |
+| spur_dbc | -71.47 | -70.42 | -69.77 |
+| spur_floor_dbc | -63.12 | -62.77 | -61.89 |
+| spur halves (dBc) | -73.7, -71.0 | -69.9, -69.4 | -67.6, -70.4 |
+| power_mw | 3.6029 | 3.6029 | 3.6081 |
+
+The spur again reads below its floor, the frequency moved by -250 ppm and the power by 0.14%.
+
+## Result
+
+The locked run needs 47% fewer Newton iterations at tt and 33% fewer at ss. Scaled to the CI run's own CPU seconds for the parts that did not change, that is about 620 CPU s at tt (987 before, 37% less) and 620 at ss (795 before, 22% less). At ss the rest of the bench is the band rule (119 s), the vctrl decks (21 s) and the `pll_core` operating point (110 s), which needs gmin stepping at three points of its sweep from 27 to 125 C. Those belong to the oscillator and loop benches' functions that this bench calls, and were left as they are.
+
+## Start at the corner's own levels
+
+Starting the record at the regulators' running levels of the corner would need those levels measured there. The regulators settle with a time constant of about 170 ns, and short probe runs did not find their level in the phases bench (doc/failures/phases-probe-start.md), so the oscillator alone would have to run 250 to 450 ns at 800 MHz, at about 0.85 CPU s a nanosecond (200 to 400 CPU s). The record itself stays at seven reference cycles, and the free run is set by the divider's start from ratio 0 (attempt 1), so such a run could not be paid for by a shorter locked run. The start was left at VADJ_RISE.
