@@ -16,3 +16,5 @@ With attempts 3 and 4 in place, `signoff sim` of the integer bench on commit 053
 The drift was then found in a diagnostic run outside the bench: the locked deck of the tt run above (commit e4a64e8), with vctrl held at its preset by a source and the nodes of the regulators and v2i saved, over 300 ns. v2i's filtered reference and settle node stayed at their operating point (1.130 and 1.800 V) and pbias moved 0.6 mV, but each regulator's vadj went from its operating point of 0.864 V down to 0.833 V and then up past 1.058 V at 264 ns, still rising, while the ring ran at 802.3, 798.6, 800.9 and 800.6 MHz over the same time. vadj moves the buffers' first stage, whose input load is part of the ring node's, so the ring followed the regulators. The bench now starts each vadj 0.19 V above the operating point, near where it settles at 800 MHz, and each buffer's gate by 0.8 of that, as the phases bench does.
 
 With that start, `signoff sim signoff/coiquad.toml integer --corner tt` on commit 467b903 gave a lock error of +444 ppm over the measured cycles, a phase error going from 39 to -14 ps, vctrl moving 0.24 mV, and a spur of -55.1 dBc (halves -56.9 and -65.4 dBc) with its floor at -48.7 dBc. The loop is near lock but the seven-cycle record still carries the end of the start, so the floor does not yet resolve -50 dBc. A run of the same bench with trtol at 7 in the locked run, as the loop bench's transistor run uses, cost 357 CPU s against 565 but raised the floor to -41.6 dBc, so the integer bench keeps trtol at 1.
+
+With the record nearer lock, trtol 7 was tried again on commit 276a718 and lowered the floor at tt from -58.4 to -63.5 dBc, so the locked run now uses it (doc/failures/integer-bench-cost.md).
