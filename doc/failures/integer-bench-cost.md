@@ -48,6 +48,8 @@ At ss the same two changes gave:
 
 The spur again reads below its floor, the frequency moved by -250 ppm and the power by 0.14%.
 
+The same bench at ss run again 15 minutes later gave the same figures to the last digit, the same 5885 time points and 29972 iterations, and 644 CPU s (locked run 381, band rule 122), so the load alone moved the locked run by 14%.
+
 ## Result
 
 The locked run needs 47% fewer Newton iterations at tt and 33% fewer at ss. Scaled to the CI run's own CPU seconds for the parts that did not change, that is about 620 CPU s at tt (987 before, 37% less) and 620 at ss (795 before, 22% less). At ss the rest of the bench is the band rule (119 s), the vctrl decks (21 s) and the `pll_core` operating point (110 s), which needs gmin stepping at three points of its sweep from 27 to 125 C. Those belong to the oscillator and loop benches' functions that this bench calls, and were left as they are.
