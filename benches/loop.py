@@ -27,10 +27,9 @@ DIVIDE = NINT + FRAC / 2**20
 TARGET_HZ = DIVIDE * REFERENCE_HZ
 
 # run lengths and presets
-# The settling run and the transistor cycles run at reltol 2e-3: at tt, against 1e-3 on the decks
-# of commit bf6331f (the lock run then still a run of its own after the free run), the fb_clk edges
-# after 150 ns moved 91 ps, the filter's early change 1.4%, the settling run's vctrl 0.1 mV and its
-# lock error from 13.9 to -0.8 ppm, for 22 to 27% fewer time steps.
+# The settling run runs at reltol 2e-3: at tt, against 1e-3 on the decks of commit bf6331f, the
+# fb_clk edges after 150 ns moved 91 ps, the filter's early change 1.4%, the settling run's vctrl
+# 0.1 mV and its lock error from 13.9 to -0.8 ppm, for 22 to 27% fewer time steps.
 RELTOL = 2e-3
 SETTLE_CYCLES = 32
 LOCK_CYCLES = 16
@@ -59,6 +58,11 @@ ENABLE_DELAY_S = 3e-9
 RING_PERIODS = 4
 RUN_BOUND_NS = 300
 TRANSISTOR_TRTOL = 7
+
+# The transistor run's steps sit at their ceiling of a ring period's share, so its tolerance only
+# decides which steps are rejected and redone. At 5e-3, as in the integer bench, none were at tt,
+# against 421 of 7427 at 2e-3, and the correction ratios moved by 0.0002 and 0.003.
+TRANSISTOR_RELTOL = 5e-3
 
 # Below 0 C the transistor run takes 1/70 of a ring period as its longest step, not 1/50. At ff and
 # -40 C the Newton iterations a step grow steeply with the step: the first 10 ns of the ff deck took
@@ -240,10 +244,14 @@ def phase_errors(reference_edges, feedback_edges, least=SETTLE_CYCLES):
     return np.array(times), np.array(errors)
 
 
-def cost(log):
+def cost(log, newton=False):
+    """CPU seconds and time points of a run, and its Newton iterations with newton."""
+    patterns = [("cpu_s", r"Total analysis time \(seconds\) = ([0-9.eE+-]+)"),
+                ("timesteps", r"Transient timepoints = ([0-9]+)")]
+    if newton:
+        patterns.append(("iterations", r"Transient iterations = ([0-9]+)"))
     values = {}
-    for key, pattern in (("cpu_s", r"Total analysis time \(seconds\) = ([0-9.eE+-]+)"),
-                         ("timesteps", r"Transient timepoints = ([0-9]+)")):
+    for key, pattern in patterns:
         match = re.search(pattern, log)
         if not match:
             raise SystemExit(f"the loop log has no {key}")
@@ -443,7 +451,7 @@ Cw_vctrl vctrl 0 8f
     reference = measure.crossings(table["time"], table["v(ref)"], level, "rise")
     feedback = measure.crossings(table["time"], table["v(fb_clk)"], level, "rise")
     times, errors = phase_errors(reference, feedback)
-    spent = cost(log)
+    spent = cost(log, newton=True)
     figures = {
         "lock_ppm": measure.lock_error_ppm(feedback, REFERENCE_PERIOD, LOCK_CYCLES),
         "settle_us": mash.settle_time(feedback, REFERENCE_PERIOD, SETTLE_PPM) * 1e6,
@@ -452,6 +460,7 @@ Cw_vctrl vctrl 0 8f
         "settle_vctrl_final_v": float(table["v(vctrl)"][-1]),
         "settle_cpu_s": spent["cpu_s"],
         "settle_timesteps": spent["timesteps"],
+        "settle_iterations": spent["iterations"],
     }
     return figures, (table, times, errors)
 
@@ -766,6 +775,12 @@ def transistor_trtol(block):
     return block.replace(head, f"{head}set xtrtol={TRANSISTOR_TRTOL}\n")
 
 
+def transistor_control(data, vdd, lead, temperature):
+    """Control block of the transistor run at this temperature."""
+    options = f"method=trap reltol={TRANSISTOR_RELTOL:g}"
+    return transistor_trtol(paused_control(LOCK_VECTORS, data, vdd, lead, NINT, options, ring_steps(temperature)))
+
+
 def lock_run(bench, needs, lead_ns, meter):
     """Seven reference cycles on transistors alone from the presets, fb_clk early then late by lead_ns.
 
@@ -791,8 +806,7 @@ def lock_run(bench, needs, lead_ns, meter):
     text = core_deck(bench, needs, fragment, name, sources, "cp_en")
     text += f""".include {state}
 {initial_conditions(bench.presets(needs['vctrl']))}
-{transistor_trtol(paused_control(LOCK_VECTORS, data, bench.vdd, lead, NINT, f"method=trap reltol={RELTOL:g}",
-                                  ring_steps(needs["temperature"])))}"""
+{transistor_control(data, bench.vdd, lead, needs["temperature"])}"""
     with meter.part("lock_run", f"free run, then {EARLY_CYCLES + LATE_CYCLES} transistor cycles, fb_clk early then late"):
         try:
             log = bench.run(name, text, stop_on=TRANSIENT_OPERATING_POINT)
@@ -833,7 +847,7 @@ def lock_run(bench, needs, lead_ns, meter):
     oscillator = measure.crossings(table["time"], table["v(clk0)"], level, "rise")
     counted = released_edges(feedback)[mash.DIVIDER_LATENCY:]
     counts = measure.counts_between(oscillator, counted)
-    spent = cost(log)
+    spent = cost(log, newton=True)
     signs_ok = early_change < 0 < late_change and np.sum(errors[early]) < 0 < np.sum(errors[late])
     figures = {
         "transistor_reference_cycles": reference.size,
@@ -850,6 +864,7 @@ def lock_run(bench, needs, lead_ns, meter):
         "transistor_ring_steps": ring_steps(needs["temperature"]),
         "transistor_cpu_s": spent["cpu_s"],
         "transistor_timesteps": spent["timesteps"],
+        "transistor_iterations": spent["iterations"],
     }
     return figures, spent
 

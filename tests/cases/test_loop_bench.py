@@ -389,3 +389,26 @@ def test_transistor_trtol_is_set_once_before_the_run():
 def test_transistor_trtol_of_a_garbled_block_fails():
     with pytest.raises(SystemExit):
         loop.transistor_trtol(".control\nop\n.endc\n")
+
+
+def test_cost_reads_the_newton_iterations_when_asked():
+    log = "Total analysis time (seconds) = 12.5\nTransient timepoints = 3400\nTransient iterations = 17000\n"
+    assert loop.cost(log, newton=True) == {"cpu_s": 12.5, "timesteps": 3400.0, "iterations": 17000.0}
+    assert "iterations" not in loop.cost(log)
+    with pytest.raises(SystemExit, match="iterations"):
+        loop.cost("Total analysis time (seconds) = 12.5\nTransient timepoints = 3400\n", newton=True)
+
+
+def test_transistor_control_runs_at_its_own_tolerances():
+    warm = loop.transistor_control("d.txt", 1.8, 2e-9, 27.0)
+    cold = loop.transistor_control("d.txt", 1.98, 2e-9, -40.0)
+    for block in (warm, cold):
+        assert f"reltol={loop.TRANSISTOR_RELTOL:g}" in block
+        assert f"reltol={loop.RELTOL:g} " not in block
+        assert block.count(f"set xtrtol={loop.TRANSISTOR_TRTOL}") == 1
+    steps = [float(next(line for line in block.splitlines() if line.startswith("tran ")).split()[-2])
+             for block in (warm, cold)]
+    assert steps[0] == pytest.approx(1 / (loop.TARGET_HZ * loop.RING_STEPS), rel=1e-3)
+    assert steps[1] == pytest.approx(1 / (loop.TARGET_HZ * loop.COLD_RING_STEPS), rel=1e-3)
+    # the settling run keeps its own tolerance
+    assert loop.TRANSISTOR_RELTOL != loop.RELTOL

@@ -132,3 +132,42 @@ Scaled by the 1.30 of the unchanged parts, the transistor run at ff costs about 
 At tt, where neither the step nor the start changed the cost (37987 iterations and 7454 time points against 38016 and 7453), the bench cost 584 and 729 CPU s in the two runs, from the load alone. The correction ratios went from 1.0296 / 0.8684 to 1.0279 / 0.8685 and the plan miss from 130.6 to 133.1 ps with `uic`. The settling run, lock error (24.6 ppm at tt, -4.2 ppm at ff) and model agreement (3.3% and 2.1%) are unchanged.
 
 At ss the same holds: 33035 iterations and 7027 time points against 33028 and 7024, the bench at 581 and 773 CPU s in the two runs (the unchanged parts 1.25 to 1.5 times as dear in the second), correction ratios 1.1104 / 0.6538 against 1.1102 / 0.6546, plan miss 67.5 against 65.9 ps, 0 count errors of 7, lock error -11.4 ppm and agreement 12.5% in both.
+
+## Newton floor and run lengths
+
+In the clean-clone CI run of 87bcfdd the bench took 866, 876 and 1177 CPU s at tt, ss and ff, of which the transistor run took 409, 386 and 614 and the settling run 203, 198 and 230. Every step of the transistor run sits at its ceiling: at tt 7006 accepted time points over 177.7 ns against the 6830 that 26 ps steps give, 392 of them in each 10 ns. Its cost is therefore the run's length over the step, times the Newton iterations a point, times about 7 us of CPU for each transistor and iteration.
+
+The run's length is set by what it judges. The divider's intervals are counted from the second fb_clk edge after the modulator's release (29.8 ns at tt), and seven of them end at the tenth edge, at 170.0 ns of the 177.7 ns run. Pausing at the first edge after the release would save one reference period but count only six intervals. Ending the run 5 ns after the last reference edge, not half a period, would save 3%, but the settled filter voltage still creeps on with the pump's tail charge there, and the late change would move by 0.3 to 0.6%. Both were left as they are.
+
+The Newton iterations a point do not follow the tolerances. Over the first 10 ns of the tt deck of 87bcfdd:
+
+| change | iterations | time points | rejected |
+|---|---|---|---|
+| none (reltol 2e-3) | 2217 | 451 | 21 |
+| reltol 1e-2 | 2051 | 425 | 0 |
+| vntol 1e-4, abstol 1e-9, chgtol 1e-13 | 2025 | 425 | 0 |
+| modulator's d_cosim removed, ratio lines held | 2195 | 448 | 21 |
+| `option itl4=40` | 2217 | 451 | 21 |
+
+About 4.8 iterations a point stay whatever the tolerance, and the XSPICE bridges do not add to them. What a looser tolerance does save is the steps that the truncation error rejects, which are redone from an eighth of the step.
+
+## Attempts in the CI budget run
+
+7. The transistor run at reltol 5e-3, as in the integer bench's transistor run (kept). At tt, `signoff sim ... loop --corner tt -j 1` on 530552d and on this change, one after the other on a machine at a load of about 6: 6874 time points against 7427, none rejected against 421, and 35247 Newton iterations against 37979 (-7.2%). The run took 398 against 507 CPU s, but the unchanged parts of the same two runs differed by up to 13% from the load alone. Ratios 1.0111 / 0.8749 against 1.0110 / 0.8718, first early and late phase errors -2343.7 and 1654.6 ps against -2369.6 and 1613.0 ps, plan miss 88.2 against 75.5 ps, 0 count errors of 7 intervals in both. The settling run, lock error (-26.2 ppm) and model agreement (4.37%) do not depend on it and read the same to the printed digit.
+8. The settling run shorter than 2.2 us (rejected). Its 16-cycle error, read from the CI runs' own records by cutting them short (the run is causal, so a shorter run gives the same edges up to its end), settles later than the 0.47 us recorded above, at tt in particular:
+
+| lock error at the end (ppm), settled after (us) | 1.4 us | 1.6 us | 1.8 us | 2.0 us | 2.2 us |
+|---|---|---|---|---|---|
+| tt, 87bcfdd | +125.3, not | +89.5, 1.55 | +67.2, 1.68 | +3.9, 1.68 | -26.2, 1.68 |
+| tt, 0e0fea9 | +111.1, not | +66.9, 1.55 | +36.6, 1.55 | +59.7, 1.55 | -1.6, 1.55 |
+| ss, 87bcfdd | -35.8, 0.91 | -14.0, 0.91 | +5.6, 0.91 | +34.1, 0.91 | -20.9, 0.91 |
+| ff, 87bcfdd | -96.2, 1.39 | -40.4, 1.39 | -27.7, 1.39 | -48.4, 1.39 | +1.8, 1.39 |
+| ff, 0e0fea9 | -94.0, 1.39 | -29.3, 1.39 | -24.5, 1.39 | -12.5, 1.39 | +7.2, 1.39 |
+
+At tt the run settles at 1.55 to 1.68 us, so the lock window of 2.2 us is only just clear of it, and a 1.6 us run would read about 90 ppm against the 100 ppm limit. The model agreement does not move with the length (4.37% at tt from 1.2 us on), since its largest difference comes early.
+9. The settling run at reltol 4e-3 (rejected). Over its first 0.5 us at tt it took 2341 accepted time points against 2897 and 12843 Newton iterations, about 19% fewer, but the fb_clk edges moved by up to 48 ps and vctrl by 0.25 mV. Against the agreement's peak of 2044 ps, that could move the agreement by 2.3 points of its 4.4%.
+10. `gminsteps=10` on the `pll_core` operating point, so that ngspice skips its dynamic gmin stepping (rejected). At tt the classic gmin stepping failed too and source stepping took 100 CPU s against about 30.
+
+The operating point costs 30, 62 and 85 CPU s at tt, ss and ff because of the stepping each solution needs. At tt the one point at 27 C fails plain Newton and dynamic gmin stepping and is solved by true gmin stepping. At ss that point and one on the sweep to 125 C need stepping, and at ff three of the sweep's eleven points to -40 C fail dynamic gmin stepping and are solved by true gmin stepping (ngspice logs of 87bcfdd). The final operating points at ss and ff converge directly from the sweep's end.
+
+The band part has no deck to spare. At tt it ran 10 decks, 7 for the band rule, 2 for the secant on the target and 1 for Kvco, and the chosen band then holds exactly the 5 points that the model needs, so a Kvco taken from the secant's points would only move that deck to a fill point. The pump's charge curve is held at its 20 ps ceiling (attempt 5).
