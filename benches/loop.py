@@ -59,10 +59,10 @@ RING_PERIODS = 4
 RUN_BOUND_NS = 300
 TRANSISTOR_TRTOL = 7
 
-# The transistor run's steps sit at their ceiling of a ring period's share, so its tolerance only
-# decides which steps are rejected and redone. At 5e-3, as in the integer bench, none were at tt,
-# against 421 of 7427 at 2e-3, and the correction ratios moved by 0.0002 and 0.003.
-TRANSISTOR_RELTOL = 5e-3
+# The transistor run keeps reltol 2e-3 although its steps sit at their ceiling. At 5e-3 the ring at
+# ff and -40 C ran 3.5% slow (1347 against 1301 ps), while at tt it saved only the 7% of Newton
+# iterations spent on rejected steps (doc/failures/loop-bench-cost.md).
+TRANSISTOR_RELTOL = RELTOL
 
 # Below 0 C the transistor run takes 1/70 of a ring period as its longest step, not 1/50. At ff and
 # -40 C the Newton iterations a step grow steeply with the step: the first 10 ns of the ff deck took

@@ -403,12 +403,11 @@ def test_transistor_control_runs_at_its_own_tolerances():
     warm = loop.transistor_control("d.txt", 1.8, 2e-9, 27.0)
     cold = loop.transistor_control("d.txt", 1.98, 2e-9, -40.0)
     for block in (warm, cold):
-        assert f"reltol={loop.TRANSISTOR_RELTOL:g}" in block
-        assert f"reltol={loop.RELTOL:g} " not in block
+        assert f"reltol={loop.TRANSISTOR_RELTOL:g} " in block
         assert block.count(f"set xtrtol={loop.TRANSISTOR_TRTOL}") == 1
     steps = [float(next(line for line in block.splitlines() if line.startswith("tran ")).split()[-2])
              for block in (warm, cold)]
     assert steps[0] == pytest.approx(1 / (loop.TARGET_HZ * loop.RING_STEPS), rel=1e-3)
     assert steps[1] == pytest.approx(1 / (loop.TARGET_HZ * loop.COLD_RING_STEPS), rel=1e-3)
-    # the settling run keeps its own tolerance
-    assert loop.TRANSISTOR_RELTOL != loop.RELTOL
+    # at 5e-3 the ring ran 3.5% slow at ff
+    assert loop.TRANSISTOR_RELTOL <= 2e-3
