@@ -59,9 +59,9 @@ RING_PERIODS = 4
 RUN_BOUND_NS = 300
 TRANSISTOR_TRTOL = 7
 
-# The transistor run keeps reltol 2e-3 although its steps sit at their ceiling. At 5e-3 the ring at
-# ff and -40 C ran 3.5% slow (1347 against 1301 ps), while at tt it saved only the 7% of Newton
-# iterations spent on rejected steps (doc/failures/loop-bench-cost.md).
+# The transistor run keeps reltol 2e-3 although its steps sit at their ceiling. At 5e-3 the ring
+# ran 3.5% slow at ff and 0.26% fast at ss, while at tt it saved only the 7% of Newton iterations
+# spent on rejected steps (doc/failures/loop-bench-cost.md).
 TRANSISTOR_RELTOL = RELTOL
 
 # Below 0 C the transistor run takes 1/70 of a ring period as its longest step, not 1/50. At ff and

@@ -153,7 +153,7 @@ About 4.8 iterations a point stay whatever the tolerance, and the XSPICE bridges
 
 ## Attempts in the CI budget run
 
-7. The transistor run at reltol 5e-3, as in the integer bench's transistor run (rejected). At tt, `signoff sim ... loop --corner tt -j 1` on 530552d and then with the change, on a machine at a load of about 6, gave 6874 time points against 7427, none rejected against 421, and 35247 Newton iterations against 37979 (-7.2%). The correction ratios read 1.0111 / 0.8749 against 1.0110 / 0.8718 and the ring's period moved by 0.3 ps. At ff the copy of the CI run's transistor deck with only that change took 50847 iterations against 54043, but its ring ran at 1347 ps against 1301 ps, 3.5% slow, so fb_clk fell about 0.7 ns further behind the reference each cycle: first early and late phase errors -1803 and 4611 ps against -2480 and 1488 ps, ratios 1.060 / 0.926 against 0.997 / 0.878. The tolerance that saves only rejected steps at tt changes the ring at ff, so the run keeps 2e-3 at every corner.
+7. The transistor run at reltol 5e-3, as in the integer bench's transistor run (rejected). At tt, `signoff sim ... loop --corner tt -j 1` on 530552d and then with the change, on a machine at a load of about 6, gave 6874 time points against 7427, none rejected against 421, and 35247 Newton iterations against 37979 (-7.2%). The correction ratios read 1.0111 / 0.8749 against 1.0110 / 0.8718 and the ring's period moved by 0.3 ps. At ff the copy of the CI run's transistor deck with only that change took 50847 iterations against 54043, but its ring ran at 1347 ps against 1301 ps, 3.5% slow, so fb_clk fell about 0.7 ns further behind the reference each cycle: first early and late phase errors -1803 and 4611 ps against -2480 and 1488 ps, ratios 1.060 / 0.926 against 0.997 / 0.878. At ss the same copy took 32191 iterations against 33031, with the ring 0.26% fast (1296.6 against 1300.0 ps), a late correction ratio of 0.589 against 0.634 and a first late phase error of 1161 against 1413 ps. The tolerance that saves only rejected steps at tt changes the ring at ss and ff, so the run keeps 2e-3 at every corner.
 8. The settling run shorter than 2.2 us (rejected). Its 16-cycle error, read from the CI runs' own records by cutting them short (the run is causal, so a shorter run gives the same edges up to its end), settles later than the 0.47 us recorded above, at tt in particular:
 
 | lock error at the end (ppm), settled after (us) | 1.4 us | 1.6 us | 1.8 us | 2.0 us | 2.2 us |
