@@ -167,7 +167,9 @@ About 4.8 iterations a point stay whatever the tolerance, and the XSPICE bridges
 At tt the run settles at 1.55 to 1.68 us, so the lock window of 2.2 us is only just clear of it, and a 1.6 us run would read about 90 ppm against the 100 ppm limit. The model agreement does not move with the length (4.37% at tt from 1.2 us on), since its largest difference comes early.
 9. The settling run at reltol 4e-3 (rejected). Over its first 0.5 us at tt it took 2341 accepted time points against 2897 and 12843 Newton iterations, about 19% fewer, but the fb_clk edges moved by up to 48 ps and vctrl by 0.25 mV. Against the agreement's peak of 2044 ps, that could move the agreement by 2.3 points of its 4.4%.
 10. `gminsteps=10` on the `pll_core` operating point, so that ngspice skips its dynamic gmin stepping (rejected). At tt the classic gmin stepping failed too and source stepping took 100 CPU s against about 30.
+11. The ff operating point's sweep with `itl2=200`, so that each temperature point may take more plain Newton iterations before stepping (rejected). On a copy of the CI run's ff deck it had not finished after 159 CPU s, against 85 s for the sweep as it is.
+12. The same sweep in steps of 3.35 C in place of 6.7 C (rejected). It took 49 CPU s and 6121 iterations against 85 s and 9903, but it ended at -36.65 C, short of the corner, and left the divider's registers in another rest state (mod2, mod3 and the cells' internal nodes at the other rail), so the transistor run would start from another first count.
 
-The operating point costs 30, 62 and 85 CPU s at tt, ss and ff because of the stepping each solution needs. At tt the one point at 27 C fails plain Newton and dynamic gmin stepping and is solved by true gmin stepping. At ss that point and one on the sweep to 125 C need stepping, and at ff three of the sweep's eleven points to -40 C fail dynamic gmin stepping and are solved by true gmin stepping (ngspice logs of 87bcfdd). The final operating points at ss and ff converge directly from the sweep's end.
+The operating point costs 30, 62 and 85 CPU s at tt, ss and ff because of the stepping each solution needs. At tt the one point at 27 C fails plain Newton and dynamic gmin stepping and is solved by true gmin stepping. At ss that point and one on the sweep to 125 C need stepping, and at ff three of the sweep's eleven points to -40 C (four in a rerun of the same deck) fail dynamic gmin stepping and are solved by true gmin stepping (ngspice logs of 87bcfdd). The final operating points at ss and ff converge directly from the sweep's end.
 
 The band part has no deck to spare. At tt it ran 10 decks, 7 for the band rule, 2 for the secant on the target and 1 for Kvco, and the chosen band then holds exactly the 5 points that the model needs, so a Kvco taken from the secant's points would only move that deck to a fill point. The pump's charge curve is held at its 20 ps ceiling (attempt 5).
