@@ -46,6 +46,8 @@ Xretime divided tap feedback vload 0 retime
 .ic v(vadj)=0.3
 Ikick 0 vadj pwl(0 0 1n {kick} 10n {kick} 11n 0)
 
+* the step ceiling sets the time points, so truncation control only cut and rejected steps at the edges
+.options trtol=50
 .control
 set num_threads=1
 save v(out) v(vdd) v(vadj) i(Vdd) i(Vreg)

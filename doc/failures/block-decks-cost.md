@@ -37,3 +37,5 @@ Measured on commit a9ff292 (tt, schematic, `ngspice -b` on each deck with `rusag
 The dutyreg runs before and after were not made side by side, and their Newton iterations fell by 13% (375 to 325 thousand), so about 335 CPU-s is the fairer figure for it at equal load. The decks left alone (v2i_tb, bias_tb, vforce_tb, lpf_tb) cost about 100 CPU-s.
 
 The dutyreg deck first ended at 1.04 us, which moved no figure, but it also cut the check that the output stays within 1% of half the supply after 1 us from ten 16-cycle windows at 800 MHz to two. That is a weaker check, so the deck runs to 1.2 us again and keeps its former cost.
+
+Later, the dutyreg deck took `trtol=50`, as the phases bench does, so that its step ceiling of 1/40 of a period sets the time points and ngspice no longer cuts and rejects steps at the edges. Run side by side at tt with `ngspice -b` (schematic, other jobs beside it), it took 297 CPU-s against 363. Every printed figure stayed put: vadj at the end within 0.21 mV at 800 MHz and 0.07 mV at 400 MHz, the duty at 1 us within 0.08% (49.92 against 50.00% and 49.68 against 49.64%), the settling time the same 180 and 360 ns, and the regulator current within 0.01%. A step of 1/32 of a period on top of it saved another 8% but moved vadj by 3.7 mV and the 400 MHz settling time by one window, so it was not kept.
