@@ -387,10 +387,10 @@ from ``coiquad/control.py``.
        decks take their kick level from decks already run. The phases run steps at exactly its own
        step, the latched start decks stop once settled, and the block decks end after their last judged
        event.
-     - Each bench prints its CPU seconds and ``.ci/run`` its wall and CPU time. Still open
-       (``ci_cpu_budget``): 227.7 CPU-minutes and 2727 s in the clean-clone CI run of 87bcfdd, under
-       the 240 of two cores but over the 200 asked for, and 258.7 in a second run of the same work
-       (4b7504f).
+     - Each bench prints its CPU seconds and ``.ci/run`` its wall and CPU time. The fresh-clone CI
+       run of e198ccd spent 206.8 CPU-minutes and 2495 s, after the divider's guessed limit search,
+       the integer record at trtol 7, the phases starts solved from the 800 MHz run and the vco
+       bench's coarse starts from rest. The host's speed moves the figure by up to 15% between runs.
    * - H5
      - major
      - The ring's noise term moved between runs of the same circuits and was the largest term at ff.

@@ -23,8 +23,8 @@ lock and walks or hops the frequency while the clock runs.
 ## Results
 
 Every figure here is from the schematic (junction areas and estimated wire loads, nothing drawn or
-extracted yet). Unless a row says otherwise it comes from one run: `.ci/run` on a clean clone of commit
-87bcfdd with an empty HOME, whose `signoff run signoff/coiquad.toml` ran every bench at its corners side by
+extracted yet). Unless a row says otherwise it comes from one run: `.ci/run` on a fresh clone of commit
+e198ccd with an empty HOME, whose `signoff run signoff/coiquad.toml` ran every bench at its corners side by
 side on 8 cores and ended in SIGNOFF OPEN, every failed item being on the pending list. The figures are those
 the benches printed (`build/signoff/coiquad/spec/BENCH/CORNER/command.log`).
 
@@ -35,9 +35,9 @@ the benches printed (`build/signoff/coiquad/spec/BENCH/CORNER/command.log`).
 | band_overlap (least, adjacent bands) | at least 10 % | 88.8 | 79.7 | 87.8 | vco bench |
 | quadrature, worst of ten mismatch samples at 800 MHz (deg) | at most 4 | 3.97 | | | phases bench, after 150 ns at 800 MHz, regulators not settled |
 | duty, worst of ten samples, four outputs, 400, 600 and 800 MHz | at most 3 % | 1.41 | | | phases bench, regulators not settled at any frequency (`phases_regulator_settling`) |
-| power, every analog block in lock at 801 MHz, loaded outputs | at most 25 mW, tt | 4.01 | | | integer bench |
-| ref_spur at 800 MHz (schematic; the row is on the extracted ring) | at most -35 dBc, ss | | -71.5 | | integer bench, record not resolved, pending |
-| jitter, 10 kHz to 25 MHz, worst fractional point (ps rms, estimate from device noise) | at most 40 | 27.8 | 28.6 | 34.8 | model bench |
+| power, every analog block in lock at 798 MHz, loaded outputs | at most 25 mW, tt | 4.02 | | | integer bench |
+| ref_spur at 800 MHz (schematic; the row is on the extracted ring) | at most -35 dBc, ss | | -69.8 | | integer bench, record not resolved, pending |
+| jitter, 10 kHz to 25 MHz, worst fractional point (ps rms, estimate from device noise) | at most 40 | 27.8 | 28.5 | 34.8 | model bench |
 | phase_margin, least over bands, Nint 8 to 16, the window and the words of walked moves, logic's trim (deg) | at least 50 | 57.0 | 55.7 | 55.8 | model bench |
 | filter_margin (own row), the margin cases with the filter simulated at the corner, the rest from the committed parameter set of 97684b8 (deg) | at least 50 | 57.2 | 55.5 | 55.6 | filter bench, model on committed curves (`filter_bench_parameter_set`) |
 | pump_bias_power (own row), cp and bias, en high at code 63 or en low (mW) | at most 0.7 | 0.20 | 0.18 | 0.22 | pump bench |
@@ -60,8 +60,8 @@ after 150 ns at 800 MHz, before the duty regulators have settled: by its own bou
 buffers' matching leave room, and that is listed with the settling as `phases_regulator_settling`.
 
 The spur row is judged at ss on the drawn and extracted ring, which is not built yet. On the schematic the
-integer bench read -71.5 dBc at ss, but its seven measured reference cycles were still 1190 ppm off lock there
-(132 ppm at tt, where it read -68.2 dBc), so the record does not yet resolve a spur near -50 dBc
+integer bench read -69.8 dBc at ss, but its seven measured reference cycles were still 1267 ppm off lock there
+(267 ppm at tt, where it read -63.9 dBc), each below its own floor (-61.9 and -59.5 dBc), so the record does not yet resolve a spur near -50 dBc
 (`integer_record_settling`). The pfd now holds UP and DN low while cp_en is low: cp_en gates the first driver
 of each output line, and the integer and loop benches solve pll_core's operating point with it at tt and ss
 (`doc/failures/pfd-disabled-drain.md`, attempt 3).
@@ -130,41 +130,46 @@ and have not been redrawn since. The oscillator's drift with temperature at a fi
 
 ### Simulation cost
 
-CPU seconds as each bench printed them in the clean-clone CI run of 87bcfdd, with up to eight bench jobs
+CPU seconds as each bench printed them in the fresh-clone CI run of e198ccd, with up to eight bench jobs
 sharing 8 cores, so each is slower than on an idle machine.
 
 | run | tt | ss | ff |
 |---|---|---|---|
-| vco bench | 702 | 608 | 731 |
-| model bench | 630 | 569 | 705 |
-| divider bench | 234 | 261 | 310 |
-| loop bench, whole | 866 | 876 | 1177 |
-| loop bench, transistor run | 405 | 381 | 609 |
-| integer bench | 928 | 759 | |
-| phases bench, each of ten samples (3023 in all) | 268 to 336 | | |
-| pump bench | 1 | 7 | 10 |
+| vco bench | 691 | 579 | 780 |
+| model bench | 659 | 633 | 751 |
+| divider bench | 155 | 135 | 170 |
+| loop bench, whole | 815 | 775 | 1045 |
+| loop bench, transistor run | 349 | 313 | 493 |
+| integer bench | 616 | 633 | |
+| phases bench, each of ten samples (2717 in all) | 229 to 292 | | |
+| pump bench | 1 | 6 | 10 |
 | filter bench | 2 | 2 | 2 |
-| hop bench | 130 | | |
-| logic bench (no corner) | 71 | | |
+| hop bench | 151 | | |
+| logic bench (no corner) | 75 | | |
 | reset bench (no corner) | under 1 | | |
 
-The whole run took 2727 s of wall time and 227.7 CPU-minutes, against 3126 s and 274.7 in the run of 5a0c55b.
-The benches took about 211 of those minutes, the three faults 74 s after the rows, and the unit tests, the
-block decks and the set-up the rest. Three changes made the difference. The phases run steps at exactly its
-own step, which removed the steps that ngspice cut and rejected at every edge (each sample 268 to 336 CPU s
-against 356 to 493, `doc/failures/phases-bench-cost.md`). The vco bench's latched starts stop 16 periods after
-the bias and core supply have settled, at half their former cost, while the starts from rest still open their
-window at 257 ns (`doc/failures/vco-model-bench-cost.md`). The block decks end after the last event they judge,
-at steps sized to what they measure, and carry no static circuit through a transient
-(`doc/failures/block-decks-cost.md`). All tuning decks of a bench in one ngspice session saved nothing once
-the sign-off's own ngspice settings were in place (`doc/failures/tuning-deck-parse-cost.md`). A second fresh-clone run of 4b7504f (the same
-work, with the dutyreg deck back at 1.2 us) spent 258.7 CPU-minutes and 3160 s, every bench 10 to 30% dearer
-with the same figures, so the figure varies by about 15% between runs here. The 240 CPU-minutes that two
-cores can run in 120 minutes are not held with room, and the 200 that leave room for the flow and the
-extracted ring are not met, so `ci_cpu_budget` stays open. The model's ring noise, the integer bench's record, the
-loop's transistor run and the starts from rest hold most of what is left. The loop and integer benches solve
-with KLU, and the divider bench searches its counting limit from the top with short runs first
-(`doc/failures/divider-bench-cost.md`).
+The whole run took 2495 s of wall time and 206.8 CPU-minutes, against 2727 s and 227.7 in the run of 87bcfdd
+and 3771 s and 286.9 when the budget was first set. Two cores need at least 104 minutes for it. The
+benches took about 190 of those minutes, and the three faults (69 s of wall time after the rows), the unit
+tests, the block decks and the set-up the rest.
+
+Most of the saving since 87bcfdd is in five places, each with its note. The divider bench searches its
+counting limit from a guess taken from its own settle run, and its decks solve with KLU (a third to a half
+less, `doc/failures/divider-bench-cost.md`). The integer bench's locked run keeps trtol at 7 against the
+modulator's bridges and steps at 1/35 of a ring period (47% fewer Newton iterations at tt, 33% at ss,
+`doc/failures/integer-bench-cost.md`). The phases bench solves the 600 and 400 MHz starts from the 800 MHz
+run's solution instead of by gmin stepping (`doc/failures/phases-bench-cost.md`). The vco bench runs its
+starts from rest coarsely while the ring stands (10 to 17% fewer iterations in its start decks,
+`doc/failures/vco-bench-cost.md`), and the model bench's ring settling runs drop KLU and their own kick run
+(`doc/failures/model-bench-cost.md`). The dutyreg block deck lets its step ceiling set its time points.
+
+The loop bench has the same decks as before and still read 7 to 11% less than in the run of 87bcfdd, so
+part of the difference is the host. The machine's speed varies between runs: a second fresh-clone run of
+4b7504f spent 258.7 CPU-minutes on the work that cost 227.7 in the run of 87bcfdd. On a host that slow this
+run's work would read about 230 CPU-minutes, still under the 240 that two cores can run in 120 minutes.
+The loop bench at ff (about 17 CPU-minutes) is over the 700 CPU s a corner aimed at (`loop_bench_cost`),
+because every tolerance or step we tried there moved the ring or its correction ratios
+(`doc/failures/loop-bench-cost.md`).
 
 ### Phase-domain model
 

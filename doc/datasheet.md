@@ -150,7 +150,7 @@ four CPU-minutes, since the vco bench judges the same drift at every corner in s
 
 Quadrature and duty come from the phases bench: v2i, ring, the four buffers with their regulators, the bias
 block, the divider's clock-input load on every tap and a clkbuf_16 input with 50 fF on every output, in one
-transient at 800, 600 and 400 MHz. The ten mismatch samples below are from the clean-clone CI run of commit 87bcfdd (schematic, tt,
+transient at 800, 600 and 400 MHz. The ten mismatch samples below are from the fresh-clone CI run of commit e198ccd (schematic, tt,
 27 °C), measured after 150 ns at 800 MHz and 16 cycles at 600 and 400 MHz, before the duty regulators have settled. The gaps, duty cycles and share of each stage of an earlier run of the same samples (commit 231e080,
 with the buffers' longer self-bias resistors) are in `doc/runs/phases_tt.txt`, and three samples at each end of the temperature range
 are in `doc/runs/phases_temperature.txt`.
@@ -158,7 +158,7 @@ are in `doc/runs/phases_temperature.txt`.
 | sample | quadrature error at 800 MHz (deg) | at 400 MHz (deg) | worst duty error over 400, 600 and 800 MHz (%) |
 |---|---|---|---|
 | 1 | 3.97 | 3.61 | 1.36 |
-| 2 | 1.01 | 1.28 | 1.32 |
+| 2 | 1.01 | 1.32 | 1.32 |
 | 3 | 1.85 | 1.85 | 1.03 |
 | 4 | 1.66 | 1.84 | 1.41 |
 | 5 | 1.78 | 2.97 | 1.02 |
