@@ -1,4 +1,4 @@
-# model bench: a third of its CPU asked back
+# model bench: cutting its CPU
 
 The model bench took 630, 569 and 705 CPU s at tt, ss and ff in the clean-clone CI run of 4b7504f, and the budget asks for about 30% less at each corner. In a run of 530552d at tt (`signoff sim signoff/coiquad.toml model --corner tt -j 1`, schematic, on a machine with about six other jobs) it took 814 CPU s: band rule and tuning points 232, pump charge curve 132, ring phase noise 259 at 405 MHz and 167 at 795 MHz, the rest 24. In the ring's part at 405 MHz the kicked run took about 200 s, the settling run 39 and the 32 `.noise` points 20.
 
@@ -35,6 +35,6 @@ On this machine the CPU seconds of one deck moved by up to 40% from run to run w
 
 At ss, 2dfcdf0 gave jitter 28.537 ps, least phase margin 55.676 degrees, terms of 12.596 (modulator), 2.679 (folding), 15.262 (v2i), 17.222 (ring) and 10.909 ps (pump and filter), settle 10 and 7.66 us, in 712 CPU s. The clean-clone CI run of 4b7504f had 28.6 ps and 55.7 degrees there, and no run of 530552d at ss was made alongside.
 
-The CPU seconds in the table are not a comparison. In the after run at tt the ring's part at 795 MHz took 215 s against 167 with 9970 time points against 9969 and, by attempt 1, the same iterations, and at ff the band part took 242 s against 207 with the same decks. By the counts, the pump deck now runs 245 ns against 325 (12 cycles of 16), the kicked run at 405 MHz takes about a quarter fewer iterations and the settling runs about 30% fewer, while the band part, the kicked run at 795 MHz and the `.noise` points are unchanged. Weighted by their shares of the run of 530552d at tt, that is about 100 CPU s or 12% of the bench, well short of what was asked.
+The CPU seconds in the table are not a comparison. In the after run at tt the ring's part at 795 MHz took 215 s against 167 with 9970 time points against 9969 and, by attempt 1, the same iterations, and at ff the band part took 242 s against 207 with the same decks. By the counts, the pump deck now runs 245 ns against 325 (12 cycles of 16), the kicked run at 405 MHz takes about a quarter fewer iterations and the settling runs about 30% fewer, while the band part, the kicked run at 795 MHz and the `.noise` points are unchanged. Weighted by their shares of the run of 530552d at tt, that is about 100 CPU s or 12% of the bench, well short of the 30% aimed at.
 
 What is left is the 13 to 14 tuning decks of the band rule, which the model bench shares with the vco and loop benches through `coiquad/vco_sweep.py` and `coiquad/bands.py`, and the kicked runs, whose length is set by their 23 kicks and five quiet slots at 200 steps a period. Neither was changed here.

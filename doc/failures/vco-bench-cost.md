@@ -93,7 +93,7 @@ So the ring itself has not settled at 257 ns at tt or ss, and opening the window
 | ss | 29140 | 21971 | 108326 | 91643 (-15%) |
 | ff | 32130 | 25076 | 141718 | 127754 (-10%) |
 
-The tuning and drift decks run as before. Since device evaluation is most of each iteration and the starts are about two thirds of the bench, the bench is 7 to 11% cheaper, far short of the 30% asked. The iterations per point rose, since the coarser step leaves the lowest band's decks rejecting about a sixth of their points at the fast edges of the buffers. The figures, before (530552d) and after (231db08):
+The tuning and drift decks run as before. Since device evaluation is most of each iteration and the starts are about two thirds of the bench, the bench is 7 to 11% cheaper, far short of the 30% aimed at. The iterations per point rose, since the coarser step leaves the lowest band's decks rejecting about a sixth of their points at the fast edges of the buffers. The figures, before (530552d) and after (231db08):
 
 | figure | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|
