@@ -390,7 +390,8 @@ from ``coiquad/control.py``.
      - Each bench prints its CPU seconds and ``.ci/run`` its wall and CPU time. The fresh-clone CI
        run of e198ccd spent 206.8 CPU-minutes and 2495 s, after the divider's guessed limit search,
        the integer record at trtol 7, the phases starts solved from the 800 MHz run and the vco
-       bench's coarse starts from rest. The host's speed moves the figure by up to 15% between runs.
+       bench's coarse starts from rest. A second run of the same work (c61969f) spent 170.9, so the
+       host's speed moves the figure by up to 20% between runs.
    * - H5
      - major
      - The ring's noise term moved between runs of the same circuits and was the largest term at ff.
