@@ -167,7 +167,7 @@ The loop bench has the same decks as before and still read 7 to 11% less than in
 part of the difference is the host. The machine's speed varies between runs: a second fresh-clone run of
 4b7504f spent 258.7 CPU-minutes on the work that cost 227.7 in the run of 87bcfdd. On a host that slow this
 run's work would read about 230 CPU-minutes, still under the 240 that two cores can run in 120 minutes.
-A second fresh-clone run of c61969f, the same work with only text changed, spent 170.9 CPU-minutes and
+Another fresh-clone run, of c61969f, the same work with only text changed, spent 170.9 CPU-minutes and
 2150 s with every figure the same, so this work reads 171 to 207 CPU-minutes on the host speeds seen here.
 The loop bench at ff (about 17 CPU-minutes) is over the 700 CPU s a corner aimed at (`loop_bench_cost`),
 because every tolerance or step we tried there moved the ring or its correction ratios
