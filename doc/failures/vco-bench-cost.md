@@ -113,3 +113,5 @@ The tuning and drift decks run as before. Since device evaluation is most of eac
 Every tuning figure is equal to the last digit. The worst gaps of the latched starts move by up to 0.07 degrees either way (ff, latch1010 in code 26: 0.30 before, 0.20 after), and the former step itself read 0.015 degrees off a step of 125 a period on the latched deck (0101) of code 29 at tt.
 
 Two parts are left where the cost is. The start from rest runs about 195 ns of a running ring at the start step before its window opens, which only a criterion held over the whole judged window (above) could shorten, and then only at ff and in the highest band at tt. The lowest band's decks reject about a sixth of their points at the buffers' edges, and a larger trtol that removes those moved the gaps too far.
+
+KLU was tried on two decks of a run of 530552d at tt, copied and run with `ngspice -b` and `rusage all`, each beside its copy with the default solver. The tuning deck `f_counted_29_0.851` took 3937 Newton iterations against 2855 over the same 596 time points (12.4 against 8.6 s of analysis), and the latched start deck `start_latch0101_34` took the same 6357 iterations over 1544 points (19.6 against 21.1 s). The vco bench's decks keep the default solver.
