@@ -188,7 +188,7 @@ def temperature_sweep(temp):
 
 def write_deck(path, header, netlist, vdd, code, vctrl, loaded=True, start="kick", step=BUFFERED_STEP,
                stop=STOP, save_from=SETTLE, nodeset=None, sweep_to=None, temp=None, middle=None, settle=None,
-               saves=None, counts=False):
+               counts=False):
     """Write one transient deck; start is 'kick', 'rest', 'latch0101', 'latch1010', 'standing' or 'continue'.
 
     'standing' runs from rest to stop and writes every node (see STANDING_STEPS), and 'continue'
@@ -200,10 +200,8 @@ def write_deck(path, header, netlist, vdd, code, vctrl, loaded=True, start="kick
     every node's voltage. temp overrides the header's temperature. middle, in volts, kicks the
     ring about that level at once instead of finding it with a first run (see `kick_centre`).
     settle, the arguments (block, blocks, judged, bias level, first) of `settling_run`, runs a
-    start until it has settled and been judged instead of to stop. saves, a list of node names,
-    keeps only those vectors in memory (the ring nodes and xring.vcore at least, which the kick
-    run reads), in place of every node. counts adds ngspice's count of time points and iterations
-    to the log.
+    start until it has settled and been judged instead of to stop. counts adds ngspice's count of
+    time points and iterations to the log.
     """
     if not 0 <= code <= 63:
         raise BenchError(f"band code {code} is outside 0 to 63")
@@ -246,8 +244,6 @@ def write_deck(path, header, netlist, vdd, code, vctrl, loaded=True, start="kick
         analysis = f"tran {step:.3g} {stop:.3g} {save_from:.3g} {step:.3g} {uic}\nwrdata {data} {phases}"
         if start == "kick" and middle is None:
             analysis = kick_centre(step) + analysis
-        if saves:
-            analysis = "save " + " ".join(f"v({node})" for node in saves) + "\n" + analysis
     fields = {
         "code": code, "vctrl": f"{vctrl:.4f}", "header": header, "netlist": netlist, "supply": supply,
         "temperature": f".temp {temp:g}" if temp is not None else "",
@@ -559,10 +555,8 @@ class Oscillator(vco_sweep.CountedOscillator):
         band = chosen[bands.choose(target_hz, chosen)]
     """
 
-    def __init__(self, header, netlist, workdir, vdd, window, pool=None, nodeset=None, temp=None, guide=None,
-                 lean=False):
-        super().__init__(header, netlist, workdir, vdd, window, nodeset=nodeset, temp=temp, pool=pool, guide=guide,
-                         lean=lean)
+    def __init__(self, header, netlist, workdir, vdd, window, pool=None, nodeset=None, temp=None, guide=None):
+        super().__init__(header, netlist, workdir, vdd, window, nodeset=nodeset, temp=temp, pool=pool, guide=guide)
 
 
 def drift(chosen, there):
@@ -629,17 +623,17 @@ def main():
             # on one core each deck runs in turn, sized from every deck before it
             shared = pool if options.jobs > 1 else None
             guess = operating_point(header, netlist, workdir, vdd, 0.5 * (low + high), temp)
-            here = Oscillator(header, netlist, workdir, vdd, (low, high), shared, nodeset=guess, lean=True)
+            here = Oscillator(header, netlist, workdir, vdd, (low, high), shared, nodeset=guess)
 
             # Top code, then the rule. Three periods of the top code are not enough for the kick to
             # die out (1525 against 1513 MHz at tt, and the bare ring 1.3% high), so these two
             # decks run at least SETTLE before they are timed.
             f_top_loaded, top_middle = vco_sweep.counted_deck(header, netlist, workdir, vdd, 63, high, None,
-                                                              nodeset=guess, least_settle=SETTLE, lean=True)
+                                                              nodeset=guess, least_settle=SETTLE)
             here.known[(63, high)] = f_top_loaded
             here.middles[(63, high)] = top_middle
             bare = pool.submit(vco_sweep.counted_frequency, header, netlist, workdir, vdd, 63, high,
-                               f_top_loaded / BARE_GUESS_RATIO, loaded=False, least_settle=SETTLE, lean=True)
+                               f_top_loaded / BARE_GUESS_RATIO, loaded=False, least_settle=SETTLE)
             table = bands.Table(here)
             chosen = bands.search(table)
             volts = [low + share * (high - low) for share in CURVE_POINTS]
@@ -656,7 +650,7 @@ def main():
                 far_guess = operating_point(header, netlist, workdir, vdd, sum(far_window) / 2, other,
                                             name=f"operating_point_{other:g}C")
                 there = Oscillator(header, netlist, workdir, vdd, far_window, shared, nodeset=far_guess, temp=other,
-                                   guide=here, lean=True)
+                                   guide=here)
                 rooms.append(drift(chosen, there))
             spent.append(("drift", cpu_seconds()))
 

@@ -140,9 +140,6 @@ MIDDLE_TOLERANCE = 0.02
 NEAR_CODES = 4
 CROSS_CODES = 8
 
-# the ring nodes, and the core supply that the kick run reads
-LEAN_NODES = ("p0", "p90", "p180", "p270", "xring.vcore")
-
 
 def _vco():
     benches = str(Path(__file__).resolve().parent.parent / "benches")
@@ -168,7 +165,7 @@ def counted_window(expected, off_grid, least_settle=0.0):
 
 
 def counted_frequency(header, netlist, workdir, vdd, code, vctrl, expected, nodeset=None, temp=None, loaded=True,
-                      least_settle=0.0, middle=None, lean=False):
+                      least_settle=0.0, middle=None):
     """Ring frequency in Hz from a tuning deck counted in periods of the expected frequency.
 
     loaded False runs the bare ring (see vco.frequency). least_settle is the shortest run in
@@ -181,17 +178,17 @@ def counted_frequency(header, netlist, workdir, vdd, code, vctrl, expected, node
     time points and 60% more iterations.
     """
     return counted_deck(header, netlist, workdir, vdd, code, vctrl, expected, nodeset, temp, loaded, least_settle,
-                        middle, lean)[0]
+                        middle)[0]
 
 
 def counted_deck(header, netlist, workdir, vdd, code, vctrl, expected, nodeset=None, temp=None, loaded=True,
-                 least_settle=0.0, middle=None, lean=False):
+                 least_settle=0.0, middle=None):
     """Frequency in Hz and running middle in volts of one tuning deck (see counted_frequency).
 
     With a middle the ring is kicked about it in the deck's only run; without one a first run finds
     it (see vco.kick_centre). A deck whose measured middle is more than MIDDLE_TOLERANCE from the
-    one it was kicked about is run again about the measured one. lean keeps only the vectors of
-    LEAN_NODES in memory and adds ngspice's counts of time points and iterations to the log.
+    one it was kicked about is run again about the measured one. The log ends with ngspice's counts
+    of time points and iterations.
     """
     vco = _vco()
     expected = expected or FIRST_GUESS_HZ
@@ -205,7 +202,7 @@ def counted_deck(header, netlist, workdir, vdd, code, vctrl, expected, nodeset=N
         step, settle, stop = counted_window(expected, vco.OFF_GRID, least_settle)
         deck = vco.write_deck(workdir / f"{name}.sp", header, source, vdd, code, vctrl, loaded=loaded, step=step,
                               stop=stop, save_from=settle, nodeset=nodeset, temp=temp, middle=middle,
-                              saves=LEAN_NODES if lean else None, counts=lean)
+                              counts=True)
         ngspice.run(deck, log=deck.with_suffix(".log"))
         table = ngspice.read_table(deck.with_suffix(".data"), names)
         try:
@@ -330,15 +327,13 @@ class CountedOscillator:
     frequencies in Hz, running the new ones on the pool (one after another without one). It is
     the measure that bands.search and the model bench's tuning points take, so every bench
     chooses its bands alike. guide is another CountedOscillator of the same ring at another
-    temperature, whose window ends size the decks here. lean is as for counted_deck.
+    temperature, whose window ends size the decks here.
     """
 
-    def __init__(self, header, netlist, workdir, vdd, window, nodeset=None, temp=None, pool=None, guide=None,
-                 lean=False):
+    def __init__(self, header, netlist, workdir, vdd, window, nodeset=None, temp=None, pool=None, guide=None):
         self.header, self.netlist, self.workdir, self.vdd = header, netlist, workdir, vdd
         self.low, self.high = window
         self.nodeset, self.temp, self.pool, self.guide = nodeset, temp, pool, guide
-        self.lean = lean
         self.known = {}
         self.middles = {}
         self.found = 0
@@ -371,7 +366,7 @@ class CountedOscillator:
 
     def run(self, job, expected, middle=None):
         value, found = counted_deck(self.header, self.netlist, self.workdir, self.vdd, *job, expected,
-                                    nodeset=self.nodeset, temp=self.temp, middle=middle, lean=self.lean)
+                                    nodeset=self.nodeset, temp=self.temp, middle=middle)
         self.middles[job] = found
         if middle is None:
             self.found += 1

@@ -148,8 +148,7 @@ def fake_ring(monkeypatch):
     """A CountedOscillator whose decks return 10 MHz per code plus 100 MHz per volt, and the calls."""
     calls = []
 
-    def measure(header, netlist, workdir, vdd, code, vctrl, expected, nodeset=None, temp=None, middle=None,
-                lean=False):
+    def measure(header, netlist, workdir, vdd, code, vctrl, expected, nodeset=None, temp=None, middle=None):
         calls.append((code, vctrl, expected, middle))
         return 10e6 * code + 100e6 * vctrl, 0.3 + 0.001 * code + 0.1 * vctrl
 

@@ -115,3 +115,5 @@ Every tuning figure is equal to the last digit. The worst gaps of the latched st
 Two parts are left where the cost is. The start from rest runs about 195 ns of a running ring at the start step before its window opens, which only a criterion held over the whole judged window (above) could shorten, and then only at ff and in the highest band at tt. The lowest band's decks reject about a sixth of their points at the buffers' edges, and a larger trtol that removes those moved the gaps too far.
 
 KLU was tried on two decks of a run of 530552d at tt, copied and run with `ngspice -b` and `rusage all`, each beside its copy with the default solver. The tuning deck `f_counted_29_0.851` took 3937 Newton iterations against 2855 over the same 596 time points (12.4 against 8.6 s of analysis), and the latched start deck `start_latch0101_34` took the same 6357 iterations over 1544 points (19.6 against 21.1 s). The vco bench's decks keep the default solver.
+
+Keeping only the ring nodes and the core supply in memory in the tuning decks gave no saving that the machine's spread could show, so that option was taken out again. Every tuning deck, in each bench that runs them, now ends its log with ngspice's counts instead.
