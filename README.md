@@ -168,7 +168,11 @@ part of the difference is the host. The machine's speed varies between runs: a s
 4b7504f spent 258.7 CPU-minutes on the work that cost 227.7 in the run of 87bcfdd. On a host that slow this
 run's work would read about 230 CPU-minutes, still under the 240 that two cores can run in 120 minutes.
 Another fresh-clone run, of c61969f, the same work with only text changed, spent 170.9 CPU-minutes and
-2150 s with every figure the same, so this work reads 171 to 207 CPU-minutes on the host speeds seen here.
+2150 s with every figure the same, and a fresh clone of 908b0e8 (tuning decks without their lean option)
+spent 188.8 and 2368 s, again with every figure the same, so this work reads 171 to 207 CPU-minutes on the
+host speeds seen here. That leaves 33 to 69 CPU-minutes under the 240 for the drawn ring, whose parasitics
+slow every deck that holds the ring, and for the logic's flow, and about 10 on a host as slow as that of
+4b7504f, so both must come with savings of their own.
 The loop bench at ff (about 17 CPU-minutes) is over the 700 CPU s a corner aimed at (`loop_bench_cost`),
 because every tolerance or step we tried there moved the ring or its correction ratios
 (`doc/failures/loop-bench-cost.md`).
