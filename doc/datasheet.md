@@ -79,6 +79,14 @@ frequency. If no band can be chosen, or none holds the word, STATUS.cal_fail is 
 running with cp_en low and vctrl held at vref_lo in the lowest band found (code 1 if none). The next good
 FREQ write, or cal_start, starts again.
 
+The start-up figures above come from decks that ramp the supply from 0 to 1.8 V in 1 µs, and the wait of
+1024 cycles holds for such a ramp. v2i's fixed part takes its gate through a 6 MΩ, 12 pF filter, a time constant of
+72 µs, whose bypass opens a few microseconds after v2i's unit current is up. After a slower ramp the bypass
+opens before the supply is up, and the filter then charges on its own time constant. In that case
+CTRL.enable and cal_start must wait until the filtered reference has settled, which takes several time
+constants after the supply is up. A calibration started earlier counts a ring that still runs slow, so its
+bands are chosen too high for the settled ring.
+
 ### Gain trim
 
 icp_code = round(352 × nint / (count_hi − count_lo)), held within 1 to 63, from the band's two counts. The
@@ -127,7 +135,7 @@ Transistor counts are from `coiquad/netlist.py`.
 | bias | 87 | nbias unit current at 27 °C, and over -40 to 125 °C | 5.05 uA, 4.50 to 5.64 uA |
 | | | window vref_lo / vref_hi | 0.504 / 1.198 V |
 | | | pump unit current, Icp·R1 at code 32 | 0.392 uA, 0.201 V |
-| | | start-up in a 10 us supply ramp | 7.2 us |
+| | | start-up of the bias block alone in a 10 us supply ramp | 7.2 us |
 | pfd | 124 | reset pulse (fb late / fb early), pfd deck through `coiquad.ngspice` on 713b050 | 419 / 418 ps |
 | | | largest UP or DN and vctrl change over three cycles with en low, same run | 0.45 mV, 0.045 mV |
 | cp | 236 | current-steered, UP/DN mismatch at code 32 over 0.5 to 1.2 V, leakage with en low | 0.77 %, 0.25 nA |
