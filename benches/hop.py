@@ -181,13 +181,13 @@ def control_lines(step, stop, data):
     kick_stop = KICK_RUN_STEPS * step
     lines = ["op"]
     for name, sign in zip(NAMES, phases.KICK_SIGNS):
-        lines += [f"let level = v(vadj{name}) + {VADJ_RISE}", f"alterparam vadj_start{name} = $&level",
-                  f"let level = v(xbuffer{name}.gate) + {phases.GATE_SHARE * VADJ_RISE:.4g} {sign} {phases.KICK}",
+        lines += [f"let level = v({phases.vadj_node(name)}) + {VADJ_RISE}", f"alterparam vadj_start{name} = $&level",
+                  f"let level = v({phases.gate_node(name)}) + {phases.GATE_SHARE * VADJ_RISE:.4g} {sign} {phases.KICK}",
                   f"alterparam gate_start{name} = $&level",
-                  f"let level = v(xregulator{name}.avg)", f"alterparam avg_start{name} = $&level"]
+                  f"let level = v({phases.average_node(name)})", f"alterparam avg_start{name} = $&level"]
     lines.append(f"tran {step:.4g} {kick_stop:.4g} 0 {step:.4g}")
     for name in NAMES:
-        lines.append(f"meas tran mean_p{name} avg v(p{name}) from={kick_stop / 3:.4g} to={kick_stop:.4g}")
+        lines.append(f"meas tran mean_p{name} avg v({phases.ring_node(name)}) from={kick_stop / 3:.4g} to={kick_stop:.4g}")
     found = " and ".join(f"length(mean_p{name}) > 0" for name in NAMES)
     lines += [f"if ( {found} )", "else", "  echo FAIL: no running middle from the kick run", "  quit 1", "end",
               "let level = (" + " + ".join(f"mean_p{name}" for name in NAMES) + ") / 4",
@@ -210,7 +210,7 @@ def deck(path, header, netlist, vdd, setup, change, stop, step, data):
              f"Rforce_off force_off vss {BAND_SOURCE_OHM}",
              "Cw_cp_out cp_out vss 6f $ 60 um from the pump to the filter",
              "Cw_vctrl vctrl vss 8f $ 80 um from the filter to v2i and vforce", "",
-             phases.oscillator(), "",
+             phases.oscillator((phases.ROOT / phases.OSCILLATOR).read_text()), "",
              phases.initial_conditions(),
              f".ic v(cp_out)={vctrl:.5f} v(xlpf.mid)={vctrl:.5f} v(vctrl)={vctrl:.5f}",
              "",

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""phases bench: quadrature and duty of the four outputs at 800, 600 and 400 MHz in one transient, one mismatch sample a run."""
+"""phases bench: quadrature and duty of the four outputs at 800, 600 and 400 MHz, one mismatch sample a run."""
 
 import argparse
 import math
@@ -25,21 +25,35 @@ TARGETS_HZ = (800e6, 600e6, 400e6)
 # Each frequency has a transient of its own, run in the order of TARGETS_HZ, which runs
 # SETTLE_CYCLES of its period and is then measured over MEASURED_CYCLES. The two halves of that
 # window are measured as well, and a frequency whose gaps, duty or vadj still move between them by
-# more than phases.SETTLED is counted as unsettled. On a settled run of one sample, windows of 12 cycles scattered the
-# quadrature error by 0.06 degree rms against 0.05 at 16, far less than the settling leaves.
+# more than phases.SETTLED is counted as unsettled.
 #
 # The step is 1/STEPS_PER_CYCLE of the 800 MHz period throughout: at 1/32 of the 600 MHz period
 # the settled gaps at 600 MHz moved by up to 0.8 degrees.
-SETTLE_CYCLES = (120, 16, 16)
+#
+# 800 MHz runs until its regulators have settled by that bound: a first block of SETTLE_CYCLES,
+# then up to MORE_BLOCKS of MORE_CYCLES, each continued from every node of the block before, or the
+# bench fails. The blocks are judged by vadj alone. At their step the edges beat with the time grid
+# (a ring at 32.0 steps a period moved its duty by 0.26% between the halves of the window with every
+# vadj steady), and the step is too coarse to time them: one settled sample read 5.23 degrees at
+# 32.00 steps a period against 3.90 at 1/128. So the 800 MHz figures come from a fine run of
+# FINE_CYCLES after FINE_LEAD_CYCLES at 1/FINE_STEPS_PER_CYCLE of the period, started from the
+# settled state, whose gaps and duties must hold still between its halves. Its regulators keep the
+# coarse step's levels, 2 to 3 mV of vadj off a fine run's own (3.85 against 3.90 degrees there).
+SETTLE_CYCLES = (280, 16, 16)
+MORE_CYCLES = 80
+MORE_BLOCKS = 4
 MEASURED_CYCLES = 12
 STEPS_PER_CYCLE = 32
+FINE_STEPS_PER_CYCLE = 128
+FINE_LEAD_CYCLES = 2
+FINE_CYCLES = 8
+REGULATORS = {"vadj_mv_per_us": phases.SETTLED["vadj_mv_per_us"]}
+EDGES = {key: phases.SETTLED[key] for key in ("gap_deg", "duty_pct")}
 
 # The run's truncation tolerance is raised from ngspice's 7 so that every step is exactly the
 # step above. At 7 ngspice cut and rejected steps at every edge: on the 800 MHz transient of
 # sample 1 it took 5634 time points and rejected 1711, with 38263 Newton iterations, against 4265,
-# none and 27133 at 50, while vadj moved by at most 2 mV and the quadrature error by 0.18 degree.
-# With every step fixed, the same transient read 3.969 degrees at 1/32 of the period and 3.935 at
-# 1/48, with vadj within 1.8 mV.
+# none and 27133 at 50, while vadj moved by at most 2 mV.
 TRTOL = 50
 
 # The first transient starts from the sample's operating point. Its ring nodes start KICK either
@@ -51,12 +65,11 @@ TRTOL = 50
 # that Rself and Radj give vadj. Each output's average starts at the operating point's, where the
 # output sits at its regulator's balance.
 #
-# A regulator settles in about 200 ns from there, since each one's own level lies up to 25 mV from
+# A regulator settles in 250 to 450 ns from there, since each one's own level lies up to 25 mV from
 # that mean. The offsets from the mean carried from 800 to 600 MHz within 4 mV and from 600 to
 # 400 MHz within 10 mV, so each later transient starts from the regulators, gates and averages of
-# the one before, moved by the difference of the rises. None of the three has settled fully when it
-# is measured: for that sample the settled 800 MHz quadrature error was about half a degree above
-# what this schedule reads.
+# the one before, moved by the difference of the rises. 600 and 400 MHz have not settled fully
+# when they are measured.
 KICK = 0.05
 KICK_SIGNS = "--++"
 VADJ_RISES = (0.171, 0.182, 0.183)
@@ -71,6 +84,33 @@ HEAD_DROP = 0.55
 PROBE_GUESS_HZ = (400e6, 950e6)
 
 CELLS = ("bias", "v2i", "ring", "outbuf", "dutyreg", "tspc23", "retime")
+
+# The deck takes the oscillator's own netlist, so its wiring, wire loads and the order in which a
+# mismatch sample draws its devices are the product's. The divider and retime on phase 0 are cut to
+# the copy of their clock inputs that the other phases carry: that is all the phase sees of them,
+# and the rest of the divider would cost about a third more time a step.
+OSCILLATOR = "spice/oscillator.sp"
+DIVIDER = ("xmmd", "xretime")
+
+
+def ring_node(name):
+    return f"p{name}"
+
+
+def vadj_node(name):
+    return f"vadj{name}"
+
+
+def gate_node(name):
+    return f"xbuf{name}.gate"
+
+
+def first_node(name):
+    return f"xbuf{name}.a"
+
+
+def average_node(name):
+    return f"xreg{name}.avg"
 
 
 class BenchError(RuntimeError):
@@ -125,6 +165,7 @@ def head_current(header, netlist, workdir, vdd, window, points=15):
     A copy of the ring's head unit on v2i's pbias has its drain held HEAD_DROP under vdd, as
     the running ring holds it.
     """
+    unit = head_unit(Path(netlist).read_text(errors="replace"))
     low, high = window
     step = (high - low) / (points - 1)
     deck = Path(workdir) / "head_current.sp"
@@ -138,7 +179,7 @@ Vcontrol vctrl vss {low:.5f}
 Vdrain drain vss {vdd - HEAD_DROP:.4f}
 Xbias vdd vss vref_lo vref_hi nbias pcp ncp bias
 Xv2i vctrl nbias pbias vdd vss v2i
-Xhead drain pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xhead drain pbias vdd vdd {unit}
 Cw_pbias pbias vss 15f
 .control
 set num_threads=1
@@ -232,47 +273,76 @@ def plan(header, netlist, workdir, vdd, pool):
 
 # transient deck
 
+def window_part(step, freq, settle):
+    """Step, stop, measured window and its halves of a transient that settles for settle cycles."""
+    period = 1.0 / freq
+    end = (settle + MEASURED_CYCLES + 1) * period
+    last = (end - (MEASURED_CYCLES + 0.5) * period, end - 0.5 * period)
+    middle = 0.5 * (last[0] + last[1])
+    return {"step": step, "stop": end + 0.37 * step, "last": last, "first_half": (last[0], middle),
+            "second_half": (middle, last[1]), "end": end}
+
+
 def schedule(steps):
-    """Step, stop, measured window and its halves of each frequency's transient, from its own start."""
+    """The part of each frequency's transient, from its own start; the first frequency's first block."""
     step = 1.0 / (STEPS_PER_CYCLE * steps[0][2])
-    parts = []
-    for (_, _, freq, _), settle in zip(steps, SETTLE_CYCLES):
-        period = 1.0 / freq
-        end = (settle + MEASURED_CYCLES + 1) * period
-        last = (end - (MEASURED_CYCLES + 0.5) * period, end - 0.5 * period)
-        middle = 0.5 * (last[0] + last[1])
-        parts.append({"step": step, "stop": end + 0.37 * step, "last": last, "first_half": (last[0], middle),
-                      "second_half": (middle, last[1]), "end": end})
-    return parts
+    return [window_part(step, freq, settle) for (_, _, freq, _), settle in zip(steps, SETTLE_CYCLES)]
 
 
-def oscillator():
-    lines = ["* oscillator",
-             "Xbias vdd vss vref_lo vref_hi nbias pcp ncp bias",
-             "Xv2i vctrl nbias pbias vdd vss v2i",
-             "Xring pbias b0 b1 b2 b3 b4 b5 p0 p90 p180 p270 vdd vss ring", "",
-             "* buffers and regulators"]
-    for name in NAMES:
-        lines.append(f"Xbuffer{name} p{name} clk{name} tap{name} vadj{name} vdd vss outbuf")
-        lines.append(f"Xregulator{name} clk{name} vadj{name} nbias vdd vss dutyreg")
-    lines += ["", "* divider clock load on every tap, as on phase 0"]
-    for name in NAMES:
-        lines.append(f"Xcell{name} tap{name} cell_q{name} vdd cell_mod{name} vss vdd vdd vss tspc23 $ first divider cell, dividing by 2")
-        lines.append(f"Xregister{name} vss tap{name} register_q{name} vdd vss retime $ the divider's mod1 register")
-        lines.append(f"Xretime{name} vss tap{name} retime_q{name} vdd vss retime $ retime")
-    lines += ["", "* output loads"]
+def subckt_lines(text, name):
+    """The element lines of subcircuit name in text, in order."""
+    found = re.search(rf"^\.subckt\s+{name}\b.*?$(.*?)^\.ends\b", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not found:
+        raise BenchError(f"no subcircuit {name}")
+    lines = []
+    for line in found.group(1).splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise BenchError(f"subcircuit {name} opens with a continued line")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def head_unit(text):
+    """Model and sizes of the ring's head unit in text: the first device gated by the ring's first port."""
+    header = re.search(r"^\.subckt\s+ring\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)
+    if not header:
+        raise BenchError("no subcircuit ring")
+    for line in subckt_lines(text, "ring"):
+        words = line.split("$")[0].split()
+        if words[0][0] in "xX" and len(words) > 6 and words[2].lower() == header.group(1).lower():
+            return " ".join(words[5:])
+    raise BenchError("the ring has no device gated by its first port")
+
+
+def oscillator(text):
+    """The body of the oscillator subcircuit in text at the top level, with phase 0's divider cut, and the bias block."""
+    body = subckt_lines(text, "oscillator")
+    names = [line.split()[0].lower() for line in body]
+    copies = [line for line, name in zip(body, names) if name.startswith("xdummy_") and name.endswith("90")]
+    if not copies or not all(name in names for name in DIVIDER):
+        raise BenchError("the oscillator has no divider on phase 0 or no copy of its clock inputs on phase 90")
+    lines = ["* the oscillator's own netlist, phase 0's divider cut to the copy of its clock inputs"]
+    for line, name in zip(body, names):
+        if name == DIVIDER[0]:
+            lines += [re.sub(r"(?<=[a-z_])90\b", "0", copy) for copy in copies]
+        elif name not in DIVIDER and "fb_clk" not in line.split("$")[0].split()[1:]:
+            lines.append(line)
+    lines += ["", "* bias", "Xbias vdd vss vref_lo vref_hi nbias pcp ncp bias", "", "* output loads"]
     lines += [f"Cout{name} clk{name} vss 57f $ clkbuf_16 input, 7.4 fF in the kit's library, and 50 fF of clock net"
               for name in NAMES]
-    lines += ["", "* wire loads of the oscillator", "Cw_pbias pbias vss 15f $ 150 um along the head-source array"]
-    lines += [f"Cw_p{name} p{name} vss 3f $ 30 um from the ring to its buffer" for name in NAMES]
-    lines += [f"Cw_tap{name} tap{name} vss 5f $ 50 um to the divider or its dummy" for name in NAMES]
     return "\n".join(lines)
 
 
-PROBES = ([f"v(p{name})" for name in NAMES] + [f"v(xbuffer{name}.gate)" for name in NAMES]
-          + [f"v(xbuffer{name}.a)" for name in NAMES] + [f"v(clk{name})" for name in NAMES]
-          + [f"v(vadj{name})" for name in NAMES])
-SAVED = PROBES + [f"v(xregulator{name}.avg)" for name in NAMES]
+PROBES = ([f"v({ring_node(name)})" for name in NAMES] + [f"v({gate_node(name)})" for name in NAMES]
+          + [f"v({first_node(name)})" for name in NAMES] + [f"v(clk{name})" for name in NAMES]
+          + [f"v({vadj_node(name)})" for name in NAMES])
+SAVED = PROBES + [f"v({average_node(name)})" for name in NAMES]
 
 
 def deck(path, header, netlist, vdd, steps, initial, analysis, nodeset=None, solver="klu", options=""):
@@ -290,16 +360,16 @@ def deck(path, header, netlist, vdd, steps, initial, analysis, nodeset=None, sol
         lines.append(f"Rbit{bit} bit{bit} b{bit} 1k")
     if nodeset:
         initial += f"\n.include {nodeset}"
-    lines += ["", oscillator(), "", initial, "", " ".join(f".options method=trap {solver} {options}".split()), ".control", "set num_threads=1",
+    lines += ["", oscillator((ROOT / OSCILLATOR).read_text()), "", initial, "", " ".join(f".options method=trap {solver} {options}".split()), ".control", "set num_threads=1",
               "optran 1 1 1 50p 150n 0", analysis, "quit 0", ".endc", ".end", ""]
     Path(path).write_text("\n".join(lines))
     return Path(path)
 
 
 def initial_conditions():
-    ring = " ".join(f"v(p{name})={{kick_middle{sign}{KICK}}}" for name, sign in zip(NAMES, KICK_SIGNS))
-    buffers = " ".join(f"v(xbuffer{name}.gate)={{gate_start{name}}} v(vadj{name})={{vadj_start{name}}} "
-                       f"v(xregulator{name}.avg)={{avg_start{name}}}" for name in NAMES)
+    ring = " ".join(f"v({ring_node(name)})={{kick_middle{sign}{KICK}}}" for name, sign in zip(NAMES, KICK_SIGNS))
+    buffers = " ".join(f"v({gate_node(name)})={{gate_start{name}}} v({vadj_node(name)})={{vadj_start{name}}} "
+                       f"v({average_node(name)})={{avg_start{name}}}" for name in NAMES)
     defaults = " ".join(f"gate_start{name}=0.9 vadj_start{name}=0.9 avg_start{name}=0.9" for name in NAMES)
     return f".param kick_middle=0.6 {defaults}\n.ic {ring}\n.ic {buffers}"
 
@@ -308,19 +378,116 @@ def data_name(target):
     return f"phases_{target / 1e6:.0f}.data"
 
 
-def start_levels(rise, vadj, gate, average):
-    """Control lines that set the four regulators' start from levels named by vadj, gate and average.
+def start_levels(rise, levels):
+    """Control lines that set the four regulators' start from levels[name], a (vadj, gate, average) of expressions.
 
-    Each names an expression with {name} for the phase, such as 'v(vadj{name})'. vadj starts rise
-    above its level, the gate GATE_SHARE of that above its own and KICK to the side of its ring node.
+    vadj starts rise above its level, the gate GATE_SHARE of that above its own and KICK to the side
+    of its ring node, and the average at its level.
     """
     lines = []
     for name, sign in zip(NAMES, KICK_SIGNS):
-        lines += [f"let level = {vadj.format(name=name)} + {rise:.4g}", f"alterparam vadj_start{name} = $&level",
-                  f"let level = {gate.format(name=name)} + {GATE_SHARE * rise:.4g} {sign} {KICK}",
+        vadj, gate, average = levels[name]
+        lines += [f"let level = {vadj} + {rise:.4g}", f"alterparam vadj_start{name} = $&level",
+                  f"let level = {gate} + {GATE_SHARE * rise:.4g} {sign} {KICK}",
                   f"alterparam gate_start{name} = $&level",
-                  f"let level = {average.format(name=name)}", f"alterparam avg_start{name} = $&level"]
+                  f"let level = {average}", f"alterparam avg_start{name} = $&level"]
     return lines
+
+
+def settings(vdd, step):
+    """Control lines that set vctrl, the band code and the ring's kick for one frequency."""
+    code, vctrl, _, middle = step
+    lines = [f"alterparam vctrl_level = {vctrl:.6g}"]
+    lines += [f"alterparam bit{bit}_level = {vdd if code >> bit & 1 else 0:g}" for bit in range(6)]
+    return lines + [f"alterparam kick_middle = {middle:.4f}"]
+
+
+def snapshot_nodes(nodes):
+    """Every node that a continued run starts from: the guessed ones, the ring's and the regulators'."""
+    return list(nodes) + [ring_node(name) for name in NAMES] + [vadj_node(name) for name in NAMES]
+
+
+def point_lines(label, nodes, index):
+    """Control lines that print every node at one time point of the last run, as 'label node volts'."""
+    lines = [f"let point = {index}"]
+    for node in nodes:
+        lines += [f"let level = v({node})[point]", f'echo "{label} {node} $&level"']
+    return lines
+
+
+def read_points(text, label, nodes):
+    """{node: volts} from the lines that point_lines printed in a log; a missing or garbled node fails."""
+    found = {}
+    for line in text.splitlines():
+        match = re.fullmatch(rf"{label} (\S+) (\S+)", line.strip())
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError as error:
+                raise BenchError(f"{label} of {match.group(1)} is not a number: '{match.group(2)}'") from error
+    missing = [node for node in nodes if node not in found]
+    if missing:
+        raise BenchError(f"the {label} lacks {len(missing)} nodes, {', '.join(missing[:3])} among them")
+    if not all(math.isfinite(found[node]) for node in nodes):
+        raise BenchError(f"a node of the {label} is not finite")
+    return {node: found[node] for node in nodes}
+
+
+def held(points):
+    """.ic lines that start a run from every node of a snapshot."""
+    return "\n".join(f".ic v({node})={value:.6g}" for node, value in points.items())
+
+
+def transient(step, stop, data, saved=()):
+    return [f"save {' '.join(SAVED + list(saved))}", f"tran {step:.4g} {stop:.6g} 0 {step:.4g}", "rusage all",
+            "set wr_singlescale", "set wr_vecnames", "option numdgt=7", f"wrdata {data} {' '.join(SAVED)}"]
+
+
+def block_name(block):
+    return f"phases_800_{block}"
+
+
+def first_control(vdd, step, part, nodes):
+    """Control lines of the first frequency's first block, from the operating point with presets.
+
+    They print every guessed node at the start, which the later frequencies' starts take as their
+    guesses, and every node at the end, from which the next block or the fine run continues.
+    """
+    lines = ["op", "* start from the operating point"]
+    lines += start_levels(VADJ_RISES[0], {name: (f"v({vadj_node(name)})", f"v({gate_node(name)})",
+                                                 f"v({average_node(name)})") for name in NAMES})
+    lines += settings(vdd, step)
+    guessed = [f"v({node})" for node in snapshot_nodes(nodes) if f"v({node})" not in SAVED]
+    lines += ["reset"] + transient(part["step"], part["stop"], f"{block_name(1)}.data", guessed)
+    lines += point_lines("start", nodes, 0)
+    lines += point_lines("snapshot", snapshot_nodes(nodes), "length(time) - 1")
+    return "\n".join(lines)
+
+
+def continued_control(part, nodes, block):
+    """Control lines of a further block of the first frequency, from the snapshot that the deck holds."""
+    guessed = [f"v({node})" for node in snapshot_nodes(nodes) if f"v({node})" not in SAVED]
+    lines = transient(part["step"], part["stop"], f"{block_name(block)}.data", guessed)
+    return "\n".join(lines + point_lines("snapshot", snapshot_nodes(nodes), "length(time) - 1"))
+
+
+def fine_part(freq):
+    """Step, stop, measured window and its halves of the fine run at freq."""
+    period = 1.0 / freq
+    start, middle = FINE_LEAD_CYCLES * period, (FINE_LEAD_CYCLES + FINE_CYCLES // 2) * period
+    stop = (FINE_LEAD_CYCLES + FINE_CYCLES) * period
+    return {"step": period / FINE_STEPS_PER_CYCLE, "stop": stop + 0.5 * period, "last": (start, stop),
+            "first_half": (start, middle), "second_half": (middle, stop)}
+
+
+def fine_run(header, netlist, workdir, vdd, step, snapshot):
+    """The first frequency's fine run from the snapshot; returns its table and part."""
+    part = fine_part(step[2])
+    data = f"{block_name('fine')}.data"
+    path = deck(Path(workdir) / f"{block_name('fine')}.sp", header, netlist, vdd, [step], held(snapshot),
+                "\n".join(transient(part["step"], part["stop"], data)), options=f"trtol={TRTOL:g}")
+    ngspice.run(path)
+    return ngspice.read_table(Path(workdir) / data, ["time"] + SAVED), part
 
 
 def guess_update(nodes):
@@ -331,53 +498,53 @@ def guess_update(nodes):
     return lines
 
 
-def control(vdd, steps, parts, nodes):
-    """The run's control lines: the operating point, then one transient a frequency.
+def later_control(vdd, steps, parts, nodes, levels):
+    """Control lines of the later frequencies, one transient each.
 
-    The first starts from the operating point with its regulators preset. Each later one starts
-    from the regulators, gates and averages of the one before, over its measured window, moved by
-    the difference of their VADJ_RISES. Starts are set by parameters, which take effect at a reset.
+    The first starts from levels, the regulators, gates and averages of the settled first frequency,
+    and each later one from those of the one before over its measured window, moved by the
+    difference of their VADJ_RISES. Starts are set by parameters, which take effect at a reset.
 
     The preset start flips every buffer and divider cell away from the operating point, and from
     the nominal guesses each start's operating point needed gmin stepping, up to 6000 Newton
-    iterations. So the first transient keeps every guessed node (nodes lists them, one for each
-    guess parameter), and its start is the guess of the next start's operating point. That one
-    converges at once, but it left the ring's core up to 1.2 mV from where gmin stepping put it,
-    which moved the 600 MHz gaps by 0.02 degree. So each later start is solved twice: a short run
-    from the guesses, whose start becomes the guesses of the run that is measured.
+    iterations. The guesses are therefore the first frequency's preset start, which the deck's
+    nodesets hold. That one converges at once, but it left the ring's core up to 1.2 mV from where
+    gmin stepping put it, which moved the 600 MHz gaps by 0.02 degree. So each start is solved
+    twice: a short run from the guesses, whose start becomes the guesses of the run that is measured.
     """
-    lines = ["op", "* first frequency's start from the operating point"]
-    lines += start_levels(VADJ_RISES[0], "v(vadj{name})", "v(xbuffer{name}.gate)", "v(xregulator{name}.avg)")
-    for index, (target, part) in enumerate(zip(TARGETS_HZ, parts)):
-        code, vctrl, _, middle = steps[index]
-        lines += [f"* {target / 1e6:.0f} MHz", f"alterparam vctrl_level = {vctrl:.6g}"]
-        lines += [f"alterparam bit{bit}_level = {vdd if code >> bit & 1 else 0:g}" for bit in range(6)]
-        lines.append(f"alterparam kick_middle = {middle:.4f}")
-        guessed = [f"v({node})" for node in nodes if f"v({node})" not in SAVED]
-        if index > 0:
-            lines += ["reset", f"save {' '.join(SAVED + guessed)}",
-                      f"tran {part['step']:.4g} {2 * part['step']:.4g} 0 {part['step']:.4g}", "rusage all"]
-            lines += guess_update(nodes)
-        lines += ["reset", f"save {' '.join(SAVED + (guessed if index == 0 else []))}",
-                  f"tran {part['step']:.4g} {part['stop']:.6g} 0 {part['step']:.4g}", "rusage all",
-                  "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-                  f"wrdata {data_name(target)} {' '.join(PROBES)}"]
+    lines = [f"* first start from the settled {TARGETS_HZ[0] / 1e6:.0f} MHz"]
+    lines += start_levels(VADJ_RISES[1] - VADJ_RISES[0], levels)
+    guessed = [f"v({node})" for node in nodes if f"v({node})" not in SAVED]
+    for index, (target, step, part) in enumerate(zip(TARGETS_HZ[1:], steps, parts), start=1):
+        lines += [f"* {target / 1e6:.0f} MHz"] + settings(vdd, step)
+        lines += ["reset", f"save {' '.join(SAVED + guessed)}",
+                  f"tran {part['step']:.4g} {2 * part['step']:.4g} 0 {part['step']:.4g}", "rusage all"]
+        lines += guess_update(nodes)
+        lines += ["reset"] + transient(part["step"], part["stop"], data_name(target))
         if index + 1 == len(TARGETS_HZ):
             break
-        if index == 0:
-            lines += guess_update(nodes)
         start, stop = part["last"]
         ends = []
         for name in NAMES:
-            for node, probe in (("vadj", f"v(vadj{name})"), ("gate", f"v(xbuffer{name}.gate)"),
-                                ("average", f"v(xregulator{name}.avg)")):
+            for node, probe in (("vadj", f"v({vadj_node(name)})"), ("gate", f"v({gate_node(name)})"),
+                                ("average", f"v({average_node(name)})")):
                 lines.append(f"meas tran {node}_end{name} avg {probe} from={start:.6g} to={stop:.6g}")
                 ends.append(f"length({node}_end{name}) > 0")
         lines += [f"if ( {' and '.join(ends)} )", "else",
                   f"  echo FAIL: no regulator levels at the end of {target / 1e6:.0f} MHz", "  quit 1", "end"]
         rise = VADJ_RISES[index + 1] - VADJ_RISES[index]
-        lines += start_levels(rise, "vadj_end{name}", "gate_end{name}", "average_end{name}")
+        lines += start_levels(rise, {name: (f"vadj_end{name}", f"gate_end{name}", f"average_end{name}")
+                                     for name in NAMES})
     return "\n".join(lines)
+
+
+def window_levels(table, window):
+    """(vadj, gate, average) of every phase over a window, as numbers for start_levels."""
+    levels = {}
+    for name in NAMES:
+        levels[name] = tuple(f"{phases.window_mean(table['time'], table[f'v({node})'], *window):.6g}"
+                             for node in (vadj_node(name), gate_node(name), average_node(name)))
+    return levels
 
 
 def nominal_operating_point(header, netlist, workdir, vdd, steps, temp):
@@ -393,8 +560,8 @@ def nominal_operating_point(header, netlist, workdir, vdd, steps, temp):
                 f"{vco.temperature_sweep(temp)}\nset wr_singlescale\nset wr_vecnames\nwrdata {data} all",
                 solver="")
     ngspice.run(path)
-    skip = {"vdd", "vss", "control", "vctrl", "temp-sweep"} | {f"p{name}" for name in NAMES}
-    skip |= {f"vadj{name}" for name in NAMES} | {f"bit{bit}" for bit in range(6)} | {f"b{bit}" for bit in range(6)}
+    skip = {"vdd", "vss", "control", "vctrl", "temp-sweep"} | {ring_node(name) for name in NAMES}
+    skip |= {vadj_node(name) for name in NAMES} | {f"bit{bit}" for bit in range(6)} | {f"b{bit}" for bit in range(6)}
     lines = ngspice.nodesets(Path(workdir) / data, skip)
     guesses = Path(workdir) / "nominal_op.inc"
     text, nodes = guess_parameters(lines)
@@ -421,16 +588,19 @@ def guess_parameters(lines):
 
 # measurement
 
-def least_cycles(window):
-    """Whole cycles that a window of predicted periods must hold.
+def least_cycles(cycles):
+    """Whole cycles that a window of cycles predicted periods must hold.
 
     Mismatch moves a sample's ring up to about 4% from the nominal ring's plan, and a cycle cut
     by either end of the window is not counted, so a window may hold three cycles less than its count.
     """
-    return MEASURED_CYCLES // 2 - 3 if window != "last" else MEASURED_CYCLES - 3
+    return cycles - 3
 
 
-def measure_part(table, part, vdd, window):
+def measure_part(table, part, vdd, window, cycles=None):
+    """Gaps, duties, period, stage shares and vadj over one window of a part."""
+    if cycles is None:
+        cycles = MEASURED_CYCLES if window == "last" else MEASURED_CYCLES // 2
     time = table["time"]
     start, stop = part[window]
     rises, falls, middles, duties = [], [], {"ring": [], "gate": [], "first": [], "out": []}, []
@@ -441,19 +611,27 @@ def measure_part(table, part, vdd, window):
         rises.append(rise)
         duties.append(phases.duty(rise, fall))
     period = (rises[0][-1] - rises[0][0]) / (rises[0].size - 1)
-    gaps = phases.mean_gaps_deg(rises, least_cycles=least_cycles(window))
+    gaps = phases.mean_gaps_deg(rises, least_cycles=least_cycles(cycles))
     for name, (rise, fall) in zip(NAMES, out_edges):
         middles["out"].append(phases.pulse_phase_deg(rise, fall, period))
-        for level, probe, inverted in (("ring", f"v(p{name})", False), ("gate", f"v(xbuffer{name}.gate)", False),
-                                       ("first", f"v(xbuffer{name}.a)", True)):
+        for level, probe, inverted in (("ring", f"v({ring_node(name)})", False), ("gate", f"v({gate_node(name)})", False),
+                                       ("first", f"v({first_node(name)})", True)):
             inside = (time >= start) & (time <= stop)
             wave = table[probe]
             middle = 0.5 * (wave[inside].max() + wave[inside].min())
             edges = phases.window_edges(time, wave, middle, start, stop)
             middles[level].append(phases.pulse_phase_deg(*edges, period, inverted=inverted))
     shares = phases.stage_shares_deg(middles, duties)
-    vadj = [phases.window_mean(time, table[f"v(vadj{name})"], start, stop) for name in NAMES]
+    vadj = [phases.window_mean(time, table[f"v({vadj_node(name)})"], start, stop) for name in NAMES]
     return {"gaps": gaps, "duties": np.array(duties), "period": period, "shares": shares, "vadj": vadj}
+
+
+def measured(table, part, vdd):
+    """A part's measured window and its halves, and the moves between the halves."""
+    result = {window: measure_part(table, part, vdd, window) for window in ("last", "first_half", "second_half")}
+    spacing = 0.5 * (part["last"][1] - part["last"][0])
+    result["moves"] = phases.settling_moves(result["first_half"], result["second_half"], spacing)
+    return result
 
 
 def main():
@@ -492,24 +670,62 @@ def main():
         with meter.part("start", "nominal operating point"):
             guesses, nodes = nominal_operating_point(str(nominal), netlist, workdir, vdd, steps,
                                                      vco.corner_temp(header))
-        with meter.part("run", "800, 600 and 400 MHz"):
-            path = deck(workdir / "phases.sp", header, netlist, vdd, steps, initial_conditions(),
-                        control(vdd, steps, parts, nodes), nodeset=guesses, options=f"trtol={TRTOL:g}")
-            ngspice.run(path)
-            tables = [ngspice.read_table(workdir / data_name(target), ["time"] + PROBES) for target in TARGETS_HZ]
 
-        results = []
-        for table, part in zip(tables, parts):
-            result = {window: measure_part(table, part, vdd, window) for window in ("last", "first_half", "second_half")}
-            spacing = 0.5 * (part["last"][1] - part["last"][0])
-            result["moves"] = phases.settling_moves(result["first_half"], result["second_half"], spacing)
-            results.append(result)
+        label = f"{TARGETS_HZ[0] / 1e6:.0f} MHz"
+        with meter.part("settle", f"{label} until its regulators settle"):
+            part = parts[0]
+            path = deck(workdir / f"{block_name(1)}.sp", header, netlist, vdd, steps[:1], initial_conditions(),
+                        first_control(vdd, steps[0], part, nodes), nodeset=guesses, options=f"trtol={TRTOL:g}")
+            log = ngspice.run(path)
+            start_points = read_points(log, "start", nodes)
+            cycles = SETTLE_CYCLES[0]
+            block = 1
+            while True:
+                snapshot = read_points(log, "snapshot", snapshot_nodes(nodes))
+                table = ngspice.read_table(workdir / f"{block_name(block)}.data", ["time"] + SAVED)
+                first = measured(table, part, vdd)
+                try:
+                    phases.check_settled(first["moves"], f"{label} after {cycles} cycles", bounds=REGULATORS)
+                    break
+                except phases.PhasesError:
+                    if block > MORE_BLOCKS:
+                        raise
+                block += 1
+                cycles += MORE_CYCLES + MEASURED_CYCLES + 1
+                part = window_part(part["step"], steps[0][2], MORE_CYCLES)
+                path = deck(workdir / f"{block_name(block)}.sp", header, netlist, vdd, steps[:1], held(snapshot),
+                            continued_control(part, nodes, block), options=f"trtol={TRTOL:g}")
+                log = ngspice.run(path)
+            meter.say(f"{label} settled after {cycles} cycles in {block} blocks")
+
+        with meter.part("fine", f"{label} settled, at 1/{FINE_STEPS_PER_CYCLE} of the period"):
+            fine_table, fine = fine_run(header, netlist, workdir, vdd, steps[0], snapshot)
+            first["coarse"] = first["last"]
+            first["last"] = measure_part(fine_table, fine, vdd, "last", cycles=FINE_CYCLES)
+            halves = [measure_part(fine_table, fine, vdd, half, cycles=FINE_CYCLES // 2)
+                      for half in ("first_half", "second_half")]
+            steady = phases.settling_moves(*halves, 0.5 * (fine["last"][1] - fine["last"][0]))
+            phases.check_settled(steady, f"{label} on the fine step", bounds=EDGES)
+            first["moves"].update(gap_deg=steady["gap_deg"], duty_pct=steady["duty_pct"])
+
+        with meter.part("later", " and ".join(f"{target / 1e6:.0f}" for target in TARGETS_HZ[1:]) + " MHz"):
+            start_guesses = workdir / "start_guesses.inc"
+            guess_text, _ = guess_parameters("\n".join(f".nodeset v({node})={value:.6g}" for node, value in start_points.items()))
+            start_guesses.write_text(f"* the {label} run's preset start, written by benches/phases.py\n" + guess_text)
+            levels = window_levels(table, part["last"])
+            path = deck(workdir / "phases_later.sp", header, netlist, vdd, steps[1:], initial_conditions(),
+                        later_control(vdd, steps[1:], parts[1:], nodes, levels), nodeset=start_guesses,
+                        options=f"trtol={TRTOL:g}")
+            ngspice.run(path)
+            results = [first] + [measured(ngspice.read_table(workdir / data_name(target), ["time"] + SAVED), later, vdd)
+                                 for target, later in zip(TARGETS_HZ[1:], parts[1:])]
     except errors as error:
         print("phases: " + str(error).replace("=", ":"), file=sys.stderr)
         return 1
 
     print(f"mismatch = {int(mismatch)}")
     print(f"seed = {seed}")
+    print(f"settle_cycles_800 = {cycles}")
     for target, (code, vctrl, _, _), result in zip(TARGETS_HZ, steps, results):
         label = f"{target / 1e6:.0f}"
         last = result["last"]
@@ -529,11 +745,15 @@ def main():
             print(f"stage_{stage}_{label}_deg = {np.max(np.abs(last['shares'][stage])):.3f}")
         stage, share = phases.worst_stage(last["shares"])
         meter.say(f"{label} MHz: {stage} moves the gaps most ({share:.2f} degrees)")
-    print(f"quad_error_deg = {phases.quadrature_error_deg(results[0]['last']['gaps']):.3f}")
+    settled = results[0]["last"]
+    print(f"quad_error_800_coarse_deg = {phases.quadrature_error_deg(results[0]['coarse']['gaps']):.3f}")
+    print(f"quad_error_settled_deg = {phases.quadrature_error_deg(settled['gaps']):.3f}")
+    print(f"duty_error_settled_pct = {phases.duty_error_pct(settled['duties']):.3f}")
+    print(f"quad_error_deg = {phases.quadrature_error_deg(settled['gaps']):.3f}")
     print(f"duty_error_pct = {phases.duty_error_pct([r['last']['duties'] for r in results]):.3f}")
     print(f"cpu_s = {meter.used():.0f}")
-    # Today's schedule leaves the regulators moving (phases_regulator_settling), so the count is
-    # printed for the record and does not stop the bench.
+    # 800 MHz has passed the bound above; 600 and 400 MHz still leave the regulators moving
+    # (phases_regulator_settling), so the count is printed for the record and does not stop the bench.
     unsettled = 0
     for target, result in zip(TARGETS_HZ, results):
         try:

@@ -147,7 +147,7 @@ Second review
        15 ns passes a 20 ns constraint and fails on silicon.
      - The shortest fb_clk period and the ratio's arrival window at the divider are stated (``spice/mmd.sp``)
        and become the flow's constraints.
-     - ``flow/pll_ctrl.sdc`` holds the periods and the window (fb_clk 4.23 ns, ratio 3.49 ns after its
+     - ``flow/pll_ctrl.sdc`` holds the periods and the window (fb_clk 4.02 ns, ratio 3.26 ns after its
        edge). The flow that reads it is not built yet (``case_fb_clk_timing``).
    * - 5
      - An upward band hop leaves vctrl where it was, so the ring jumps about 20% above its old frequency,

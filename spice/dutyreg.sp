@@ -9,9 +9,9 @@ Cw_avg avg vss 2f $ 20 um
 
 * half-supply reference
 * Every mV between half and the output's average is 0.1 degree on the output's rising edge, so the two legs
-* are wide and long: at w=0.35 and l=60 the kit's mismatch figure for them gives about 6 mV rms.
-XRtop vdd half vss sky130_fd_pr__res_xhigh_po_0p69 l=129 $ about 400 kohm, 2.2 uA of divider current; four times the area halves the mismatch
-XRbottom half vss vss sky130_fd_pr__res_xhigh_po_0p69 l=129 $ equal to the top leg
+* are wide and long: at w=1.41 and l=264 the kit's mismatch figure for them gives about 1.5 mV rms at half.
+XRtop vdd half vss sky130_fd_pr__res_xhigh_po_1p41 l=263.6 $ about 400 kohm, 2.2 uA of divider current; four times the area of w=0.69 l=129 halves the mismatch
+XRbottom half vss vss sky130_fd_pr__res_xhigh_po_1p41 l=263.6 $ equal to the top leg
 XChalf half vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF holds the reference against supply steps and gate kickback
 Cw_half half vss 2f $ 20 um
 

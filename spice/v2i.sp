@@ -3,9 +3,10 @@
 .subckt v2i vctrl nbias pbias vdd vss
 
 * diode of head-source units
-* Thirty-two units take the converter's current, so a head unit carries 1/32 of it. Four times the units
-* and the current of an eight-unit diode cut the diode's share of the head's noise by four.
-Xdiode0 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ copy of the ring's head unit
+* Thirty-two units take the converter's current, so each carries 1/32 of it, and a ring head unit of twice the
+* width 1/16. Four times the units and the current of an eight-unit diode cut the diode's share of the head's
+* noise by four.
+Xdiode0 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ half of the ring's head unit
 Xdiode1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ copy of diode0
 Xdiode2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ copy of diode0
 Xdiode3 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ copy of diode0

@@ -1,9 +1,11 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches"))
 import phases  # noqa: E402
 
 from coiquad import ngspice  # noqa: E402
@@ -42,57 +44,138 @@ def test_each_frequency_has_its_own_windows_at_the_800_mhz_step():
         assert part["last"][1] < part["end"] < part["stop"] < part["end"] + part["step"]
 
 
-def measured_runs(lines):
-    """Indices of the transients longer than a few steps."""
-    return [index for index, line in enumerate(lines)
-            if line.startswith("tran ") and float(line.split()[2]) > 4 * float(line.split()[1])]
+def test_the_fine_run_steps_at_its_fraction_of_the_period_and_measures_after_its_lead():
+    part = phases.fine_part(812.5e6)
+    period = 1 / 812.5e6
+    assert part["step"] == pytest.approx(period / phases.FINE_STEPS_PER_CYCLE)
+    assert part["last"][0] == pytest.approx(phases.FINE_LEAD_CYCLES * period)
+    assert part["last"][1] - part["last"][0] == pytest.approx(phases.FINE_CYCLES * period)
+    assert part["last"][1] < part["stop"] < part["last"][1] + period
+    assert part["first_half"] == pytest.approx((part["last"][0], part["last"][0] + phases.FINE_CYCLES // 2 * period))
+    assert part["second_half"] == pytest.approx((part["first_half"][1], part["last"][1]))
 
 
-def first_reset(lines, tran):
-    """Index of the first reset after the transient before tran (or the start)."""
-    before = [index for index in measured_runs(lines) if index < tran]
-    start = before[-1] if before else 0
-    return next(index for index in range(start, tran) if lines[index] == "reset")
+def tran_lines(lines):
+    return [index for index, line in enumerate(lines) if line.startswith("tran ")]
 
 
-def test_the_first_frequency_starts_from_the_operating_point_and_the_rest_from_the_one_before():
-    lines = phases.control(1.8, STEPS, phases.schedule(STEPS), NODES).splitlines()
+def test_the_first_block_starts_from_the_operating_point_and_prints_its_start_and_end():
+    part = phases.schedule(STEPS)[0]
+    lines = phases.first_control(1.8, STEPS[0], part, NODES).splitlines()
     assert lines[0] == "op"
-    trans = measured_runs(lines)
-    resets = [first_reset(lines, tran) for tran in trans]
-    assert len(trans) == 3
-    first = lines[:resets[0]]
-    assert f"let level = v(vadj90) + {phases.VADJ_RISES[0]:.4g}" in first
-    assert "let level = v(xregulator270.avg)" in first
-    for later, (before, after) in enumerate(zip(phases.VADJ_RISES[:-1], phases.VADJ_RISES[1:]), start=1):
-        block = lines[trans[later - 1]:resets[later]]
-        window = phases.schedule(STEPS)[later - 1]["last"]
-        assert f"meas tran vadj_end0 avg v(vadj0) from={window[0]:.6g} to={window[1]:.6g}" in block
-        assert f"let level = vadj_end0 + {after - before:.4g}" in block
-        assert f"let level = gate_end180 + {phases.GATE_SHARE * (after - before):.4g} + {phases.KICK}" in block
-        assert any(line.startswith("  echo FAIL") for line in block)
-    starts = [0] + trans[:-1]
-    for (code, vctrl, _, middle), start, reset in zip(STEPS, starts, resets):
-        block = lines[start:reset]
-        assert f"alterparam vctrl_level = {vctrl:.6g}" in block
-        assert f"alterparam kick_middle = {middle:.4f}" in block
-        assert f"alterparam bit0_level = {1.8 if code & 1 else 0:g}" in block
-        assert f"alterparam bit5_level = {1.8 if code & 32 else 0:g}" in block
-    assert [line.split()[1] for line in lines if line.startswith("wrdata")] == [
-        "phases_800.data", "phases_600.data", "phases_400.data"]
+    trans = tran_lines(lines)
+    assert len(trans) == 1
+    assert lines[trans[0]] == f"tran {part['step']:.4g} {part['stop']:.6g} 0 {part['step']:.4g}"
+    before = lines[:trans[0]]
+    assert f"let level = v(vadj90) + {phases.VADJ_RISES[0]:.4g}" in before
+    assert "let level = v(xreg270.avg)" in before
+    assert f"alterparam vctrl_level = {STEPS[0][1]:.6g}" in before
+    assert f"alterparam kick_middle = {STEPS[0][3]:.4f}" in before
+    assert "alterparam bit1_level = 1.8" in before and "alterparam bit0_level = 0" in before
+    saved = lines[trans[0] - 1].split()[1:]
+    assert saved[:len(phases.SAVED)] == phases.SAVED
+    assert "v(xbuffer0.b)" in saved and "v(p0)" in saved
+    assert [line.split()[1] for line in lines if line.startswith("wrdata")] == ["phases_800_1.data"]
+    after = lines[trans[0]:]
+    starts = [line for line in after if line.startswith('echo "start ')]
+    ends = [line for line in after if line.startswith('echo "snapshot ')]
+    assert [line.split()[2] for line in starts] == NODES
+    assert [line.split()[2] for line in ends] == phases.snapshot_nodes(NODES)
+    assert "let point = 0" in after and "let point = length(time) - 1" in after
 
 
-def test_the_run_takes_the_bench_step_and_the_operating_point_keeps_its_solver(tmp_path):
+def test_a_further_block_starts_from_its_deck_and_prints_its_end():
+    part = phases.window_part(1 / (32 * 800e6), 812e6, phases.MORE_CYCLES)
+    lines = phases.continued_control(part, NODES, 3).splitlines()
+    assert "op" not in lines and not any(line.startswith("alterparam") for line in lines)
+    assert len(tran_lines(lines)) == 1
+    assert [line.split()[1] for line in lines if line.startswith("wrdata")] == ["phases_800_3.data"]
+    assert [line.split()[2] for line in lines if line.startswith('echo "snapshot ')] == phases.snapshot_nodes(NODES)
+    assert part["end"] == pytest.approx((phases.MORE_CYCLES + phases.MEASURED_CYCLES + 1) / 812e6)
+
+
+def test_later_frequencies_start_from_the_settled_levels_and_each_is_solved_twice():
     parts = phases.schedule(STEPS)
+    levels = {name: (f"{1.0 + index / 100:.6g}", f"{0.9 + index / 100:.6g}", "0.89") for index, name in enumerate(phases.NAMES)}
+    lines = phases.later_control(1.8, STEPS[1:], parts[1:], NODES, levels).splitlines()
+    trans = tran_lines(lines)
+    assert len(trans) == 4
+    rise = phases.VADJ_RISES[1] - phases.VADJ_RISES[0]
+    first = lines[:trans[0]]
+    assert f"let level = 1.01 + {rise:.4g}" in first
+    assert f"let level = 0.92 + {phases.GATE_SHARE * rise:.4g} + {phases.KICK}" in first
+    assert f"alterparam vctrl_level = {STEPS[1][1]:.6g}" in first
+    for short, part in ((trans[0], parts[1]), (trans[2], parts[2])):
+        assert lines[short] == f"tran {part['step']:.4g} {2 * part['step']:.4g} 0 {part['step']:.4g}"
+    updates = [index for index, line in enumerate(lines) if line == "alterparam guess0 = $&level"]
+    assert len(updates) == 2 and trans[0] < updates[0] < trans[1] < trans[2] < updates[1] < trans[3]
+    for update in updates:
+        block = lines[update - 1:update + 2 * len(NODES) - 1]
+        for number, node in enumerate(NODES):
+            assert block[2 * number:2 * number + 2] == [f"let level = v({node})[0]", f"alterparam guess{number} = $&level"]
+    window = parts[1]["last"]
+    between = lines[trans[1]:trans[2]]
+    assert f"meas tran vadj_end0 avg v(vadj0) from={window[0]:.6g} to={window[1]:.6g}" in between
+    assert f"let level = vadj_end0 + {phases.VADJ_RISES[2] - phases.VADJ_RISES[1]:.4g}" in between
+    assert any(line.startswith("  echo FAIL") for line in between)
+    assert f"alterparam vctrl_level = {STEPS[2][1]:.6g}" in between
+    assert [line.split()[1] for line in lines if line.startswith("wrdata")] == ["phases_600.data", "phases_400.data"]
+    assert all(lines[index + 1] == "rusage all" for index in trans)
+
+
+def test_points_are_read_by_label_and_a_missing_or_garbled_node_fails():
+    log = "\n".join(["start xbuffer0.b 0.25", "snapshot xbuffer0.b 1.75", "snapshot clk90 -0.012",
+                     "snapshot vadj0 1.0153", "noise line"])
+    assert phases.read_points(log, "snapshot", ["xbuffer0.b", "clk90"]) == {"xbuffer0.b": 1.75, "clk90": -0.012}
+    assert phases.read_points(log, "start", ["xbuffer0.b"]) == {"xbuffer0.b": 0.25}
+    with pytest.raises(phases.BenchError):
+        phases.read_points(log, "start", ["xbuffer0.b", "clk90"])
+    with pytest.raises(phases.BenchError):
+        phases.read_points("snapshot clk90 nan\n", "snapshot", ["clk90"])
+    with pytest.raises(phases.BenchError):
+        phases.read_points("snapshot clk90 1.2.3\n", "snapshot", ["clk90"])
+    assert phases.held({"clk90": -0.012, "xbuffer0.b": 1.75}).splitlines() == [
+        ".ic v(clk90)=-0.012", ".ic v(xbuffer0.b)=1.75"]
+
+
+def test_window_levels_are_the_means_of_each_phase_over_the_window():
+    time = np.linspace(0, 10e-9, 101)
+    table = {"time": time}
+    for index, name in enumerate(phases.NAMES):
+        table[f"v({phases.vadj_node(name)})"] = 1.0 + 0.01 * index + 0 * time
+        table[f"v({phases.gate_node(name)})"] = np.where(time < 5e-9, 0.8, 1.0)
+        table[f"v({phases.average_node(name)})"] = time / 10e-9
+    levels = phases.window_levels(table, (5e-9, 10e-9))
+    assert [float(levels[name][0]) for name in phases.NAMES] == pytest.approx([1.0, 1.01, 1.02, 1.03])
+    assert float(levels["90"][1]) == pytest.approx(1.0)
+    assert float(levels["270"][2]) == pytest.approx(0.75)
+
+
+def test_the_deck_holds_the_product_oscillator_and_the_run_takes_the_bench_step(tmp_path):
+    part = phases.schedule(STEPS)[0]
     run = phases.deck(tmp_path / "phases.sp", "header.spice", "cells.spice", 1.8, STEPS, phases.initial_conditions(),
-                      phases.control(1.8, STEPS, parts, NODES), options=f"trtol={phases.TRTOL:g}")
-    options = [line for line in run.read_text().splitlines() if line.startswith(".options")]
-    assert options == [".options method=trap klu trtol=50"]
+                      phases.first_control(1.8, STEPS[0], part, NODES), options=f"trtol={phases.TRTOL:g}")
+    text = run.read_text().splitlines()
+    assert [line for line in text if line.startswith(".options")] == [".options method=trap klu trtol=50"]
+    names = [line.split()[0].lower() for line in text if line[:1] and line[0] in "xX"]
+    assert names[:10] == ["xv2i", "xring", "xbuf0", "xbuf90", "xbuf180", "xbuf270", "xreg0", "xreg90", "xreg180", "xreg270"]
+    assert names[10:13] == ["xdummy_cell0", "xdummy_out0", "xdummy_retime0"] and names[-1] == "xbias"
+    assert "xmmd" not in names and "xretime" not in names
+    assert "xdummy_cell0 tap0 dummy_q0 vdd dummy_mod0 vss vdd vdd vss tspc23 $ first divider cell, dividing by 2" in text
+    assert not any("fb_clk" in line.split("$")[0] for line in text)
+    assert ".ic v(p0)={kick_middle-0.05} v(p90)={kick_middle-0.05} v(p180)={kick_middle+0.05} v(p270)={kick_middle+0.05}" in text
     start = phases.deck(tmp_path / "nominal_op.sp", "header.spice", "cells.spice", 1.8, STEPS, "", "op", solver="")
     assert [line for line in start.read_text().splitlines() if line.startswith(".options")] == [".options method=trap"]
-    lines = phases.control(1.8, STEPS, parts, NODES).splitlines()
-    trans = [index for index, line in enumerate(lines) if line.startswith("tran ")]
-    assert all(lines[index + 1] == "rusage all" for index in trans)
+
+
+def test_an_oscillator_without_its_divider_or_dummies_fails():
+    text = (ROOT / "spice/oscillator.sp").read_text()
+    with pytest.raises(phases.BenchError):
+        phases.oscillator(text.replace("xmmd ", "xdivider "))
+    with pytest.raises(phases.BenchError):
+        phases.oscillator("\n".join(line for line in text.splitlines() if not line.startswith("xdummy_")))
+    with pytest.raises(phases.BenchError):
+        phases.oscillator(text.replace(".subckt oscillator", ".subckt vco"))
 
 
 def test_nodesets_become_guess_parameters_in_order():
@@ -109,23 +192,16 @@ def test_a_garbled_or_empty_nodeset_list_fails():
         phases.guess_parameters("")
 
 
-def test_the_first_start_becomes_the_guess_of_the_later_ones_which_are_solved_twice():
-    parts = phases.schedule(STEPS)
-    lines = phases.control(1.8, STEPS, parts, NODES).splitlines()
-    trans = [index for index, line in enumerate(lines) if line.startswith("tran ")]
-    runs = measured_runs(lines)
-    assert len(trans) == 5 and runs == [trans[0], trans[2], trans[4]]
-    saves = [lines[index - 1].split()[1:] for index in trans]
-    assert saves[0] == saves[1] == saves[3] == phases.SAVED + ["v(xbuffer0.b)"]
-    assert saves[2] == saves[4] == phases.SAVED
-    for short, part in ((trans[1], parts[1]), (trans[3], parts[2])):
-        assert lines[short] == f"tran {part['step']:.4g} {2 * part['step']:.4g} 0 {part['step']:.4g}"
-    updates = [index for index, line in enumerate(lines) if line == "alterparam guess0 = $&level"]
-    assert len(updates) == 3
-    assert trans[0] < updates[0] < trans[1] < updates[1] < trans[2] < trans[3] < updates[2] < trans[4]
-    assert not any(line.startswith("wrdata") for line in lines[trans[1]:trans[2]] + lines[trans[3]:trans[4]])
-    for update in updates:
-        block = lines[update - 1:update + 2 * len(NODES) - 1]
-        for number, node in enumerate(NODES):
-            assert block[2 * number:2 * number + 2] == [f"let level = v({node})[0]", f"alterparam guess{number} = $&level"]
-    assert not any(line.startswith("alterparam guess") for line in lines[:trans[0]])
+def test_the_head_unit_is_the_ring_device_on_its_first_port_and_continued_lines_are_joined():
+    assert phases.head_unit((ROOT / "spice/ring.sp").read_text()).startswith("sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ")
+    text = """.subckt ring bias b0 p0 vdd vss
+Xswitch0 core gate0 tail0 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
+Xhead0 tail0 bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6
++ l=2 $ unit
+.ends ring
+"""
+    assert phases.head_unit(text) == "sky130_fd_pr__pfet_01v8_lvt w=6 l=2"
+    with pytest.raises(phases.BenchError):
+        phases.head_unit(text.replace("tail0 bias vdd", "tail0 gate0 vdd"))
+    with pytest.raises(phases.BenchError):
+        phases.head_unit(text.replace(".subckt ring", ".subckt core"))

@@ -118,8 +118,8 @@ logic bench, while the one-edge swings of a walked move do not.
 
 ### Timing
 
-`flow/pll_ctrl.sdc` constrains ref_clk at 20 ns and fb_clk at 4.23 ns, its shortest period (the ring at
-code 63 and vref_hi at ff, counted at ratio 8). The ratio must be stable 3.49 ns after an fb_clk edge. The
+`flow/pll_ctrl.sdc` constrains ref_clk at 20 ns and fb_clk at 4.02 ns, its shortest period (the ring at
+code 63 and vref_hi at ff, counted at ratio 8). The ratio must be stable 3.26 ns after an fb_clk edge. The
 word reaches the modulator through a toggle handshake with two-flop synchronisers both ways, and the
 pipelined modulator gives its first ratio of a new word 7 fb_clk edges later.
 

@@ -41,4 +41,4 @@ fb_clk edges are counted in windows of LOCK_WINDOW reference cycles that open an
 
 ## Timing
 
-`flow/pll_ctrl.sdc` constrains ref_clk at 20 ns and fb_clk at 4.23 ns, the shortest of calibration and lock, and gives ratio 3.49 ns after an fb_clk edge. The figures and their runs are in the file.
+`flow/pll_ctrl.sdc` constrains ref_clk at 20 ns and fb_clk at 4.02 ns, the shortest of calibration and lock, and gives ratio 3.26 ns after an fb_clk edge. The figures and their runs are in the file.
