@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import vco  # noqa: E402
 from coiquad import bands, measure, ngspice, phases  # noqa: E402
+from coiquad import netlist as netlist_reader  # noqa: E402
 from coiquad.meter import Meter  # noqa: E402
 
 NAMES = ("0", "90", "180", "270")
@@ -290,22 +291,14 @@ def schedule(steps):
 
 
 def subckt_lines(text, name):
-    """The element lines of subcircuit name in text, in order."""
-    found = re.search(rf"^\.subckt\s+{name}\b.*?$(.*?)^\.ends\b", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if not found:
+    """The element lines of subcircuit name in text, in order, without comments."""
+    try:
+        cells = netlist_reader.subcircuits(text)
+    except netlist_reader.NetlistError as error:
+        raise BenchError(str(error)) from error
+    if name not in cells:
         raise BenchError(f"no subcircuit {name}")
-    lines = []
-    for line in found.group(1).splitlines():
-        line = line.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise BenchError(f"subcircuit {name} opens with a continued line")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
+    return [" ".join(words) for words in cells[name]]
 
 
 def head_unit(text):
@@ -314,7 +307,7 @@ def head_unit(text):
     if not header:
         raise BenchError("no subcircuit ring")
     for line in subckt_lines(text, "ring"):
-        words = line.split("$")[0].split()
+        words = line.split()
         if words[0][0] in "xX" and len(words) > 6 and words[2].lower() == header.group(1).lower():
             return " ".join(words[5:])
     raise BenchError("the ring has no device gated by its first port")
@@ -331,7 +324,7 @@ def oscillator(text):
     for line, name in zip(body, names):
         if name == DIVIDER[0]:
             lines += [re.sub(r"(?<=[a-z_])90\b", "0", copy) for copy in copies]
-        elif name not in DIVIDER and "fb_clk" not in line.split("$")[0].split()[1:]:
+        elif name not in DIVIDER and "fb_clk" not in line.split()[1:]:
             lines.append(line)
     lines += ["", "* bias", "Xbias vdd vss vref_lo vref_hi nbias pcp ncp bias", "", "* output loads"]
     lines += [f"Cout{name} clk{name} vss 57f $ clkbuf_16 input, 7.4 fF in the kit's library, and 50 fF of clock net"

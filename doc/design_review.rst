@@ -398,3 +398,21 @@ from ``coiquad/control.py``.
      - Not built yet: a convergence figure of the charge kicks and a check against a transient with seeded
        noise (``review_H5``).
      - ``model`` bench: ``jitter_ring_worst_ps`` (26.3 ps at ff in the CI run of 4d935fa).
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 26 24
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - major
+     - Settled and timed on a fine step, one mismatch sample's quadrature error was 4.98°.
+     - The bench reads 800 MHz settled at 1/128 of the period; ring and buffer front end doubled.
+     - ``phases``: ``quadrature_settled``, ``duty_settled``.

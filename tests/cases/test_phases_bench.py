@@ -161,7 +161,7 @@ def test_the_deck_holds_the_product_oscillator_and_the_run_takes_the_bench_step(
     assert names[:10] == ["xv2i", "xring", "xbuf0", "xbuf90", "xbuf180", "xbuf270", "xreg0", "xreg90", "xreg180", "xreg270"]
     assert names[10:13] == ["xdummy_cell0", "xdummy_out0", "xdummy_retime0"] and names[-1] == "xbias"
     assert "xmmd" not in names and "xretime" not in names
-    assert "xdummy_cell0 tap0 dummy_q0 vdd dummy_mod0 vss vdd vdd vss tspc23 $ first divider cell, dividing by 2" in text
+    assert "xdummy_cell0 tap0 dummy_q0 vdd dummy_mod0 vss vdd vdd vss tspc23" in text
     assert not any("fb_clk" in line.split("$")[0] for line in text)
     assert ".ic v(p0)={kick_middle-0.05} v(p90)={kick_middle-0.05} v(p180)={kick_middle+0.05} v(p270)={kick_middle+0.05}" in text
     start = phases.deck(tmp_path / "nominal_op.sp", "header.spice", "cells.spice", 1.8, STEPS, "", "op", solver="")

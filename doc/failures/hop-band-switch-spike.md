@@ -28,7 +28,7 @@ The copy is not in spice/ring.sp yet. The hop deck's operating point no longer c
 
 ## Status
 
-The ring and v2i are unchanged, and the goal is listed as unmet after three attempts. Steering the off units' current into a dump node near the core supply meets it at tt on a copy, and waits for an operating point that converges. A logic that switches the bits in two steps does not help, as the runs show.
+The goal is listed as unmet after three attempts. The ring's core, head units and switches have since gone to twice the width for quadrature (`phases-quadrature-settled.md`). With the bit inverters still at the minimum the hop then ran 19.1% over the target, since the wider switch gates slowed and the units turning on overlapped those turning off, as with the slow gates below. With the bit inverters at twice the minimum it reads 7.95% (`signoff sim` of the hop bench, schematic). Steering the off units' current into a dump node near the core supply meets it at tt on a copy, and waits for an operating point that converges. A logic that switches the bits in two steps does not help, as the runs show.
 
 | hop deck at tt (schematic) | bits together | rising bits 1.5 ns later | slow gates, together | slow gates, rising bits 4 ns later |
 |---|---|---|---|---|
