@@ -18,8 +18,12 @@ from coiquad.meter import Meter  # noqa: E402
 
 NAMES = phases.NAMES
 
-# start of the regulators and the kick run that finds the ring's running middle, as the integer bench starts
+# start of the regulators and the kick run that finds the ring's running middle, as the integer bench starts:
+# vadj VADJ_RISE above its operating point, each gate GATE_SHARE of that (the share that Rself and Radj give
+# vadj) and KICK to the side of its ring node, and the ring nodes KICK either side of their running middle
 VADJ_RISE = 0.19
+GATE_SHARE = 0.8
+KICK = 0.05
 KICK_RUN_STEPS = 100
 CELLS = ("bias", "lpf", "vforce", "v2i", "ring", "outbuf", "dutyreg", "tspc23", "retime")
 
@@ -182,7 +186,7 @@ def control_lines(step, stop, data):
     lines = ["op"]
     for name, sign in zip(NAMES, phases.KICK_SIGNS):
         lines += [f"let level = v({phases.vadj_node(name)}) + {VADJ_RISE}", f"alterparam vadj_start{name} = $&level",
-                  f"let level = v({phases.gate_node(name)}) + {phases.GATE_SHARE * VADJ_RISE:.4g} {sign} {phases.KICK}",
+                  f"let level = v({phases.gate_node(name)}) + {GATE_SHARE * VADJ_RISE:.4g} {sign} {KICK}",
                   f"alterparam gate_start{name} = $&level",
                   f"let level = v({phases.average_node(name)})", f"alterparam avg_start{name} = $&level"]
     lines.append(f"tran {step:.4g} {kick_stop:.4g} 0 {step:.4g}")
@@ -211,7 +215,7 @@ def deck(path, header, netlist, vdd, setup, change, stop, step, data):
              "Cw_cp_out cp_out vss 6f $ 60 um from the pump to the filter",
              "Cw_vctrl vctrl vss 8f $ 80 um from the filter to v2i and vforce", "",
              phases.oscillator((phases.ROOT / phases.OSCILLATOR).read_text()), "",
-             phases.initial_conditions(),
+             phases.initial_conditions(KICK),
              f".ic v(cp_out)={vctrl:.5f} v(xlpf.mid)={vctrl:.5f} v(vctrl)={vctrl:.5f}",
              "",
              ".options method=trap klu", ".control", "set num_threads=1", "optran 1 1 1 50p 150n 0",

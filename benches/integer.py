@@ -16,7 +16,6 @@ from coiquad import bands, measure, ngspice, spur, supply  # noqa: E402
 from coiquad.meter import Meter  # noqa: E402
 from model import trim  # noqa: E402
 import loop  # noqa: E402
-from phases import GATE_SHARE  # noqa: E402
 import vco  # noqa: E402
 
 REFERENCE_HZ = 50e6
@@ -55,9 +54,10 @@ VECTORS = ["v(ref)", "v(fb_clk)", "v(clk0)", "v(vctrl)"]
 # The operating point holds the ring still, and from there the duty regulators took over 300 ns to reach
 # their running vadj, which moved the ring by 0.3% through the buffers' input load while the loop was
 # measured. So each vadj starts VADJ_RISE above its operating point, about where the regulators settled
-# at 800 MHz at tt before the buffers' resistors were shortened, and each buffer gate follows by the
-# phases bench's GATE_SHARE of that.
+# at 800 MHz at tt before the buffers' resistors were shortened, and each buffer gate follows by
+# GATE_SHARE of that, the share that Rself and Radj give vadj.
 VADJ_RISE = 0.19
+GATE_SHARE = 0.8
 PHASES = (0, 90, 180, 270)
 
 
@@ -107,9 +107,7 @@ class MeteredBench(loop.Bench):
         supply, the running average of a 50% clock, the operating point took 51 CPU s at tt
         against 61 (77 against 94 at ss).
         """
-        nodes = super().presets(vctrl)
-        nodes.update({f"xcore.xosc.xreg{phase}.avg": 0.5 * self.vdd for phase in (0, 90, 180, 270)})
-        return nodes
+        return super().presets(vctrl)
 
     def currents(self):
         return ["i(vip)"] + [f"i(vbr_{block})" for block in self.metered]

@@ -40,9 +40,9 @@ TARGETS_HZ = (800e6, 600e6, 400e6)
 # FINE_CYCLES after FINE_LEAD_CYCLES at 1/FINE_STEPS_PER_CYCLE of the period, started from the
 # settled state, whose gaps and duties must hold still between its halves. Its regulators keep the
 # coarse step's levels, 2 to 3 mV of vadj off a fine run's own (3.85 against 3.90 degrees there).
-SETTLE_CYCLES = (280, 16, 16)
-MORE_CYCLES = 80
-MORE_BLOCKS = 4
+SETTLE_CYCLES = (240, 16, 16)
+MORE_CYCLES = 40
+MORE_BLOCKS = 8
 MEASURED_CYCLES = 12
 STEPS_PER_CYCLE = 32
 FINE_STEPS_PER_CYCLE = 128
@@ -59,22 +59,28 @@ TRTOL = 50
 
 # The first transient starts from the sample's operating point. Its ring nodes start KICK either
 # side of the middle of their running swing, which the plan's two probe decks measure at code
-# PROBE_CODE and interpolate by head current. Each buffer's gate starts KICK from its own
-# operating point the same way, so every coupling capacitor holds its running charge. The
-# regulators start VADJ_RISES above their own operating point, the mean of where the four of one
-# sample at tt settled at each frequency, and the gates follow by GATE_SHARE of that, the share
-# that Rself and Radj give vadj. Each output's average starts at the operating point's, where the
-# output sits at its regulator's balance.
+# PROBE_CODE and interpolate by head current. Each buffer's gate starts KICK from its own level the
+# same way, so every coupling capacitor holds its running charge. The regulators start
+# VADJ_RISES[0] above their own operating point, the mean of where the forty regulators of the ten
+# samples at tt settled at 800 MHz, and the gates GATE_SHARE of that above theirs, where their means
+# settled. Each output's average starts AVG_DROP below the operating point's: running, the averages
+# settled 17 to 24 mV below it. The later rises keep their steps from the first, the mean moves of
+# one sample's four regulators from 800 to 600 and 400 MHz.
 #
-# A regulator settles in 250 to 450 ns from there, since each one's own level lies up to 25 mV from
-# that mean. The offsets from the mean carried from 800 to 600 MHz within 4 mV and from 600 to
-# 400 MHz within 10 mV, so each later transient starts from the regulators, gates and averages of
-# the one before, moved by the difference of the rises. 600 and 400 MHz have not settled fully
-# when they are measured.
-KICK = 0.05
+# KICK puts the ring near its running swing from the first cycle, so the outputs run near their
+# running duty at once. From a kick of 0.05 V the ring took some ten cycles to grow, the averages
+# rose by 15 to 20 mV over them, and the regulators took 200 to 300 cycles to undo the dip that this
+# left in vadj (doc/failures/phases-bench-cost.md).
+#
+# Each regulator then settles only its own offset from the mean, up to about 14 mV. The offsets
+# carried from 800 to 600 MHz within 4 mV and from 600 to 400 MHz within 10 mV, so each later
+# transient starts from the regulators, gates and averages of the one before, moved by the
+# difference of the rises. 600 and 400 MHz have not settled fully when they are measured.
+KICK = 0.2
 KICK_SIGNS = "--++"
-VADJ_RISES = (0.171, 0.182, 0.183)
-GATE_SHARE = 0.8
+VADJ_RISES = (0.1755, 0.1865, 0.1875)
+GATE_SHARE = 0.84
+AVG_DROP = 0.021
 
 # code of the two measured points of the frequency plan, and the head unit's drop in the running ring
 PROBE_CODE = 32
@@ -359,8 +365,8 @@ def deck(path, header, netlist, vdd, steps, initial, analysis, nodeset=None, sol
     return Path(path)
 
 
-def initial_conditions():
-    ring = " ".join(f"v({ring_node(name)})={{kick_middle{sign}{KICK}}}" for name, sign in zip(NAMES, KICK_SIGNS))
+def initial_conditions(kick=KICK):
+    ring = " ".join(f"v({ring_node(name)})={{kick_middle{sign}{kick}}}" for name, sign in zip(NAMES, KICK_SIGNS))
     buffers = " ".join(f"v({gate_node(name)})={{gate_start{name}}} v({vadj_node(name)})={{vadj_start{name}}} "
                        f"v({average_node(name)})={{avg_start{name}}}" for name in NAMES)
     defaults = " ".join(f"gate_start{name}=0.9 vadj_start{name}=0.9 avg_start{name}=0.9" for name in NAMES)
@@ -448,7 +454,7 @@ def first_control(vdd, step, part, nodes):
     """
     lines = ["op", "* start from the operating point"]
     lines += start_levels(VADJ_RISES[0], {name: (f"v({vadj_node(name)})", f"v({gate_node(name)})",
-                                                 f"v({average_node(name)})") for name in NAMES})
+                                                 f"v({average_node(name)}) - {AVG_DROP}") for name in NAMES})
     lines += settings(vdd, step)
     guessed = [f"v({node})" for node in snapshot_nodes(nodes) if f"v({node})" not in SAVED]
     lines += ["reset"] + transient(part["step"], part["stop"], f"{block_name(1)}.data", guessed)

@@ -68,7 +68,8 @@ def test_the_first_block_starts_from_the_operating_point_and_prints_its_start_an
     assert lines[trans[0]] == f"tran {part['step']:.4g} {part['stop']:.6g} 0 {part['step']:.4g}"
     before = lines[:trans[0]]
     assert f"let level = v(vadj90) + {phases.VADJ_RISES[0]:.4g}" in before
-    assert "let level = v(xreg270.avg)" in before
+    assert "let level = v(xreg270.avg) - 0.021" in before
+    assert "let level = v(xbuf0.gate) + 0.1474 - 0.2" in before and "let level = v(xbuf180.gate) + 0.1474 + 0.2" in before
     assert f"alterparam vctrl_level = {STEPS[0][1]:.6g}" in before
     assert f"alterparam kick_middle = {STEPS[0][3]:.4f}" in before
     assert "alterparam bit1_level = 1.8" in before and "alterparam bit0_level = 0" in before
@@ -163,7 +164,7 @@ def test_the_deck_holds_the_product_oscillator_and_the_run_takes_the_bench_step(
     assert "xmmd" not in names and "xretime" not in names
     assert "xdummy_cell0 tap0 dummy_q0 vdd dummy_mod0 vss vdd vdd vss tspc23" in text
     assert not any("fb_clk" in line.split("$")[0] for line in text)
-    assert ".ic v(p0)={kick_middle-0.05} v(p90)={kick_middle-0.05} v(p180)={kick_middle+0.05} v(p270)={kick_middle+0.05}" in text
+    assert ".ic v(p0)={kick_middle-0.2} v(p90)={kick_middle-0.2} v(p180)={kick_middle+0.2} v(p270)={kick_middle+0.2}" in text
     start = phases.deck(tmp_path / "nominal_op.sp", "header.spice", "cells.spice", 1.8, STEPS, "", "op", solver="")
     assert [line for line in start.read_text().splitlines() if line.startswith(".options")] == [".options method=trap"]
 

@@ -78,3 +78,13 @@ Other attempts on the same decks, none kept:
 - The nominal deck's operating point from the vco bench's guesses (bias, v2i, ring and buffers at band 32): 2363 Newton iterations against 2361 without them, with the same gmin stepping. Its own solution as guesses took 9 iterations, so it is the regulators and divider cells that lack a guess.
 - The head current's DC sweep needs dynamic gmin stepping at every one of its 15 points (3171 Newton iterations, about 4 CPU s). itl2=200 gave the same currents and 3197 iterations.
 - Source stepping in place of gmin stepping (`optran 1 0 1`): it failed on the run's first operating point, and the transient operating point that followed cost more than two CPU-minutes.
+
+## The start of the settled 800 MHz run
+
+Once 800 MHz was read only after its regulators had settled by the bench's bound (10 mV/us of vadj between the halves of the 12-cycle window), the ten samples cost 490 to 823 CPU s each, 94 CPU-minutes in all, in the fresh-clone CI run of d58de62 (schematic), and that run took 262 CPU-minutes against the 240 that two cores can run in 120 minutes. The 800 MHz run settled in its first block of 280 cycles in eight samples and needed 373 and 559 cycles in the other two.
+
+Cause: the start, not the regulators' own offsets. In that run the regulators settled 4.6 mV above their preset rise on average, the averages 17 to 24 mV below the operating point's, where they started, and the gates' means about 10 mV above theirs. The ring nodes started 0.05 V either side of their middle and took some ten cycles to reach their swing, over which the outputs ran long and the averages rose by a further 15 to 20 mV. The integrators took that as duty error: vadj dipped by 10 to 15 mV over the first 40 cycles and took 200 to 300 cycles to come back. The bench's own rate at 150 cycles read 42 to 85 mV/us in the ten samples.
+
+Fix: the ring and the gates start 0.2 V either side of their middles, near the running swing, the averages 21 mV below the operating point's, vadj 0.1755 V above it and the gates 0.84 of that above theirs, all from where the ten samples of that run settled. The first block is 240 cycles, and further blocks of 40 cycles follow, up to eight, so the longest run (664 cycles) is not shorter than before (652).
+
+Result, `signoff sim signoff/coiquad.toml phases --corner tt --samples 6 -j 6` with that start and a first block of 280 cycles: the rate at 150 cycles read 17 to 26 mV/us, and at 240 cycles 2 to 9 mV/us in all six samples. The settled quadrature error moved by at most 0.03 degree against the run of d58de62 (1.112, 3.363, 1.642, 2.538 and 0.439 against 1.080, 3.390, 1.654, 2.556 and 0.423 degrees in samples 1, 2, 4, 5 and 6), and the settled duty by at most 0.024%. Sample 3, whose vadj drifts by about 1 mV every 100 cycles long after the rest have settled, again needed more than its first block. The 600 and 400 MHz figures, read 16 cycles after their starts with the regulators still moving, changed with the start (the largest duty error of sample 1 over the three frequencies 1.03% against 1.44%), as `phases_regulator_settling` in `signoff/pending` says they can.
