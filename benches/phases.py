@@ -28,15 +28,26 @@ TARGETS_HZ = (800e6, 600e6, 400e6)
 # window are measured as well, and a frequency whose gaps, duty or vadj still move between them by
 # more than phases.SETTLED is counted as unsettled.
 #
-# The step is 1/STEPS_PER_CYCLE of the 800 MHz period throughout: at 1/32 of the 600 MHz period
-# the settled gaps at 600 MHz moved by up to 0.8 degrees.
+# The step is 1/STEPS_PER_CYCLE of the 800 MHz plan's period, but for the 800 MHz settling run below:
+# at 1/32 of the 600 MHz period the settled gaps at 600 MHz moved by up to 0.8 degrees.
 #
 # 800 MHz runs until its regulators have settled by that bound: a first block of SETTLE_CYCLES,
 # then up to MORE_BLOCKS of MORE_CYCLES, each continued from every node of the block before, or the
-# bench fails. The blocks are judged by vadj alone. At their step the edges beat with the time grid
-# (a ring at 32.0 steps a period moved its duty by 0.26% between the halves of the window with every
-# vadj steady), and the step is too coarse to time them: one settled sample read 5.23 degrees at
-# 32.00 steps a period against 3.90 at 1/128. So the 800 MHz figures come from a fine run of
+# bench fails. The blocks are judged by vadj alone.
+#
+# The first PROBE_SETTLE_CYCLES + MEASURED_CYCLES + 1 cycles of the first block run at the plan's
+# step and give the sample's own period, and the rest of the run steps at SETTLE_STEPS_PER_PERIOD of
+# that period, half way between two whole counts. Where a period held close to a whole count of steps,
+# its edges crept across the time grid, the duty that the regulators saw beat with that creep, and
+# vadj did not meet the bound: a sample at 801.3 MHz, 31.95 steps of the plan's step, swung vadj by
+# about 4 mV over some 270 cycles and had not settled after 664, and at 32.5 steps of its own period
+# it settled within its first block (doc/failures/phases-bench-cost.md). At half a step over a whole
+# count the edges alternate between two places on the grid, which every window of an even count of
+# cycles averages.
+#
+# The coarse step is still too coarse to time the edges: a ring at 32.0 steps a period moved its duty
+# by 0.26% between the halves of the window with every vadj steady, and one settled sample read 5.23
+# degrees at 32.00 steps a period against 3.90 at 1/128. So the 800 MHz figures come from a fine run of
 # FINE_CYCLES after FINE_LEAD_CYCLES at 1/FINE_STEPS_PER_CYCLE of the period, started from the
 # settled state, whose gaps and duties must hold still between its halves. Its regulators keep the
 # coarse step's levels, 2 to 3 mV of vadj off a fine run's own (3.85 against 3.90 degrees there).
@@ -45,6 +56,8 @@ MORE_CYCLES = 40
 MORE_BLOCKS = 8
 MEASURED_CYCLES = 12
 STEPS_PER_CYCLE = 32
+PROBE_SETTLE_CYCLES = 12
+SETTLE_STEPS_PER_PERIOD = STEPS_PER_CYCLE + 0.5
 FINE_STEPS_PER_CYCLE = 128
 FINE_LEAD_CYCLES = 2
 FINE_CYCLES = 8
@@ -288,6 +301,13 @@ def window_part(step, freq, settle):
     middle = 0.5 * (last[0] + last[1])
     return {"step": step, "stop": end + 0.37 * step, "last": last, "first_half": (last[0], middle),
             "second_half": (middle, last[1]), "end": end}
+
+
+def settle_step(period):
+    """The step of the 800 MHz run once the sample's own period is known: half way between two whole counts."""
+    if not period > 0:
+        raise BenchError(f"no period to step the settling run by: {period}")
+    return period / SETTLE_STEPS_PER_PERIOD
 
 
 def schedule(steps):
@@ -672,13 +692,21 @@ def main():
 
         label = f"{TARGETS_HZ[0] / 1e6:.0f} MHz"
         with meter.part("settle", f"{label} until its regulators settle"):
-            part = parts[0]
+            probe = window_part(parts[0]["step"], steps[0][2], PROBE_SETTLE_CYCLES)
             path = deck(workdir / f"{block_name(1)}.sp", header, netlist, vdd, steps[:1], initial_conditions(),
-                        first_control(vdd, steps[0], part, nodes), nodeset=guesses, options=f"trtol={TRTOL:g}")
+                        first_control(vdd, steps[0], probe, nodes), nodeset=guesses, options=f"trtol={TRTOL:g}")
             log = ngspice.run(path)
             start_points = read_points(log, "start", nodes)
+            table = ngspice.read_table(workdir / f"{block_name(1)}.data", ["time"] + SAVED)
+            step = settle_step(measure_part(table, probe, vdd, "last")["period"])
+            meter.say(f"{label}: the sample's period is {SETTLE_STEPS_PER_PERIOD:g} steps of {step * 1e12:.3f} ps")
+            snapshot = read_points(log, "snapshot", snapshot_nodes(nodes))
+            part = window_part(step, steps[0][2], SETTLE_CYCLES[0] - (PROBE_SETTLE_CYCLES + MEASURED_CYCLES + 1))
+            block = 2
+            path = deck(workdir / f"{block_name(block)}.sp", header, netlist, vdd, steps[:1], held(snapshot),
+                        continued_control(part, nodes, block), options=f"trtol={TRTOL:g}")
+            log = ngspice.run(path)
             cycles = SETTLE_CYCLES[0]
-            block = 1
             while True:
                 snapshot = read_points(log, "snapshot", snapshot_nodes(nodes))
                 table = ngspice.read_table(workdir / f"{block_name(block)}.data", ["time"] + SAVED)
@@ -687,7 +715,7 @@ def main():
                     phases.check_settled(first["moves"], f"{label} after {cycles} cycles", bounds=REGULATORS)
                     break
                 except phases.PhasesError:
-                    if block > MORE_BLOCKS:
+                    if block > MORE_BLOCKS + 1:
                         raise
                 block += 1
                 cycles += MORE_CYCLES + MEASURED_CYCLES + 1
@@ -696,6 +724,7 @@ def main():
                             continued_control(part, nodes, block), options=f"trtol={TRTOL:g}")
                 log = ngspice.run(path)
             meter.say(f"{label} settled after {cycles} cycles in {block} blocks")
+            settle_ps = step * 1e12
 
         with meter.part("fine", f"{label} settled, at 1/{FINE_STEPS_PER_CYCLE} of the period"):
             fine_table, fine = fine_run(header, netlist, workdir, vdd, steps[0], snapshot)
@@ -725,6 +754,7 @@ def main():
     print(f"mismatch = {int(mismatch)}")
     print(f"seed = {seed}")
     print(f"settle_cycles_800 = {cycles}")
+    print(f"settle_step_800_ps = {settle_ps:.4f}")
     for target, (code, vctrl, _, _), result in zip(TARGETS_HZ, steps, results):
         label = f"{target / 1e6:.0f}"
         last = result["last"]

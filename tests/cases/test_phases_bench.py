@@ -206,3 +206,13 @@ Xhead0 tail0 bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6
         phases.head_unit(text.replace("tail0 bias vdd", "tail0 gate0 vdd"))
     with pytest.raises(phases.BenchError):
         phases.head_unit(text.replace(".subckt ring", ".subckt core"))
+
+
+def test_the_settling_step_puts_the_period_half_way_between_two_whole_counts():
+    period = 1 / 812.5e6
+    step = phases.settle_step(period)
+    assert period / step == pytest.approx(32.5)
+    assert step == pytest.approx(37.869e-12, rel=1e-4)
+    for bad in (0.0, -period, float("nan")):
+        with pytest.raises(phases.BenchError):
+            phases.settle_step(bad)

@@ -88,3 +88,5 @@ Cause: the start, not the regulators' own offsets. In that run the regulators se
 Fix: the ring and the gates start 0.2 V either side of their middles, near the running swing, the averages 21 mV below the operating point's, vadj 0.1755 V above it and the gates 0.84 of that above theirs, all from where the ten samples of that run settled. The first block is 240 cycles, and further blocks of 40 cycles follow, up to eight, so the longest run (664 cycles) is not shorter than before (652).
 
 Result, `signoff sim signoff/coiquad.toml phases --corner tt --samples 6 -j 6` with that start and a first block of 280 cycles: the rate at 150 cycles read 17 to 26 mV/us, and at 240 cycles 2 to 9 mV/us in all six samples. The settled quadrature error moved by at most 0.03 degree against the run of d58de62 (1.112, 3.363, 1.642, 2.538 and 0.439 against 1.080, 3.390, 1.654, 2.556 and 0.423 degrees in samples 1, 2, 4, 5 and 6), and the settled duty by at most 0.024%. Sample 3, whose vadj drifts by about 1 mV every 100 cycles long after the rest have settled, again needed more than its first block. The 600 and 400 MHz figures, read 16 cycles after their starts with the regulators still moving, changed with the start (the largest duty error of sample 1 over the three frequencies 1.03% against 1.44%), as `phases_regulator_settling` in `signoff/pending` says they can.
+
+With that start, the fresh-clone CI run of f4b627b (schematic) settled nine samples in their first block, and sample 10 had not settled after 664 cycles: its vadj swung by about 4 mV over some 270 cycles (38.9 mV/us at the end, against the bound of 10). Its ring ran at 801.3 MHz, 31.95 steps of the plan's step (39.06 ps), so its edges crept across the time grid by a twentieth of a step a cycle, and the duty that its regulators saw beat with that creep. The bench now runs the first 25 cycles at the plan's step, takes the sample's own period from their last 12, and steps the rest of the run at 1/32.5 of it, so that the edges alternate between two places on the grid. In `signoff sim signoff/coiquad.toml phases --corner tt --samples 10 -j 8` with that step, every sample settled in its first block (253 cycles), sample 10 included. The settled quadrature errors moved by up to 0.22 degree against the CI run at the plan's step (1.199, 3.427, 1.251, 1.754, 2.408, 0.513, 0.776 and 2.070 against 1.103, 3.375, 1.472, 1.652, 2.567, 0.452, 0.718 and 1.931 degrees in samples 1 to 8), which is the size of the grid's own error on the regulators' settled levels.
