@@ -92,8 +92,8 @@ First review
      - The loop bench prints its CPU time, transistor count, time steps and cost per transistor-step; the
        README records them with the CI wall time. The whole transistor loop costs about an hour a corner, so
        the loop row uses the specification's two-run alternative. The ``phases`` bench runs 800, 600 and
-       400 MHz in one transient a sample with the regulators carried over (4 to 6 CPU-minutes a sample),
-       and its ten samples fit the CI budget after the divider, loop and model benches were made cheaper.
+       400 MHz a sample with the regulators carried over, 800 MHz settled by its own bound (about
+       9 CPU-minutes a sample); with it CI is over the budget (``ci_cpu_budget``).
    * - R9
      - minor
      - An in-band 10% step pushes one window to 65 and the next to 63, so a drop-on-one-miss rule drops lock
@@ -388,10 +388,9 @@ from ``coiquad/control.py``.
        step, the latched start decks stop once settled, and the block decks end after their last judged
        event.
      - Each bench prints its CPU seconds and ``.ci/run`` its wall and CPU time. The fresh-clone CI
-       run of e198ccd spent 206.8 CPU-minutes and 2495 s, after the divider's guessed limit search,
-       the integer record at trtol 7, the phases starts solved from the 800 MHz run and the vco
-       bench's coarse starts from rest. A second run of the same work (c61969f) spent 170.9, so the
-       host's speed moves the figure by up to 20% between runs.
+       run of 42f74fb spent 259.7 CPU-minutes and 3023 s, over the budget again once the phases bench
+       settled 800 MHz before reading it (``ci_cpu_budget``); the host's speed moves the figure by up to
+       20% between runs.
    * - H5
      - major
      - The ring's noise term moved between runs of the same circuits and was the largest term at ff.

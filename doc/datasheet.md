@@ -125,29 +125,29 @@ pipelined modulator gives its first ratio of a new word 7 fb_clk edges later.
 
 ## Blocks at the typical corner
 
-From `make decks` in the CI run of commit 0987a27 (every `benches/*_tb.sp` at tt, one run each, schematic), except
-the divider rows, which are from the CI run of 180bc96, and the pfd, cp, v2i and ring rows, which are from the
-clean-clone CI run of 049ca2c after those blocks changed.
+From `make decks` in the fresh-clone CI run of commit 42f74fb (every `benches/*_tb.sp` at tt, one run each,
+schematic), except the pfd and cp rows, which name their runs, and the divider rows, which are from the CI run
+of 180bc96.
 Transistor counts are from `coiquad/netlist.py`.
 
 | block | transistors | figure | value |
 |---|---|---|---|
 | bias | 87 | nbias unit current at 27 °C, and over -40 to 125 °C | 5.05 uA, 4.50 to 5.64 uA |
 | | | window vref_lo / vref_hi | 0.504 / 1.198 V |
-| | | pump unit current, Icp·R1 at code 32 | 0.392 uA, 0.201 V |
+| | | pump unit current, Icp·R1 at code 32 | 0.391 uA, 0.200 V |
 | | | start-up of the bias block alone in a 10 us supply ramp | 7.2 us |
 | pfd | 124 | reset pulse (fb late / fb early), pfd deck through `coiquad.ngspice` on 713b050 | 419 / 418 ps |
 | | | largest UP or DN and vctrl change over three cycles with en low, same run | 0.45 mV, 0.045 mV |
 | cp | 236 | current-steered, UP/DN mismatch at code 32 over 0.5 to 1.2 V, leakage with en low | 0.77 %, 0.25 nA |
 | | | lock offset, gain around it, departure from a straight line over ±5 ns (`cp_gain` deck through `coiquad.ngspice` on 713b050, pfd with its enable) | +56 ps, 1.027, 39.5 ps |
-| lpf | 0 | R1, C1, C2, R3, C3 | 16.0 kΩ, 50.1 pF, 2.02 pF, 16.0 kΩ, 0.87 pF |
-| | | zero, poles | 199 kHz, 3.28 and 18.3 MHz |
+| lpf | 0 | R1, C1, C2, R3, C3 | 16.0 kΩ, 50.1 pF, 2.02 pF, 16.0 kΩ, 0.97 pF |
+| | | zero, poles | 199 kHz, 3.12 and 17.2 MHz |
 | vforce | 11 | on resistance low / high, leakage | 322 / 331 Ω, 0.008 nA |
-| v2i | 171 | current over the window, rail over window top, worst of -40, 27 and 125 °C | 2.26, 1.19 |
-| | | noise referred to vctrl at 10 kHz / 1 MHz, 33 head units, mid-window | 118 / 27.6 nV/√Hz |
-| ring | 154 | frequency in its deck, settled gap offset, quadrature settling after a latched start | 415 MHz, 0.04°, 3.5 ns |
-| outbuf | 10 | delay, open-loop duty, power at 800 MHz | 223 ps, 47.8 %, 420 uW |
-| dutyreg | 5 | duty 1 us after a skewed start, 800 / 400 MHz | 50.08 / 49.96 % |
+| v2i | 171 | current over the window, rail over window top, worst of -40, 27 and 125 °C | 2.37, 1.20 |
+| | | noise referred to vctrl at 10 kHz / 1 MHz, 33 head units, mid-window | 117 / 26.1 nV/√Hz |
+| ring | 154 | frequency in its deck, settled gap offset, quadrature settling after a latched start | 401 MHz, 0.03°, 6.2 ns |
+| outbuf | 10 | delay, open-loop duty, power at 800 MHz | 132 ps, 48.0 %, 495 uW |
+| dutyreg | 5 | duty 1 us after a skewed start, 800 / 400 MHz | 49.76 / 49.24 % |
 | tspc23, mmd, retime | 55, 375, 13 | ratio errors for 5, 16 and 20 at 800 MHz (run of 180bc96) | 0 |
 
 The drift deck (`make drift`, band code 37 at mid-window over -40 to 125 °C, ±5%) is run on its own at each
@@ -156,52 +156,61 @@ four CPU-minutes, since the vco bench judges the same drift at every corner in s
 
 ## Outputs: quadrature, duty and power
 
-Quadrature and duty come from the phases bench: v2i, ring, the four buffers with their regulators, the bias
-block, the divider's clock-input load on every tap and a clkbuf_16 input with 50 fF on every output, in one
-transient at 800, 600 and 400 MHz. The ten mismatch samples below are from the fresh-clone CI run of commit e198ccd (schematic, tt,
-27 °C), measured after 150 ns at 800 MHz and 16 cycles at 600 and 400 MHz, before the duty regulators have settled. The gaps, duty cycles and share of each stage of an earlier run of the same samples (commit 231e080,
-with the buffers' longer self-bias resistors) are in `doc/runs/phases_tt.txt`, and three samples at each end of the temperature range
-are in `doc/runs/phases_temperature.txt`.
+Quadrature and duty come from the phases bench, one mismatch sample a run: the oscillator subcircuit as the
+product wires it (v2i, ring, the four buffers with their regulators, the divider's dummy loads on the other
+taps and a copy of its clock-input load on phase 0), the bias block, and a clkbuf_16 input with 50 fF on every
+output. At 800 MHz it runs from the operating point, with the ring, gates, regulators and averages preset
+near their running levels, until every vadj moves by under 10 mV/us between the halves of a 12-cycle window
+(a first block of 253 cycles, then blocks of 53 up to 677 cycles, or the bench fails). That run steps at
+1/32.5 of the sample's own period. The edges are then timed over 8 cycles at 1/128 of the period, and the
+halves of those 8 cycles must agree within 0.5 degree and 0.15% of duty. 600 and 400 MHz follow, each from
+the levels of the frequency before, and are read 16 cycles after their starts at 1/32 of the 800 MHz period,
+with the regulators still moving.
 
-| sample | quadrature error at 800 MHz (deg) | at 400 MHz (deg) | worst duty error over 400, 600 and 800 MHz (%) |
-|---|---|---|---|
-| 1 | 3.97 | 3.61 | 1.36 |
-| 2 | 1.01 | 1.32 | 1.32 |
-| 3 | 1.85 | 1.85 | 1.03 |
-| 4 | 1.66 | 1.84 | 1.41 |
-| 5 | 1.78 | 2.97 | 1.02 |
-| 6 | 0.92 | 1.36 | 1.20 |
-| 7 | 2.18 | 1.97 | 1.26 |
-| 8 | 2.30 | 2.03 | 1.00 |
-| 9 | 2.08 | 2.20 | 1.25 |
-| 10 | 1.76 | 1.89 | 1.33 |
+The ten samples below are from the fresh-clone CI run of commit 42f74fb (schematic, tt, 27 °C). Three samples at
+each end of the temperature range, on an earlier netlist and read before the regulators settled, are in
+`doc/runs/phases_temperature.txt`, and the gaps, duty cycles and share of each stage of a run of commit
+231e080, before the ring and the buffers' front end were widened, in `doc/runs/phases_tt.txt`.
 
-In the run of 231e080, at 800 MHz the ring, the buffers' first stage, the rest of each buffer and the regulator moved the gaps by
-similar amounts (up to 1.7°), while the coupling capacitors moved them by less than 0.1°. Every step of the
-run is exactly 1/32 of the 800 MHz period, and the worst sample reads 3.935° at 1/48 against 3.969°.
+| sample | quadrature error at 800 MHz, settled (deg) | duty error at 800 MHz, settled (%) | quadrature error at 400 MHz, regulators moving (deg) | worst duty error over 400, 600 and 800 MHz (%) |
+|---|---|---|---|---|
+| 1 | 1.20 | 1.01 | 3.08 | 1.01 |
+| 2 | 3.43 | 1.15 | 5.30 | 1.21 |
+| 3 | 1.25 | 1.12 | 1.91 | 1.12 |
+| 4 | 1.75 | 1.11 | 2.36 | 1.17 |
+| 5 | 2.41 | 1.00 | 2.37 | 1.11 |
+| 6 | 0.51 | 1.03 | 1.04 | 1.11 |
+| 7 | 0.78 | 0.94 | 2.06 | 0.94 |
+| 8 | 2.07 | 0.98 | 1.69 | 0.98 |
+| 9 | 1.33 | 0.89 | 1.26 | 0.89 |
+| 10 | 0.87 | 1.06 | 1.82 | 1.24 |
+
+Over the ten samples at 800 MHz, the ring moved a gap by up to 1.54°, the buffers' first stage by up to
+1.26°, the regulator by 0.93°, the rest of each buffer by 0.61° and the coupling capacitors by 0.12°. Every
+sample settled within its first block. At 400 MHz, read before its regulators settle, sample 2 reads 5.30°.
 
 Power comes from the integer bench, which runs the whole loop on transistors at N = 16 with one supply branch
-a block. From the clean-clone CI run of commit 7138b0a (schematic, tt, 799 MHz, outputs loaded as above):
+a block. From the fresh-clone CI run of commit 42f74fb (schematic, tt, 800 MHz, outputs loaded as above):
 
 | block | power (mW) | share |
 |---|---|---|
-| outbuf (four) | 1.73 | 43.1 % |
-| divider | 0.75 | 18.7 % |
-| v2i | 0.70 | 17.4 % |
-| ring | 0.51 | 12.7 % |
-| bias | 0.13 | 3.2 % |
-| retime | 0.09 | 2.1 % |
-| dutyreg (four) | 0.05 | 1.3 % |
-| cp | 0.04 | 1.0 % |
+| outbuf (four) | 2.02 | 42.5 % |
+| ring | 0.97 | 20.4 % |
+| divider | 0.75 | 15.9 % |
+| v2i | 0.68 | 14.3 % |
+| bias | 0.13 | 2.7 % |
+| retime | 0.09 | 1.9 % |
+| dutyreg (four) | 0.06 | 1.2 % |
+| cp | 0.04 | 0.8 % |
 | pfd | 0.02 | 0.5 % |
 | vforce, lpf | 0.00 | 0 |
-| all analog blocks | 4.02 | |
+| all analog blocks | 4.76 | |
 
 The reference spur is measured from the rising edges of clk0 in the same run. On the schematic it read
--68.9 dBc at tt and -70.9 dBc at ss in that run, with the largest bin between the carrier and the spur at
--58.9 and -63.1 dBc. The loop was still 80 ppm (tt) and 1276 ppm (ss) off lock over the seven measured
-reference cycles, so the record does not yet resolve a spur near -50 dBc. The row is judged on the drawn and
-extracted ring, which is not built yet.
+-53.9 dBc at tt and -75.3 dBc at ss, with the largest bin between the carrier and the spur at -51.3 and
+-77.2 dBc. The loop was still 467 ppm (tt) and 738 ppm (ss) off lock over the seven measured reference
+cycles, so the record does not yet resolve a spur near -50 dBc. The row is judged on the drawn and extracted
+ring, which is not built yet.
 
 ## Oscillator and loop
 

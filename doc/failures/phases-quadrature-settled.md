@@ -89,3 +89,11 @@ of e198ccd in parentheses:
 | phase margin (deg) | 56.9 (57.0) | 55.3 (55.7) | 55.6 (55.8) |
 
 The ring takes twice the current for the same frequency, and the bands keep their codes.
+
+In the fresh-clone CI run of 42f74fb (schematic), with the bench's start near the running state and its
+800 MHz settling run stepped at 1/32.5 of each sample's own period (`doc/failures/phases-bench-cost.md`),
+every sample settled within 253 cycles. The settled quadrature error read 1.20, 3.43, 1.25, 1.75, 2.41, 0.51,
+0.78, 2.07, 1.33 and 0.87 degrees in samples 1 to 10, worst 3.43 against the limit of 4, and the settled
+duty error 1.15% at most. The vco, model, loop, integer and hop benches gave the figures of attempt 3
+above, and the integer bench now solves its operating point at ss without holding the regulators'
+averages (`doc/failures/integer-ss-operating-point.md`).
