@@ -160,7 +160,10 @@ every deck that holds them: the loop bench's transistor run cost 423, 381 and 71
 step at 1/32.5 of each sample's own period brought its 800 MHz run from 280 to 664 cycles a sample down to
 253 (`doc/failures/phases-bench-cost.md`). The host's speed moves these figures too: the same settling deck
 of one phases sample cost 4.7 and 5.6 ms a Newton iteration in two fresh-clone runs a few hours apart, and
-two earlier fresh-clone runs of the same decks (e198ccd and c61969f) read 206.8 and 170.9 CPU-minutes. Nothing is left under 240 for the
+two earlier fresh-clone runs of the same decks (e198ccd and c61969f) read 206.8 and 170.9 CPU-minutes. A
+fresh-clone run of 2c34b5f, which changes only text after 42f74fb, gave every figure the same and spent
+317.2 CPU-minutes and 3557 s, the phases bench 6553 CPU s of them: on a host that slow this work does not
+end within 120 minutes on two cores. Nothing is left under 240 for the
 drawn ring, whose parasitics slow every deck that holds the ring, or for the logic's flow.
 
 The loop bench at ff (about 22 CPU-minutes) is over the 700 CPU s a corner aimed at (`loop_bench_cost`),
