@@ -13,16 +13,15 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import phases  # noqa: E402
 import vco  # noqa: E402
+from integer import GATE_SHARE, VADJ_RISE  # noqa: E402
 from coiquad import bands, control, hop, measure, ngspice  # noqa: E402
 from coiquad.meter import Meter  # noqa: E402
 
 NAMES = phases.NAMES
 
 # start of the regulators and the kick run that finds the ring's running middle, as the integer bench starts:
-# vadj VADJ_RISE above its operating point, each gate GATE_SHARE of that (the share that Rself and Radj give
-# vadj) and KICK to the side of its ring node, and the ring nodes KICK either side of their running middle
-VADJ_RISE = 0.19
-GATE_SHARE = 0.8
+# vadj VADJ_RISE above its operating point, each gate GATE_SHARE of that, and KICK to the side of its ring
+# node, and the ring nodes KICK either side of their running middle
 KICK = 0.05
 KICK_RUN_STEPS = 100
 CELLS = ("bias", "lpf", "vforce", "v2i", "ring", "outbuf", "dutyreg", "tspc23", "retime")
